@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile   zisabl library build, tests and sign-off
+# ============================================================================
+CELLS   ?= zisabl_buf_1 zisabl_and2_1
+VENV    := .venv
+PY      := $(VENV)/bin/python
+BUILD   := build
+MAGIC   ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SOURCES := $(wildcard zisabl/*.py zisabl/cells/*.py zisabl/cells/*.stick) \
+           spec/zisabl.toml rules/sky130.toml
+
+.PHONY: all venv schematics layouts mags views test pytest signoff trials clean
+
+all: schematics layouts mags
+
+# ---------------------------------------------------------------------------
+# Virtual environment
+# ---------------------------------------------------------------------------
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Schematics, layouts and views
+# ---------------------------------------------------------------------------
+schematics: $(CELLS:%=$(BUILD)/schematic/%.spice)
+
+$(BUILD)/schematic/%.spice: $(VENV)/.done $(SOURCES)
+	$(PY) -m zisabl.netlist --out $(BUILD)/schematic $*
+
+layouts: $(VENV)/.done $(SOURCES)
+	$(PY) -m zisabl.build --out $(BUILD) $(CELLS)
+
+mags: layouts
+	mkdir -p $(BUILD)/mag
+	for cell in $(CELLS); do \
+	  (cd $(BUILD)/mag && CELL=$$cell GDS=../gds/$$cell.gds \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../magic/gds2mag.tcl \
+	    > $$cell.magic.log 2>&1) || { cat $(BUILD)/mag/$$cell.magic.log; exit 1; }; \
+	  test -s $(BUILD)/mag/$$cell.mag || { echo "no $(BUILD)/mag/$$cell.mag"; exit 1; }; \
+	done
+
+# Copy the rebuilt abstracts over the committed ones.
+views: layouts
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/zisabl.toml
+
+trials: $(VENV)/.done
+	$(PY) -m zisabl.trials
+
+clean:
+	rm -rf $(BUILD)

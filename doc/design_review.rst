@@ -1,0 +1,305 @@
+.. ============================================================================
+.. doc/design_review.rst   design review findings and their tests
+.. ============================================================================
+
+Design review
+=============
+
+The design of the library was examined before any cell was drawn. The review
+followed ordinary operation through each part, looked at its limits, errors
+and mode changes, and recomputed the energy, timing and run-time budgets. Each
+finding was shown with short ngspice runs on schematic netlists (sky130
+combined models, tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) or by reading
+the tools' sources and manuals. Those runs were made for the review and are
+not part of the library's build. No layout existed then, so every figure
+below is a schematic-level figure. The library's own figures come from
+extracted layouts and are given in the datasheet.
+
+Work that is not built yet is named by its issue, or as not scheduled where no
+issue is filed. Every such item stands on ``signoff/pending`` until it is
+built.
+
+
+1. Findings
+-----------
+
+Table 1 lists the findings with the fix taken into the design and the test or
+run that must show each one fixed.
+
+.. list-table:: Table 1. Findings of the review
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stick written for one half and mirrored cannot hold a stub on one
+       rail or lose one precharge pfet. A mirrored 0.5 fF stub left the xnor2
+       deviation at 0.91% (0.94% clean), so the fault went unseen.
+     - high
+     - Stick elements can be marked one-sided (DPDN, dummy devices, wire
+       stubs) and are placed after mirroring.
+     - The xnor2_1 stub faults (issue 4) and the and2_1 precharge fault
+       (issue 3) fail their rows while LVS still matches.
+   * - 2
+     - The precharge window opened at CLK = 0.16 V, 80 ps into precharge, and
+       missed 14% of a 40 fJ cycle (xnor2 at ss read 5.05% against 0.94% over
+       the whole period). The 1% stop on a 10 ps step also cut the end of
+       evaluation by 0.5 to 1.1 points, and the running total stays negative
+       for about 250 ps after the rising edge.
+     - high
+     - The precharge window opens at 0.9 VDD on the falling clock. The stop
+       is armed once the total is positive and every rail and internal node
+       has crossed 90% of its swing. Windowed and whole-period deviations are
+       both reported.
+     - Integrator unit tests with a negative lobe, a lull and a swapped edge
+       (issue 3). Windowed within 0.5 points of whole period on schematic
+       and2 at ss (issue 3) and xnor2 at ss (issue 4).
+   * - 3
+     - Every triple of the 32 cswap codes is 32,768 cycles, at least 87
+       minutes for each of six runs, and a separate discharge bench doubles
+       it. A process per Liberty table loads the models 480 times (8 to 9 s
+       each), and the tile costs about 15 s a cycle. The budget came to 178
+       minutes on 2 cores against the 60-minute CI limit.
+     - high
+     - Every ordered pair of codes (triples only for cells of at most four
+       codes), with energy and memory from one run. One ngspice process per
+       cell and corner, one thread each, KLU and four results for the tile.
+       CI holds the whole run to 100 CPU minutes and prints each step's CPU
+       time.
+     - The CPU print of each CI step, and a CI run on 2 cores once
+       characterisation (issue 3) and the tile (not scheduled) are in.
+   * - 4
+     - A 2% energy bound lay below the and2 trial (2.5% to 4.6%). Dummy drain
+       area cannot close the gap between codes 01 and 10, which raise the same
+       rail through branches of different depth, and the 0.1 fF pair
+       tolerance alone costs 0.6 points. The rail sensitivity had been quoted
+       4 times low (about 6 points per fF, as C VDD² predicts).
+     - high
+     - A 3% bound, split into 2.4 points for the circuit and 0.6 for layout.
+       Each DPDN's schematic trial must sit 0.6 points under the bound at tt
+       and ss before it is drawn.
+     - The schematic trial table in the datasheet (``make trials``, buf and
+       and2 now, the other DPDNs in issue 4). The energy rows on extracted
+       cells (issue 3, issue 4).
+   * - 5
+     - During precharge every input is 00 and the DPDN's internal nodes
+       float. Falling inputs couple them to -0.22 to -0.32 V depending on the
+       previous code, and all of the 0.94% xnor2 deviation is this history
+       (21.16 fJ when A repeats, 21.54 fJ when it toggles). Sampling only at
+       the end of evaluation sees 0 V every cycle.
+     - medium
+     - Node levels are sampled at the end of precharge as well. The DPDN
+       analysis lists the nodes that float at 00, energy is grouped by
+       previous code, and a memory row bounds the spread.
+     - The DPDN analysis (``python -m zisabl.dpdn``). The energy bench's
+       memory figure on xnor2 at ss (issue 4).
+   * - 6
+     - saff samples at the falling edge, when the gate feeding it starts to
+       precharge. At ss the master's nodes ended at 17% of VDD with no skew,
+       and a gate clock 40 ps early (tt) or 60 ps early (ss) stored no code.
+       OpenROAD's clock tree balances only register clock pins, so the gates
+       would run early.
+     - high
+     - Separate clocks. CKR drives the saff CLK pins and CKL drives every
+       gate, lagging CKR by one clkdrv stage. Each slice has its own pair of
+       clkdrv leaves. A capture row.
+     - The capture bench at tt and ss (not scheduled).
+   * - 7
+     - The saff output Q rises after the rising edge, so a falling-edge
+       flip-flop model puts its clock-to-output arc off by the low phase. Q's
+       delay does not push out before capture fails, so a 5% setup search on
+       Q lands on the failure edge.
+     - high
+     - Clock-to-output counts from the rising edge and precharge from the
+       falling edge. Setup and hold are taken against the falling edge on the
+       push-out of the master's internal node. The Liberty form is proven on
+       saff_1 first.
+     - ``signoff run signoff/zisabl.toml --only liberty,arcs`` on saff_1 at
+       tt and ss (not scheduled).
+   * - 8
+     - A stub of a few tenths of a fF (0.3 fF adds about 1.8 points) can
+       leave the deviation under the bound when it lands on the rail of the
+       cheaper codes.
+     - medium
+     - The stub must add at least 2 x bound x E / VDD² (about 0.5 fF at 3%
+       and 54 fJ). A 1 fF stub is used, with one fault entry for each rail.
+     - The two xnor2_1 stub faults (issue 4).
+   * - 9
+     - A dr2sr latched every cycle follows the ones as they sort. Product
+       vectors 10101010 and 11110000 (both of count 4) give 8 and 2 output
+       toggles in the first sorting cycle, about 49 fJ apart, which shows
+       which template bits match.
+     - medium
+     - dr2sr updates only on the result cycle, through a dual-rail enable. A
+       tile energy row over product vectors of equal count.
+     - The tile bench's per-cycle energy spread (not scheduled), widened by
+       row 17.
+   * - 10
+     - A precharged saff stage holding with its inputs at 00 keeps its low
+       node by leakage alone. At ss it reached 0.36 V (22.5% of VDD) after
+       1 us and flipped after 5 us.
+     - high
+     - Cross-coupled nfet_01v8_lvt keepers in both stages. With them the
+       trial held within 14 uV for 5 us.
+     - The hold bench on the extracted saff at ss for 1 us, with a 5 us case
+       for margin (not scheduled).
+   * - 11
+     - The least clock-high width of one gate (277 ps at ss) is far shorter
+       than a chain needs. Three xnor2 stages reached 90% at 277, 471 and
+       631 ps, so the tile would fail at the one-gate width.
+     - medium
+     - Widths are reported for domino depths of one to three, and the tile
+       runs at the width of its depth with margin. The tile study shows
+       mismatches at 0.9 times the width.
+     - The clock-width bench and the tile study (not scheduled), amended by
+       row 19.
+   * - 12
+     - The 64 CLK pins of the tile (about 0.39 pF) on one clkdrv x4 would see
+       a 1.4 to 2 ns slew at ss (the kit's clkbuf_4 at that load), far
+       outside the characterised slews.
+     - medium
+     - A pair of clkdrv leaves for each slice, each driving only that
+       slice's pins. A tile clock row against the Liberty slew range.
+     - The tile bench's worst CLK slew (not scheduled).
+   * - 13
+     - If the generator refused a DPDN that its analysis finds not fully
+       connected, the branch-cut fault copy would fail to build, and a build
+       that stops is not a catch.
+     - medium
+     - The generator builds whatever its sources describe, and the analyses
+       are checks.
+     - The and2_1 branch-cut fault fails logic after a completed build
+       (issue 3).
+   * - 14
+     - ngspice took 1.7 cores a run by default, so six parallel runs took
+       68 s each against 26 s alone.
+     - low
+     - One thread a run.
+     - The CPU print of each CI step.
+
+
+2. Liberty form trial
+---------------------
+
+The Liberty forms of an and2 and a two-stage saff were tried on schematic
+netlists with the logic, liberty and arcs checks of signoff. Both forms
+passed, and the two gaps in table 2 were found in what those checks leave
+out.
+
+.. list-table:: Table 2. Findings of the Liberty form trial
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - signoff notes the data arcs of a precharged gate (A to Y) as not
+       simulated, because no legal sequence shows a data pin rising on its
+       own. A data arc with a wrong table would pass sign-off.
+     - medium
+     - A data-arc bench re-simulates each data arc at one grid point at each
+       corner and holds it to 5% or 2 ps.
+     - The data-arc bench, which must fail a planted 10% error in one data
+       table (not scheduled).
+   * - 16
+     - signoff does not simulate the setup and hold of saff, because Q is 00
+       after the falling edge whichever came first. A setup raised to 0.5 ns
+       still passed.
+     - medium
+     - A constraint bench checks that saff captures every code at its setup
+       and hold, and that capture fails 30% short of them.
+     - The constraint bench on saff_1 at tt and ss (not scheduled).
+
+
+3. Cases from the specification
+-------------------------------
+
+The cases in table 3 were found by reading the design and its specification,
+and no simulation was run for them. Each holds for the design as written. The
+rows, benches and parts they concern are not built yet, so each rule stands
+with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
+
+.. list-table:: Table 3. Cases from the specification
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The tile energy row compares only product vectors of equal count, so
+       energy that follows the match count (5 fJ for each matching slice, for
+       example) gives no spread and passes. Four random results at a corner
+       need not even share a count.
+     - high
+     - The 3% bound applies across product vectors of every count, comparing
+       cycles at the same position in the result sequence. The bench vectors
+       have counts 0, 4 and 8 and several arrangements of 4.
+     - The tile bench's energy figure (not scheduled).
+   * - 18
+     - The router wires the tile's dual-rail nets without regard to their
+       partners. At about 0.1 fF per um of met1, 10 um of difference is
+       1 fF, about 6 points of deviation in the driving gate.
+     - high
+     - The tile generator routes each dual-rail pair as matched parallel
+       wires before OpenROAD routes the single-rail nets. The 0.1 fF pair
+       row covers every dual-rail net of the tile.
+     - The pairs bench on the extracted tile (not scheduled).
+   * - 19
+     - The reported least clock-high width leaves out the registers and the
+       CKR to CKL lag. Mismatches at 0.9 times the width cannot show that the
+       figure is far too low.
+     - medium
+     - The width is measured from saff through one to three gates into saff
+       with the real clkdrv lag, judged by correct capture of every code. The
+       tile study must show no mismatch at the reported width and mismatches
+       at 0.9 times it.
+     - The clock-width bench and the tile study (not scheduled).
+   * - 20
+     - No row covers unequal gate capacitance between a true input pin and
+       its complement. An and2 with 0.84 um series devices and 0.42 um
+       parallel ones gives pin A about 0.6 fF more than A_N, about 3.6 points
+       of deviation in the driving gate. The pair row reads only extracted
+       wiring, and the energy bench does not count its input drivers.
+     - medium
+     - A row for the simulated input charge of each pin pair, gates included,
+       over every legal code, within 0.1 fF. The and2 DPDN gives each pin of
+       a pair the same number of gates.
+     - The input-charge figure of the energy bench on buf and and2 (issue 3).
+   * - 21
+     - The 1% stop on a 10 ps step can end a window while the cell still
+       draws 15 uA. A 10 uA tail of 100 ps on one code (1.8 fJ, 3.3% of
+       54 fJ) goes almost uncounted, and the whole-period figure is reported
+       but judged by no row.
+     - medium
+     - The energy deviation and memory rows are judged on the larger of the
+       windowed and whole-period figures, with the same bounds.
+     - The energy bench on buf and and2 (issue 3).
+   * - 22
+     - The tile function row compares with an XNOR-popcount model, which
+       checks only the number of ones, and sorting never changes that. An
+       early result enable or LOAD stuck at 1 still gives the right count
+       and puts raw products on the single-rail outputs.
+     - high
+     - Every output bit is compared with the thermometer code of the
+       expected count. The bench vectors include 11110000, one of the arrays
+       that need all seven sorting cycles.
+     - The tile bench's function figure (not scheduled).
+
+
+4. Outside the review
+---------------------
+
+The review did not examine extracted layouts, finger folding within the
+2.72 um slice, abutment, rows turned 180 degrees, the routed block's clock
+tree, how signoff treats data arcs under ``legal`` and ``precharge``, junction
+leakage, the ao21, mux2 and cswap deviations, or power-up.

@@ -1,0 +1,304 @@
+# ============================================================================
+# tests/test_netlist.py   SABL netlists and trial measurements
+# ============================================================================
+import itertools
+import re
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from zisabl import trials
+from zisabl.cells import and2, buf
+from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
+
+CASES = Path(__file__).parent / "cases"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PARAM = re.compile(r"(\w+)='([^']*)'")
+
+
+def subckts(text):
+    """Each .SUBCKT as (name, ports, devices), devices as dicts."""
+    lines = [line.rstrip() for line in text.splitlines()]
+    found = []
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        if words and words[0].upper() == ".SUBCKT":
+            name, ports, devices = words[1], list(words[2:]), []
+            index += 1
+            while lines[index].startswith("+"):
+                ports += lines[index][1:].split()
+                index += 1
+            while lines[index].split()[:1] != [".ENDS"]:
+                if lines[index].startswith("x"):
+                    body = []
+                    name_line = lines[index]
+                    index += 1
+                    while lines[index].startswith("+"):
+                        body.append(lines[index][1:].split())
+                        index += 1
+                    drain, gate, source, bulk = body[0]
+                    params = dict(PARAM.findall(" ".join(body[2])))
+                    devices.append({"name": name_line[1:], "model": body[1][0],
+                                    "drain": drain, "gate": gate, "source": source, "bulk": bulk,
+                                    "w": float(params["w"]), "l": float(params["l"])})
+                else:
+                    index += 1
+            found.append((name, ports, devices))
+        index += 1
+    return found
+
+
+def one_cell(name):
+    cells = subckts(cell_spice(name))
+    assert len(cells) == 1
+    assert cells[0][0] == name
+    return cells[0]
+
+
+def widths(devices):
+    """Summed width per (model, gate, channel nets), the form LVS compares."""
+    total = defaultdict(float)
+    for device in devices:
+        channel = tuple(sorted((device["drain"], device["source"])))
+        total[(device["model"], device["gate"], channel)] += device["w"]
+    return {key: round(value, 4) for key, value in total.items()}
+
+
+def expected_frame(drive):
+    n, p = 0.42, 0.75
+    rows = [
+        (PFET, "CLK", ("VPWR", "sy"), p),
+        (PFET, "CLK", ("VPWR", "sy_n"), p),
+        (PFET, "sy_n", ("VPWR", "sy"), p),
+        (PFET, "sy", ("VPWR", "sy_n"), p),
+        (NFET, "sy_n", ("dy", "sy"), n),
+        (NFET, "sy", ("dy_n", "sy_n"), n),
+        (NFET, "VPWR", ("dy", "dy_n"), n),
+        (NFET, "CLK", ("VGND", "f"), 2 * n),
+        (PFET, "sy", ("VPWR", "Y"), drive * p),
+        (NFET, "sy", ("VGND", "Y"), drive * n),
+        (PFET, "sy_n", ("VPWR", "Y_N"), drive * p),
+        (NFET, "sy_n", ("VGND", "Y_N"), drive * n),
+    ]
+    return {(model, gate, channel): round(width, 4) for model, gate, channel, width in rows}
+
+
+def expected_dpdn(dpdn):
+    total = defaultdict(float)
+    for gate, upper, lower in dpdn:
+        total[(NFET, gate, tuple(sorted((upper, lower))))] += 0.42
+    return {key: round(value, 4) for key, value in total.items()}
+
+
+def merged(*tables):
+    total = defaultdict(float)
+    for table in tables:
+        for key, value in table.items():
+            total[key] += value
+    return {key: round(value, 4) for key, value in total.items()}
+
+
+# ============================================================================
+# Ports and devices
+# ============================================================================
+
+def test_buf_ports():
+    _, ports, _ = one_cell("zisabl_buf_1")
+    assert ports == "A A_N CLK VGND VNB VPB VPWR Y Y_N".split()
+
+
+def test_and2_ports():
+    _, ports, _ = one_cell("zisabl_and2_1")
+    assert ports == "A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N".split()
+
+
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_buf_devices(drive):
+    _, _, devices = one_cell(f"zisabl_buf_{drive}")
+    assert widths(devices) == merged(expected_frame(drive), expected_dpdn(buf.DPDN))
+
+
+def test_and2_devices():
+    _, _, devices = one_cell("zisabl_and2_1")
+    assert widths(devices) == merged(expected_frame(1), expected_dpdn(and2.DPDN))
+    assert len(devices) == 12 + len(and2.DPDN)
+
+
+@pytest.mark.parametrize("name", ["zisabl_buf_1", "zisabl_and2_4"])
+def test_models_bodies_and_length(name):
+    _, _, devices = one_cell(name)
+    for device in devices:
+        assert device["model"] in (NFET, PFET)
+        assert device["bulk"] == ("VNB" if device["model"] == NFET else "VPB")
+        assert device["l"] == 0.15
+
+
+def test_buf_dpdn_as_given():
+    assert buf.DPDN == [("A", "dy", "f"), ("A_N", "dy_n", "f")]
+    assert buf.INPUTS == {"A": "A_N"}
+
+
+def conducts(dpdn, inputs, code, start):
+    """Nets reached from start through DPDN devices on at code."""
+    on = {true if code[true] else complement for true, complement in inputs.items()}
+    reached, changed = {start}, True
+    while changed:
+        changed = False
+        for gate, upper, lower in dpdn:
+            if gate in on and (upper in reached) != (lower in reached):
+                reached |= {upper, lower}
+                changed = True
+    return reached
+
+
+@pytest.mark.parametrize("cell", [buf, and2])
+def test_dpdn_function(cell):
+    for bits in itertools.product((0, 1), repeat=len(cell.INPUTS)):
+        code = dict(zip(cell.INPUTS, bits))
+        from_f = conducts(cell.DPDN, cell.INPUTS, code, "f")
+        assert ("dy" in from_f) == cell.function(**code)
+        assert ("dy_n" in from_f) == (not cell.function(**code))
+
+
+def test_unknown_dpdn_net_still_netlists():
+    dpdn = [("A", "dy", "nowhere"), ("C", "dy_n", "f")]
+    (name, ports, devices), = subckts(spice("zisabl_broken_1", {"A": "A_N"}, dpdn, 1))
+    assert name == "zisabl_broken_1"
+    assert ports == "A A_N CLK VGND VNB VPB VPWR Y Y_N".split()
+    nets = {(device["gate"], device["drain"], device["source"]) for device in devices}
+    assert ("A", "dy", "nowhere") in nets
+    assert ("C", "dy_n", "f") in nets
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def test_cli_writes_each_cell(tmp_path):
+    assert main(["--out", str(tmp_path), "zisabl_buf_1", "zisabl_and2_1"]) == 0
+    for name in ("zisabl_buf_1", "zisabl_and2_1"):
+        cells = subckts((tmp_path / f"{name}.spice").read_text())
+        assert [cell[0] for cell in cells] == [name]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("zisabl_nokit_1", "no SABL cell 'nokit'"),
+    ("and2", "not a cell name"),
+    ("zisabl_and2_3", "drive 3 is not one of 1, 2, 4"),
+    ("zisabl_sabl_1", "no SABL cell 'sabl'"),
+])
+def test_cli_unknown_cell_fails(tmp_path, capsys, name, message):
+    assert main(["--out", str(tmp_path), "zisabl_buf_1", name]) == 2
+    error = capsys.readouterr().err
+    assert name in error and message in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_parse_cell_rejects_garbled_name():
+    with pytest.raises(NetlistError):
+        parse_cell("zisabl_And2_1")
+
+
+# ============================================================================
+# Trial stimulus and measurements
+# ============================================================================
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_code_order_holds_every_triple(count):
+    order = trials.code_order(count)
+    assert len(order) == trials.CYCLES + trials.WARMUP
+    triples = {tuple(order[index - 2:index + 1]) for index in range(trials.WARMUP, len(order))}
+    assert triples == set(itertools.product(range(count), repeat=3))
+
+
+def test_code_order_refuses_other_lengths():
+    with pytest.raises(trials.TrialError):
+        trials.code_order(3)
+
+
+def test_integrate_ramp_with_inner_window():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert trials.integrate(times, values, 0.5, 2.5) == pytest.approx(3.0)
+    with pytest.raises(trials.TrialError):
+        trials.integrate(times, values, 0.5, 3.5)
+
+
+def test_deviation_either_order():
+    assert trials.deviation([40.0, 39.0, 41.0]) == pytest.approx(2 / 41)
+    assert trials.deviation([41.0, 39.0, 40.0]) == pytest.approx(2 / 41)
+    with pytest.raises(trials.TrialError):
+        trials.deviation([])
+    with pytest.raises(trials.TrialError):
+        trials.deviation([1.0, 0.0])
+
+
+def candidate(label, devices, deviations):
+    return [trials.Trial("and2", label, "", and2.INPUTS, [("A", "dy", "f")] * devices, and2.function,
+                         corner, energies=[1.0, 1.0 - deviation / 100])
+            for corner, deviation in zip(trials.CORNERS, deviations)]
+
+
+def test_choose_at_and_past_the_bound():
+    assert trials.choose(candidate("X", 6, [2.4, 2.4])) == "X"
+    assert trials.choose(candidate("X", 6, [2.4, 2.41])) is None
+    assert trials.choose(candidate("X", 6, [2.41, 1.0])) is None
+
+
+def test_choose_fewest_devices_either_order():
+    small, large = candidate("S", 5, [2.3, 2.2]), candidate("L", 7, [1.0, 1.0])
+    assert trials.choose(small + large) == "S"
+    assert trials.choose(large + small) == "S"
+
+
+def test_choose_needs_both_corners():
+    assert trials.choose(candidate("X", 6, [1.0, 1.0])[:1]) is None
+
+
+def test_read_waves_rejects_garbled_and_missing(tmp_path):
+    with pytest.raises(trials.TrialError, match="not a number"):
+        trials.read_waves(CASES / "trial_garbled.dat")
+    with pytest.raises(trials.TrialError, match="fields"):
+        trials.read_waves(CASES / "trial_short_row.dat")
+    with pytest.raises(trials.TrialError, match="no simulation output"):
+        trials.read_waves(tmp_path / "missing.dat")
+
+
+def ideal_outputs(trial, wrong_cycle=None):
+    codes = trials.legal_codes(trial.inputs)
+    order = trials.code_order(len(codes))
+    waves = {"time": [0.0], "v(y)": [0.0], "v(y_n)": [0.0]}
+    for cycle, index in enumerate(order):
+        high = trial.function(**codes[index]) != (cycle == wrong_cycle)
+        start = trials.rise_time(cycle)
+        for time, on in ((start + 0.2e-9, False), (start + 0.3e-9, True),
+                         (start + 1.1e-9, True), (start + 1.2e-9, False)):
+            waves["time"].append(time)
+            waves["v(y)"].append(trial.vdd if on and high else 0.0)
+            waves["v(y_n)"].append(trial.vdd if on and not high else 0.0)
+    waves["time"].append(trials.rise_time(len(order)))
+    waves["v(y)"].append(0.0)
+    waves["v(y_n)"].append(0.0)
+    return waves, order, codes
+
+
+def test_check_logic_catches_a_wrong_cycle():
+    trial = trials.Trial("and2", "E", "", and2.INPUTS, and2.DPDN, and2.function, "tt")
+    waves, order, codes = ideal_outputs(trial)
+    trials.check_logic(trial, waves, order, codes)
+    waves, order, codes = ideal_outputs(trial, wrong_cycle=40)
+    with pytest.raises(trials.TrialError, match="cycle 40"):
+        trials.check_logic(trial, waves, order, codes)
+
+
+def test_deck_names_its_generator_and_load():
+    trial = trials.Trial("buf", "", "buf DPDN", buf.INPUTS, buf.DPDN, buf.function, "ss")
+    text = trials.deck(trial)
+    assert text.splitlines()[1].startswith(f"* {trials.GENERATED}")
+    assert "sky130.lib.spice\" ss" in text
+    assert ".temp 100" in text
+    assert "cy y 0 5f" in text and "cy_n y_n 0 5f" in text
+    assert "vvpwr vpwr 0 1.6" in text

@@ -1,0 +1,67 @@
+# ============================================================================
+# zisabl/build.py   build cell layouts and abstracts from sticks
+# ============================================================================
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+from zisabl import ROOT
+from zisabl.config import ConfigError, Rules, load_spec
+from zisabl.layout import build, write_gds
+from zisabl.lef import write_lef
+from zisabl.sticks import StickError, parse
+
+CELL_NAME = re.compile(r"^zisabl_([a-z0-9]+)_([124])$")
+
+
+def stick_path(cell):
+    match = CELL_NAME.match(cell)
+    if not match:
+        raise StickError(f"{cell}: not a cell name of the form zisabl_FUNCTION_DRIVE")
+    function, drive = match.groups()
+    if drive != "1":
+        raise StickError(f"{cell}: only drive 1 has sticks so far")
+    return ROOT / "zisabl" / "cells" / f"{function}.stick"
+
+
+def build_cell(cell, out, spec, rules):
+    stick = parse(stick_path(cell), tracks=len(spec.tracks))
+    layout = build(stick, spec, rules)
+    layout.name = cell
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    write_gds(layout, out / "gds" / f"{cell}.gds")
+    write_lef(layout, out / "lef" / f"{cell}.lef", spec)
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zisabl.build")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+
+    start = time.process_time()
+    try:
+        spec = load_spec()
+        rules = Rules()
+        layouts = [build_cell(cell, out, spec, rules) for cell in args.cells]
+    except (ConfigError, StickError) as error:
+        print(f"zisabl.build: {error}", file=sys.stderr)
+        return 2
+
+    # problems are reported, and the cell is still written for the checks
+    for layout in layouts:
+        print(f"{layout.name}: {layout.width:.2f} x {layout.height:.2f} um")
+        for problem in layout.problems:
+            print(f"  warning: {problem}")
+    print(f"cell build (sticks to GDS and LEF): {time.process_time() - start:.2f} CPU s "
+          f"for {len(layouts)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

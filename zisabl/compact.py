@@ -1,0 +1,153 @@
+# ============================================================================
+# zisabl/compact.py   one-dimensional compaction against the rule table
+# ============================================================================
+import math
+from dataclasses import dataclass, field
+
+# internal layer pairs: rule name giving their least spacing
+SPACING = {
+    ("diff", "diff"):             "difftap.3",
+    ("poly", "poly"):             "poly.2",
+    ("diff", "poly"):             "poly.4",
+    ("licon_diff", "poly"):       "licon.11",
+    ("diff", "licon_poly"):       "licon.14",
+    ("licon_diff", "licon_diff"): "licon.2",
+    ("licon_diff", "licon_poly"): "licon.2",
+    ("licon_poly", "licon_poly"): "licon.2",
+    ("li1", "li1"):               "li.3",
+    ("mcon", "mcon"):             "ct.2",
+    ("met1", "met1"):             "m1.2",
+}
+
+# half of the same-layer spacing, kept from the cell edge so any two cells abut
+EDGE = {
+    "diff": "difftap.3",
+    "poly": "poly.2",
+    "licon_diff": "licon.2",
+    "licon_poly": "licon.2",
+    "li1": "li.3",
+    "mcon": "ct.2",
+    "met1": "m1.2",
+}
+
+# layer pairs that may touch inside one diffusion strip
+IN_STRIP = {("diff", "diff"), ("diff", "poly")}
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str | None = None
+    row: str | None = None      # diffusion row, n or p
+
+    def moved(self, dx):
+        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net, self.row)
+
+    def mirrored(self):
+        return Rect(self.layer, -self.x1, self.y0, -self.x0, self.y1, self.net, self.row)
+
+
+@dataclass
+class Element:
+    """A column of geometry placed as one piece, relative to its own x = 0."""
+    rects: list
+    strips: dict = field(default_factory=dict)   # row -> True when the row has diffusion
+    name: str = ""
+
+
+def spacing_table(rules):
+    table = {}
+    for (first, second), name in SPACING.items():
+        table[(first, second)] = rules[name]
+        table[(second, first)] = rules[name]
+    return table
+
+
+def edge_margins(rules, grid):
+    return {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
+
+
+def snap_up(value, grid):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def _needed(left, right, space):
+    """Least x offset of `right` (at 0) so it clears `left` (placed) by `space`."""
+    gap_y = max(left.y0 - right.y1, right.y0 - left.y1)
+    if gap_y >= space:
+        return -math.inf
+    reach = space if gap_y <= 0 else math.sqrt(space * space - gap_y * gap_y)
+    return left.x1 + reach - right.x0
+
+
+def _in_strip(left, right, rows):
+    key = (left.layer, right.layer)
+    if key not in IN_STRIP and key[::-1] not in IN_STRIP:
+        return False
+    diff_rows = {rect.row for rect in (left, right) if rect.layer == "diff"}
+    return bool(diff_rows) and diff_rows <= rows
+
+
+def least_offset(placed, element, table, rows=frozenset()):
+    """Least x for `element` against rectangles already placed (absolute).
+
+    `rows` holds the rows in which the two share a diffusion strip.
+    """
+    best = -math.inf
+    for left in placed:
+        for right in element.rects:
+            key = (left.layer, right.layer)
+            space = table.get(key)
+            if space is None:
+                continue
+            if rows and _in_strip(left, right, rows):
+                continue
+            # same-net met1 on one track merges into the wire
+            if (key == ("met1", "met1") and left.net is not None and left.net == right.net
+                    and min(left.y1, right.y1) > max(left.y0, right.y0)):
+                continue
+            best = max(best, _needed(left, right, space))
+    return best
+
+
+def place(elements, table, margins, grid, start=0.0):
+    """Place elements left to right from `start`, each at its least legal x.
+
+    Consecutive elements that both have diffusion in a row share a strip
+    there and may touch on the strip's layers.
+    """
+    positions = []
+    placed = []         # (element index, absolute rect)
+    last_in_row = {}
+    for index, element in enumerate(elements):
+        x = positions[-1] if positions else start
+        for rect in element.rects:
+            margin = margins.get(rect.layer)
+            if margin is not None:
+                x = max(x, margin - rect.x0)
+        for other_index, other in enumerate(elements[:index]):
+            rows = shared_rows(elements, other_index, index)
+            rects = [rect.moved(positions[other_index]) for rect in other.rects]
+            x = max(x, least_offset(rects, element, table, rows))
+        x = snap_up(x, grid)
+        positions.append(x)
+    return positions
+
+
+def shared_rows(elements, first, second):
+    """Rows in which elements `first` < `second` lie in one diffusion strip."""
+    rows = set()
+    for row in ("n", "p"):
+        if elements[first].strips.get(row) is not True:
+            continue
+        if elements[second].strips.get(row) is not True:
+            continue
+        between = [elements[k].strips.get(row) for k in range(first + 1, second)]
+        # a row with None is transparent (a twist); False breaks the strip
+        if all(state is not False for state in between):
+            rows.add(row)
+    return frozenset(rows)

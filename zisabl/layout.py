@@ -1,0 +1,414 @@
+# ============================================================================
+# zisabl/layout.py   sticks to placed geometry and GDS
+# ============================================================================
+import math
+from dataclasses import dataclass, field
+
+from zisabl.compact import (Element, Rect, edge_margins, least_offset, place,
+                            shared_rows, snap_up, spacing_table)
+from zisabl.geometry import GDS_LAYERS, GDS_PINS, CellLayout, Pin, Shape
+from zisabl.sticks import RAILS, Column, Item, Twist
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+GDS_OF = dict(GDS_LAYERS, licon_diff=GDS_LAYERS["licon"], licon_poly=GDS_LAYERS["licon"])
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Content:
+    """One side's drawing of a column, relative to x = 0."""
+    rects: list = field(default_factory=list)
+    anchors: list = field(default_factory=list)     # (net, track, x)
+    pads: dict = field(default_factory=dict)        # (net, track) -> rects dropped if the track is lone
+    rows: dict = field(default_factory=dict)        # row -> Item or None
+    problems: list = field(default_factory=list)
+
+
+class Drawer:
+    def __init__(self, spec, rules):
+        self.spec = spec
+        self.rules = rules
+        self.half_licon = rules["licon.1"] / 2
+        self.diff_half = self.half_licon + rules["licon.5c"]
+        self.gate_half = spec.gate_length / 2
+        self.pad_half_x = self.half_licon + rules["licon.8a"]
+        self.pad_half_y = self.half_licon + rules["licon.8"]
+        self.li_cap = rules["li.5"]
+        self.mcon_half = rules["ct.1"] / 2
+        self.met_half_x = self.mcon_half + rules["m1.5"]
+        self.met_half_y = self.mcon_half + rules["m1.4"]
+        self.endcap = rules["poly.8"]
+        self.bands = {"n": spec.n, "p": spec.p}
+        self.pad_rows = {"n": spec.row_a_y, "p": spec.row_b_y}
+        self.rail_y = {net: spec.rails[net]["y"] for net in ("VGND", "VPWR")}
+
+    # -----------------------------------------------------------------------
+    # Column content
+    # -----------------------------------------------------------------------
+    def track_y(self, track):
+        return self.spec.tracks[track - 1]
+
+    def _join(self, content, net, tracks, span):
+        """Stretch a li1 span to reach tracks and rails, dropping mcons on the tracks."""
+        low, high = span
+        if net in RAILS.values():
+            rail = self.rail_y[net]
+            low, high = min(low, rail), max(high, rail)
+        for track in tracks:
+            y = self.track_y(track)
+            low = min(low, y - self.mcon_half)
+            high = max(high, y + self.mcon_half)
+            pad = [Rect("mcon", -self.mcon_half, y - self.mcon_half, self.mcon_half, y + self.mcon_half, net),
+                   Rect("met1", -self.met_half_x, y - self.met_half_y, self.met_half_x, y + self.met_half_y, net)]
+            content.pads.setdefault((net, track), []).extend(pad)
+            content.anchors.append((net, track, 0.0))
+        return (low, high)
+
+    def content(self, n_item, p_item, line):
+        content = Content(rows={"n": n_item, "p": p_item})
+        spans = []                                          # (net, low, high)
+        shared = (n_item is not None and p_item is not None and n_item.kind == p_item.kind == "g"
+                  and n_item.net == p_item.net)
+
+        for row, item in (("n", n_item), ("p", p_item)):
+            if item is None:
+                continue
+            band = self.bands[row]
+            if item.kind == "c":
+                y = band.contact_y
+                content.rects.append(Rect("diff", -self.diff_half, band.diff[0], self.diff_half, band.diff[1],
+                                          item.net, row))
+                content.rects.append(Rect("licon_diff", -self.half_licon, y - self.half_licon,
+                                          self.half_licon, y + self.half_licon, item.net))
+                span = (y - self.half_licon - self.li_cap, y + self.half_licon + self.li_cap)
+                spans.append((item.net,) + self._join(content, item.net, item.tracks, span))
+                continue
+
+            content.rects.append(Rect("diff", -self.gate_half, band.diff[0], self.gate_half, band.diff[1],
+                                      None, row))
+            if shared and row == "p":
+                continue
+            pad_row = row
+            if shared:
+                tracks = n_item.tracks + p_item.tracks
+                pad_row = "n" if n_item.tracks or (not p_item.tracks and item.net != "VPWR") else "p"
+            else:
+                tracks = item.tracks
+                # a tied gate takes the pad row nearer its rail
+                if item.net in RAILS.values():
+                    pad_row = "p" if item.net == "VPWR" else "n"
+            pad_y = self.pad_rows[pad_row]
+            low = self.spec.n.diff[0] - self.endcap if (shared or row == "n") else pad_y
+            high = self.spec.p.diff[1] + self.endcap if (shared or row == "p") else pad_y
+            content.rects.append(Rect("poly", -self.gate_half, low, self.gate_half, high, item.net))
+            content.rects.append(Rect("poly", -self.pad_half_x, pad_y - self.pad_half_y,
+                                      self.pad_half_x, pad_y + self.pad_half_y, item.net))
+            content.rects.append(Rect("licon_poly", -self.half_licon, pad_y - self.half_licon,
+                                      self.half_licon, pad_y + self.half_licon, item.net))
+            span = (pad_y - self.half_licon - self.li_cap, pad_y + self.half_licon + self.li_cap)
+            spans.append((item.net,) + self._join(content, item.net, tracks, span))
+
+        # li1 of one column: same net joins, other nets must clear
+        merged = {}
+        for net, low, high in spans:
+            if net in merged:
+                low, high = min(low, merged[net][0]), max(high, merged[net][1])
+            merged[net] = (low, high)
+        space = self.rules["li.3"]
+        names = list(merged)
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                a, b = merged[first], merged[second]
+                if max(a[0], b[0]) - min(a[1], b[1]) < space - 1e-9:
+                    content.problems.append(f"line {line}: li1 of {first} and {second} clash in one column")
+        for net, (low, high) in merged.items():
+            content.rects.append(Rect("li1", -self.half_licon, low, self.half_licon, high, net))
+
+        # met1 pads of one column on neighbouring tracks
+        tracks_used = sorted({(track, net) for net, track, _ in content.anchors})
+        for (track_a, net_a), (track_b, net_b) in zip(tracks_used, tracks_used[1:]):
+            if track_a == track_b and net_a != net_b:
+                content.problems.append(f"line {line}: {net_a} and {net_b} share track {track_a} in one column")
+            if track_b - track_a == 1:
+                content.problems.append(f"line {line}: pads on neighbouring tracks {track_a} and {track_b}")
+        for rects in content.pads.values():
+            content.rects.extend(rects)
+        return content
+
+    def twist(self, twist):
+        """Exchange two nets between two tracks at the centre line."""
+        content = Content(rows={})
+        y_a, y_b = self.track_y(twist.track_a), self.track_y(twist.track_b)
+        low, high = min(y_a, y_b), max(y_a, y_b)
+        wire = self.spec.track_width / 2
+        offset = snap_up(self.met_half_x + self.rules["m1.2"] + wire, self.spec.grid)
+
+        # first net stays on met1 and steps between the tracks
+        content.rects.append(Rect("met1", -wire, low - wire, wire, high + wire, twist.first))
+        content.anchors += [(twist.first, twist.track_a, 0.0), (twist.first, twist.track_b, 0.0)]
+
+        # second net passes under it on li1
+        for x, track in ((-offset, twist.track_b), (offset, twist.track_a)):
+            y = self.track_y(track)
+            content.rects.append(Rect("mcon", x - self.mcon_half, y - self.mcon_half,
+                                      x + self.mcon_half, y + self.mcon_half, twist.second))
+            content.rects.append(Rect("met1", x - self.met_half_x, y - self.met_half_y,
+                                      x + self.met_half_x, y + self.met_half_y, twist.second))
+            content.anchors.append((twist.second, track, x))
+        y_b_li = self.track_y(twist.track_b)
+        y_a_li = self.track_y(twist.track_a)
+        content.rects.append(Rect("li1", -offset - self.half_licon, min(y_a_li, y_b_li) - self.half_licon,
+                                  -offset + self.half_licon, max(y_a_li, y_b_li) + self.half_licon,
+                                  twist.second))
+        content.rects.append(Rect("li1", -offset - self.half_licon, y_a_li - self.half_licon,
+                                  offset + self.half_licon, y_a_li + self.half_licon, twist.second))
+        return content
+
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+@dataclass
+class Placed:
+    x: float
+    content: Content
+    mirrored: bool = False
+
+    def rects(self):
+        for rect in self.content.rects:
+            yield (rect.mirrored() if self.mirrored else rect).moved(self.x)
+
+    def anchors(self):
+        for net, track, dx in self.content.anchors:
+            yield net, track, self.x + (-dx if self.mirrored else dx)
+
+
+def _strip_state(left, right):
+    """A half column's row is part of a strip only where both sides draw it."""
+    states = {}
+    for row in ("n", "p"):
+        states[row] = left.rows.get(row) is not None and right.rows.get(row) is not None
+    return states
+
+
+def build(stick, spec, rules):
+    """Compact a stick into a CellLayout; problems found go into layout.problems."""
+    drawer = Drawer(spec, rules)
+    table = spacing_table(rules)
+    margins = edge_margins(rules, spec.grid)
+    problems = []
+
+    # half columns: left and right drawings
+    halves = []
+    for column in stick.half:
+        left_n, left_p = (column.n, column.p) if column.side in ("both", "left") else (None, None)
+        if column.side == "both":
+            right_n = column.n.renamed(stick.pairs) if column.n else None
+            right_p = column.p.renamed(stick.pairs) if column.p else None
+        elif column.side == "right":
+            right_n, right_p = column.n, column.p
+        else:
+            right_n = right_p = None
+        left = drawer.content(left_n, left_p, column.line)
+        right = drawer.content(right_n, right_p, column.line)
+        problems += left.problems + right.problems
+        union = left.rects + [rect.mirrored() for rect in right.rects]
+        halves.append((left, right, Element(union, _strip_state(left, right), f"line {column.line}")))
+
+    centre = []
+    for element in stick.centre:
+        if isinstance(element, Twist):
+            content = drawer.twist(element)
+            centre.append((content, Element(content.rects, {"n": None, "p": None}, f"line {element.line}")))
+        else:
+            content = drawer.content(element.n, element.p, element.line)
+            problems += content.problems
+            strips = {row: content.rows[row] is not None for row in ("n", "p")}
+            centre.append((content, Element(content.rects, strips, f"line {element.line}")))
+
+    # left half and centre, left to right
+    elements = [entry[2] for entry in halves] + [entry[1] for entry in centre]
+    positions = place(elements, table, margins, spec.grid)
+
+    # right half is the mirror image about the centre line x = c
+    mirrored = [Element([rect.mirrored() for rect in element.rects], element.strips, element.name)
+                for element in reversed([entry[2] for entry in halves])]
+    sequence = elements + mirrored
+    half_x = positions[:len(halves)]
+    centre_line = 0.0
+    for offset, element in enumerate(mirrored):
+        index = len(elements) + offset
+        own_x = half_x[len(halves) - 1 - offset]
+        for other_index in range(len(elements)):
+            rows = shared_rows(sequence, other_index, index)
+            rects = [rect.moved(positions[other_index]) for rect in elements[other_index].rects]
+            needed = least_offset(rects, element, table, rows)
+            centre_line = max(centre_line, (needed + own_x) / 2)
+    extent = max((rect.x1 + x for element, x in zip(elements, positions) for rect in element.rects),
+                 default=0.0)
+    centre_line = max(centre_line, extent / 2)
+    pitch = spec.site_width
+    width = math.ceil(round(2 * centre_line / pitch, 6)) * pitch
+    width = round(width, 4)
+    centre_line = width / 2
+
+    placed = [Placed(x, left) for (left, _, _), x in zip(halves, half_x)]
+    placed += [Placed(x, content) for (content, _), x in zip(centre, positions[len(halves):])]
+    placed += [Placed(round(width - x, 4), right, mirrored=True)
+               for (_, right, _), x in reversed(list(zip(halves, half_x)))]
+
+    layout = CellLayout(name=stick.cell, width=width, height=spec.height, ports=list(stick.ports))
+    layout.problems = problems
+    _draw(layout, placed, drawer, stick, spec)
+    return layout
+
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+def _draw(layout, placed, drawer, stick, spec):
+    shapes = layout.shapes
+    problems = layout.problems
+
+    # wires, and lone pads dropped
+    anchors = {}
+    for item in placed:
+        for net, track, x in item.anchors():
+            anchors.setdefault((net, track), []).append(x)
+    lone = {key for key, xs in anchors.items() if len(xs) < 2}
+    pad_ids = set()
+    for item in placed:
+        for key, rects in item.content.pads.items():
+            if key in lone:
+                pad_ids.update(id(rect) for rect in rects)
+
+    for item in placed:
+        for rect in item.content.rects:
+            if id(rect) in pad_ids or rect.layer == "diff":
+                continue
+            moved = (rect.mirrored() if item.mirrored else rect).moved(item.x)
+            layer = "licon" if moved.layer.startswith("licon") else moved.layer
+            shapes.append(Shape(layer, moved.x0, moved.y0, moved.x1, moved.y1, moved.net))
+
+    wire = spec.track_width / 2
+    for (net, track), xs in anchors.items():
+        if (net, track) in lone:
+            continue
+        y = spec.tracks[track - 1]
+        shapes.append(Shape("met1", min(xs), y - wire, max(xs), y + wire, net))
+
+    # diffusion strips per row, in x order
+    for row in ("n", "p"):
+        band = drawer.bands[row]
+        columns = [(item.x, item.content.rows[row]) for item in placed if row in item.content.rows]
+        strip = []
+        for x, entry in columns + [(math.inf, None)]:
+            if entry is not None:
+                strip.append((x, entry))
+                continue
+            if strip:
+                if strip[0][1].kind != "c" or strip[-1][1].kind != "c":
+                    problems.append(f"{row} strip at x = {strip[0][0]:.3f} does not end on contacts")
+                shapes.append(Shape("diff", strip[0][0] - drawer.diff_half, band.diff[0],
+                                    strip[-1][0] + drawer.diff_half, band.diff[1], None))
+                for (x_a, a), (x_b, b) in zip(strip, strip[1:]):
+                    if a.kind == b.kind == "c":
+                        problems.append(f"{row} strip: two contacts side by side at x = {x_a:.3f}")
+            strip = []
+
+    _check_spacing(shapes, problems, drawer.rules)
+
+    # rails, wells and implants
+    width = layout.width
+    for net in ("VGND", "VPWR"):
+        rail = spec.rails[net]
+        y = rail["y"]
+        shapes.append(Shape("met1", 0.0, y - rail["met1_width"] / 2, width, y + rail["met1_width"] / 2, net))
+        shapes.append(Shape("li1", 0.0, y - rail["li1_width"] / 2, width, y + rail["li1_width"] / 2, net))
+        x = spec.first_column
+        while x + drawer.mcon_half <= width:
+            shapes.append(Shape("mcon", x - drawer.mcon_half, y - drawer.mcon_half,
+                                x + drawer.mcon_half, y + drawer.mcon_half, net))
+            x += spec.column_pitch
+    overhang = spec.nwell_overhang
+    shapes.append(Shape("nwell", -overhang, spec.nwell[0], width + overhang, spec.nwell[1], "VPB"))
+    shapes.append(Shape("nsdm", 0.0, spec.nsdm[0], width, spec.nsdm[1]))
+    shapes.append(Shape("psdm", 0.0, spec.psdm[0], width, spec.psdm[1]))
+    shapes.append(Shape("lvtn", 0.0, spec.lvtn[0], width, spec.lvtn[1]))
+    shapes.append(Shape("npc", 0.0, spec.npc[0], width, spec.npc[1]))
+    shapes.append(Shape("prbnd", 0.0, 0.0, width, spec.height))
+
+    # pins
+    outputs = set(stick.outputs)
+    for port in stick.ports:
+        if port in SUPPLIES:
+            continue
+        ports = tuple((shape.layer, shape.rect) for shape in shapes
+                      if shape.net == port and shape.layer in ("li1", "met1"))
+        li = [shape for shape in shapes if shape.net == port and shape.layer == "li1"]
+        if not li:
+            problems.append(f"pin {port} has no li1")
+            continue
+        biggest = max(li, key=lambda shape: (shape.y1 - shape.y0) * (shape.x1 - shape.x0))
+        label = ("li1", round((biggest.x0 + biggest.x1) / 2, 3), round((biggest.y0 + biggest.y1) / 2, 3))
+        direction = "OUTPUT" if port in outputs else "INPUT"
+        layout.pins.append(Pin(port, direction, "SIGNAL", ports, label))
+    label_x = spec.first_column
+    for net, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
+        rail = spec.rails[net]
+        y = rail["y"]
+        rect = (0.0, y - rail["met1_width"] / 2, width, y + rail["met1_width"] / 2)
+        layout.pins.append(Pin(net, "INOUT", use, (("met1", rect),), ("met1", label_x, y), abutment=True))
+    layout.pins.append(Pin("VPB", "INOUT", "POWER",
+                           (("nwell", (-overhang, spec.nwell[0], width + overhang, spec.nwell[1])),),
+                           ("nwell", label_x, spec.height)))
+    layout.pins.append(Pin("VNB", "INOUT", "GROUND",
+                           (("pwell", (0.0, 0.0, width, spec.nwell[0])),),
+                           ("pwell", label_x, 0.0)))
+
+
+def _check_spacing(shapes, problems, rules):
+    """Report touching or too-close wiring of different nets."""
+    for layer, rule in (("li1", "li.3"), ("met1", "m1.2")):
+        space = rules[rule] - 1e-9
+        pieces = [shape for shape in shapes if shape.layer == layer]
+        for i, a in enumerate(pieces):
+            for b in pieces[i + 1:]:
+                if a.net == b.net:
+                    continue
+                gap_x = max(a.x0 - b.x1, b.x0 - a.x1)
+                gap_y = max(a.y0 - b.y1, b.y0 - a.y1)
+                if gap_x <= 0 and gap_y <= 0:
+                    problems.append(f"{layer} short between {a.net} and {b.net} near x = {a.x0:.3f}")
+                elif math.hypot(max(gap_x, 0), max(gap_y, 0)) < space:
+                    problems.append(f"{layer} of {a.net} and {b.net} too close near x = {a.x0:.3f}")
+
+
+# ---------------------------------------------------------------------------
+# GDS
+# ---------------------------------------------------------------------------
+def write_gds(layout, path):
+    import gdstk
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(layout.name)
+    for shape in layout.shapes:
+        layer, datatype = GDS_OF[shape.layer]
+        cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), layer=layer, datatype=datatype))
+    half = 0.085
+    for pin in layout.pins:
+        layer_name, x, y = pin.label
+        label_layer, label_type = GDS_PINS[layer_name]["label"]
+        cell.add(gdstk.Label(pin.name, (x, y), layer=label_layer, texttype=label_type))
+        pin_layer, pin_type = GDS_PINS[layer_name]["pin"]
+        if layer_name in ("nwell", "pwell"):
+            cell.add(gdstk.rectangle((x - half, y - half), (x + half, y + half),
+                                     layer=pin_layer, datatype=pin_type))
+            continue
+        for port_layer, rect in pin.ports:
+            port_pin = GDS_PINS[port_layer]["pin"]
+            cell.add(gdstk.rectangle(rect[:2], rect[2:], layer=port_pin[0], datatype=port_pin[1]))
+    library.write_gds(str(path))

@@ -1,0 +1,66 @@
+# zisabl
+
+zisabl generates a library of sense-amplifier-based logic (SABL) cells for the SkyWater SKY130 process. Every combinational cell is a dual-rail precharge gate in which exactly one output rail rises in each evaluation, so the energy drawn in a cycle is nearly independent of the data. The cells are row cells on the site unithd (2.72 um high) with the supply pins VPWR, VGND, VPB and VNB. They can be placed in ordinary sky130_fd_sc_hd rows beside the PDK's own cells.
+
+Each cell is built from two sources written apart from each other: an Hdl21 module for the schematic and a stick diagram for the layout. LVS in sign-off holds the two together.
+
+## 1. Requirements
+
+The tools below must be installed on the machine. They are not part of this repository.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 (`python3.11`) | the virtual environment .venv |
+| signoff (/usr/local/bin/signoff) | sign-off of the library |
+| Magic | .mag views and sign-off |
+| Netgen | sign-off |
+| KLayout | sign-off |
+| ngspice | trials, characterisation and sign-off |
+| sky130A PDK | models, rule decks and the Magic technology, read from $PDK_ROOT/sky130A |
+
+PDK_ROOT must be set in the environment, because the PDK's Magic start-up file reads it from there.
+
+## 2. Building and testing
+
+The library is built and signed off with two commands:
+
+```
+make
+make test
+```
+
+`make` creates .venv with hdl21 7.0.0, sky130-hdl21 7.0.0 and gdstk, and builds every cell listed in the Makefile's CELLS into build/. `make test` runs the unit tests and then `signoff run signoff/zisabl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+If Hdl21 ever fails to install, the netlists are written as plain Python that emits SPICE.
+
+`make` writes the views below for each cell (CELL).
+
+| View | File |
+|---|---|
+| Schematic | build/schematic/CELL.spice |
+| Layout | build/gds/CELL.gds |
+| Abstract | build/lef/CELL.lef |
+| Magic view | build/mag/CELL.mag |
+
+The abstracts in lef/ are committed, and `make views` copies fresh ones over them.
+
+CI runs `bash .ci/run` from a fresh clone. It installs the Debian packages it needs, runs `make venv`, `make all` and `make test`, prints the CPU time of each step and ends by printing signoff/pending.
+
+## 3. Repository layout
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| zisabl/ | the package: specification loader, stick parser, compactor, layout and LEF writers, trials |
+| zisabl/cells/ | each cell's schematic (NAME.py) and stick diagram (NAME.stick) side by side |
+| spec/zisabl.toml | the physical specification of the row |
+| rules/sky130.toml | the design-rule table used by the compactor |
+| lef/ | committed LEF abstracts |
+| signoff/ | sign-off configuration, limits and the pending list |
+| tests/ | unit tests, with cases/, fixtures/ and faults/ |
+| doc/ | design documents in reStructuredText |
+| magic/ | the Magic script that writes .mag views from GDS |
+| trials/ | schematic-level trial decks, run with `make trials` |
+| Makefile | build, test and sign-off targets |
+| .ci/run | the CI script |
