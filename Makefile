@@ -7,6 +7,7 @@ PY      := $(VENV)/bin/python
 BUILD   := build
 MAGIC   ?= magic
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SOURCES := $(wildcard zisabl/*.py zisabl/cells/*.py zisabl/cells/*.stick) \
@@ -22,7 +23,7 @@ all: schematics layouts mags
 venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
-	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
+	python3.11 -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@

@@ -68,7 +68,7 @@ def widths(devices):
 
 
 def expected_frame(drive):
-    n, p = 0.42, 0.75
+    n, p = 0.42, 0.73
     rows = [
         (PFET, "CLK", ("VPWR", "sy"), p),
         (PFET, "CLK", ("VPWR", "sy_n"), p),

@@ -27,7 +27,11 @@ def stick_path(cell):
 
 
 def build_cell(cell, out, spec, rules):
-    stick = parse(stick_path(cell), tracks=len(spec.tracks))
+    try:
+        stick = parse(stick_path(cell), tracks=len(spec.tracks))
+    except StickError as error:
+        message = str(error)
+        raise StickError(message if message.startswith(cell) else f"{cell}: {message}") from None
     layout = build(stick, spec, rules)
     layout.name = cell
     (out / "gds").mkdir(parents=True, exist_ok=True)

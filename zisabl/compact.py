@@ -33,6 +33,12 @@ EDGE = {
 # layer pairs that may touch inside one diffusion strip
 IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 
+LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"}
+
+
+class CompactError(Exception):
+    pass
+
 
 @dataclass(frozen=True)
 class Rect:
@@ -114,16 +120,28 @@ def least_offset(placed, element, table, rows=frozenset()):
     return best
 
 
-def place(elements, table, margins, grid, start=0.0):
+def _validate(elements):
+    for element in elements:
+        for rect in element.rects:
+            if rect.layer not in LAYERS:
+                raise CompactError(f"{element.name}: unknown layer '{rect.layer}'")
+            if not (rect.x0 < rect.x1 and rect.y0 < rect.y1):
+                raise CompactError(f"{element.name}: empty rectangle on {rect.layer}")
+
+
+def place(elements, table, margins, grid, start=0.0, fixed=()):
     """Place elements left to right from `start`, each at its least legal x.
 
-    Consecutive elements that both have diffusion in a row share a strip
-    there and may touch on the strip's layers.
+    The first elements may already have `fixed` positions. Consecutive
+    elements that both have diffusion in a row share a strip there and may
+    touch on the strip's layers. Returns the positions of all elements.
     """
-    positions = []
+    _validate(elements)
+    positions = list(fixed)
     placed = []         # (element index, absolute rect)
     last_in_row = {}
-    for index, element in enumerate(elements):
+    for index in range(len(positions), len(elements)):
+        element = elements[index]
         x = positions[-1] if positions else start
         for rect in element.rects:
             margin = margins.get(rect.layer)
@@ -151,3 +169,25 @@ def shared_rows(elements, first, second):
         if all(state is not False for state in between):
             rows.add(row)
     return frozenset(rows)
+
+
+def violations(elements, positions, table, margins=None):
+    """Pairs of placed rectangles closer than their rule, as text."""
+    _validate(elements)
+    found = []
+    for second in range(len(elements)):
+        for rect in elements[second].rects:
+            margin = (margins or {}).get(rect.layer)
+            if margin is not None and rect.x0 + positions[second] < margin - 1e-9:
+                found.append(f"{elements[second].name}: {rect.layer} within {margin} of the edge")
+        for first in range(second):
+            rows = shared_rows(elements, first, second)
+            for left in elements[first].rects:
+                left = left.moved(positions[first])
+                for right in elements[second].rects:
+                    right = right.moved(positions[second])
+                    if least_offset([left], Element([right.moved(-positions[second])]), table, rows) \
+                            > positions[second] + 1e-9:
+                        found.append(f"{elements[first].name} {left.layer} to "
+                                     f"{elements[second].name} {right.layer}")
+    return found

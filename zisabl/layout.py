@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from zisabl.compact import (Element, Rect, edge_margins, least_offset, place,
-                            shared_rows, snap_up, spacing_table)
+                            shared_rows, snap_up, spacing_table, violations)
 from zisabl.geometry import GDS_LAYERS, GDS_PINS, CellLayout, Pin, Shape
 from zisabl.sticks import RAILS, Column, Item, Twist
 
@@ -204,12 +204,14 @@ def build(stick, spec, rules):
     # half columns: left and right drawings
     halves = []
     for column in stick.half:
-        left_n, left_p = (column.n, column.p) if column.side in ("both", "left") else (None, None)
+        left_n, left_p = (column.n, column.p) if column.side != "right" else (None, None)
         if column.side == "both":
             right_n = column.n.renamed(stick.pairs) if column.n else None
             right_p = column.p.renamed(stick.pairs) if column.p else None
         elif column.side == "right":
             right_n, right_p = column.n, column.p
+        elif column.side == "split":
+            right_n, right_p = column.right_n, column.right_p
         else:
             right_n = right_p = None
         left = drawer.content(left_n, left_p, column.line)
@@ -255,10 +257,38 @@ def build(stick, spec, rules):
     width = round(width, 4)
     centre_line = width / 2
 
+    # tail columns follow the right half, one-sided
+    tail = []
+    for column in stick.tail:
+        content = drawer.content(column.n, column.p, column.line)
+        problems += content.problems
+        strips = {row: content.rows[row] is not None for row in ("n", "p")}
+        tail.append((content, Element(content.rects, strips, f"line {column.line}")))
+    final = positions + [round(2 * centre_line - x, 4) for x in reversed(half_x)]
+    if tail:
+        sequence = sequence + [entry[1] for entry in tail]
+        start = max(final, default=0.0)
+        tail_x = place(sequence, table, margins, spec.grid, start, fixed=final)[len(final):]
+        final = final + tail_x
+        extent = max(rect.x1 + x for (content, element), x in zip(tail, tail_x) for rect in element.rects)
+        width = round(math.ceil(round((extent + margins["diff"]) / pitch, 6)) * pitch, 4)
+        width = max(width, round(2 * centre_line, 4))
+    else:
+        tail_x = []
+
+    # the placement is checked again whole, right half included
+    problems += [f"spacing: {text}" for text in violations(sequence, final, table, margins)]
+    for element, x in zip(sequence, final):
+        for rect in element.rects:
+            margin = margins.get(rect.layer)
+            if margin is not None and rect.x1 + x > width - margin + 1e-9:
+                problems.append(f"spacing: {element.name} {rect.layer} within {margin} of the right edge")
+
     placed = [Placed(x, left) for (left, _, _), x in zip(halves, half_x)]
     placed += [Placed(x, content) for (content, _), x in zip(centre, positions[len(halves):])]
-    placed += [Placed(round(width - x, 4), right, mirrored=True)
+    placed += [Placed(round(2 * centre_line - x, 4), right, mirrored=True)
                for (_, right, _), x in reversed(list(zip(halves, half_x)))]
+    placed += [Placed(x, content) for (content, _), x in zip(tail, tail_x)]
 
     layout = CellLayout(name=stick.cell, width=width, height=spec.height, ports=list(stick.ports))
     layout.problems = problems
@@ -315,7 +345,7 @@ def _draw(layout, placed, drawer, stick, spec):
                 shapes.append(Shape("diff", strip[0][0] - drawer.diff_half, band.diff[0],
                                     strip[-1][0] + drawer.diff_half, band.diff[1], None))
                 for (x_a, a), (x_b, b) in zip(strip, strip[1:]):
-                    if a.kind == b.kind == "c":
+                    if a.kind == b.kind == "c" and a.net != b.net:
                         problems.append(f"{row} strip: two contacts side by side at x = {x_a:.3f}")
             strip = []
 

@@ -6,10 +6,14 @@ from dataclasses import dataclass
 import hdl21 as h
 import sky130_hdl21
 
-NFET = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
-FINGER = {"n": 0.42, "p": 0.75}
-LENGTH = 0.15
+from zisabl.config import load_spec
+
+# finger widths are the heights of the spec's diffusion bands
+_SPEC = load_spec()
+NFET = _SPEC.n.device
+PFET = _SPEC.p.device
+FINGER = {"n": _SPEC.n.width, "p": _SPEC.p.width}
+LENGTH = _SPEC.gate_length
 DRIVES = (1, 2, 4)
 
 CONTROL = ("CLK", "VGND", "VNB", "VPB", "VPWR")

@@ -26,11 +26,10 @@ class Item:
 class Column:
     n: Item | None
     p: Item | None
-    side: str = "both"      # both halves, or one side only
+    side: str = "both"      # both, left, right, or split (left items, then right ones)
     line: int = 0
-
-    def rows(self):
-        return {"n": self.n, "p": self.p}
+    right_n: Item | None = None
+    right_p: Item | None = None
 
 
 @dataclass(frozen=True)
@@ -52,6 +51,7 @@ class Stick:
     pairs: dict = field(default_factory=dict)
     half: list = field(default_factory=list)
     centre: list = field(default_factory=list)
+    tail: list = field(default_factory=list)
 
     def complement(self, net):
         return self.pairs.get(net, net)
@@ -95,11 +95,13 @@ def parse(path, tracks=6):
     stick = Stick(path=path)
     section = "half"
 
+    last_line = 0
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
         keyword, arguments = words[0], words[1:]
+        previous_line, last_line = last_line, number
 
         if keyword == "cell":
             if len(arguments) != 1:
@@ -123,7 +125,7 @@ def parse(path, tracks=6):
             first, second = arguments
             stick.pairs[first] = second
             stick.pairs[second] = first
-        elif keyword in ("half", "centre"):
+        elif keyword in ("half", "centre", "tail"):
             if arguments:
                 _fail(path, number, f"{keyword} takes no arguments, found", arguments[0])
             section = keyword
@@ -131,12 +133,17 @@ def parse(path, tracks=6):
             if len(arguments) != 2:
                 _fail(path, number, "a column has an n item and a p item, found", raw.strip())
             side = "both" if keyword == "col" else keyword
-            if section == "centre" and side != "both":
-                _fail(path, number, "centre columns are one-sided already, found", keyword)
+            if section != "half" and side != "both":
+                _fail(path, number, f"{section} columns are one-sided already, found", keyword)
             n_item = _item(path, number, arguments[0], stick, "n", tracks)
             p_item = _item(path, number, arguments[1], stick, "p", tracks)
-            column = Column(n_item, p_item, side, number)
-            (stick.half if section == "half" else stick.centre).append(column)
+            previous = stick.half[-1] if stick.half else None
+            if side == "right" and previous is not None and previous.side == "left" \
+                    and previous.line == previous_line:
+                # a right line straight after a left line shares its column
+                stick.half[-1] = Column(previous.n, previous.p, "split", previous.line, n_item, p_item)
+            else:
+                getattr(stick, section).append(Column(n_item, p_item, side, number))
         elif keyword == "twist":
             if section != "centre":
                 _fail(path, number, "a twist belongs to the centre section, found", keyword)
@@ -160,6 +167,6 @@ def parse(path, tracks=6):
         raise StickError(f"{path}: no cell statement")
     if not stick.ports:
         raise StickError(f"{path}: no ports statement")
-    if not stick.half and not stick.centre:
+    if not stick.half and not stick.centre and not stick.tail:
         raise StickError(f"{path}: no columns")
     return stick

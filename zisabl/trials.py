@@ -164,7 +164,8 @@ def deck(trial):
     probes = " ".join(["v(clk)", "v(y)", "v(y_n)", "i(vvpwr)"]
                       + [f"i(vq_{rail.lower()})" for rail in rail_names])
     lines = [
-        f"* zisabl schematic trial {trial.cell} {trial.label} ({trial.description}) at {trial.corner}",
+        f"* zisabl schematic trial {' '.join(filter(None, (trial.cell, trial.label)))} "
+        f"({trial.description}) at {trial.corner}",
         f"* {GENERATED}. Run with ngspice in this folder.",
         f".lib \"{MODELS}\" {trial.corner}",
         f".temp {temperature}",
@@ -355,6 +356,9 @@ def trials():
     return found
 
 
+# ----------------------------------------------------------------------------
+# Choice of the and2 DPDN
+# ----------------------------------------------------------------------------
 def choose(and2_trials):
     by_label = {}
     for trial in and2_trials:
@@ -367,8 +371,12 @@ def choose(and2_trials):
     return min(passing)[2] if passing else None
 
 
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
 def report(all_trials):
-    print("Energy per cycle, whole period, 64 counted cycles, 5 fF per rail, 2 ns clock")
+    print(f"Energy per cycle, whole period, {CYCLES} counted cycles, {LOAD * 1e15:g} fF per rail, "
+          f"{PERIOD * 1e9:g} ns clock")
     print(f"{'cell':<5} {'DPDN':<5} {'devices':>7} {'corner':<6} {'mean fJ':>8} {'dev %':>6} {'NSD %':>6}  "
           "mean fJ by code")
     for trial in all_trials:
@@ -396,7 +404,7 @@ def report_pins(pin_trials):
                                                for value in pin_charges(trial, complement))
             print(f"{trial.cell:<5} {trial.label or '-':<5} {true:<4} {true_rise:>6.3f} {true_all:>6.3f}  "
                   f"{complement:<4} {complement_rise:>6.3f} {complement_all:>6.3f}  "
-                  f"{true_rise - complement_rise:>9.3f} {true_all - complement_all:>10.3f}")
+                  f"{true_rise - complement_rise:>9.4f} {true_all - complement_all:>10.4f}")
 
 
 def main():
@@ -433,9 +441,7 @@ def main():
     else:
         print(f"Chosen and2 DPDN: {chosen} (fewest devices among those at or under {BOUND}% at both corners)")
 
-    pin_trials = [trial for trial in all_trials if trial.corner == "tt"
-                  and (trial.cell == "buf" or trial.label == chosen)]
-    report_pins(pin_trials)
+    report_pins([trial for trial in all_trials if trial.corner == "tt"])
 
     current = [label for label, (_, dpdn) in AND2_CANDIDATES.items() if dpdn == and2.DPDN]
     print()

@@ -1,0 +1,159 @@
+===========================
+zisabl stick diagram format
+===========================
+
+1. Cell model
+=============
+
+A stick file (``zisabl/cells/FUNCTION.stick``) describes the layout of one
+SABL cell at drive x1 without coordinates. The cell is a row of columns on
+one slice. Every column holds one item in the n row (nfet_01v8_lvt
+diffusion, below the n-well) and one in the p row (pfet_01v8 diffusion,
+inside it). The heights of the rows, of the two rows of gate contacts and of
+the six met1 tracks come from ``spec/zisabl.toml``. The compactor
+(``zisabl/compact.py``) places each column at the least x that the rule
+table ``rules/sky130.toml`` allows, so the file holds only the order of the
+columns and the connections.
+
+The true half of the cell is written once. The generator mirrors it about
+the cell's centre line and renames every net to its partner (``pair``), so
+the complement half is the mirror image of the true half. The DPDN and
+anything else that is not symmetric is written in the centre section and is
+placed between the halves after mirroring.
+
+2. Statements
+=============
+
+Every statement takes one line. Text after ``#`` is a comment. The
+statements are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Statement
+     - Meaning
+   * - ``cell NAME``
+     - function name, as in zisabl_NAME_1
+   * - ``ports NET ...``
+     - ports in schematic order
+   * - ``outputs NET ...``
+     - ports that are outputs
+   * - ``nets NET ...``
+     - internal nets
+   * - ``pair NET NET``
+     - true net and complement, swapped by mirroring
+   * - ``half``, ``centre``
+     - start of the mirrored half or of the one-sided centre
+   * - ``col N P``
+     - a column, mirrored when in the half
+   * - ``left N P``
+     - a column drawn in the true half only
+   * - ``right N P``
+     - a column drawn in the complement half only, with the nets it has there
+   * - ``twist NET NET TA TB``
+     - centre only: the first net moves from track TA to TB and the second
+       from TB to TA
+
+A ``left`` line followed at once by a ``right`` line is not merged. Each
+takes its own column position, and the position is kept empty on the other
+side, so one-sided columns never break the symmetry of the placement.
+
+3. Items
+========
+
+An item is one token. The forms are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Meaning
+   * - ``-``
+     - nothing; ends a diffusion strip in that row
+   * - ``c:NET``
+     - diffusion contact of NET
+   * - ``g:NET``
+     - transistor gate of NET on the row's diffusion
+   * - ``…@T`` or ``…@T,U``
+     - the item joins met1 track T (1 to 6, from the bottom) through li1
+
+Consecutive non-empty items of a row form one diffusion strip, which must
+start and end on contacts. Two gates side by side share an uncontacted
+diffusion node (a series pair). A gate item of the same net in both rows is
+one poly line with one contact. Different gates in one column are split,
+the n gate being contacted in gate row A and the p gate in row B. A gate
+tied to VPWR or VGND is contacted in the row nearer its rail and joined to
+it by li1. Contacts of VGND (n row) and VPWR (p row) are joined to their
+rail. Contacts of the same net in both rows of one column are joined by
+li1, which needs no track.
+
+A met1 wire is drawn on a track for every net with two or more items on
+that track, from its leftmost item to its rightmost. A lone item on a track
+gets no wire and no mcon. Items of two nets on one track must not overlap
+in x, and one column must not use neighbouring tracks. The generator
+reports such clashes, and every spacing that the final placement breaks,
+as warnings, and still writes the cell so that sign-off judges it.
+
+4. Twist
+========
+
+Cross-coupled nets cross the centre line in pairs. A ``twist`` exchanges
+their tracks there, so each net's wiring in one half is the mirror image of
+its partner's in the other. The first net steps between the tracks on met1
+at the twist. The second passes under it on li1, between two mcons placed
+0.36 um either side, and this short jumper is the only part of the pair
+that is not mirrored.
+
+5. Example
+==========
+
+The buffer (``zisabl/cells/buf.stick``) is listed below. The true half
+holds the output inverter of Y, the precharge device, the cross-coupled
+pair, one footer finger and the DPDN device of A. The centre holds the
+always-on device and the twist of the sense nodes.
+
+.. code-block:: text
+
+   cell    buf
+   ports   A A_N CLK VGND VNB VPB VPWR Y Y_N
+   outputs Y Y_N
+   nets    sy sy_n dy dy_n f
+
+   pair A  A_N
+   pair Y  Y_N
+   pair sy sy_n
+   pair dy dy_n
+
+   half
+   #    n row          p row
+   col  c:Y            c:Y            # output inverter drains
+   col  g:sy@3         g:sy
+   col  c:VGND         c:VPWR
+   col  g:CLK          g:CLK@5        # footer finger, precharge
+   col  c:f@1          c:sy@3
+   col  g:A            g:sy_n@4       # DPDN, cross-coupled load
+   col  c:dy@2         c:VPWR
+   col  g:sy_n@4       -              # cross-coupled nfet
+   col  c:sy@3         -
+   col  -              -
+
+   centre
+   col  c:dy@2         -              # always-on device
+   col  g:VPWR         -
+   col  c:dy_n@2       -
+   col  -              -
+   twist sy sy_n 3 4
+
+6. Errors
+=========
+
+A parse error stops the build with the file, the line and the offending
+token, for example::
+
+   zisabl/cells/and2.stick:23: unknown net 'n3'
+
+The errors are a missing file, an unknown keyword, a malformed item, a net
+that is not declared, a track outside 1 to 6, a rail contact in the wrong
+row, a twist outside the centre and a one-sided column in the centre.

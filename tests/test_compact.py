@@ -1,0 +1,96 @@
+# ============================================================================
+# tests/test_compact.py   compactor tests
+# ============================================================================
+import math
+
+import pytest
+
+from zisabl.compact import (SPACING, CompactError, Element, Rect, edge_margins, place,
+                            spacing_table, violations)
+from zisabl.config import ConfigError, Rules
+
+RULES = Rules()
+TABLE = spacing_table(RULES)
+GRID = 0.005
+
+
+def box(layer, y0=0.0, y1=0.5, width=0.2, row=None):
+    return Rect(layer, -width / 2, y0, width / 2, y1, None, row)
+
+
+def element(*rects, strips=None, name="e"):
+    return Element(list(rects), strips or {}, name)
+
+
+@pytest.mark.parametrize("pair", sorted(SPACING))
+def test_each_spacing_at_its_limit_and_just_under(pair):
+    first, second = pair
+    space = RULES[SPACING[pair]]
+    a, b = element(box(first), name="a"), element(box(second), name="b")
+    positions = place([a, b], TABLE, {}, GRID)
+    gap = positions[1] - positions[0] - 0.2
+    assert math.isclose(gap, math.ceil(round(space / GRID, 6)) * GRID, abs_tol=1e-9)
+    assert violations([a, b], positions, TABLE) == []
+    under = [positions[0], positions[1] - GRID]
+    assert violations([a, b], under, TABLE) != []
+
+
+def test_offset_rectangles_use_the_corner_distance():
+    a = element(box("li1", 0.0, 0.5), name="a")
+    b = element(box("li1", 0.6, 1.0), name="b")
+    positions = place([a, b], TABLE, {}, GRID)
+    reach = math.sqrt(0.17 ** 2 - 0.1 ** 2)
+    assert positions[1] - positions[0] - 0.2 == pytest.approx(math.ceil(reach / GRID) * GRID)
+
+
+def test_far_in_y_does_not_constrain():
+    a = element(box("li1", 0.0, 0.5), name="a")
+    b = element(box("li1", 0.67, 1.0), name="b")
+    positions = place([a, b], TABLE, {}, GRID)
+    assert positions[1] == positions[0]
+
+
+@pytest.mark.parametrize("order", [("met1", "li1"), ("li1", "met1")])
+def test_greatest_constraint_wins_in_either_order(order):
+    first = element(box(order[0]), name="first")
+    second = element(box(order[1]), name="second")
+    third = element(box("met1"), box("li1"), name="third")
+    positions = place([first, second, third], TABLE, {}, GRID)
+    needed = max(positions[0] + 0.2 + 0.14, positions[1] + 0.2 + 0.17)
+    assert positions[2] == pytest.approx(needed)
+
+
+def test_diffusion_strip_may_touch_but_a_break_may_not():
+    contact = lambda: element(box("diff", row="n"), strips={"n": True})
+    gate = element(box("diff", row="n", width=0.15), box("poly", -0.13, 0.63, width=0.15),
+                   strips={"n": True}, name="gate")
+    joined = place([contact(), gate], TABLE, {}, GRID)
+    assert joined[1] - joined[0] < 0.2
+    empty = element(strips={"n": False}, name="break")
+    apart = place([contact(), empty, contact()], TABLE, {}, GRID)
+    assert apart[2] - apart[0] - 0.2 == pytest.approx(0.27)
+
+
+def test_edge_margins_are_half_the_spacing():
+    margins = edge_margins(RULES, GRID)
+    assert margins["diff"] == pytest.approx(0.135)
+    assert margins["li1"] == pytest.approx(0.085)
+    positions = place([element(box("diff"))], TABLE, margins, GRID)
+    assert positions[0] - 0.1 == pytest.approx(0.135)
+
+
+def test_unknown_layer_fails():
+    with pytest.raises(CompactError, match="unknown layer 'met9'"):
+        place([element(box("met9"))], TABLE, {}, GRID)
+
+
+def test_empty_rectangle_fails():
+    with pytest.raises(CompactError, match="empty rectangle"):
+        place([element(Rect("li1", 0.1, 0.0, 0.1, 0.5))], TABLE, {}, GRID)
+
+
+def test_missing_rule_fails(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text('[rules]\n"poly.2" = { value = 0.21 }\n')
+    with pytest.raises(ConfigError, match="missing key 'rules.\"difftap.3\"'"):
+        spacing_table(Rules(path))
