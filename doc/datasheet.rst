@@ -42,7 +42,7 @@ Y, Y_N     output     result pair, 00 during precharge
 =========  =========  ==========================================================
 
 The frame contains the devices below at drive d. An nfet finger is
-nfet_01v8_lvt 0.42 um wide and a pfet finger is pfet_01v8 0.75 um wide, both
+nfet_01v8_lvt 0.42 um wide and a pfet finger is pfet_01v8 0.73 um wide, both
 with L = 0.15 um and the body on VNB or VPB. A device of k fingers is
 netlisted as one instance of width k times the finger width.
 
@@ -160,14 +160,14 @@ The energy per cycle of every trial is listed below (``make trials``).
 Cell  Candidate  Dev.  tt fJ   tt %   tt     ss fJ   ss %   ss
                                       NSD %                 NSD %
 ====  =========  ====  ======  =====  =====  ======  =====  =====
-buf              2     39.40   0.00   0.00   31.50   0.00   0.00
-and2  T          4     40.62   4.21   1.68   32.40   4.27   1.69
-and2  E          6     42.07   2.48   0.95   33.50   2.47   0.93
-and2  TD         5     41.69   3.58   1.44   33.29   3.61   1.45
-and2  ED         7     43.17   2.04   0.84   34.40   1.93   0.78
-and2  ED2        8     44.31   1.97   0.74   35.32   1.84   0.67
-and2  V          5     42.40   4.00   1.50   33.76   4.16   1.52
-and2  VD         6     43.50   3.39   1.27   34.66   3.42   1.27
+buf              2     39.10   0.00   0.00   31.26   0.00   0.00
+and2  T          4     40.33   4.21   1.68   32.16   4.27   1.69
+and2  E          6     41.78   2.47   0.95   33.26   2.47   0.92
+and2  TD         5     41.40   3.58   1.44   33.05   3.61   1.44
+and2  ED         7     42.88   2.03   0.84   34.17   1.92   0.78
+and2  ED2        8     44.02   1.95   0.74   35.08   1.83   0.67
+and2  V          5     42.11   4.01   1.50   33.52   4.17   1.52
+and2  VD         6     43.21   3.38   1.27   34.42   3.42   1.27
 ====  =========  ====  ======  =====  =====  ======  =====  =====
 
 The "%" columns are the energy deviation. The buf deviation is below 0.01%
@@ -177,13 +177,13 @@ each and2 code at tt is listed below (same run).
 =========  ======  ======  ======  ======
 Candidate  00 fJ   01 fJ   10 fJ   11 fJ
 =========  ======  ======  ======  ======
-T          40.94   39.99   41.59   39.98
-E          41.69   42.54   41.69   42.35
-TD         41.97   41.13   42.53   41.13
-ED         42.82   43.49   42.82   43.54
-ED2        44.00   44.52   44.00   44.71
-V          42.49   43.39   41.84   41.87
-VD         43.62   44.34   43.00   43.03
+T          40.64   39.70   41.29   39.69
+E          41.41   42.25   41.41   42.06
+TD         41.68   40.84   42.23   40.84
+ED         42.54   43.20   42.54   43.24
+ED2        43.72   44.23   43.72   44.42
+V          42.20   43.10   41.55   41.59
+VD         43.34   44.04   42.72   42.74
 =========  ======  ======  ======  ======
 
 3.3 Choice of the and2 DPDN
@@ -192,19 +192,19 @@ VD         43.62   44.34   43.00   43.03
 A DPDN is drawn only when its schematic deviation is at most 2.4% at both
 corners, which leaves 0.6 points of the 3% energy bound for layout. ED is
 used for and2 because it is the candidate with the fewest devices that meets
-this at both corners (2.04% at tt and 1.93% at ss).
+this at both corners (2.03% at tt and 1.92% at ss).
 
 T fails. Its codes 01 and 10 both raise Y_N, through branches of depth two
 and one, and differ by 1.6 fJ at tt. A dummy on ``dy`` still leaves 1.4 fJ
 between them (TD, 3.58%). E removes the depth difference, but its codes with
-B = 1 draw 0.7 to 0.9 fJ more than those with B = 0, and E stays at 2.48%
-(tt) and 2.47% (ss). With the dummy on ``dy`` (ED) that step is about 0.7 fJ
-and the network is under 2.4% with 0.36 points to spare at tt. A second dummy (ED2) gains less than
+B = 1 draw 0.6 to 0.9 fJ more than those with B = 0, and E stays at 2.47%
+at both corners. With the dummy on ``dy`` (ED) that step is about 0.7 fJ
+and the network is under 2.4% with 0.37 points to spare at tt. A second dummy (ED2) gains less than
 0.1 point for another device, and tying ``n2`` to ``dy_n`` (V, VD) makes
 code 01 the most expensive and fails.
 
-The code means of ED at tt span 1.65%, and the remaining 0.4 points of its
-2.04% are spread between cycles of one code. The energy bench groups energy
+The code means of ED at tt span 1.62%, and the remaining 0.4 points of its
+2.03% are spread between cycles of one code. The energy bench groups energy
 by previous code, which these trials do not do.
 
 3.4 Input pin charge

@@ -33,7 +33,8 @@ def test_outputs_are_mirror_images(layout):
     def rects(net):
         return sorted((round(s.x0, 3), round(s.x1, 3), s.y0, s.y1)
                       for s in layout.shapes if s.net == net and s.layer in ("li1", "met1"))
-    mirrored = sorted((round(layout.width - x1, 3), round(layout.width - x0, 3), y0, y1)
+    axis = 2 * layout.centre_line
+    mirrored = sorted((round(axis - x1, 3), round(axis - x0, 3), y0, y1)
                       for x0, x1, y0, y1 in rects("Y"))
     assert rects("Y") and mirrored == rects("Y_N")
 

@@ -19,9 +19,9 @@ def test_small_case_parses():
     stick = parse(CASES / "stick_small.stick")
     assert stick.cell == "small"
     assert stick.outputs == ["Y", "Y_N"]
-    assert len(stick.half) == 5
+    assert len(stick.half) == 4
     assert stick.half[1].n == Item("g", "A", (3,))
-    assert stick.half[3].side == "left" and stick.half[4].side == "right"
+    assert stick.half[3].side == "split" and stick.half[3].right_n == Item("c", "s_n", (1,))
     assert stick.complement("A") == "A_N" and stick.complement("VGND") == "VGND"
 
 
@@ -84,3 +84,8 @@ def test_one_sided_column_not_in_centre(tmp_path):
 def test_no_columns(tmp_path):
     with pytest.raises(StickError, match="no columns"):
         parse(write(tmp_path, ""))
+
+
+def test_left_alone_stays_one_sided(tmp_path):
+    stick = parse(write(tmp_path, "left c:Y -\ncol c:Y -\nright c:Y_N -\n"))
+    assert [column.side for column in stick.half] == ["left", "both", "right"]

@@ -292,6 +292,7 @@ def build(stick, spec, rules):
 
     layout = CellLayout(name=stick.cell, width=width, height=spec.height, ports=list(stick.ports))
     layout.problems = problems
+    layout.centre_line = centre_line
     _draw(layout, placed, drawer, stick, spec)
     return layout
 
