@@ -57,11 +57,12 @@ views: layouts
 # ---------------------------------------------------------------------------
 test: pytest signoff
 
+# each prints its own CPU time, children included
 pytest: $(VENV)/.done
-	$(PY) -m pytest -q
+	@bash -c 'TIMEFORMAT="cpu: pytest user %U s, system %S s"; time $(PY) -m pytest -q'
 
 signoff: all
-	signoff run signoff/zisabl.toml
+	@bash -c 'TIMEFORMAT="cpu: signoff user %U s, system %S s"; time signoff run signoff/zisabl.toml'
 
 trials: $(VENV)/.done
 	$(PY) -m zisabl.trials

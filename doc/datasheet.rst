@@ -237,3 +237,75 @@ level. In both cells each true pin and its complement gate the same number of
 devices at the same series depth. The same run shows the imbalance that T
 would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.077 fF
 more per rise than B, which lies below A in the series branch.
+
+4. Layout
+=========
+
+4.1 Slice
+---------
+
+Every cell is a row cell on the PDK's site unithd, 2.72 um high, with VGND
+and VPWR on met1 rails 0.48 um wide at the bottom and top edges, as in the
+PDK's own rows. The n-well, implants and rails run to the cell edges, so the
+cells abut each other and sky130_fd_sc_hd cells in either flip. The vertical
+plan below is set in ``spec/zisabl.toml`` and is checked against
+``rules/sky130.toml`` when a cell is built.
+
+==========================  ===========================  ==============================
+Item                        y (um)                       Contents
+==========================  ===========================  ==============================
+n diffusion                 0.235 to 0.655               nfet_01v8_lvt fingers, 0.42 um
+gate contact row A          0.93                         contacts of n gates
+gate contact row B          1.43                         contacts of p gates
+p diffusion                 1.75 to 2.48                 pfet_01v8 fingers, 0.73 um
+met1 tracks 1 to 6          0.51 to 2.21, 0.34 apart     horizontal wiring
+n-well                      from 1.305                   VPB
+==========================  ===========================  ==============================
+
+The p finger is 0.73 um because a poly contact in row B must stay 0.235 um
+from p diffusion (licon.9 with psd.5a), which the first drawn buf showed.
+
+4.2 Cells
+---------
+
+Each layout is generated from its stick diagram (``doc/sticks.rst``) by
+``make`` (``.venv/bin/python -m zisabl.build``), which compacts the columns
+against the rule table and writes GDS and LEF. The cells are listed below.
+Area is the figure of ``signoff run signoff/zisabl.toml``.
+
+================  =========  ==========  ========  ===========================
+Cell              Width um   Height um   Area um2  Floorplan
+================  =========  ==========  ========  ===========================
+zisabl_buf_1      8.28       2.72        22.52     mirrored halves, always-on
+                                                   device and twist at the
+                                                   centre
+zisabl_and2_1     14.72      2.72        40.04     mirrored sense amplifier,
+                                                   DPDN and footer in the tail
+================  =========  ==========  ========  ===========================
+
+In both cells the true half lies left of the centre line and the complement
+half is its mirror image. The sense nodes cross the line in a twist, where
+one of them steps between tracks 3 and 4 on met1 and the other passes under
+it on li1. In and2 the DPDN needs more horizontal wiring than is left beside
+that crossing, so it is placed after the complement half (design review row
+23). The build of both cells from sticks to GDS and LEF took 1.4 CPU seconds
+(``python -m zisabl.build``, printed by every build and in CI's cells step).
+
+4.3 Sign-off
+------------
+
+``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
+results below for both cells. Logic, Liberty and arcs wait for the
+characterisation and are listed in ``signoff/pending``.
+
+==========  =====================================================
+Check       Result for zisabl_buf_1 and zisabl_and2_1
+==========  =====================================================
+drc         pass (KLayout deck and Magic full rules)
+abutment    pass (every pair and flip, and with PDK cells)
+lvs         pass (Magic and Netgen)
+pex         pass
+lef         pass
+original    pass
+rebuilt     pass (committed LEF equal to the rebuilt LEF)
+==========  =====================================================

@@ -274,7 +274,9 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
      - A row for the simulated input charge of each pin pair, gates included,
        over every legal code, within 0.1 fF. The and2 DPDN gives each pin of
        a pair the same number of gates.
-     - The input-charge figure of the energy bench on buf and and2 (issue 3).
+     - The schematic trials measure it (datasheet section 3.4, under
+       0.001 fF for buf and and2). The input-charge figure of the energy
+       bench on the extracted cells (issue 3).
    * - 21
      - The 1% stop on a 10 ps step can end a window while the cell still
        draws 15 uA. A 10 uA tail of 100 ps on one code (1.8 fJ, 3.3% of
@@ -296,7 +298,35 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
      - The tile bench's function figure (not scheduled).
 
 
-4. Outside the review
+4. Found during layout
+----------------------
+
+The first layouts showed the case in Table 4.
+
+.. list-table:: Table 4. Found during layout
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - With the DPDN across the centre line, every and2 arrangement tried
+       needed seven horizontal nets at one x (both sense nodes, CLK, the
+       footer node, both internal DPDN nodes and a top node), and the slice
+       has six met1 tracks.
+     - medium
+     - The and2 DPDN is placed in the tail, after the mirrored sense
+       amplifier. Every true net but ``dy`` stays the mirror image of its
+       complement. ``dy`` and ``dy_n`` differ in length, and both discharge
+       in every evaluation through the always-on device.
+     - drc, lvs and pex of ``signoff run`` on zisabl_and2_1. The pairs
+       bench (not scheduled) must report the ``dy`` to ``dy_n`` difference.
+
+
+5. Outside the review
 ---------------------
 
 The review did not examine extracted layouts, finger folding within the

@@ -19,7 +19,8 @@ The true half of the cell is written once. The generator mirrors it about
 the cell's centre line and renames every net to its partner (``pair``), so
 the complement half is the mirror image of the true half. The DPDN and
 anything else that is not symmetric is written in the centre section and is
-placed between the halves after mirroring.
+placed between the halves after mirroring, or in the tail section, which is
+placed after the complement half.
 
 2. Statements
 =============
@@ -43,8 +44,9 @@ statements are listed in the table below.
      - internal nets
    * - ``pair NET NET``
      - true net and complement, swapped by mirroring
-   * - ``half``, ``centre``
-     - start of the mirrored half or of the one-sided centre
+   * - ``half``, ``centre``, ``tail``
+     - start of the mirrored half, of the one-sided centre, or of the
+       one-sided tail placed after the complement half
    * - ``col N P``
      - a column, mirrored when in the half
    * - ``left N P``
@@ -55,9 +57,17 @@ statements are listed in the table below.
      - centre only: the first net moves from track TA to TB and the second
        from TB to TA
 
-A ``left`` line followed at once by a ``right`` line is not merged. Each
-takes its own column position, and the position is kept empty on the other
-side, so one-sided columns never break the symmetry of the placement.
+A ``right`` line that follows a ``left`` line at once shares its column, so
+the two halves can differ at one position (for example a net joining another
+track on each side). A ``left`` or ``right`` line on its own takes a column
+position of its own, which is kept empty on the other side. Either way
+one-sided columns never break the symmetry of the placement.
+
+A cell whose DPDN needs more tracks than are left beside the crossing of the
+sense nodes places it in the ``tail``, after the complement half. Then only
+the DPDN top nodes ``dy`` and ``dy_n`` differ in length between the two
+halves, and both are discharged in every evaluation through the always-on
+device. The and2 cell is built this way.
 
 3. Items
 ========
@@ -156,4 +166,5 @@ token, for example::
 
 The errors are a missing file, an unknown keyword, a malformed item, a net
 that is not declared, a track outside 1 to 6, a rail contact in the wrong
-row, a twist outside the centre and a one-sided column in the centre.
+row, a twist outside the centre and a one-sided column in the centre or the
+tail.

@@ -169,6 +169,46 @@ class Drawer:
 
 
 # ---------------------------------------------------------------------------
+# Vertical plan
+# ---------------------------------------------------------------------------
+def band_problems(spec, rules):
+    """Check the spec's bands and rows against the rule table, as text."""
+    half = rules["licon.1"] / 2
+    pad = half + rules["licon.8"]
+    li = half + rules["li.5"]
+    pad_met = rules["ct.1"] / 2 + rules["m1.4"]
+    n_low, n_high = spec.n.diff
+    p_low, p_high = spec.p.diff
+    rail = spec.rails["VGND"]["met1_width"] / 2
+    checks = [
+        ("licon.14", (spec.row_a_y - half) - n_high),
+        ("licon.9 + psd.5a", p_low - (spec.row_b_y + half), rules["licon.9"] + rules["psd.5a"]),
+        ("poly.2 between gate rows", (spec.row_b_y - pad) - (spec.row_a_y + pad), rules["poly.2"]),
+        ("li.3 between gate rows", (spec.row_b_y - li) - (spec.row_a_y + li), rules["li.3"]),
+        ("poly.2 to the row below", 2 * (n_low - rules["poly.8"]), rules["poly.2"]),
+        ("poly.2 to the row above", 2 * (spec.height - p_high - rules["poly.8"]), rules["poly.2"]),
+        ("difftap.8", p_low - spec.nwell[0]),
+        ("difftap.9", spec.nwell[0] - n_high),
+        ("nsd.5a", spec.nsdm[1] - n_high),
+        ("psd.5a", p_low - spec.psdm[0]),
+        ("licon.15 below", (spec.row_a_y - half) - spec.npc[0]),
+        ("licon.15 above", spec.npc[1] - (spec.row_b_y + half)),
+        ("lvtn.4b", n_low - spec.lvtn[0]),
+        ("licon.5a in n diff", min(spec.n.contact_y - half - n_low, n_high - spec.n.contact_y - half)),
+        ("licon.5a in p diff", min(spec.p.contact_y - half - p_low, p_high - spec.p.contact_y - half)),
+        ("m1.2 to the rails", min(spec.tracks) - pad_met - rail, rules["m1.2"]),
+        ("m1.2 to the top rail", spec.height - rail - max(spec.tracks) - pad_met, rules["m1.2"]),
+    ]
+    found = []
+    for check in checks:
+        name, value = check[0], check[1]
+        limit = check[2] if len(check) > 2 else rules[name.split()[0]]
+        if value < limit - 1e-9:
+            found.append(f"spec: {name} is {value:.3f}, below {limit:.3f}")
+    return found
+
+
+# ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
 @dataclass
@@ -199,7 +239,7 @@ def build(stick, spec, rules):
     drawer = Drawer(spec, rules)
     table = spacing_table(rules)
     margins = edge_margins(rules, spec.grid)
-    problems = []
+    problems = band_problems(spec, rules)
 
     # half columns: left and right drawings
     halves = []

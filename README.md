@@ -44,6 +44,8 @@ If Hdl21 ever fails to install, the netlists are written as plain Python that em
 
 The abstracts in lef/ are committed, and `make views` copies fresh ones over them.
 
+Every build prints the CPU time of the cell build from sticks to GDS and LEF, and `make test` prints the CPU time of the unit tests and of sign-off. The stick format is described in doc/sticks.rst, the cells in doc/datasheet.rst and the design review in doc/design_review.rst.
+
 CI runs `bash .ci/run` from a fresh clone. It installs the Debian packages it needs, runs `make venv`, `make all` and `make test`, prints the CPU time of each step and ends by printing signoff/pending.
 
 ## 3. Repository layout
