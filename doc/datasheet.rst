@@ -276,10 +276,10 @@ Area is the figure of ``signoff run signoff/zisabl.toml``.
 ================  =========  ==========  ========  ===========================
 Cell              Width um   Height um   Area um2  Floorplan
 ================  =========  ==========  ========  ===========================
-zisabl_buf_1      8.28       2.72        22.52     mirrored halves, always-on
+zisabl_buf_1      9.66       2.72        26.28     mirrored halves, always-on
                                                    device and twist at the
                                                    centre
-zisabl_and2_1     14.72      2.72        40.04     mirrored sense amplifier,
+zisabl_and2_1     17.02      2.72        46.29     mirrored sense amplifier,
                                                    DPDN and footer in the tail
 ================  =========  ==========  ========  ===========================
 
@@ -288,7 +288,10 @@ half is its mirror image. The sense nodes cross the line in a twist, where
 one of them steps between tracks 3 and 4 on met1 and the other passes under
 it on li1. In and2 the DPDN needs more horizontal wiring than is left beside
 that crossing, so it is placed after the complement half (design review row
-23). The build of both cells from sticks to GDS and LEF took 1.4 CPU seconds
+23). A column that carries a pin is placed on the met2 column grid (x =
+0.23 um plus a whole number of 0.46 um sites), and every li1 pin crosses a
+met1 track, so the router reaches each pin on its grids. This costs 1.38 um
+of width in buf and 2.30 um in and2. The build of both cells from sticks to GDS and LEF took 1.5 CPU seconds
 (``python -m zisabl.build``, printed by every build and in CI's cells step).
 
 4.3 Sign-off

@@ -6,7 +6,7 @@ MACRO zisabl_buf_1
   CLASS CORE ;
   FOREIGN zisabl_buf_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.280 BY 2.720 ;
+  SIZE 9.660 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.835 0.765 2.005 1.095 ;
+        RECT 2.445 0.765 2.615 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.275 0.765 6.445 1.095 ;
+        RECT 7.045 0.765 7.215 1.095 ;
     END
   END A_N
   PIN CLK
@@ -30,12 +30,12 @@ MACRO zisabl_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.265 1.285 1.955 ;
-        RECT 6.995 1.265 7.165 1.955 ;
+        RECT 1.525 1.265 1.695 1.955 ;
+        RECT 7.965 1.265 8.135 1.955 ;
       LAYER met1 ;
-        RECT 1.055 1.755 1.345 1.985 ;
-        RECT 6.935 1.755 7.225 1.985 ;
-        RECT 1.200 1.800 7.080 1.940 ;
+        RECT 1.465 1.755 1.755 1.985 ;
+        RECT 7.905 1.755 8.195 1.985 ;
+        RECT 1.610 1.800 8.050 1.940 ;
     END
   END CLK
   PIN VGND
@@ -44,7 +44,7 @@ MACRO zisabl_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 8.280 0.240 ;
+        RECT 0.000 -0.240 9.660 0.240 ;
     END
   END VGND
   PIN VNB
@@ -52,7 +52,7 @@ MACRO zisabl_buf_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 8.280 1.305 ;
+        RECT 0.000 0.000 9.660 1.305 ;
     END
   END VNB
   PIN VPB
@@ -60,7 +60,7 @@ MACRO zisabl_buf_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 8.470 2.910 ;
+        RECT -0.190 1.305 9.850 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -69,7 +69,7 @@ MACRO zisabl_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 8.280 2.960 ;
+        RECT 0.000 2.480 9.660 2.960 ;
     END
   END VPWR
   PIN Y
@@ -77,7 +77,7 @@ MACRO zisabl_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.195 0.280 0.365 2.255 ;
+        RECT 0.605 0.280 0.775 2.255 ;
     END
   END Y
   PIN Y_N
@@ -85,65 +85,65 @@ MACRO zisabl_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.915 0.280 8.085 2.255 ;
+        RECT 8.885 0.280 9.055 2.255 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.535 0.765 0.705 1.275 ;
-      RECT 0.775 0.000 0.945 0.610 ;
-      RECT 0.775 1.925 0.945 2.720 ;
-      RECT 1.455 0.280 1.625 0.610 ;
-      RECT 1.455 1.105 1.625 2.255 ;
-      RECT 1.835 1.265 2.005 1.615 ;
-      RECT 2.175 0.280 2.345 0.935 ;
-      RECT 2.175 1.925 2.345 2.720 ;
-      RECT 2.515 0.765 2.685 1.615 ;
-      RECT 2.895 0.280 3.065 1.275 ;
-      RECT 3.455 0.280 3.625 0.935 ;
-      RECT 3.670 1.265 3.840 2.720 ;
-      RECT 3.885 0.280 4.055 0.935 ;
-      RECT 4.010 1.105 4.180 1.615 ;
-      RECT 4.010 1.105 4.890 1.275 ;
-      RECT 5.215 0.280 5.385 1.275 ;
-      RECT 5.595 0.765 5.765 1.615 ;
-      RECT 5.935 0.280 6.105 0.935 ;
-      RECT 5.935 1.925 6.105 2.720 ;
-      RECT 6.275 1.265 6.445 1.615 ;
-      RECT 6.655 0.280 6.825 0.610 ;
-      RECT 6.655 1.105 6.825 2.255 ;
-      RECT 7.335 0.000 7.505 0.610 ;
-      RECT 7.335 1.925 7.505 2.720 ;
-      RECT 7.575 0.765 7.745 1.275 ;
-      RECT 0.000 -0.085 8.280 0.085 ;
-      RECT 0.000 2.635 8.280 2.805 ;
+      RECT 0.945 0.765 1.115 1.275 ;
+      RECT 1.185 0.000 1.355 0.610 ;
+      RECT 1.185 1.925 1.355 2.720 ;
+      RECT 1.865 0.280 2.035 0.610 ;
+      RECT 1.865 1.105 2.035 2.255 ;
+      RECT 2.445 1.265 2.615 1.615 ;
+      RECT 2.785 0.280 2.955 0.935 ;
+      RECT 2.785 1.925 2.955 2.720 ;
+      RECT 3.125 0.765 3.295 1.615 ;
+      RECT 3.505 0.280 3.675 1.275 ;
+      RECT 4.065 0.280 4.235 0.935 ;
+      RECT 4.280 1.265 4.450 2.720 ;
+      RECT 4.495 0.280 4.665 0.935 ;
+      RECT 4.620 1.105 4.790 1.615 ;
+      RECT 4.620 1.105 5.500 1.275 ;
+      RECT 5.985 0.280 6.155 1.275 ;
+      RECT 6.365 0.765 6.535 1.615 ;
+      RECT 6.705 0.280 6.875 0.935 ;
+      RECT 6.705 1.925 6.875 2.720 ;
+      RECT 7.045 1.265 7.215 1.615 ;
+      RECT 7.625 0.280 7.795 0.610 ;
+      RECT 7.625 1.105 7.795 2.255 ;
+      RECT 8.305 0.000 8.475 0.610 ;
+      RECT 8.305 1.925 8.475 2.720 ;
+      RECT 8.545 0.765 8.715 1.275 ;
+      RECT 0.000 -0.085 9.660 0.085 ;
+      RECT 0.000 2.635 9.660 2.805 ;
     LAYER met1 ;
-      RECT 0.475 1.075 0.765 1.305 ;
-      RECT 1.395 0.395 1.685 0.625 ;
-      RECT 1.395 1.075 1.685 1.305 ;
-      RECT 1.775 1.415 2.065 1.645 ;
-      RECT 2.115 0.735 2.405 0.965 ;
-      RECT 2.455 1.415 2.745 1.645 ;
-      RECT 2.835 1.075 3.125 1.305 ;
-      RECT 3.395 0.735 3.685 0.965 ;
-      RECT 3.825 0.735 4.115 0.965 ;
-      RECT 4.380 1.120 4.520 1.600 ;
-      RECT 3.950 1.415 4.240 1.645 ;
-      RECT 4.660 1.075 4.950 1.305 ;
-      RECT 5.155 1.075 5.445 1.305 ;
-      RECT 5.535 1.415 5.825 1.645 ;
-      RECT 5.875 0.735 6.165 0.965 ;
-      RECT 6.215 1.415 6.505 1.645 ;
-      RECT 6.595 0.395 6.885 0.625 ;
-      RECT 6.595 1.075 6.885 1.305 ;
-      RECT 7.515 1.075 7.805 1.305 ;
-      RECT 0.620 1.120 4.450 1.260 ;
-      RECT 1.540 0.440 6.740 0.580 ;
-      RECT 1.920 1.460 4.095 1.600 ;
-      RECT 2.260 0.780 3.540 0.920 ;
-      RECT 3.970 0.780 6.020 0.920 ;
-      RECT 4.450 1.460 6.360 1.600 ;
-      RECT 4.805 1.120 7.660 1.260 ;
+      RECT 0.885 1.075 1.175 1.305 ;
+      RECT 1.805 0.395 2.095 0.625 ;
+      RECT 1.805 1.075 2.095 1.305 ;
+      RECT 2.385 1.415 2.675 1.645 ;
+      RECT 2.725 0.735 3.015 0.965 ;
+      RECT 3.065 1.415 3.355 1.645 ;
+      RECT 3.445 1.075 3.735 1.305 ;
+      RECT 4.005 0.735 4.295 0.965 ;
+      RECT 4.435 0.735 4.725 0.965 ;
+      RECT 4.990 1.120 5.130 1.600 ;
+      RECT 4.560 1.415 4.850 1.645 ;
+      RECT 5.270 1.075 5.560 1.305 ;
+      RECT 5.925 1.075 6.215 1.305 ;
+      RECT 6.305 1.415 6.595 1.645 ;
+      RECT 6.645 0.735 6.935 0.965 ;
+      RECT 6.985 1.415 7.275 1.645 ;
+      RECT 7.565 0.395 7.855 0.625 ;
+      RECT 7.565 1.075 7.855 1.305 ;
+      RECT 8.485 1.075 8.775 1.305 ;
+      RECT 1.030 1.120 5.060 1.260 ;
+      RECT 1.950 0.440 7.710 0.580 ;
+      RECT 2.530 1.460 4.705 1.600 ;
+      RECT 2.870 0.780 4.150 0.920 ;
+      RECT 4.580 0.780 6.790 0.920 ;
+      RECT 5.060 1.460 7.130 1.600 ;
+      RECT 5.415 1.120 8.630 1.260 ;
   END
 END zisabl_buf_1
 

@@ -85,3 +85,17 @@ def test_band_plan_just_past_a_limit(tmp_path, old, new, rule):
     from zisabl.layout import band_problems
     found = band_problems(_spec_with(tmp_path, old, new), RULES)
     assert any(rule in text for text in found), found
+
+
+def test_pins_cross_a_met2_column_and_a_met1_track(layout):
+    for pin in layout.pins:
+        if pin.use != "SIGNAL":
+            continue
+        li = [rect for layer, rect in pin.ports if layer == "li1"]
+        on_column = any(abs((x - SPEC.first_column) / SPEC.column_pitch
+                            - round((x - SPEC.first_column) / SPEC.column_pitch)) < 1e-6
+                        and x0 <= x <= x1
+                        for x0, y0, x1, y1 in li for x in ((x0 + x1) / 2,))
+        on_track = any(y0 <= SPEC.first_track + k * SPEC.track_pitch <= y1
+                       for x0, y0, x1, y1 in li for k in range(8))
+        assert on_column and on_track, pin.name

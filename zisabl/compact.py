@@ -63,6 +63,7 @@ class Element:
     rects: list
     strips: dict = field(default_factory=dict)   # row -> True when the row has diffusion
     name: str = ""
+    column_grid: tuple | None = None             # (origin, pitch) an x it must sit on
 
 
 def spacing_table(rules):
@@ -152,6 +153,9 @@ def place(elements, table, margins, grid, start=0.0, fixed=()):
             rects = [rect.moved(positions[other_index]) for rect in other.rects]
             x = max(x, least_offset(rects, element, table, rows))
         x = snap_up(x, grid)
+        if element.column_grid:
+            origin, pitch = element.column_grid
+            x = round(origin + snap_up(x - origin, pitch), 6)
         positions.append(x)
     return positions
 

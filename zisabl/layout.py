@@ -237,6 +237,15 @@ def _strip_state(left, right):
 def build(stick, spec, rules):
     """Compact a stick into a CellLayout; problems found go into layout.problems."""
     drawer = Drawer(spec, rules)
+    pins = {port for port in stick.ports if port not in SUPPLIES}
+
+    def pin_grid(*contents):
+        """Columns that carry a pin sit on the met2 column grid."""
+        for content in contents:
+            if any(item is not None and item.net in pins for item in content.rows.values()):
+                return (spec.first_column, spec.column_pitch)
+        return None
+
     table = spacing_table(rules)
     margins = edge_margins(rules, spec.grid)
     problems = band_problems(spec, rules)
@@ -258,7 +267,9 @@ def build(stick, spec, rules):
         right = drawer.content(right_n, right_p, column.line)
         problems += left.problems + right.problems
         union = left.rects + [rect.mirrored() for rect in right.rects]
-        halves.append((left, right, Element(union, _strip_state(left, right), f"line {column.line}")))
+        element = Element(union, _strip_state(left, right), f"line {column.line}",
+                          pin_grid(left, right))
+        halves.append((left, right, element))
 
     centre = []
     for element in stick.centre:
@@ -269,7 +280,8 @@ def build(stick, spec, rules):
             content = drawer.content(element.n, element.p, element.line)
             problems += content.problems
             strips = {row: content.rows[row] is not None for row in ("n", "p")}
-            centre.append((content, Element(content.rects, strips, f"line {element.line}")))
+            centre.append((content, Element(content.rects, strips, f"line {element.line}",
+                                            pin_grid(content))))
 
     # left half and centre, left to right
     elements = [entry[2] for entry in halves] + [entry[1] for entry in centre]
@@ -303,7 +315,7 @@ def build(stick, spec, rules):
         content = drawer.content(column.n, column.p, column.line)
         problems += content.problems
         strips = {row: content.rows[row] is not None for row in ("n", "p")}
-        tail.append((content, Element(content.rects, strips, f"line {column.line}")))
+        tail.append((content, Element(content.rects, strips, f"line {column.line}", pin_grid(content))))
     final = positions + [round(2 * centre_line - x, 4) for x in reversed(half_x)]
     if tail:
         sequence = sequence + [entry[1] for entry in tail]
