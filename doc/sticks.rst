@@ -13,7 +13,8 @@ inside it). The heights of the rows, of the two rows of gate contacts and of
 the six met1 tracks come from ``spec/zisabl.toml``. The compactor
 (``zisabl/compact.py``) places each column at the least x that the rule
 table ``rules/sky130.toml`` allows, so the file holds only the order of the
-columns and the connections.
+columns and the connections. A column that carries a pin is moved on to the
+next met2 column of the spec's grid.
 
 The true half of the cell is written once. The generator mirrors it about
 the cell's centre line and renames every net to its partner (``pair``), so
