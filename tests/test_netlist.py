@@ -3,6 +3,7 @@
 # ============================================================================
 import itertools
 import re
+import subprocess
 from collections import defaultdict
 from pathlib import Path
 
@@ -302,3 +303,31 @@ def test_deck_names_its_generator_and_load():
     assert ".temp 100" in text
     assert "cy y 0 5f" in text and "cy_n y_n 0 5f" in text
     assert "vvpwr vpwr 0 1.6" in text
+
+
+def test_supply_energy_of_a_switched_capacitor_is_c_vdd_squared(tmp_path):
+    # a 10 fF capacitor charged from VPWR through 1 kOhm and discharged to ground each period
+    deck = tmp_path / "cap.spice"
+    deck.write_text("""* switched capacitor against C VDD squared
+vvpwr vpwr 0 1.8
+vclk clk 0 pulse(0 1 0 10p 10p 490p 1n)
+vclkb clkb 0 pulse(1 0 0 10p 10p 490p 1n)
+s1 vpwr mid clk 0 closed
+s2 mid 0 clkb 0 closed
+rload mid cap 1k
+ccap cap 0 10f
+.model closed sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 3n 0 1p
+wrdata cap.dat i(vvpwr)
+quit
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    waves = trials.read_waves(tmp_path / "cap.dat")
+    energy = trials.supply_energy(waves["time"], waves["i(vvpwr)"], 1.8, 1e-9, 2e-9)
+    assert energy == pytest.approx(10e-15 * 1.8 ** 2, rel=0.02, abs=0)

@@ -301,14 +301,20 @@ def check_logic(trial, waves, order, codes):
                 raise TrialError(f"{trial.name}: cycle {cycle}: {rail} = {level:.3f} V at the end of precharge")
 
 
+def supply_energy(times, current, vdd, start, stop):
+    """Energy drawn from a source whose ngspice current is `current`, in J."""
+    # ngspice gives a source's current flowing into its positive node
+    return vdd * integrate(times, [-value for value in current], start, stop)
+
+
 def measure(trial, waves):
     codes = legal_codes(trial.inputs)
     order = code_order(len(codes))
     check_logic(trial, waves, order, codes)
 
     times = waves["time"]
-    supply = [-current for current in waves["i(vvpwr)"]]
-    trial.energies = [trial.vdd * integrate(times, supply, rise_time(cycle), rise_time(cycle) + PERIOD)
+    trial.energies = [supply_energy(times, waves["i(vvpwr)"], trial.vdd,
+                                    rise_time(cycle), rise_time(cycle) + PERIOD)
                       for cycle in range(WARMUP, len(order))]
 
     # Charge into each pin over the evaluation half, averaged per code
