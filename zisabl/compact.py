@@ -139,8 +139,6 @@ def place(elements, table, margins, grid, start=0.0, fixed=()):
     """
     _validate(elements)
     positions = list(fixed)
-    placed = []         # (element index, absolute rect)
-    last_in_row = {}
     for index in range(len(positions), len(elements)):
         element = elements[index]
         x = positions[-1] if positions else start

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from zisabl.compact import (Element, Rect, edge_margins, least_offset, place,
                             shared_rows, snap_up, spacing_table, violations)
 from zisabl.geometry import GDS_LAYERS, GDS_PINS, CellLayout, Pin, Shape
-from zisabl.sticks import RAILS, Column, Item, Twist
+from zisabl.sticks import RAILS, Twist
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 GDS_OF = dict(GDS_LAYERS, licon_diff=GDS_LAYERS["licon"], licon_poly=GDS_LAYERS["licon"])
