@@ -3,15 +3,7 @@
 # ============================================================================
 import pytest
 
-from zisabl.config import SPEC_PATH, ConfigError, Rules, load_spec
-
-
-def edited(tmp_path, old, new):
-    text = SPEC_PATH.read_text()
-    assert old in text
-    path = tmp_path / "zisabl.toml"
-    path.write_text(text.replace(old, new))
-    return path
+from zisabl.config import ConfigError, Rules, load_spec
 
 
 def test_spec_loads():
@@ -20,26 +12,26 @@ def test_spec_loads():
     assert spec.n.width == 0.42 and spec.p.width == 0.73
 
 
-def test_missing_key_names_file_and_key(tmp_path):
-    path = edited(tmp_path, "row_a_y     = 0.93\n", "")
+def test_missing_key_names_file_and_key(edited_spec):
+    path = edited_spec("row_a_y     = 0.93\n", "")
     with pytest.raises(ConfigError, match=r"zisabl.toml: missing key 'gates.row_a_y'"):
         load_spec(path)
 
 
-def test_malformed_pair(tmp_path):
-    path = edited(tmp_path, "nwell       = [1.305, 2.91]", "nwell       = [2.91, 1.305]")
+def test_malformed_pair(edited_spec):
+    path = edited_spec("nwell       = [1.305, 2.91]", "nwell       = [2.91, 1.305]")
     with pytest.raises(ConfigError, match="'wells.nwell' must be"):
         load_spec(path)
 
 
-def test_wrong_type(tmp_path):
-    path = edited(tmp_path, 'name        = "unithd"', "name        = 4")
+def test_wrong_type(edited_spec):
+    path = edited_spec('name        = "unithd"', "name        = 4")
     with pytest.raises(ConfigError, match="'site.name' must be str"):
         load_spec(path)
 
 
-def test_height_off_the_track_pitch(tmp_path):
-    path = edited(tmp_path, "height      = 2.72", "height      = 2.75")
+def test_height_off_the_track_pitch(edited_spec):
+    path = edited_spec("height      = 2.72", "height      = 2.75")
     with pytest.raises(ConfigError, match="whole number of track pitches"):
         load_spec(path)
 

@@ -62,15 +62,6 @@ def test_build_command_rejects_an_unknown_cell(capsys):
     assert build_main(["--out", "/tmp/zisabl-build-test", "nokit_buf_1"]) == 2
 
 
-def _spec_with(tmp_path, old, new):
-    from zisabl.config import SPEC_PATH
-    text = SPEC_PATH.read_text()
-    assert old in text
-    path = tmp_path / "zisabl.toml"
-    path.write_text(text.replace(old, new))
-    return load_spec(path)
-
-
 def test_band_plan_meets_the_rules():
     from zisabl.layout import band_problems
     assert band_problems(SPEC, RULES) == []
@@ -81,9 +72,9 @@ def test_band_plan_meets_the_rules():
     ("diff        = [1.75, 2.48]", "diff        = [1.745, 2.48]", "licon.9 + psd.5a"),
     ("diff        = [1.75, 2.48]", "diff        = [1.75, 2.49]", "poly.2 to the row above"),
 ])
-def test_band_plan_just_past_a_limit(tmp_path, old, new, rule):
+def test_band_plan_just_past_a_limit(edited_spec, old, new, rule):
     from zisabl.layout import band_problems
-    found = band_problems(_spec_with(tmp_path, old, new), RULES)
+    found = band_problems(load_spec(edited_spec(old, new)), RULES)
     assert any(rule in text for text in found), found
 
 

@@ -4,6 +4,8 @@
 import math
 from dataclasses import dataclass, field
 
+from zisabl.geometry import Shape
+
 # internal layer pairs: rule name giving their least spacing
 SPACING = {
     ("diff", "diff"):             "difftap.3",
@@ -41,13 +43,7 @@ class CompactError(Exception):
 
 
 @dataclass(frozen=True)
-class Rect:
-    layer: str
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-    net: str | None = None
+class Rect(Shape):
     row: str | None = None      # diffusion row, n or p
 
     def moved(self, dx):
