@@ -6,7 +6,8 @@ zisabl stick diagram format
 =============
 
 A stick file (``zisabl/cells/FUNCTION.stick``) describes the layout of one
-SABL cell at drive x1 without coordinates. The cell is a row of columns on
+SABL cell at drive x1 without coordinates, and the generator folds the
+output inverters for x2 and x4 (section 5). The cell is a row of columns on
 one slice. Every column holds one item in the n row (nfet_01v8_lvt
 diffusion, below the n-well) and one in the p row (pfet_01v8 diffusion,
 inside it). The heights of the rows, of the two rows of gate contacts and of
@@ -54,6 +55,9 @@ statements are listed in the table below.
      - a column drawn in the true half only
    * - ``right N P``
      - a column drawn in the complement half only, with the nets it has there
+   * - ``fold N P``
+     - half only, three lines in a row: the drain, the gate and the supply
+       of a device that the drive folds into fingers (section 5)
    * - ``twist NET NET TA TB``
      - centre only: the first net moves from track TA to TB and the second
        from TB to TA
@@ -117,11 +121,48 @@ at the twist. The second passes under it on li1, between two mcons placed
 0.36 um either side, and this short jumper is the only part of the pair
 that is not mirrored.
 
-5. Example
+5. Drives
+=========
+
+A cell is drawn at drive x1, x2 and x4 (``zisabl_FUNCTION_DRIVE``) from one
+stick file. The output inverter of the half is written as a fold: three
+``fold`` lines in a row, the drain contact, the gate and the supply contact
+as at x1. The supply end is the one whose contacts are rails (``c:VGND``
+in the n row, ``c:VPWR`` in the p row). It may be written first or last,
+and it stays next to the neighbouring column, so a supply contact that x1
+shares with the next device is still shared. At drive d the generator
+draws d gate fingers between drain and supply contacts that alternate,
+with a supply contact at both ends from x2 on:
+
+.. code-block:: text
+
+   x1   Y     g  VGND                                  as written
+   x2   VGND  g  Y  g  VGND
+   x4   VGND  g  Y  g  VGND  g  Y  g  VGND
+
+Every finger is a copy of the written column with its tracks, so each gate
+reaches the gate's track. The fingers of a device are parallel devices,
+which LVS merges into the one device of d times the finger width that the
+schematic writes. The complement half is the mirror image of the true
+half, so it folds the same way. A row may be empty in all three lines of
+a fold.
+
+The tracks of the drain contact are the met1 track that joins the drains.
+They are drawn only where the fold has two drains or more (x4), and are
+dropped at x1 and x2, where the single drain joins its n and p contacts by
+li1 alone. The x1 cell is thus the stick file's columns as written. The
+track must be free beside the fold on both sides of the cell: the cells use
+track 6, far from the gates' track 3, so that the fingers are not pushed
+apart.
+
+Folding widens a cell by the columns it adds. A drain column carries the
+output pin and is moved to the met2 column grid like any pin column.
+
+6. Example
 ==========
 
 The buffer (``zisabl/cells/buf.stick``) is listed below. The true half
-holds the output inverter of Y, the precharge device, the cross-coupled
+holds the output inverter of Y (a fold), the precharge device, the cross-coupled
 pair, one footer finger and the DPDN device of A. The centre holds the
 always-on device and the twist of the sense nodes.
 
@@ -139,9 +180,9 @@ always-on device and the twist of the sense nodes.
 
    half
    #    n row          p row
-   col  c:Y            c:Y            # output inverter drains
-   col  g:sy@3         g:sy
-   col  c:VGND         c:VPWR
+   fold c:Y            c:Y@6          # output inverter: drain, gate, supply
+   fold g:sy@3         g:sy
+   fold c:VGND         c:VPWR
    col  g:CLK          g:CLK@5        # footer finger, precharge
    col  c:f@1          c:sy@3
    col  g:A            g:sy_n@4       # DPDN, cross-coupled load
@@ -157,15 +198,22 @@ always-on device and the twist of the sense nodes.
    col  -              -
    twist sy sy_n 3 4
 
-6. Errors
+7. Errors
 =========
 
 A parse error stops the build with the file, the line and the offending
 token, for example::
 
    zisabl/cells/and2.stick:23: unknown net 'n3'
+   zisabl/cells/buf.stick:19: a fold takes three lines, drain, gate and supply, it ends after 2 at 'fold g:sy@3 g:sy'
 
 The errors are a missing file, an unknown keyword, a malformed item, a net
 that is not declared, a track outside 1 to 6, a rail contact in the wrong
 row, a twist outside the centre and a one-sided column in the centre or the
-tail.
+tail. A fold is malformed when it ends before its three ``fold`` lines
+(a fourth line starts the next fold), lies outside the half, is not a
+contact, a gate and a contact in each row it uses, uses a row in only some
+of its lines, has no device, or has not one supply end and one drain end
+(an end that mixes a rail and another net is neither). A drive of 2 or 4
+of a stick without a fold, and a drive of 4 whose fold drain has no track
+to join its drains, fail the build with the same form of message.

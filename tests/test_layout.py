@@ -7,16 +7,24 @@ from zisabl import ROOT
 from zisabl.build import main as build_main
 from zisabl.config import Rules, load_spec
 from zisabl.layout import build
+from zisabl.lef import lef_text
 from zisabl.sticks import parse
 
 SPEC = load_spec()
 RULES = Rules()
 CELLS = ROOT / "zisabl" / "cells"
+LIBRARY = [(function, drive) for function in ("buf", "and2") for drive in (1, 2, 4)]
 
 
-@pytest.fixture(scope="module", params=["buf", "and2"])
+def built(function, drive):
+    layout = build(parse(CELLS / f"{function}.stick"), SPEC, RULES, drive)
+    layout.name = f"zisabl_{function}_{drive}"
+    return layout
+
+
+@pytest.fixture(scope="module", params=LIBRARY, ids=[f"{f}_{d}" for f, d in LIBRARY])
 def layout(request):
-    return build(parse(CELLS / f"{request.param}.stick"), SPEC, RULES)
+    return built(*request.param)
 
 
 def test_no_problems(layout):
@@ -56,10 +64,58 @@ def test_clash_is_reported_and_the_cell_still_built(tmp_path):
     assert layout.shapes
 
 
-def test_build_command_rejects_an_unknown_cell(capsys):
-    assert build_main(["--out", "/tmp/zisabl-build-test", "zisabl_nand9_1"]) == 2
+def test_build_command_rejects_an_unknown_cell(tmp_path, capsys):
+    assert build_main(["--out", str(tmp_path), "zisabl_nand9_1"]) == 2
     assert "zisabl_nand9_1" in capsys.readouterr().err
-    assert build_main(["--out", "/tmp/zisabl-build-test", "nokit_buf_1"]) == 2
+    assert build_main(["--out", str(tmp_path), "nokit_buf_1"]) == 2
+    assert build_main(["--out", str(tmp_path), "zisabl_buf_3"]) == 2
+    assert "drive of 1, 2 or 4" in capsys.readouterr().err
+
+
+def test_build_command_builds_the_drives(tmp_path, capsys):
+    assert build_main(["--out", str(tmp_path), "zisabl_buf_2", "zisabl_buf_4"]) == 0
+    assert "warning" not in capsys.readouterr().out
+    for cell in ("zisabl_buf_2", "zisabl_buf_4"):
+        assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
+        assert f"MACRO {cell}" in (tmp_path / "lef" / f"{cell}.lef").read_text()
+
+
+def test_abstract_equals_the_committed_lef(layout):
+    assert lef_text(layout, SPEC) == (ROOT / "lef" / f"{layout.name}.lef").read_text()
+
+
+@pytest.mark.parametrize("function", ["buf", "and2"])
+def test_drive_adds_fingers_at_the_cell_edge(function):
+    widths = [built(function, drive).width for drive in (1, 2, 4)]
+    assert widths[0] < widths[1] < widths[2]
+    for drive in (1, 2, 4):
+        layout = built(function, drive)
+        left = [s for s in layout.shapes if s.layer == "poly" and s.net == "sy"
+                and s.x1 < layout.centre_line]
+        gates = {round(s.x0, 3) for s in left if s.y1 - s.y0 > 1.0}
+        assert len(gates) == drive
+        right = [s for s in layout.shapes if s.layer == "poly" and s.net == "sy_n"
+                 and s.x0 > layout.centre_line and s.y1 - s.y0 > 1.0]
+        mirrored = {round(2 * layout.centre_line - s.x1, 3) for s in right}
+        assert gates <= mirrored
+
+
+@pytest.mark.parametrize("function", ["buf", "and2"])
+def test_drains_join_on_met1_from_two_drains(function):
+    track = SPEC.tracks[6 - 1]
+    for drive in (1, 2, 4):
+        layout = built(function, drive)
+        for net in ("Y", "Y_N"):
+            wires = [s for s in layout.shapes if s.layer == "met1" and s.net == net]
+            contacts = [s for s in layout.shapes if s.layer == "licon" and s.net == net
+                        and s.y0 < SPEC.n.contact_y < s.y1]
+            assert len(contacts) == (drive + 1) // 2
+            if drive < 4:
+                assert wires == []
+                continue
+            wire = [s for s in wires if s.y0 < track < s.y1 and s.y1 - s.y0 < 0.2]
+            assert len(wire) == 1
+            assert all(wire[0].x0 - 1e-6 <= (c.x0 + c.x1) / 2 <= wire[0].x1 + 1e-6 for c in contacts)
 
 
 def test_band_plan_meets_the_rules():

@@ -89,3 +89,129 @@ def test_no_columns(tmp_path):
 def test_left_alone_stays_one_sided(tmp_path):
     stick = parse(write(tmp_path, "left c:Y -\ncol c:Y -\nright c:Y_N -\n"))
     assert [column.side for column in stick.half] == ["left", "both", "right"]
+
+
+# ============================================================================
+# Folds and drives
+# ============================================================================
+
+def fold_case():
+    return parse(CASES / "stick_fold.stick")
+
+
+def nets(stick):
+    """Each half column as (n, p) text, '-' for nothing."""
+    def text(item):
+        return "-" if item is None else f"{item.kind}:{item.net}"
+    return [(text(column.n), text(column.p)) for column in stick.half]
+
+
+SUPPLY = ("c:VGND", "c:VPWR")
+GATE = ("g:A", "g:A")
+DRAIN = ("c:Y", "c:Y")
+NEIGHBOUR = [("g:s", "g:s"), SUPPLY, ("-", "-")]
+
+
+def test_fold_parses_as_one_element():
+    stick = fold_case()
+    fold = stick.folds[0]
+    assert stick.half[0] is fold and len(stick.half) == 4
+    assert not fold.supply_first and fold.line == 13
+    assert fold.drain.p == Item("c", "Y", (6,))
+
+
+@pytest.mark.parametrize("drive, fold", [
+    (1, [DRAIN, GATE, SUPPLY]),
+    (2, [SUPPLY, GATE, DRAIN, GATE, SUPPLY]),
+    (4, [SUPPLY, GATE, DRAIN, GATE, SUPPLY, GATE, DRAIN, GATE, SUPPLY]),
+])
+def test_fold_at_each_drive(drive, fold):
+    stick = fold_case().at_drive(drive)
+    assert nets(stick) == fold + NEIGHBOUR
+    assert len(stick.half) == 2 * drive + 1 + len(NEIGHBOUR)
+    assert sum(column.n is not None and column.n.kind == "g" for column in stick.half[:2 * drive + 1]) == drive
+    # the copies keep the gate's tracks, and the columns their line
+    assert all(column.n.tracks == (3,) for column in stick.half if column.n and column.n.net == "A")
+    assert {column.line for column in stick.half[:2 * drive + 1]} == {13, 14, 15}
+
+
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_fold_shares_its_supply_with_the_next_column(drive):
+    half = fold_case().at_drive(drive).half
+    shared = half[2 * drive]
+    assert (shared.n.net, shared.p.net) == ("VGND", "VPWR")
+    assert half[2 * drive + 1].n == Item("g", "s", (1,))
+    # one strip from the cell edge: nothing empty between the fold and its neighbour
+    assert all(column.n is not None and column.p is not None for column in half[:2 * drive + 2])
+
+
+def test_drain_track_only_where_two_drains_join():
+    for drive, tracks in ((1, [()]), (2, [()]), (4, [(6,), (6,)])):
+        drains = [column.p for column in fold_case().at_drive(drive).half if column.p and column.p.net == "Y"]
+        assert [item.tracks for item in drains] == tracks
+
+
+def test_fold_written_supply_first(tmp_path):
+    stick = parse(write(tmp_path, "fold c:VGND c:VPWR\nfold g:A g:A\nfold c:Y@6 c:Y\n"))
+    assert stick.folds[0].supply_first
+    assert nets(stick.at_drive(1))[0] == SUPPLY and nets(stick.at_drive(1))[2] == DRAIN
+    assert nets(stick.at_drive(2)) == [SUPPLY, GATE, DRAIN, GATE, SUPPLY]
+
+
+def test_fold_of_one_row(tmp_path):
+    stick = parse(write(tmp_path, "fold c:Y -\nfold g:A -\nfold c:VGND -\n"))
+    assert nets(stick.at_drive(2)) == [("c:VGND", "-"), ("g:A", "-"), ("c:Y", "-"), ("g:A", "-"),
+                                       ("c:VGND", "-")]
+
+
+def test_drive_without_a_fold_fails():
+    stick = parse(CASES / "stick_small.stick")
+    assert stick.at_drive(1).half == stick.half
+    with pytest.raises(StickError, match="drive 2 needs a fold"):
+        stick.at_drive(2)
+    with pytest.raises(StickError, match="drive must be a whole number"):
+        fold_case().at_drive(0)
+
+
+def test_unjoined_drains_fail(tmp_path):
+    path = write(tmp_path, "fold c:Y c:Y\nfold g:A g:A\nfold c:VGND c:VPWR\n")
+    assert len(parse(path).at_drive(2).half) == 5
+    with pytest.raises(StickError, match=r":5: at drive 4 a fold has 2 drains, .* no track .* 'c:Y'"):
+        parse(path).at_drive(4)
+
+
+def test_short_fold_names_file_line_and_token():
+    path = CASES / "stick_fold_short.stick"
+    with pytest.raises(StickError) as error:
+        parse(path)
+    assert str(error.value) == (f"{path}:12: a fold takes three lines, drain, gate and supply, "
+                                "it ends after 2 at 'fold g:A@3 g:A'")
+
+
+@pytest.mark.parametrize("body, pattern", [
+    ("fold c:Y c:Y\n", r":5: a fold takes three lines, .* after 1 at 'fold c:Y c:Y'"),
+    ("fold c:Y c:Y\nfold g:A g:A\nfold c:VGND c:VPWR\nfold c:Y c:Y\ncol - -\n", r":8: .* after 1 at"),
+    ("centre\nfold c:Y c:Y\n", r":6: a fold belongs to the half, not the centre, found 'fold'"),
+    ("tail\nfold c:Y c:Y\n", r":6: a fold belongs to the half, not the tail"),
+    ("fold c:Y c:Y\nfold c:A g:A\nfold c:VGND c:VPWR\n", r":6: a fold is a contact, a gate .* 'c:A'"),
+    ("fold g:Y c:Y\nfold g:A g:A\nfold c:VGND c:VPWR\n", r":5: a fold is a contact, a gate .* 'g:Y'"),
+    ("fold c:Y c:Y\nfold g:A -\nfold c:VGND c:VPWR\n", r":6: a fold row is empty .* '-'"),
+    ("fold - -\nfold - -\nfold - -\n", r":5: a fold needs a device"),
+    ("fold c:VGND c:VPWR\nfold g:A g:A\nfold c:VGND c:VPWR\n", r":7: .* both are supply at"),
+    ("fold c:Y c:Y\nfold g:A g:A\nfold c:Y c:Y\n", r":7: .* both are drain at 'fold c:Y c:Y'"),
+    ("fold c:Y c:Y\nfold g:A g:A\nfold c:VGND c:Y\n", r":7: a fold end is all rail .* 'fold c:VGND c:Y'"),
+    ("fold c:Y c:Y\nfold g:A\n", r":6: a column has an n item and a p item, found 'fold g:A'"),
+    ("fold c:Y c:Q\n", r":5: unknown net 'Q'"),
+])
+def test_malformed_fold(tmp_path, body, pattern):
+    with pytest.raises(StickError, match=pattern):
+        parse(write(tmp_path, body))
+
+
+def test_cells_fold_their_output_inverters():
+    for name in ("buf", "and2"):
+        stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
+        assert len(stick.folds) == 1 and stick.half[0] is stick.folds[0]
+        fold = stick.folds[0]
+        assert fold.drain.n.net == fold.drain.p.net == "Y"
+        assert fold.columns[1].n.net == "sy"

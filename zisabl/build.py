@@ -16,19 +16,20 @@ from zisabl.sticks import StickError, parse
 CELL_NAME = re.compile(r"^zisabl_([a-z0-9]+)_([124])$")
 
 
-def stick_path(cell):
+def stick_and_drive(cell):
+    """The stick file and the drive (1, 2 or 4) of a cell name."""
     match = CELL_NAME.match(cell)
     if not match:
-        raise StickError(f"{cell}: not a cell name of the form zisabl_FUNCTION_DRIVE")
+        raise StickError(f"{cell}: not a cell name of the form zisabl_FUNCTION_DRIVE "
+                         "with a drive of 1, 2 or 4")
     function, drive = match.groups()
-    if drive != "1":
-        raise StickError(f"{cell}: only drive 1 has sticks so far")
-    return ROOT / "zisabl" / "cells" / f"{function}.stick"
+    return ROOT / "zisabl" / "cells" / f"{function}.stick", int(drive)
 
 
 def build_cell(cell, out, spec, rules):
     try:
-        stick = parse(stick_path(cell), tracks=len(spec.tracks))
+        path, drive = stick_and_drive(cell)
+        stick = parse(path, tracks=len(spec.tracks)).at_drive(drive)
     except StickError as error:
         message = str(error)
         raise StickError(message if message.startswith(cell) else f"{cell}: {message}") from None

@@ -234,8 +234,9 @@ def _strip_state(left, right):
     return states
 
 
-def build(stick, spec, rules):
-    """Compact a stick into a CellLayout; problems found go into layout.problems."""
+def build(stick, spec, rules, drive=1):
+    """Compact a stick at a drive into a CellLayout; problems found go into layout.problems."""
+    stick = stick.at_drive(drive)
     drawer = Drawer(spec, rules)
     pins = {port for port in stick.ports if port not in SUPPLIES}
 

@@ -1,7 +1,7 @@
 # ============================================================================
 # zisabl/sticks.py   stick diagram parser
 # ============================================================================
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 RAILS = {"n": "VGND", "p": "VPWR"}
@@ -41,6 +41,47 @@ class Twist:
     line: int = 0
 
 
+def _untracked(item):
+    return None if item is None else replace(item, tracks=())
+
+
+@dataclass(frozen=True)
+class Fold:
+    """Three half columns, drain, gate and supply, that repeat with the drive.
+
+    `columns` is as written, so at drive 1 the fold is those three columns.
+    The supply end is the one that holds rail contacts: it stays next to the
+    neighbouring column, which may share it.
+    """
+    columns: tuple          # three Columns in file order
+    supply_first: bool      # the supply column is written first
+    line: int = 0
+
+    @property
+    def drain(self):
+        return self.columns[2] if self.supply_first else self.columns[0]
+
+    @staticmethod
+    def drains(drive):
+        return (drive + 1) // 2
+
+    def at(self, drive):
+        """The columns at a drive, left to right: `drive` gates between
+        alternating supply and drain contacts, a supply at the shared end.
+
+        The drain's tracks join the drains, so they are dropped where the
+        fold draws one drain only (drive 1 and 2).
+        """
+        first, gate, last = self.columns
+        supply, drain = (first, last) if self.supply_first else (last, first)
+        if self.drains(drive) < 2:
+            drain = replace(drain, n=_untracked(drain.n), p=_untracked(drain.p))
+        sequence = [supply]
+        for finger in range(1, drive + 1):
+            sequence += [gate, drain if finger % 2 else supply]
+        return sequence if self.supply_first else sequence[::-1]
+
+
 @dataclass
 class Stick:
     path: Path
@@ -58,6 +99,28 @@ class Stick:
 
     def known(self, net):
         return net in self.ports or net in self.nets
+
+    @property
+    def folds(self):
+        return [element for element in self.half if isinstance(element, Fold)]
+
+    def at_drive(self, drive):
+        """The stick with every fold drawn at a drive: plain columns only."""
+        if not isinstance(drive, int) or drive < 1:
+            raise StickError(f"{self.path}: drive must be a whole number from 1, found '{drive}'")
+        if drive != 1 and not self.folds:
+            raise StickError(f"{self.path}: drive {drive} needs a fold, and there is none")
+        for fold in self.folds:
+            drain = fold.drain
+            items = [item for item in (drain.n, drain.p) if item is not None]
+            if fold.drains(drive) > 1 and not any(item.tracks for item in items):
+                raise StickError(f"{self.path}:{drain.line}: at drive {drive} a fold has "
+                                 f"{fold.drains(drive)} drains, and its drain has no track to join "
+                                 f"them, found '{items[0].kind}:{items[0].net}'")
+        half = []
+        for element in self.half:
+            half += element.at(drive) if isinstance(element, Fold) else [element]
+        return replace(self, half=half)
 
 
 def _fail(path, number, message, token):
@@ -87,6 +150,42 @@ def _item(path, number, token, stick, row, tracks):
     return Item(kind, net, joined)
 
 
+def _is_rail(item, row):
+    return item.kind == "c" and item.net == RAILS[row]
+
+
+def _fold(path, lines):
+    """Check three fold lines, (number, text, n item, p item, tokens), and make a Fold."""
+    if all(item is None for line in lines for item in line[2:4]):
+        _fail(path, lines[0][0], "a fold needs a device, found", lines[0][1])
+    for index in (0, 1):                    # n row, p row
+        if all(line[2 + index] is None for line in lines):
+            continue                        # a row that the fold leaves empty
+        for position, (number, _, *items, tokens) in enumerate(lines):
+            item = items[index]
+            if item is None:
+                _fail(path, number, "a fold row is empty in all three lines or in none, found",
+                      tokens[index])
+            if item.kind != ("g" if position == 1 else "c"):
+                _fail(path, number, "a fold is a contact, a gate and a contact, found", tokens[index])
+
+    # the supply end holds rail contacts only, the drain end none
+    ends = []
+    for number, text, n_item, p_item, _ in (lines[0], lines[2]):
+        rails = [_is_rail(item, row) for row, item in (("n", n_item), ("p", p_item)) if item is not None]
+        if all(rails):
+            ends.append("supply")
+        elif not any(rails):
+            ends.append("drain")
+        else:
+            _fail(path, number, "a fold end is all rail contacts (supply) or none (drain), found", text)
+    if ends[0] == ends[1]:
+        _fail(path, lines[2][0], f"a fold has a drain end and a supply end, both are {ends[0]} at",
+              lines[2][1])
+    columns = tuple(Column(n_item, p_item, "both", number) for number, _, n_item, p_item, _ in lines)
+    return Fold(columns, ends[0] == "supply", lines[0][0])
+
+
 def parse(path, tracks=6):
     """Read a stick file into a Stick, or raise StickError naming file, line and token."""
     path = Path(path)
@@ -94,6 +193,7 @@ def parse(path, tracks=6):
         raise StickError(f"{path}: stick file not found")
     stick = Stick(path=path)
     section = "half"
+    folding = []                            # fold lines of the group being read
 
     last_line = 0
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
@@ -102,6 +202,9 @@ def parse(path, tracks=6):
             continue
         keyword, arguments = words[0], words[1:]
         previous_line, last_line = last_line, number
+        if folding and keyword != "fold":
+            _fail(path, folding[-1][0], "a fold takes three lines, drain, gate and supply, "
+                  f"it ends after {len(folding)} at", folding[-1][1])
 
         if keyword == "cell":
             if len(arguments) != 1:
@@ -138,12 +241,23 @@ def parse(path, tracks=6):
             n_item = _item(path, number, arguments[0], stick, "n", tracks)
             p_item = _item(path, number, arguments[1], stick, "p", tracks)
             previous = stick.half[-1] if stick.half else None
-            if side == "right" and previous is not None and previous.side == "left" \
+            if side == "right" and isinstance(previous, Column) and previous.side == "left" \
                     and previous.line == previous_line:
                 # a right line straight after a left line shares its column
                 stick.half[-1] = Column(previous.n, previous.p, "split", previous.line, n_item, p_item)
             else:
                 getattr(stick, section).append(Column(n_item, p_item, side, number))
+        elif keyword == "fold":
+            if section != "half":
+                _fail(path, number, f"a fold belongs to the half, not the {section}, found", keyword)
+            if len(arguments) != 2:
+                _fail(path, number, "a column has an n item and a p item, found", raw.strip())
+            n_item = _item(path, number, arguments[0], stick, "n", tracks)
+            p_item = _item(path, number, arguments[1], stick, "p", tracks)
+            folding.append((number, " ".join(words), n_item, p_item, tuple(arguments)))
+            if len(folding) == 3:
+                stick.half.append(_fold(path, folding))
+                folding = []
         elif keyword == "twist":
             if section != "centre":
                 _fail(path, number, "a twist belongs to the centre section, found", keyword)
@@ -163,6 +277,9 @@ def parse(path, tracks=6):
         else:
             _fail(path, number, "unknown keyword", keyword)
 
+    if folding:
+        _fail(path, folding[-1][0], "a fold takes three lines, drain, gate and supply, "
+              f"it ends after {len(folding)} at", folding[-1][1])
     if not stick.cell:
         raise StickError(f"{path}: no cell statement")
     if not stick.ports:
