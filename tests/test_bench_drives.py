@@ -1,0 +1,160 @@
+# ============================================================================
+# tests/test_bench_drives.py   drives decks on schematic cells
+# ============================================================================
+import re
+
+import pytest
+
+from zisabl import ROOT, spice
+from zisabl.netlist import cell_spice
+
+DECKS = ROOT / "benches"
+TT = spice.Corner("tt_025C_1v80", "tt", 1.8, 25)
+SUMMARY = re.compile(r"^\.meas tran (delay_x\d_ps|least_step_ps) .*$", re.MULTILINE)
+
+
+def schematic_deck(deck, corner, cells, folder):
+    """The deck with models and schematic cells, as signoff would supply them."""
+    title, _, body = (DECKS / deck).read_text().partition("\n")
+    includes = []
+    for cell in cells:
+        path = folder / f"{cell}.spice"
+        path.write_text(cell_spice(cell))
+        includes.append(f".include {path.name}")
+    return "\n".join([title, spice.header(corner).rstrip(), *includes, body])
+
+
+CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11")}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    found = {}
+    for function in CODES:
+        folder = tmp_path_factory.mktemp(f"drives_{function}")
+        cells = [f"zisabl_{function}_{drive}" for drive in (1, 2, 4)]
+        deck = schematic_deck(f"drives_{function}.sp", TT, cells, folder)
+        found[function] = spice.figures(spice.run(deck, folder, f"drives_{function}"))
+    return found
+
+
+@pytest.fixture(scope="module")
+def buf_run(runs):
+    return runs["buf"]
+
+
+# ============================================================================
+# Decks on schematics
+# ============================================================================
+
+@pytest.mark.parametrize("function", CODES)
+def test_deck_worst_code_and_step(runs, function):
+    figures = runs[function]
+    for drive in (1, 2, 4):
+        per_code = [figures[f"t_x{drive}_{code}"] for code in CODES[function]]
+        assert all(50e-12 < seconds < 500e-12 for seconds in per_code)
+        assert figures[f"delay_x{drive}_ps"] == pytest.approx(max(per_code) * 1e12, abs=0.01)
+    steps = (figures["delay_x1_ps"] - figures["delay_x2_ps"],
+             figures["delay_x2_ps"] - figures["delay_x4_ps"])
+    assert figures["least_step_ps"] == pytest.approx(min(steps), abs=0.01)
+
+
+def test_deck_without_a_cell_fails(tmp_path):
+    deck = schematic_deck("drives_buf.sp", TT, ["zisabl_buf_1", "zisabl_buf_2"], tmp_path)
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "drives_buf")
+    assert re.search(r"unknown subckt.*zisabl_buf_4", (tmp_path / "drives_buf.log").read_text())
+
+
+# ============================================================================
+# Second simulation: one x1 cycle read from its waveforms
+# ============================================================================
+
+def crossing(times, values, level, after):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"no rising crossing of {level} V after {after} s")
+
+
+def test_delay_agrees_with_waveform_reading(buf_run, tmp_path):
+    # A=1 is set in precharge and CLK rises once; Y must rise and Y_N stay low
+    (tmp_path / "zisabl_buf_1.spice").write_text(cell_spice("zisabl_buf_1"))
+    deck = "\n".join([
+        "zisabl drives check: one evaluation of zisabl_buf_1 read from waveforms",
+        spice.header(TT).rstrip(),
+        ".include zisabl_buf_1.spice",
+        "vpwr vpwr 0 {vdd}",
+        "vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "va a 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+        "va_n a_n 0 0",
+        "x1 a a_n clk 0 0 vpwr vpwr y y_n zisabl_buf_1",
+        "cy y 0 10f",
+        "cyn y_n 0 10f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 1p 2n",
+        "wrdata waves.dat v(clk) v(y) v(y_n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice.run(deck, tmp_path, "check")
+    waves = spice.read_waves(tmp_path / "waves.dat")
+    half = TT.vdd / 2
+    delay = (crossing(waves["time"], waves["v(y)"], half, 1e-9)
+             - crossing(waves["time"], waves["v(clk)"], half, 1e-9))
+    assert max(waves["v(y_n)"]) < 0.1 * TT.vdd
+    assert delay * 1e12 == pytest.approx(buf_run["t_x1_a1"] * 1e12, abs=1.0)
+
+
+# ============================================================================
+# Worst code and least step in both orders
+# ============================================================================
+
+def summary(deck, values, tmp_path):
+    """The deck's own summary measures evaluated on given per-code delays."""
+    # ngspice runs no analysis whose measures are all param measures
+    lines = ["zisabl drives summary check", "v1 one 0 1", "r1 one 0 1k", ".tran 1n 10n",
+             ".meas tran level max v(one)"]
+    lines += [f".meas tran {name} param='{seconds:g}'" for name, seconds in values.items()]
+    lines += [match.group(0) for match in SUMMARY.finditer((DECKS / deck).read_text())]
+    lines.append(".end")
+    return spice.figures(spice.run("\n".join(lines) + "\n", tmp_path, "summary"))
+
+
+def delays(function, *by_drive):
+    return {f"t_x{drive}_{code}": picoseconds * 1e-12
+            for drive, per_code in zip((1, 2, 4), by_drive)
+            for code, picoseconds in zip(CODES[function], per_code)}
+
+
+@pytest.mark.parametrize("x1, x2, x4, worst, least", [
+    # worst code first, then second
+    ((180, 170), (160, 150), (140, 130), (180, 160, 140), 20),
+    ((170, 180), (150, 160), (130, 140), (180, 160, 140), 20),
+    # the smaller step first, then second
+    ((180, 180), (175, 175), (140, 140), (180, 175, 140), 5),
+    ((180, 180), (145, 145), (140, 140), (180, 145, 140), 5),
+    # x4 just slower than x2, and x2 just slower than x1
+    ((180, 180), (160, 160), (160.1, 160.1), (180, 160, 160.1), -0.1),
+    ((180, 180), (180.1, 180.1), (140, 140), (180, 180.1, 140), -0.1),
+])
+def test_buf_summary_picks_worst_and_least(tmp_path, x1, x2, x4, worst, least):
+    found = summary("drives_buf.sp", delays("buf", x1, x2, x4), tmp_path)
+    assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx(worst, abs=1e-3)
+    assert found["least_step_ps"] == pytest.approx(least, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest", range(4))
+def test_and2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
+    def codes(base):
+        return [base + (40 if index == slowest else 10 * index) for index in range(4)]
+
+    found = summary("drives_and2.sp", delays("and2", codes(200), codes(180), codes(150)), tmp_path)
+    assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx([240, 220, 190],
+                                                                                 abs=1e-3)
+    assert found["least_step_ps"] == pytest.approx(20, abs=1e-3)
