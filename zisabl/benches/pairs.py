@@ -122,7 +122,7 @@ def charge_deck(capacitors, net, vdd):
             lines.append(f"vhold_{label} {label} 0 0")
     lines += [
         f".tran {RAMP / 100:g} {2 * RAMP:g}",
-        f".meas tran charge integ i(vtest) from=0 to={2 * RAMP:g}",
+        f".meas tran charge integ i(vtest) from=0 to={RAMP:g}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -157,7 +157,7 @@ def main(argv=None):
             for pair in pairs:
                 for net, summed in ((pair.true, pair.true_fF), (pair.complement, pair.complement_fF)):
                     charged = charged_fF(netlist.capacitors, net, corner.vdd, folder)
-                    print(f"net {net}: summed {summed:.4f} fF, charged {charged:.4f} fF")
+                    print(f"net {net}: summed {summed:.5f} fF, charged {charged:.5f} fF")
     except (BenchError, spice.SpiceError) as error:
         print(f"pairs: error: {error}", file=sys.stderr)
         return 2
