@@ -12,6 +12,7 @@ import pytest
 from zisabl import trials
 from zisabl.cells import and2, buf
 from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
+from zisabl.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -224,7 +225,7 @@ def test_integrate_ramp_with_inner_window():
     times = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 2.0, 3.0]
     assert trials.integrate(times, values, 0.5, 2.5) == pytest.approx(3.0)
-    with pytest.raises(trials.TrialError):
+    with pytest.raises(SpiceError):
         trials.integrate(times, values, 0.5, 3.5)
 
 
@@ -260,11 +261,11 @@ def test_choose_needs_both_corners():
 
 
 def test_read_waves_rejects_garbled_and_missing(tmp_path):
-    with pytest.raises(trials.TrialError, match="not a number"):
+    with pytest.raises(SpiceError, match="not a number"):
         trials.read_waves(CASES / "trial_garbled.dat")
-    with pytest.raises(trials.TrialError, match="fields"):
+    with pytest.raises(SpiceError, match="fields"):
         trials.read_waves(CASES / "trial_short_row.dat")
-    with pytest.raises(trials.TrialError, match="no simulation output"):
+    with pytest.raises(SpiceError, match="no simulation output"):
         trials.read_waves(tmp_path / "missing.dat")
 
 
