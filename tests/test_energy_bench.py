@@ -48,6 +48,15 @@ def test_deviation_either_order():
         bench.deviation([40.0, 0.0])
 
 
+def test_nsd_by_hand():
+    # mean 40, deviations of 1, 1 and 0, 0 give a standard deviation of sqrt(0.5)
+    assert bench.nsd([39.0, 41.0, 40.0, 40.0]) == pytest.approx(0.5 ** 0.5 / 40)
+    with pytest.raises(bench.BenchError):
+        bench.nsd([])
+    with pytest.raises(bench.BenchError):
+        bench.nsd([40.0, -1.0])
+
+
 def test_memory_takes_the_worst_code_either_order():
     # code 0 spreads 2 of 100 over its previous codes, code 1 spreads 1 of 50
     wide = {(0, 0): [100.0], (1, 0): [98.0, 98.0]}

@@ -261,6 +261,15 @@ def deviation(values):
     return (max(values) - min(values)) / max(values)
 
 
+def nsd(values):
+    """Population standard deviation over the mean of positive values."""
+    if not values:
+        raise BenchError("no values")
+    if min(values) <= 0:
+        raise BenchError(f"a value is not positive ({min(values):.4g})")
+    return statistics.pstdev(values) / statistics.fmean(values)
+
+
 def by_transition(order, values):
     """Values of the counted cycles grouped by (previous code, code)."""
     if len(values) != len(order) - WARMUP:
@@ -406,7 +415,7 @@ def bench(cell, netlist, folder, where):
     print(f"deviation_pct = {max(deviation_window, deviation_period) * 100:.3f}")
     print(f"deviation_window_pct = {deviation_window * 100:.3f}")
     print(f"deviation_period_pct = {deviation_period * 100:.3f}")
-    print(f"nsd_pct = {statistics.pstdev(windowed) / statistics.fmean(windowed) * 100:.3f}")
+    print(f"nsd_pct = {nsd(windowed) * 100:.3f}")
     print(f"memory_pct = {max(memory_window, memory_period) * 100:.3f}")
     print(f"memory_window_pct = {memory_window * 100:.3f}")
     print(f"memory_period_pct = {memory_period * 100:.3f}")
