@@ -12,6 +12,34 @@ def test_spec_loads():
     assert spec.n.width == 0.42 and spec.p.width == 0.73
 
 
+def test_implants():
+    spec = load_spec()
+    assert spec.hvtp == (1.25, 2.72)
+    assert spec.lvtn == (0.0, 0.87) and spec.lvtn_inset == 0.19
+    assert spec.p.device == "sky130_fd_pr__pfet_01v8_hvt"
+
+
+@pytest.mark.parametrize("text, key", [
+    ("hvtp        = [1.25, 2.72]\n", "wells.hvtp"),
+    ("lvtn_inset  = 0.19\n", "wells.lvtn_inset"),
+])
+def test_missing_implant_key(edited_spec, text, key):
+    with pytest.raises(ConfigError, match=f"zisabl.toml: missing key '{key}'"):
+        load_spec(edited_spec(text, ""))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [2.72, 1.25]", "'wells.hvtp' must be"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25]", "'wells.hvtp' must be"),
+    ("hvtp        = [1.25, 2.72]", 'hvtp        = "1.25 2.72"', "'wells.hvtp' must be"),
+    ("lvtn_inset  = 0.19", 'lvtn_inset  = "0.19"', "'wells.lvtn_inset' must be float"),
+    ("lvtn_inset  = 0.19", "lvtn_inset  = [0.19]", "'wells.lvtn_inset' must be float"),
+])
+def test_garbled_implant_key(edited_spec, old, new, message):
+    with pytest.raises(ConfigError, match=message):
+        load_spec(edited_spec(old, new))
+
+
 def test_missing_key_names_file_and_key(edited_spec):
     path = edited_spec("row_a_y     = 0.93\n", "")
     with pytest.raises(ConfigError, match=r"zisabl.toml: missing key 'gates.row_a_y'"):

@@ -35,7 +35,10 @@ EDGE = {
 # layer pairs that may touch inside one diffusion strip
 IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 
-LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"}
+# gate areas of each row, which only keep clear of the cell edge
+GATES = {"n": "ngate", "p": "pgate"}
+
+LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"} | set(GATES.values())
 
 
 class CompactError(Exception):
@@ -70,8 +73,14 @@ def spacing_table(rules):
     return table
 
 
-def edge_margins(rules, grid):
-    return {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
+def edge_margins(rules, grid, lvtn_inset):
+    margins = {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
+
+    # An n gate must stay enclosed by lvtn, which stops lvtn_inset short of
+    # the edge. hvtp ends at the edge of a cell that stands alone.
+    margins[GATES["n"]] = snap_up(lvtn_inset + rules["lvtn.4b"], grid)
+    margins[GATES["p"]] = snap_up(rules["hvtp.3"], grid)
+    return margins
 
 
 def snap_up(value, grid):

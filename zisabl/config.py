@@ -79,6 +79,8 @@ class Spec:
     nsdm: tuple
     psdm: tuple
     lvtn: tuple
+    lvtn_inset: float
+    hvtp: tuple
     npc: tuple
     n: Band
     p: Band
@@ -111,6 +113,8 @@ def load_spec(path=SPEC_PATH):
         nsdm=g("wells.nsdm", "pair"),
         psdm=g("wells.psdm", "pair"),
         lvtn=g("wells.lvtn", "pair"),
+        lvtn_inset=g("wells.lvtn_inset"),
+        hvtp=g("wells.hvtp", "pair"),
         npc=g("wells.npc", "pair"),
         n=Band(g("bands.n.diff", "pair"), g("bands.n.contact_y"), g("bands.n.device", str)),
         p=Band(g("bands.p.diff", "pair"), g("bands.p.contact_y"), g("bands.p.device", str)),

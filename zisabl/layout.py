@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass, field
 
-from zisabl.compact import (Element, Rect, edge_margins, least_offset, place,
+from zisabl.compact import (GATES, Element, Rect, edge_margins, least_offset, place,
                             shared_rows, snap_up, spacing_table, violations)
 from zisabl.geometry import GDS_LAYERS, GDS_PINS, CellLayout, Pin, Shape
 from zisabl.sticks import RAILS, Twist
@@ -88,6 +88,8 @@ class Drawer:
                 continue
 
             content.rects.append(Rect("diff", -self.gate_half, band.diff[0], self.gate_half, band.diff[1],
+                                      None, row))
+            content.rects.append(Rect(GATES[row], -self.gate_half, band.diff[0], self.gate_half, band.diff[1],
                                       None, row))
             if shared and row == "p":
                 continue
@@ -193,7 +195,14 @@ def band_problems(spec, rules):
         ("psd.5a", p_low - spec.psdm[0]),
         ("licon.15 below", (spec.row_a_y - half) - spec.npc[0]),
         ("licon.15 above", spec.npc[1] - (spec.row_b_y + half)),
-        ("lvtn.4b", n_low - spec.lvtn[0]),
+        ("lvtn.4b below", n_low - spec.lvtn[0]),
+        ("lvtn.4b above", spec.lvtn[1] - n_high),
+        ("lvtn.1a", spec.lvtn[1] - spec.lvtn[0]),
+        ("lvtn.2 between neighbours", 2 * spec.lvtn_inset, rules["lvtn.2"]),
+        ("lvtn.9", spec.hvtp[0] - spec.lvtn[1]),
+        ("hvtp.1", spec.hvtp[1] - spec.hvtp[0]),
+        ("hvtp.3 below", p_low - spec.hvtp[0]),
+        ("hvtp.3 above", spec.hvtp[1] - p_high),
         ("licon.5a in n diff", min(spec.n.contact_y - half - n_low, n_high - spec.n.contact_y - half)),
         ("licon.5a in p diff", min(spec.p.contact_y - half - p_low, p_high - spec.p.contact_y - half)),
         ("m1.2 to the rails", min(spec.tracks) - pad_met - rail, rules["m1.2"]),
@@ -248,7 +257,7 @@ def build(stick, spec, rules, drive=1):
         return None
 
     table = spacing_table(rules)
-    margins = edge_margins(rules, spec.grid)
+    margins = edge_margins(rules, spec.grid, spec.lvtn_inset)
     problems = band_problems(spec, rules)
 
     # half columns: left and right drawings
@@ -323,8 +332,9 @@ def build(stick, spec, rules, drive=1):
         start = max(final, default=0.0)
         tail_x = place(sequence, table, margins, spec.grid, start, fixed=final)[len(final):]
         final = final + tail_x
-        extent = max(rect.x1 + x for (content, element), x in zip(tail, tail_x) for rect in element.rects)
-        width = round(math.ceil(round((extent + margins["diff"]) / pitch, 6)) * pitch, 4)
+        extent = max(rect.x1 + x + margins.get(rect.layer, 0.0)
+                     for (content, element), x in zip(tail, tail_x) for rect in element.rects)
+        width = round(math.ceil(round(extent / pitch, 6)) * pitch, 4)
         width = max(width, round(2 * centre_line, 4))
     else:
         tail_x = []
@@ -371,7 +381,7 @@ def _draw(layout, placed, drawer, stick, spec):
 
     for item in placed:
         for rect in item.content.rects:
-            if id(rect) in pad_ids or rect.layer == "diff":
+            if id(rect) in pad_ids or rect.layer == "diff" or rect.layer in GATES.values():
                 continue
             moved = (rect.mirrored() if item.mirrored else rect).moved(item.x)
             layer = "licon" if moved.layer.startswith("licon") else moved.layer
@@ -421,7 +431,9 @@ def _draw(layout, placed, drawer, stick, spec):
     shapes.append(Shape("nwell", -overhang, spec.nwell[0], width + overhang, spec.nwell[1], "VPB"))
     shapes.append(Shape("nsdm", 0.0, spec.nsdm[0], width, spec.nsdm[1]))
     shapes.append(Shape("psdm", 0.0, spec.psdm[0], width, spec.psdm[1]))
-    shapes.append(Shape("lvtn", 0.0, spec.lvtn[0], width, spec.lvtn[1]))
+    inset = spec.lvtn_inset
+    shapes.append(Shape("lvtn", inset, spec.lvtn[0], width - inset, spec.lvtn[1]))
+    shapes.append(Shape("hvtp", 0.0, spec.hvtp[0], width, spec.hvtp[1]))
     shapes.append(Shape("npc", 0.0, spec.npc[0], width, spec.npc[1]))
     shapes.append(Shape("prbnd", 0.0, 0.0, width, spec.height))
 
