@@ -7,15 +7,17 @@ import subprocess
 from collections import defaultdict
 from pathlib import Path
 
+import hdl21 as h
 import pytest
 
 from zisabl import trials
 from zisabl.cells import and2, buf
 from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
+from zisabl.sabl import mos_flavour
 
 CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
 PARAM = re.compile(r"(\w+)='([^']*)'")
 
 
@@ -135,6 +137,22 @@ def test_models_bodies_and_length(name):
         assert device["model"] in (NFET, PFET)
         assert device["bulk"] == ("VNB" if device["model"] == NFET else "VPB")
         assert device["l"] == 0.15
+
+
+@pytest.mark.parametrize("name, kind, message", [
+    ("sky130_fd_pr__pfet_01v8_hvt", "n", "is not a nfet"),
+    ("sky130_fd_pr__nfet_01v8_lvt", "p", "is not a pfet"),
+    ("sky130_fd_pr__nokit", "p", "is not a MOS device"),
+])
+def test_device_name_must_be_a_kit_mos_of_its_row(name, kind, message):
+    with pytest.raises(ValueError, match=message):
+        mos_flavour(name, kind)
+
+
+def test_pfet_is_the_high_threshold_core_device():
+    kind, vth, family = mos_flavour(PFET, "p")
+    assert (kind, vth, family) == (h.MosType.PMOS, h.MosVth.HIGH, h.MosFamily.CORE)
+    assert mos_flavour(NFET, "n")[1] == h.MosVth.LOW
 
 
 def test_buf_dpdn_as_given():

@@ -79,14 +79,27 @@ class SablParams:
     drive = h.Param(dtype=int, desc="Output inverter fingers", default=1)
 
 
+def mos_flavour(name, kind):
+    """Hdl21 type, threshold and family of the kit device called `name`."""
+    wanted = {"n": h.MosType.NMOS, "p": h.MosType.PMOS}[kind]
+    for key, module in sky130_hdl21.xtors.items():
+        if module.name != name:
+            continue
+        flavour = {type(part): part for part in key[1:]}
+        if flavour.get(h.MosType) != wanted:
+            raise ValueError(f"{name} is not a {kind}fet")
+        return flavour[h.MosType], flavour[h.MosVth], flavour[h.MosFamily]
+    raise ValueError(f"{name} is not a MOS device of sky130_hdl21")
+
+
+FLAVOUR = {"n": mos_flavour(NFET, "n"), "p": mos_flavour(PFET, "p")}
+BODY = {"n": "VNB", "p": "VPB"}
+
+
 def _mos(device):
-    if device.kind == "n":
-        kind, vth, body = h.MosType.NMOS, h.MosVth.LOW, "VNB"
-    else:
-        kind, vth, body = h.MosType.PMOS, h.MosVth.STD, "VPB"
-    mos = h.Mos(tp=kind, vth=vth, family=h.MosFamily.CORE,
-                w=device.width, l=LENGTH)
-    return mos, body
+    kind, vth, family = FLAVOUR[device.kind]
+    mos = h.Mos(tp=kind, vth=vth, family=family, w=device.width, l=LENGTH)
+    return mos, BODY[device.kind]
 
 
 @h.generator
