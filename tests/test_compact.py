@@ -72,50 +72,53 @@ def test_diffusion_strip_may_touch_but_a_break_may_not():
 
 
 def test_edge_margins_are_half_the_spacing():
-    margins = edge_margins(RULES, GRID, 0.19)
+    margins = edge_margins(RULES, GRID)
     assert margins["diff"] == pytest.approx(0.135)
     assert margins["li1"] == pytest.approx(0.085)
     positions = place([element(box("diff"))], TABLE, margins, GRID)
     assert positions[0] - 0.1 == pytest.approx(0.135)
 
 
-def test_gate_margins_keep_gates_inside_their_implant():
-    margins = edge_margins(RULES, GRID, 0.19)
-    assert margins["ngate"] == pytest.approx(0.19 + 0.18)
+def test_only_p_gates_have_an_edge_margin():
+    margins = edge_margins(RULES, GRID)
     assert margins["pgate"] == pytest.approx(0.18)
-    assert edge_margins(RULES, GRID, 0.4)["ngate"] == pytest.approx(0.58)
+    assert "ngate" not in margins
 
 
-@pytest.mark.parametrize("order", [("diff", "ngate"), ("ngate", "diff")])
+@pytest.mark.parametrize("order", [("diff", "pgate"), ("pgate", "diff")])
 def test_greatest_edge_margin_wins_in_either_order(order):
-    margins = edge_margins(RULES, GRID, 0.19)
-    widths = {"diff": 0.2, "ngate": 0.15}
-    rects = [box(layer, width=widths[layer], row="n") for layer in order]
+    margins = edge_margins(RULES, GRID)
+    widths = {"diff": 0.2, "pgate": 0.15}
+    rects = [box(layer, width=widths[layer], row="p") for layer in order]
     positions = place([element(*rects)], TABLE, margins, GRID)
-    assert positions[0] == pytest.approx(0.37 + 0.075)
+    assert positions[0] == pytest.approx(0.18 + 0.075)
 
 
 def test_gate_just_inside_its_margin_is_reported():
-    margins = edge_margins(RULES, GRID, 0.19)
-    gate = element(box("ngate", width=0.15, row="n"), name="gate")
-    assert violations([gate], [0.445], TABLE, margins) == []
-    found = violations([gate], [0.445 - GRID], TABLE, margins)
-    assert found == ["gate: ngate within 0.37 of the edge"]
+    margins = edge_margins(RULES, GRID)
+    gate = element(box("pgate", width=0.15, row="p"), name="gate")
+    assert violations([gate], [0.255], TABLE, margins) == []
+    found = violations([gate], [0.255 - GRID], TABLE, margins)
+    assert found == ["gate: pgate within 0.18 of the edge"]
 
 
 def test_gates_have_no_spacing_of_their_own():
-    a = element(box("ngate", row="n"), name="a")
+    a = element(box("pgate", row="p"), name="a")
     b = element(box("pgate", row="p"), name="b")
     assert place([a, b], TABLE, {}, GRID) == [0.0, 0.0]
 
 
-@pytest.mark.parametrize("rule", ["lvtn.4b", "hvtp.3"])
-def test_missing_implant_rule_fails(tmp_path, rule):
+def test_missing_implant_rule_fails(tmp_path):
     lines = RULES_PATH.read_text().splitlines(keepends=True)
     path = tmp_path / "rules.toml"
-    path.write_text("".join(line for line in lines if not line.startswith(f'"{rule}"')))
-    with pytest.raises(ConfigError, match=f"missing key 'rules.\"{rule}\"'"):
-        edge_margins(Rules(path), GRID, 0.19)
+    path.write_text("".join(line for line in lines if not line.startswith('"hvtp.3"')))
+    with pytest.raises(ConfigError, match='missing key \'rules."hvtp.3"\''):
+        edge_margins(Rules(path), GRID)
+
+
+def test_n_gate_layer_is_unknown():
+    with pytest.raises(CompactError, match="unknown layer 'ngate'"):
+        place([element(box("ngate", row="n"))], TABLE, {}, GRID)
 
 
 def test_unknown_layer_fails():

@@ -12,18 +12,19 @@ def test_spec_loads():
     assert spec.n.width == 0.42 and spec.p.width == 0.73
 
 
-def test_implants():
+def test_implants_and_devices():
     spec = load_spec()
     assert spec.hvtp == (1.25, 2.72)
-    assert spec.lvtn == (0.0, 0.87) and spec.lvtn_inset == 0.19
+    assert not hasattr(spec, "lvtn")
+    assert spec.n.device == "sky130_fd_pr__nfet_01v8"
     assert spec.p.device == "sky130_fd_pr__pfet_01v8_hvt"
 
 
 @pytest.mark.parametrize("text, key", [
     ("hvtp        = [1.25, 2.72]\n", "wells.hvtp"),
-    ("lvtn_inset  = 0.19\n", "wells.lvtn_inset"),
+    ('device      = "sky130_fd_pr__nfet_01v8"\n', "bands.n.device"),
 ])
-def test_missing_implant_key(edited_spec, text, key):
+def test_missing_implant_or_device_key(edited_spec, text, key):
     with pytest.raises(ConfigError, match=f"zisabl.toml: missing key '{key}'"):
         load_spec(edited_spec(text, ""))
 
@@ -32,10 +33,10 @@ def test_missing_implant_key(edited_spec, text, key):
     ("hvtp        = [1.25, 2.72]", "hvtp        = [2.72, 1.25]", "'wells.hvtp' must be"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25]", "'wells.hvtp' must be"),
     ("hvtp        = [1.25, 2.72]", 'hvtp        = "1.25 2.72"', "'wells.hvtp' must be"),
-    ("lvtn_inset  = 0.19", 'lvtn_inset  = "0.19"', "'wells.lvtn_inset' must be float"),
-    ("lvtn_inset  = 0.19", "lvtn_inset  = [0.19]", "'wells.lvtn_inset' must be float"),
+    ('device      = "sky130_fd_pr__nfet_01v8"', "device      = 1.8", "'bands.n.device' must be str"),
+    ('device      = "sky130_fd_pr__nfet_01v8"', "device      = [\"nfet\"]", "'bands.n.device' must be str"),
 ])
-def test_garbled_implant_key(edited_spec, old, new, message):
+def test_garbled_implant_or_device_key(edited_spec, old, new, message):
     with pytest.raises(ConfigError, match=message):
         load_spec(edited_spec(old, new))
 

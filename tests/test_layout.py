@@ -127,14 +127,9 @@ def test_band_plan_meets_the_rules():
     ("row_b_y     = 1.43", "row_b_y     = 1.425", "li.3 between gate rows"),
     ("diff        = [1.75, 2.48]", "diff        = [1.745, 2.48]", "licon.9 + psd.5a"),
     ("diff        = [1.75, 2.48]", "diff        = [1.75, 2.49]", "poly.2 to the row above"),
-    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.245, 2.72]", "lvtn.9"),
-    ("lvtn        = [0.0, 0.87]", "lvtn        = [0.0, 0.83]", "lvtn.4b above"),
-    ("lvtn        = [0.0, 0.87]", "lvtn        = [0.06, 0.87]", "lvtn.4b below"),
-    ("lvtn_inset  = 0.19", "lvtn_inset  = 0.185", "lvtn.2 between neighbours"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25, 2.655]", "hvtp.3 above"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.575, 2.72]", "hvtp.3 below"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [2.0, 2.375]", "hvtp.1"),
-    ("lvtn        = [0.0, 0.87]", "lvtn        = [0.5, 0.875]", "lvtn.1a"),
 ])
 def test_band_plan_just_past_a_limit(edited_spec, old, new, rule):
     from zisabl.layout import band_problems
@@ -164,28 +159,17 @@ def _gates(layout, row):
 def test_implants_span_the_cell_as_the_kit_rows(layout):
     hvtp, = layout.on("hvtp")
     assert hvtp.rect == (0.0, 1.25, layout.width, 2.72)
-    lvtn, = layout.on("lvtn")
-    assert lvtn.rect == (0.19, 0.0, pytest.approx(layout.width - 0.19), 0.87)
+    assert layout.on("lvtn") == []
     assert not [s for s in layout.shapes if s.layer in ("ngate", "pgate")]
 
 
-def test_gates_are_enclosed_by_their_implant(layout):
-    lvtn, = layout.on("lvtn")
+def test_p_gates_are_enclosed_by_hvtp(layout):
     hvtp, = layout.on("hvtp")
-    enclosure = min(min(gate.x0 - lvtn.x0, lvtn.x1 - gate.x1) for gate in _gates(layout, "n"))
-    assert enclosure >= RULES["lvtn.4b"] - 1e-9
     enclosure = min(min(gate.x0 - hvtp.x0, hvtp.x1 - gate.x1) for gate in _gates(layout, "p"))
     assert enclosure >= RULES["hvtp.3"] - 1e-9
 
 
-def test_wider_inset_moves_the_edge_gates_in(edited_spec):
-    before = built("buf", 2)
-    assert min(gate.x0 for gate in _gates(before, "n")) < 0.4 + RULES["lvtn.4b"]
-    spec = load_spec(edited_spec("lvtn_inset  = 0.19", "lvtn_inset  = 0.4"))
-    layout = build(parse(CELLS / "buf.stick"), spec, RULES, 2)
-    lvtn, = layout.on("lvtn")
-    gates = _gates(layout, "n")
-    assert min(gate.x0 - lvtn.x0 for gate in gates) >= RULES["lvtn.4b"] - 1e-9
-    assert min(lvtn.x1 - gate.x1 for gate in gates) >= RULES["lvtn.4b"] - 1e-9
-    assert layout.width >= before.width
-    assert layout.problems == []
+def test_n_diffusion_is_clear_of_hvtp(layout):
+    hvtp, = layout.on("hvtp")
+    n_diff = [s for s in layout.on("diff") if s.y1 <= SPEC.nwell[0]]
+    assert n_diff and all(s.y1 < hvtp.y0 for s in n_diff)

@@ -16,7 +16,7 @@ from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
 from zisabl.sabl import mos_flavour
 
 CASES = Path(__file__).parent / "cases"
-NFET = "sky130_fd_pr__nfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 PARAM = re.compile(r"(\w+)='([^']*)'")
 
@@ -141,7 +141,7 @@ def test_models_bodies_and_length(name):
 
 @pytest.mark.parametrize("name, kind, message", [
     ("sky130_fd_pr__pfet_01v8_hvt", "n", "is not a nfet"),
-    ("sky130_fd_pr__nfet_01v8_lvt", "p", "is not a pfet"),
+    ("sky130_fd_pr__nfet_01v8", "p", "is not a pfet"),
     ("sky130_fd_pr__nokit", "p", "is not a MOS device"),
 ])
 def test_device_name_must_be_a_kit_mos_of_its_row(name, kind, message):
@@ -149,10 +149,11 @@ def test_device_name_must_be_a_kit_mos_of_its_row(name, kind, message):
         mos_flavour(name, kind)
 
 
-def test_pfet_is_the_high_threshold_core_device():
+def test_devices_are_the_kit_hd_thresholds():
     kind, vth, family = mos_flavour(PFET, "p")
     assert (kind, vth, family) == (h.MosType.PMOS, h.MosVth.HIGH, h.MosFamily.CORE)
-    assert mos_flavour(NFET, "n")[1] == h.MosVth.LOW
+    kind, vth, family = mos_flavour(NFET, "n")
+    assert (kind, vth, family) == (h.MosType.NMOS, h.MosVth.STD, h.MosFamily.CORE)
 
 
 def test_buf_dpdn_as_given():

@@ -35,8 +35,8 @@ EDGE = {
 # layer pairs that may touch inside one diffusion strip
 IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 
-# gate areas of each row, which only keep clear of the cell edge
-GATES = {"n": "ngate", "p": "pgate"}
+# gate areas that must keep clear of the cell edge, by row
+GATES = {"p": "pgate"}
 
 LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"} | set(GATES.values())
 
@@ -73,12 +73,11 @@ def spacing_table(rules):
     return table
 
 
-def edge_margins(rules, grid, lvtn_inset):
+def edge_margins(rules, grid):
     margins = {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
 
-    # An n gate must stay enclosed by lvtn, which stops lvtn_inset short of
-    # the edge. hvtp ends at the edge of a cell that stands alone.
-    margins[GATES["n"]] = snap_up(lvtn_inset + rules["lvtn.4b"], grid)
+    # hvtp ends at the edge of a cell that stands alone, and must still
+    # enclose every p gate.
     margins[GATES["p"]] = snap_up(rules["hvtp.3"], grid)
     return margins
 

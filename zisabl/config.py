@@ -78,8 +78,6 @@ class Spec:
     nwell_overhang: float
     nsdm: tuple
     psdm: tuple
-    lvtn: tuple
-    lvtn_inset: float
     hvtp: tuple
     npc: tuple
     n: Band
@@ -112,8 +110,6 @@ def load_spec(path=SPEC_PATH):
         nwell_overhang=g("wells.nwell_overhang"),
         nsdm=g("wells.nsdm", "pair"),
         psdm=g("wells.psdm", "pair"),
-        lvtn=g("wells.lvtn", "pair"),
-        lvtn_inset=g("wells.lvtn_inset"),
         hvtp=g("wells.hvtp", "pair"),
         npc=g("wells.npc", "pair"),
         n=Band(g("bands.n.diff", "pair"), g("bands.n.contact_y"), g("bands.n.device", str)),

@@ -89,8 +89,9 @@ class Drawer:
 
             content.rects.append(Rect("diff", -self.gate_half, band.diff[0], self.gate_half, band.diff[1],
                                       None, row))
-            content.rects.append(Rect(GATES[row], -self.gate_half, band.diff[0], self.gate_half, band.diff[1],
-                                      None, row))
+            if row in GATES:
+                content.rects.append(Rect(GATES[row], -self.gate_half, band.diff[0], self.gate_half,
+                                          band.diff[1], None, row))
             if shared and row == "p":
                 continue
             pad_row = row
@@ -195,11 +196,6 @@ def band_problems(spec, rules):
         ("psd.5a", p_low - spec.psdm[0]),
         ("licon.15 below", (spec.row_a_y - half) - spec.npc[0]),
         ("licon.15 above", spec.npc[1] - (spec.row_b_y + half)),
-        ("lvtn.4b below", n_low - spec.lvtn[0]),
-        ("lvtn.4b above", spec.lvtn[1] - n_high),
-        ("lvtn.1a", spec.lvtn[1] - spec.lvtn[0]),
-        ("lvtn.2 between neighbours", 2 * spec.lvtn_inset, rules["lvtn.2"]),
-        ("lvtn.9", spec.hvtp[0] - spec.lvtn[1]),
         ("hvtp.1", spec.hvtp[1] - spec.hvtp[0]),
         ("hvtp.3 below", p_low - spec.hvtp[0]),
         ("hvtp.3 above", spec.hvtp[1] - p_high),
@@ -257,7 +253,7 @@ def build(stick, spec, rules, drive=1):
         return None
 
     table = spacing_table(rules)
-    margins = edge_margins(rules, spec.grid, spec.lvtn_inset)
+    margins = edge_margins(rules, spec.grid)
     problems = band_problems(spec, rules)
 
     # half columns: left and right drawings
@@ -431,8 +427,6 @@ def _draw(layout, placed, drawer, stick, spec):
     shapes.append(Shape("nwell", -overhang, spec.nwell[0], width + overhang, spec.nwell[1], "VPB"))
     shapes.append(Shape("nsdm", 0.0, spec.nsdm[0], width, spec.nsdm[1]))
     shapes.append(Shape("psdm", 0.0, spec.psdm[0], width, spec.psdm[1]))
-    inset = spec.lvtn_inset
-    shapes.append(Shape("lvtn", inset, spec.lvtn[0], width - inset, spec.lvtn[1]))
     shapes.append(Shape("hvtp", 0.0, spec.hvtp[0], width, spec.hvtp[1]))
     shapes.append(Shape("npc", 0.0, spec.npc[0], width, spec.npc[1]))
     shapes.append(Shape("prbnd", 0.0, 0.0, width, spec.height))
