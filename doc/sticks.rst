@@ -8,19 +8,20 @@ zisabl stick diagram format
 A stick file (``zisabl/cells/FUNCTION.stick``) describes the layout of one
 SABL cell at drive x1 without coordinates, and the generator folds the
 output inverters for x2 and x4 (section 5). The cell is a row of columns on
-one slice. Every column holds one item in the n row (nfet_01v8_lvt
-diffusion under lvtn, below the n-well) and one in the p row (pfet_01v8_hvt
-diffusion under hvtp, inside it). The heights of the rows, of the implants,
+one slice. Every column holds one item in the n row (nfet_01v8
+diffusion, below the n-well) and one in the p row (pfet_01v8_hvt diffusion
+under hvtp, inside it). These are the devices of the PDK's hd cells, and no
+lvtn is drawn. The heights of the rows, of the implants,
 of the two rows of gate contacts and of the six met1 tracks come from
 ``spec/zisabl.toml``. The compactor (``zisabl/compact.py``) places each
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
 that carries a pin is moved on to the next met2 column of the spec's grid.
 
-Every layer keeps half its spacing rule from the cell's side edges. The n
-gates are kept further in, because lvtn stops short of both side edges by
-the spec's ``lvtn_inset`` and must still enclose each gate by lvtn.4b. hvtp
-runs across the whole cell, as in the PDK's own cells.
+Every layer keeps half its spacing rule from the cell's side edges. hvtp
+runs across the whole cell, as in the PDK's own cells, and ends at the side
+edges of a cell that stands alone. The p gates are therefore kept at least
+hvtp.3 from the side edges.
 
 The true half of the cell is written once. The generator mirrors it about
 the cell's centre line and renames every net to its partner (``pair``), so
