@@ -7,7 +7,7 @@ import pytest
 
 from zisabl.compact import (SPACING, CompactError, Element, Rect, edge_margins, place,
                             spacing_table, violations)
-from zisabl.config import ConfigError, Rules
+from zisabl.config import RULES_PATH, ConfigError, Rules
 
 RULES = Rules()
 TABLE = spacing_table(RULES)
@@ -77,6 +77,48 @@ def test_edge_margins_are_half_the_spacing():
     assert margins["li1"] == pytest.approx(0.085)
     positions = place([element(box("diff"))], TABLE, margins, GRID)
     assert positions[0] - 0.1 == pytest.approx(0.135)
+
+
+def test_only_p_gates_have_an_edge_margin():
+    margins = edge_margins(RULES, GRID)
+    assert margins["pgate"] == pytest.approx(0.18)
+    assert "ngate" not in margins
+
+
+@pytest.mark.parametrize("order", [("diff", "pgate"), ("pgate", "diff")])
+def test_greatest_edge_margin_wins_in_either_order(order):
+    margins = edge_margins(RULES, GRID)
+    widths = {"diff": 0.2, "pgate": 0.15}
+    rects = [box(layer, width=widths[layer], row="p") for layer in order]
+    positions = place([element(*rects)], TABLE, margins, GRID)
+    assert positions[0] == pytest.approx(0.18 + 0.075)
+
+
+def test_gate_just_inside_its_margin_is_reported():
+    margins = edge_margins(RULES, GRID)
+    gate = element(box("pgate", width=0.15, row="p"), name="gate")
+    assert violations([gate], [0.255], TABLE, margins) == []
+    found = violations([gate], [0.255 - GRID], TABLE, margins)
+    assert found == ["gate: pgate within 0.18 of the edge"]
+
+
+def test_gates_have_no_spacing_of_their_own():
+    a = element(box("pgate", row="p"), name="a")
+    b = element(box("pgate", row="p"), name="b")
+    assert place([a, b], TABLE, {}, GRID) == [0.0, 0.0]
+
+
+def test_missing_implant_rule_fails(tmp_path):
+    lines = RULES_PATH.read_text().splitlines(keepends=True)
+    path = tmp_path / "rules.toml"
+    path.write_text("".join(line for line in lines if not line.startswith('"hvtp.3"')))
+    with pytest.raises(ConfigError, match='missing key \'rules."hvtp.3"\''):
+        edge_margins(Rules(path), GRID)
+
+
+def test_n_gate_layer_is_unknown():
+    with pytest.raises(CompactError, match="unknown layer 'ngate'"):
+        place([element(box("ngate", row="n"))], TABLE, {}, GRID)
 
 
 def test_unknown_layer_fails():

@@ -127,6 +127,9 @@ def test_band_plan_meets_the_rules():
     ("row_b_y     = 1.43", "row_b_y     = 1.425", "li.3 between gate rows"),
     ("diff        = [1.75, 2.48]", "diff        = [1.745, 2.48]", "licon.9 + psd.5a"),
     ("diff        = [1.75, 2.48]", "diff        = [1.75, 2.49]", "poly.2 to the row above"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25, 2.655]", "hvtp.3 above"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.575, 2.72]", "hvtp.3 below"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [2.0, 2.375]", "hvtp.1"),
 ])
 def test_band_plan_just_past_a_limit(edited_spec, old, new, rule):
     from zisabl.layout import band_problems
@@ -146,3 +149,27 @@ def test_pins_cross_a_met2_column_and_a_met1_track(layout):
         on_track = any(y0 <= SPEC.first_track + k * SPEC.track_pitch <= y1
                        for x0, y0, x1, y1 in li for k in range(8))
         assert on_column and on_track, pin.name
+
+
+def _gates(layout, row):
+    band = {"n": SPEC.n, "p": SPEC.p}[row].diff
+    return [s for s in layout.on("poly") if s.y0 <= band[0] and s.y1 >= band[1]]
+
+
+def test_implants_span_the_cell_as_the_kit_rows(layout):
+    hvtp, = layout.on("hvtp")
+    assert hvtp.rect == (0.0, 1.25, layout.width, 2.72)
+    assert layout.on("lvtn") == []
+    assert not [s for s in layout.shapes if s.layer in ("ngate", "pgate")]
+
+
+def test_p_gates_are_enclosed_by_hvtp(layout):
+    hvtp, = layout.on("hvtp")
+    enclosure = min(min(gate.x0 - hvtp.x0, hvtp.x1 - gate.x1) for gate in _gates(layout, "p"))
+    assert enclosure >= RULES["hvtp.3"] - 1e-9
+
+
+def test_n_diffusion_is_clear_of_hvtp(layout):
+    hvtp, = layout.on("hvtp")
+    n_diff = [s for s in layout.on("diff") if s.y1 <= SPEC.nwell[0]]
+    assert n_diff and all(s.y1 < hvtp.y0 for s in n_diff)

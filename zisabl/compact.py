@@ -35,7 +35,10 @@ EDGE = {
 # layer pairs that may touch inside one diffusion strip
 IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 
-LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"}
+# gate areas that must keep clear of the cell edge, by row
+GATES = {"p": "pgate"}
+
+LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"} | set(GATES.values())
 
 
 class CompactError(Exception):
@@ -71,7 +74,12 @@ def spacing_table(rules):
 
 
 def edge_margins(rules, grid):
-    return {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
+    margins = {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
+
+    # hvtp ends at the edge of a cell that stands alone, and must still
+    # enclose every p gate.
+    margins[GATES["p"]] = snap_up(rules["hvtp.3"], grid)
+    return margins
 
 
 def snap_up(value, grid):

@@ -78,7 +78,7 @@ class Spec:
     nwell_overhang: float
     nsdm: tuple
     psdm: tuple
-    lvtn: tuple
+    hvtp: tuple
     npc: tuple
     n: Band
     p: Band
@@ -110,7 +110,7 @@ def load_spec(path=SPEC_PATH):
         nwell_overhang=g("wells.nwell_overhang"),
         nsdm=g("wells.nsdm", "pair"),
         psdm=g("wells.psdm", "pair"),
-        lvtn=g("wells.lvtn", "pair"),
+        hvtp=g("wells.hvtp", "pair"),
         npc=g("wells.npc", "pair"),
         n=Band(g("bands.n.diff", "pair"), g("bands.n.contact_y"), g("bands.n.device", str)),
         p=Band(g("bands.p.diff", "pair"), g("bands.p.contact_y"), g("bands.p.device", str)),
