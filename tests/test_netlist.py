@@ -264,13 +264,13 @@ def candidate(label, devices, deviations):
 
 
 def test_choose_at_and_past_the_bound():
-    assert trials.choose(candidate("X", 6, [2.4, 2.4])) == "X"
-    assert trials.choose(candidate("X", 6, [2.4, 2.41])) is None
-    assert trials.choose(candidate("X", 6, [2.41, 1.0])) is None
+    assert trials.choose(candidate("X", 6, [2.2, 2.2])) == "X"
+    assert trials.choose(candidate("X", 6, [2.2, 2.21])) is None
+    assert trials.choose(candidate("X", 6, [2.21, 1.0])) is None
 
 
 def test_choose_fewest_devices_either_order():
-    small, large = candidate("S", 5, [2.3, 2.2]), candidate("L", 7, [1.0, 1.0])
+    small, large = candidate("S", 5, [2.1, 2.2]), candidate("L", 7, [1.0, 1.0])
     assert trials.choose(small + large) == "S"
     assert trials.choose(large + small) == "S"
 
