@@ -1,0 +1,728 @@
+# ============================================================================
+# zisabl/characterise.py   NLDM characterisation of extracted SABL cells
+# ============================================================================
+import argparse
+import itertools
+import os
+import re
+import statistics
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zisabl import ROOT
+from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
+                            Table, liberty_text)
+from zisabl.netlist import NetlistError, parse_cell
+from zisabl.spice import SpiceError, corners, header, read_waves, run
+
+# ----------------------------------------------------------------------------
+# Grid and stimulus
+# ----------------------------------------------------------------------------
+SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)             # ns, 20 % to 80 % of a straight ramp
+LOADS = (0.0005, 0.002, 0.005, 0.015, 0.04)      # pF at x1, scaled by the drive
+RAMP_SHARE = 0.6                                 # a 20-80 % slew is 0.6 of the whole ramp
+
+START = 0.1e-9             # first edge of every run
+EDGE = 50e-12              # whole ramp of the clock in data runs and of settled inputs
+DATA_LAG = 300e-12         # measured pin starts this long after CLK reaches VDD
+HIGH = 2e-9                # clock high time of a clock run
+SETTLE = 2e-9              # time left after the last edge
+LEAKAGE_TAIL = 0.5e-9      # pin runs: dwell between the rise and the fall
+
+# Gear with KLU keeps the sense amplifier's regeneration stable at the coarse
+# 1e-3 tolerance, and a step of 1 % of the ramp resolves the slowest edges.
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+
+POOL = 4
+SUPPLY_PINS = ("VPWR", "VPB", "VGND", "VNB")
+SUPPLY_LEVEL = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+OUTPUTS = ("Y", "Y_N")
+SENSE_NETS = ("sy", "sy_n")
+
+BUILD = ROOT / "build"
+GENERATOR = "zisabl.characterise"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cell logic
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Logic:
+    """Rails, legal codes and the monotone rail functions of one cell."""
+    pairs: tuple                       # (true, complement) per input
+    products: dict                     # output -> tuple of rail sets (prime implicants)
+
+    @property
+    def rails(self):
+        return [rail for pair in self.pairs for rail in pair]
+
+    def codes(self):
+        """Legal codes as {rail: 0/1}, true value of the first pair most significant."""
+        found = []
+        for bits in itertools.product((1, 0), repeat=len(self.pairs)):
+            code = {}
+            for (true, complement), bit in zip(self.pairs, bits):
+                code[true], code[complement] = bit, 1 - bit
+            found.append(code)
+        return found
+
+    def value(self, output, code):
+        return any(all(code[rail] for rail in product) for product in self.products[output])
+
+    def function(self, output):
+        terms = [" & ".join(sorted(product, key=self.rails.index)) for product in self.products[output]]
+        if len(terms) == 1:
+            return f"CLK & {terms[0]}"
+        return "CLK & (" + " | ".join(terms) + ")"
+
+    def related(self, output):
+        support = set().union(*self.products[output])
+        return [rail for rail in self.rails if rail in support]
+
+    def side_states(self, pin, output):
+        """Codes in which the rise of pin, as the last rail, raises output."""
+        return [code for code in self.codes() if code[pin] and self.value(output, code)]
+
+
+def cell_logic(inputs, function):
+    """Prime implicants over the rails of each output, from the single-rail function."""
+    pairs = tuple(dict(inputs).items())
+    names = [true for true, _ in pairs]
+    logic = Logic(pairs, {})
+    codes = logic.codes()
+    truth = {}
+    for code in codes:
+        high = bool(function(**{name: code[name] for name in names}))
+        truth[tuple(code[rail] for rail in logic.rails)] = {"Y": high, "Y_N": not high}
+
+    products = {}
+    rails = logic.rails
+    for output in OUTPUTS:
+        implicants = []
+        for size in range(1, len(pairs) + 1):
+            for chosen in itertools.combinations(rails, size):
+                if any(set(pair) <= set(chosen) for pair in pairs):
+                    continue
+                if any(set(prime) <= set(chosen) for prime in implicants):
+                    continue
+                covered = [key for key in truth if all(key[rails.index(rail)] for rail in chosen)]
+                if covered and all(truth[key][output] for key in covered):
+                    implicants.append(frozenset(chosen))
+        if not implicants:
+            raise CharacteriseError(f"output {output} is never high")
+        products[output] = tuple(implicants)
+    logic = Logic(pairs, products)
+    for code in codes:
+        key = tuple(code[rail] for rail in rails)
+        for output in OUTPUTS:
+            if logic.value(output, code) != truth[key][output]:
+                raise CharacteriseError(f"{output} has no monotone rail function")
+    return logic
+
+
+def when(code, clock=None):
+    terms = [] if clock is None else ["CLK" if clock else "!CLK"]
+    terms += [rail if level else f"!{rail}" for rail, level in code.items()]
+    return "&".join(terms)
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurements
+# ----------------------------------------------------------------------------
+def crossing(times, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given direction."""
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        before, now = values[index - 1], values[index]
+        if rising and before < level <= now or not rising and before > level >= now:
+            share = (level - before) / (now - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    sense = "rise" if rising else "fall"
+    raise CharacteriseError(f"no {sense} through {level:.3g} V after {after * 1e9:.3f} ns")
+
+
+def edge(times, values, vdd, rising, after=0.0):
+    """50 % time and 20-80 % transition of the first edge after `after`."""
+    middle = crossing(times, values, 0.5 * vdd, rising, after)
+    low = crossing(times, values, 0.2 * vdd, rising, after)
+    high = crossing(times, values, 0.8 * vdd, rising, after)
+    return middle, abs(high - low)
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], edges interpolated."""
+    # the data file keeps 9 digits, so a window may end a hair past the last sample
+    if stop <= start or start < times[0] or stop > times[-1] * (1 + 1e-6):
+        raise CharacteriseError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+@dataclass
+class Run:
+    kind: str                   # clock, data or pin
+    key: tuple
+    sources: dict               # pin -> [(time, level)]
+    loads: dict                 # output -> F
+    ramp: float
+    stop: float
+    marks: dict = field(default_factory=dict)
+
+    @property
+    def step(self):
+        return 10e-12 + self.ramp / 100
+
+
+def ramp(slew):
+    return slew * 1e-9 / RAMP_SHARE
+
+
+def level_source(level, vdd):
+    return [(0.0, level * vdd)]
+
+
+def step_source(start, width, rising, vdd, back=None):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [(0.0, low), (start, low), (start + width, high)]
+    if back is not None:
+        points += [(back, high), (back + width, low)]
+    return points
+
+
+class Plan:
+    """Every transient of one cell at one corner, in the order they run."""
+
+    def __init__(self, logic, drive, vdd, slews=SLEWS, loads=LOADS, kinds=("clock", "data", "pin")):
+        self.logic = logic
+        self.vdd = vdd
+        self.slews = list(slews)
+        self.loads = [load * drive for load in loads]
+        self.runs = []
+        for kind in kinds:
+            getattr(self, f"_{kind}_runs")()
+
+    def _levels(self, code):
+        return {rail: level_source(code[rail], self.vdd) for rail in self.logic.rails}
+
+    def _clock_runs(self):
+        for code_index, code in enumerate(self.logic.codes()):
+            for slew_index, slew in enumerate(self.slews):
+                width = ramp(slew)
+                rise, fall = START, START + width + HIGH
+                stop = fall + width + SETTLE
+                for load_index, load in enumerate(self.loads):
+                    sources = self._levels(code)
+                    # inputs return to 00 once the run has ended, as after precharge
+                    for rail in self.logic.rails:
+                        if code[rail]:
+                            sources[rail] = [(0.0, self.vdd), (stop, self.vdd), (stop + EDGE, 0.0)]
+                    sources["CLK"] = step_source(rise, width, True, self.vdd, back=fall)
+                    self.runs.append(Run("clock", (code_index, slew_index, load_index), sources,
+                                         {output: load * 1e-12 for output in OUTPUTS}, width, stop,
+                                         {"rise": rise, "fall": fall, "end": stop}))
+
+    def _data_runs(self):
+        clock_high = START + EDGE
+        start = clock_high + DATA_LAG
+        for output in OUTPUTS:
+            for pin in self.logic.related(output):
+                for code_index, code in enumerate(self.logic.codes()):
+                    if code not in self.logic.side_states(pin, output):
+                        continue
+                    for slew_index, slew in enumerate(self.slews):
+                        width = ramp(slew)
+                        stop = start + width + SETTLE
+                        for load_index, load in enumerate(self.loads):
+                            sources = {rail: level_source(0, self.vdd) for rail in self.logic.rails}
+                            for rail in self.logic.rails:
+                                if code[rail] and rail != pin:
+                                    sources[rail] = step_source(clock_high, EDGE, True, self.vdd)
+                            sources[pin] = step_source(start, width, True, self.vdd)
+                            sources["CLK"] = step_source(START, EDGE, True, self.vdd)
+                            self.runs.append(Run("data", (output, pin, code_index, slew_index, load_index),
+                                                 sources, {name: load * 1e-12 for name in OUTPUTS},
+                                                 width, stop, {"pin": start}))
+
+    def _pin_runs(self):
+        # Each pair rises and falls together with the clock low, beside every
+        # legal state of the other pairs, which is how a precharged gate sees it.
+        for pair_index, (true, complement) in enumerate(self.logic.pairs):
+            others = [pair for pair in self.logic.pairs if pair[0] != true]
+            for bits in itertools.product((1, 0), repeat=len(others)):
+                for slew_index, slew in enumerate(self.slews):
+                    width = ramp(slew)
+                    back = START + width + LEAKAGE_TAIL
+                    stop = back + width + LEAKAGE_TAIL
+                    sources = {"CLK": level_source(0, self.vdd)}
+                    for (other, other_complement), bit in zip(others, bits):
+                        sources[other] = level_source(bit, self.vdd)
+                        sources[other_complement] = level_source(1 - bit, self.vdd)
+                    sources[true] = step_source(START, width, True, self.vdd, back=back)
+                    sources[complement] = step_source(START, width, False, self.vdd, back=back)
+                    self.runs.append(Run("pin", (pair_index, bits, slew_index), sources,
+                                         {output: self.loads[0] * 1e-12 for output in OUTPUTS},
+                                         width, stop, {"rise": START, "fall": back, "end": stop}))
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def _pwl(points):
+    return " ".join(f"{time:.10g} {level:.6g}" for time, level in points)
+
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def vectors(logic):
+    pins = logic.rails + ["CLK"]
+    names = [f"v({pin.lower()})" for pin in pins + list(OUTPUTS)]
+    names += [f"i(v{pin.lower()})" for pin in pins + list(SUPPLY_PINS)]
+    return names
+
+
+def deck(cell, netlist, corner, logic, plan):
+    ports = subckt_ports(netlist, cell)
+    expected = set(logic.rails) | {"CLK"} | set(SUPPLY_PINS) | set(OUTPUTS)
+    if set(ports) != expected:
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
+
+    first = plan.runs[0]
+    lines = [f"* {cell} characterisation at {corner.name}", header(corner).rstrip(),
+             f".include \"{Path(netlist).resolve()}\"",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}"]
+    for pin in SUPPLY_PINS:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {SUPPLY_LEVEL[pin] * corner.vdd:g}")
+    for pin in logic.rails + ["CLK"]:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({_pwl(first.sources[pin] + [(1e3, first.sources[pin][-1][1])])})")
+    for output in OUTPUTS:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {first.loads[output]:.6g}")
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(vectors(logic))]
+
+    for index, entry in enumerate(plan.runs):
+        for pin, points in entry.sources.items():
+            points = points + [(1e3, points[-1][1])]
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
+        for output, load in entry.loads.items():
+            lines.append(f"alter cload_{output.lower()} = {load:.6g}")
+        lines.append(f"tran {entry.step:.6g} {entry.stop:.10g} 0 {entry.step * 10:.6g}")
+        lines.append(f"wrdata run{index}.txt " + " ".join(vectors(logic)))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, netlist, corner, logic, states):
+    """One operating point per state, every source's power printed."""
+    ports = subckt_ports(netlist, cell)
+    lines = [f"* {cell} leakage at {corner.name}", header(corner).rstrip(),
+             f".include \"{Path(netlist).resolve()}\""]
+    pins = logic.rails + ["CLK"]
+    for index, (_, levels) in enumerate(states):
+        lines.append(f".subckt state{index}")
+        lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell}")
+        for pin in SUPPLY_PINS:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {SUPPLY_LEVEL[pin] * corner.vdd:g}")
+        for pin in pins:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {levels[pin] * corner.vdd:g}")
+        lines += [".ends", f"x{index} state{index}"]
+
+        # The sense amplifier has a metastable operating point, so each state
+        # is steered to the levels that its clock and code give.
+        high = [output for output in OUTPUTS if levels["CLK"] and logic.value(output, levels)]
+        for output, sense in zip(OUTPUTS, SENSE_NETS):
+            on = output in high
+            lines.append(f".nodeset v(x{index}.{output.lower()})={corner.vdd if on else 0:g}")
+            lines.append(f".nodeset v(x{index}.xdut.{sense})={0 if on else corner.vdd:g}")
+    # the nodesets hold only with enough Newton steps before gmin stepping
+    lines += [".option klu itl1=1000", ".control", "op"]
+    for index, (_, levels) in enumerate(states):
+        terms = [f"{SUPPLY_LEVEL[pin] * corner.vdd:g} * i(v.x{index}.v{pin.lower()})" for pin in SUPPLY_PINS]
+        terms += [f"{levels[pin] * corner.vdd:g} * i(v.x{index}.v{pin.lower()})" for pin in pins]
+        lines.append(f"let leak{index} = -({' + '.join(terms)})")
+        lines.append(f"print leak{index}")
+        for output in OUTPUTS:
+            lines.append(f"let level{index}_{output.lower()} = v(x{index}.{output.lower()})")
+            lines.append(f"print level{index}_{output.lower()}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+LEAK_LINE = re.compile(r"^\s*(leak|level)(\d+)(_y|_y_n)?\s*=\s*(\S+)\s*$")
+
+
+def parse_leakage(text, count):
+    """Leakage (W) and output levels (V) of each state, as printed by the leakage deck."""
+    found = {}
+    for line in text.splitlines():
+        match = LEAK_LINE.match(line)
+        if not match:
+            continue
+        kind, index, output = match.group(1), int(match.group(2)), match.group(3)
+        if (kind == "leak") == bool(output):
+            raise CharacteriseError(f"unreadable leakage line '{line.strip()}'")
+        try:
+            found[(kind, index, output)] = float(match.group(4))
+        except ValueError:
+            raise CharacteriseError(f"unreadable leakage line '{line.strip()}'") from None
+    results = []
+    for index in range(count):
+        keys = [("leak", index, None), ("level", index, "_y"), ("level", index, "_y_n")]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise CharacteriseError(f"no {missing[0][0]} printed for state {index}")
+        results.append((found[keys[0]], found[keys[1]], found[keys[2]]))
+    return results
+
+
+def check_state(name, levels, vdd, expected):
+    """Both outputs within 10 % of the rails that the state should give."""
+    for output, level in zip(OUTPUTS, levels):
+        target = vdd if output in expected else 0.0
+        if abs(level - target) > 0.1 * vdd:
+            raise CharacteriseError(f"state {name}: {output} settled at {level:.3f} V, not {target:g} V")
+
+
+def supply_power(waves, vdd):
+    """Power drawn from VPWR and VPB at each sample (W)."""
+    return [-vdd * (vpwr + vpb) for vpwr, vpb in zip(waves["i(vvpwr)"], waves["i(vvpb)"])]
+
+
+def worst(tables):
+    """Entry by entry, the greatest of several tables of one grid."""
+    if not tables:
+        raise CharacteriseError("no side state was measured")
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
+def mean(tables):
+    if not tables:
+        raise CharacteriseError("no state was measured")
+    return [[statistics.fmean(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
+def read_run(path, logic):
+    try:
+        waves = read_waves(path)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    missing = [name for name in vectors(logic) if name not in waves]
+    if missing:
+        raise CharacteriseError(f"{path}: no column {missing[0]}")
+    return waves
+
+
+def measure_clock(entry, waves, vdd, output, leak_high, leak_low):
+    """Delays, transitions, energies (pJ) and clock pin charge of one clock run."""
+    times = waves["time"]
+    values = waves[f"v({output.lower()})"]
+    rise, fall, end = entry.marks["rise"], entry.marks["fall"], entry.marks["end"]
+    clock_rise, _ = edge(times, waves["v(clk)"], vdd, True, rise)
+    clock_fall, _ = edge(times, waves["v(clk)"], vdd, False, fall)
+    out_rise, rise_slew = edge(times, values, vdd, True, rise)
+    out_fall, fall_slew = edge(times, values, vdd, False, fall)
+
+    # the load's C VDD squared is the output net's, not the cell's
+    power = supply_power(waves, vdd)
+    rise_energy = integral(times, power, 0.0, fall) - leak_high * fall - entry.loads[output] * vdd ** 2
+    fall_energy = integral(times, power, fall, end) - leak_low * (end - fall)
+    current = waves["i(vclk)"]
+    return {
+        "rise": (out_rise - clock_rise) * 1e9, "rise_slew": rise_slew * 1e9,
+        "fall": (out_fall - clock_fall) * 1e9, "fall_slew": fall_slew * 1e9,
+        "rise_energy": rise_energy * 1e12, "fall_energy": fall_energy * 1e12,
+        "clock_rise_c": -integral(times, current, rise, fall) / vdd * 1e12,
+        "clock_fall_c": integral(times, current, fall, end) / vdd * 1e12,
+    }
+
+
+def measure_data(entry, waves, vdd, pin, output):
+    """Delay and transition (ns) of output after the rise of pin."""
+    times = waves["time"]
+    values = waves[f"v({output.lower()})"]
+    start = entry.marks["pin"]
+    if any(value > 0.5 * vdd for time_point, value in zip(times, values) if time_point < start):
+        raise CharacteriseError(f"{output} rose before {pin} did")
+    pin_time, _ = edge(times, waves[f"v({pin.lower()})"], vdd, True, start)
+    out_time, slew = edge(times, values, vdd, True, start)
+    return (out_time - pin_time) * 1e9, slew * 1e9
+
+
+def measure_pair(entry, waves, vdd, pair, leak_low):
+    """Pin capacitance (pF) of both rails and the supply energy (pJ) of each edge."""
+    times = waves["time"]
+    fall, end = entry.marks["fall"], entry.marks["end"]
+    capacitance = {}
+    for rail, first_rises in zip(pair, (True, False)):
+        current = waves[f"i(v{rail.lower()})"]
+        first = -integral(times, current, 0.0, fall) / vdd * 1e12
+        second = -integral(times, current, fall, end) / vdd * 1e12
+        capacitance[rail] = (first, -second) if first_rises else (second, -first)
+    power = supply_power(waves, vdd)
+    first = (integral(times, power, 0.0, fall) - leak_low * fall) * 1e12
+    second = (integral(times, power, fall, end) - leak_low * (end - fall)) * 1e12
+    energy = {pair[0]: (first, second), pair[1]: (second, first)}
+    return capacitance, energy
+
+
+# ----------------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------------
+@dataclass
+class Result:
+    cell: Cell
+    corner: str
+    cpu_seconds: float
+    middle: dict
+
+
+def cell_area(cell, lef_folder):
+    path = Path(lef_folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no LEF, so no area")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def leakage_states(logic):
+    states = []
+    for clock in (0, 1):
+        for code in logic.codes():
+            levels = dict(code)
+            levels["CLK"] = clock
+            states.append((when(code, clock), levels))
+    return states
+
+
+def measure_leakage(cell, netlist, corner, logic, folder):
+    """Leakage (nW) of every legal state with the clock low and high."""
+    states = leakage_states(logic)
+    text = run(leakage_deck(cell, netlist, corner, logic, states), folder, "leakage")
+    leakage = {}
+    for (name, levels), (power, *outputs) in zip(states, parse_leakage(text, len(states))):
+        expected = [output for output in OUTPUTS if levels["CLK"] and logic.value(output, levels)]
+        check_state(name, outputs, corner.vdd, expected)
+        leakage[name] = power * 1e9
+    return leakage
+
+
+def run_plan(cell, netlist, corner, logic, plan, folder, leakage):
+    """Run every transient of the plan in one ngspice process and measure each."""
+    folder = Path(folder)
+    for stale in folder.glob("run*.txt"):
+        stale.unlink()
+    run(deck(cell, netlist, corner, logic, plan), folder, "tables")
+
+    codes = logic.codes()
+    leak_low = statistics.fmean(leakage[when(code, 0)] for code in codes) * 1e-9
+    measured = {"clock": {}, "data": {}, "pin": {}}
+    for index, entry in enumerate(plan.runs):
+        try:
+            waves = read_run(folder / f"run{index}.txt", logic)
+            if entry.kind == "clock":
+                code = codes[entry.key[0]]
+                outputs = [output for output in OUTPUTS if logic.value(output, code)]
+                if len(outputs) != 1:
+                    raise CharacteriseError(f"code {when(code)} raises {len(outputs)} outputs")
+                figures = measure_clock(entry, waves, corner.vdd, outputs[0],
+                                        leakage[when(code, 1)] * 1e-9, leakage[when(code, 0)] * 1e-9)
+                measured["clock"][(outputs[0],) + entry.key] = figures
+            elif entry.kind == "data":
+                output, pin = entry.key[:2]
+                measured["data"][entry.key] = measure_data(entry, waves, corner.vdd, pin, output)
+            else:
+                pair = logic.pairs[entry.key[0]]
+                measured["pin"][entry.key] = measure_pair(entry, waves, corner.vdd, pair, leak_low)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell} at {corner.name}, run {index} ({entry.kind} "
+                                    f"{entry.key}): {error}") from None
+    return measured
+
+
+def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
+    started = time.process_time()
+    children = os.times()
+    try:
+        source, drive = parse_cell(cell)
+    except NetlistError as error:
+        raise CharacteriseError(str(error)) from None
+    logic = cell_logic(source.INPUTS, source.function)
+    netlist = Path(netlist_folder) / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
+    folder = Path(work_folder) / cell / corner.name
+
+    leakage = measure_leakage(cell, netlist, corner, logic, folder)
+    plan = Plan(logic, drive, corner.vdd)
+    measured = run_plan(cell, netlist, corner, logic, plan, folder, leakage)
+    cell_data = assemble(cell, logic, cell_area(cell, lef_folder), plan, measured, leakage)
+
+    usage = os.times()
+    cpu = (time.process_time() - started + usage.children_user - children.children_user
+           + usage.children_system - children.children_system)
+    return Result(cell_data, corner.name, cpu, middle_figures(cell_data))
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def grid(plan, lookup):
+    return [[lookup(slew, load) for load in range(len(plan.loads))] for slew in range(len(plan.slews))]
+
+
+def input_pins(logic, plan, measured):
+    """Each rail's greatest capacitance over states and slews, and its mean energy per slew."""
+    pins = []
+    for pair_index, pair in enumerate(logic.pairs):
+        entries = {key: value for key, value in measured.items() if key[0] == pair_index}
+        if not entries:
+            raise CharacteriseError(f"pair {pair[0]} was not measured")
+        for rail in pair:
+            rise_c = max(capacitance[rail][0] for capacitance, _ in entries.values())
+            fall_c = max(capacitance[rail][1] for capacitance, _ in entries.values())
+            rise_e, fall_e = [], []
+            for slew in range(len(plan.slews)):
+                energies = [energy[rail] for key, (_, energy) in entries.items() if key[2] == slew]
+                rise_e.append(statistics.fmean(first for first, _ in energies))
+                fall_e.append(statistics.fmean(second for _, second in energies))
+            pins.append(InputPin(rail, rise_c, fall_c, rise_energy=rise_e, fall_energy=fall_e))
+    return pins
+
+
+def assemble(name, logic, area, plan, measured, leakage):
+    codes = logic.codes()
+    clock, data = measured["clock"], measured["data"]
+    slews, loads = plan.slews, plan.loads
+
+    inputs = input_pins(logic, plan, measured["pin"])
+    inputs.append(InputPin("CLK", max(figures["clock_rise_c"] for figures in clock.values()),
+                           max(figures["clock_fall_c"] for figures in clock.values()), clock=True))
+
+    # clock arcs and energy: the slowest code that moves the output, energy the mean
+    outputs = []
+    for output in OUTPUTS:
+        states = [index for index, code in enumerate(codes) if logic.value(output, code)]
+        tables = {}
+        for kind in ("rise", "rise_slew", "fall", "fall_slew", "rise_energy", "fall_energy"):
+            per_state = [grid(plan, lambda slew, load: clock[(output, state, slew, load)][kind])
+                         for state in states]
+            tables[kind] = Table(slews, loads, (mean if "energy" in kind else worst)(per_state))
+        arcs = [Arc("CLK", cell_rise=tables["rise"], rise_transition=tables["rise_slew"],
+                    cell_fall=tables["fall"], fall_transition=tables["fall_slew"])]
+
+        # data arcs: the slowest code in which the pin's rise raises the output
+        for pin in logic.related(output):
+            sides = [index for index, code in enumerate(codes) if code in logic.side_states(pin, output)]
+            delay = worst([grid(plan, lambda slew, load: data[(output, pin, side, slew, load)][0])
+                           for side in sides])
+            transition = worst([grid(plan, lambda slew, load: data[(output, pin, side, slew, load)][1])
+                                for side in sides])
+            arcs.append(Arc(pin, cell_rise=Table(slews, loads, delay),
+                            rise_transition=Table(slews, loads, transition)))
+        power = [Power("CLK", tables["rise_energy"], tables["fall_energy"])]
+        outputs.append(OutputPin(output, logic.function(output), arcs, power, max(loads)))
+    return Cell(name, area, inputs, outputs, leakage)
+
+
+def middle_figures(cell):
+    figures = {}
+    for pin in cell.outputs:
+        for arc in pin.arcs:
+            for kind, table in arc.tables().items():
+                figures[f"{arc.related}->{pin.name} {kind}"] = table.middle()
+    for pin in cell.inputs:
+        figures[f"{pin.name} capacitance"] = pin.capacitance
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+def _job(arguments):
+    cell, corner, netlists, lefs, work = arguments
+    return characterise(cell, corner, netlists, lefs, work)
+
+
+def library_name(corner):
+    return f"zisabl_{corner.name}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zisabl.characterise",
+                                     description="Characterise extracted SABL cells into Liberty.")
+    parser.add_argument("--netlists", type=Path, default=BUILD / "extracted")
+    parser.add_argument("--lef", type=Path, default=BUILD / "lef")
+    parser.add_argument("--work", type=Path, default=BUILD / "characterise")
+    parser.add_argument("--out", type=Path, default=BUILD / "lib")
+    parser.add_argument("--jobs", type=int, default=POOL)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    try:
+        found = corners()
+    except SpiceError as error:
+        print(f"zisabl.characterise: error: {error}", file=sys.stderr)
+        return 2
+    jobs = [(cell, corner, args.netlists, args.lef, args.work) for corner in found for cell in args.cells]
+    results = {}
+    failed = False
+    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, POOL))) as pool:
+        for (cell, corner, *_), future in zip(jobs, [pool.submit(_job, job) for job in jobs]):
+            try:
+                result = future.result()
+            except (CharacteriseError, SpiceError, LibertyError) as error:
+                print(f"zisabl.characterise: error: {cell} at {corner.name}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            results[(cell, corner.name)] = result
+            print(f"cpu: characterise {cell} {corner.name} {result.cpu_seconds / 60:.2f} min")
+    if failed:
+        return 1
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    total = 0.0
+    for corner in found:
+        cells = [results[(cell, corner.name)].cell for cell in args.cells]
+        total += sum(results[(cell, corner.name)].cpu_seconds for cell in args.cells)
+        banner = [f"Generated by {GENERATOR} from the netlists of signoff extract; do not edit.",
+                  f"Corner {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C."]
+        path = args.out / f"{library_name(corner)}.lib"
+        path.write_text(liberty_text(library_name(corner), corner, cells, list(SLEWS),
+                                     list(LOADS), banner))
+        print(f"wrote {path}")
+    print(f"cpu: characterise total {total / 60:.2f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
