@@ -291,7 +291,7 @@ def _pwl(points):
 
 
 def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise CharacteriseError(f"{netlist}: no .subckt {cell}")

@@ -1,0 +1,343 @@
+# ============================================================================
+# tests/test_characterise.py   characteriser logic, measurements and runs
+# ============================================================================
+import pytest
+
+from zisabl import characterise as ch
+from zisabl.cells import and2, buf
+from zisabl.characterise import CharacteriseError
+from zisabl.netlist import cell_spice
+from zisabl.spice import Corner, figures, header, run
+
+VDD = 1.8
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
+
+
+# ----------------------------------------------------------------------------
+# Cell logic
+# ----------------------------------------------------------------------------
+def test_and2_functions_include_the_clock():
+    logic = ch.cell_logic(and2.INPUTS, and2.function)
+    assert logic.function("Y") == "CLK & A & B"
+    assert logic.function("Y_N") == "CLK & (A_N | B_N)"
+    assert logic.related("Y") == ["A", "B"]
+    assert logic.related("Y_N") == ["A_N", "B_N"]
+
+
+def test_buf_functions_and_codes():
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    assert logic.function("Y") == "CLK & A"
+    assert logic.function("Y_N") == "CLK & A_N"
+    assert logic.codes() == [{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}]
+
+
+def test_side_states_of_a_complement_pin():
+    logic = ch.cell_logic(and2.INPUTS, and2.function)
+    sides = logic.side_states("A_N", "Y_N")
+    assert sides == [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}, {"A": 0, "A_N": 1, "B": 0, "B_N": 1}]
+    assert logic.side_states("A", "Y") == [{"A": 1, "A_N": 0, "B": 1, "B_N": 0}]
+
+
+def test_output_that_is_never_high_fails():
+    with pytest.raises(CharacteriseError, match="never high"):
+        ch.cell_logic(buf.INPUTS, lambda A: False)
+
+
+def test_when_strings():
+    assert ch.when({"A": 1, "A_N": 0}, 0) == "!CLK&A&!A_N"
+    assert ch.when({"A": 0, "A_N": 1}, 1) == "CLK&!A&A_N"
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurements
+# ----------------------------------------------------------------------------
+def ramp_wave(start, width, rising, stop=1e-9, points=201):
+    times = [stop * index / (points - 1) for index in range(points)]
+    values = []
+    for time in times:
+        share = min(max((time - start) / width, 0.0), 1.0)
+        values.append(VDD * (share if rising else 1 - share))
+    return times, values
+
+
+def test_edge_of_a_straight_ramp():
+    times, values = ramp_wave(100e-12, 100e-12, True)
+    middle, slew = ch.edge(times, values, VDD, True)
+    assert middle == pytest.approx(150e-12)
+    assert slew == pytest.approx(60e-12)
+
+
+def test_falling_edge_is_not_taken_for_a_rise():
+    times, values = ramp_wave(100e-12, 100e-12, False)
+    assert ch.edge(times, values, VDD, False)[0] == pytest.approx(150e-12)
+    with pytest.raises(CharacteriseError, match="no rise"):
+        ch.edge(times, values, VDD, True)
+
+
+def test_crossing_only_after_the_mark():
+    times, values = ramp_wave(100e-12, 100e-12, True)
+    with pytest.raises(CharacteriseError, match="after 0.300 ns"):
+        ch.crossing(times, values, 0.9, True, after=300e-12)
+
+
+def test_integral_of_a_constant_and_a_window_past_the_run():
+    times = [0.0, 1e-9, 2e-9]
+    assert ch.integral(times, [2.0, 2.0, 2.0], 0.5e-9, 1.5e-9) == pytest.approx(2e-9)
+    assert ch.integral(times, [0.0, 1.0, 0.0], 0.0, 2e-9) == pytest.approx(1e-9)
+    with pytest.raises(CharacteriseError, match="outside"):
+        ch.integral(times, [2.0, 2.0, 2.0], 0.5e-9, 2.1e-9)
+    with pytest.raises(CharacteriseError, match="outside"):
+        ch.integral(times, [2.0, 2.0, 2.0], 1.5e-9, 1.0e-9)
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+def test_worst_takes_the_greater_entry_in_either_order():
+    first = [[0.10, 0.30], [0.20, 0.05]]
+    second = [[0.12, 0.25], [0.20, 0.07]]
+    assert ch.worst([first, second]) == [[0.12, 0.30], [0.20, 0.07]]
+    assert ch.worst([second, first]) == [[0.12, 0.30], [0.20, 0.07]]
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        ch.worst([])
+
+
+def test_mean_of_tables():
+    assert ch.mean([[[1.0, 2.0]], [[3.0, 6.0]]]) == [[2.0, 4.0]]
+
+
+# ----------------------------------------------------------------------------
+# Leakage output
+# ----------------------------------------------------------------------------
+LEAKAGE_TEXT = """\
+leak0 = 6.062369e-10
+level0_y = 3.29e-07
+level0_y_n = 3.29e-07
+leak1 = 8.654530e-10
+level1_y = 1.800000e+00
+level1_y_n = 1.2e-06
+"""
+
+
+def test_leakage_lines_are_read():
+    assert ch.parse_leakage(LEAKAGE_TEXT, 2) == [(6.062369e-10, 3.29e-07, 3.29e-07),
+                                                  (8.65453e-10, 1.8, 1.2e-06)]
+
+
+def test_missing_state_and_garbled_value_fail():
+    with pytest.raises(CharacteriseError, match="no leak printed for state 2"):
+        ch.parse_leakage(LEAKAGE_TEXT, 3)
+    with pytest.raises(CharacteriseError, match="no level printed for state 1"):
+        ch.parse_leakage(LEAKAGE_TEXT.replace("level1_y = 1.800000e+00\n", ""), 2)
+    with pytest.raises(CharacteriseError, match="unreadable"):
+        ch.parse_leakage(LEAKAGE_TEXT.replace("8.654530e-10", "8.6x"), 2)
+
+
+def test_state_just_past_a_tenth_of_the_supply_fails():
+    ch.check_state("CLK&A&!A_N", (VDD * 0.91, 0.0), VDD, ["Y"])
+    with pytest.raises(CharacteriseError, match="Y settled at 1.618"):
+        ch.check_state("CLK&A&!A_N", (VDD * 0.899, 0.0), VDD, ["Y"])
+    with pytest.raises(CharacteriseError, match="Y_N settled"):
+        ch.check_state("!CLK&A&!A_N", (0.0, VDD * 0.101), VDD, [])
+
+
+# ----------------------------------------------------------------------------
+# Runs on synthetic waveforms
+# ----------------------------------------------------------------------------
+def clock_waves(delay_rise, delay_fall, supply_current=-1e-3):
+    times = [index * 1e-12 for index in range(4001)]
+    entry = ch.Run("clock", (0, 0, 0), {}, {"Y": 5e-15, "Y_N": 5e-15}, 50e-12, 4e-9,
+                   {"rise": 0.5e-9, "fall": 2.5e-9, "end": 4e-9})
+
+    def level(time, rise_at, fall_at, width):
+        if time < rise_at:
+            return 0.0
+        if time < rise_at + width:
+            return VDD * (time - rise_at) / width
+        if time < fall_at:
+            return VDD
+        if time < fall_at + width:
+            return VDD * (1 - (time - fall_at) / width)
+        return 0.0
+
+    waves = {"time": times,
+             "v(clk)": [level(time, 0.5e-9, 2.5e-9, 50e-12) for time in times],
+             "v(y)": [level(time, 0.5e-9 + delay_rise, 2.5e-9 + delay_fall, 100e-12) for time in times],
+             "v(y_n)": [0.0] * len(times),
+             "i(vclk)": [0.0] * len(times),
+             "i(vvpwr)": [supply_current] * len(times),
+             "i(vvpb)": [0.0] * len(times)}
+    return entry, waves
+
+
+def test_clock_run_delays_slews_and_energy():
+    entry, waves = clock_waves(150e-12, 120e-12)
+    figures = ch.measure_clock(entry, waves, VDD, "Y", 0.0, 0.0)
+    # 50 % points: half of the 100 ps output ramp after, half of the 50 ps clock ramp before
+    assert figures["rise"] == pytest.approx(0.150 + 0.050 - 0.025, abs=1e-6)
+    assert figures["fall"] == pytest.approx(0.120 + 0.050 - 0.025, abs=1e-6)
+    assert figures["rise_slew"] == pytest.approx(0.060, abs=1e-6)
+    assert figures["fall_slew"] == pytest.approx(0.060, abs=1e-6)
+
+    # 1 mA from VPWR for 2.5 ns less the load's C VDD squared, in pJ
+    assert figures["rise_energy"] == pytest.approx(VDD * 1e-3 * 2.5e-9 * 1e12 - 5e-15 * VDD ** 2 * 1e12)
+    assert figures["fall_energy"] == pytest.approx(VDD * 1e-3 * 1.5e-9 * 1e12)
+
+    # the same current as leakage leaves nothing but the load
+    figures = ch.measure_clock(entry, waves, VDD, "Y", VDD * 1e-3, VDD * 1e-3)
+    assert figures["rise_energy"] == pytest.approx(-5e-15 * VDD ** 2 * 1e12)
+    assert figures["fall_energy"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_clock_run_without_an_output_edge_fails():
+    entry, waves = clock_waves(150e-12, 120e-12)
+    with pytest.raises(CharacteriseError, match="no rise"):
+        ch.measure_clock(entry, waves, VDD, "Y_N", 0.0, 0.0)
+
+
+def test_data_run_with_an_early_output_fails():
+    entry = ch.Run("data", ("Y", "A", 0, 0, 0), {}, {}, 100e-12, 1e-9, {"pin": 400e-12})
+    times, pin = ramp_wave(400e-12, 100e-12, True)
+    _, output = ramp_wave(500e-12, 100e-12, True)
+    waves = {"time": times, "v(a)": pin, "v(y)": output}
+    assert ch.measure_data(entry, waves, VDD, "A", "Y") == pytest.approx((0.1, 0.06), abs=1e-6)
+    _, early = ramp_wave(200e-12, 100e-12, True)
+    waves["v(y)"] = early
+    with pytest.raises(CharacteriseError, match="Y rose before A"):
+        ch.measure_data(entry, waves, VDD, "A", "Y")
+
+
+def test_pair_run_capacitance_of_both_rails():
+    times = [index * 1e-12 for index in range(2001)]
+    entry = ch.Run("pin", (0, (), 0), {}, {}, 100e-12, 2e-9, {"rise": 0.1e-9, "fall": 1e-9, "end": 2e-9})
+    # 1 fF into A on its rise, 2 fF out of A_N on its fall, then the reverse
+    charge_a, charge_a_n = 1e-15 * VDD, 2e-15 * VDD
+    current = {"i(va)": [], "i(va_n)": []}
+    for time in times:
+        first = 0.1e-9 <= time < 0.2e-9
+        second = 1.1e-9 <= time < 1.2e-9
+        current["i(va)"].append(-charge_a / 100e-12 if first else charge_a / 100e-12 if second else 0.0)
+        current["i(va_n)"].append(charge_a_n / 100e-12 if first else -charge_a_n / 100e-12 if second else 0.0)
+    waves = {"time": times, "i(vvpwr)": [0.0] * len(times), "i(vvpb)": [0.0] * len(times), **current}
+    capacitance, energy = ch.measure_pair(entry, waves, VDD, ("A", "A_N"), 0.0)
+    assert capacitance["A"] == pytest.approx((0.001, 0.001), rel=0.02)
+    assert capacitance["A_N"] == pytest.approx((0.002, 0.002), rel=0.02)
+    assert energy["A"] == pytest.approx((0.0, 0.0))
+
+
+def test_missing_and_garbled_run_files_fail(tmp_path):
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    with pytest.raises(CharacteriseError, match="no simulation output"):
+        ch.read_run(tmp_path / "run0.txt", logic)
+    names = ch.vectors(logic)
+    path = tmp_path / "run1.txt"
+    path.write_text(" ".join(["time"] + names[:-1]) + "\n" + " ".join(["0"] * len(names)) + "\n"
+                    + " ".join(["1e-9"] * len(names)) + "\n")
+    with pytest.raises(CharacteriseError, match="no column i\\(vvnb\\)"):
+        ch.read_run(path, logic)
+    path.write_text(" ".join(["time"] + names) + "\n" + " ".join(["0"] * (len(names) + 1)) + "\n"
+                    + " ".join(["1e-9"] * len(names)) + " nan?\n")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        ch.read_run(path, logic)
+
+
+# ----------------------------------------------------------------------------
+# Plan and deck
+# ----------------------------------------------------------------------------
+def test_plan_counts_runs_of_every_kind():
+    logic = ch.cell_logic(and2.INPUTS, and2.function)
+    plan = ch.Plan(logic, 1, VDD)
+    counts = {kind: sum(entry.kind == kind for entry in plan.runs) for kind in ("clock", "data", "pin")}
+    grid = len(ch.SLEWS) * len(ch.LOADS)
+    assert counts == {"clock": 4 * grid, "data": 6 * grid, "pin": 2 * 2 * len(ch.SLEWS)}
+    assert ch.Plan(logic, 4, VDD).loads == [load * 4 for load in ch.LOADS]
+
+
+def test_data_run_follows_the_domino_order():
+    logic = ch.cell_logic(and2.INPUTS, and2.function)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
+    entry = [entry for entry in plan.runs if entry.key[:2] == ("Y", "A")][0]
+    clock_high = entry.sources["CLK"][-1][0]
+    assert clock_high - entry.sources["CLK"][-2][0] == pytest.approx(ch.EDGE)
+    assert entry.sources["A"][1][0] == pytest.approx(clock_high + ch.DATA_LAG)
+    assert entry.sources["A"][2][0] - entry.sources["A"][1][0] == pytest.approx(0.1e-9 / 0.6)
+    # B is high before A starts, every other rail stays low
+    assert entry.sources["B"][-1] == (pytest.approx(clock_high + ch.EDGE), VDD)
+    assert entry.sources["A_N"] == [(0.0, 0.0)] and entry.sources["B_N"] == [(0.0, 0.0)]
+
+
+def test_deck_refuses_a_netlist_with_other_ports(tmp_path):
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(".subckt zisabl_buf_1 A CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    with pytest.raises(CharacteriseError, match="are not"):
+        ch.deck("zisabl_buf_1", netlist, TT, logic, plan)
+    netlist.write_text("* nothing\n")
+    with pytest.raises(CharacteriseError, match="no .subckt"):
+        ch.deck("zisabl_buf_1", netlist, TT, logic, plan)
+
+
+def test_area_from_the_lef_size(tmp_path):
+    (tmp_path / "zisabl_buf_1.lef").write_text("MACRO zisabl_buf_1\n  SIZE 9.660 BY 2.720 ;\nEND\n")
+    assert ch.cell_area("zisabl_buf_1", tmp_path) == pytest.approx(26.2752)
+    (tmp_path / "zisabl_and2_1.lef").write_text("MACRO zisabl_and2_1\nEND\n")
+    with pytest.raises(CharacteriseError, match="no SIZE"):
+        ch.cell_area("zisabl_and2_1", tmp_path)
+    with pytest.raises(CharacteriseError, match="no LEF"):
+        ch.cell_area("zisabl_xnor2_1", tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        ch.characterise("zisabl_buf_1", TT, tmp_path, tmp_path, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Data arc against a second simulation
+# ----------------------------------------------------------------------------
+MEASURED_DECK = """\
+* buf A to Y at one grid point, measured by ngspice
+{header}
+.include "{netlist}"
+xdut a a_n clk vgnd vnb vpb vpwr y y_n zisabl_buf_1
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 1.8
+vvpwr vpwr 0 1.8
+va_n a_n 0 0
+vclk clk 0 pwl(0 0 100p 0 150p 1.8)
+va a 0 pwl(0 0 450p 0 {pin_end}p 1.8)
+cy y 0 5f
+cy_n y_n 0 5f
+.option klu method=gear reltol=1e-4
+.tran 1p 3n
+.meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1
+.meas tran low when v(y)=0.36 rise=1
+.meas tran high when v(y)=1.44 rise=1
+.meas tran slew param='high - low'
+.end
+"""
+
+
+def test_data_arc_agrees_with_a_measured_second_simulation(tmp_path):
+    # The schematic buf keeps this quick, and the second deck uses ngspice's
+    # own .meas on a finer step, so a factor of 2 or a swapped edge shows.
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(cell_spice("zisabl_buf_1"))
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    plan = ch.Plan(logic, 1, TT.vdd, slews=[0.1], loads=[0.005], kinds=("data",))
+    leakage = {ch.when(code, clock): 0.0 for code in logic.codes() for clock in (0, 1)}
+    measured = ch.run_plan("zisabl_buf_1", netlist, TT, logic, plan, tmp_path / "plan", leakage)
+    delay, slew = measured["data"][("Y", "A", 0, 0, 0)]
+
+    pin_end = 450 + 0.1e3 / 0.6
+    text = run(MEASURED_DECK.format(header=header(TT).rstrip(), netlist=netlist, pin_end=f"{pin_end:.3f}"),
+               tmp_path / "second", "second")
+    values = figures(text)
+    assert delay == pytest.approx(values["delay"] * 1e9, rel=0.02)
+    assert slew == pytest.approx(values["slew"] * 1e9, rel=0.03)
+    assert 0.05 < delay < 0.5
