@@ -13,9 +13,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard zisabl/*.py zisabl/cells/*.py zisabl/cells/*.stick) \
            spec/zisabl.toml rules/sky130.toml
 
-.PHONY: all venv schematics layouts mags views test pytest signoff trials clean
+.PHONY: all venv schematics layouts mags extracted liberty verilog views test pytest signoff \
+        trials clean
 
-all: schematics layouts mags
+all: schematics layouts mags liberty verilog
 
 # ---------------------------------------------------------------------------
 # Virtual environment
@@ -48,9 +49,24 @@ mags: layouts
 	  test -s $(BUILD)/mag/$$cell.mag || { echo "no $(BUILD)/mag/$$cell.mag"; exit 1; }; \
 	done
 
-# Copy the rebuilt abstracts over the committed ones.
-views: layouts
+# ---------------------------------------------------------------------------
+# Extraction, characterisation and models
+# ---------------------------------------------------------------------------
+extracted: schematics layouts
+	signoff extract signoff/zisabl.toml $(CELLS)
+
+# prints its own CPU time for each cell and corner
+liberty: extracted
+	$(PY) -m zisabl.characterise --out $(BUILD)/lib $(CELLS)
+
+verilog: liberty
+	$(PY) -m zisabl.verilog --out $(BUILD)/verilog $(BUILD)/lib/zisabl_tt_025C_1v80.lib
+
+# Copy the rebuilt views over the committed ones.
+views: layouts liberty verilog
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
