@@ -274,11 +274,28 @@ def test_deck_refuses_a_netlist_with_other_ports(tmp_path):
     plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
     netlist = tmp_path / "zisabl_buf_1.spice"
     netlist.write_text(".subckt zisabl_buf_1 A CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    states = ch.leakage_states(logic)
     with pytest.raises(CharacteriseError, match="are not"):
-        ch.deck("zisabl_buf_1", netlist, TT, logic, plan)
+        ch.deck("zisabl_buf_1", netlist, TT, logic, plan, states)
     netlist.write_text("* nothing\n")
     with pytest.raises(CharacteriseError, match="no .subckt"):
-        ch.deck("zisabl_buf_1", netlist, TT, logic, plan)
+        ch.deck("zisabl_buf_1", netlist, TT, logic, plan, states)
+
+
+def test_deck_holds_the_low_sense_node_only_with_the_clock_high(tmp_path):
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(".subckt zisabl_buf_1 A A_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    lines = ch.deck("zisabl_buf_1", netlist, TT, logic, plan, ch.leakage_states(logic)).splitlines()
+    holds = [line for line in lines if line.startswith("alter vhold_")]
+    # states: clock low with A, clock low with A_N, clock high with A, clock high with A_N
+    assert holds == ["alter vhold_sy dc = 0", "alter vhold_sy_n dc = 0",
+                     "alter vhold_sy dc = 0", "alter vhold_sy_n dc = 0",
+                     "alter vhold_sy dc = 0.001", "alter vhold_sy_n dc = 0",
+                     "alter vhold_sy dc = 0", "alter vhold_sy_n dc = 0.001",
+                     "alter vhold_sy dc = 0", "alter vhold_sy_n dc = 0"]
+    assert lines.index("op") < lines.index(next(line for line in lines if line.startswith("tran ")))
 
 
 def test_area_from_the_lef_size(tmp_path):
@@ -330,8 +347,7 @@ def test_data_arc_agrees_with_a_measured_second_simulation(tmp_path):
     netlist.write_text(cell_spice("zisabl_buf_1"))
     logic = ch.cell_logic(buf.INPUTS, buf.function)
     plan = ch.Plan(logic, 1, TT.vdd, slews=[0.1], loads=[0.005], kinds=("data",))
-    leakage = {ch.when(code, clock): 0.0 for code in logic.codes() for clock in (0, 1)}
-    measured = ch.run_plan("zisabl_buf_1", netlist, TT, logic, plan, tmp_path / "plan", leakage)
+    leakage, measured = ch.run_plan("zisabl_buf_1", netlist, TT, logic, plan, tmp_path / "plan")
     delay, slew = measured["data"][("Y", "A", 0, 0, 0)]
 
     pin_end = 450 + 0.1e3 / 0.6
@@ -341,3 +357,7 @@ def test_data_arc_agrees_with_a_measured_second_simulation(tmp_path):
     assert delay == pytest.approx(values["delay"] * 1e9, rel=0.02)
     assert slew == pytest.approx(values["slew"] * 1e9, rel=0.03)
     assert 0.05 < delay < 0.5
+
+    # the leakage of the same process, clock high, is that of an evaluated gate
+    assert set(leakage) == {"!CLK&A&!A_N", "!CLK&!A&A_N", "CLK&A&!A_N", "CLK&!A&A_N"}
+    assert all(0.01 < value < 100 for value in leakage.values())

@@ -34,7 +34,8 @@ LEAKAGE_TAIL = 0.5e-9      # pin runs: dwell between the rise and the fall
 
 # Gear with KLU keeps the sense amplifier's regeneration stable at the coarse
 # 1e-3 tolerance, and a step of 1 % of the ramp resolves the slowest edges.
-OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 itl1=1000"
+HOLD = 1e-3                # S, steers the leakage operating points
 
 POOL = 4
 SUPPLY_PINS = ("VPWR", "VPB", "VGND", "VNB")
@@ -305,24 +306,57 @@ def vectors(logic):
     return names
 
 
-def deck(cell, netlist, corner, logic, plan):
+def _operating_points(corner, logic, states):
+    """Control lines that print the power of every source and the outputs in each state."""
+    lines = []
+    pins = logic.rails + ["CLK"]
+    for index, (_, levels) in enumerate(states):
+        for pin in pins:
+            level = levels[pin] * corner.vdd
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {level:g} 1000 {level:g} ]")
+        high = [output for output in OUTPUTS if levels["CLK"] and logic.value(output, levels)]
+        for output, sense in zip(OUTPUTS, SENSE_NETS):
+            lines.append(f"alter vhold_{sense} dc = {HOLD if output in high else 0:g}")
+        lines.append("op")
+        terms = [f"{SUPPLY_LEVEL[pin] * corner.vdd:g} * i(v{pin.lower()})" for pin in SUPPLY_PINS]
+        terms += [f"{levels[pin] * corner.vdd:g} * i(v{pin.lower()})" for pin in pins]
+        lines += [f"let leak{index} = -({' + '.join(terms)})", f"print leak{index}"]
+        for output in OUTPUTS:
+            lines += [f"let level{index}_{output.lower()} = v({output.lower()})",
+                      f"print level{index}_{output.lower()}"]
+        lines.append("destroy all")
+    lines += [f"alter vhold_{sense} dc = 0" for sense in SENSE_NETS]
+    return lines
+
+
+def deck(cell, netlist, corner, logic, plan, states):
+    """Operating points of the leakage states, then every transient of the plan."""
     ports = subckt_ports(netlist, cell)
     expected = set(logic.rails) | {"CLK"} | set(SUPPLY_PINS) | set(OUTPUTS)
     if set(ports) != expected:
         raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
 
-    first = plan.runs[0]
     lines = [f"* {cell} characterisation at {corner.name}", header(corner).rstrip(),
              f".include \"{Path(netlist).resolve()}\"",
              f"xdut {' '.join(port.lower() for port in ports)} {cell}"]
     for pin in SUPPLY_PINS:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {SUPPLY_LEVEL[pin] * corner.vdd:g}")
     for pin in logic.rails + ["CLK"]:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({_pwl(first.sources[pin] + [(1e3, first.sources[pin][-1][1])])})")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1000 0)")
     for output in OUTPUTS:
-        lines.append(f"cload_{output.lower()} {output.lower()} 0 {first.loads[output]:.6g}")
-    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors(logic))]
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 0")
+
+    # The sense amplifier has a metastable operating point with the clock
+    # high. A conductance to ground on the sense node that should be low
+    # makes the resolved state the only one, and draws next to nothing there
+    # because that node sits within microvolts of ground. It is off in every
+    # transient.
+    for sense in SENSE_NETS:
+        lines += [f"vhold_{sense} hold_{sense} 0 0",
+                  f"bhold_{sense} xdut.{sense} 0 i=v(hold_{sense})*v(xdut.{sense})"]
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += _operating_points(corner, logic, states)
+    lines.append("save " + " ".join(vectors(logic)))
 
     for index, entry in enumerate(plan.runs):
         for pin, points in entry.sources.items():
@@ -333,42 +367,6 @@ def deck(cell, netlist, corner, logic, plan):
         lines.append(f"tran {entry.step:.6g} {entry.stop:.10g} 0 {entry.step * 10:.6g}")
         lines.append(f"wrdata run{index}.txt " + " ".join(vectors(logic)))
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def leakage_deck(cell, netlist, corner, logic, states):
-    """One operating point per state, every source's power printed."""
-    ports = subckt_ports(netlist, cell)
-    lines = [f"* {cell} leakage at {corner.name}", header(corner).rstrip(),
-             f".include \"{Path(netlist).resolve()}\""]
-    pins = logic.rails + ["CLK"]
-    for index, (_, levels) in enumerate(states):
-        lines.append(f".subckt state{index}")
-        lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell}")
-        for pin in SUPPLY_PINS:
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 {SUPPLY_LEVEL[pin] * corner.vdd:g}")
-        for pin in pins:
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 {levels[pin] * corner.vdd:g}")
-        lines += [".ends", f"x{index} state{index}"]
-
-        # The sense amplifier has a metastable operating point, so each state
-        # is steered to the levels that its clock and code give.
-        high = [output for output in OUTPUTS if levels["CLK"] and logic.value(output, levels)]
-        for output, sense in zip(OUTPUTS, SENSE_NETS):
-            on = output in high
-            lines.append(f".nodeset v(x{index}.{output.lower()})={corner.vdd if on else 0:g}")
-            lines.append(f".nodeset v(x{index}.xdut.{sense})={0 if on else corner.vdd:g}")
-    # the nodesets hold only with enough Newton steps before gmin stepping
-    lines += [".option klu itl1=1000", ".control", "op"]
-    for index, (_, levels) in enumerate(states):
-        terms = [f"{SUPPLY_LEVEL[pin] * corner.vdd:g} * i(v.x{index}.v{pin.lower()})" for pin in SUPPLY_PINS]
-        terms += [f"{levels[pin] * corner.vdd:g} * i(v.x{index}.v{pin.lower()})" for pin in pins]
-        lines.append(f"let leak{index} = -({' + '.join(terms)})")
-        lines.append(f"print leak{index}")
-        for output in OUTPUTS:
-            lines.append(f"let level{index}_{output.lower()} = v(x{index}.{output.lower()})")
-            lines.append(f"print level{index}_{output.lower()}")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -524,10 +522,8 @@ def leakage_states(logic):
     return states
 
 
-def measure_leakage(cell, netlist, corner, logic, folder):
-    """Leakage (nW) of every legal state with the clock low and high."""
-    states = leakage_states(logic)
-    text = run(leakage_deck(cell, netlist, corner, logic, states), folder, "leakage")
+def leakage_of(text, corner, logic, states):
+    """Leakage (nW) of each state, with both outputs checked against the state."""
     leakage = {}
     for (name, levels), (power, *outputs) in zip(states, parse_leakage(text, len(states))):
         expected = [output for output in OUTPUTS if levels["CLK"] and logic.value(output, levels)]
@@ -536,12 +532,15 @@ def measure_leakage(cell, netlist, corner, logic, folder):
     return leakage
 
 
-def run_plan(cell, netlist, corner, logic, plan, folder, leakage):
-    """Run every transient of the plan in one ngspice process and measure each."""
+def run_plan(cell, netlist, corner, logic, plan, folder):
+    """Leakage and every transient of the plan in one ngspice process, each measured."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("run*.txt"):
         stale.unlink()
-    run(deck(cell, netlist, corner, logic, plan), folder, "tables")
+    states = leakage_states(logic)
+    text = run(deck(cell, netlist, corner, logic, plan, states), folder, "tables")
+    leakage = leakage_of(text, corner, logic, states)
 
     codes = logic.codes()
     leak_low = statistics.fmean(leakage[when(code, 0)] for code in codes) * 1e-9
@@ -566,7 +565,7 @@ def run_plan(cell, netlist, corner, logic, plan, folder, leakage):
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell} at {corner.name}, run {index} ({entry.kind} "
                                     f"{entry.key}): {error}") from None
-    return measured
+    return leakage, measured
 
 
 def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
@@ -582,9 +581,8 @@ def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
     folder = Path(work_folder) / cell / corner.name
 
-    leakage = measure_leakage(cell, netlist, corner, logic, folder)
     plan = Plan(logic, drive, corner.vdd)
-    measured = run_plan(cell, netlist, corner, logic, plan, folder, leakage)
+    leakage, measured = run_plan(cell, netlist, corner, logic, plan, folder)
     cell_data = assemble(cell, logic, cell_area(cell, lef_folder), plan, measured, leakage)
 
     usage = os.times()
