@@ -60,6 +60,7 @@ liberty: extracted
 	$(PY) -m zisabl.characterise --out $(BUILD)/lib $(CELLS)
 
 verilog: liberty
+	rm -f $(BUILD)/verilog/*.v
 	$(PY) -m zisabl.verilog --out $(BUILD)/verilog $(BUILD)/lib/zisabl_tt_025C_1v80.lib
 
 # Copy the rebuilt views over the committed ones.
