@@ -361,3 +361,15 @@ def test_data_arc_agrees_with_a_measured_second_simulation(tmp_path):
     # the leakage of the same process, clock high, is that of an evaluated gate
     assert set(leakage) == {"!CLK&A&!A_N", "!CLK&!A&A_N", "CLK&A&!A_N", "CLK&!A&A_N"}
     assert all(0.01 < value < 100 for value in leakage.values())
+
+
+def test_clock_run_inputs_return_to_00_after_the_clock_falls():
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("clock",))
+    entry = plan.runs[0]
+    clock_low = entry.marks["fall"] + 0.1e-9 / 0.6
+    assert entry.sources["A"][0] == (0.0, VDD)
+    assert entry.sources["A"][1] == (pytest.approx(clock_low + ch.SETTLE / 2), VDD)
+    assert entry.sources["A"][2][1] == 0.0
+    assert entry.sources["A_N"] == [(0.0, 0.0)]
+    assert entry.sources["A"][2][0] < entry.stop

@@ -30,10 +30,12 @@ EDGE = 50e-12              # whole ramp of the clock in data runs and of settled
 DATA_LAG = 300e-12         # measured pin starts this long after CLK reaches VDD
 HIGH = 2e-9                # clock high time of a clock run
 SETTLE = 2e-9              # time left after the last edge
-LEAKAGE_TAIL = 0.5e-9      # pin runs: dwell between the rise and the fall
+DWELL = 0.5e-9             # pin runs: time between the rise and the fall
 
-# Gear with KLU keeps the sense amplifier's regeneration stable at the coarse
-# 1e-3 tolerance, and a step of 1 % of the ramp resolves the slowest edges.
+# Gear integration, reltol 1e-3 and a step of 10 ps plus 1 % of the ramp are
+# what signoff's arcs decks use, so that both simulations of one grid point
+# integrate alike. itl1 lets the leakage operating points converge from the
+# hold conductance before gmin stepping can take them to the metastable point.
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 itl1=1000"
 HOLD = 1e-3                # S, steers the leakage operating points
 
@@ -229,13 +231,14 @@ class Plan:
             for slew_index, slew in enumerate(self.slews):
                 width = ramp(slew)
                 rise, fall = START, START + width + HIGH
+                back = fall + width + SETTLE / 2
                 stop = fall + width + SETTLE
                 for load_index, load in enumerate(self.loads):
+                    # inputs return to 00 once the output has fallen, as in a domino chain
                     sources = self._levels(code)
-                    # inputs return to 00 once the run has ended, as after precharge
                     for rail in self.logic.rails:
                         if code[rail]:
-                            sources[rail] = [(0.0, self.vdd), (stop, self.vdd), (stop + EDGE, 0.0)]
+                            sources[rail] = [(0.0, self.vdd), (back, self.vdd), (back + EDGE, 0.0)]
                     sources["CLK"] = step_source(rise, width, True, self.vdd, back=fall)
                     self.runs.append(Run("clock", (code_index, slew_index, load_index), sources,
                                          {output: load * 1e-12 for output in OUTPUTS}, width, stop,
@@ -271,8 +274,8 @@ class Plan:
             for bits in itertools.product((1, 0), repeat=len(others)):
                 for slew_index, slew in enumerate(self.slews):
                     width = ramp(slew)
-                    back = START + width + LEAKAGE_TAIL
-                    stop = back + width + LEAKAGE_TAIL
+                    back = START + width + DWELL
+                    stop = back + width + DWELL
                     sources = {"CLK": level_source(0, self.vdd)}
                     for (other, other_complement), bit in zip(others, bits):
                         sources[other] = level_source(bit, self.vdd)
