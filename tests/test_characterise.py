@@ -373,3 +373,6 @@ def test_clock_run_inputs_return_to_00_after_the_clock_falls():
     assert entry.sources["A"][2][1] == 0.0
     assert entry.sources["A_N"] == [(0.0, 0.0)]
     assert entry.sources["A"][2][0] < entry.stop
+
+    # the clock's energy and charge are counted before the inputs move
+    assert entry.marks["end"] == pytest.approx(entry.sources["A"][1][0])

@@ -242,7 +242,7 @@ class Plan:
                     sources["CLK"] = step_source(rise, width, True, self.vdd, back=fall)
                     self.runs.append(Run("clock", (code_index, slew_index, load_index), sources,
                                          {output: load * 1e-12 for output in OUTPUTS}, width, stop,
-                                         {"rise": rise, "fall": fall, "end": stop}))
+                                         {"rise": rise, "fall": fall, "end": back}))
 
     def _data_runs(self):
         clock_high = START + EDGE
