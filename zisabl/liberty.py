@@ -234,7 +234,7 @@ def _cell_group(cell, slews):
 
 def library_group(name, corner, cells, slews, loads):
     attributes = [
-        ("technology", None),
+        ("technology", ["cmos"]),
         ("delay_model", "table_lookup"),
         ("time_unit", _quoted("1ns")),
         ("voltage_unit", _quoted("1V")),
@@ -263,8 +263,6 @@ def library_group(name, corner, cells, slews, loads):
         ("default_cell_leakage_power", _number(0)),
         ("default_leakage_power_density", _number(0)),
     ]
-    # technology is a complex attribute in Liberty, written as technology (cmos)
-    attributes[0] = ("technology", ["cmos"])
     groups = [_group("operating_conditions", [_quoted(corner.name)], [
         ("process", _number(1.0)),
         ("voltage", _number(corner.vdd)),
