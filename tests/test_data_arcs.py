@@ -299,6 +299,15 @@ def test_delay_line_matches_hand_values(no_models, capsys):
     assert figures["worst_ratio"] < 0.1
 
 
+def test_delay_line_with_a_ramp_off_the_time_step(no_models, capsys, tmp_path):
+    path = tmp_path / "slow.lib"
+    path.write_text(LIBRARY.read_text().replace('"0.02, 0.06, 0.18"', '"0.02, 0.1, 0.18"'))
+    assert no_models(path) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["A_Y_delay_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["A_Y_slew_ps"] == pytest.approx(100, abs=0.5)
+
+
 def test_delay_line_with_planted_error_fails(no_models, capsys, tmp_path):
     assert no_models(edited(tmp_path, *A_Y_DELAY)) == 0
     figures = printed(capsys.readouterr().out)

@@ -30,6 +30,7 @@ CLOCK_EDGE = 50e-12
 RAILS_START = CLOCK_START + CLOCK_EDGE
 PIN_START = RAILS_START + 300e-12
 SETTLE = 3e-9
+MARGIN = 10e-12
 STEP = 1e-12
 SETTLED = 0.1
 
@@ -445,7 +446,8 @@ def deck(cell_name, ports, inputs, cases, vdd, units, header_text, netlist):
             f".meas tran k{number}_other max {other} from={PIN_START * 1e12:.4f}p "
             f"to={stop * 1e12:.4f}p",
         ]
-    lines += ["", f".tran {STEP * 1e12:g}p {stop * 1e12:.4f}p 0 {STEP * 1e12:g}p", ".end"]
+    # The run goes on past the last measure, which ngspice refuses at the very end.
+    lines += ["", f".tran {STEP * 1e12:g}p {(stop + MARGIN) * 1e12:.4f}p 0 {STEP * 1e12:g}p", ".end"]
     return "\n".join(lines) + "\n"
 
 
