@@ -1,20 +1,23 @@
 # ============================================================================
 # tests/test_data_arcs.py   data-arc bench against Liberty tables
 # ============================================================================
+import re
 from pathlib import Path
 
 import pytest
 
+from zisabl import ROOT
 from zisabl.benches import data_arcs
-from zisabl.benches.data_arcs import (Arc, BenchError, Case, Point, Result, Table, allowance,
-                                      compare, main, ratio, read_arcs, read_library,
-                                      library_units, rising_codes, slowest, worst)
+from zisabl.benches.data_arcs import (Arc, BenchError, Case, Result, Table, allowance, compare,
+                                      library_units, main, ratio, read_arcs, read_library,
+                                      rising_codes, slowest, worst)
 from zisabl.cells import and2, buf
 from zisabl.spice import Corner
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "data_arcs.lib"
 DELAY_LINE = CASES / "data_arcs_delay_line.spice"
+NUMBER = re.compile(r"\d+\.\d+(?:[eE][-+]?\d+)?")
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 
 A_Y_DELAY = ('"0.090, 0.100, 0.130"', '"0.090, 0.110, 0.130"')
@@ -282,6 +285,32 @@ def test_planted_error_fails(tmp_path):
     figures = dict(compare(planted, measured))
     assert figures["A_Y_delay_table_ps"] == pytest.approx(110)
     assert figures["worst_ratio"] == pytest.approx(10 / 5.5)
+
+
+def scaled(text, factor):
+    return NUMBER.sub(lambda match: f"{float(match.group()) * factor:.7g}", text)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_liberty_with_planted_error_fails(corner, tmp_path):
+    path = ROOT / "lib" / f"zisabl_{corner}.lib"
+    clean = [exact(arc) for arc in arcs_of(path, "zisabl_and2_1")]
+    assert [(result.case.arc.pin, result.case.arc.output) for result in clean] == [
+        ("A", "Y"), ("B", "Y"), ("A_N", "Y_N"), ("B_N", "Y_N")]
+    assert dict(compare([result.case.arc for result in clean], clean))["worst_ratio"] == 0
+
+    # the B_N -> Y_N rise_transition values, 10% larger
+    text = path.read_text()
+    table = text.index("rise_transition", text.index('related_pin : "B_N"'))
+    begin = text.index("values", table)
+    end = text.index(");", begin)
+    planted = tmp_path / path.name
+    planted.write_text(text[:begin] + scaled(text[begin:end], 1.1) + text[end:])
+    arcs = arcs_of(planted, "zisabl_and2_1")
+    measured = [result(new, old.delay, old.slew) for new, old in zip(arcs, clean)]
+    figures = dict(compare(arcs, measured))
+    assert figures["B_N_Y_N_slew_table_ps"] == pytest.approx(1.1 * figures["B_N_Y_N_slew_ps"], rel=1e-6)
+    assert figures["worst_ratio"] > 1.5
 
 
 # ============================================================================
