@@ -16,12 +16,12 @@ module zisabl_and2_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.2938, 0.2297);
-    (A +=> Y) = 0.2636;
-    (B +=> Y) = 0.2652;
-    (CLK +=> Y_N) = (0.2929, 0.2297);
-    (A_N +=> Y_N) = 0.2654;
-    (B_N +=> Y_N) = 0.2659;
+    (CLK +=> Y) = (0.3931, 0.3113);
+    (A +=> Y) = 0.3525;
+    (B +=> Y) = 0.3503;
+    (CLK +=> Y_N) = (0.3906, 0.3110);
+    (A_N +=> Y_N) = 0.3562;
+    (B_N +=> Y_N) = 0.3500;
   endspecify
 endmodule
 
