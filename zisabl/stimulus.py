@@ -9,6 +9,7 @@ from zisabl.spice import SpiceError
 PERIOD = 2e-9
 EDGE = 50e-12
 LOAD = 5e-15
+STEP = 5e-12
 WARMUP = 2
 
 # ----------------------------------------------------------------------------
@@ -99,6 +100,19 @@ def driven_rail(rail, levels, vdd, driver, supply, pin):
         f"xfirst_{name} source_{name} middle_{name} {supply} {driver}",
         f"xsecond_{name} middle_{name} drive_{name} {supply} {driver}",
         f"vq_{name} drive_{name} {pin} 0",
+    ]
+
+
+def transient(stop, waves, probes):
+    """Control block: one transient on the STEP grid, written to a wrdata file."""
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP * 1e12:.0f}p {stop * 1e12:.0f}p 0 {STEP * 1e12:.0f}p",
+        f"wrdata {waves} {probes}",
+        "quit",
+        ".endc",
     ]
 
 

@@ -14,9 +14,8 @@ from zisabl.netlist import NetlistError, parse_cell
 from zisabl.spice import SpiceError, corner, header, run, signoff_corner
 from zisabl.stimulus import (LOAD, PERIOD, WARMUP, clock_source, code_label, de_bruijn,
                              driven_rail, driver_subckt, integrate, legal_codes, rail_high, rails,
-                             rise_time, sample)
+                             rise_time, sample, transient)
 
-STEP = 5e-12
 SLACK = PERIOD / 8
 SENSE = ("sy", "sy_n")
 TOP = ("dy", "dy_n")
@@ -161,13 +160,7 @@ def deck(cell, subckt, inputs, netlist, where, order):
         lines += ["", *driven_rail(rail, levels, vdd, DRIVER, "vdrive", "in_" + rail.lower())]
     lines += [
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP * 1e12:.0f}p {stop * 1e12:.0f}p 0 {STEP * 1e12:.0f}p",
-        f"wrdata {WAVES} {' '.join(probes(inputs, subckt))}",
-        "quit",
-        ".endc",
+        *transient(stop, WAVES, " ".join(probes(inputs, subckt))),
         ".end",
     ]
     return "\n".join(lines) + "\n"
