@@ -14,7 +14,7 @@ SOURCES := $(wildcard zisabl/*.py zisabl/cells/*.py zisabl/cells/*.stick) \
            spec/zisabl.toml rules/sky130.toml
 
 .PHONY: all venv schematics layouts mags extracted liberty verilog views test pytest signoff \
-        trials clean
+        figures trials clean
 
 all: schematics layouts mags liberty verilog
 
@@ -80,6 +80,10 @@ pytest: $(VENV)/.done
 
 signoff: all
 	@bash -c 'TIMEFORMAT="cpu: signoff user %U s, system %S s"; time signoff run signoff/zisabl.toml'
+
+# the datasheet's chart, from the energy benches of the last sign-off run
+figures: $(VENV)/.done
+	$(PY) -m zisabl.plot --out doc/figures/energy_transitions.svg energy_buf_1 energy_and2_1
 
 trials: $(VENV)/.done
 	$(PY) -m zisabl.trials
