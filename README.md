@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` creates .venv with hdl21 7.0.0, sky130-hdl21 7.0.0 and gdstk, and builds every cell listed in the Makefile's CELLS into build/. `make test` runs the unit tests and then `signoff run signoff/zisabl.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+`make` creates .venv with hdl21 7.0.0, sky130-hdl21 7.0.0, gdstk and liberty-parser, and builds every cell listed in the Makefile's CELLS into build/: schematics, layouts, .mag views, the extraction by `signoff extract`, and the Liberty and Verilog views from the characterisation of the extracted netlists. `make test` runs the unit tests and then `signoff run signoff/zisabl.toml`, which also runs the project's benches and faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 If Hdl21 ever fails to install, the netlists are written as plain Python that emits SPICE.
 
@@ -41,10 +41,13 @@ If Hdl21 ever fails to install, the netlists are written as plain Python that em
 | Layout | build/gds/CELL.gds |
 | Abstract | build/lef/CELL.lef |
 | Magic view | build/mag/CELL.mag |
+| Extracted netlist | build/extracted/CELL.spice |
+| Liberty, one file a corner | build/lib/zisabl_tt_025C_1v80.lib, build/lib/zisabl_ss_100C_1v60.lib |
+| Verilog model | build/verilog/CELL.v |
 
-The abstracts in lef/ are committed, and `make views` copies fresh ones over them.
+The abstracts in lef/, the Liberty files in lib/ and the Verilog models in verilog/ are committed, and `make views` copies fresh ones over them. `make figures` redraws the datasheet's energy chart from the last sign-off run.
 
-Every build prints the CPU time of the cell build from sticks to GDS and LEF, and `make test` prints the CPU time of the unit tests and of sign-off. The stick format is described in doc/sticks.rst, the cells in doc/datasheet.rst and the design review in doc/design_review.rst.
+Every build prints the CPU time of the cell build from sticks to GDS and LEF and of the characterisation of each cell and corner, and `make test` prints the CPU time of the unit tests and of sign-off. The stick format is described in doc/sticks.rst, the cells in doc/datasheet.rst and the design review in doc/design_review.rst.
 
 CI runs `bash .ci/run` from a fresh clone. It installs the Debian packages it needs, runs `make venv`, `make all` and `make test`, prints the CPU time of each step and ends by printing signoff/pending.
 
@@ -54,14 +57,17 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| zisabl/ | the package: specification loader, stick parser, compactor, layout and LEF writers, trials |
+| zisabl/ | the package: specification loader, stick parser, compactor, layout and LEF writers, characteriser, Liberty and Verilog writers, energy integrator, trials |
 | zisabl/cells/ | each cell's schematic (NAME.py) and stick diagram (NAME.stick) side by side |
+| zisabl/benches/ | the sign-off benches run by signoff on extracted cells: energy, pairs, dpdn and data arcs |
+| benches/ | ngspice decks of the sign-off benches (drives) |
+| lef/, lib/, verilog/ | committed abstracts, Liberty files and Verilog models |
 | spec/zisabl.toml | the physical specification of the row |
 | rules/sky130.toml | the design-rule table used by the compactor |
 | lef/ | committed LEF abstracts |
 | signoff/ | sign-off configuration, limits and the pending list |
-| tests/ | unit tests, with cases/, fixtures/ and faults/ |
-| doc/ | design documents in reStructuredText |
+| tests/ | unit tests, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
+| doc/ | design documents in reStructuredText, with the generated chart in doc/figures/ |
 | magic/ | the Magic script that writes .mag views from GDS |
 | trials/ | schematic-level trial decks, run with `make trials` |
 | Makefile | build, test and sign-off targets |
