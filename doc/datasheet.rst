@@ -7,26 +7,35 @@
 zisabl datasheet
 ================
 
-1. SABL gate
-============
+1. Cells
+========
 
-Every combinational zisabl cell is a dual-rail sense-amplifier-based logic
-(SABL) gate for SKY130. Two cross-coupled inverters form a sense amplifier on
-the sense nodes ``sy`` and ``sy_n``, which two pfet_01v8 devices precharge
-while CLK is low. While CLK is high the footer conducts and a differential
-pull-down network (DPDN) of nfet_01v8_lvt devices discharges one sense node.
-An always-on nfet joins the DPDN top nodes ``dy`` and ``dy_n``, so both are
-discharged in every evaluation. Static inverters buffer ``sy`` to Y and
-``sy_n`` to Y_N. Both outputs are low during precharge and exactly one of
-them rises in each evaluation.
+zisabl cells are dual-rail sense-amplifier-based logic (SABL) gates for
+SKY130. Every input and output is a rail pair that is 00 while CLK is low
+(precharge) and takes a valid code, exactly one rail high, while CLK is high
+(evaluation). Exactly one output rail rises in every evaluation, so the energy
+of a cycle hardly depends on the data. The cells are row cells on the PDK's
+site unithd and abut sky130_fd_sc_hd cells in either flip.
 
-The frame is common to every cell and comes from one Hdl21 generator
-(``zisabl/sabl.py``). Only the DPDN differs between functions. Cells are
-named zisabl_FUNCTION_DRIVE, and the drive (1, 2 or 4) sets the fingers of
-the output inverters.
+The cells of this release are listed below. Width and height are those of the
+LEF abstract, and area is the figure of ``signoff run signoff/zisabl.toml``.
 
-The pins are listed below in netlist order. An input pair is 00 while CLK is
-low and takes a valid code (exactly one rail high) after CLK rises.
+================  ==================  ========  ========  ========
+Cell              Function            Width um  Height    Area um2
+                  (evaluation)                  um
+================  ==================  ========  ========  ========
+zisabl_buf_1      Y = A               9.66      2.72      26.28
+zisabl_buf_2      Y = A               10.58     2.72      28.78
+zisabl_buf_4      Y = A               13.34     2.72      36.28
+zisabl_and2_1     Y = A & B           17.02     2.72      46.29
+zisabl_and2_2     Y = A & B           18.40     2.72      50.05
+zisabl_and2_4     Y = A & B           21.16     2.72      57.56
+================  ==================  ========  ========  ========
+
+Y_N is always the complement of Y during evaluation. An or2 is an and2 with
+both input pairs and the output pair swapped.
+
+The pins are listed below in netlist order.
 
 =========  =========  ==========================================================
 Pin        Direction  Function
@@ -41,8 +50,181 @@ VPWR       supply     1.8 V
 Y, Y_N     output     result pair, 00 during precharge
 =========  =========  ==========================================================
 
+2. Characteristics
+==================
+
+2.1 Conditions
+--------------
+
+Figures are given at the two sign-off corners below.
+
+============  =======  ======  ===========  ============================
+Corner        Process  VDD     Temperature  Liberty file
+============  =======  ======  ===========  ============================
+tt_025C_1v80  tt       1.80 V  25 C         lib/zisabl_tt_025C_1v80.lib
+ss_100C_1v60  ss       1.60 V  100 C        lib/zisabl_ss_100C_1v60.lib
+============  =======  ======  ===========  ============================
+
+Every figure comes from the netlist that ``signoff extract`` writes from the
+layout, with the PDK's combined models. Delays run from 50% to 50% and slews
+from 20% to 80% of VDD.
+
+2.2 Timing
+----------
+
+The delays below are the middle grid point of the Liberty tables (input slew
+0.1 ns, 5 fF times the drive on each output rail) as written by
+``make liberty`` for this release. The clock arcs take the slowest legal code.
+A data arc (A to Y and so on) is the domino case, in which the input rises
+after CLK, and is given for the slowest of the cell's data pins.
+
+=============  ======  ==========  ==========  ==========  ==========  ======
+Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
+                       rise ps     fall ps     Y_N rise    Y or Y_N    fF
+                       (slew)      (slew)      ps          rise ps
+=============  ======  ==========  ==========  ==========  ==========  ======
+zisabl_buf_1   tt      258 (106)   244 (61)    264         257         5
+zisabl_buf_2   tt      287 (109)   269 (66)    294         285         10
+zisabl_buf_4   tt      349 (122)   319 (77)    357         346         20
+zisabl_and2_1  tt      393 (132)   311 (70)    391         356         5
+zisabl_and2_2  tt      430 (136)   340 (75)    426         389         10
+zisabl_and2_4  tt      505 (149)   395 (87)    499         462         20
+zisabl_buf_1   ss      439 (160)   354 (97)    450         429         5
+zisabl_buf_2   ss      491 (167)   391 (103)   503         480         10
+zisabl_buf_4   ss      600 (190)   466 (119)   614         588         20
+zisabl_and2_1  ss      707 (210)   440 (109)   705         623         5
+zisabl_and2_2  ss      777 (217)   482 (115)   772         691         10
+zisabl_and2_4  ss      917 (241)   564 (131)   908         829         20
+=============  ======  ==========  ==========  ==========  ==========  ======
+
+The input pin capacitance is 0.54 fF on A and A_N, 2.09 fF on B and 1.56 fF on
+B_N at tt, at every drive, and 5.2 fF (buf) to 7.8 fF (and2_4) on CLK. The
+B and B_N pins of and2 differ because of their wiring (section 2.3).
+
+At equal load the larger drives are faster only at large loads. At 10 fF on
+each rail the drives bench (``benches/drives_*.sp``) measured the worst-code
+clock-to-output delays below, and x4 is slower than x2 because the sense
+amplifier is the same at every drive and drives four times the output gate
+(design review row 25).
+
+========  ======  ======  ======  ======
+Function  Corner  x1 ps   x2 ps   x4 ps
+========  ======  ======  ======  ======
+buf       tt      291     266     293
+buf       ss      479     451     507
+and2      tt      405     371     397
+and2      ss      690     647     712
+========  ======  ======  ======  ======
+
+2.3 Energy and balance
+----------------------
+
+The energy benches (``zisabl.benches.energy``, run by ``signoff run
+signoff/zisabl.toml``) drive each input pair from ideal sources through two
+inverters on their own supply, load each output rail with 5 fF and clock the
+cell at 2 ns with a 1 ns evaluation phase. The codes follow a de Bruijn order
+that holds every ordered pair of legal codes (every ordered triple for and2).
+The energy of a cycle is the VPWR and VPB supply energy in the evaluation and
+precharge windows of section 8.1, and the whole-period figure integrates from
+one rising clock edge to the next. The deviation is (max - min) / max over
+every cycle, and the specification bounds the larger of the windowed and
+whole-period figures at 3%. The memory figure is the largest spread of one
+code's energy over its previous codes, in percent of the cycle energy, and the
+input charge is the largest difference between the charge drawn by an input
+pin and by its complement over every legal code, divided by VDD. The results
+are listed below.
+
+=============  ======  ========  ========  =========  =========  ======  ========
+Cell           Corner  Energy    Energy    Deviation  Deviation  Memory  Input
+                       fJ        fJ        windowed   whole      %       charge
+                       windowed  period    %          %                  fF
+=============  ======  ========  ========  =========  =========  ======  ========
+zisabl_buf_1   tt      51.14     52.25     1.55       1.36       0.03    0.0003
+zisabl_buf_2   tt      60.25     61.78     1.48       1.27       0.04    0.0004
+zisabl_buf_4   tt      78.44     82.50     1.03       1.09       0.06    0.0004
+zisabl_and2_1  tt      59.88     62.07     1.51       1.20       0.76    1.19
+zisabl_and2_2  tt      68.32     71.30     1.65       1.41       0.68    1.19
+zisabl_and2_4  tt      88.22     92.06     1.98       1.70       0.45    1.18
+zisabl_buf_1   ss      40.21     41.53     1.31       1.26       0.04    0.0004
+zisabl_buf_2   ss      47.25     48.97     1.17       1.16       0.06    0.0004
+zisabl_buf_4   ss      61.57     64.64     1.50       0.85       0.04    0.0006
+zisabl_and2_1  ss      45.88     47.56     1.42       1.01       0.71    1.11
+zisabl_and2_2  ss      52.30     53.86     0.90       0.61       0.67    1.08
+zisabl_and2_4  ss      -         -         -          -          -       -
+=============  ======  ========  ========  =========  =========  ======  ========
+
+Every cell meets the 3% deviation and the 1.5% memory bound where the bench
+completes. It gives no value for and2_4 at ss, where the sense node is still
+at 0.20 V (12.7% of VDD) when the 1 ns evaluation ends. The transition is then
+not complete, so the bench stops, and the cell misses the node-level row
+(13.4% of VDD against 10%).
+The cause is the one that makes x4 slow at 10 fF (design review row 25). The
+input charge of and2 misses the 0.1 fF bound. Over every code B couples
+0.40 fF more to CLK and 0.42 fF more to ``f`` than B_N does, while the charge
+per rise differs by only 0.03 fF, so the difference lies in the wiring of the
+B pair and not in the devices (the schematic reads 0.0004 fF). The highest
+internal DPDN node at the end of evaluation is 4.3% of VDD for and2_1 and
+7.0% for and2_2, both at ss.
+
+The wiring capacitance of each true net against its complement, read from
+the extracted netlist by the pairs benches (``zisabl.benches.pairs``), is
+listed below in fF (true minus complement). The bound is 0.1 fF.
+
+=============  ========  ========  ========  ========  ========
+Cell           A         B         Y         sy        dy
+=============  ========  ========  ========  ========  ========
+zisabl_buf_1   0.000     .         0.000     -0.058    -0.190
+zisabl_and2_1  0.005     0.544     -0.049    -0.136    -0.576
+=============  ========  ========  ========  ========  ========
+
+The x2 and x4 cells read within 0.01 fF of their x1 cells on dy (worst
+0.190 fF for buf and 0.582 fF for and2_4). Both cells miss the bound. The
+``dy`` difference of and2 comes from its DPDN in the tail (design review
+row 23), and the layouts are redrawn for balance in a later issue.
+
+2.4 Energy per transition
+-------------------------
+
+The chart below shows the whole-period energy of every transition between
+legal codes, as a percentage above or below the mean of the cell at that
+corner. It was drawn by ``make figures`` (``python -m zisabl.plot``) from the
+energy benches of ``signoff run signoff/zisabl.toml`` on the x1 cells.
+
+.. image:: figures/energy_transitions.svg
+   :alt: energy of each transition of zisabl_buf_1 and zisabl_and2_1 at tt and ss
+
+At tt the buf draws 52.60 fJ for code 0 and 51.90 fJ for code 1 (whole
+period). Its schematic reads 0.00%, so the 0.70 fJ step comes from the
+layout, in which the largest pair difference (0.19 fF on ``dy`` and ``dy_n``)
+is worth 0.62 fJ at 1.8 V. In and2 at tt code 01 (A = 0, B = 1)
+draws 62.42 fJ against 61.93 to 61.96 fJ for the other codes, and at ss the
+codes lie within 0.6% of each other.
+
+3. SABL gate
+============
+
+Every combinational zisabl cell is a dual-rail sense-amplifier-based logic
+(SABL) gate for SKY130. Two cross-coupled inverters form a sense amplifier on
+the sense nodes ``sy`` and ``sy_n``, which two pfet_01v8_hvt devices precharge
+while CLK is low. While CLK is high the footer conducts and a differential
+pull-down network (DPDN) of nfet_01v8 devices discharges one sense node.
+An always-on nfet joins the DPDN top nodes ``dy`` and ``dy_n``, so both are
+discharged in every evaluation. Static inverters buffer ``sy`` to Y and
+``sy_n`` to Y_N. Both outputs are low during precharge and exactly one of
+them rises in each evaluation.
+
+The frame is common to every cell and comes from one Hdl21 generator
+(``zisabl/sabl.py``). Only the DPDN differs between functions. Cells are
+named zisabl_FUNCTION_DRIVE, and the drive (1, 2 or 4) sets the fingers of
+the output inverters and nothing else.
+
+The devices are those of the PDK's own hd cells, nfet_01v8 and
+pfet_01v8_hvt, rather than the nfet_01v8_lvt and pfet_01v8 of the first
+design, because the cells must abut hd cells in flipped rows (design review
+row 24).
+
 The frame contains the devices below at drive d. An nfet finger is
-nfet_01v8_lvt 0.42 um wide and a pfet finger is pfet_01v8 0.73 um wide, both
+nfet_01v8 0.42 um wide and a pfet finger is pfet_01v8_hvt 0.73 um wide, both
 with L = 0.15 um and the body on VNB or VPB. A device of k fingers is
 netlisted as one instance of width k times the finger width.
 
@@ -63,10 +245,10 @@ output inverter Y_N       pfet   Y_N, VPWR               sy_n      d
 output inverter Y_N       nfet   Y_N, VGND               sy_n      d
 ========================  =====  ======================  ========  =======
 
-2. DPDN of each cell
+4. DPDN of each cell
 ====================
 
-A DPDN device is an nfet_01v8_lvt of one finger between the footer node
+A DPDN device is an nfet_01v8 of one finger between the footer node
 ``f``, the top nodes and internal nodes ``n1``, ``n2`` and so on. A path from
 ``dy`` to ``f`` conducts exactly when Y is 1 and a path from ``dy_n`` to
 ``f`` exactly when Y is 0. A dummy device has its gate on VGND and both
@@ -85,18 +267,18 @@ and2    A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      7
 
 The and2 network has a series depth of two for every code, and its internal
 nodes float during precharge. The reason for this choice is given in section
-3.3.
+5.3.
 
 Schematic netlists are written by::
 
-    .venv/bin/python -m zisabl.netlist --out build/schematic zisabl_buf_1 zisabl_and2_1
+    .venv/bin/python -m zisabl.netlist --out build/schematic zisabl_buf_1 zisabl_and2_4
 
 which ``make schematics`` runs.
 
-3. Schematic trials
+5. Schematic trials
 ===================
 
-3.1 Testbench
+5.1 Testbench
 -------------
 
 Each DPDN was simulated at schematic level before it is drawn, on the
@@ -111,7 +293,7 @@ Corners                tt at 1.80 V and 25 C, ss at 1.60 V and 100 C
 Load                   5 fF from each of Y and Y_N to ground
 Clock                  ideal source, 2 ns period, high for half of it, 50 ps edges
 Inputs                 each rail from an ideal source through two inverters
-                       (pfet_01v8 1.5 um, nfet_01v8_lvt 0.84 um) on their own
+                       (pfet_01v8_hvt 1.46 um, nfet_01v8 0.84 um) on their own
                        supply
 Input timing           rails rise from 50 ps after the start of the clock's
                        rising edge (50 ps ramp) and fall with the clock
@@ -122,14 +304,14 @@ Energy per cycle       VDD times the VPWR current (VPB tied to VPWR), integrated
                        from one rising clock edge to the next
 =====================  =========================================================
 
-The figures are whole-period integrals. The windowed integrator that the
-library's energy figures will use is not applied here. Energy deviation is
+The figures are whole-period integrals. The windowed integrator of the
+energy benches (section 8.1) is not applied here. Energy deviation is
 (max - min) / max over the 64 cycles, and NSD is the standard deviation over
 the mean. Every cycle was checked to evaluate to its code (the high rail
 above 90% of VDD at the end of evaluation) and to return to 00 (both rails
 below 10% of VDD at the end of precharge).
 
-3.2 Results
+5.2 Results
 -----------
 
 The and2 candidates are listed below.
@@ -160,14 +342,14 @@ The energy per cycle of every trial is listed below (``make trials``).
 Cell  Candidate  Dev.  tt fJ   tt %   tt     ss fJ   ss %   ss
                                       NSD %                 NSD %
 ====  =========  ====  ======  =====  =====  ======  =====  =====
-buf              2     39.10   0.00   0.00   31.26   0.00   0.00
-and2  T          4     40.33   4.21   1.68   32.16   4.27   1.69
-and2  E          6     41.78   2.47   0.95   33.26   2.47   0.92
-and2  TD         5     41.40   3.58   1.44   33.05   3.61   1.44
-and2  ED         7     42.88   2.03   0.84   34.17   1.92   0.78
-and2  ED2        8     44.02   1.95   0.74   35.08   1.83   0.67
-and2  V          5     42.11   4.01   1.50   33.52   4.17   1.52
-and2  VD         6     43.21   3.38   1.27   34.42   3.42   1.27
+buf              2     39.87   0.00   0.00   31.76   0.00   0.00
+and2  T          4     41.17   4.24   1.68   32.71   4.25   1.68
+and2  E          6     42.78   2.36   0.88   33.81   2.36   0.86
+and2  TD         5     42.33   3.61   1.44   33.64   3.65   1.47
+and2  ED         7     43.97   1.77   0.73   34.72   1.70   0.70
+and2  ED2        8     45.18   1.69   0.63   35.64   1.59   0.58
+and2  V          5     43.07   4.18   1.54   34.11   4.14   1.50
+and2  VD         6     44.25   3.43   1.28   35.02   3.35   1.24
 ====  =========  ====  ======  =====  =====  ======  =====  =====
 
 The "%" columns are the energy deviation. The buf deviation is below 0.01%
@@ -177,37 +359,38 @@ each and2 code at tt is listed below (same run).
 =========  ======  ======  ======  ======
 Candidate  00 fJ   01 fJ   10 fJ   11 fJ
 =========  ======  ======  ======  ======
-T          40.64   39.70   41.29   39.69
-E          41.41   42.25   41.41   42.06
-TD         41.68   40.84   42.23   40.84
-ED         42.54   43.20   42.54   43.24
-ED2        43.72   44.23   43.72   44.42
-V          42.20   43.10   41.55   41.59
-VD         43.34   44.04   42.72   42.74
+T          41.47   40.52   42.15   40.52
+E          42.43   43.24   42.43   43.01
+TD         42.65   41.76   43.17   41.74
+ED         43.66   44.27   43.66   44.27
+ED2        44.92   45.38   44.92   45.51
+V          43.17   44.10   42.48   42.54
+VD         44.41   45.10   43.74   43.76
 =========  ======  ======  ======  ======
 
-3.3 Choice of the and2 DPDN
+5.3 Choice of the and2 DPDN
 ---------------------------
 
-A DPDN is drawn only when its schematic deviation is at most 2.4% at both
-corners, which leaves 0.6 points of the 3% energy bound for layout. ED is
-used for and2 because it is the candidate with the fewest devices that meets
-this at both corners (2.03% at tt and 1.92% at ss).
+A DPDN is drawn only when its schematic deviation is at most 2.2% at both
+corners, which leaves 0.8 points of the 3% energy bound for layout, the cost
+of the 0.1 fF pair tolerance. ED is used for and2 because it is the candidate
+with the fewest devices that meets this at both corners (1.77% at tt and
+1.70% at ss).
 
 T fails. Its codes 01 and 10 both raise Y_N, through branches of depth two
 and one, and differ by 1.6 fJ at tt. A dummy on ``dy`` still leaves 1.4 fJ
-between them (TD, 3.58%). E removes the depth difference, but its codes with
-B = 1 draw 0.6 to 0.9 fJ more than those with B = 0, and E stays at 2.47%
-at both corners. With the dummy on ``dy`` (ED) that step is about 0.7 fJ
-and the network is under 2.4% with 0.37 points to spare at tt. A second dummy (ED2) gains less than
-0.1 point for another device, and tying ``n2`` to ``dy_n`` (V, VD) makes
-code 01 the most expensive and fails.
+between them (TD, 3.61%). E removes the depth difference, but its codes with
+B = 1 draw 0.6 to 0.8 fJ more than those with B = 0, and E stays at 2.36%
+at both corners. With the dummy on ``dy`` (ED) that step is about 0.6 fJ
+and the network is under 2.2% with 0.43 points to spare at tt. A second
+dummy (ED2) gains about 0.1 point for another device, and tying ``n2``
+to ``dy_n`` (V, VD) makes code 01 the most expensive and fails.
 
-The code means of ED at tt span 1.62%, and the remaining 0.4 points of its
-2.03% are spread between cycles of one code. The energy bench groups energy
-by previous code, which these trials do not do.
+The code means of ED at tt span 1.38%, and the remaining 0.4 points of its
+1.77% are spread between cycles of one code, which the energy benches show
+as their memory figure.
 
-3.4 Input pin charge
+5.4 Input pin charge
 --------------------
 
 An input pin that draws more charge when it rises than its complement makes
@@ -224,24 +407,24 @@ Cell  Pin   Per rise  All codes  Pin minus       Pin minus
             fF        fF         complement,     complement,
                                  per rise fF     all codes fF
 ====  ====  ========  =========  ==============  ================
-buf   A     0.535     0.591      0.0000          0.0000
-buf   A_N   0.535     0.591
-and2  A     0.445     0.824      0.0000          0.0000
-and2  A_N   0.445     0.824
-and2  B     1.037     2.237      0.0001          0.0004
-and2  B_N   1.037     2.236
+buf   A     0.584     0.641      0.0000          0.0000
+buf   A_N   0.584     0.641
+and2  A     0.498     0.939      0.0000          0.0000
+and2  A_N   0.498     0.939
+and2  B     1.144     2.470      0.0000          0.0000
+and2  B_N   1.144     2.470
 ====  ====  ========  =========  ==============  ================
 
 Every pair of the chosen cells is balanced to within 0.001 fF at schematic
 level. In both cells each true pin and its complement gate the same number of
 devices at the same series depth. The same run shows the imbalance that T
-would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.077 fF
+would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.079 fF
 more per rise than B, which lies below A in the series branch.
 
-4. Layout
+6. Layout
 =========
 
-4.1 Slice
+6.1 Slice
 ---------
 
 Every cell is a row cell on the PDK's site unithd, 2.72 um high, with VGND
@@ -254,36 +437,40 @@ plan below is set in ``spec/zisabl.toml`` and is checked against
 ==========================  ===========================  ==============================
 Item                        y (um)                       Contents
 ==========================  ===========================  ==============================
-n diffusion                 0.235 to 0.655               nfet_01v8_lvt fingers, 0.42 um
+n diffusion                 0.235 to 0.655               nfet_01v8 fingers, 0.42 um
 gate contact row A          0.93                         contacts of n gates
 gate contact row B          1.43                         contacts of p gates
-p diffusion                 1.75 to 2.48                 pfet_01v8 fingers, 0.73 um
+hvtp                        1.25 to 2.72, full width     as in every hd cell
+p diffusion                 1.75 to 2.48                 pfet_01v8_hvt fingers, 0.73 um
 met1 tracks 1 to 6          0.51 to 2.21, 0.34 apart     horizontal wiring
 n-well                      from 1.305                   VPB
 ==========================  ===========================  ==============================
 
 The p finger is 0.73 um because a poly contact in row B must stay 0.235 um
 from p diffusion (licon.9 with psd.5a), which the first drawn buf showed.
+hvtp covers the whole top half of every cell, as it does in every hd cell,
+so that the hvtp of two hd cells never meets at a single corner beside a
+zisabl cell in the next row. No lvtn is drawn, because lvtn must come within
+0.055 um of VGND to enclose an n gate, and across the shared rail of a flipped
+row it then leaves a corner, a neck or a gap under 0.38 um for some site
+offset (design review row 24).
 
-4.2 Cells
+6.2 Cells
 ---------
 
 Each layout is generated from its stick diagram (``doc/sticks.rst``) by
 ``make`` (``.venv/bin/python -m zisabl.build``), which compacts the columns
-against the rule table and writes GDS and LEF. The cells are listed below.
-Area is the figure of ``signoff run signoff/zisabl.toml``.
+against the rule table and writes GDS and LEF. The floorplans are listed
+below. Widths and areas are in section 1.
 
-================  =========  ==========  ========  ===========================
-Cell              Width um   Height um   Area um2  Floorplan
-================  =========  ==========  ========  ===========================
-zisabl_buf_1      9.66       2.72        26.28     mirrored halves, always-on
-                                                   device and twist at the
-                                                   centre
-zisabl_and2_1     17.02      2.72        46.29     mirrored sense amplifier,
-                                                   DPDN and footer in the tail
-================  =========  ==========  ========  ===========================
+================  ============================================================
+Cells             Floorplan
+================  ============================================================
+zisabl_buf_*      mirrored halves, always-on device and twist at the centre
+zisabl_and2_*     mirrored sense amplifier, DPDN and footer in the tail
+================  ============================================================
 
-In both cells the true half lies left of the centre line and the complement
+In every cell the true half lies left of the centre line and the complement
 half is its mirror image. The sense nodes cross the line in a twist, where
 one of them steps between tracks 3 and 4 on met1 and the other passes under
 it on li1. In and2 the DPDN needs more horizontal wiring than is left beside
@@ -291,24 +478,150 @@ that crossing, so it is placed after the complement half (design review row
 23). A column that carries a pin is placed on the met2 column grid (x =
 0.23 um plus a whole number of 0.46 um sites), and every li1 pin crosses a
 met1 track, so the router reaches each pin on its grids. This costs 1.38 um
-of width in buf and 2.30 um in and2. The build of both cells from sticks to GDS and LEF took 1.5 CPU seconds
-(``python -m zisabl.build``, printed by every build and in CI's cells step).
+of width in buf and 2.30 um in and2.
 
-4.3 Sign-off
-------------
+6.3 Drives
+----------
+
+The stick files describe x1. The output inverter of each half is written as
+a fold, which the generator draws with d gate fingers at drive d between
+alternating drain and supply contacts, the supply contact still shared with
+the precharge device. At x4 the two drain contacts of each output are joined
+on met1 track 6. The x2 cells are 0.92 um (buf) and 1.38 um (and2) wider than
+x1, and the x4 cells 3.68 um and 4.14 um. The build of the six cells from sticks to GDS and LEF took
+4.1 CPU seconds (``python -m zisabl.build``, printed by every build and in
+CI's cells step).
+
+7. Views
+========
+
+7.1 Liberty
+-----------
+
+``make liberty`` (``python -m zisabl.characterise``) characterises the
+netlists of ``signoff extract`` in ngspice, one process per cell and corner
+with one thread, and writes ``build/lib/zisabl_CORNER.lib`` through the
+liberty-parser library. ``make views`` copies the files to ``lib/``, and
+sign-off holds the committed files equal to rebuilt ones. The library
+settings are listed below.
+
+======================  ==========================================================
+Item                    Setting
+======================  ==========================================================
+Units                   1 ns, 1 pF, 1 V, 1 mA, 1 nW, 1 kohm
+Thresholds              delay 50%, slew 20% to 80%, slew derate 1.0
+Input slew index        0.01, 0.04, 0.1, 0.25 and 0.6 ns (20% to 80% of a
+                        straight ramp)
+Load index              0.5, 2, 5, 15 and 40 fF times the drive, the same load
+                        on both output rails
+Functions               buf: Y = CLK & A, Y_N = CLK & A_N; and2: Y = CLK & A & B,
+                        Y_N = CLK & (A_N | B_N)
+Clock arcs              CLK to Y and Y_N, rise from the rising clock
+                        (evaluation), fall from the falling clock (precharge),
+                        slowest legal code
+Data arcs               each input to the output of its function, rise only, the
+                        input rising 300 ps after CLK with the other rails of
+                        the code already high, slowest legal code
+Also carried            input pin capacitance, leakage of every legal code with
+                        CLK low and high, internal power of Y and Y_N from CLK
+======================  ==========================================================
+
+sign-off knows each cell's legal codes and that it precharges while CLK is
+low (``legal`` and ``precharge`` in ``signoff/zisabl.toml``). It re-simulates
+the clock arcs, the pin capacitance, the leakage and the energy, and notes
+that it does not simulate the data arcs, which the project's data-arc benches
+re-simulate instead (section 8.2). The characterisation of the six cells at
+both corners took 4.4 CPU minutes, from 0.21 minutes for buf_1 to 0.62
+minutes for and2_4 (printed by ``make liberty`` for each cell and corner).
+
+Note that the Liberty functions give and2 no arc from A or B to Y_N, yet in
+the equal-depth DPDN Y_N waits for one rail of each pair, so a timer follows
+only the rail that the function names (design review row 26).
+
+7.2 Verilog
+-----------
+
+``make verilog`` (``python -m zisabl.verilog``) writes one behavioural module
+per cell into ``build/verilog/``, with the functions of the Liberty file and
+a specify block that holds one delay for every Liberty arc. Each delay is the
+middle grid point of its tt table (0.1 ns and 5 fF times the drive), rise and
+fall for the clock arcs and rise for the data arcs.
+
+8. Measurement
+==============
+
+8.1 Energy integrator
+---------------------
+
+Energy per cycle follows the method of the sensor-calibration thesis (Low
+energy hardware for sensor signal calibration and compensation, section
+2.2.2). The supply power is integrated on ngspice's own time points, and the
+running total is read on a uniform 10 ps grid. The evaluation window opens
+when the rising clock crosses 0.1 VDD and the precharge window when the
+falling clock crosses 0.9 VDD. In each window the stop test is armed only
+once the running total is positive and every output rail and internal node
+has crossed 90% of its swing, and integration stops at the first 10 ps step
+whose increment is below 1% of the total so far. A transition that never
+completes, a stop that is never reached or a waveform that cannot be read is
+an error and never a zero. The integrator (``zisabl/energy.py``) is checked in
+the unit tests against C VDD squared on a switched 10 fF and 20 fF capacitor
+in ngspice (within 0.04% for each window).
+
+On the schematic and2 the energy bench (``signoff sim signoff/zisabl.toml
+energy_and2_1 --schematic``) gave a windowed deviation of 1.76% against
+1.70% for the whole period at ss, and 1.57% against 1.77% at tt, so the two
+lie within 0.5 points. The whole-period figures equal those of ``make
+trials`` (section 5.2).
+
+8.2 Benches
+-----------
+
+The project's benches run inside ``signoff run signoff/zisabl.toml`` on the
+extracted netlists, and their figures are judged by the specification rows
+of ``signoff/zisabl.limits.toml``. They are listed below.
+
+==========  ===================================  =========================================
+Bench       Figures                              Second method
+==========  ===================================  =========================================
+energy      energy, deviation, NSD, memory,      integrator against C VDD squared; the
+            node levels, input charge            schematic figures equal ``make trials``
+pairs       pair differences by neighbour net    ngspice charge of a capacitor-only
+                                                 netlist, within 0.01% on and2_1
+dpdn        floating nodes in evaluation and     the networks of section 4, in which
+            precharge, function errors           ``n1`` and ``n2`` of and2 float at 00
+data arcs   each data arc's delay and slew       a delay line of exactly 100 ps; a 10%
+            against Liberty                      error planted in a table must fail
+drives      clock-to-output delay at 10 fF of    a waveform read of one buf evaluation,
+            x1, x2 and x4                        within 1 ps
+==========  ===================================  =========================================
+
+Two faults are planted in copies of the project by sign-off. Cutting the B
+device from ``n1`` to ``dy`` of and2, and leaving out the precharge pfet of
+``sy``, each in the schematic and the sticks together so that LVS still
+matches, both fail the logic check (``tests/faults/``).
+
+9. Sign-off
+===========
 
 ``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
-results below for both cells. Logic, Liberty and arcs wait for the
-characterisation and are listed in ``signoff/pending``.
+results below for the six cells. Every item that fails is listed, with its
+measured value, in ``signoff/pending``.
 
-==========  =====================================================
-Check       Result for zisabl_buf_1 and zisabl_and2_1
-==========  =====================================================
+==========  ================================================================
+Check       Result
+==========  ================================================================
 drc         pass (KLayout deck and Magic full rules)
-abutment    pass (every pair and flip, and with PDK cells)
+abutment    pass (every pair and flip, with PDK cells, 150 junctions)
 lvs         pass (Magic and Netgen)
 pex         pass
 lef         pass
 original    pass
-rebuilt     pass (committed LEF equal to the rebuilt LEF)
-==========  =====================================================
+logic       pass (49 items)
+liberty     pass (74 items)
+arcs        pass (247 items)
+rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
+faults      pass (both planted faults caught by logic)
+spec        open: pairs (every cell), input charge (and2), energy and node
+            level of and2_4 at ss, drive (buf and and2)
+routed      open (no routed block yet)
+==========  ================================================================
