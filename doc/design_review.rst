@@ -42,8 +42,8 @@ run that must show each one fixed.
      - high
      - Stick elements can be marked one-sided (DPDN, dummy devices, wire
        stubs) and are placed after mirroring.
-     - The xnor2_1 stub faults (issue 4) and the and2_1 precharge fault
-       (issue 3) fail their rows while LVS still matches.
+     - The and2_1 precharge fault fails logic while LVS still matches
+       (faults of ``signoff run``). The xnor2_1 stub faults (issue 4).
    * - 2
      - The precharge window opened at CLK = 0.16 V, 80 ps into precharge, and
        missed 14% of a 40 fJ cycle (xnor2 at ss read 5.05% against 0.94% over
@@ -56,8 +56,9 @@ run that must show each one fixed.
        has crossed 90% of its swing. Windowed and whole-period deviations are
        both reported.
      - Integrator unit tests with a negative lobe, a lull and a swapped edge
-       (issue 3). Windowed within 0.5 points of whole period on schematic
-       and2 at ss (issue 3) and xnor2 at ss (issue 4).
+       (``tests/test_energy.py``). On the schematic and2 the energy bench
+       gave 1.76% windowed and 1.70% whole period at ss, and 1.57% and 1.77%
+       at tt. xnor2 at ss (issue 4).
    * - 3
      - Every triple of the 32 cswap codes is 32,768 cycles, at least 87
        minutes for each of six runs, and a separate discharge bench doubles
@@ -70,8 +71,9 @@ run that must show each one fixed.
        cell and corner, one thread each, KLU and four results for the tile.
        CI holds the whole run to 100 CPU minutes and prints each step's CPU
        time.
-     - The CPU print of each CI step, and a CI run on 2 cores once
-       characterisation (issue 3) and the tile (not scheduled) are in.
+     - The CPU print of each CI step, with the characterisation of each cell
+       and corner (4.4 CPU minutes for the six cells at both corners). A CI
+       run on 2 cores once the tile (not scheduled) is in.
    * - 4
      - A 2% energy bound lay below the and2 trial (2.5% to 4.6%). Dummy drain
        area cannot close the gap between codes 01 and 10, which raise the same
@@ -83,8 +85,9 @@ run that must show each one fixed.
        Each DPDN's schematic trial must sit 0.6 points under the bound at tt
        and ss before it is drawn.
      - The schematic trial table in the datasheet (``make trials``, buf and
-       and2 now, the other DPDNs in issue 4). The energy rows on extracted
-       cells (issue 3, issue 4).
+       and2 now, the other DPDNs in issue 4). The energy rows on the extracted
+       buf and and2 at every drive (1.98% at most), and on the cells of
+       issue 4. The circuit share is 2.2 points since row 20.
    * - 5
      - During precharge every input is 00 and the DPDN's internal nodes
        float. Falling inputs couple them to -0.22 to -0.32 V depending on the
@@ -95,8 +98,9 @@ run that must show each one fixed.
      - Node levels are sampled at the end of precharge as well. The DPDN
        analysis lists the nodes that float at 00, energy is grouped by
        previous code, and a memory row bounds the spread.
-     - The DPDN analysis (``python -m zisabl.dpdn``). The energy bench's
-       memory figure on xnor2 at ss (issue 4).
+     - The DPDN analysis (``python -m zisabl.dpdn``) and the dpdn benches on
+       the extracted cells, which list ``n1`` and ``n2`` of and2 as floating
+       at 00. The energy bench's memory figure on xnor2 at ss (issue 4).
    * - 6
      - saff samples at the falling edge, when the gate feeding it starts to
        precharge. At ss the master's nodes ended at 17% of VDD with no skew,
@@ -143,7 +147,7 @@ run that must show each one fixed.
        node by leakage alone. At ss it reached 0.36 V (22.5% of VDD) after
        1 us and flipped after 5 us.
      - high
-     - Cross-coupled nfet_01v8_lvt keepers in both stages. With them the
+     - Cross-coupled nfet keepers in both stages. With them the
        trial held within 14 uV for 5 us.
      - The hold bench on the extracted saff at ss for 1 us, with a 5 us case
        for margin (not scheduled).
@@ -173,7 +177,7 @@ run that must show each one fixed.
      - The generator builds whatever its sources describe, and the analyses
        are checks.
      - The and2_1 branch-cut fault fails logic after a completed build
-       (issue 3).
+       (faults of ``signoff run``).
    * - 14
      - ngspice took 1.7 cores a run by default, so six parallel runs took
        68 s each against 26 s alone.
@@ -206,8 +210,9 @@ out.
      - medium
      - A data-arc bench re-simulates each data arc at one grid point at each
        corner and holds it to 5% or 2 ps.
-     - The data-arc bench, which must fail a planted 10% error in one data
-       table (not scheduled).
+     - The data-arc benches on every cell at both corners (at most 0.19 of
+       the allowance). A 10% error planted in one data table fails
+       (``tests/test_data_arcs.py``).
    * - 16
      - signoff does not simulate the setup and hold of saff, because Q is 00
        after the falling edge whichever came first. A setup raised to 0.5 ns
@@ -274,9 +279,10 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
      - A row for the simulated input charge of each pin pair, gates included,
        over every legal code, within 0.1 fF. The and2 DPDN gives each pin of
        a pair the same number of gates.
-     - The schematic trials measure it (datasheet section 3.4, under
-       0.001 fF for buf and and2). The input-charge figure of the energy
-       bench on the extracted cells (issue 3).
+     - The schematic trials measure it (datasheet section 5.4, under
+       0.001 fF for buf and and2). The input-charge row of the energy
+       benches on the extracted cells: 0.0006 fF at most for buf, 1.19 fF
+       for and2 from the wiring of the B pair (pending, issue 9).
    * - 21
      - The 1% stop on a 10 ps step can end a window while the cell still
        draws 15 uA. A 10 uA tail of 100 ps on one code (1.8 fJ, 3.3% of
@@ -285,7 +291,8 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
      - medium
      - The energy deviation and memory rows are judged on the larger of the
        windowed and whole-period figures, with the same bounds.
-     - The energy bench on buf and and2 (issue 3).
+     - The energy benches on buf and and2 at every drive, which print both
+       figures and the larger as the judged one.
    * - 22
      - The tile function row compares with an XNOR-popcount model, which
        checks only the number of ones, and sorting never changes that. An
@@ -323,13 +330,64 @@ The first layouts showed the case in Table 4.
        complement. ``dy`` and ``dy_n`` differ in length, and both discharge
        in every evaluation through the always-on device.
      - drc, lvs and pex of ``signoff run`` on zisabl_and2_1. The pairs
-       bench (not scheduled) must report the ``dy`` to ``dy_n`` difference.
+       bench reports 0.576 fF between ``dy`` and ``dy_n`` (pending, issue 9).
 
 
-5. Outside the review
+5. Found while characterising
+-----------------------------
+
+The drives, the characterisation and the benches of issue 3 showed the cases
+in Table 5.
+
+.. list-table:: Table 5. Found while characterising
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With six cells, signoff's abutment rows put kit cells beside ours in
+       flipped rows. Every hd cell draws hvtp over its top half, so two kit
+       cells' hvtp met at a single corner beside a zisabl cell (hvtp.1,
+       hvtp.2). Our lvtn must come within 0.055 um of VGND to enclose an n
+       gate, so across the shared rail it met a flipped row's lvtn at a
+       corner, and any inset left a 0.08 um neck at a one-site offset
+       (lvtn.1a, lvtn.2).
+     - high
+     - The cells use the kit's hd device set, nfet_01v8 and pfet_01v8_hvt,
+       with hvtp over the full width at y 1.25 to 2.72 and no lvtn. The and2
+       trial moved from 2.03% to 1.77% at tt, and the cells are slower.
+     - The abutment check of ``signoff run`` on the six cells (150
+       junctions). Pending row zisabl-plan:plan:device_set.
+   * - 25
+     - The frame grows only the output inverters with the drive. The x1
+       sense amplifier then drives four times the gate at x4, so at 10 fF
+       x4 is slower than x2 (buf 507 against 451 ps, and2 712 against 647 ps
+       at ss), and at ss and2_4's sense node is still at 0.20 V when its 1 ns
+       evaluation ends (node level 13.4% of VDD against 10%).
+     - high
+     - None yet. The cross-coupled nfets, the DPDN and the footer must grow
+       with the drive, which the stick format does not fold yet.
+     - The drive rows and the and2_4 energy rows, pending with their values
+       (zisabl-plan:plan:drive_scaling).
+   * - 26
+     - In the equal-depth and2 DPDN every path to the footer passes through
+       both input pairs, so Y_N waits for a rail of A and of B. Liberty's
+       functions (Y_N = CLK & (A_N | B_N)) give no arc from A or B to Y_N, so
+       with code A = 1, B = 0 a timer misses an A that rises after B_N.
+     - medium
+     - None yet. Dual-rail timing arcs on both rails of each pair, or a
+       timing rule that the rails of a pair arrive together.
+     - The data-arc bench prints the dependency as a note. Pending row
+       zisabl-plan:plan:dual_rail_arcs.
+
+
+6. Outside the review
 ---------------------
 
-The review did not examine extracted layouts, finger folding within the
-2.72 um slice, abutment, rows turned 180 degrees, the routed block's clock
-tree, how signoff treats data arcs under ``legal`` and ``precharge``, junction
-leakage, the ao21, mux2 and cswap deviations, or power-up.
+The review did not examine the routed block's clock tree, rows turned 180
+degrees in a routed block, junction leakage, the ao21, mux2 and cswap
+deviations, or power-up.
