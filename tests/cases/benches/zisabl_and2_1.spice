@@ -1,4 +1,4 @@
-* zisabl_and2_1 test case for the pairs and dpdn benches, written by hand
+* zisabl_and2_1 test case for the pairs and dpdn benches
 .subckt zisabl_and2_1 A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N
 X0 sy CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.73 l=0.15
 X1 sy_n CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.73 l=0.15
