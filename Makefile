@@ -55,13 +55,22 @@ mags: layouts
 extracted: schematics layouts
 	signoff extract signoff/zisabl.toml $(CELLS)
 
-# prints its own CPU time for each cell and corner
-liberty: extracted
-	$(PY) -m zisabl.characterise --out $(BUILD)/lib $(CELLS)
+# The stamps keep `make test` after `make` from characterising twice; the
+# views follow from the sources alone, so they are remade when one changes.
+liberty: $(BUILD)/lib/.done
 
-verilog: liberty
+# prints its own CPU time for each cell and corner
+$(BUILD)/lib/.done: $(VENV)/.done $(SOURCES)
+	$(MAKE) --no-print-directory extracted
+	$(PY) -m zisabl.characterise --out $(BUILD)/lib $(CELLS)
+	touch $@
+
+verilog: $(BUILD)/verilog/.done
+
+$(BUILD)/verilog/.done: $(BUILD)/lib/.done
 	rm -f $(BUILD)/verilog/*.v
 	$(PY) -m zisabl.verilog --out $(BUILD)/verilog $(BUILD)/lib/zisabl_tt_025C_1v80.lib
+	touch $@
 
 # Copy the rebuilt views over the committed ones.
 views: layouts liberty verilog
