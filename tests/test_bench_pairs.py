@@ -159,7 +159,7 @@ def test_cell_with_no_source_fails(tmp_path, capsys):
     netlist = tmp_path / "nokit.spice"
     netlist.write_text(text)
     status, found, error = run(tmp_path, capsys, netlist, cell="zisabl_nokit_1")
-    assert status == 2 and found == {} and "no module zisabl.cells.nokit" in error
+    assert status == 2 and found == {} and "no SABL cell 'nokit' in zisabl/cells" in error
 
 
 # ============================================================================

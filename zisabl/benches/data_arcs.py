@@ -2,7 +2,6 @@
 # zisabl/benches/data_arcs.py   data arcs re-simulated against Liberty
 # ============================================================================
 import argparse
-import importlib
 import itertools
 import os
 import sys
@@ -13,7 +12,9 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from zisabl import ROOT, spice
-from zisabl.dpdn import ALWAYS_ON, CELL_NAME
+from zisabl.benches.extracted import BenchError, cell_source
+from zisabl.dpdn import ALWAYS_ON
+from zisabl.stimulus import legal_codes
 
 CLOCK = "CLK"
 BOTTOM = "f"
@@ -38,10 +39,6 @@ SLEW_AXIS = "input_net_transition"
 LOAD_AXIS = "total_output_net_capacitance"
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
-
-
-class BenchError(Exception):
-    pass
 
 
 # ============================================================================
@@ -239,24 +236,6 @@ def grid_point(arc):
 # ============================================================================
 # Codes
 # ============================================================================
-
-def cell_module(name):
-    match = CELL_NAME.fullmatch(name)
-    if not match:
-        raise BenchError(f"{name}: not a cell name of the form zisabl_FUNCTION_DRIVE")
-    try:
-        module = importlib.import_module(f"zisabl.cells.{match.group(1)}")
-    except ImportError as error:
-        raise BenchError(f"{name}: no cell source ({error})") from None
-    missing = [key for key in ("INPUTS", "DPDN", "function") if not hasattr(module, key)]
-    if missing:
-        raise BenchError(f"{name}: cell source lacks {', '.join(missing)}")
-    return module
-
-
-def legal_codes(inputs):
-    return [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))]
-
 
 def high_rails(inputs, code, without=None):
     return {true if code[true] else complement
@@ -524,7 +503,7 @@ def compare(arcs, measured):
 # ============================================================================
 
 def bench(cell_name, corner, netlist, folder, library_path, header_text):
-    module = cell_module(cell_name)
+    module = cell_source(cell_name)
     library = read_library(library_path)
     where = str(library_path)
     units = library_units(library, where)

@@ -2,15 +2,14 @@
 # zisabl/benches/extracted.py   reader of extracted cell netlists
 # ============================================================================
 import argparse
-import importlib
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from zisabl import ROOT
+from zisabl.netlist import NetlistError, parse_cell
 
-CELL_NAME = re.compile(r"zisabl_([a-z][a-z0-9]*)_([0-9]+)")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -169,19 +168,12 @@ def read(path, cell=None):
 # ----------------------------------------------------------------------------
 def cell_source(name):
     """The zisabl.cells module of a cell name such as zisabl_and2_1."""
-    match = CELL_NAME.fullmatch(name)
-    if not match:
-        raise BenchError(f"{name}: not a cell name of the form zisabl_FUNCTION_DRIVE")
-    module_name = f"zisabl.cells.{match.group(1)}"
     try:
-        module = importlib.import_module(module_name)
-    except ModuleNotFoundError as error:
-        if error.name != module_name:
-            raise
-        raise BenchError(f"{name}: no module {module_name}") from None
-    missing = [key for key in ("INPUTS", "function") if not hasattr(module, key)]
-    if missing:
-        raise BenchError(f"{name}: {module_name} lacks {', '.join(missing)}")
+        module, _ = parse_cell(name)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    if not hasattr(module, "function"):
+        raise BenchError(f"{name}: zisabl.cells.{module.__name__.rsplit('.', 1)[-1]} lacks function")
     return module
 
 
