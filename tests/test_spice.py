@@ -54,6 +54,13 @@ def test_incomplete_corners_fail(tmp_path, text, message):
         spice.corners(path)
 
 
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(spice.SpiceError, match="limits.toml"):
+        spice.corners(path)
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="file not found"):
         spice.corners(tmp_path / "absent.toml")

@@ -4,11 +4,11 @@
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from zisabl import ROOT
+from zisabl.config import ConfigError, _read as read_toml
 
 LIMITS = ROOT / "signoff" / "zisabl.limits.toml"
 MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -39,10 +39,10 @@ class Corner:
 def corners(path=LIMITS):
     """The sign-off corners, in the order the limits file gives them."""
     path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: file not found")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        data = read_toml(path)
+    except ConfigError as error:
+        raise SpiceError(str(error)) from None
     found = []
     for entry in data.get("corner", []):
         try:
