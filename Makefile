@@ -6,7 +6,9 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 BUILD   := build
 MAGIC   ?= magic
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set it to the folder that holds the sky130A PDK)
+endif
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

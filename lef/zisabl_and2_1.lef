@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 17.020 BY 2.720 ;
+  SIZE 17.940 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.345 0.765 9.515 1.095 ;
+        RECT 10.265 0.765 10.435 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.325 0.765 15.495 1.095 ;
+        RECT 16.245 0.765 16.415 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 0.765 10.435 1.615 ;
-        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 11.185 0.765 11.355 1.615 ;
+        RECT 14.865 0.765 15.035 1.615 ;
       LAYER met1 ;
-        RECT 10.205 1.415 10.495 1.645 ;
-        RECT 13.885 1.415 14.175 1.645 ;
-        RECT 10.350 1.460 14.030 1.600 ;
+        RECT 11.125 1.415 11.415 1.645 ;
+        RECT 14.805 1.415 15.095 1.645 ;
+        RECT 11.270 1.460 14.950 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.645 0.425 11.815 1.095 ;
-        RECT 13.025 0.425 13.195 1.095 ;
+        RECT 12.565 0.425 12.735 1.095 ;
+        RECT 13.945 0.425 14.115 1.095 ;
       LAYER met1 ;
-        RECT 11.585 0.395 11.875 0.625 ;
-        RECT 12.965 0.395 13.255 0.625 ;
-        RECT 11.730 0.440 13.110 0.580 ;
+        RECT 12.505 0.395 12.795 0.625 ;
+        RECT 13.885 0.395 14.175 0.625 ;
+        RECT 12.650 0.440 14.030 0.580 ;
     END
   END B_N
   PIN CLK
@@ -57,15 +57,15 @@ MACRO zisabl_and2_1
     PORT
       LAYER li1 ;
         RECT 1.525 1.265 1.695 1.955 ;
-        RECT 5.205 1.265 5.375 1.955 ;
-        RECT 8.425 0.765 8.595 1.955 ;
-        RECT 16.245 0.765 16.415 1.955 ;
+        RECT 6.125 1.265 6.295 1.955 ;
+        RECT 9.345 0.765 9.515 1.955 ;
+        RECT 17.165 0.765 17.335 1.955 ;
       LAYER met1 ;
         RECT 1.465 1.755 1.755 1.985 ;
-        RECT 5.145 1.755 5.435 1.985 ;
-        RECT 8.365 1.755 8.655 1.985 ;
-        RECT 16.185 1.755 16.475 1.985 ;
-        RECT 1.610 1.800 16.330 1.940 ;
+        RECT 6.065 1.755 6.355 1.985 ;
+        RECT 9.285 1.755 9.575 1.985 ;
+        RECT 17.105 1.755 17.395 1.985 ;
+        RECT 1.610 1.800 17.250 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 17.020 0.240 ;
+        RECT 0.000 -0.240 17.940 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 17.020 1.305 ;
+        RECT 0.000 0.000 17.940 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 17.210 2.910 ;
+        RECT -0.190 1.305 18.130 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 17.020 2.960 ;
+        RECT 0.000 2.480 17.940 2.960 ;
     END
   END VPWR
   PIN Y
@@ -115,7 +115,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.125 0.280 6.295 2.255 ;
+        RECT 7.045 0.280 7.215 2.255 ;
     END
   END Y_N
   OBS
@@ -127,66 +127,66 @@ MACRO zisabl_and2_1
       RECT 2.245 0.765 2.415 1.615 ;
       RECT 2.585 0.280 2.755 0.610 ;
       RECT 2.585 1.925 2.755 2.720 ;
-      RECT 2.675 1.105 2.845 1.615 ;
-      RECT 2.675 1.105 3.555 1.275 ;
-      RECT 4.145 0.280 4.315 0.935 ;
-      RECT 4.145 1.925 4.315 2.720 ;
-      RECT 4.485 0.765 4.655 1.615 ;
-      RECT 4.865 0.280 5.035 2.255 ;
-      RECT 5.545 0.000 5.715 0.610 ;
-      RECT 5.545 1.925 5.715 2.720 ;
-      RECT 5.785 0.765 5.955 1.275 ;
-      RECT 6.685 0.280 6.855 0.610 ;
-      RECT 7.025 0.000 7.195 1.095 ;
-      RECT 7.365 0.280 7.535 0.610 ;
-      RECT 7.925 0.000 8.095 0.610 ;
-      RECT 8.765 0.280 8.935 1.275 ;
-      RECT 9.685 0.280 9.855 2.295 ;
-      RECT 10.505 0.280 10.675 0.610 ;
-      RECT 10.720 1.265 10.890 2.720 ;
-      RECT 10.935 0.280 11.105 0.935 ;
-      RECT 11.985 0.280 12.155 2.295 ;
-      RECT 12.545 0.280 12.715 0.935 ;
-      RECT 13.365 0.280 13.535 2.295 ;
-      RECT 14.285 0.280 14.455 0.935 ;
-      RECT 14.845 0.280 15.015 2.295 ;
-      RECT 15.665 0.280 15.835 1.275 ;
-      RECT 16.485 0.000 16.655 0.610 ;
-      RECT 0.000 -0.085 17.020 0.085 ;
-      RECT 0.000 2.635 17.020 2.805 ;
+      RECT 3.470 1.105 3.640 1.615 ;
+      RECT 3.470 1.105 4.350 1.275 ;
+      RECT 5.065 0.280 5.235 0.935 ;
+      RECT 5.065 1.925 5.235 2.720 ;
+      RECT 5.405 0.765 5.575 1.615 ;
+      RECT 5.785 0.280 5.955 2.255 ;
+      RECT 6.465 0.000 6.635 0.610 ;
+      RECT 6.465 1.925 6.635 2.720 ;
+      RECT 6.705 0.765 6.875 1.275 ;
+      RECT 7.605 0.280 7.775 0.610 ;
+      RECT 7.945 0.000 8.115 1.095 ;
+      RECT 8.285 0.280 8.455 0.610 ;
+      RECT 8.845 0.000 9.015 0.610 ;
+      RECT 9.685 0.280 9.855 1.275 ;
+      RECT 10.605 0.280 10.775 2.295 ;
+      RECT 11.425 0.280 11.595 0.610 ;
+      RECT 11.640 1.265 11.810 2.720 ;
+      RECT 11.855 0.280 12.025 0.935 ;
+      RECT 12.905 0.280 13.075 2.295 ;
+      RECT 13.465 0.280 13.635 0.935 ;
+      RECT 14.285 0.280 14.455 2.295 ;
+      RECT 15.205 0.280 15.375 0.935 ;
+      RECT 15.765 0.280 15.935 2.295 ;
+      RECT 16.585 0.280 16.755 1.275 ;
+      RECT 17.405 0.000 17.575 0.610 ;
+      RECT 0.000 -0.085 17.940 0.085 ;
+      RECT 0.000 2.635 17.940 2.805 ;
     LAYER met1 ;
       RECT 0.885 1.075 1.175 1.305 ;
       RECT 1.805 1.075 2.095 1.305 ;
       RECT 2.185 1.415 2.475 1.645 ;
       RECT 2.525 0.395 2.815 0.625 ;
-      RECT 3.045 1.120 3.185 1.600 ;
-      RECT 2.615 1.415 2.905 1.645 ;
-      RECT 3.325 1.075 3.615 1.305 ;
-      RECT 4.085 0.735 4.375 0.965 ;
-      RECT 4.425 1.415 4.715 1.645 ;
-      RECT 4.805 1.075 5.095 1.305 ;
+      RECT 3.840 1.120 3.980 1.600 ;
+      RECT 3.410 1.415 3.700 1.645 ;
+      RECT 4.120 1.075 4.410 1.305 ;
+      RECT 5.005 0.735 5.295 0.965 ;
+      RECT 5.345 1.415 5.635 1.645 ;
       RECT 5.725 1.075 6.015 1.305 ;
-      RECT 6.625 0.395 6.915 0.625 ;
-      RECT 7.305 0.395 7.595 0.625 ;
-      RECT 8.705 1.075 8.995 1.305 ;
-      RECT 9.625 2.095 9.915 2.325 ;
-      RECT 10.445 0.395 10.735 0.625 ;
-      RECT 10.875 0.735 11.165 0.965 ;
-      RECT 11.925 2.095 12.215 2.325 ;
-      RECT 12.485 0.735 12.775 0.965 ;
-      RECT 13.305 2.095 13.595 2.325 ;
-      RECT 14.225 0.735 14.515 0.965 ;
-      RECT 14.785 2.095 15.075 2.325 ;
-      RECT 15.605 1.075 15.895 1.305 ;
-      RECT 1.030 1.120 3.115 1.260 ;
-      RECT 2.330 1.460 2.760 1.600 ;
-      RECT 2.670 0.440 10.590 0.580 ;
-      RECT 3.115 1.460 4.570 1.600 ;
-      RECT 3.470 1.120 5.870 1.260 ;
-      RECT 4.230 0.780 14.370 0.920 ;
-      RECT 8.850 1.120 15.750 1.260 ;
-      RECT 9.770 2.140 12.070 2.280 ;
-      RECT 13.450 2.140 14.930 2.280 ;
+      RECT 6.645 1.075 6.935 1.305 ;
+      RECT 7.545 0.395 7.835 0.625 ;
+      RECT 8.225 0.395 8.515 0.625 ;
+      RECT 9.625 1.075 9.915 1.305 ;
+      RECT 10.545 2.095 10.835 2.325 ;
+      RECT 11.365 0.395 11.655 0.625 ;
+      RECT 11.795 0.735 12.085 0.965 ;
+      RECT 12.845 2.095 13.135 2.325 ;
+      RECT 13.405 0.735 13.695 0.965 ;
+      RECT 14.225 2.095 14.515 2.325 ;
+      RECT 15.145 0.735 15.435 0.965 ;
+      RECT 15.705 2.095 15.995 2.325 ;
+      RECT 16.525 1.075 16.815 1.305 ;
+      RECT 1.030 1.120 3.910 1.260 ;
+      RECT 2.330 1.460 3.555 1.600 ;
+      RECT 2.670 0.440 11.510 0.580 ;
+      RECT 3.910 1.460 5.490 1.600 ;
+      RECT 4.265 1.120 6.790 1.260 ;
+      RECT 5.150 0.780 15.290 0.920 ;
+      RECT 9.770 1.120 16.670 1.260 ;
+      RECT 10.690 2.140 12.990 2.280 ;
+      RECT 14.370 2.140 15.850 2.280 ;
   END
 END zisabl_and2_1
 

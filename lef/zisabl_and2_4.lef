@@ -6,7 +6,7 @@ MACRO zisabl_and2_4
   CLASS CORE ;
   FOREIGN zisabl_and2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.160 BY 2.720 ;
+  SIZE 22.080 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.765 13.655 1.095 ;
+        RECT 14.405 0.765 14.575 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.465 0.765 19.635 1.095 ;
+        RECT 20.385 0.765 20.555 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.765 14.575 1.615 ;
-        RECT 18.085 0.765 18.255 1.615 ;
+        RECT 15.325 0.765 15.495 1.615 ;
+        RECT 19.005 0.765 19.175 1.615 ;
       LAYER met1 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 18.025 1.415 18.315 1.645 ;
-        RECT 14.490 1.460 18.170 1.600 ;
+        RECT 15.265 1.415 15.555 1.645 ;
+        RECT 18.945 1.415 19.235 1.645 ;
+        RECT 15.410 1.460 19.090 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.425 15.955 1.095 ;
-        RECT 17.165 0.425 17.335 1.095 ;
+        RECT 16.705 0.425 16.875 1.095 ;
+        RECT 18.085 0.425 18.255 1.095 ;
       LAYER met1 ;
-        RECT 15.725 0.395 16.015 0.625 ;
-        RECT 17.105 0.395 17.395 0.625 ;
-        RECT 15.870 0.440 17.250 0.580 ;
+        RECT 16.645 0.395 16.935 0.625 ;
+        RECT 18.025 0.395 18.315 0.625 ;
+        RECT 16.790 0.440 18.170 0.580 ;
     END
   END B_N
   PIN CLK
@@ -57,15 +57,15 @@ MACRO zisabl_and2_4
     PORT
       LAYER li1 ;
         RECT 3.365 1.265 3.535 1.955 ;
-        RECT 7.045 1.265 7.215 1.955 ;
-        RECT 12.565 0.765 12.735 1.955 ;
-        RECT 20.385 0.765 20.555 1.955 ;
+        RECT 7.965 1.265 8.135 1.955 ;
+        RECT 13.485 0.765 13.655 1.955 ;
+        RECT 21.305 0.765 21.475 1.955 ;
       LAYER met1 ;
         RECT 3.305 1.755 3.595 1.985 ;
-        RECT 6.985 1.755 7.275 1.985 ;
-        RECT 12.505 1.755 12.795 1.985 ;
-        RECT 20.325 1.755 20.615 1.985 ;
-        RECT 3.450 1.800 20.470 1.940 ;
+        RECT 7.905 1.755 8.195 1.985 ;
+        RECT 13.425 1.755 13.715 1.985 ;
+        RECT 21.245 1.755 21.535 1.985 ;
+        RECT 3.450 1.800 21.390 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.160 0.240 ;
+        RECT 0.000 -0.240 22.080 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.160 1.305 ;
+        RECT 0.000 0.000 22.080 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.350 2.910 ;
+        RECT -0.190 1.305 22.270 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.160 2.960 ;
+        RECT 0.000 2.480 22.080 2.960 ;
     END
   END VPWR
   PIN Y
@@ -120,12 +120,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.965 0.280 8.135 2.295 ;
-        RECT 9.345 0.280 9.515 2.295 ;
+        RECT 8.885 0.280 9.055 2.295 ;
+        RECT 10.265 0.280 10.435 2.295 ;
       LAYER met1 ;
-        RECT 7.905 2.095 8.195 2.325 ;
-        RECT 9.285 2.095 9.575 2.325 ;
-        RECT 8.050 2.140 9.430 2.280 ;
+        RECT 8.825 2.095 9.115 2.325 ;
+        RECT 10.205 2.095 10.495 2.325 ;
+        RECT 8.970 2.140 10.350 2.280 ;
     END
   END Y_N
   OBS
@@ -144,40 +144,40 @@ MACRO zisabl_and2_4
       RECT 4.085 0.765 4.255 1.615 ;
       RECT 4.425 0.280 4.595 0.610 ;
       RECT 4.425 1.925 4.595 2.720 ;
-      RECT 4.515 1.105 4.685 1.615 ;
-      RECT 4.515 1.105 5.395 1.275 ;
-      RECT 5.985 0.280 6.155 0.935 ;
-      RECT 5.985 1.925 6.155 2.720 ;
-      RECT 6.325 0.765 6.495 1.615 ;
-      RECT 6.705 0.280 6.875 2.255 ;
-      RECT 7.385 0.000 7.555 0.610 ;
-      RECT 7.385 1.925 7.555 2.720 ;
-      RECT 7.625 0.765 7.795 1.275 ;
-      RECT 8.465 0.765 8.635 1.275 ;
-      RECT 8.765 0.000 8.935 0.610 ;
-      RECT 8.765 1.925 8.935 2.720 ;
-      RECT 9.005 0.765 9.175 1.275 ;
-      RECT 9.975 0.765 10.145 1.275 ;
-      RECT 10.215 0.000 10.385 0.610 ;
-      RECT 10.215 1.925 10.385 2.720 ;
-      RECT 10.775 0.280 10.945 0.610 ;
-      RECT 11.115 0.000 11.285 1.095 ;
-      RECT 11.455 0.280 11.625 0.610 ;
-      RECT 12.015 0.000 12.185 0.610 ;
-      RECT 12.905 0.280 13.075 1.275 ;
-      RECT 13.825 0.280 13.995 2.295 ;
-      RECT 14.645 0.280 14.815 0.610 ;
-      RECT 14.860 1.265 15.030 2.720 ;
-      RECT 15.075 0.280 15.245 0.935 ;
-      RECT 16.125 0.280 16.295 2.295 ;
-      RECT 16.685 0.280 16.855 0.935 ;
-      RECT 17.505 0.280 17.675 2.295 ;
-      RECT 18.425 0.280 18.595 0.935 ;
-      RECT 18.985 0.280 19.155 2.295 ;
-      RECT 19.805 0.280 19.975 1.275 ;
-      RECT 20.625 0.000 20.795 0.610 ;
-      RECT 0.000 -0.085 21.160 0.085 ;
-      RECT 0.000 2.635 21.160 2.805 ;
+      RECT 5.310 1.105 5.480 1.615 ;
+      RECT 5.310 1.105 6.190 1.275 ;
+      RECT 6.905 0.280 7.075 0.935 ;
+      RECT 6.905 1.925 7.075 2.720 ;
+      RECT 7.245 0.765 7.415 1.615 ;
+      RECT 7.625 0.280 7.795 2.255 ;
+      RECT 8.305 0.000 8.475 0.610 ;
+      RECT 8.305 1.925 8.475 2.720 ;
+      RECT 8.545 0.765 8.715 1.275 ;
+      RECT 9.385 0.765 9.555 1.275 ;
+      RECT 9.685 0.000 9.855 0.610 ;
+      RECT 9.685 1.925 9.855 2.720 ;
+      RECT 9.925 0.765 10.095 1.275 ;
+      RECT 10.895 0.765 11.065 1.275 ;
+      RECT 11.135 0.000 11.305 0.610 ;
+      RECT 11.135 1.925 11.305 2.720 ;
+      RECT 11.695 0.280 11.865 0.610 ;
+      RECT 12.035 0.000 12.205 1.095 ;
+      RECT 12.375 0.280 12.545 0.610 ;
+      RECT 12.935 0.000 13.105 0.610 ;
+      RECT 13.825 0.280 13.995 1.275 ;
+      RECT 14.745 0.280 14.915 2.295 ;
+      RECT 15.565 0.280 15.735 0.610 ;
+      RECT 15.780 1.265 15.950 2.720 ;
+      RECT 15.995 0.280 16.165 0.935 ;
+      RECT 17.045 0.280 17.215 2.295 ;
+      RECT 17.605 0.280 17.775 0.935 ;
+      RECT 18.425 0.280 18.595 2.295 ;
+      RECT 19.345 0.280 19.515 0.935 ;
+      RECT 19.905 0.280 20.075 2.295 ;
+      RECT 20.725 0.280 20.895 1.275 ;
+      RECT 21.545 0.000 21.715 0.610 ;
+      RECT 0.000 -0.085 22.080 0.085 ;
+      RECT 0.000 2.635 22.080 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -186,37 +186,37 @@ MACRO zisabl_and2_4
       RECT 3.645 1.075 3.935 1.305 ;
       RECT 4.025 1.415 4.315 1.645 ;
       RECT 4.365 0.395 4.655 0.625 ;
-      RECT 4.885 1.120 5.025 1.600 ;
-      RECT 4.455 1.415 4.745 1.645 ;
-      RECT 5.165 1.075 5.455 1.305 ;
-      RECT 5.925 0.735 6.215 0.965 ;
-      RECT 6.265 1.415 6.555 1.645 ;
-      RECT 6.645 1.075 6.935 1.305 ;
+      RECT 5.680 1.120 5.820 1.600 ;
+      RECT 5.250 1.415 5.540 1.645 ;
+      RECT 5.960 1.075 6.250 1.305 ;
+      RECT 6.845 0.735 7.135 0.965 ;
+      RECT 7.185 1.415 7.475 1.645 ;
       RECT 7.565 1.075 7.855 1.305 ;
-      RECT 8.405 1.075 8.695 1.305 ;
-      RECT 8.945 1.075 9.235 1.305 ;
-      RECT 9.915 1.075 10.205 1.305 ;
-      RECT 10.715 0.395 11.005 0.625 ;
-      RECT 11.395 0.395 11.685 0.625 ;
-      RECT 12.845 1.075 13.135 1.305 ;
-      RECT 13.765 2.095 14.055 2.325 ;
-      RECT 14.585 0.395 14.875 0.625 ;
-      RECT 15.015 0.735 15.305 0.965 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.625 0.735 16.915 0.965 ;
-      RECT 17.445 2.095 17.735 2.325 ;
-      RECT 18.365 0.735 18.655 0.965 ;
-      RECT 18.925 2.095 19.215 2.325 ;
-      RECT 19.745 1.075 20.035 1.305 ;
-      RECT 0.520 1.120 4.955 1.260 ;
-      RECT 4.170 1.460 4.600 1.600 ;
-      RECT 4.510 0.440 14.730 0.580 ;
-      RECT 4.955 1.460 6.410 1.600 ;
-      RECT 5.310 1.120 10.060 1.260 ;
-      RECT 6.070 0.780 18.510 0.920 ;
-      RECT 12.990 1.120 19.890 1.260 ;
-      RECT 13.910 2.140 16.210 2.280 ;
-      RECT 17.590 2.140 19.070 2.280 ;
+      RECT 8.485 1.075 8.775 1.305 ;
+      RECT 9.325 1.075 9.615 1.305 ;
+      RECT 9.865 1.075 10.155 1.305 ;
+      RECT 10.835 1.075 11.125 1.305 ;
+      RECT 11.635 0.395 11.925 0.625 ;
+      RECT 12.315 0.395 12.605 0.625 ;
+      RECT 13.765 1.075 14.055 1.305 ;
+      RECT 14.685 2.095 14.975 2.325 ;
+      RECT 15.505 0.395 15.795 0.625 ;
+      RECT 15.935 0.735 16.225 0.965 ;
+      RECT 16.985 2.095 17.275 2.325 ;
+      RECT 17.545 0.735 17.835 0.965 ;
+      RECT 18.365 2.095 18.655 2.325 ;
+      RECT 19.285 0.735 19.575 0.965 ;
+      RECT 19.845 2.095 20.135 2.325 ;
+      RECT 20.665 1.075 20.955 1.305 ;
+      RECT 0.520 1.120 5.750 1.260 ;
+      RECT 4.170 1.460 5.395 1.600 ;
+      RECT 4.510 0.440 15.650 0.580 ;
+      RECT 5.750 1.460 7.330 1.600 ;
+      RECT 6.105 1.120 10.980 1.260 ;
+      RECT 6.990 0.780 19.430 0.920 ;
+      RECT 13.910 1.120 20.810 1.260 ;
+      RECT 14.830 2.140 17.130 2.280 ;
+      RECT 18.510 2.140 19.990 2.280 ;
   END
 END zisabl_and2_4
 

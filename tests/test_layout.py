@@ -173,3 +173,39 @@ def test_n_diffusion_is_clear_of_hvtp(layout):
     hvtp, = layout.on("hvtp")
     n_diff = [s for s in layout.on("diff") if s.y1 <= SPEC.nwell[0]]
     assert n_diff and all(s.y1 < hvtp.y0 for s in n_diff)
+
+
+# ---------------------------------------------------------------------------
+# Centre line
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_buf_centre_is_mirrored_about_the_always_on_gate(drive):
+    layout = built("buf", drive)
+    centre = layout.centre_line
+    gates = [s for s in layout.shapes if s.layer == "poly" and s.net == "VPWR"]
+    assert gates and all(abs((s.x0 + s.x1) / 2 - centre) < 1e-6 for s in gates)
+
+    def spans(net):
+        return sorted((round(s.x0, 3), round(s.x1, 3), s.y0, s.y1)
+                      for s in layout.shapes if s.net == net and s.layer == "met1"
+                      and s.y1 < SPEC.tracks[2])
+    mirrored = sorted((round(2 * centre - x1, 3), round(2 * centre - x0, 3), y0, y1)
+                      for x0, x1, y0, y1 in spans("dy"))
+    assert len(mirrored) == len(spans("dy_n"))
+    # one compaction step of the manufacturing grid is allowed
+    for first, second in zip(mirrored, spans("dy_n")):
+        assert max(abs(a - b) for a, b in zip(first, second)) <= 0.01 + 1e-9
+
+
+def test_met2_hop_encloses_its_vias():
+    layout = built("buf", 1)
+    vias = [s for s in layout.shapes if s.layer == "via"]
+    assert len(vias) == 2 and {s.net for s in vias} == {"sy_n"}
+    for via in vias:
+        assert abs((via.x1 - via.x0) - RULES["via.1a"]) < 1e-9
+        for layer, rule in (("met1", "via.4a"), ("met2", "m2.4")):
+            assert any(s.layer == layer and s.net == "sy_n"
+                       and via.x0 - s.x0 >= RULES[rule] - 1e-9 and s.x1 - via.x1 >= RULES[rule] - 1e-9
+                       and via.y0 - s.y0 >= RULES[rule] - 1e-9 and s.y1 - via.y1 >= RULES[rule] - 1e-9
+                       for s in layout.shapes)
+    assert "met2" in lef_text(layout, SPEC)

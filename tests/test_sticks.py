@@ -215,3 +215,13 @@ def test_cells_fold_their_output_inverters():
         fold = stick.folds[0]
         assert fold.drain.n.net == fold.drain.p.net == "Y"
         assert fold.columns[1].n.net == "sy"
+
+
+def test_twist_hop_layer(tmp_path):
+    stick = parse(write(tmp_path, "centre\ntwist Y Y_N 3 4 met2\n"))
+    assert stick.centre[0].hop == "met2"
+    assert parse(write(tmp_path, "centre\ntwist Y Y_N 3 4\n")).centre[0].hop == "li1"
+    with pytest.raises(StickError, match="li1 or met2, found 'poly'"):
+        parse(write(tmp_path, "centre\ntwist Y Y_N 3 4 poly\n"))
+    with pytest.raises(StickError, match="twist takes"):
+        parse(write(tmp_path, "centre\ntwist Y Y_N 3 4 met2 6\n"))

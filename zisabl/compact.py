@@ -19,6 +19,8 @@ SPACING = {
     ("li1", "li1"):               "li.3",
     ("mcon", "mcon"):             "ct.2",
     ("met1", "met1"):             "m1.2",
+    ("via", "via"):               "via.2",
+    ("met2", "met2"):             "m2.2",
 }
 
 # half of the same-layer spacing, kept from the cell edge so any two cells abut
@@ -30,6 +32,8 @@ EDGE = {
     "li1": "li.3",
     "mcon": "ct.2",
     "met1": "m1.2",
+    "via": "via.2",
+    "met2": "m2.2",
 }
 
 # layer pairs that may touch inside one diffusion strip
@@ -38,7 +42,7 @@ IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 # gate areas that must keep clear of the cell edge, by row
 GATES = {"p": "pgate"}
 
-LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1"} | set(GATES.values())
+LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1", "via", "met2"} | set(GATES.values())
 
 
 class CompactError(Exception):

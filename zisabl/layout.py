@@ -25,6 +25,7 @@ class Content:
     pads: dict = field(default_factory=dict)        # (net, track) -> rects dropped if the track is lone
     rows: dict = field(default_factory=dict)        # row -> Item or None
     problems: list = field(default_factory=list)
+    twisted: bool = False                           # a twist is drawn over this column
 
 
 class Drawer:
@@ -153,6 +154,10 @@ class Drawer:
         content.rects.append(Rect("met1", -wire, low - wire, wire, high + wire, twist.first))
         content.anchors += [(twist.first, twist.track_a, 0.0), (twist.first, twist.track_b, 0.0)]
 
+        if twist.hop == "met2":
+            self._hop_met2(content, twist, wire)
+            return content
+
         # second net passes under it on li1
         for x, track in ((-offset, twist.track_b), (offset, twist.track_a)):
             y = self.track_y(track)
@@ -169,6 +174,30 @@ class Drawer:
         content.rects.append(Rect("li1", -offset - self.half_licon, y_a_li - self.half_licon,
                                   offset + self.half_licon, y_a_li + self.half_licon, twist.second))
         return content
+
+
+    def _hop_met2(self, content, twist, wire):
+        """The second net passes over the first on met2, between two vias."""
+        rules = self.rules
+        via_half = rules["via.1a"] / 2
+        pad_x = via_half + rules["via.5a"]
+        pad_y = via_half + rules["via.4a"]
+        top_x = via_half + rules["m2.5"]
+        top_y = via_half + rules["m2.4"]
+        offset = snap_up(wire + rules["m1.2"] + pad_x, self.spec.grid)
+        y_a, y_b = self.track_y(twist.track_a), self.track_y(twist.track_b)
+        net = twist.second
+        for x, y, track in ((-offset, y_b, twist.track_b), (offset, y_a, twist.track_a)):
+            content.rects.append(Rect("via", x - via_half, y - via_half, x + via_half, y + via_half, net))
+            content.rects.append(Rect("met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y, net))
+            content.rects.append(Rect("met2", x - top_x, y - top_y, x + top_x, y + top_y, net))
+            content.anchors.append((net, track, x))
+
+        half = self.spec.track_width / 2
+
+        content.rects.append(Rect("met2", -offset, y_b - half, 0.0 + half, y_b + half, net))
+        content.rects.append(Rect("met2", -half, min(y_a, y_b) - half, half, max(y_a, y_b) + half, net))
+        content.rects.append(Rect("met2", -half, y_a - half, offset, y_a + half, net))
 
 
 # ---------------------------------------------------------------------------
@@ -277,10 +306,19 @@ def build(stick, spec, rules, drive=1):
                           pin_grid(left, right))
         halves.append((left, right, element))
 
+    # A twist that follows a column is drawn over that column and placed
+    # with it as one element, so the crossing sits on the column's axis.
     centre = []
     for element in stick.centre:
         if isinstance(element, Twist):
             content = drawer.twist(element)
+            if centre and centre[-1][0].rows:
+                column, placed = centre[-1]
+                column.rects += content.rects
+                column.anchors += content.anchors
+                column.twisted = True
+                placed.rects = column.rects
+                continue
             centre.append((content, Element(content.rects, {"n": None, "p": None}, f"line {element.line}")))
         else:
             content = drawer.content(element.n, element.p, element.line)
@@ -298,22 +336,48 @@ def build(stick, spec, rules, drive=1):
                 for element in reversed([entry[2] for entry in halves])]
     sequence = elements + mirrored
     half_x = positions[:len(halves)]
-    centre_line = 0.0
-    for offset, element in enumerate(mirrored):
-        index = len(elements) + offset
-        own_x = half_x[len(halves) - 1 - offset]
-        for other_index in range(len(elements)):
-            rows = shared_rows(sequence, other_index, index)
-            rects = [rect.moved(positions[other_index]) for rect in elements[other_index].rects]
-            needed = least_offset(rects, element, table, rows)
-            centre_line = max(centre_line, (needed + own_x) / 2)
-    extent = max((rect.x1 + x for element, x in zip(elements, positions) for rect in element.rects),
-                 default=0.0)
-    centre_line = max(centre_line, extent / 2)
     pitch = spec.site_width
-    width = math.ceil(round(2 * centre_line / pitch, 6)) * pitch
-    width = round(width, 4)
-    centre_line = width / 2
+
+    def least_centre():
+        line = 0.0
+        for offset, element in enumerate(mirrored):
+            index = len(elements) + offset
+            own_x = half_x[len(halves) - 1 - offset]
+            for other_index in range(len(elements)):
+                rows = shared_rows(sequence, other_index, index)
+                rects = [rect.moved(positions[other_index]) for rect in elements[other_index].rects]
+                needed = least_offset(rects, element, table, rows)
+                line = max(line, (needed + own_x) / 2)
+        extent = max((rect.x1 + x for element, x in zip(elements, positions) for rect in element.rects),
+                     default=0.0)
+        return max(line, extent / 2)
+
+    def on_site(line):
+        return round(math.ceil(round(2 * line / pitch, 6)) * pitch, 4) / 2
+
+    # The centre columns move as one group so that their axis (the twist,
+    # else their middle) lies on the centre line. The group only moves
+    # right, away from the true half, and each move of s widens the
+    # complement half's need by s / 2, so s = 2 (c - axis) settles it.
+    centre_line = on_site(least_centre())
+    if centre:
+        first = len(halves)
+        twists = [index for index, (content, _) in enumerate(centre)
+                  if not content.rows or content.twisted]
+        if twists:
+            axis = positions[first + twists[0]]
+        else:
+            axis = (positions[first] + positions[-1]) / 2
+        if centre_line > axis + 1e-9:
+            shift = 2 * (centre_line - axis)
+            positions[first:] = [round(x + shift, 4) for x in positions[first:]]
+            axis += shift
+            centre_line = on_site(max(least_centre(), axis))
+        shift = round(centre_line - axis, 4)
+        positions[first:] = [round(x + shift, 4) for x in positions[first:]]
+        if least_centre() > centre_line + 1e-9:
+            problems.append("centre columns do not fit about the centre line")
+    width = round(2 * centre_line, 4)
 
     # tail columns follow the right half, one-sided
     tail = []
@@ -462,7 +526,7 @@ def _draw(layout, placed, drawer, stick, spec):
 
 def _check_spacing(shapes, problems, rules):
     """Report touching or too-close wiring of different nets."""
-    for layer, rule in (("li1", "li.3"), ("met1", "m1.2")):
+    for layer, rule in (("li1", "li.3"), ("met1", "m1.2"), ("met2", "m2.2")):
         space = rules[rule] - 1e-9
         pieces = [shape for shape in shapes if shape.layer == layer]
         for i, a in enumerate(pieces):

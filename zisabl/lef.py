@@ -6,7 +6,7 @@ from pathlib import Path
 from zisabl.geometry import GDS_LAYERS, GDS_PINS
 
 PIN_LAYERS = tuple(GDS_PINS)
-OBS_LAYERS = ("li1", "met1")
+OBS_LAYERS = ("li1", "met1", "met2")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
 GRID_TOLERANCE = 1e-6
@@ -127,7 +127,7 @@ def lef_text(layout, spec):
         _check_rect(cell, owner, shape.layer, shape.rect, spec.grid)
         if shape.layer not in OBS_LAYERS:
             continue
-        if any(_inside(shape.rect, port) for port in port_rects[shape.layer]):
+        if any(_inside(shape.rect, port) for port in port_rects.get(shape.layer, ())):
             continue
         obstructions.append((shape.layer, shape.rect))
     obstructions.sort(key=lambda pair: OBS_LAYERS.index(pair[0]))

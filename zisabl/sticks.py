@@ -6,6 +6,7 @@ from pathlib import Path
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 SIDES = ("both", "left", "right")
+HOPS = ("li1", "met2")
 
 
 class StickError(Exception):
@@ -39,6 +40,7 @@ class Twist:
     track_a: int
     track_b: int
     line: int = 0
+    hop: str = "li1"        # layer on which the second net passes the first
 
 
 def _untracked(item):
@@ -261,8 +263,11 @@ def parse(path, tracks=6):
         elif keyword == "twist":
             if section != "centre":
                 _fail(path, number, "a twist belongs to the centre section, found", keyword)
-            if len(arguments) != 4:
-                _fail(path, number, "twist takes NET NET TRACK TRACK, found", raw.strip())
+            if len(arguments) not in (4, 5):
+                _fail(path, number, "twist takes NET NET TRACK TRACK [li1|met2], found", raw.strip())
+            hop = arguments[4] if len(arguments) == 5 else "li1"
+            if hop not in HOPS:
+                _fail(path, number, "a twist passes on li1 or met2, found", hop)
             for net in arguments[:2]:
                 if not stick.known(net):
                     _fail(path, number, "unknown net", net)
@@ -273,7 +278,7 @@ def parse(path, tracks=6):
             for value in (track_a, track_b):
                 if not 1 <= value <= tracks:
                     _fail(path, number, f"track out of range 1..{tracks}", str(value))
-            stick.centre.append(Twist(arguments[0], arguments[1], track_a, track_b, number))
+            stick.centre.append(Twist(arguments[0], arguments[1], track_a, track_b, number, hop))
         else:
             _fail(path, number, "unknown keyword", keyword)
 

@@ -11,7 +11,7 @@ The tools below must be installed on the machine. They are not part of this repo
 | Tool | Use |
 |---|---|
 | Python 3.11 (`python3.11`) | the virtual environment .venv |
-| signoff (/usr/local/bin/signoff) | sign-off of the library |
+| signoff (on PATH) | sign-off of the library |
 | Magic | .mag views and sign-off |
 | Netgen | sign-off |
 | KLayout | sign-off |
