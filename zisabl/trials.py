@@ -14,15 +14,17 @@ from pathlib import Path
 from zisabl import ROOT
 from zisabl.cells import and2, buf
 from zisabl.netlist import spice
-from zisabl.spice import SpiceError, read_waves
+from zisabl.spice import MODEL_LIBRARY, SpiceError, read_waves
 from zisabl.stimulus import (EDGE, LOAD, PERIOD, WARMUP, clock_source, de_bruijn, driven_rail,
                              driver_subckt, integrate, legal_codes, rail_high, rails, rise_time,
                              sample, transient)
 
 DECKS = ROOT / "trials"
 RESULTS = ROOT / "build" / "trials"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# The decks name the model library through $PDK_ROOT, which ngspice expands
+# from the environment when it reads the .lib card.
+MODELS = f"$PDK_ROOT/{MODEL_LIBRARY.as_posix()}"
 
 CORNERS = {"tt": (1.80, 25), "ss": (1.60, 100)}
 CYCLES = 64
@@ -80,6 +82,21 @@ class TrialError(SpiceError):
 
 
 # ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+def kit_root():
+    """The absolute PDK_ROOT, once its model library is found."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TrialError("PDK_ROOT is not set; set it to the folder that holds sky130A")
+    root = Path(root).resolve()
+    library = root / MODEL_LIBRARY
+    if not library.is_file():
+        raise TrialError(f"{library}: model library not found under PDK_ROOT")
+    return root
+
+
+# ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
 def code_order(count):
@@ -111,7 +128,7 @@ def deck(trial):
     lines = [
         f"* zisabl schematic trial {' '.join(filter(None, (trial.cell, trial.label)))} "
         f"({trial.description}) at {trial.corner}",
-        f"* {GENERATED}. Run with ngspice in this folder.",
+        f"* {GENERATED}. Run with ngspice in this folder, with PDK_ROOT set.",
         f".lib \"{MODELS}\" {trial.corner}",
         f".temp {temperature}",
         "",
@@ -218,13 +235,13 @@ def pin_charges(trial, rail):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(trial):
+def run(trial, environment=None):
     RESULTS.mkdir(parents=True, exist_ok=True)
     data = RESULTS / f"{trial.name}.dat"
     log = RESULTS / f"{trial.name}.log"
     data.unlink(missing_ok=True)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{trial.name}.spice"], cwd=DECKS,
+        result = subprocess.run(["ngspice", "-b", f"{trial.name}.spice"], cwd=DECKS, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise TrialError(f"{trial.name}: ngspice exited with {result.returncode}, see {log}")
@@ -293,12 +310,17 @@ def report_pins(pin_trials):
 
 
 def main():
+    try:
+        root = kit_root()
+    except TrialError as error:
+        print(f"zisabl.trials: error: {error}", file=sys.stderr)
+        return 1
     if shutil.which("ngspice") is None:
         print("zisabl.trials: error: ngspice is not on PATH", file=sys.stderr)
         return 1
-    if not MODELS.is_file():
-        print(f"zisabl.trials: error: {MODELS}: model library not found", file=sys.stderr)
-        return 1
+
+    # ngspice runs in trials/, where a relative PDK_ROOT would not resolve
+    environment = dict(os.environ, PDK_ROOT=str(root))
 
     all_trials = trials()
     DECKS.mkdir(exist_ok=True)
@@ -311,7 +333,7 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
-            list(pool.map(run, all_trials))
+            list(pool.map(lambda trial: run(trial, environment), all_trials))
     except TrialError as error:
         print(f"zisabl.trials: error: {error}", file=sys.stderr)
         return 1
