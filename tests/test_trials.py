@@ -11,7 +11,6 @@ from zisabl.cells import and2, buf
 
 LIBRARY_LINE = re.compile(r'^\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" (\w+)$')
 MACHINE_PATH = re.compile(r"/(?:opt|work|tmp|home|usr/local)/")
-LEAD_EDITS = {"Makefile", "README.md"}
 
 # a kit of one file whose corner sections each set a marker
 FAKE_LIBRARY = """\
@@ -157,11 +156,4 @@ def test_path_scan_finds_a_planted_path(tmp_path, folder):
 
 
 def test_no_committed_file_holds_a_machine_path():
-    names = [name for name in tracked_files() if name not in LEAD_EDITS]
-    assert machine_paths(names) == []
-
-
-@pytest.mark.xfail(strict=False, reason="the Makefile's PDK_ROOT default and the README's signoff path "
-                                        "are the lead's to change")
-def test_makefile_and_readme_hold_no_machine_path():
-    assert machine_paths(sorted(LEAD_EDITS)) == []
+    assert machine_paths(tracked_files()) == []
