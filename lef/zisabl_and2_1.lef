@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 17.940 BY 2.720 ;
+  SIZE 17.480 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.245 0.765 16.415 1.095 ;
+        RECT 15.785 0.765 15.955 1.095 ;
     END
   END A_N
   PIN B
@@ -31,11 +31,11 @@ MACRO zisabl_and2_1
     PORT
       LAYER li1 ;
         RECT 11.185 0.765 11.355 1.615 ;
-        RECT 14.865 0.765 15.035 1.615 ;
+        RECT 12.565 0.765 12.735 1.615 ;
       LAYER met1 ;
         RECT 11.125 1.415 11.415 1.645 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 11.270 1.460 14.950 1.600 ;
+        RECT 12.505 1.415 12.795 1.645 ;
+        RECT 11.270 1.460 12.650 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.425 12.735 1.095 ;
-        RECT 13.945 0.425 14.115 1.095 ;
+        RECT 13.485 0.765 13.655 1.615 ;
+        RECT 14.405 0.765 14.575 1.615 ;
       LAYER met1 ;
-        RECT 12.505 0.395 12.795 0.625 ;
-        RECT 13.885 0.395 14.175 0.625 ;
-        RECT 12.650 0.440 14.030 0.580 ;
+        RECT 13.425 1.415 13.715 1.645 ;
+        RECT 14.345 1.415 14.635 1.645 ;
+        RECT 13.570 1.460 14.490 1.600 ;
     END
   END B_N
   PIN CLK
@@ -59,13 +59,13 @@ MACRO zisabl_and2_1
         RECT 1.525 1.265 1.695 1.955 ;
         RECT 6.125 1.265 6.295 1.955 ;
         RECT 9.345 0.765 9.515 1.955 ;
-        RECT 17.165 0.765 17.335 1.955 ;
+        RECT 16.705 0.765 16.875 1.955 ;
       LAYER met1 ;
         RECT 1.465 1.755 1.755 1.985 ;
         RECT 6.065 1.755 6.355 1.985 ;
         RECT 9.285 1.755 9.575 1.985 ;
-        RECT 17.105 1.755 17.395 1.985 ;
-        RECT 1.610 1.800 17.250 1.940 ;
+        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 1.610 1.800 16.790 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 17.940 0.240 ;
+        RECT 0.000 -0.240 17.480 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 17.940 1.305 ;
+        RECT 0.000 0.000 17.480 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 18.130 2.910 ;
+        RECT -0.190 1.305 17.670 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 17.940 2.960 ;
+        RECT 0.000 2.480 17.480 2.960 ;
     END
   END VPWR
   PIN Y
@@ -145,15 +145,14 @@ MACRO zisabl_and2_1
       RECT 11.425 0.280 11.595 0.610 ;
       RECT 11.640 1.265 11.810 2.720 ;
       RECT 11.855 0.280 12.025 0.935 ;
-      RECT 12.905 0.280 13.075 2.295 ;
-      RECT 13.465 0.280 13.635 0.935 ;
-      RECT 14.285 0.280 14.455 2.295 ;
-      RECT 15.205 0.280 15.375 0.935 ;
-      RECT 15.765 0.280 15.935 2.295 ;
-      RECT 16.585 0.280 16.755 1.275 ;
-      RECT 17.405 0.000 17.575 0.610 ;
-      RECT 0.000 -0.085 17.940 0.085 ;
-      RECT 0.000 2.635 17.940 2.805 ;
+      RECT 12.805 0.280 12.975 0.610 ;
+      RECT 13.825 0.280 13.995 0.935 ;
+      RECT 14.745 0.280 14.915 2.295 ;
+      RECT 15.305 0.280 15.475 0.610 ;
+      RECT 16.125 0.280 16.295 1.275 ;
+      RECT 16.945 0.000 17.115 0.610 ;
+      RECT 0.000 -0.085 17.480 0.085 ;
+      RECT 0.000 2.635 17.480 2.805 ;
     LAYER met1 ;
       RECT 0.885 1.075 1.175 1.305 ;
       RECT 1.805 1.075 2.095 1.305 ;
@@ -172,21 +171,20 @@ MACRO zisabl_and2_1
       RECT 10.545 2.095 10.835 2.325 ;
       RECT 11.365 0.395 11.655 0.625 ;
       RECT 11.795 0.735 12.085 0.965 ;
-      RECT 12.845 2.095 13.135 2.325 ;
-      RECT 13.405 0.735 13.695 0.965 ;
-      RECT 14.225 2.095 14.515 2.325 ;
-      RECT 15.145 0.735 15.435 0.965 ;
-      RECT 15.705 2.095 15.995 2.325 ;
-      RECT 16.525 1.075 16.815 1.305 ;
+      RECT 12.745 0.395 13.035 0.625 ;
+      RECT 13.765 0.735 14.055 0.965 ;
+      RECT 14.685 2.095 14.975 2.325 ;
+      RECT 15.245 0.395 15.535 0.625 ;
+      RECT 16.065 1.075 16.355 1.305 ;
       RECT 1.030 1.120 3.910 1.260 ;
       RECT 2.330 1.460 3.555 1.600 ;
       RECT 2.670 0.440 11.510 0.580 ;
       RECT 3.910 1.460 5.490 1.600 ;
       RECT 4.265 1.120 6.790 1.260 ;
-      RECT 5.150 0.780 15.290 0.920 ;
-      RECT 9.770 1.120 16.670 1.260 ;
-      RECT 10.690 2.140 12.990 2.280 ;
-      RECT 14.370 2.140 15.850 2.280 ;
+      RECT 5.150 0.780 13.910 0.920 ;
+      RECT 9.770 1.120 16.210 1.260 ;
+      RECT 10.690 2.140 14.830 2.280 ;
+      RECT 12.890 0.440 15.390 0.580 ;
   END
 END zisabl_and2_1
 

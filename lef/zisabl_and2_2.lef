@@ -6,7 +6,7 @@ MACRO zisabl_and2_2
   CLASS CORE ;
   FOREIGN zisabl_and2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 19.320 BY 2.720 ;
+  SIZE 18.860 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.625 0.765 17.795 1.095 ;
+        RECT 17.165 0.765 17.335 1.095 ;
     END
   END A_N
   PIN B
@@ -31,11 +31,11 @@ MACRO zisabl_and2_2
     PORT
       LAYER li1 ;
         RECT 12.565 0.765 12.735 1.615 ;
-        RECT 16.245 0.765 16.415 1.615 ;
+        RECT 13.945 0.765 14.115 1.615 ;
       LAYER met1 ;
         RECT 12.505 1.415 12.795 1.645 ;
-        RECT 16.185 1.415 16.475 1.645 ;
-        RECT 12.650 1.460 16.330 1.600 ;
+        RECT 13.885 1.415 14.175 1.645 ;
+        RECT 12.650 1.460 14.030 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.945 0.425 14.115 1.095 ;
-        RECT 15.325 0.425 15.495 1.095 ;
+        RECT 14.865 0.765 15.035 1.615 ;
+        RECT 15.785 0.765 15.955 1.615 ;
       LAYER met1 ;
-        RECT 13.885 0.395 14.175 0.625 ;
-        RECT 15.265 0.395 15.555 0.625 ;
-        RECT 14.030 0.440 15.410 0.580 ;
+        RECT 14.805 1.415 15.095 1.645 ;
+        RECT 15.725 1.415 16.015 1.645 ;
+        RECT 14.950 1.460 15.870 1.600 ;
     END
   END B_N
   PIN CLK
@@ -59,13 +59,13 @@ MACRO zisabl_and2_2
         RECT 1.985 1.265 2.155 1.955 ;
         RECT 6.585 1.265 6.755 1.955 ;
         RECT 10.725 0.765 10.895 1.955 ;
-        RECT 18.545 0.765 18.715 1.955 ;
+        RECT 18.085 0.765 18.255 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 6.525 1.755 6.815 1.985 ;
         RECT 10.665 1.755 10.955 1.985 ;
-        RECT 18.485 1.755 18.775 1.985 ;
-        RECT 2.070 1.800 18.630 1.940 ;
+        RECT 18.025 1.755 18.315 1.985 ;
+        RECT 2.070 1.800 18.170 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 19.320 0.240 ;
+        RECT 0.000 -0.240 18.860 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 19.320 1.305 ;
+        RECT 0.000 0.000 18.860 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 19.510 2.910 ;
+        RECT -0.190 1.305 19.050 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 19.320 2.960 ;
+        RECT 0.000 2.480 18.860 2.960 ;
     END
   END VPWR
   PIN Y
@@ -151,15 +151,14 @@ MACRO zisabl_and2_2
       RECT 12.805 0.280 12.975 0.610 ;
       RECT 13.020 1.265 13.190 2.720 ;
       RECT 13.235 0.280 13.405 0.935 ;
-      RECT 14.285 0.280 14.455 2.295 ;
-      RECT 14.845 0.280 15.015 0.935 ;
-      RECT 15.665 0.280 15.835 2.295 ;
-      RECT 16.585 0.280 16.755 0.935 ;
-      RECT 17.145 0.280 17.315 2.295 ;
-      RECT 17.965 0.280 18.135 1.275 ;
-      RECT 18.785 0.000 18.955 0.610 ;
-      RECT 0.000 -0.085 19.320 0.085 ;
-      RECT 0.000 2.635 19.320 2.805 ;
+      RECT 14.185 0.280 14.355 0.610 ;
+      RECT 15.205 0.280 15.375 0.935 ;
+      RECT 16.125 0.280 16.295 2.295 ;
+      RECT 16.685 0.280 16.855 0.610 ;
+      RECT 17.505 0.280 17.675 1.275 ;
+      RECT 18.325 0.000 18.495 0.610 ;
+      RECT 0.000 -0.085 18.860 0.085 ;
+      RECT 0.000 2.635 18.860 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -180,21 +179,20 @@ MACRO zisabl_and2_2
       RECT 11.925 2.095 12.215 2.325 ;
       RECT 12.745 0.395 13.035 0.625 ;
       RECT 13.175 0.735 13.465 0.965 ;
-      RECT 14.225 2.095 14.515 2.325 ;
-      RECT 14.785 0.735 15.075 0.965 ;
-      RECT 15.605 2.095 15.895 2.325 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.085 2.095 17.375 2.325 ;
-      RECT 17.905 1.075 18.195 1.305 ;
+      RECT 14.125 0.395 14.415 0.625 ;
+      RECT 15.145 0.735 15.435 0.965 ;
+      RECT 16.065 2.095 16.355 2.325 ;
+      RECT 16.625 0.395 16.915 0.625 ;
+      RECT 17.445 1.075 17.735 1.305 ;
       RECT 0.520 1.120 4.370 1.260 ;
       RECT 2.790 1.460 4.015 1.600 ;
       RECT 3.130 0.440 12.890 0.580 ;
       RECT 4.370 1.460 5.950 1.600 ;
       RECT 4.725 1.120 8.220 1.260 ;
-      RECT 5.610 0.780 16.670 0.920 ;
-      RECT 11.150 1.120 18.050 1.260 ;
-      RECT 12.070 2.140 14.370 2.280 ;
-      RECT 15.750 2.140 17.230 2.280 ;
+      RECT 5.610 0.780 15.290 0.920 ;
+      RECT 11.150 1.120 17.590 1.260 ;
+      RECT 12.070 2.140 16.210 2.280 ;
+      RECT 14.270 0.440 16.770 0.580 ;
   END
 END zisabl_and2_2
 

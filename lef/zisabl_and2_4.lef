@@ -6,7 +6,7 @@ MACRO zisabl_and2_4
   CLASS CORE ;
   FOREIGN zisabl_and2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 22.080 BY 2.720 ;
+  SIZE 21.620 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -22,7 +22,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.385 0.765 20.555 1.095 ;
+        RECT 19.925 0.765 20.095 1.095 ;
     END
   END A_N
   PIN B
@@ -31,11 +31,11 @@ MACRO zisabl_and2_4
     PORT
       LAYER li1 ;
         RECT 15.325 0.765 15.495 1.615 ;
-        RECT 19.005 0.765 19.175 1.615 ;
+        RECT 16.705 0.765 16.875 1.615 ;
       LAYER met1 ;
         RECT 15.265 1.415 15.555 1.645 ;
-        RECT 18.945 1.415 19.235 1.645 ;
-        RECT 15.410 1.460 19.090 1.600 ;
+        RECT 16.645 1.415 16.935 1.645 ;
+        RECT 15.410 1.460 16.790 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.425 16.875 1.095 ;
-        RECT 18.085 0.425 18.255 1.095 ;
+        RECT 17.625 0.765 17.795 1.615 ;
+        RECT 18.545 0.765 18.715 1.615 ;
       LAYER met1 ;
-        RECT 16.645 0.395 16.935 0.625 ;
-        RECT 18.025 0.395 18.315 0.625 ;
-        RECT 16.790 0.440 18.170 0.580 ;
+        RECT 17.565 1.415 17.855 1.645 ;
+        RECT 18.485 1.415 18.775 1.645 ;
+        RECT 17.710 1.460 18.630 1.600 ;
     END
   END B_N
   PIN CLK
@@ -59,13 +59,13 @@ MACRO zisabl_and2_4
         RECT 3.365 1.265 3.535 1.955 ;
         RECT 7.965 1.265 8.135 1.955 ;
         RECT 13.485 0.765 13.655 1.955 ;
-        RECT 21.305 0.765 21.475 1.955 ;
+        RECT 20.845 0.765 21.015 1.955 ;
       LAYER met1 ;
         RECT 3.305 1.755 3.595 1.985 ;
         RECT 7.905 1.755 8.195 1.985 ;
         RECT 13.425 1.755 13.715 1.985 ;
-        RECT 21.245 1.755 21.535 1.985 ;
-        RECT 3.450 1.800 21.390 1.940 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 3.450 1.800 20.930 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 22.080 0.240 ;
+        RECT 0.000 -0.240 21.620 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 22.080 1.305 ;
+        RECT 0.000 0.000 21.620 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 22.270 2.910 ;
+        RECT -0.190 1.305 21.810 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 22.080 2.960 ;
+        RECT 0.000 2.480 21.620 2.960 ;
     END
   END VPWR
   PIN Y
@@ -169,15 +169,14 @@ MACRO zisabl_and2_4
       RECT 15.565 0.280 15.735 0.610 ;
       RECT 15.780 1.265 15.950 2.720 ;
       RECT 15.995 0.280 16.165 0.935 ;
-      RECT 17.045 0.280 17.215 2.295 ;
-      RECT 17.605 0.280 17.775 0.935 ;
-      RECT 18.425 0.280 18.595 2.295 ;
-      RECT 19.345 0.280 19.515 0.935 ;
-      RECT 19.905 0.280 20.075 2.295 ;
-      RECT 20.725 0.280 20.895 1.275 ;
-      RECT 21.545 0.000 21.715 0.610 ;
-      RECT 0.000 -0.085 22.080 0.085 ;
-      RECT 0.000 2.635 22.080 2.805 ;
+      RECT 16.945 0.280 17.115 0.610 ;
+      RECT 17.965 0.280 18.135 0.935 ;
+      RECT 18.885 0.280 19.055 2.295 ;
+      RECT 19.445 0.280 19.615 0.610 ;
+      RECT 20.265 0.280 20.435 1.275 ;
+      RECT 21.085 0.000 21.255 0.610 ;
+      RECT 0.000 -0.085 21.620 0.085 ;
+      RECT 0.000 2.635 21.620 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -202,21 +201,20 @@ MACRO zisabl_and2_4
       RECT 14.685 2.095 14.975 2.325 ;
       RECT 15.505 0.395 15.795 0.625 ;
       RECT 15.935 0.735 16.225 0.965 ;
-      RECT 16.985 2.095 17.275 2.325 ;
-      RECT 17.545 0.735 17.835 0.965 ;
-      RECT 18.365 2.095 18.655 2.325 ;
-      RECT 19.285 0.735 19.575 0.965 ;
-      RECT 19.845 2.095 20.135 2.325 ;
-      RECT 20.665 1.075 20.955 1.305 ;
+      RECT 16.885 0.395 17.175 0.625 ;
+      RECT 17.905 0.735 18.195 0.965 ;
+      RECT 18.825 2.095 19.115 2.325 ;
+      RECT 19.385 0.395 19.675 0.625 ;
+      RECT 20.205 1.075 20.495 1.305 ;
       RECT 0.520 1.120 5.750 1.260 ;
       RECT 4.170 1.460 5.395 1.600 ;
       RECT 4.510 0.440 15.650 0.580 ;
       RECT 5.750 1.460 7.330 1.600 ;
       RECT 6.105 1.120 10.980 1.260 ;
-      RECT 6.990 0.780 19.430 0.920 ;
-      RECT 13.910 1.120 20.810 1.260 ;
-      RECT 14.830 2.140 17.130 2.280 ;
-      RECT 18.510 2.140 19.990 2.280 ;
+      RECT 6.990 0.780 18.050 0.920 ;
+      RECT 13.910 1.120 20.350 1.260 ;
+      RECT 14.830 2.140 18.970 2.280 ;
+      RECT 17.030 0.440 19.530 0.580 ;
   END
 END zisabl_and2_4
 
