@@ -27,10 +27,17 @@ class Device:
     source: str
     body: str
     model: str
+    parameters: tuple = ()   # (name, text) as written, names in lower case
 
     @property
     def is_nfet(self):
         return "nfet" in self.model.lower()
+
+    def parameter(self, name):
+        for key, text in self.parameters:
+            if key == name:
+                return text
+        return None
 
 
 @dataclass(frozen=True)
@@ -133,10 +140,15 @@ def _device(words, where):
     if len(words) < 6 or "=" in "".join(words[:6]):
         raise BenchError(f"{where}: a device needs drain, gate, source, body and model: "
                          f"'{' '.join(words)}'")
+    parameters = []
     for parameter in words[6:]:
         if parameter.count("=") != 1 or parameter.startswith("=") or parameter.endswith("="):
             raise BenchError(f"{where}: cannot read parameter '{parameter}' of {words[0]}")
-    return Device(*words[:6])
+        key, text = parameter.split("=")
+        if any(key.lower() == known for known, _ in parameters):
+            raise BenchError(f"{where}: {words[0]} gives {key} twice")
+        parameters.append((key.lower(), text))
+    return Device(*words[:6], tuple(parameters))
 
 
 def _capacitor(words, where):
@@ -177,10 +189,14 @@ def cell_source(name):
     return module
 
 
-def arguments(program, description, corner=True):
+def arguments(program, description, corner=True, cell_optional=False):
     parser = argparse.ArgumentParser(prog=f"python -m zisabl.benches.{program}",
                                      description=description)
-    parser.add_argument("cell", metavar="CELL")
+    if cell_optional:
+        parser.add_argument("cell", metavar="CELL", nargs="?",
+                            help="default: the cell of the --netlist file")
+    else:
+        parser.add_argument("cell", metavar="CELL")
     parser.add_argument("--netlist", type=Path,
                         help="extracted netlist (default: $SIGNOFF_NETLIST, "
                              "else build/extracted/CELL.spice)")
