@@ -125,8 +125,8 @@ def code_order(count):
     return sequence[-WARMUP:] + sequence
 
 
-def probe(net):
-    return f"v(xdut.{net.lower()})"
+def probe(net, instance="xdut"):
+    return f"v({instance}.{net.lower()})"
 
 
 def probes(inputs, subckt):
@@ -177,7 +177,7 @@ def end_of_precharge(cycle):
     return rise_time(cycle + 1)
 
 
-def check_logic(waves, inputs, function, order, vdd):
+def check_logic(waves, inputs, function, order, vdd, outputs=("v(y)", "v(y_n)")):
     """Every cycle evaluates to its code and precharges to 00."""
     codes = legal_codes(inputs)
     times = waves["time"]
@@ -185,12 +185,12 @@ def check_logic(waves, inputs, function, order, vdd):
         code = codes[index]
         label = code_label(inputs, code)
         high = function(**code)
-        for rail, expected in (("v(y)", high), ("v(y_n)", not high)):
+        for rail, expected in zip(outputs, (high, not high)):
             level = sample(times, waves[rail], end_of_evaluation(cycle))
             if not (level > 0.9 * vdd if expected else level < 0.1 * vdd):
                 raise BenchError(f"cycle {cycle} code {label}: {rail} = {level:.3f} V at the end "
                                  f"of evaluation")
-        for rail in ("v(y)", "v(y_n)"):
+        for rail in outputs:
             level = sample(times, waves[rail], end_of_precharge(cycle))
             if level >= 0.1 * vdd:
                 raise BenchError(f"cycle {cycle} code {label}: {rail} = {level:.3f} V at the end "
@@ -212,20 +212,21 @@ def node_levels(waves, nets, cycles):
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
-def transitions(waves, subckt, high, vdd, cycle):
+def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)", "v(y_n)")):
     """The nodes that each window must see switch in a cycle."""
-    rail = "v(y)" if high else "v(y_n)"
+    rail = outputs[0] if high else outputs[1]
     sense = SENSE[0] if high else SENSE[1]
     evaluation = [energy.Transition(rail, waves[rail], 0.0, vdd),
-                  energy.Transition(sense, waves[probe(sense)], vdd, 0.0)]
-    evaluation += [energy.Transition(net, waves[probe(net)], vdd, 0.0) for net in subckt.internal]
+                  energy.Transition(sense, waves[probe(sense, instance)], vdd, 0.0)]
+    evaluation += [energy.Transition(net, waves[probe(net, instance)], vdd, 0.0)
+                   for net in subckt.internal]
 
     # The top nodes precharge only to a threshold below VDD, so each one's
     # swing ends at its own level at the end of precharge.
     precharge = [energy.Transition(rail, waves[rail], vdd, 0.0),
-                 energy.Transition(sense, waves[probe(sense)], 0.0, vdd)]
+                 energy.Transition(sense, waves[probe(sense, instance)], 0.0, vdd)]
     for net in TOP:
-        values = waves[probe(net)]
+        values = waves[probe(net, instance)]
         precharge.append(energy.Transition(net, values, 0.0,
                                            sample(waves["time"], values, end_of_precharge(cycle))))
     return evaluation, precharge
@@ -367,6 +368,18 @@ def setting(argument, variable, default=None):
     return os.environ.get(variable, default)
 
 
+def bench_corner(name):
+    """The corner named on the command line, else the one signoff runs."""
+    if name is not None:
+        if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") != name:
+            raise BenchError(f"--corner {name} differs from SIGNOFF_CORNER, whose "
+                             f"SIGNOFF_HEADER would be used")
+        return corner(name)
+    if "SIGNOFF_CORNER" in os.environ:
+        return signoff_corner()
+    raise BenchError("give --corner, or run the bench from signoff")
+
+
 def bench(cell, netlist, folder, where):
     source, _ = parse_cell(cell)
     inputs, function = source.INPUTS, source.function
@@ -426,15 +439,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.corner is not None:
-            if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") != args.corner:
-                raise BenchError(f"--corner {args.corner} differs from SIGNOFF_CORNER, whose "
-                                 f"SIGNOFF_HEADER would be used")
-            where = corner(args.corner)
-        elif "SIGNOFF_CORNER" in os.environ:
-            where = signoff_corner()
-        else:
-            raise BenchError("give --corner, or run the bench from signoff")
+        where = bench_corner(args.corner)
         netlist = setting(args.netlist, "SIGNOFF_NETLIST",
                           ROOT / "build" / "extracted" / f"{args.cell}.spice")
         folder = setting(args.dir, "SIGNOFF_DIR",
