@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 17.480 BY 2.720 ;
+  SIZE 17.940 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 0.765 10.435 1.095 ;
+        RECT 10.725 0.765 10.895 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.765 15.955 1.095 ;
+        RECT 16.245 0.765 16.415 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.185 0.765 11.355 1.615 ;
-        RECT 12.565 0.765 12.735 1.615 ;
+        RECT 11.645 0.765 11.815 1.615 ;
+        RECT 13.025 0.765 13.195 1.615 ;
       LAYER met1 ;
-        RECT 11.125 1.415 11.415 1.645 ;
-        RECT 12.505 1.415 12.795 1.645 ;
-        RECT 11.270 1.460 12.650 1.600 ;
+        RECT 11.585 1.415 11.875 1.645 ;
+        RECT 12.965 1.415 13.255 1.645 ;
+        RECT 11.730 1.460 13.110 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.765 13.655 1.615 ;
-        RECT 14.405 0.765 14.575 1.615 ;
+        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 14.865 0.765 15.035 1.615 ;
       LAYER met1 ;
-        RECT 13.425 1.415 13.715 1.645 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 13.570 1.460 14.490 1.600 ;
+        RECT 13.885 1.415 14.175 1.645 ;
+        RECT 14.805 1.415 15.095 1.645 ;
+        RECT 14.030 1.460 14.950 1.600 ;
     END
   END B_N
   PIN CLK
@@ -58,14 +58,14 @@ MACRO zisabl_and2_1
       LAYER li1 ;
         RECT 1.525 1.265 1.695 1.955 ;
         RECT 6.125 1.265 6.295 1.955 ;
-        RECT 9.345 0.765 9.515 1.955 ;
-        RECT 16.705 0.765 16.875 1.955 ;
+        RECT 9.805 0.765 9.975 1.955 ;
+        RECT 17.165 0.765 17.335 1.955 ;
       LAYER met1 ;
         RECT 1.465 1.755 1.755 1.985 ;
         RECT 6.065 1.755 6.355 1.985 ;
-        RECT 9.285 1.755 9.575 1.985 ;
-        RECT 16.645 1.755 16.935 1.985 ;
-        RECT 1.610 1.800 16.790 1.940 ;
+        RECT 9.745 1.755 10.035 1.985 ;
+        RECT 17.105 1.755 17.395 1.985 ;
+        RECT 1.610 1.800 17.250 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 17.480 0.240 ;
+        RECT 0.000 -0.240 17.940 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 17.480 1.305 ;
+        RECT 0.000 0.000 17.940 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 17.670 2.910 ;
+        RECT -0.190 1.305 18.130 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 17.480 2.960 ;
+        RECT 0.000 2.480 17.940 2.960 ;
     END
   END VPWR
   PIN Y
@@ -139,20 +139,22 @@ MACRO zisabl_and2_1
       RECT 7.605 0.280 7.775 0.610 ;
       RECT 7.945 0.000 8.115 1.095 ;
       RECT 8.285 0.280 8.455 0.610 ;
-      RECT 8.845 0.000 9.015 0.610 ;
-      RECT 9.685 0.280 9.855 1.275 ;
-      RECT 10.605 0.280 10.775 2.295 ;
-      RECT 11.425 0.280 11.595 0.610 ;
-      RECT 11.640 1.265 11.810 2.720 ;
-      RECT 11.855 0.280 12.025 0.935 ;
-      RECT 12.805 0.280 12.975 0.610 ;
-      RECT 13.825 0.280 13.995 0.935 ;
-      RECT 14.745 0.280 14.915 2.295 ;
-      RECT 15.305 0.280 15.475 0.610 ;
-      RECT 16.125 0.280 16.295 1.275 ;
-      RECT 16.945 0.000 17.115 0.610 ;
-      RECT 0.000 -0.085 17.480 0.085 ;
-      RECT 0.000 2.635 17.480 2.805 ;
+      RECT 8.845 0.280 9.015 0.935 ;
+      RECT 9.185 0.000 9.355 1.095 ;
+      RECT 9.525 0.000 9.695 0.610 ;
+      RECT 10.145 0.280 10.315 1.275 ;
+      RECT 11.065 0.280 11.235 2.295 ;
+      RECT 11.885 0.280 12.055 0.610 ;
+      RECT 12.100 1.265 12.270 2.720 ;
+      RECT 12.315 0.280 12.485 0.935 ;
+      RECT 13.265 0.280 13.435 0.610 ;
+      RECT 14.285 0.280 14.455 0.935 ;
+      RECT 15.205 0.280 15.375 2.295 ;
+      RECT 15.765 0.280 15.935 0.610 ;
+      RECT 16.585 0.280 16.755 1.275 ;
+      RECT 17.405 0.000 17.575 0.610 ;
+      RECT 0.000 -0.085 17.940 0.085 ;
+      RECT 0.000 2.635 17.940 2.805 ;
     LAYER met1 ;
       RECT 0.885 1.075 1.175 1.305 ;
       RECT 1.805 1.075 2.095 1.305 ;
@@ -167,24 +169,25 @@ MACRO zisabl_and2_1
       RECT 6.645 1.075 6.935 1.305 ;
       RECT 7.545 0.395 7.835 0.625 ;
       RECT 8.225 0.395 8.515 0.625 ;
-      RECT 9.625 1.075 9.915 1.305 ;
-      RECT 10.545 2.095 10.835 2.325 ;
-      RECT 11.365 0.395 11.655 0.625 ;
-      RECT 11.795 0.735 12.085 0.965 ;
-      RECT 12.745 0.395 13.035 0.625 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.685 2.095 14.975 2.325 ;
-      RECT 15.245 0.395 15.535 0.625 ;
-      RECT 16.065 1.075 16.355 1.305 ;
+      RECT 8.785 0.735 9.075 0.965 ;
+      RECT 10.085 1.075 10.375 1.305 ;
+      RECT 11.005 2.095 11.295 2.325 ;
+      RECT 11.825 0.395 12.115 0.625 ;
+      RECT 12.255 0.735 12.545 0.965 ;
+      RECT 13.205 0.395 13.495 0.625 ;
+      RECT 14.225 0.735 14.515 0.965 ;
+      RECT 15.145 2.095 15.435 2.325 ;
+      RECT 15.705 0.395 15.995 0.625 ;
+      RECT 16.525 1.075 16.815 1.305 ;
       RECT 1.030 1.120 3.910 1.260 ;
       RECT 2.330 1.460 3.555 1.600 ;
-      RECT 2.670 0.440 11.510 0.580 ;
+      RECT 2.670 0.440 11.970 0.580 ;
       RECT 3.910 1.460 5.490 1.600 ;
       RECT 4.265 1.120 6.790 1.260 ;
-      RECT 5.150 0.780 13.910 0.920 ;
-      RECT 9.770 1.120 16.210 1.260 ;
-      RECT 10.690 2.140 14.830 2.280 ;
-      RECT 12.890 0.440 15.390 0.580 ;
+      RECT 5.150 0.780 14.370 0.920 ;
+      RECT 10.230 1.120 16.670 1.260 ;
+      RECT 11.150 2.140 15.290 2.280 ;
+      RECT 13.350 0.440 15.850 0.580 ;
   END
 END zisabl_and2_1
 

@@ -6,7 +6,7 @@ MACRO zisabl_and2_2
   CLASS CORE ;
   FOREIGN zisabl_and2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 18.860 BY 2.720 ;
+  SIZE 19.320 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.645 0.765 11.815 1.095 ;
+        RECT 12.105 0.765 12.275 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.765 17.335 1.095 ;
+        RECT 17.625 0.765 17.795 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.765 12.735 1.615 ;
-        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 13.025 0.765 13.195 1.615 ;
+        RECT 14.405 0.765 14.575 1.615 ;
       LAYER met1 ;
-        RECT 12.505 1.415 12.795 1.645 ;
-        RECT 13.885 1.415 14.175 1.645 ;
-        RECT 12.650 1.460 14.030 1.600 ;
+        RECT 12.965 1.415 13.255 1.645 ;
+        RECT 14.345 1.415 14.635 1.645 ;
+        RECT 13.110 1.460 14.490 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.765 15.035 1.615 ;
-        RECT 15.785 0.765 15.955 1.615 ;
+        RECT 15.325 0.765 15.495 1.615 ;
+        RECT 16.245 0.765 16.415 1.615 ;
       LAYER met1 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 15.725 1.415 16.015 1.645 ;
-        RECT 14.950 1.460 15.870 1.600 ;
+        RECT 15.265 1.415 15.555 1.645 ;
+        RECT 16.185 1.415 16.475 1.645 ;
+        RECT 15.410 1.460 16.330 1.600 ;
     END
   END B_N
   PIN CLK
@@ -58,14 +58,14 @@ MACRO zisabl_and2_2
       LAYER li1 ;
         RECT 1.985 1.265 2.155 1.955 ;
         RECT 6.585 1.265 6.755 1.955 ;
-        RECT 10.725 0.765 10.895 1.955 ;
-        RECT 18.085 0.765 18.255 1.955 ;
+        RECT 11.185 0.765 11.355 1.955 ;
+        RECT 18.545 0.765 18.715 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 6.525 1.755 6.815 1.985 ;
-        RECT 10.665 1.755 10.955 1.985 ;
-        RECT 18.025 1.755 18.315 1.985 ;
-        RECT 2.070 1.800 18.170 1.940 ;
+        RECT 11.125 1.755 11.415 1.985 ;
+        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 2.070 1.800 18.630 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 18.860 0.240 ;
+        RECT 0.000 -0.240 19.320 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 18.860 1.305 ;
+        RECT 0.000 0.000 19.320 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 19.050 2.910 ;
+        RECT -0.190 1.305 19.510 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 18.860 2.960 ;
+        RECT 0.000 2.480 19.320 2.960 ;
     END
   END VPWR
   PIN Y
@@ -145,20 +145,22 @@ MACRO zisabl_and2_2
       RECT 8.935 0.280 9.105 0.610 ;
       RECT 9.275 0.000 9.445 1.095 ;
       RECT 9.615 0.280 9.785 0.610 ;
-      RECT 10.175 0.000 10.345 0.610 ;
-      RECT 11.065 0.280 11.235 1.275 ;
-      RECT 11.985 0.280 12.155 2.295 ;
-      RECT 12.805 0.280 12.975 0.610 ;
-      RECT 13.020 1.265 13.190 2.720 ;
-      RECT 13.235 0.280 13.405 0.935 ;
-      RECT 14.185 0.280 14.355 0.610 ;
-      RECT 15.205 0.280 15.375 0.935 ;
-      RECT 16.125 0.280 16.295 2.295 ;
-      RECT 16.685 0.280 16.855 0.610 ;
-      RECT 17.505 0.280 17.675 1.275 ;
-      RECT 18.325 0.000 18.495 0.610 ;
-      RECT 0.000 -0.085 18.860 0.085 ;
-      RECT 0.000 2.635 18.860 2.805 ;
+      RECT 10.175 0.280 10.345 0.935 ;
+      RECT 10.515 0.000 10.685 1.095 ;
+      RECT 10.855 0.000 11.025 0.610 ;
+      RECT 11.525 0.280 11.695 1.275 ;
+      RECT 12.445 0.280 12.615 2.295 ;
+      RECT 13.265 0.280 13.435 0.610 ;
+      RECT 13.480 1.265 13.650 2.720 ;
+      RECT 13.695 0.280 13.865 0.935 ;
+      RECT 14.645 0.280 14.815 0.610 ;
+      RECT 15.665 0.280 15.835 0.935 ;
+      RECT 16.585 0.280 16.755 2.295 ;
+      RECT 17.145 0.280 17.315 0.610 ;
+      RECT 17.965 0.280 18.135 1.275 ;
+      RECT 18.785 0.000 18.955 0.610 ;
+      RECT 0.000 -0.085 19.320 0.085 ;
+      RECT 0.000 2.635 19.320 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -175,24 +177,25 @@ MACRO zisabl_and2_2
       RECT 8.075 1.075 8.365 1.305 ;
       RECT 8.875 0.395 9.165 0.625 ;
       RECT 9.555 0.395 9.845 0.625 ;
-      RECT 11.005 1.075 11.295 1.305 ;
-      RECT 11.925 2.095 12.215 2.325 ;
-      RECT 12.745 0.395 13.035 0.625 ;
-      RECT 13.175 0.735 13.465 0.965 ;
-      RECT 14.125 0.395 14.415 0.625 ;
-      RECT 15.145 0.735 15.435 0.965 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.625 0.395 16.915 0.625 ;
-      RECT 17.445 1.075 17.735 1.305 ;
+      RECT 10.115 0.735 10.405 0.965 ;
+      RECT 11.465 1.075 11.755 1.305 ;
+      RECT 12.385 2.095 12.675 2.325 ;
+      RECT 13.205 0.395 13.495 0.625 ;
+      RECT 13.635 0.735 13.925 0.965 ;
+      RECT 14.585 0.395 14.875 0.625 ;
+      RECT 15.605 0.735 15.895 0.965 ;
+      RECT 16.525 2.095 16.815 2.325 ;
+      RECT 17.085 0.395 17.375 0.625 ;
+      RECT 17.905 1.075 18.195 1.305 ;
       RECT 0.520 1.120 4.370 1.260 ;
       RECT 2.790 1.460 4.015 1.600 ;
-      RECT 3.130 0.440 12.890 0.580 ;
+      RECT 3.130 0.440 13.350 0.580 ;
       RECT 4.370 1.460 5.950 1.600 ;
       RECT 4.725 1.120 8.220 1.260 ;
-      RECT 5.610 0.780 15.290 0.920 ;
-      RECT 11.150 1.120 17.590 1.260 ;
-      RECT 12.070 2.140 16.210 2.280 ;
-      RECT 14.270 0.440 16.770 0.580 ;
+      RECT 5.610 0.780 15.750 0.920 ;
+      RECT 11.610 1.120 18.050 1.260 ;
+      RECT 12.530 2.140 16.670 2.280 ;
+      RECT 14.730 0.440 17.230 0.580 ;
   END
 END zisabl_and2_2
 

@@ -6,7 +6,7 @@ MACRO zisabl_and2_4
   CLASS CORE ;
   FOREIGN zisabl_and2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.620 BY 2.720 ;
+  SIZE 22.080 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.765 14.575 1.095 ;
+        RECT 14.865 0.765 15.035 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.925 0.765 20.095 1.095 ;
+        RECT 20.385 0.765 20.555 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.325 0.765 15.495 1.615 ;
-        RECT 16.705 0.765 16.875 1.615 ;
+        RECT 15.785 0.765 15.955 1.615 ;
+        RECT 17.165 0.765 17.335 1.615 ;
       LAYER met1 ;
-        RECT 15.265 1.415 15.555 1.645 ;
-        RECT 16.645 1.415 16.935 1.645 ;
-        RECT 15.410 1.460 16.790 1.600 ;
+        RECT 15.725 1.415 16.015 1.645 ;
+        RECT 17.105 1.415 17.395 1.645 ;
+        RECT 15.870 1.460 17.250 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.625 0.765 17.795 1.615 ;
-        RECT 18.545 0.765 18.715 1.615 ;
+        RECT 18.085 0.765 18.255 1.615 ;
+        RECT 19.005 0.765 19.175 1.615 ;
       LAYER met1 ;
-        RECT 17.565 1.415 17.855 1.645 ;
-        RECT 18.485 1.415 18.775 1.645 ;
-        RECT 17.710 1.460 18.630 1.600 ;
+        RECT 18.025 1.415 18.315 1.645 ;
+        RECT 18.945 1.415 19.235 1.645 ;
+        RECT 18.170 1.460 19.090 1.600 ;
     END
   END B_N
   PIN CLK
@@ -58,14 +58,14 @@ MACRO zisabl_and2_4
       LAYER li1 ;
         RECT 3.365 1.265 3.535 1.955 ;
         RECT 7.965 1.265 8.135 1.955 ;
-        RECT 13.485 0.765 13.655 1.955 ;
-        RECT 20.845 0.765 21.015 1.955 ;
+        RECT 13.945 0.765 14.115 1.955 ;
+        RECT 21.305 0.765 21.475 1.955 ;
       LAYER met1 ;
         RECT 3.305 1.755 3.595 1.985 ;
         RECT 7.905 1.755 8.195 1.985 ;
-        RECT 13.425 1.755 13.715 1.985 ;
-        RECT 20.785 1.755 21.075 1.985 ;
-        RECT 3.450 1.800 20.930 1.940 ;
+        RECT 13.885 1.755 14.175 1.985 ;
+        RECT 21.245 1.755 21.535 1.985 ;
+        RECT 3.450 1.800 21.390 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.620 0.240 ;
+        RECT 0.000 -0.240 22.080 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.620 1.305 ;
+        RECT 0.000 0.000 22.080 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.810 2.910 ;
+        RECT -0.190 1.305 22.270 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.620 2.960 ;
+        RECT 0.000 2.480 22.080 2.960 ;
     END
   END VPWR
   PIN Y
@@ -163,20 +163,22 @@ MACRO zisabl_and2_4
       RECT 11.695 0.280 11.865 0.610 ;
       RECT 12.035 0.000 12.205 1.095 ;
       RECT 12.375 0.280 12.545 0.610 ;
-      RECT 12.935 0.000 13.105 0.610 ;
-      RECT 13.825 0.280 13.995 1.275 ;
-      RECT 14.745 0.280 14.915 2.295 ;
-      RECT 15.565 0.280 15.735 0.610 ;
-      RECT 15.780 1.265 15.950 2.720 ;
-      RECT 15.995 0.280 16.165 0.935 ;
-      RECT 16.945 0.280 17.115 0.610 ;
-      RECT 17.965 0.280 18.135 0.935 ;
-      RECT 18.885 0.280 19.055 2.295 ;
-      RECT 19.445 0.280 19.615 0.610 ;
-      RECT 20.265 0.280 20.435 1.275 ;
-      RECT 21.085 0.000 21.255 0.610 ;
-      RECT 0.000 -0.085 21.620 0.085 ;
-      RECT 0.000 2.635 21.620 2.805 ;
+      RECT 12.935 0.280 13.105 0.935 ;
+      RECT 13.275 0.000 13.445 1.095 ;
+      RECT 13.615 0.000 13.785 0.610 ;
+      RECT 14.285 0.280 14.455 1.275 ;
+      RECT 15.205 0.280 15.375 2.295 ;
+      RECT 16.025 0.280 16.195 0.610 ;
+      RECT 16.240 1.265 16.410 2.720 ;
+      RECT 16.455 0.280 16.625 0.935 ;
+      RECT 17.405 0.280 17.575 0.610 ;
+      RECT 18.425 0.280 18.595 0.935 ;
+      RECT 19.345 0.280 19.515 2.295 ;
+      RECT 19.905 0.280 20.075 0.610 ;
+      RECT 20.725 0.280 20.895 1.275 ;
+      RECT 21.545 0.000 21.715 0.610 ;
+      RECT 0.000 -0.085 22.080 0.085 ;
+      RECT 0.000 2.635 22.080 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -197,24 +199,25 @@ MACRO zisabl_and2_4
       RECT 10.835 1.075 11.125 1.305 ;
       RECT 11.635 0.395 11.925 0.625 ;
       RECT 12.315 0.395 12.605 0.625 ;
-      RECT 13.765 1.075 14.055 1.305 ;
-      RECT 14.685 2.095 14.975 2.325 ;
-      RECT 15.505 0.395 15.795 0.625 ;
-      RECT 15.935 0.735 16.225 0.965 ;
-      RECT 16.885 0.395 17.175 0.625 ;
-      RECT 17.905 0.735 18.195 0.965 ;
-      RECT 18.825 2.095 19.115 2.325 ;
-      RECT 19.385 0.395 19.675 0.625 ;
-      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 12.875 0.735 13.165 0.965 ;
+      RECT 14.225 1.075 14.515 1.305 ;
+      RECT 15.145 2.095 15.435 2.325 ;
+      RECT 15.965 0.395 16.255 0.625 ;
+      RECT 16.395 0.735 16.685 0.965 ;
+      RECT 17.345 0.395 17.635 0.625 ;
+      RECT 18.365 0.735 18.655 0.965 ;
+      RECT 19.285 2.095 19.575 2.325 ;
+      RECT 19.845 0.395 20.135 0.625 ;
+      RECT 20.665 1.075 20.955 1.305 ;
       RECT 0.520 1.120 5.750 1.260 ;
       RECT 4.170 1.460 5.395 1.600 ;
-      RECT 4.510 0.440 15.650 0.580 ;
+      RECT 4.510 0.440 16.110 0.580 ;
       RECT 5.750 1.460 7.330 1.600 ;
       RECT 6.105 1.120 10.980 1.260 ;
-      RECT 6.990 0.780 18.050 0.920 ;
-      RECT 13.910 1.120 20.350 1.260 ;
-      RECT 14.830 2.140 18.970 2.280 ;
-      RECT 17.030 0.440 19.530 0.580 ;
+      RECT 6.990 0.780 18.510 0.920 ;
+      RECT 14.370 1.120 20.810 1.260 ;
+      RECT 15.290 2.140 19.430 2.280 ;
+      RECT 17.490 0.440 19.990 0.580 ;
   END
 END zisabl_and2_4
 

@@ -101,6 +101,18 @@ def test_supply_gates():
     assert floating(report) == {"A=0": ("n3",), "A=1": ("n3",)}
 
 
+def test_dummy_to_a_rail_is_not_a_node():
+    devices = [("A", "dy", "f"), ("A_N", "dy_n", "f"), ("VGND", "dy_n", "VGND"),
+               ("VGND", "dy", "dy")]
+    report = analyse(devices, {"A": "A_N"}, function=lambda A: A)
+    assert "VGND" not in report.internal
+    assert report.floating_evaluation == 0 and report.precharge == () and report.isolated == ()
+
+    # a node behind the dummy still floats
+    report = analyse(devices + [("VGND", "dy_n", "n4")], {"A": "A_N"}, function=lambda A: A)
+    assert report.isolated == ("n4",) and report.floating_evaluation == 2
+
+
 # ============================================================================
 # Garbled input
 # ============================================================================

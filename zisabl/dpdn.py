@@ -181,7 +181,8 @@ def analyse(devices, inputs, top=("dy", "dy_n"), bottom="f", function=None):
     if function is not None and not callable(function):
         raise DpdnError(f"function is not callable: {function!r}")
 
-    nodes = {node for _, *channel in devices for node in channel}
+    # a channel end at a supply (a tied dummy) is a rail, not a DPDN node
+    nodes = {node for _, *channel in devices for node in channel} - {ALWAYS_ON, ALWAYS_OFF}
     internal = tuple(sorted(nodes - {*top, bottom}, key=_node_key))
 
     def floating(find):

@@ -3,8 +3,9 @@
 # ============================================================================
 INPUTS = {"A": "A_N", "B": "B_N"}
 
-# Equal-depth tree. The tied dummy on dy (gate at VGND) gives dy the same
-# drain area as dy_n and is dropped by LVS.
+# Equal-depth tree. Two dummies with their gates at VGND match the junction
+# and overlap capacitance of dy and dy_n after extraction: one with both ends
+# on dy (dropped by LVS) and one from dy_n to VGND.
 DPDN = [
     ("A", "f", "n1"),
     ("A_N", "f", "n2"),
@@ -13,6 +14,7 @@ DPDN = [
     ("B", "n2", "dy_n"),
     ("B_N", "n2", "dy_n"),
     ("VGND", "dy", "dy"),
+    ("VGND", "dy_n", "VGND"),
 ]
 
 
