@@ -16,12 +16,12 @@ module zisabl_and2_2 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.4296, 0.3396);
-    (A +=> Y) = 0.3879;
-    (B +=> Y) = 0.3871;
-    (CLK +=> Y_N) = (0.4258, 0.3386);
-    (A_N +=> Y_N) = 0.3891;
-    (B_N +=> Y_N) = 0.3858;
+    (CLK +=> Y) = (0.4317, 0.3428);
+    (A +=> Y) = 0.3919;
+    (B +=> Y) = 0.3851;
+    (CLK +=> Y_N) = (0.4371, 0.3452);
+    (A_N +=> Y_N) = 0.3934;
+    (B_N +=> Y_N) = 0.3926;
   endspecify
 endmodule
 

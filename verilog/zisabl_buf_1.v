@@ -14,10 +14,10 @@ module zisabl_buf_1 (A, A_N, CLK, Y, Y_N);
   assign Y_N = CLK & A_N;
 
   specify
-    (CLK +=> Y) = (0.2576, 0.2444);
-    (A +=> Y) = 0.2522;
-    (CLK +=> Y_N) = (0.2643, 0.2473);
-    (A_N +=> Y_N) = 0.2569;
+    (CLK +=> Y) = (0.2688, 0.2603);
+    (A +=> Y) = 0.2653;
+    (CLK +=> Y_N) = (0.2689, 0.2609);
+    (A_N +=> Y_N) = 0.2655;
   endspecify
 endmodule
 

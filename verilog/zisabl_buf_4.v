@@ -14,10 +14,10 @@ module zisabl_buf_4 (A, A_N, CLK, Y, Y_N);
   assign Y_N = CLK & A_N;
 
   specify
-    (CLK +=> Y) = (0.3492, 0.3186);
-    (A +=> Y) = 0.3389;
-    (CLK +=> Y_N) = (0.3571, 0.3214);
-    (A_N +=> Y_N) = 0.3464;
+    (CLK +=> Y) = (0.3607, 0.3361);
+    (A +=> Y) = 0.3528;
+    (CLK +=> Y_N) = (0.3602, 0.3365);
+    (A_N +=> Y_N) = 0.3525;
   endspecify
 endmodule
 
