@@ -64,9 +64,10 @@ statements are listed in the table below.
    * - ``fold N P``
      - half only, three lines in a row: the drain, the gate and the supply
        of a device that the drive folds into fingers (section 5)
-   * - ``twist NET NET TA TB``
+   * - ``twist NET NET TA TB [HOP]``
      - centre only: the first net moves from track TA to TB and the second
-       from TB to TA
+       from TB to TA, passing the first on HOP (``li1``, the default, or
+       ``met2``)
 
 A ``right`` line that follows a ``left`` line at once shares its column, so
 the two halves can differ at one position (for example a net joining another
@@ -74,11 +75,8 @@ track on each side). A ``left`` or ``right`` line on its own takes a column
 position of its own, which is kept empty on the other side. Either way
 one-sided columns never break the symmetry of the placement.
 
-A cell whose DPDN needs more tracks than are left beside the crossing of the
-sense nodes places it in the ``tail``, after the complement half. Then only
-the DPDN top nodes ``dy`` and ``dy_n`` differ in length between the two
-halves, and both are discharged in every evaluation through the always-on
-device. The and2 cell is built this way.
+A cell whose DPDN is not its own mirror image places it in the ``tail``,
+after the complement half (section 7). The and2 cell is built this way.
 
 3. Items
 ========
@@ -123,9 +121,15 @@ as warnings, and still writes the cell so that sign-off judges it.
 Cross-coupled nets cross the centre line in pairs. A ``twist`` exchanges
 their tracks there, so each net's wiring in one half is the mirror image of
 its partner's in the other. The first net steps between the tracks on met1
-at the twist. The second passes under it on li1, between two mcons placed
-0.36 um either side, and this short jumper is the only part of the pair
-that is not mirrored.
+at the twist. The second passes it on li1, between two mcons placed 0.36 um
+either side, or on met2 between two vias 0.37 um either side. This short
+hop is the only part of the pair that is not mirrored. A met2 hop is written
+to the LEF as an obstruction.
+
+A twist written after a centre column is drawn over that column and placed
+with it. The centre columns are placed as one group and moved so that their
+axis, the twist or else the middle of the group, lies exactly on the
+centre line.
 
 5. Drives
 =========
@@ -170,7 +174,7 @@ output pin and is moved to the met2 column grid like any pin column.
 The buffer (``zisabl/cells/buf.stick``) is listed below. The true half
 holds the output inverter of Y (a fold), the precharge device, the cross-coupled
 pair, one footer finger and the DPDN device of A. The centre holds the
-always-on device and the twist of the sense nodes.
+always-on device, with the twist of the sense nodes drawn over its gate.
 
 .. code-block:: text
 
@@ -187,24 +191,60 @@ always-on device and the twist of the sense nodes.
    half
    #    n row          p row
    fold c:Y            c:Y@6          # output inverter: drain, gate, supply
-   fold g:sy@3         g:sy
+   fold g:sy@4         g:sy
    fold c:VGND         c:VPWR
-   col  g:CLK          g:CLK@5        # footer finger, precharge
-   col  c:f@1          c:sy@3
-   col  g:A            g:sy_n@4       # DPDN, cross-coupled load
+   col  g:CLK          g:CLK@3        # footer finger, precharge
+   col  c:f@1          c:sy@4
+   col  g:A            g:sy_n@5       # DPDN, cross-coupled load
    col  c:dy@2         c:VPWR
-   col  g:sy_n@4       -              # cross-coupled nfet
-   col  c:sy@3         -
+   col  g:sy_n@5       -              # cross-coupled nfet
+   col  c:sy@4         -
    col  -              -
 
    centre
    col  c:dy@2         -              # always-on device
    col  g:VPWR         -
+   twist sy sy_n 4 5 met2
    col  c:dy_n@2       -
-   col  -              -
-   twist sy sy_n 3 4
 
-7. Errors
+7. Floorplan
+============
+
+Every cell is drawn on one slice of the unithd height with the floorplan
+below. It was chosen from the extracted pairs of buf and and2 at every drive
+(``signoff run signoff/zisabl.toml``, datasheet section 2.3), and xnor2,
+ao21, mux2 and the later cells follow it.
+
+* The frame is mirrored. The true half holds the output inverter (a fold),
+  the precharge device, the cross-coupled pair and the sense nfet, and the
+  complement half is its mirror image.
+* The always-on device sits on the centre line, and the sense nodes cross
+  above its gate with a ``twist ... met2``. Its gate is tied to VPWR on li1
+  at the centre line, which leaves no room for an li1 hop there.
+* Every pair of nets runs on mirrored tracks, so each net of a pair has the
+  same neighbours as its partner. In buf the tracks are 1 ``f``, 2 ``dy`` and
+  ``dy_n``, 3 CLK and 4 and 5 the sense nodes, with 6 kept for the x4 drains.
+* A DPDN that is its own mirror image under the renaming of ``pair`` (buf)
+  is split between the halves, each device beside its sense nfet.
+* Any other DPDN is drawn in the tail. The gates of each input pair share one
+  track in separate stretches, between the same two neighbour tracks, and a
+  dummy device on ``dy`` and another on ``dy_n`` (gates on VGND) match the
+  junction and overlap capacitance of the two top nodes.
+
+With this floorplan buf meets every pair row with 0.071 fF at most, and its
+energy deviation fell from 1.47% to 0.23% at tt. The and2 keeps an open item
+that later cells of the tail share. Its top node ``dy`` leaves the true half
+on its own track and runs through the complement half to the tail, while
+``dy_n`` leaves the complement half beside ``sy_n``, so ``sy_n`` is 0.17 fF
+(x1) to 0.37 fF (x4) heavier than ``sy``. The double-height site was not
+needed for either cell.
+
+A split DPDN for and2 was counted and not drawn. It needs ``f``, CLK, both
+sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
+centre line, seven nets for six met1 tracks, because AND is not its own mirror
+image and one contact of the complement subtree moves from ``dy`` to ``dy_n``.
+
+8. Errors
 =========
 
 A parse error stops the build with the file, the line and the offending
