@@ -27,9 +27,9 @@ Cell              Function            Width um  Height    Area um2
 zisabl_buf_1      Y = A               9.66      2.72      26.28
 zisabl_buf_2      Y = A               10.58     2.72      28.78
 zisabl_buf_4      Y = A               13.34     2.72      36.28
-zisabl_and2_1     Y = A & B           17.02     2.72      46.29
-zisabl_and2_2     Y = A & B           18.40     2.72      50.05
-zisabl_and2_4     Y = A & B           21.16     2.72      57.56
+zisabl_and2_1     Y = A & B           17.94     2.72      48.80
+zisabl_and2_2     Y = A & B           19.32     2.72      52.55
+zisabl_and2_4     Y = A & B           22.08     2.72      60.06
 ================  ==================  ========  ========  ========
 
 Y_N is always the complement of Y during evaluation. An or2 is an and2 with
@@ -83,23 +83,24 @@ Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
                        rise ps     fall ps     Y_N rise    Y or Y_N    fF
                        (slew)      (slew)      ps          rise ps
 =============  ======  ==========  ==========  ==========  ==========  ======
-zisabl_buf_1   tt      258 (106)   244 (61)    264         257         5
-zisabl_buf_2   tt      287 (109)   269 (66)    294         285         10
-zisabl_buf_4   tt      349 (122)   319 (77)    357         346         20
-zisabl_and2_1  tt      393 (132)   311 (70)    391         356         5
-zisabl_and2_2  tt      430 (136)   340 (75)    426         389         10
-zisabl_and2_4  tt      505 (149)   395 (87)    499         462         20
-zisabl_buf_1   ss      439 (160)   354 (97)    450         429         5
-zisabl_buf_2   ss      491 (167)   391 (103)   503         480         10
-zisabl_buf_4   ss      600 (190)   466 (119)   614         588         20
-zisabl_and2_1  ss      707 (210)   440 (109)   705         623         5
-zisabl_and2_2  ss      777 (217)   482 (115)   772         691         10
-zisabl_and2_4  ss      917 (241)   564 (131)   908         829         20
+zisabl_buf_1   tt      269 (107)   260 (63)    269         266         5
+zisabl_buf_2   tt      298 (110)   285 (67)    298         292         10
+zisabl_buf_4   tt      361 (124)   336 (80)    360         353         20
+zisabl_and2_1  tt      395 (131)   314 (71)    402         360         5
+zisabl_and2_2  tt      432 (134)   343 (75)    437         393         10
+zisabl_and2_4  tt      506 (149)   398 (87)    510         466         20
+zisabl_buf_1   ss      461 (162)   379 (99)    461         444         5
+zisabl_buf_2   ss      511 (169)   416 (105)   511         493         10
+zisabl_buf_4   ss      621 (194)   493 (122)   620         599         20
+zisabl_and2_1  ss      713 (207)   446 (110)   728         630         5
+zisabl_and2_2  ss      782 (214)   488 (116)   795         695         10
+zisabl_and2_4  ss      920 (239)   569 (132)   931         832         20
 =============  ======  ==========  ==========  ==========  ==========  ======
 
-The input pin capacitance is 0.54 fF on A and A_N, 2.09 fF on B and 1.56 fF on
-B_N at tt, at every drive, and 5.2 fF (buf) to 7.8 fF (and2_4) on CLK. The
-B and B_N pins of and2 differ because of their wiring (section 2.3).
+The input pin capacitance is 0.54 fF on A (0.52 fF on A_N of and2), 1.63 fF
+on B and 1.47 fF on B_N at tt, at every drive, and 5.8 fF (buf) to 7.9 fF
+(and2_4) on CLK. The B and B_N pins of and2 differ because of their wiring
+(section 2.3).
 
 At equal load the larger drives are faster only at large loads. At 10 fF on
 each rail the drives bench (``benches/drives_*.sp``) measured the worst-code
@@ -110,10 +111,10 @@ amplifier is the same at every drive and drives four times the output gate
 ========  ======  ======  ======  ======
 Function  Corner  x1 ps   x2 ps   x4 ps
 ========  ======  ======  ======  ======
-buf       tt      291     266     293
-buf       ss      479     451     507
-and2      tt      405     371     397
-and2      ss      690     647     712
+buf       tt      297     272     299
+buf       ss      494     464     522
+and2      tt      406     375     406
+and2      ss      697     663     733
 ========  ======  ======  ======  ======
 
 2.3 Energy and balance
@@ -129,58 +130,88 @@ precharge windows of section 8.1, and the whole-period figure integrates from
 one rising clock edge to the next. The deviation is (max - min) / max over
 every cycle, and the specification bounds the larger of the windowed and
 whole-period figures at 3%. The memory figure is the largest spread of one
-code's energy over its previous codes, in percent of the cycle energy, and the
-input charge is the largest difference between the charge drawn by an input
-pin and by its complement over every legal code, divided by VDD. The results
-are listed below.
+code's energy over its previous codes, in percent of the cycle energy. The
+results of the run of this release are listed below.
 
-=============  ======  ========  ========  =========  =========  ======  ========
-Cell           Corner  Energy    Energy    Deviation  Deviation  Memory  Input
-                       fJ        fJ        windowed   whole      %       charge
-                       windowed  period    %          %                  fF
-=============  ======  ========  ========  =========  =========  ======  ========
-zisabl_buf_1   tt      51.14     52.25     1.55       1.36       0.03    0.0003
-zisabl_buf_2   tt      60.25     61.78     1.48       1.27       0.04    0.0004
-zisabl_buf_4   tt      78.44     82.50     1.03       1.09       0.06    0.0004
-zisabl_and2_1  tt      59.88     62.07     1.51       1.20       0.76    1.19
-zisabl_and2_2  tt      68.32     71.30     1.65       1.41       0.68    1.19
-zisabl_and2_4  tt      88.22     92.06     1.98       1.70       0.45    1.18
-zisabl_buf_1   ss      40.21     41.53     1.31       1.26       0.04    0.0004
-zisabl_buf_2   ss      47.25     48.97     1.17       1.16       0.06    0.0004
-zisabl_buf_4   ss      61.57     64.64     1.50       0.85       0.04    0.0006
-zisabl_and2_1  ss      45.88     47.56     1.42       1.01       0.71    1.11
-zisabl_and2_2  ss      52.30     53.86     0.90       0.61       0.67    1.08
-zisabl_and2_4  ss      -         -         -          -          -       -
-=============  ======  ========  ========  =========  =========  ======  ========
+=============  ======  ========  ========  =========  =========  ======
+Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
+                       fJ        fJ        windowed   whole      %
+                       windowed  period    %          %
+=============  ======  ========  ========  =========  =========  ======
+zisabl_buf_1   tt      53.36     54.62     0.21       0.23       0.01
+zisabl_buf_2   tt      62.57     64.24     0.16       0.17       0.01
+zisabl_buf_4   tt      81.49     85.56     0.34       0.11       0.02
+zisabl_and2_1  tt      60.45     62.72     2.36       2.32       0.56
+zisabl_and2_2  tt      68.93     71.96     2.18       2.13       0.56
+zisabl_and2_4  tt      88.85     92.71     2.41       2.41       0.41
+zisabl_buf_1   ss      41.91     43.45     0.22       0.24       0.01
+zisabl_buf_2   ss      48.99     50.94     0.17       0.18       0.02
+zisabl_buf_4   ss      64.07     66.95     0.10       0.12       0.03
+zisabl_and2_1  ss      46.36     47.95     1.88       1.38       0.74
+zisabl_and2_2  ss      52.69     54.20     1.36       0.71       0.64
+zisabl_and2_4  ss      -         -         -          -          -
+=============  ======  ========  ========  =========  =========  ======
 
 Every cell meets the 3% deviation and the 1.5% memory bound where the bench
-completes. It gives no value for and2_4 at ss, where the sense node is still
-at 0.20 V (12.7% of VDD) when the 1 ns evaluation ends. The transition is then
-not complete, so the bench stops, and the cell misses the node-level row
-(13.4% of VDD against 10%).
-The cause is the one that makes x4 slow at 10 fF (design review row 25). The
-input charge of and2 misses the 0.1 fF bound. Over every code B couples
-0.40 fF more to CLK and 0.42 fF more to ``f`` than B_N does, while the charge
-per rise differs by only 0.03 fF, so the difference lies in the wiring of the
-B pair and not in the devices (the schematic reads 0.0004 fF). The highest
-internal DPDN node at the end of evaluation is 4.3% of VDD for and2_1 and
-7.0% for and2_2, both at ss.
+completes. Redrawing buf for balance (section 6.2) took its deviation at tt
+from 1.55% to 0.21% windowed. The and2 moved from 1.51% to 2.36% at tt, because
+its DPDN tail now groups the B gates, which lengthens the internal nodes ``n1``
+and ``n2``. The bench gives no value for and2_4 at ss, where the sense node is
+still at 0.21 V (13.3% of VDD) when the 1 ns evaluation ends, so the cell
+misses the node-level row (14.0% of VDD against 10%). The cause is the one that
+makes x4 slow at 10 fF (design review row 25).
 
-The wiring capacitance of each true net against its complement, read from
-the extracted netlist by the pairs benches (``zisabl.benches.pairs``), is
-listed below in fF (true minus complement). The bound is 0.1 fF.
+The chain benches (``zisabl.benches.chain``) drive each input pair of the
+extracted cell from a schematic zisabl_buf_1, whose own supply is counted
+with the cell's. The chain deviation is the spread of the total energy over
+the cell's own mean energy, and the input charge is the charge each buf
+drives into a pin while it rises, over every legal code, less that of the
+complement pin, divided by VDD. Both are bounded (3% and 0.1 fF). The results
+at tt are listed below.
 
-=============  ========  ========  ========  ========  ========
-Cell           A         B         Y         sy        dy
-=============  ========  ========  ========  ========  ========
-zisabl_buf_1   0.000     .         0.000     -0.058    -0.190
-zisabl_and2_1  0.005     0.544     -0.049    -0.136    -0.576
-=============  ========  ========  ========  ========  ========
+=============  ========  ========  =========  ========
+Cell           Cell      Total     Chain      Input
+               energy    energy    deviation  charge
+               fJ        fJ        %          fF
+=============  ========  ========  =========  ========
+zisabl_buf_1   55.13     80.67     0.20       0.0001
+zisabl_buf_2   64.14     89.66     0.15       0.0002
+zisabl_buf_4   83.00     108.46    0.10       0.0002
+zisabl_and2_1  64.10     119.02    1.58       0.391
+zisabl_and2_2  72.11     127.64    1.34       0.390
+zisabl_and2_4  91.45     147.43    1.55       0.382
+=============  ========  ========  =========  ========
 
-The x2 and x4 cells read within 0.01 fF of their x1 cells on dy (worst
-0.190 fF for buf and 0.582 fF for and2_4). Both cells miss the bound. The
-``dy`` difference of and2 comes from its DPDN in the tail (design review
-row 23), and the layouts are redrawn for balance in a later issue.
+At ss the buf_1 and buf_2 chains read 0.20% and 0.16% with no input charge.
+Every and2 chain stops at ss, because behind a buf driver the output has not
+reached 90% of VDD when the 1 ns evaluation ends (Y at 0.89 V for and2_1),
+and buf_4's window does not close before the next rising edge. These rows
+stand in ``signoff/pending``. In and2 the pin B draws 0.196 fF more than B_N
+for each rise, against 0.75 fF before the redraw.
+
+The capacitance of each true net against its complement is read by the pairs
+benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
+capacitors, and the device terminals (junctions from AD and PD, gate channel
+and overlap from W and L) with the PDK's unit values at the corner. Table
+values are true minus complement in fF at tt. The bound is 0.1 fF for each
+pair and for the signed sum of sy and Y, the nets that charge when Y rises.
+
+=============  ========  ========  ========  ========  ========  ========
+Cell           A         B         Y         sy        dy        sy + Y
+=============  ========  ========  ========  ========  ========  ========
+zisabl_buf_1   0.000     .         0.001     -0.071    0.000     -0.070
+zisabl_buf_2   0.000     .         0.000     -0.069    0.000     -0.068
+zisabl_buf_4   0.000     .         0.000     -0.067    0.000     -0.067
+zisabl_and2_1  0.015     0.156     -0.049    -0.169    -0.032    -0.218
+zisabl_and2_2  0.015     0.156     -0.032    -0.255    -0.032    -0.286
+zisabl_and2_4  0.015     0.156     -0.159    -0.373    -0.038    -0.532
+=============  ========  ========  ========  ========  ========  ========
+
+At ss only ``dy`` changes (by at most 0.045 fF), because junctions and wiring
+scale differently. The buf meets both rows, where it missed by 0.19 fF on
+``dy`` before its redraw. The and2 misses on sy, on B and on the sum, for the
+reason given in ``doc/sticks.rst`` section 7. Its ``dy`` and B pairs improved
+from 0.58 fF and 0.54 fF (wiring alone) before the redraw.
 
 2.4 Energy per transition
 -------------------------
@@ -193,12 +224,9 @@ energy benches of ``signoff run signoff/zisabl.toml`` on the x1 cells.
 .. image:: figures/energy_transitions.svg
    :alt: energy of each transition of zisabl_buf_1 and zisabl_and2_1 at tt and ss
 
-At tt the buf draws 52.60 fJ for code 0 and 51.90 fJ for code 1 (whole
-period). Its schematic reads 0.00%, so the 0.70 fJ step comes from the
-layout, in which the largest pair difference (0.19 fF on ``dy`` and ``dy_n``)
-is worth 0.62 fJ at 1.8 V. In and2 at tt code 01 (A = 0, B = 1)
-draws 62.42 fJ against 61.93 to 61.96 fJ for the other codes, and at ss the
-codes lie within 0.6% of each other.
+The chart was drawn from the sign-off run of this release. The buf's two
+codes lie within 0.23% of each other at both corners, where the earlier
+layout showed a 0.70 fJ step at tt.
 
 3. SABL gate
 ============
@@ -251,8 +279,10 @@ output inverter Y_N       nfet   Y_N, VGND               sy_n      d
 A DPDN device is an nfet_01v8 of one finger between the footer node
 ``f``, the top nodes and internal nodes ``n1``, ``n2`` and so on. A path from
 ``dy`` to ``f`` conducts exactly when Y is 1 and a path from ``dy_n`` to
-``f`` exactly when Y is 0. A dummy device has its gate on VGND and both
-diffusions on one node, so LVS drops it. The DPDNs are given in
+``f`` exactly when Y is 0. A dummy device has its gate on VGND. One with
+both diffusions on one node is dropped by LVS, and the and2 also has one from
+``dy_n`` to VGND. The two dummies match the junction and overlap capacitance
+of ``dy`` and ``dy_n`` after extraction. The DPDNs are given in
 ``zisabl/cells/NAME.py``.
 
 The buf and and2 networks are listed below.
@@ -261,8 +291,9 @@ The buf and and2 networks are listed below.
 Cell    Devices (gate: node to node)                           Count
 ======  =====================================================  =======
 buf     A: dy to f, A_N: dy_n to f                             2
-and2    A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      7
-        dy_n, B: n2 to dy_n, B_N: n2 to dy_n, dummy on dy
+and2    A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      8
+        dy_n, B: n2 to dy_n, B_N: n2 to dy_n, dummy on dy,
+        dummy from dy_n to VGND
 ======  =====================================================  =======
 
 The and2 network has a series depth of two for every code, and its internal
@@ -284,7 +315,9 @@ which ``make schematics`` runs.
 Each DPDN was simulated at schematic level before it is drawn, on the
 testbench below. The decks are in ``trials/`` and are written and run by
 ``make trials`` (``.venv/bin/python -m zisabl.trials``), with ngspice 45 on
-one thread a run and the SKY130 combined models.
+one thread a run and the SKY130 combined models. The decks name the model
+library as ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, which
+ngspice expands from the environment, so PDK_ROOT must be set to run them.
 
 =====================  =========================================================
 Item                   Setting
@@ -466,19 +499,47 @@ below. Widths and areas are in section 1.
 ================  ============================================================
 Cells             Floorplan
 ================  ============================================================
-zisabl_buf_*      mirrored halves, always-on device and twist at the centre
-zisabl_and2_*     mirrored sense amplifier, DPDN and footer in the tail
+zisabl_buf_*      mirrored halves, each with its DPDN device; always-on
+                  device on the centre line with the sense-node twist over
+                  its gate
+zisabl_and2_*     mirrored sense amplifier with the same twist; DPDN, footer,
+                  always-on device and two top-node dummies in the tail
 ================  ============================================================
 
 In every cell the true half lies left of the centre line and the complement
 half is its mirror image. The sense nodes cross the line in a twist, where
-one of them steps between tracks 3 and 4 on met1 and the other passes under
-it on li1. In and2 the DPDN needs more horizontal wiring than is left beside
-that crossing, so it is placed after the complement half (design review row
-23). A column that carries a pin is placed on the met2 column grid (x =
-0.23 um plus a whole number of 0.46 um sites), and every li1 pin crosses a
-met1 track, so the router reaches each pin on its grids. This costs 1.38 um
-of width in buf and 2.30 um in and2.
+one of them steps between two tracks on met1 and the other passes on li1
+(and2) or on met2 (buf). In buf the twist sits over the gate of the always-on
+device, whose tie to VPWR takes li1 there, so ``dy`` and ``dy_n`` are mirror
+images and the met2 hop is the only unmirrored wiring of any pair. The and2
+DPDN is not its own mirror image, so it is placed after the complement half
+with the gates of each input pair on one track between the same neighbours.
+The rule that the later cells follow is given in ``doc/sticks.rst`` section 7.
+A column that carries a pin is placed on the met2 column grid (x = 0.23 um
+plus a whole number of 0.46 um sites), and every li1 pin crosses a met1
+track, so the router reaches each pin on its grids.
+
+The widths before and after the redraw for balance are listed below, with
+the area of the x1 cells beside the PDK's cell of the same function
+(sky130_fd_sc_hd__buf_1, 1.38 um, and sky130_fd_sc_hd__and2_1, 2.30 um, both
+2.72 um high and single-rail).
+
+=============  ==========  ==========  ============  ====================
+Cell           Width       Width       Area after    Area over the PDK's
+               before um   after um    um2           x1 cell
+=============  ==========  ==========  ============  ====================
+zisabl_buf_1   9.66        9.66        26.28         7.0
+zisabl_buf_2   10.58       10.58       28.78         .
+zisabl_buf_4   13.34       13.34       36.28         .
+zisabl_and2_1  17.02       17.94       48.80         7.8
+zisabl_and2_2  18.40       19.32       52.55         .
+zisabl_and2_4  21.16       22.08       60.06         .
+=============  ==========  ==========  ============  ====================
+
+The buf kept its width. The and2 is 0.92 um wider, for the dummy on ``dy_n``
+that the device terminals of the pairs bench called for. A dual-rail cell
+replaces two single-rail PDK cells, so the fair ratio is half the last
+column.
 
 6.3 Drives
 ----------
@@ -584,9 +645,15 @@ of ``signoff/zisabl.limits.toml``. They are listed below.
 Bench       Figures                              Second method
 ==========  ===================================  =========================================
 energy      energy, deviation, NSD, memory,      integrator against C VDD squared; the
-            node levels, input charge            schematic figures equal ``make trials``
-pairs       pair differences by neighbour net    ngspice charge of a capacitor-only
-                                                 netlist, within 0.01% on and2_1
+            node levels                          schematic figures equal ``make trials``
+chain       deviation of the cell with its buf   0.5 fF on B moves the input charge by
+            drivers over its own energy, input   1.00 fF over the two codes where B rises,
+            charge of each pin pair              and 1 fF on Y adds C VDD squared to its
+                                                 code (``tests/test_bench_chain.py``)
+pairs       pair differences by neighbour net,   a 50 mV step of each net in ngspice with
+            device terminals included, and the   the PDK models; the terminal part agrees
+            signed sum of each output code       within 3% and each difference within
+                                                 0.01 fF (``tests/test_bench_pairs.py``)
 dpdn        floating nodes in evaluation and     the networks of section 4, in which
             precharge, function errors           ``n1`` and ``n2`` of and2 float at 00
 data arcs   each data arc's delay and slew       a delay line of exactly 100 ps; a 10%
@@ -595,10 +662,14 @@ drives      clock-to-output delay at 10 fF of    a waveform read of one buf eval
             x1, x2 and x4                        within 1 ps
 ==========  ===================================  =========================================
 
-Two faults are planted in copies of the project by sign-off. Cutting the B
-device from ``n1`` to ``dy`` of and2, and leaving out the precharge pfet of
-``sy``, each in the schematic and the sticks together so that LVS still
-matches, both fail the logic check (``tests/faults/``).
+Three faults are planted in copies of the project by sign-off, each in the
+schematic and the sticks together so that LVS still matches
+(``tests/faults/``). Cutting the B device from ``n1`` to ``dy`` of and2, and
+leaving out the precharge pfet of ``sy``, both fail the logic check. A dummy
+pfet under one B gate of and2_1 adds about 0.9 fF of gate charge to B alone
+for each rise and raises the input charge from 0.391 to 2.18 fF at tt. It
+cannot count as caught while the clean and2_1 misses the same row, so it
+stands in ``signoff/pending``.
 
 9. Sign-off
 ===========
@@ -620,8 +691,10 @@ logic       pass (49 items)
 liberty     pass (74 items)
 arcs        pass (247 items)
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
-faults      pass (both planted faults caught by logic)
-spec        open: pairs (every cell), input charge (and2), energy and node
-            level of and2_4 at ss, drive (buf and and2)
+faults      open: the two logic faults are caught; the input-B fault is not,
+            because the clean and2_1 misses the input charge row
+spec        open: pairs, pair sum and input charge of and2; the chain at
+            ss of and2 and buf_4; energy and node level of and2_4 at ss;
+            drive (buf and and2)
 routed      open (no routed block yet)
 ==========  ================================================================

@@ -280,9 +280,9 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
        over every legal code, within 0.1 fF. The and2 DPDN gives each pin of
        a pair the same number of gates.
      - The schematic trials measure it (datasheet section 5.4, under
-       0.001 fF for buf and and2). The input-charge row of the energy
-       benches on the extracted cells: 0.0006 fF at most for buf, 1.19 fF
-       for and2 from the wiring of the B pair (pending, issue 9).
+       0.001 fF for buf and and2). The input-charge row is judged on the
+       chain benches since row 28: 0.0002 fF at most for buf, 0.39 fF for
+       and2 at tt (pending).
    * - 21
      - The 1% stop on a 10 ps step can end a window while the cell still
        draws 15 uA. A 10 uA tail of 100 ps on one code (1.8 fJ, 3.3% of
@@ -329,8 +329,9 @@ The first layouts showed the case in Table 4.
        amplifier. Every true net but ``dy`` stays the mirror image of its
        complement. ``dy`` and ``dy_n`` differ in length, and both discharge
        in every evaluation through the always-on device.
-     - drc, lvs and pex of ``signoff run`` on zisabl_and2_1. The pairs
-       bench reports 0.576 fF between ``dy`` and ``dy_n`` (pending, issue 9).
+     - drc, lvs and pex of ``signoff run`` on zisabl_and2_1. Amended by
+       row 27: the tail now holds both top-node dummies and ``dy`` and
+       ``dy_n`` differ by 0.032 fF, device terminals included.
 
 
 5. Found while characterising
@@ -385,7 +386,86 @@ in Table 5.
        zisabl-plan:plan:dual_rail_arcs.
 
 
-6. Outside the review
+6. Pair balance
+---------------
+
+The plan's review of the first extracted cells and of the change that
+followed found the cases in Table 6. The plan numbers them 17 to 22, and each
+failing case below starts with that number.
+
+.. list-table:: Table 6. Pair balance after extraction
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Plan 17. The and2 DPDN in the tail left its wiring 0.54 fF apart on
+       B/B_N and 0.58 fF on dy/dy_n, and the centre crossing of buf left
+       dy/dy_n 0.19 fF apart, which raised its deviation from 0.00%
+       (schematic) to 1.47%. A bench with ideal inputs cannot see the pins.
+     - high
+     - buf: the always-on device on the centre line, the sense-node twist
+       over its gate on a met2 hop, the centre columns placed about the
+       line. and2: both top-node dummies, the gates of each input pair on one
+       track between the same neighbours. The floorplan rule is in
+       ``doc/sticks.rst`` section 7.
+     - The pairs benches of ``signoff run``: buf 0.071 fF at most (pass),
+       and2 0.17 to 0.37 fF on sy and 0.156 fF on B (pending). The chain
+       benches with buf drivers.
+   * - 28
+     - Plan 18. A chain bench judged on the total of the cell and its two
+       drivers dilutes the bound, so 0.5 fF on B could pass at 1.9%.
+     - high
+     - The drivers are schematic bufs. The spread of the total is divided by
+       the cell's own mean energy, and each pin's charge is judged against
+       its complement's.
+     - The chain benches (buf 0.20% at most, and2 1.58% at most at tt). The
+       and2_1 input-B fault moves the input charge from 0.391 to 2.18 fF,
+       pending as a catch while the clean cell misses the row.
+   * - 29
+     - Plan 19. A DPDN split between the halves needs seven or eight nets
+       across the centre line against six met1 tracks.
+     - high
+     - Counted for and2 and not drawn: AND is not its own mirror image, so
+       ``dy_n``, both internal nodes and the footer node cross with CLK and
+       the sense nodes. The buf DPDN is split, and and2's stays in the
+       tail. The double-height site was not needed.
+     - The drawn and signed-off buf and and2 (drc, abutment, lvs). The next
+       floorplan is pending (zisabl-plan:plan:tail_floorplan).
+   * - 30
+     - Plan 20. 0.1 fF costs 0.32 fJ at tt, and pairs that charge in the
+       same code add: sy and Y both 0.1 fF heavy pass each pair yet put
+       and2's dearest code 3.07% above its cheapest.
+     - high
+     - A row on the signed sum of the differences of sy and Y for each
+       output code, within 0.1 fF. The circuit share of the bound is 2.2
+       points.
+     - The pairs benches' sum: buf 0.070 fF (pass), and2 0.22 to 0.53 fF
+       (pending).
+   * - 31
+     - Plan 21. The pairs bench read capacitors only, so dropping the dy
+       dummy left its figure unchanged.
+     - medium
+     - Device terminals are added from AD, PD, W and L with the PDK's unit
+       values at the corner.
+     - ``tests/test_bench_pairs.py``: a 50 mV step in ngspice agrees within
+       3%. Without its dummy the and2_1 ``dy`` pair moves from -0.155 to
+       -1.93 fF, and the redraw sized both dummies from it.
+   * - 32
+     - Plan 22. A ground stub balances the extracted value but not coupling
+       to a switching net, which costs its driver twice as much.
+     - medium
+     - The pairs bench lists each pair by neighbour net. The floorplan keeps
+       each pair on mirrored tracks with the same neighbours, and adds no
+       ground stub.
+     - The pairs listing of each cell in its run folder; the chain benches.
+
+
+7. Outside the review
 ---------------------
 
 The review did not examine the routed block's clock tree, rows turned 180
