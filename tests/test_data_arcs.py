@@ -60,7 +60,7 @@ def unit_arc(pin="A", output="Y", delay=100e-12, slew=60e-12):
 
 @pytest.fixture
 def no_models(tmp_path, monkeypatch):
-    """Run main() by hand on the delay-line stand-in, with a header that loads no models."""
+    """Run main() outside signoff on the delay-line stand-in, with a header that loads no models."""
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):

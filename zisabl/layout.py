@@ -313,11 +313,11 @@ def build(stick, spec, rules, drive=1):
         if isinstance(element, Twist):
             content = drawer.twist(element)
             if centre and centre[-1][0].rows:
-                column, placed = centre[-1]
+                # the column's element holds the same list of rectangles
+                column = centre[-1][0]
                 column.rects += content.rects
                 column.anchors += content.anchors
                 column.twisted = True
-                placed.rects = column.rects
                 continue
             centre.append((content, Element(content.rects, {"n": None, "p": None}, f"line {element.line}")))
         else:
