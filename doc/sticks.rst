@@ -17,6 +17,9 @@ of the two rows of gate contacts and of the six met1 tracks come from
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
 that carries a pin is moved on to the next met2 column of the spec's grid.
+In the tail, a contact that starts a diffusion strip is then moved right up
+to the column after it, so the slack before a gate on the pin grid is not
+left as diffusion of the contact's net.
 
 Every layer keeps half its spacing rule from the cell's side edges. hvtp
 runs across the whole cell, as in the PDK's own cells, and ends at the side
@@ -68,6 +71,10 @@ statements are listed in the table below.
      - centre only: the first net moves from track TA to TB and the second
        from TB to TA, passing the first on HOP (``li1``, the default, or
        ``met2``)
+   * - ``span NET TRACK``
+     - tail only: the net's wire on TRACK starts at the cell's left edge, so
+       a wire that runs over the complement half to the tail runs over the
+       true half as well
 
 A ``right`` line that follows a ``left`` line at once shares its column, so
 the two halves can differ at one position (for example a net joining another
@@ -109,8 +116,10 @@ rail. Contacts of the same net in both rows of one column are joined by
 li1, which needs no track.
 
 A met1 wire is drawn on a track for every net with two or more items on
-that track, from its leftmost item to its rightmost. A lone item on a track
-gets no wire and no mcon. Items of two nets on one track must not overlap
+that track, from its leftmost item to its rightmost, or from the cell's left
+edge (less half the met1 spacing) where the net has a ``span`` on that
+track. A lone item on a track gets no wire and no mcon unless it has a span.
+A span of a net that has no item on its track is reported. Items of two nets on one track must not overlap
 in x, and one column must not use neighbouring tracks. The generator
 reports such clashes, and every spacing that the final placement breaks,
 as warnings, and still writes the cell so that sign-off judges it.
@@ -120,7 +129,8 @@ as warnings, and still writes the cell so that sign-off judges it.
 
 Cross-coupled nets cross the centre line in pairs. A ``twist`` exchanges
 their tracks there, so each net's wiring in one half is the mirror image of
-its partner's in the other. The first net steps between the tracks on met1
+its partner's in the other. The centre may hold several twists, each its own
+column: and2 twists the sense nodes and the top nodes. The first net steps between the tracks on met1
 at the twist. The second passes it on li1, between two mcons placed 0.36 um
 either side, or on met2 between two vias 0.37 um either side. This short
 hop is the only part of the pair that is not mirrored. A met2 hop is written
@@ -218,26 +228,55 @@ ao21, mux2 and the later cells follow it.
 * The frame is mirrored. The true half holds the output inverter (a fold),
   the precharge device, the cross-coupled pair and the sense nfet, and the
   complement half is its mirror image.
-* The always-on device sits on the centre line, and the sense nodes cross
-  above its gate with a ``twist ... met2``. Its gate is tied to VPWR on li1
-  at the centre line, which leaves no room for an li1 hop there.
 * Every pair of nets runs on mirrored tracks, so each net of a pair has the
   same neighbours as its partner. In buf the tracks are 1 ``f``, 2 ``dy`` and
   ``dy_n``, 3 CLK and 4 and 5 the sense nodes, with 6 kept for the x4 drains.
 * A DPDN that is its own mirror image under the renaming of ``pair`` (buf)
-  is split between the halves, each device beside its sense nfet.
-* Any other DPDN is drawn in the tail. The gates of each input pair share one
-  track in separate stretches, between the same two neighbour tracks, and a
-  dummy device on ``dy`` and another on ``dy_n`` (gates on VGND) match the
-  junction and overlap capacitance of the two top nodes.
+  is split between the halves, each device beside its sense nfet. The
+  always-on device sits on the centre line, and the sense nodes cross above
+  its gate with a ``twist ... met2``. Its gate is tied to VPWR on li1 at the
+  centre line, which leaves no room for an li1 hop there.
+* Any other DPDN is drawn in the tail, after the complement half, with the
+  rules below. and2 is drawn this way.
 
-With this floorplan buf meets every pair row with 0.071 fF at most, and its
-energy deviation fell from 1.47% to 0.23% at tt. The and2 keeps an open item
-that later cells of the tail share. Its top node ``dy`` leaves the true half
-on its own track and runs through the complement half to the tail, while
-``dy_n`` leaves the complement half beside ``sy_n``, so ``sy_n`` is 0.17 fF
-(x1) to 0.37 fF (x4) heavier than ``sy``. The double-height site was not
-needed for either cell.
+The rules of a tail DPDN are listed below, each with the imbalance that it
+removes in the extracted and2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Rule
+     - Imbalance removed
+   * - The top nodes cross the centre line with a twist whose second net
+       passes on met2, so each runs on track 2 in its own half and on
+       track 1 in the other.
+     - a top node on one track through both halves
+   * - Every net that runs over the complement half to the tail (``dy``,
+       ``dy_n`` and CLK) has a ``span``, so its wire runs over the true half
+       as well.
+     - ``sy_n`` under the tail's wires in the complement half, 0.17 to
+       0.37 fF
+   * - The gates of an input pair share track 4 between tracks 3 and 5, and
+       the stretch between the two gates of each pin holds the same items:
+       a contact, a break and a contact.
+     - a B stretch over the always-on gate's VPWR tie, 0.16 fF
+   * - ``dy`` and ``dy_n`` have the same number of contacts and gate edges,
+       with dummies from ``dy`` to VGND whose gates are at VGND. No dummy has
+       both ends on one net, because Magic then writes the whole node's
+       diffusion on one terminal, and the extracted netlist counts it twice.
+     - about 1.2 fF of false junction on each top node
+   * - ``dy``'s wire on track 1 ends at a dummy placed after the DPDN, which
+       matches it to ``dy_n``'s wire on track 2.
+     - 0.9 fF either way when the last dummy sits before the DPDN or at the
+       far end of the tail
+   * - A contact that starts a strip stands next to its gate (section 1).
+     - diffusion left on ``dy_n`` before gates on the pin grid, 0.3 fF
+
+With this floorplan every pair of buf and and2 is within 0.071 fF at every
+drive and both corners, and the per-code sums are within 0.070 fF. The
+balance costs and2 width: 21.16 um at x1 against 17.94 um before (datasheet
+section 2.4). The double-height site was not needed for either cell.
 
 A split DPDN for and2 was counted and not drawn. It needs ``f``, CLK, both
 sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
@@ -255,8 +294,8 @@ token, for example::
 
 The errors are a missing file, an unknown keyword, a malformed item, a net
 that is not declared, a track outside 1 to 6, a rail contact in the wrong
-row, a twist outside the centre and a one-sided column in the centre or the
-tail. A fold is malformed when it ends before its three ``fold`` lines
+row, a twist outside the centre, a span outside the tail and a one-sided
+column in the centre or the tail. A fold is malformed when it ends before its three ``fold`` lines
 (a fourth line starts the next fold), lies outside the half, is not a
 contact, a gate and a contact in each row it uses, uses a row in only some
 of its lines, has no device, or has not one supply end and one drain end

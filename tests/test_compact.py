@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from zisabl.compact import (SPACING, CompactError, Element, Rect, edge_margins, place,
-                            spacing_table, violations)
+from zisabl.compact import (SPACING, CompactError, Element, Rect, edge_margins, least_offset, place,
+                            pull_right, spacing_table, violations)
 from zisabl.config import RULES_PATH, ConfigError, Rules
 
 RULES = Rules()
@@ -136,3 +136,37 @@ def test_missing_rule_fails(tmp_path):
     path.write_text('[rules]\n"poly.2" = { value = 0.21 }\n')
     with pytest.raises(ConfigError, match="missing key 'rules.\"difftap.3\"'"):
         spacing_table(Rules(path))
+
+
+def strip_case():
+    """A contact, a break, a contact and a gate on a coarse column grid."""
+    contact = lambda name: element(box("diff", row="n"), box("licon_diff", 0.1, 0.27, width=0.17),
+                                   strips={"n": True}, name=name)
+    gate = Element([box("diff", row="n", width=0.15), box("poly", -0.13, 0.63, width=0.15)],
+                   {"n": True}, "gate", (0.0, 1.0))
+    empty = element(strips={"n": False}, name="break")
+    return [contact("first"), empty, contact("second"), gate]
+
+
+def test_pull_right_moves_a_strip_start_up_to_its_gridded_gate():
+    elements = strip_case()
+    placed = place(elements, TABLE, {}, GRID)
+    assert placed[3] == pytest.approx(1.0) and placed[3] - placed[2] > 0.3
+    pulled = pull_right(elements, placed, 0, TABLE, GRID)
+    least = least_offset(list(elements[2].rects), elements[3], TABLE, frozenset({"n"}))
+    assert pulled[2] == pytest.approx(placed[3] - least)
+    assert pulled[3] == placed[3] and pulled[0] == placed[0]
+    assert violations(elements, pulled, TABLE) == []
+    # one grid step further would break the rule
+    closer = [*pulled[:2], pulled[2] + GRID, pulled[3]]
+    assert violations(elements, closer, TABLE) != []
+
+
+def test_pull_right_leaves_gates_shared_contacts_and_earlier_elements():
+    elements = strip_case()
+    placed = place(elements, TABLE, {}, GRID)
+    assert pull_right(elements, placed, 3, TABLE, GRID) == placed
+    # a contact whose left neighbour shares its strip stays
+    joined = [elements[3], elements[2], elements[3]]
+    at = place(joined, TABLE, {}, GRID)
+    assert pull_right(joined, at, 0, TABLE, GRID) == at

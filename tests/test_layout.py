@@ -209,3 +209,50 @@ def test_met2_hop_encloses_its_vias():
                        and via.y0 - s.y0 >= RULES[rule] - 1e-9 and s.y1 - via.y1 >= RULES[rule] - 1e-9
                        for s in layout.shapes)
     assert "met2" in lef_text(layout, SPEC)
+
+
+# ---------------------------------------------------------------------------
+# Spans and the tail
+# ---------------------------------------------------------------------------
+SPAN_CELL = ("cell s\nports A A_N VGND VNB VPB VPWR Y Y_N\noutputs Y Y_N\nnets m\n"
+             "pair A A_N\npair Y Y_N\n"
+             "half\ncol c:Y c:Y\ncol g:A g:A\ncol c:VGND c:VPWR\n"
+             "centre\ncol - -\n"
+             "tail\n{span}col - -\ncol c:m@{track} -\ncol g:VGND -\ncol c:m@{track} -\n")
+
+
+def span_layout(tmp_path, span, track=1):
+    path = tmp_path / "span.stick"
+    path.write_text(SPAN_CELL.format(span=span, track=track))
+    return build(parse(path), SPEC, RULES)
+
+
+def test_span_runs_the_wire_from_the_left_edge(tmp_path):
+    plain = span_layout(tmp_path, "")
+    spanned = span_layout(tmp_path, "span m 1\n")
+    assert plain.problems == [] and spanned.problems == []
+    y = SPEC.tracks[0]
+
+    def wire(layout):
+        found = [s for s in layout.shapes if s.layer == "met1" and s.net == "m" and s.y0 < y < s.y1
+                 and s.x1 - s.x0 > 0.5]
+        assert len(found) == 1
+        return found[0]
+    assert wire(plain).x0 > plain.centre_line
+    assert wire(spanned).x0 == pytest.approx(RULES["m1.2"] / 2)
+    assert wire(spanned).x1 == pytest.approx(wire(plain).x1)
+
+
+def test_span_of_a_track_the_net_does_not_reach_is_reported(tmp_path):
+    layout = span_layout(tmp_path, "span m 3\n")
+    assert any("span of m on track 3" in problem for problem in layout.problems)
+
+
+def test_span_that_meets_another_wire_is_reported(tmp_path):
+    path = tmp_path / "clash.stick"
+    text = SPAN_CELL.format(span="span m 3\n", track=3)
+    text = text.replace("half\ncol c:Y c:Y\n", "half\ncol c:Y@3 c:Y\ncol g:A g:A\ncol c:VGND c:VPWR\n"
+                        "col g:A g:A\ncol c:Y@3 c:Y\n")
+    path.write_text(text)
+    layout = build(parse(path), SPEC, RULES)
+    assert any("met1 short between" in problem for problem in layout.problems)

@@ -225,3 +225,18 @@ def test_twist_hop_layer(tmp_path):
         parse(write(tmp_path, "centre\ntwist Y Y_N 3 4 poly\n"))
     with pytest.raises(StickError, match="twist takes"):
         parse(write(tmp_path, "centre\ntwist Y Y_N 3 4 met2 6\n"))
+
+
+def test_span_parses_in_the_tail_only(tmp_path):
+    stick = parse(write(tmp_path, "tail\nspan Y 2\ncol c:Y@2 -\n"))
+    assert stick.spans == [("Y", 2, 6)]
+    with pytest.raises(StickError, match="tail section, found 'span'"):
+        parse(write(tmp_path, "span Y 2\ncol c:Y -\n"))
+    with pytest.raises(StickError, match="unknown net 'Q'"):
+        parse(write(tmp_path, "tail\nspan Q 2\n"))
+    with pytest.raises(StickError, match="out of range 1..6 '7'"):
+        parse(write(tmp_path, "tail\nspan Y 7\n"))
+    with pytest.raises(StickError, match="bad track 'two'"):
+        parse(write(tmp_path, "tail\nspan Y two\n"))
+    with pytest.raises(StickError, match="span takes NET TRACK"):
+        parse(write(tmp_path, "tail\nspan Y\n"))

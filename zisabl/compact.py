@@ -166,6 +166,34 @@ def place(elements, table, margins, grid, start=0.0, fixed=()):
     return positions
 
 
+def pull_right(elements, positions, first, table, grid):
+    """Move each contact that starts a strip right, up to the element after it.
+
+    Only elements from `first` on move. A contact left of a gate that sits on
+    the column grid would otherwise keep the slack as diffusion of its net.
+    Returns new positions.
+    """
+    positions = list(positions)
+    for index in range(len(elements) - 2, max(first, 1) - 1, -1):
+        element = elements[index]
+        rows = [row for row, state in element.strips.items() if state is True]
+        if not rows or element.column_grid or any(rect.layer == "poly" for rect in element.rects):
+            continue
+        if any(elements[index - 1].strips.get(row) is True for row in rows):
+            continue
+        most = math.inf
+        for later in range(index + 1, len(elements)):
+            shared = shared_rows(elements, index, later)
+            needed = least_offset(list(element.rects), elements[later], table, shared)
+            most = min(most, positions[later] - needed)
+        if math.isinf(most):
+            continue
+        most = math.floor(round(most / grid, 6)) * grid
+        if most > positions[index] + 1e-9:
+            positions[index] = round(most, 6)
+    return positions
+
+
 def shared_rows(elements, first, second):
     """Rows in which elements `first` < `second` lie in one diffusion strip."""
     rows = set()

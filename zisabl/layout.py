@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from zisabl.compact import (GATES, Element, Rect, edge_margins, least_offset, place,
-                            shared_rows, snap_up, spacing_table, violations)
+                            pull_right, shared_rows, snap_up, spacing_table, violations)
 from zisabl.geometry import GDS_LAYERS, GDS_PINS, CellLayout, Pin, Shape
 from zisabl.sticks import RAILS, Twist
 
@@ -390,7 +390,8 @@ def build(stick, spec, rules, drive=1):
     if tail:
         sequence = sequence + [entry[1] for entry in tail]
         start = max(final, default=0.0)
-        tail_x = place(sequence, table, margins, spec.grid, start, fixed=final)[len(final):]
+        placed_x = place(sequence, table, margins, spec.grid, start, fixed=final)
+        tail_x = pull_right(sequence, placed_x, len(final), table, spec.grid)[len(final):]
         final = final + tail_x
         extent = max(rect.x1 + x + margins.get(rect.layer, 0.0)
                      for (content, element), x in zip(tail, tail_x) for rect in element.rects)
@@ -416,14 +417,14 @@ def build(stick, spec, rules, drive=1):
     layout = CellLayout(name=stick.cell, width=width, height=spec.height, ports=list(stick.ports))
     layout.problems = problems
     layout.centre_line = centre_line
-    _draw(layout, placed, drawer, stick, spec)
+    _draw(layout, placed, drawer, stick, spec, margins["met1"])
     return layout
 
 
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
-def _draw(layout, placed, drawer, stick, spec):
+def _draw(layout, placed, drawer, stick, spec, edge):
     shapes = layout.shapes
     problems = layout.problems
 
@@ -433,6 +434,7 @@ def _draw(layout, placed, drawer, stick, spec):
         for net, track, x in item.anchors():
             anchors.setdefault((net, track), []).append(x)
     lone = {key for key, xs in anchors.items() if len(xs) < 2}
+    lone -= {(net, track) for net, track, _ in stick.spans}
     pad_ids = set()
     for item in placed:
         for key, rects in item.content.pads.items():
@@ -447,12 +449,20 @@ def _draw(layout, placed, drawer, stick, spec):
             layer = "licon" if moved.layer.startswith("licon") else moved.layer
             shapes.append(Shape(layer, moved.x0, moved.y0, moved.x1, moved.y1, moved.net))
 
+    # a span runs the wire on over the true half from the left edge
+    spans = {}
+    for net, track, line in stick.spans:
+        if (net, track) not in anchors:
+            problems.append(f"line {line}: span of {net} on track {track}, which it does not reach")
+            continue
+        spans[(net, track)] = edge
+
     wire = spec.track_width / 2
     for (net, track), xs in anchors.items():
         if (net, track) in lone:
             continue
         y = spec.tracks[track - 1]
-        shapes.append(Shape("met1", min(xs), y - wire, max(xs), y + wire, net))
+        shapes.append(Shape("met1", spans.get((net, track), min(xs)), y - wire, max(xs), y + wire, net))
 
     # diffusion strips per row, in x order
     for row in ("n", "p"):

@@ -95,6 +95,7 @@ class Stick:
     half: list = field(default_factory=list)
     centre: list = field(default_factory=list)
     tail: list = field(default_factory=list)
+    spans: list = field(default_factory=list)       # (net, track, line)
 
     def complement(self, net):
         return self.pairs.get(net, net)
@@ -279,6 +280,20 @@ def parse(path, tracks=6):
                 if not 1 <= value <= tracks:
                     _fail(path, number, f"track out of range 1..{tracks}", str(value))
             stick.centre.append(Twist(arguments[0], arguments[1], track_a, track_b, number, hop))
+        elif keyword == "span":
+            if section != "tail":
+                _fail(path, number, "a span belongs to the tail section, found", keyword)
+            if len(arguments) != 2:
+                _fail(path, number, "span takes NET TRACK, found", raw.strip())
+            if not stick.known(arguments[0]):
+                _fail(path, number, "unknown net", arguments[0])
+            try:
+                track = int(arguments[1])
+            except ValueError:
+                _fail(path, number, "bad track", arguments[1])
+            if not 1 <= track <= tracks:
+                _fail(path, number, f"track out of range 1..{tracks}", str(track))
+            stick.spans.append((arguments[0], track, number))
         else:
             _fail(path, number, "unknown keyword", keyword)
 
