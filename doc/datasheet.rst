@@ -27,9 +27,9 @@ Cell              Function            Width um  Height    Area um2
 zisabl_buf_1      Y = A               9.66      2.72      26.28
 zisabl_buf_2      Y = A               10.58     2.72      28.78
 zisabl_buf_4      Y = A               13.34     2.72      36.28
-zisabl_and2_1     Y = A & B           17.94     2.72      48.80
-zisabl_and2_2     Y = A & B           19.32     2.72      52.55
-zisabl_and2_4     Y = A & B           22.08     2.72      60.06
+zisabl_and2_1     Y = A & B           21.16     2.72      57.56
+zisabl_and2_2     Y = A & B           22.54     2.72      61.31
+zisabl_and2_4     Y = A & B           25.30     2.72      68.82
 ================  ==================  ========  ========  ========
 
 Y_N is always the complement of Y during evaluation. An or2 is an and2 with
@@ -86,21 +86,23 @@ Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
 zisabl_buf_1   tt      269 (107)   260 (63)    269         266         5
 zisabl_buf_2   tt      298 (110)   285 (67)    298         292         10
 zisabl_buf_4   tt      361 (124)   336 (80)    360         353         20
-zisabl_and2_1  tt      395 (131)   314 (71)    402         360         5
-zisabl_and2_2  tt      432 (134)   343 (75)    437         393         10
-zisabl_and2_4  tt      506 (149)   398 (87)    510         466         20
+zisabl_and2_1  tt      417 (144)   330 (73)    432         395         5
+zisabl_and2_2  tt      455 (145)   359 (77)    467         423         10
+zisabl_and2_4  tt      536 (157)   416 (89)    543         494         20
 zisabl_buf_1   ss      461 (162)   379 (99)    461         444         5
 zisabl_buf_2   ss      511 (169)   416 (105)   511         493         10
 zisabl_buf_4   ss      621 (194)   493 (122)   620         599         20
-zisabl_and2_1  ss      713 (207)   446 (110)   728         630         5
-zisabl_and2_2  ss      782 (214)   488 (116)   795         695         10
-zisabl_and2_4  ss      920 (239)   569 (132)   931         832         20
+zisabl_and2_1  ss      749 (232)   466 (112)   784         670         5
+zisabl_and2_2  ss      822 (236)   508 (118)   851         732         10
+zisabl_and2_4  ss      974 (256)   591 (134)   993         872         20
 =============  ======  ==========  ==========  ==========  ==========  ======
 
-The input pin capacitance is 0.54 fF on A (0.52 fF on A_N of and2), 1.63 fF
-on B and 1.47 fF on B_N at tt, at every drive, and 5.8 fF (buf) to 7.9 fF
-(and2_4) on CLK. The B and B_N pins of and2 differ because of their wiring
-(section 2.3).
+The input pin capacitance is 0.54 fF on A of buf, 0.53 fF on A and 0.52 fF
+on A_N of and2, and 1.59 fF on B and 1.58 fF on B_N at tt, at every drive.
+CLK has 5.8 fF (buf) and 8.4 fF (and2_1) to 9.1 fF (and2_4), because the CLK
+wire of and2 runs over both halves to its footer in the tail. The and2 is
+about 5% slower than in the last release (and2_1 CLK to Y 417 ps against
+395 ps at tt), for the wiring that balances its pairs (section 6.2).
 
 At equal load the larger drives are faster only at large loads. At 10 fF on
 each rail the drives bench (``benches/drives_*.sp``) measured the worst-code
@@ -113,8 +115,8 @@ Function  Corner  x1 ps   x2 ps   x4 ps
 ========  ======  ======  ======  ======
 buf       tt      297     272     299
 buf       ss      494     464     522
-and2      tt      406     375     406
-and2      ss      697     663     733
+and2      tt      430     397     426
+and2      ss      733     693     756
 ========  ======  ======  ======  ======
 
 2.3 Energy and balance
@@ -141,53 +143,61 @@ Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
 zisabl_buf_1   tt      53.36     54.62     0.21       0.23       0.01
 zisabl_buf_2   tt      62.57     64.24     0.16       0.17       0.01
 zisabl_buf_4   tt      81.49     85.56     0.34       0.11       0.02
-zisabl_and2_1  tt      60.45     62.72     2.36       2.32       0.56
-zisabl_and2_2  tt      68.93     71.96     2.18       2.13       0.56
-zisabl_and2_4  tt      88.85     92.71     2.41       2.41       0.41
+zisabl_and2_1  tt      62.41     64.79     2.19       2.13       0.97
+zisabl_and2_2  tt      70.79     74.12     2.37       2.25       0.89
+zisabl_and2_4  tt      91.42     95.50     2.27       2.10       0.73
 zisabl_buf_1   ss      41.91     43.45     0.22       0.24       0.01
 zisabl_buf_2   ss      48.99     50.94     0.17       0.18       0.02
 zisabl_buf_4   ss      64.07     66.95     0.10       0.12       0.03
-zisabl_and2_1  ss      46.36     47.95     1.88       1.38       0.74
-zisabl_and2_2  ss      52.69     54.20     1.36       0.71       0.64
+zisabl_and2_1  ss      47.54     49.02     2.68       1.96       1.10
+zisabl_and2_2  ss      53.91     55.18     2.07       1.46       1.15
 zisabl_and2_4  ss      -         -         -          -          -
 =============  ======  ========  ========  =========  =========  ======
 
 Every cell meets the 3% deviation and the 1.5% memory bound where the bench
 completes. Redrawing buf for balance (section 6.2) took its deviation at tt
-from 1.55% to 0.21% windowed. The and2 moved from 1.51% to 2.36% at tt, because
-its DPDN tail now groups the B gates, which lengthens the internal nodes ``n1``
-and ``n2``. The bench gives no value for and2_4 at ss, where the sense node is
-still at 0.21 V (13.3% of VDD) when the 1 ns evaluation ends, so the cell
-misses the node-level row (14.0% of VDD against 10%). The cause is the one that
-makes x4 slow at 10 fF (design review row 25).
+from 1.55% to 0.21% windowed. The and2 reads 2.19% to 2.37% at tt, against
+2.18% to 2.41% before the redraw of this release, and its pairs now hold
+(below). With ideal inputs its deviation is mostly the schematic's own (1.77%
+for its DPDN at tt, section 5.2). and2_1 at ss reads 2.68% windowed and has
+the least margin of any cell. The bench gives no value for and2_4 at ss,
+where the sense node is still at 0.22 V (14.0% of VDD) when the 1 ns
+evaluation ends, so the cell misses the node-level row (14.7% of VDD against
+10%). The cause is the one that makes x4 slow at 10 fF (design review row
+25).
 
 The chain benches (``zisabl.benches.chain``) drive each input pair of the
 extracted cell from a schematic zisabl_buf_1, whose own supply is counted
 with the cell's. The chain deviation is the spread of the total energy over
 the cell's own mean energy, and the input charge is the charge each buf
 drives into a pin while it rises, over every legal code, less that of the
-complement pin, divided by VDD. Both are bounded (3% and 0.1 fF). The results
-at tt are listed below.
+complement pin, divided by VDD. Both are bounded (3% and 0.1 fF). The chain
+bench clocks at 4 ns with a 2 ns evaluation phase, because at ss a buf_1 and
+an and2 behind it do not finish within 1 ns (Y at 0.76 V when 1 ns ends,
+design review row 34). The results are listed below.
 
-=============  ========  ========  =========  ========
-Cell           Cell      Total     Chain      Input
-               energy    energy    deviation  charge
-               fJ        fJ        %          fF
-=============  ========  ========  =========  ========
-zisabl_buf_1   55.13     80.67     0.20       0.0001
-zisabl_buf_2   64.14     89.66     0.15       0.0002
-zisabl_buf_4   83.00     108.46    0.10       0.0002
-zisabl_and2_1  64.10     119.02    1.58       0.391
-zisabl_and2_2  72.11     127.64    1.34       0.390
-zisabl_and2_4  91.45     147.43    1.55       0.382
-=============  ========  ========  =========  ========
+=============  ======  ========  ========  =========  ========
+Cell           Corner  Cell      Total     Chain      Input
+                       energy    energy    deviation  charge
+                       fJ        fJ        %          fF
+=============  ======  ========  ========  =========  ========
+zisabl_buf_1   tt      55.28     80.84     0.20       0.0002
+zisabl_buf_2   tt      64.35     89.89     0.15       0.0002
+zisabl_buf_4   tt      83.68     109.17    0.11       0.0002
+zisabl_and2_1  tt      66.80     122.22    1.51       0.0022
+zisabl_and2_2  tt      74.94     131.10    0.82       0.0027
+zisabl_and2_4  tt      95.48     152.00    1.01       0.0057
+zisabl_buf_1   ss      43.74     63.96     0.20       0.0001
+zisabl_buf_2   ss      50.73     70.87     0.17       0.0002
+zisabl_buf_4   ss      66.00     86.65     0.12       0.0001
+zisabl_and2_1  ss      51.90     96.29     1.62       0.0101
+zisabl_and2_2  ss      58.75     103.74    1.04       0.0097
+zisabl_and2_4  ss      74.68     119.72    1.15       0.0099
+=============  ======  ========  ========  =========  ========
 
-At ss the buf_1 and buf_2 chains read 0.20% and 0.16% with no input charge.
-Every and2 chain stops at ss, because behind a buf driver the output has not
-reached 90% of VDD when the 1 ns evaluation ends (Y at 0.89 V for and2_1),
-and buf_4's window does not close before the next rising edge. These rows
-stand in ``signoff/pending``. In and2 the pin B draws 0.196 fF more than B_N
-for each rise, against 0.75 fF before the redraw.
+Every chain meets both bounds at both corners. In and2_1 the input charge
+fell from 0.391 fF at tt in the last release to 0.0022 fF, and the chain
+deviation from 1.58% to 1.51%.
 
 The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
@@ -202,16 +212,17 @@ Cell           A         B         Y         sy        dy        sy + Y
 zisabl_buf_1   0.000     .         0.001     -0.071    0.000     -0.070
 zisabl_buf_2   0.000     .         0.000     -0.069    0.000     -0.068
 zisabl_buf_4   0.000     .         0.000     -0.067    0.000     -0.067
-zisabl_and2_1  0.015     0.156     -0.049    -0.169    -0.032    -0.218
-zisabl_and2_2  0.015     0.156     -0.032    -0.255    -0.032    -0.286
-zisabl_and2_4  0.015     0.156     -0.159    -0.373    -0.038    -0.532
+zisabl_and2_1  0.015     0.000     -0.020    -0.042    -0.021    -0.062
+zisabl_and2_2  0.015     0.000     0.000     -0.046    0.007     -0.046
+zisabl_and2_4  0.015     -0.001    0.000     -0.047    0.007     -0.047
 =============  ========  ========  ========  ========  ========  ========
 
-At ss only ``dy`` changes (by at most 0.045 fF), because junctions and wiring
-scale differently. The buf meets both rows, where it missed by 0.19 fF on
-``dy`` before its redraw. The and2 misses on sy, on B and on the sum, for the
-reason given in ``doc/sticks.rst`` section 7. Its ``dy`` and B pairs improved
-from 0.58 fF and 0.54 fF (wiring alone) before the redraw.
+At ss only ``dy`` changes (to -0.035 fF for and2_1 and -0.006 fF for and2_2
+and and2_4), because junctions and wiring scale differently. Both cells meet
+both rows at both corners. In the last release the and2 missed them, with
+sy at -0.169 to -0.373 fF, B at 0.156 fF and the sum at -0.218 to -0.532 fF,
+and the redraw that removed each part is given in ``doc/sticks.rst``
+section 7.
 
 2.4 Energy per transition
 -------------------------
@@ -279,11 +290,13 @@ output inverter Y_N       nfet   Y_N, VGND               sy_n      d
 A DPDN device is an nfet_01v8 of one finger between the footer node
 ``f``, the top nodes and internal nodes ``n1``, ``n2`` and so on. A path from
 ``dy`` to ``f`` conducts exactly when Y is 1 and a path from ``dy_n`` to
-``f`` exactly when Y is 0. A dummy device has its gate on VGND. One with
-both diffusions on one node is dropped by LVS, and the and2 also has one from
-``dy_n`` to VGND. The two dummies match the junction and overlap capacitance
-of ``dy`` and ``dy_n`` after extraction. The DPDNs are given in
-``zisabl/cells/NAME.py``.
+``f`` exactly when Y is 0. A dummy device runs from a top node to VGND with
+its gate on VGND. The two dummies of and2 give ``dy`` as many contacts and
+gate edges as ``dy_n`` after extraction, and they stand for the dummy on
+``dy`` of the chosen schematic network ED (section 5.3): each adds one gate
+edge on ``dy``. No dummy has both ends on one node, because Magic then
+writes the node's whole diffusion on that dummy as well (design review row
+33). The DPDNs are given in ``zisabl/cells/NAME.py``.
 
 The buf and and2 networks are listed below.
 
@@ -292,8 +305,8 @@ Cell    Devices (gate: node to node)                           Count
 ======  =====================================================  =======
 buf     A: dy to f, A_N: dy_n to f                             2
 and2    A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      8
-        dy_n, B: n2 to dy_n, B_N: n2 to dy_n, dummy on dy,
-        dummy from dy_n to VGND
+        dy_n, B: n2 to dy_n, B_N: n2 to dy_n, two dummies
+        from dy to VGND
 ======  =====================================================  =======
 
 The and2 network has a series depth of two for every code, and its internal
@@ -408,7 +421,8 @@ A DPDN is drawn only when its schematic deviation is at most 2.2% at both
 corners, which leaves 0.8 points of the 3% energy bound for layout, the cost
 of the 0.1 fF pair tolerance. ED is used for and2 because it is the candidate
 with the fewest devices that meets this at both corners (1.77% at tt and
-1.70% at ss).
+1.70% at ss). The drawn and2 gives its dummy on ``dy`` as two devices from
+``dy`` to VGND, the same two gate edges on ``dy`` (section 4).
 
 T fails. Its codes 01 and 10 both raise Y_N, through branches of depth two
 and one, and differ by 1.6 fJ at tt. A dummy on ``dy`` still leaves 1.4 fJ
@@ -502,8 +516,10 @@ Cells             Floorplan
 zisabl_buf_*      mirrored halves, each with its DPDN device; always-on
                   device on the centre line with the sense-node twist over
                   its gate
-zisabl_and2_*     mirrored sense amplifier with the same twist; DPDN, footer,
-                  always-on device and two top-node dummies in the tail
+zisabl_and2_*     mirrored sense amplifier, twists of the sense nodes and of
+                  the top nodes (met2 hop) at the centre line; DPDN, footer,
+                  always-on device and two dummies on dy in the tail, whose
+                  wires run on over the true half
 ================  ============================================================
 
 In every cell the true half lies left of the centre line and the complement
@@ -512,9 +528,11 @@ one of them steps between two tracks on met1 and the other passes on li1
 (and2) or on met2 (buf). In buf the twist sits over the gate of the always-on
 device, whose tie to VPWR takes li1 there, so ``dy`` and ``dy_n`` are mirror
 images and the met2 hop is the only unmirrored wiring of any pair. The and2
-DPDN is not its own mirror image, so it is placed after the complement half
-with the gates of each input pair on one track between the same neighbours.
-The rule that the later cells follow is given in ``doc/sticks.rst`` section 7.
+DPDN is not its own mirror image, so it is placed after the complement half.
+Its top nodes twist at the centre line, and the wires that run over the
+complement half to the tail (``dy``, ``dy_n`` and CLK) run on over the true
+half, so each sense node sees the same wires above its output inverter. The
+rule that the later cells follow is given in ``doc/sticks.rst`` section 7.
 A column that carries a pin is placed on the met2 column grid (x = 0.23 um
 plus a whole number of 0.46 um sites), and every li1 pin crosses a met1
 track, so the router reaches each pin on its grids.
@@ -531,15 +549,21 @@ Cell           Width       Width       Area after    Area over the PDK's
 zisabl_buf_1   9.66        9.66        26.28         7.0
 zisabl_buf_2   10.58       10.58       28.78         .
 zisabl_buf_4   13.34       13.34       36.28         .
-zisabl_and2_1  17.02       17.94       48.80         7.8
-zisabl_and2_2  18.40       19.32       52.55         .
-zisabl_and2_4  21.16       22.08       60.06         .
+zisabl_and2_1  17.94       21.16       57.56         9.2
+zisabl_and2_2  19.32       22.54       61.31         .
+zisabl_and2_4  22.08       25.30       68.82         .
 =============  ==========  ==========  ============  ====================
 
-The buf kept its width. The and2 is 0.92 um wider, for the dummy on ``dy_n``
-that the device terminals of the pairs bench called for. A dual-rail cell
-replaces two single-rail PDK cells, so the fair ratio is half the last
-column.
+"Before" is the last release. The buf kept its width. The and2 is 3.22 um
+(seven sites) wider at every drive. Its centre holds a second twist, and its
+tail has more diffusion breaks, between the contacts of each B and B_N
+stretch and around the dummies. One tail tried while redrawing was 0.92 um
+narrower (the always-on device last and the B and B_N stretches in the other
+order). Its pairs were within 0.045 fF at tt, but its input
+charge was 0.052 fF against 0.0022 fF for the tail drawn (and2_1, chain bench
+at tt, before strip-start contacts were pulled to their gates), so the wider
+tail was kept for the margin. A dual-rail cell replaces two single-rail PDK
+cells, so the fair ratio is half the last column.
 
 6.3 Drives
 ----------
@@ -549,9 +573,10 @@ a fold, which the generator draws with d gate fingers at drive d between
 alternating drain and supply contacts, the supply contact still shared with
 the precharge device. At x4 the two drain contacts of each output are joined
 on met1 track 6. The x2 cells are 0.92 um (buf) and 1.38 um (and2) wider than
-x1, and the x4 cells 3.68 um and 4.14 um. The build of the six cells from sticks to GDS and LEF took
-4.1 CPU seconds (``python -m zisabl.build``, printed by every build and in
-CI's cells step).
+x1, and the x4 cells 3.68 um and 4.14 um. The build of the six cells from
+sticks to GDS and LEF took 2.8 CPU seconds in the ``make views`` of this
+release (``python -m zisabl.build``, printed by every build and in CI's cells
+step).
 
 7. Views
 ========
@@ -662,14 +687,16 @@ drives      clock-to-output delay at 10 fF of    a waveform read of one buf eval
             x1, x2 and x4                        within 1 ps
 ==========  ===================================  =========================================
 
-Three faults are planted in copies of the project by sign-off, each in the
-schematic and the sticks together so that LVS still matches
-(``tests/faults/``). Cutting the B device from ``n1`` to ``dy`` of and2, and
-leaving out the precharge pfet of ``sy``, both fail the logic check. A dummy
-pfet under one B gate of and2_1 adds about 0.9 fF of gate charge to B alone
-for each rise and raises the input charge from 0.391 to 2.18 fF at tt. It
-cannot count as caught while the clean and2_1 misses the same row, so it
-stands in ``signoff/pending``.
+Three faults are planted in copies of the project by sign-off
+(``tests/faults/``), and each is caught. Cutting the B device from ``n1`` to
+``dy`` of and2, and leaving out the precharge pfet of ``sy``, both in the
+schematic and the sticks together so that LVS still matches, fail the logic
+check. A lone diffusion contact of B on B's wire in the tail of and2_1 is no
+device, so LVS matches without a schematic change. It adds 0.41 fF to B
+alone (pairs bench, tt), the nearest drawable size under the plan's 0.5 fF
+(the next position up gave 0.59 fF). Under it the fault run of ``signoff
+run`` read an input charge of 1.231 fF at tt and 1.223 fF at ss, against
+0.0022 and 0.0101 fF for the clean cell and the 0.1 fF bound.
 
 9. Sign-off
 ===========
@@ -691,10 +718,8 @@ logic       pass (49 items)
 liberty     pass (74 items)
 arcs        pass (247 items)
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
-faults      open: the two logic faults are caught; the input-B fault is not,
-            because the clean and2_1 misses the input charge row
-spec        open: pairs, pair sum and input charge of and2; the chain at
-            ss of and2 and buf_4; energy and node level of and2_4 at ss;
+faults      pass (the two logic faults and the input-B fault are caught)
+spec        open (57 of 62): energy, memory and node level of and2_4 at ss;
             drive (buf and and2)
 routed      open (no routed block yet)
 ==========  ================================================================

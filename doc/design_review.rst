@@ -281,8 +281,8 @@ with its item on ``signoff/pending``. Bit vectors are written with Q[0] first.
        a pair the same number of gates.
      - The schematic trials measure it (datasheet section 5.4, under
        0.001 fF for buf and and2). The input-charge row is judged on the
-       chain benches since row 28: 0.0002 fF at most for buf, 0.39 fF for
-       and2 at tt (pending).
+       chain benches since row 28: 0.0002 fF at most for buf and 0.011 fF
+       for and2, at tt and ss.
    * - 21
      - The 1% stop on a 10 ps step can end a window while the cell still
        draws 15 uA. A 10 uA tail of 100 ps on one code (1.8 fJ, 3.3% of
@@ -330,8 +330,9 @@ The first layouts showed the case in Table 4.
        complement. ``dy`` and ``dy_n`` differ in length, and both discharge
        in every evaluation through the always-on device.
      - drc, lvs and pex of ``signoff run`` on zisabl_and2_1. Amended by
-       row 27: the tail now holds both top-node dummies and ``dy`` and
-       ``dy_n`` differ by 0.032 fF, device terminals included.
+       row 27: ``dy`` and ``dy_n`` now twist at the centre line and run on
+       over the true half, and differ by 0.022 fF at most, device terminals
+       included.
 
 
 5. Found while characterising
@@ -391,7 +392,8 @@ in Table 5.
 
 The plan's review of the first extracted cells and of the change that
 followed found the cases in Table 6. The plan numbers them 17 to 22, and each
-failing case below starts with that number.
+such failing case below starts with that number. Rows 33 and 34 were found
+while redrawing and2 for them.
 
 .. list-table:: Table 6. Pair balance after extraction
    :header-rows: 1
@@ -410,12 +412,13 @@ failing case below starts with that number.
      - high
      - buf: the always-on device on the centre line, the sense-node twist
        over its gate on a met2 hop, the centre columns placed about the
-       line. and2: both top-node dummies, the gates of each input pair on one
-       track between the same neighbours. The floorplan rule is in
+       line. and2: a top-node twist on met2, spans of the tail's wires over
+       the true half, alike B and B_N stretches, dummies to VGND only, and
+       strip-start contacts next to their gates. The floorplan rule is in
        ``doc/sticks.rst`` section 7.
-     - The pairs benches of ``signoff run``: buf 0.071 fF at most (pass),
-       and2 0.17 to 0.37 fF on sy and 0.156 fF on B (pending). The chain
-       benches with buf drivers.
+     - The pairs benches of ``signoff run``: buf 0.071 fF at most, and2
+       0.047 fF at most, at both corners (pass). The chain benches with
+       buf drivers.
    * - 28
      - Plan 18. A chain bench judged on the total of the cell and its two
        drivers dilutes the bound, so 0.5 fF on B could pass at 1.9%.
@@ -423,9 +426,10 @@ failing case below starts with that number.
      - The drivers are schematic bufs. The spread of the total is divided by
        the cell's own mean energy, and each pin's charge is judged against
        its complement's.
-     - The chain benches (buf 0.20% at most, and2 1.58% at most at tt). The
-       and2_1 input-B fault moves the input charge from 0.391 to 2.18 fF,
-       pending as a catch while the clean cell misses the row.
+     - The chain benches (buf 0.20% at most, and2 1.62% at most, input
+       charge 0.011 fF at most, at tt and ss). The and2_1 input-B fault
+       (0.41 fF on B) moves the input charge above the bound, and
+       ``signoff run`` counts it as caught.
    * - 29
      - Plan 19. A DPDN split between the halves needs seven or eight nets
        across the centre line against six met1 tracks.
@@ -434,8 +438,7 @@ failing case below starts with that number.
        ``dy_n``, both internal nodes and the footer node cross with CLK and
        the sense nodes. The buf DPDN is split, and and2's stays in the
        tail. The double-height site was not needed.
-     - The drawn and signed-off buf and and2 (drc, abutment, lvs). The next
-       floorplan is pending (zisabl-plan:plan:tail_floorplan).
+     - The drawn and signed-off buf and and2 (drc, abutment, lvs, pairs).
    * - 30
      - Plan 20. 0.1 fF costs 0.32 fJ at tt, and pairs that charge in the
        same code add: sy and Y both 0.1 fF heavy pass each pair yet put
@@ -444,8 +447,7 @@ failing case below starts with that number.
      - A row on the signed sum of the differences of sy and Y for each
        output code, within 0.1 fF. The circuit share of the bound is 2.2
        points.
-     - The pairs benches' sum: buf 0.070 fF (pass), and2 0.22 to 0.53 fF
-       (pending).
+     - The pairs benches' sum: buf 0.070 fF, and2 0.062 fF (pass).
    * - 31
      - Plan 21. The pairs bench read capacitors only, so dropping the dy
        dummy left its figure unchanged.
@@ -463,6 +465,27 @@ failing case below starts with that number.
        each pair on mirrored tracks with the same neighbours, and adds no
        ground stub.
      - The pairs listing of each cell in its run folder; the chain benches.
+   * - 33
+     - A dummy with both ends on one net made Magic write the whole node's
+       diffusion on one terminal of that dummy as well as on the others,
+       so the extracted and2 carried about 1.2 fF of junction twice on
+       ``dy`` and on ``dy_n``, which slowed it at ss.
+     - medium
+     - No dummy has both ends on one net. The dummies run from ``dy`` to
+       VGND, with gates at VGND.
+     - The extracted netlists of ``signoff run`` (each terminal's AD is its
+       own contact's), the pairs benches.
+   * - 34
+     - A depth-two chain of these cells at ss, a buf_1 into an and2, has not
+       finished when a 1 ns high phase ends (Y at 0.76 V), so the chain
+       bench at the single-gate benches' 2 ns clock gave no value at ss.
+     - high
+     - The chain bench clocks at 4 ns (2 ns high) at both corners. The
+       speed itself is pending with the device set and the drive scaling
+       (rows 24 and 25), and the least clock-high width for each depth with
+       the clock-width bench.
+     - The chain benches of ``signoff run`` at tt and ss;
+       ``tests/test_bench_chain.py`` reads the clock of the deck.
 
 
 7. Outside the review

@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 17.940 BY 2.720 ;
+  SIZE 21.160 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.725 0.765 10.895 1.095 ;
+        RECT 17.625 0.765 17.795 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.245 0.765 16.415 1.095 ;
+        RECT 20.385 0.765 20.555 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.645 0.765 11.815 1.615 ;
-        RECT 13.025 0.765 13.195 1.615 ;
+        RECT 11.185 0.765 11.355 1.615 ;
+        RECT 12.565 0.765 12.735 1.615 ;
       LAYER met1 ;
-        RECT 11.585 1.415 11.875 1.645 ;
-        RECT 12.965 1.415 13.255 1.645 ;
-        RECT 11.730 1.460 13.110 1.600 ;
+        RECT 11.125 1.415 11.415 1.645 ;
+        RECT 12.505 1.415 12.795 1.645 ;
+        RECT 11.270 1.460 12.650 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 13.485 0.765 13.655 1.615 ;
         RECT 14.865 0.765 15.035 1.615 ;
       LAYER met1 ;
-        RECT 13.885 1.415 14.175 1.645 ;
+        RECT 13.425 1.415 13.715 1.645 ;
         RECT 14.805 1.415 15.095 1.645 ;
-        RECT 14.030 1.460 14.950 1.600 ;
+        RECT 13.570 1.460 14.950 1.600 ;
     END
   END B_N
   PIN CLK
@@ -57,15 +57,15 @@ MACRO zisabl_and2_1
     PORT
       LAYER li1 ;
         RECT 1.525 1.265 1.695 1.955 ;
-        RECT 6.125 1.265 6.295 1.955 ;
-        RECT 9.805 0.765 9.975 1.955 ;
-        RECT 17.165 0.765 17.335 1.955 ;
+        RECT 7.045 1.265 7.215 1.955 ;
+        RECT 18.545 0.765 18.715 1.955 ;
+        RECT 19.465 0.765 19.635 1.955 ;
       LAYER met1 ;
         RECT 1.465 1.755 1.755 1.985 ;
-        RECT 6.065 1.755 6.355 1.985 ;
-        RECT 9.745 1.755 10.035 1.985 ;
-        RECT 17.105 1.755 17.395 1.985 ;
-        RECT 1.610 1.800 17.250 1.940 ;
+        RECT 6.985 1.755 7.275 1.985 ;
+        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 19.405 1.755 19.695 1.985 ;
+        RECT 0.070 1.800 19.550 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 17.940 0.240 ;
+        RECT 0.000 -0.240 21.160 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 17.940 1.305 ;
+        RECT 0.000 0.000 21.160 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 18.130 2.910 ;
+        RECT -0.190 1.305 21.350 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 17.940 2.960 ;
+        RECT 0.000 2.480 21.160 2.960 ;
     END
   END VPWR
   PIN Y
@@ -115,7 +115,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.045 0.280 7.215 2.255 ;
+        RECT 7.965 0.280 8.135 2.255 ;
     END
   END Y_N
   OBS
@@ -125,69 +125,87 @@ MACRO zisabl_and2_1
       RECT 1.185 1.925 1.355 2.720 ;
       RECT 1.865 0.280 2.035 2.255 ;
       RECT 2.245 0.765 2.415 1.615 ;
-      RECT 2.585 0.280 2.755 0.610 ;
+      RECT 2.585 0.280 2.755 0.935 ;
       RECT 2.585 1.925 2.755 2.720 ;
-      RECT 3.470 1.105 3.640 1.615 ;
-      RECT 3.470 1.105 4.350 1.275 ;
-      RECT 5.065 0.280 5.235 0.935 ;
-      RECT 5.065 1.925 5.235 2.720 ;
-      RECT 5.405 0.765 5.575 1.615 ;
-      RECT 5.785 0.280 5.955 2.255 ;
-      RECT 6.465 0.000 6.635 0.610 ;
-      RECT 6.465 1.925 6.635 2.720 ;
-      RECT 6.705 0.765 6.875 1.275 ;
-      RECT 7.605 0.280 7.775 0.610 ;
-      RECT 7.945 0.000 8.115 1.095 ;
-      RECT 8.285 0.280 8.455 0.610 ;
-      RECT 8.845 0.280 9.015 0.935 ;
-      RECT 9.185 0.000 9.355 1.095 ;
-      RECT 9.525 0.000 9.695 0.610 ;
-      RECT 10.145 0.280 10.315 1.275 ;
-      RECT 11.065 0.280 11.235 2.295 ;
-      RECT 11.885 0.280 12.055 0.610 ;
-      RECT 12.100 1.265 12.270 2.720 ;
-      RECT 12.315 0.280 12.485 0.935 ;
-      RECT 13.265 0.280 13.435 0.610 ;
-      RECT 14.285 0.280 14.455 0.935 ;
-      RECT 15.205 0.280 15.375 2.295 ;
-      RECT 15.765 0.280 15.935 0.610 ;
-      RECT 16.585 0.280 16.755 1.275 ;
-      RECT 17.405 0.000 17.575 0.610 ;
-      RECT 0.000 -0.085 17.940 0.085 ;
-      RECT 0.000 2.635 17.940 2.805 ;
+      RECT 3.930 1.105 4.100 1.615 ;
+      RECT 3.930 1.105 4.810 1.275 ;
+      RECT 5.985 0.280 6.155 0.935 ;
+      RECT 5.985 1.925 6.155 2.720 ;
+      RECT 6.325 0.765 6.495 1.615 ;
+      RECT 6.705 0.280 6.875 2.255 ;
+      RECT 7.385 0.000 7.555 0.610 ;
+      RECT 7.385 1.925 7.555 2.720 ;
+      RECT 7.625 0.765 7.795 1.275 ;
+      RECT 8.525 0.280 8.695 0.935 ;
+      RECT 8.740 1.265 8.910 2.720 ;
+      RECT 8.955 0.280 9.125 0.610 ;
+      RECT 9.515 0.280 9.685 0.610 ;
+      RECT 9.855 0.000 10.025 1.095 ;
+      RECT 10.195 0.000 10.365 0.610 ;
+      RECT 10.805 0.280 10.975 1.275 ;
+      RECT 11.425 0.280 11.595 0.610 ;
+      RECT 12.225 0.280 12.395 0.935 ;
+      RECT 12.905 0.280 13.075 2.295 ;
+      RECT 13.825 0.280 13.995 0.935 ;
+      RECT 14.485 0.280 14.655 1.275 ;
+      RECT 15.205 0.280 15.375 0.935 ;
+      RECT 15.765 0.000 15.935 0.610 ;
+      RECT 16.105 0.000 16.275 1.095 ;
+      RECT 16.445 0.280 16.615 0.610 ;
+      RECT 17.285 0.280 17.455 1.275 ;
+      RECT 17.965 0.280 18.135 1.275 ;
+      RECT 18.785 0.000 18.955 0.610 ;
+      RECT 19.805 0.280 19.975 1.275 ;
+      RECT 20.725 0.280 20.895 2.295 ;
+      RECT 0.000 -0.085 21.160 0.085 ;
+      RECT 0.000 2.635 21.160 2.805 ;
     LAYER met1 ;
       RECT 0.885 1.075 1.175 1.305 ;
       RECT 1.805 1.075 2.095 1.305 ;
       RECT 2.185 1.415 2.475 1.645 ;
-      RECT 2.525 0.395 2.815 0.625 ;
-      RECT 3.840 1.120 3.980 1.600 ;
-      RECT 3.410 1.415 3.700 1.645 ;
-      RECT 4.120 1.075 4.410 1.305 ;
-      RECT 5.005 0.735 5.295 0.965 ;
-      RECT 5.345 1.415 5.635 1.645 ;
-      RECT 5.725 1.075 6.015 1.305 ;
+      RECT 2.525 0.735 2.815 0.965 ;
+      RECT 4.300 1.120 4.440 1.600 ;
+      RECT 3.870 1.415 4.160 1.645 ;
+      RECT 4.580 1.075 4.870 1.305 ;
+      RECT 4.695 0.440 4.835 0.920 ;
+      RECT 4.235 0.380 4.555 0.640 ;
+      RECT 4.975 0.720 5.295 0.980 ;
+      RECT 5.925 0.735 6.215 0.965 ;
+      RECT 6.265 1.415 6.555 1.645 ;
       RECT 6.645 1.075 6.935 1.305 ;
-      RECT 7.545 0.395 7.835 0.625 ;
-      RECT 8.225 0.395 8.515 0.625 ;
-      RECT 8.785 0.735 9.075 0.965 ;
-      RECT 10.085 1.075 10.375 1.305 ;
-      RECT 11.005 2.095 11.295 2.325 ;
-      RECT 11.825 0.395 12.115 0.625 ;
-      RECT 12.255 0.735 12.545 0.965 ;
-      RECT 13.205 0.395 13.495 0.625 ;
-      RECT 14.225 0.735 14.515 0.965 ;
-      RECT 15.145 2.095 15.435 2.325 ;
-      RECT 15.705 0.395 15.995 0.625 ;
-      RECT 16.525 1.075 16.815 1.305 ;
-      RECT 1.030 1.120 3.910 1.260 ;
-      RECT 2.330 1.460 3.555 1.600 ;
-      RECT 2.670 0.440 11.970 0.580 ;
-      RECT 3.910 1.460 5.490 1.600 ;
-      RECT 4.265 1.120 6.790 1.260 ;
-      RECT 5.150 0.780 14.370 0.920 ;
-      RECT 10.230 1.120 16.670 1.260 ;
-      RECT 11.150 2.140 15.290 2.280 ;
-      RECT 13.350 0.440 15.850 0.580 ;
+      RECT 7.565 1.075 7.855 1.305 ;
+      RECT 8.465 0.735 8.755 0.965 ;
+      RECT 8.895 0.395 9.185 0.625 ;
+      RECT 9.455 0.395 9.745 0.625 ;
+      RECT 10.745 1.075 11.035 1.305 ;
+      RECT 11.365 0.395 11.655 0.625 ;
+      RECT 12.165 0.735 12.455 0.965 ;
+      RECT 12.845 2.095 13.135 2.325 ;
+      RECT 13.765 0.735 14.055 0.965 ;
+      RECT 14.425 1.075 14.715 1.305 ;
+      RECT 15.145 0.735 15.435 0.965 ;
+      RECT 16.385 0.395 16.675 0.625 ;
+      RECT 17.225 1.075 17.515 1.305 ;
+      RECT 17.905 1.075 18.195 1.305 ;
+      RECT 19.745 1.075 20.035 1.305 ;
+      RECT 20.665 2.095 20.955 2.325 ;
+      RECT 1.030 1.120 4.370 1.260 ;
+      RECT 2.330 1.460 4.015 1.600 ;
+      RECT 0.070 0.780 4.765 0.920 ;
+      RECT 4.370 1.460 6.410 1.600 ;
+      RECT 4.725 1.120 7.710 1.260 ;
+      RECT 4.765 0.440 16.530 0.580 ;
+      RECT 0.070 0.440 4.395 0.580 ;
+      RECT 5.135 0.780 15.290 0.920 ;
+      RECT 10.890 1.120 17.370 1.260 ;
+      RECT 12.990 2.140 20.810 2.280 ;
+      RECT 18.050 1.120 19.890 1.260 ;
+    LAYER met2 ;
+      RECT 4.235 0.380 4.555 0.640 ;
+      RECT 4.975 0.720 5.295 0.980 ;
+      RECT 4.395 0.440 4.835 0.580 ;
+      RECT 4.695 0.440 4.835 0.920 ;
+      RECT 4.695 0.780 5.135 0.920 ;
   END
 END zisabl_and2_1
 

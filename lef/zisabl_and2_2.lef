@@ -6,7 +6,7 @@ MACRO zisabl_and2_2
   CLASS CORE ;
   FOREIGN zisabl_and2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 19.320 BY 2.720 ;
+  SIZE 22.540 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.765 12.275 1.095 ;
+        RECT 19.005 0.765 19.175 1.095 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.625 0.765 17.795 1.095 ;
+        RECT 21.765 0.765 21.935 1.095 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.025 0.765 13.195 1.615 ;
-        RECT 14.405 0.765 14.575 1.615 ;
+        RECT 12.565 0.765 12.735 1.615 ;
+        RECT 13.945 0.765 14.115 1.615 ;
       LAYER met1 ;
-        RECT 12.965 1.415 13.255 1.645 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 13.110 1.460 14.490 1.600 ;
+        RECT 12.505 1.415 12.795 1.645 ;
+        RECT 13.885 1.415 14.175 1.645 ;
+        RECT 12.650 1.460 14.030 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.325 0.765 15.495 1.615 ;
+        RECT 14.865 0.765 15.035 1.615 ;
         RECT 16.245 0.765 16.415 1.615 ;
       LAYER met1 ;
-        RECT 15.265 1.415 15.555 1.645 ;
+        RECT 14.805 1.415 15.095 1.645 ;
         RECT 16.185 1.415 16.475 1.645 ;
-        RECT 15.410 1.460 16.330 1.600 ;
+        RECT 14.950 1.460 16.330 1.600 ;
     END
   END B_N
   PIN CLK
@@ -57,15 +57,15 @@ MACRO zisabl_and2_2
     PORT
       LAYER li1 ;
         RECT 1.985 1.265 2.155 1.955 ;
-        RECT 6.585 1.265 6.755 1.955 ;
-        RECT 11.185 0.765 11.355 1.955 ;
-        RECT 18.545 0.765 18.715 1.955 ;
+        RECT 7.505 1.265 7.675 1.955 ;
+        RECT 19.925 0.765 20.095 1.955 ;
+        RECT 20.845 0.765 21.015 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
-        RECT 6.525 1.755 6.815 1.985 ;
-        RECT 11.125 1.755 11.415 1.985 ;
-        RECT 18.485 1.755 18.775 1.985 ;
-        RECT 2.070 1.800 18.630 1.940 ;
+        RECT 7.445 1.755 7.735 1.985 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 0.070 1.800 20.930 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 19.320 0.240 ;
+        RECT 0.000 -0.240 22.540 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 19.320 1.305 ;
+        RECT 0.000 0.000 22.540 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 19.510 2.910 ;
+        RECT -0.190 1.305 22.730 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 19.320 2.960 ;
+        RECT 0.000 2.480 22.540 2.960 ;
     END
   END VPWR
   PIN Y
@@ -115,7 +115,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.505 0.280 7.675 2.255 ;
+        RECT 8.425 0.280 8.595 2.255 ;
     END
   END Y_N
   OBS
@@ -128,74 +128,92 @@ MACRO zisabl_and2_2
       RECT 1.645 1.925 1.815 2.720 ;
       RECT 2.325 0.280 2.495 2.255 ;
       RECT 2.705 0.765 2.875 1.615 ;
-      RECT 3.045 0.280 3.215 0.610 ;
+      RECT 3.045 0.280 3.215 0.935 ;
       RECT 3.045 1.925 3.215 2.720 ;
-      RECT 3.930 1.105 4.100 1.615 ;
-      RECT 3.930 1.105 4.810 1.275 ;
-      RECT 5.525 0.280 5.695 0.935 ;
-      RECT 5.525 1.925 5.695 2.720 ;
-      RECT 5.865 0.765 6.035 1.615 ;
-      RECT 6.245 0.280 6.415 2.255 ;
-      RECT 6.925 0.000 7.095 0.610 ;
-      RECT 6.925 1.925 7.095 2.720 ;
-      RECT 7.165 0.765 7.335 1.275 ;
-      RECT 8.135 0.765 8.305 1.275 ;
-      RECT 8.375 0.000 8.545 0.610 ;
-      RECT 8.375 1.925 8.545 2.720 ;
-      RECT 8.935 0.280 9.105 0.610 ;
-      RECT 9.275 0.000 9.445 1.095 ;
-      RECT 9.615 0.280 9.785 0.610 ;
-      RECT 10.175 0.280 10.345 0.935 ;
-      RECT 10.515 0.000 10.685 1.095 ;
-      RECT 10.855 0.000 11.025 0.610 ;
-      RECT 11.525 0.280 11.695 1.275 ;
-      RECT 12.445 0.280 12.615 2.295 ;
-      RECT 13.265 0.280 13.435 0.610 ;
-      RECT 13.480 1.265 13.650 2.720 ;
-      RECT 13.695 0.280 13.865 0.935 ;
-      RECT 14.645 0.280 14.815 0.610 ;
-      RECT 15.665 0.280 15.835 0.935 ;
-      RECT 16.585 0.280 16.755 2.295 ;
-      RECT 17.145 0.280 17.315 0.610 ;
-      RECT 17.965 0.280 18.135 1.275 ;
-      RECT 18.785 0.000 18.955 0.610 ;
-      RECT 0.000 -0.085 19.320 0.085 ;
-      RECT 0.000 2.635 19.320 2.805 ;
+      RECT 4.390 1.105 4.560 1.615 ;
+      RECT 4.390 1.105 5.270 1.275 ;
+      RECT 6.445 0.280 6.615 0.935 ;
+      RECT 6.445 1.925 6.615 2.720 ;
+      RECT 6.785 0.765 6.955 1.615 ;
+      RECT 7.165 0.280 7.335 2.255 ;
+      RECT 7.845 0.000 8.015 0.610 ;
+      RECT 7.845 1.925 8.015 2.720 ;
+      RECT 8.085 0.765 8.255 1.275 ;
+      RECT 9.055 0.765 9.225 1.275 ;
+      RECT 9.295 0.000 9.465 0.610 ;
+      RECT 9.295 1.925 9.465 2.720 ;
+      RECT 9.855 0.280 10.025 0.935 ;
+      RECT 10.070 1.265 10.240 2.720 ;
+      RECT 10.285 0.280 10.455 0.610 ;
+      RECT 10.845 0.280 11.015 0.610 ;
+      RECT 11.185 0.000 11.355 1.095 ;
+      RECT 11.525 0.000 11.695 0.610 ;
+      RECT 12.185 0.280 12.355 1.275 ;
+      RECT 12.805 0.280 12.975 0.610 ;
+      RECT 13.605 0.280 13.775 0.935 ;
+      RECT 14.285 0.280 14.455 2.295 ;
+      RECT 15.205 0.280 15.375 0.935 ;
+      RECT 15.865 0.280 16.035 1.275 ;
+      RECT 16.585 0.280 16.755 0.935 ;
+      RECT 17.145 0.000 17.315 0.610 ;
+      RECT 17.485 0.000 17.655 1.095 ;
+      RECT 17.825 0.280 17.995 0.610 ;
+      RECT 18.665 0.280 18.835 1.275 ;
+      RECT 19.345 0.280 19.515 1.275 ;
+      RECT 20.165 0.000 20.335 0.610 ;
+      RECT 21.185 0.280 21.355 1.275 ;
+      RECT 22.105 0.280 22.275 2.295 ;
+      RECT 0.000 -0.085 22.540 0.085 ;
+      RECT 0.000 2.635 22.540 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
       RECT 2.265 1.075 2.555 1.305 ;
       RECT 2.645 1.415 2.935 1.645 ;
-      RECT 2.985 0.395 3.275 0.625 ;
-      RECT 4.300 1.120 4.440 1.600 ;
-      RECT 3.870 1.415 4.160 1.645 ;
-      RECT 4.580 1.075 4.870 1.305 ;
-      RECT 5.465 0.735 5.755 0.965 ;
-      RECT 5.805 1.415 6.095 1.645 ;
-      RECT 6.185 1.075 6.475 1.305 ;
+      RECT 2.985 0.735 3.275 0.965 ;
+      RECT 4.760 1.120 4.900 1.600 ;
+      RECT 4.330 1.415 4.620 1.645 ;
+      RECT 5.040 1.075 5.330 1.305 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 6.385 0.735 6.675 0.965 ;
+      RECT 6.725 1.415 7.015 1.645 ;
       RECT 7.105 1.075 7.395 1.305 ;
-      RECT 8.075 1.075 8.365 1.305 ;
-      RECT 8.875 0.395 9.165 0.625 ;
-      RECT 9.555 0.395 9.845 0.625 ;
-      RECT 10.115 0.735 10.405 0.965 ;
-      RECT 11.465 1.075 11.755 1.305 ;
-      RECT 12.385 2.095 12.675 2.325 ;
-      RECT 13.205 0.395 13.495 0.625 ;
-      RECT 13.635 0.735 13.925 0.965 ;
-      RECT 14.585 0.395 14.875 0.625 ;
-      RECT 15.605 0.735 15.895 0.965 ;
-      RECT 16.525 2.095 16.815 2.325 ;
-      RECT 17.085 0.395 17.375 0.625 ;
-      RECT 17.905 1.075 18.195 1.305 ;
-      RECT 0.520 1.120 4.370 1.260 ;
-      RECT 2.790 1.460 4.015 1.600 ;
-      RECT 3.130 0.440 13.350 0.580 ;
-      RECT 4.370 1.460 5.950 1.600 ;
-      RECT 4.725 1.120 8.220 1.260 ;
-      RECT 5.610 0.780 15.750 0.920 ;
-      RECT 11.610 1.120 18.050 1.260 ;
-      RECT 12.530 2.140 16.670 2.280 ;
-      RECT 14.730 0.440 17.230 0.580 ;
+      RECT 8.025 1.075 8.315 1.305 ;
+      RECT 8.995 1.075 9.285 1.305 ;
+      RECT 9.795 0.735 10.085 0.965 ;
+      RECT 10.225 0.395 10.515 0.625 ;
+      RECT 10.785 0.395 11.075 0.625 ;
+      RECT 12.125 1.075 12.415 1.305 ;
+      RECT 12.745 0.395 13.035 0.625 ;
+      RECT 13.545 0.735 13.835 0.965 ;
+      RECT 14.225 2.095 14.515 2.325 ;
+      RECT 15.145 0.735 15.435 0.965 ;
+      RECT 15.805 1.075 16.095 1.305 ;
+      RECT 16.525 0.735 16.815 0.965 ;
+      RECT 17.765 0.395 18.055 0.625 ;
+      RECT 18.605 1.075 18.895 1.305 ;
+      RECT 19.285 1.075 19.575 1.305 ;
+      RECT 21.125 1.075 21.415 1.305 ;
+      RECT 22.045 2.095 22.335 2.325 ;
+      RECT 0.520 1.120 4.830 1.260 ;
+      RECT 2.790 1.460 4.475 1.600 ;
+      RECT 0.070 0.780 5.225 0.920 ;
+      RECT 4.830 1.460 6.870 1.600 ;
+      RECT 5.185 1.120 9.140 1.260 ;
+      RECT 5.225 0.440 17.910 0.580 ;
+      RECT 0.070 0.440 4.855 0.580 ;
+      RECT 5.595 0.780 16.670 0.920 ;
+      RECT 12.270 1.120 18.750 1.260 ;
+      RECT 14.370 2.140 22.190 2.280 ;
+      RECT 19.430 1.120 21.270 1.260 ;
+    LAYER met2 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 4.855 0.440 5.295 0.580 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 5.155 0.780 5.595 0.920 ;
   END
 END zisabl_and2_2
 

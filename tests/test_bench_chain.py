@@ -13,7 +13,7 @@ from zisabl.cells import and2, buf
 from zisabl.energy import Cycle
 from zisabl.netlist import cell_spice
 from zisabl.spice import Corner, SpiceError, figures
-from zisabl.stimulus import PERIOD, WARMUP, legal_codes, rail_high, rise_time
+from zisabl.stimulus import WARMUP, legal_codes, rail_high, rise_time
 
 CASES = Path(__file__).parent / "cases"
 AND2 = CASES / "benches" / "zisabl_and2_1.spice"
@@ -129,12 +129,13 @@ def test_drawn_outside_the_simulation_fails():
 def pin_waves(inputs, order, rises):
     """Pin currents: the clock's coupling in every cycle and a rise of rises[rail] fC."""
     codes = legal_codes(inputs)
-    times = [step * 5 * PS for step in range(int(rise_time(len(order)) / (5 * PS)) + 2)]
+    end = rise_time(len(order), chain.PERIOD)
+    times = [step * 5 * PS for step in range(int(end / (5 * PS)) + 2)]
     waves = {"time": times}
     for rail, charge in rises.items():
         shapes = []
         for cycle, index in enumerate(order):
-            start = round(rise_time(cycle) / PS)
+            start = round(rise_time(cycle, chain.PERIOD) / PS)
             shapes += [(start, start + 50, -8e-6), (start + 1000, start + 1050, 8e-6)]
             if rail_high(inputs, codes[index], rail):
                 amperes = charge * FF / (200 * PS)
@@ -165,7 +166,7 @@ def test_pin_charges_count_rises_only_and_take_the_worst_pair(heavier):
 # Logic
 # ----------------------------------------------------------------------------
 def rails_waves(inputs, function, order, vdd, wrong_rail=None, wrong_cycle=None):
-    """Ideal pins and outputs, each high from 200 ps to 1100 ps after its rise."""
+    """Ideal pins and outputs, each high from 0.15 to 0.55 of a period after its rise."""
     codes = legal_codes(inputs)
     names = {chain.pin(rail): rail for rail in [*inputs, *inputs.values()]}
     waves = {"time": [0.0]} | {name: [0.0] for name in [*names, "v(y)", "v(y_n)"]}
@@ -175,11 +176,11 @@ def rails_waves(inputs, function, order, vdd, wrong_rail=None, wrong_cycle=None)
         high |= {"v(y)": function(**code), "v(y_n)": not function(**code)}
         if cycle == wrong_cycle:
             high[wrong_rail] = not high[wrong_rail]
-        for offset, on in ((0.2e-9, False), (0.3e-9, True), (1.1e-9, True), (1.2e-9, False)):
-            waves["time"].append(rise_time(cycle) + offset)
+        for share, on in ((0.1, False), (0.15, True), (0.55, True), (0.6, False)):
+            waves["time"].append(rise_time(cycle, chain.PERIOD) + share * chain.PERIOD)
             for name in high:
                 waves[name].append(vdd if on and high[name] else 0.0)
-    waves["time"].append(rise_time(len(order)) + PERIOD / 4)
+    waves["time"].append(rise_time(len(order), chain.PERIOD) + chain.PERIOD / 4)
     for name in high:
         waves[name].append(0.0)
     return waves
@@ -247,6 +248,12 @@ def test_deck_puts_a_probed_buf_before_each_pair(monkeypatch, driver):
     assert "i(vq_a) i(vq_a_n) i(vq_b) i(vq_b_n)" in text
     with pytest.raises(BenchError, match="driver port SET"):
         chain.stage_node("SET", "A", "A_N")
+
+    # a 4 ns clock, 2 ns high, and the first input rise one edge after the clock's
+    assert "vclk clk 0 pulse(0 1.8 2000p 50p 50p 1950p 4000p)" in text
+    assert chain.PERIOD == 4e-9
+    rising = re.search(r"vsource_ideal_a source_ideal_a 0 pwl\(0p 0 (\d+)p 0 ", text)
+    assert rising and int(rising.group(1)) % 4000 == 2050
 
 
 # ----------------------------------------------------------------------------

@@ -16,12 +16,12 @@ module zisabl_and2_2 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.4317, 0.3428);
-    (A +=> Y) = 0.3919;
-    (B +=> Y) = 0.3851;
-    (CLK +=> Y_N) = (0.4371, 0.3452);
-    (A_N +=> Y_N) = 0.3934;
-    (B_N +=> Y_N) = 0.3926;
+    (CLK +=> Y) = (0.4554, 0.3588);
+    (A +=> Y) = 0.4004;
+    (B +=> Y) = 0.4027;
+    (CLK +=> Y_N) = (0.4667, 0.3629);
+    (A_N +=> Y_N) = 0.4234;
+    (B_N +=> Y_N) = 0.4057;
   endspecify
 endmodule
 

@@ -16,12 +16,12 @@ module zisabl_and2_4 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.5059, 0.3981);
-    (A +=> Y) = 0.4642;
-    (B +=> Y) = 0.4597;
-    (CLK +=> Y_N) = (0.5102, 0.3995);
-    (A_N +=> Y_N) = 0.4655;
-    (B_N +=> Y_N) = 0.4662;
+    (CLK +=> Y) = (0.5356, 0.4160);
+    (A +=> Y) = 0.4795;
+    (B +=> Y) = 0.4811;
+    (CLK +=> Y_N) = (0.5433, 0.4199);
+    (A_N +=> Y_N) = 0.4943;
+    (B_N +=> Y_N) = 0.4829;
   endspecify
 endmodule
 

@@ -60,24 +60,24 @@ def rail_high(inputs, code, rail):
 # ----------------------------------------------------------------------------
 # Clock and input waveforms
 # ----------------------------------------------------------------------------
-def rise_time(cycle):
+def rise_time(cycle, period=PERIOD):
     """Start of the clock's rising edge in a cycle."""
-    return PERIOD / 2 + cycle * PERIOD
+    return period / 2 + cycle * period
 
 
-def clock_source(name, node, vdd):
-    return (f"{name} {node} 0 pulse(0 {vdd:g} {PERIOD / 2 * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-            f"{EDGE * 1e12:.0f}p {(PERIOD / 2 - EDGE) * 1e12:.0f}p {PERIOD * 1e12:.0f}p)")
+def clock_source(name, node, vdd, period=PERIOD):
+    return (f"{name} {node} 0 pulse(0 {vdd:g} {period / 2 * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+            f"{EDGE * 1e12:.0f}p {(period / 2 - EDGE) * 1e12:.0f}p {period * 1e12:.0f}p)")
 
 
-def pwl(levels, vdd):
+def pwl(levels, vdd, period=PERIOD):
     """An input rail that rises one edge after the clock in each cycle where it is high."""
     points = [(0.0, 0.0)]
     for cycle, high in enumerate(levels):
         if not high:
             continue
-        start = rise_time(cycle) + EDGE
-        stop = rise_time(cycle) + PERIOD / 2
+        start = rise_time(cycle, period) + EDGE
+        stop = rise_time(cycle, period) + period / 2
         points += [(start, 0.0), (start + EDGE, vdd), (stop, vdd), (stop + EDGE, 0.0)]
     return " ".join(f"{time * 1e12:.0f}p {level:g}" for time, level in points)
 
@@ -92,11 +92,11 @@ def driver_subckt(name):
     ]
 
 
-def driven_rail(rail, levels, vdd, driver, supply, pin):
+def driven_rail(rail, levels, vdd, driver, supply, pin, period=PERIOD):
     """An ideal source through two driver inverters and a 0 V current probe into pin."""
     name = rail.lower()
     return [
-        f"vsource_{name} source_{name} 0 pwl({pwl(levels, vdd)})",
+        f"vsource_{name} source_{name} 0 pwl({pwl(levels, vdd, period)})",
         f"xfirst_{name} source_{name} middle_{name} {supply} {driver}",
         f"xsecond_{name} middle_{name} drive_{name} {supply} {driver}",
         f"vq_{name} drive_{name} {pin} 0",

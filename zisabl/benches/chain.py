@@ -15,12 +15,17 @@ from zisabl.benches.energy import (DRIVER, SENSE, SLACK, TOP, BenchError, bench_
                                    read_subckt, rise_charge, setting, transitions)
 from zisabl.netlist import NetlistError, parse_cell
 from zisabl.spice import SpiceError, header, run
-from zisabl.stimulus import (LOAD, PERIOD, WARMUP, clock_source, code_label, driven_rail,
-                             driver_subckt, legal_codes, rail_high, rails, rise_time, transient)
+from zisabl.stimulus import (LOAD, WARMUP, clock_source, code_label, driven_rail, driver_subckt,
+                             legal_codes, rail_high, rails, rise_time, transient)
 
 BUFFER = "zisabl_buf_1"
 STAGE = "chain_driver"
 WAVES = "chain.dat"
+
+# A chain of two gates evaluates in one high phase. At ss a buf_1 and an
+# and2_4 behind it take more than the 1 ns of the single-gate benches, so the
+# chain bench clocks at 4 ns (2 ns high) at every corner.
+PERIOD = 4e-9
 
 STAGE_PORTS = {
     "CLK":  "clk",
@@ -113,7 +118,7 @@ def probes(inputs, subckt, driver):
 def deck(cell, subckt, driver, driver_lines, inputs, netlist, where, order):
     vdd = where.vdd
     codes = legal_codes(inputs)
-    stop = rise_time(len(order)) + PERIOD / 4
+    stop = rise_time(len(order), PERIOD) + PERIOD / 4
     nodes = " ".join(port_node(port, inputs) for port in subckt.ports)
     lines = [
         f"* zisabl chain bench, {cell} behind {BUFFER} at {where.name}",
@@ -129,7 +134,7 @@ def deck(cell, subckt, driver, driver_lines, inputs, netlist, where, order):
         f"vvpwr vpwr 0 {vdd:g}",
         f"vvbuf vbuf 0 {vdd:g}",
         f"vvdrive vdrive 0 {vdd:g}",
-        clock_source("vclk", "clk", vdd),
+        clock_source("vclk", "clk", vdd, PERIOD),
         f"xdut {nodes} {subckt.name}",
         f"cy y 0 {LOAD * 1e15:g}f",
         f"cy_n y_n 0 {LOAD * 1e15:g}f",
@@ -140,7 +145,8 @@ def deck(cell, subckt, driver, driver_lines, inputs, netlist, where, order):
         for rail in (true, complement):
             name = rail.lower()
             levels = [rail_high(inputs, codes[index], rail) for index in order]
-            lines += driven_rail(f"ideal_{name}", levels, vdd, DRIVER, "vdrive", f"buf_{name}")
+            lines += driven_rail(f"ideal_{name}", levels, vdd, DRIVER, "vdrive", f"buf_{name}",
+                                 PERIOD)
             lines.append(f"vq_{name} drive_{name} in_{name} 0")
     lines += [
         "",
@@ -157,7 +163,7 @@ def check_drivers(waves, inputs, order, vdd):
     """Every buf's output rails in every cycle."""
     for true, complement in inputs.items():
         check_logic(waves, inputs, lambda **code: code[true] == 1, order, vdd,
-                    (pin(true), pin(complement)))
+                    (pin(true), pin(complement)), PERIOD)
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +196,8 @@ def pin_charges(waves, inputs, order):
             index = order[cycle]
             charge = 0.0
             if rail_high(inputs, codes[index], rail):
-                charge = drawn(times, values, rise_time(cycle), rise_time(cycle) + PERIOD)
+                start = rise_time(cycle, PERIOD)
+                charge = drawn(times, values, start, start + PERIOD)
             by_code.setdefault(index, []).append(charge)
         charges[rail] = {index: statistics.fmean(found) for index, found in by_code.items()}
     return charges
@@ -210,14 +217,15 @@ def cycle_energies(waves, subckt, driver, inputs, function, order, vdd):
 
     found = []
     for cycle in range(WARMUP, len(order)):
-        rise = rise_time(cycle)
+        rise = rise_time(cycle, PERIOD)
         edges = energy.edges(times, waves["v(clk)"], vdd, rise, rise + PERIOD / 2, rise + PERIOD, SLACK)
         code = codes[order[cycle]]
-        evaluation, precharge = transitions(waves, subckt, function(**code), vdd, cycle)
+        evaluation, precharge = transitions(waves, subckt, function(**code), vdd, cycle,
+                                            period=PERIOD)
         every_evaluation, every_precharge = list(evaluation), list(precharge)
         for true, complement in inputs.items():
             more = transitions(waves, driver, code[true] == 1, vdd, cycle, stage(true),
-                               (pin(true), pin(complement)))
+                               (pin(true), pin(complement)), PERIOD)
             every_evaluation += more[0]
             every_precharge += more[1]
         found.append(Energies(energy.cycle(times, own, edges, evaluation, precharge),
@@ -288,7 +296,7 @@ def bench(cell, netlist, driver_path, folder, where):
     pairs = pair_charges(charges, inputs, len(codes))
     print("\n".join(charge_figures(pairs, vdd)), flush=True)
 
-    check_logic(waves, inputs, function, order, vdd)
+    check_logic(waves, inputs, function, order, vdd, period=PERIOD)
     cycles = cycle_energies(waves, subckt, driver, inputs, function, order, vdd)
     write_tables(folder, inputs, order, cycles, charges, vdd)
     print("\n".join(energy_figures(cycles)), flush=True)

@@ -169,15 +169,15 @@ def deck(cell, subckt, inputs, netlist, where, order):
 # ----------------------------------------------------------------------------
 # Checks and node levels
 # ----------------------------------------------------------------------------
-def end_of_evaluation(cycle):
-    return rise_time(cycle) + PERIOD / 2
+def end_of_evaluation(cycle, period=PERIOD):
+    return rise_time(cycle, period) + period / 2
 
 
-def end_of_precharge(cycle):
-    return rise_time(cycle + 1)
+def end_of_precharge(cycle, period=PERIOD):
+    return rise_time(cycle + 1, period)
 
 
-def check_logic(waves, inputs, function, order, vdd, outputs=("v(y)", "v(y_n)")):
+def check_logic(waves, inputs, function, order, vdd, outputs=("v(y)", "v(y_n)"), period=PERIOD):
     """Every cycle evaluates to its code and precharges to 00."""
     codes = legal_codes(inputs)
     times = waves["time"]
@@ -186,12 +186,12 @@ def check_logic(waves, inputs, function, order, vdd, outputs=("v(y)", "v(y_n)"))
         label = code_label(inputs, code)
         high = function(**code)
         for rail, expected in zip(outputs, (high, not high)):
-            level = sample(times, waves[rail], end_of_evaluation(cycle))
+            level = sample(times, waves[rail], end_of_evaluation(cycle, period))
             if not (level > 0.9 * vdd if expected else level < 0.1 * vdd):
                 raise BenchError(f"cycle {cycle} code {label}: {rail} = {level:.3f} V at the end "
                                  f"of evaluation")
         for rail in outputs:
-            level = sample(times, waves[rail], end_of_precharge(cycle))
+            level = sample(times, waves[rail], end_of_precharge(cycle, period))
             if level >= 0.1 * vdd:
                 raise BenchError(f"cycle {cycle} code {label}: {rail} = {level:.3f} V at the end "
                                  f"of precharge")
@@ -212,7 +212,8 @@ def node_levels(waves, nets, cycles):
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
-def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)", "v(y_n)")):
+def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)", "v(y_n)"),
+                period=PERIOD):
     """The nodes that each window must see switch in a cycle."""
     rail = outputs[0] if high else outputs[1]
     sense = SENSE[0] if high else SENSE[1]
@@ -228,7 +229,8 @@ def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)
     for net in TOP:
         values = waves[probe(net, instance)]
         precharge.append(energy.Transition(net, values, 0.0,
-                                           sample(waves["time"], values, end_of_precharge(cycle))))
+                                           sample(waves["time"], values,
+                                                  end_of_precharge(cycle, period))))
     return evaluation, precharge
 
 

@@ -3,9 +3,8 @@
 # ============================================================================
 INPUTS = {"A": "A_N", "B": "B_N"}
 
-# Equal-depth tree. Two dummies with their gates at VGND match the junction
-# and overlap capacitance of dy and dy_n after extraction: one with both ends
-# on dy (dropped by LVS) and one from dy_n to VGND.
+# Equal-depth tree. Two dummies from dy to VGND, gates at VGND, give dy
+# and dy_n the same number of contacts and gate edges after extraction.
 DPDN = [
     ("A", "f", "n1"),
     ("A_N", "f", "n2"),
@@ -13,8 +12,8 @@ DPDN = [
     ("B_N", "n1", "dy_n"),
     ("B", "n2", "dy_n"),
     ("B_N", "n2", "dy_n"),
-    ("VGND", "dy", "dy"),
-    ("VGND", "dy_n", "VGND"),
+    ("VGND", "dy", "VGND"),
+    ("VGND", "VGND", "dy"),
 ]
 
 
