@@ -96,8 +96,9 @@ signoff: all
 figures: $(VENV)/.done
 	$(PY) -m zisabl.plot --out doc/figures/energy_transitions.svg energy_buf_1 energy_and2_1
 
+# TRIAL_CELLS="xnor2 ao21" runs only those cells' trials; every deck is written
 trials: $(VENV)/.done
-	$(PY) -m zisabl.trials
+	$(PY) -m zisabl.trials $(TRIAL_CELLS)
 
 clean:
 	rm -rf $(BUILD)

@@ -235,9 +235,17 @@ def test_code_order_holds_every_triple(count):
     assert triples == set(itertools.product(range(count), repeat=3))
 
 
-def test_code_order_refuses_other_lengths():
+def test_code_order_of_eight_codes_holds_every_pair():
+    order = trials.code_order(8)
+    assert len(order) == trials.CYCLES + trials.WARMUP
+    pairs = {tuple(order[index - 1:index + 1]) for index in range(trials.WARMUP, len(order))}
+    assert pairs == set(itertools.product(range(8), repeat=2))
+
+
+@pytest.mark.parametrize("count", [1, 3, 16])
+def test_code_order_refuses_other_lengths(count):
     with pytest.raises(trials.TrialError):
-        trials.code_order(3)
+        trials.code_order(count)
 
 
 def test_integrate_ramp_with_inner_window():
@@ -277,6 +285,23 @@ def test_choose_fewest_devices_either_order():
 
 def test_choose_needs_both_corners():
     assert trials.choose(candidate("X", 6, [1.0, 1.0])[:1]) is None
+
+
+def test_choices_name_the_chosen_and_the_drawn_network():
+    found = candidate("S", 5, [2.1, 2.2]) + candidate("L", 7, [1.0, 1.0])
+    drawn = type("Cell", (), {"CANDIDATES": {}, "CHOSEN": "L"})
+    unnamed = type("Cell", (), {"CANDIDATES": {}})
+    plain = type("Cell", (), {})
+    assert trials.choices(found, [("and2", drawn)]) == [("and2", "S", "L")]
+    assert trials.choices(found, [("and2", unnamed), ("buf", plain)]) == [("and2", "S", None)]
+    assert trials.choices(candidate("X", 6, [3.0, 1.0]), [("and2", drawn)]) == [("and2", None, "L")]
+
+
+def test_cells_list_their_candidates_and_the_chosen_one():
+    modules = dict(trials.cell_modules())
+    assert list(modules)[:2] == ["buf", "and2"]
+    assert modules["and2"].CHOSEN in modules["and2"].CANDIDATES
+    assert trials.candidates("buf", modules["buf"]) == {"": ("buf DPDN", modules["buf"].DPDN)}
 
 
 def test_read_waves_rejects_garbled_and_missing(tmp_path):

@@ -157,3 +157,9 @@ def test_path_scan_finds_a_planted_path(tmp_path, folder):
 
 def test_no_committed_file_holds_a_machine_path():
     assert machine_paths(tracked_files()) == []
+
+
+def test_unknown_cell_stops_the_trials_before_any_deck(decks, capsys):
+    assert trials.main(["nocell"]) == 1
+    assert "no SABL cell nocell" in capsys.readouterr().err
+    assert not decks.exists()
