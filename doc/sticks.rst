@@ -65,8 +65,8 @@ statements are listed in the table below.
    * - ``right N P``
      - a column drawn in the complement half only, with the nets it has there
    * - ``fold N P``
-     - half only, three lines in a row: the drain, the gate and the supply
-       of a device that the drive folds into fingers (section 5)
+     - half or tail, three lines in a row: the drain, the gate and the
+       supply of a device that the drive folds into fingers (section 5)
    * - ``twist NET NET TA TB [HOP]``
      - centre only: the first net moves from track TA to TB and the second
        from TB to TA, passing the first on HOP (``li1``, the default, or
@@ -177,6 +177,25 @@ apart.
 
 Folding widens a cell by the columns it adds. A drain column carries the
 output pin and is moved to the met2 column grid like any pin column.
+
+A fold may also be written in the tail. It is then drawn once, in place,
+and is neither mirrored nor renamed. A single-rail cell has no halves, so
+it is written in the tail alone. The clock driver
+(``zisabl/cells/clkdrv.stick``) is an example, in which the first inverter
+is two plain columns and the output inverter is a fold that shares its
+supply contact with the first inverter:
+
+.. code-block:: text
+
+   tail
+   col    c:mid@3        c:mid          # first stage: drain, gate
+   col    g:A@2          g:A
+   fold   c:VGND         c:VPWR         # output stage: supply, gate, drain
+   fold   g:mid@3        g:mid
+   fold   c:Y            c:Y@6
+
+Every finger of the output stage keeps the gate's track 3, so the gates
+are joined to the first stage's drain on met1 at every drive.
 
 6. Example
 ==========
@@ -296,7 +315,7 @@ The errors are a missing file, an unknown keyword, a malformed item, a net
 that is not declared, a track outside 1 to 6, a rail contact in the wrong
 row, a twist outside the centre, a span outside the tail and a one-sided
 column in the centre or the tail. A fold is malformed when it ends before its three ``fold`` lines
-(a fourth line starts the next fold), lies outside the half, is not a
+(a fourth line starts the next fold), lies in the centre, is not a
 contact, a gate and a contact in each row it uses, uses a row in only some
 of its lines, has no device, or has not one supply end and one drain end
 (an end that mixes a rail and another net is neither). A drive of 2 or 4

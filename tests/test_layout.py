@@ -256,3 +256,32 @@ def test_span_that_meets_another_wire_is_reported(tmp_path):
     path.write_text(text)
     layout = build(parse(path), SPEC, RULES)
     assert any("met1 short between" in problem for problem in layout.problems)
+
+
+# ---------------------------------------------------------------------------
+# Folds in the tail
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_tail_fold_is_drawn_once_with_a_finger_per_drive(drive):
+    layout = build(parse(ROOT / "tests" / "cases" / "stick_tail_fold.stick"), SPEC, RULES, drive)
+    assert layout.problems == []
+    gates = {round(s.x0, 3) for s in layout.on("poly") if s.net == "s" and s.y1 - s.y0 > 1.0}
+    assert len(gates) == drive
+    inputs = {round(s.x0, 3) for s in layout.on("poly") if s.net == "A" and s.y1 - s.y0 > 1.0}
+    assert len(inputs) == 1
+    assert max(gates) < layout.width and min(gates) > max(inputs)
+    contacts = [s for s in layout.shapes if s.layer == "licon" and s.net == "Y"
+                and s.y0 < SPEC.n.contact_y < s.y1]
+    assert len(contacts) == (drive + 1) // 2
+    track = SPEC.tracks[6 - 1]
+    wires = [s for s in layout.shapes if s.layer == "met1" and s.net == "Y"
+             and s.y0 < track < s.y1 and s.y1 - s.y0 < 0.2]
+    assert len(wires) == (1 if drive == 4 else 0)
+    if wires:
+        assert all(wires[0].x0 - 1e-6 <= (c.x0 + c.x1) / 2 <= wires[0].x1 + 1e-6 for c in contacts)
+
+
+def test_tail_fold_widens_the_cell():
+    path = ROOT / "tests" / "cases" / "stick_tail_fold.stick"
+    widths = [build(parse(path), SPEC, RULES, drive).width for drive in (1, 2, 4)]
+    assert widths[0] < widths[1] < widths[2]

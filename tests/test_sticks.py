@@ -191,8 +191,8 @@ def test_short_fold_names_file_line_and_token():
 @pytest.mark.parametrize("body, pattern", [
     ("fold c:Y c:Y\n", r":5: a fold takes three lines, .* after 1 at 'fold c:Y c:Y'"),
     ("fold c:Y c:Y\nfold g:A g:A\nfold c:VGND c:VPWR\nfold c:Y c:Y\ncol - -\n", r":8: .* after 1 at"),
-    ("centre\nfold c:Y c:Y\n", r":6: a fold belongs to the half, not the centre, found 'fold'"),
-    ("tail\nfold c:Y c:Y\n", r":6: a fold belongs to the half, not the tail"),
+    ("centre\nfold c:Y c:Y\n", r":6: a fold belongs to the half or the tail, not the centre, found 'fold'"),
+    ("tail\nfold c:Y c:Y\n", r":6: a fold takes three lines, .* after 1 at 'fold c:Y c:Y'"),
     ("fold c:Y c:Y\nfold c:A g:A\nfold c:VGND c:VPWR\n", r":6: a fold is a contact, a gate .* 'c:A'"),
     ("fold g:Y c:Y\nfold g:A g:A\nfold c:VGND c:VPWR\n", r":5: a fold is a contact, a gate .* 'g:Y'"),
     ("fold c:Y c:Y\nfold g:A -\nfold c:VGND c:VPWR\n", r":6: a fold row is empty .* '-'"),
@@ -240,3 +240,60 @@ def test_span_parses_in_the_tail_only(tmp_path):
         parse(write(tmp_path, "tail\nspan Y two\n"))
     with pytest.raises(StickError, match="span takes NET TRACK"):
         parse(write(tmp_path, "tail\nspan Y\n"))
+
+
+# ============================================================================
+# Folds in the tail
+# ============================================================================
+
+def tail_case():
+    return parse(CASES / "stick_tail_fold.stick")
+
+
+def tail_nets(stick):
+    def text(item):
+        return "-" if item is None else f"{item.kind}:{item.net}"
+    return [(text(column.n), text(column.p)) for column in stick.tail]
+
+
+FIRST = [("c:s", "c:s"), GATE]
+TAIL_GATE = ("g:s", "g:s")
+
+
+def test_tail_fold_parses_as_one_element():
+    stick = tail_case()
+    assert stick.half == [] and stick.centre == []
+    assert len(stick.tail) == 3 and stick.tail[2] is stick.folds[0]
+    assert stick.folds[0].supply_first and stick.folds[0].drain.p == Item("c", "Y", (6,))
+
+
+@pytest.mark.parametrize("drive, fold", [
+    (1, [SUPPLY, TAIL_GATE, DRAIN]),
+    (2, [SUPPLY, TAIL_GATE, DRAIN, TAIL_GATE, SUPPLY]),
+    (4, [SUPPLY, TAIL_GATE, DRAIN, TAIL_GATE, SUPPLY, TAIL_GATE, DRAIN, TAIL_GATE, SUPPLY]),
+])
+def test_tail_fold_at_each_drive(drive, fold):
+    stick = tail_case().at_drive(drive)
+    assert tail_nets(stick) == FIRST + fold
+    assert stick.half == [] and all(column.side == "both" for column in stick.tail)
+
+
+def test_tail_fold_keeps_its_drain_track_from_two_drains():
+    for drive, tracks in ((1, [()]), (2, [()]), (4, [(6,), (6,)])):
+        drains = [column.p.tracks for column in tail_case().at_drive(drive).tail
+                  if column.p and column.p.net == "Y"]
+        assert drains == tracks
+
+
+def test_tail_fold_at_four_without_a_drain_track_fails(tmp_path):
+    path = write(tmp_path, "tail\nfold c:VGND c:VPWR\nfold g:A g:A\nfold c:Y c:Y\n")
+    assert len(parse(path).at_drive(2).tail) == 5
+    with pytest.raises(StickError, match=r":8: at drive 4 a fold has 2 drains, .* no track"):
+        parse(path).at_drive(4)
+
+
+def test_half_and_tail_folds_unfold_together(tmp_path):
+    body = ("fold c:Y c:Y@6\nfold g:A g:A\nfold c:VGND c:VPWR\ncol - -\n"
+            "tail\nfold c:VGND c:VPWR\nfold g:s g:s\nfold c:Y c:Y@6\n")
+    stick = parse(write(tmp_path, body)).at_drive(2)
+    assert len(stick.half) == 6 and len(stick.tail) == 5

@@ -105,7 +105,7 @@ class Stick:
 
     @property
     def folds(self):
-        return [element for element in self.half if isinstance(element, Fold)]
+        return [element for element in self.half + self.tail if isinstance(element, Fold)]
 
     def at_drive(self, drive):
         """The stick with every fold drawn at a drive: plain columns only."""
@@ -120,10 +120,13 @@ class Stick:
                 raise StickError(f"{self.path}:{drain.line}: at drive {drive} a fold has "
                                  f"{fold.drains(drive)} drains, and its drain has no track to join "
                                  f"them, found '{items[0].kind}:{items[0].net}'")
-        half = []
-        for element in self.half:
-            half += element.at(drive) if isinstance(element, Fold) else [element]
-        return replace(self, half=half)
+        def unfolded(section):
+            columns = []
+            for element in section:
+                columns += element.at(drive) if isinstance(element, Fold) else [element]
+            return columns
+
+        return replace(self, half=unfolded(self.half), tail=unfolded(self.tail))
 
 
 def _fail(path, number, message, token):
@@ -251,15 +254,16 @@ def parse(path, tracks=6):
             else:
                 getattr(stick, section).append(Column(n_item, p_item, side, number))
         elif keyword == "fold":
-            if section != "half":
-                _fail(path, number, f"a fold belongs to the half, not the {section}, found", keyword)
+            if section == "centre":
+                _fail(path, number, "a fold belongs to the half or the tail, not the centre, found",
+                      keyword)
             if len(arguments) != 2:
                 _fail(path, number, "a column has an n item and a p item, found", raw.strip())
             n_item = _item(path, number, arguments[0], stick, "n", tracks)
             p_item = _item(path, number, arguments[1], stick, "p", tracks)
             folding.append((number, " ".join(words), n_item, p_item, tuple(arguments)))
             if len(folding) == 3:
-                stick.half.append(_fold(path, folding))
+                getattr(stick, section).append(_fold(path, folding))
                 folding = []
         elif keyword == "twist":
             if section != "centre":
