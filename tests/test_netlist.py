@@ -206,10 +206,11 @@ def test_cli_writes_each_cell(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("zisabl_nokit_1", "no SABL cell 'nokit'"),
+    ("zisabl_nokit_1", "no SABL or single-rail cell 'nokit'"),
     ("and2", "not a cell name"),
     ("zisabl_and2_3", "drive 3 is not one of 1, 2, 4"),
-    ("zisabl_sabl_1", "no SABL cell 'sabl'"),
+    ("zisabl_clkdrv_3", "drive 3 is not one of 1, 2, 4"),
+    ("zisabl_sabl_1", "no SABL or single-rail cell 'sabl'"),
 ])
 def test_cli_unknown_cell_fails(tmp_path, capsys, name, message):
     assert main(["--out", str(tmp_path), "zisabl_buf_1", name]) == 2
@@ -221,6 +222,14 @@ def test_cli_unknown_cell_fails(tmp_path, capsys, name, message):
 def test_parse_cell_rejects_garbled_name():
     with pytest.raises(NetlistError):
         parse_cell("zisabl_And2_1")
+
+
+def test_parse_cell_takes_a_single_rail_cell_only_when_asked():
+    with pytest.raises(NetlistError, match="no SABL cell 'clkdrv'"):
+        parse_cell("zisabl_clkdrv_1")
+    source, drive = parse_cell("zisabl_clkdrv_4", single_rail=True)
+    assert source.PORTS[0] == "A" and drive == 4
+    assert parse_cell("zisabl_buf_2", single_rail=True)[0] is buf
 
 
 # ============================================================================

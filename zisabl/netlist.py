@@ -1,5 +1,5 @@
 # ============================================================================
-# zisabl/netlist.py   schematic netlist writer for SABL cells
+# zisabl/netlist.py   schematic netlist writer for zisabl cells
 # ============================================================================
 import argparse
 import importlib
@@ -28,48 +28,64 @@ def cell_source(function):
         return None
 
 
-def parse_cell(name):
+def is_sabl(source):
+    return all(hasattr(source, key) for key in ("INPUTS", "DPDN"))
+
+
+def is_single_rail(source):
+    return all(hasattr(source, key) for key in ("PORTS", "cell_module", "function"))
+
+
+def parse_cell(name, single_rail=False):
+    """The cells module and drive of a cell name, an SABL cell unless single_rail."""
     match = CELL_NAME.fullmatch(name)
     if not match:
         raise NetlistError(f"{name}: not a cell name of the form zisabl_FUNCTION_DRIVE")
     function, drive = match.group(1), int(match.group(2))
     source = cell_source(function)
-    if source is None or not all(hasattr(source, key) for key in ("INPUTS", "DPDN")):
-        raise NetlistError(f"{name}: no SABL cell '{function}' in zisabl/cells")
+    if source is None or not (is_sabl(source) or single_rail and is_single_rail(source)):
+        kinds = "SABL or single-rail" if single_rail else "SABL"
+        raise NetlistError(f"{name}: no {kinds} cell '{function}' in zisabl/cells")
     if drive not in DRIVES:
         raise NetlistError(f"{name}: drive {drive} is not one of {', '.join(map(str, DRIVES))}")
     return source, drive
 
 
-def spice(name, inputs, dpdn, drive):
-    module = cell_module(name, inputs, dpdn, drive)
+def module_spice(module):
     text = io.StringIO()
     h.netlist(module, text, fmt="spice")
     return text.getvalue()
 
 
+def spice(name, inputs, dpdn, drive):
+    return module_spice(cell_module(name, inputs, dpdn, drive))
+
+
 def cell_spice(name):
-    source, drive = parse_cell(name)
-    return spice(name, source.INPUTS, source.DPDN, drive)
+    source, drive = parse_cell(name, single_rail=True)
+    if is_sabl(source):
+        return spice(name, source.INPUTS, source.DPDN, drive)
+    return module_spice(source.cell_module(name, drive))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zisabl.netlist",
-                                     description="Write schematic netlists of SABL cells.")
+                                     description="Write schematic netlists of zisabl cells.")
     parser.add_argument("--out", required=True, type=Path, help="output folder")
     parser.add_argument("cells", nargs="+", help="cell names such as zisabl_and2_1")
     args = parser.parse_args(argv)
 
     try:
-        sources = {name: parse_cell(name) for name in args.cells}
+        for name in args.cells:
+            parse_cell(name, single_rail=True)
     except NetlistError as error:
         print(f"zisabl.netlist: error: {error}", file=sys.stderr)
         return 2
 
     args.out.mkdir(parents=True, exist_ok=True)
-    for name, (source, drive) in sources.items():
+    for name in args.cells:
         path = args.out / f"{name}.spice"
-        path.write_text(spice(name, source.INPUTS, source.DPDN, drive))
+        path.write_text(cell_spice(name))
         print(f"wrote {path}")
     return 0
 
