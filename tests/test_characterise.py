@@ -4,7 +4,7 @@
 import pytest
 
 from zisabl import characterise as ch
-from zisabl.cells import and2, buf
+from zisabl.cells import and2, buf, clkdrv
 from zisabl.characterise import CharacteriseError
 from zisabl.netlist import cell_spice
 from zisabl.spice import Corner, figures, header, run
@@ -376,3 +376,141 @@ def test_clock_run_inputs_return_to_00_after_the_clock_falls():
 
     # the clock's energy and charge are counted before the inputs move
     assert entry.marks["end"] == pytest.approx(entry.sources["A"][1][0])
+
+
+# ----------------------------------------------------------------------------
+# Single-rail cells
+# ----------------------------------------------------------------------------
+PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+BUFFER = ch.SinglePins("A", "Y", "positive_unate")
+
+
+def test_single_rail_pins_and_sense():
+    assert ch.single_rail_pins(clkdrv.PORTS, clkdrv.function) == BUFFER
+    inverter = ch.single_rail_pins(PORTS, lambda A: not A)
+    assert inverter.sense == "negative_unate" and inverter.function == "!A"
+    assert inverter.output_level(1) == 0 and BUFFER.output_level(1) == 1
+
+
+@pytest.mark.parametrize("ports, function, message", [
+    (PORTS, lambda A, B: A and B, "one input and one output, found inputs A B"),
+    (("A", "VGND", "VNB", "VPB", "VPWR"), lambda A: A, "outputs none"),
+    (PORTS + ("Z",), lambda A: A, "outputs Y Z"),
+    (PORTS, lambda A: True, "Y does not follow input A"),
+])
+def test_single_rail_pins_refuse_other_cells(ports, function, message):
+    with pytest.raises(CharacteriseError, match=message):
+        ch.single_rail_pins(ports, function)
+
+
+def test_single_plan_has_one_run_per_grid_point():
+    plan = ch.SinglePlan(BUFFER, 2, VDD)
+    assert len(plan.runs) == len(ch.SLEWS) * len(ch.LOADS)
+    assert plan.loads == [load * 2 for load in ch.LOADS]
+    entry = plan.runs[-1]
+    assert entry.loads == {"Y": pytest.approx(plan.loads[-1] * 1e-12)}
+    points = entry.sources["A"]
+    assert points[2][0] - points[1][0] == pytest.approx(ch.ramp(ch.SLEWS[-1]))
+    assert points[3][0] == pytest.approx(entry.marks["fall"])
+
+
+def edge_waves(rise_delay, fall_delay, falling_output=False, supply_current=-1e-3):
+    """A 50 ps input pulse from 0.5 to 2.5 ns and a 100 ps output ramp after it."""
+    times = [index * 1e-12 for index in range(4001)]
+    entry = ch.Run("edge", (0, 0), {}, {"Y": 5e-15}, 50e-12, 4e-9,
+                   {"rise": 0.5e-9, "fall": 2.5e-9, "end": 4e-9})
+
+    def pulse(time, start, stop, width):
+        if time < start:
+            return 0.0
+        if time < start + width:
+            return VDD * (time - start) / width
+        if time < stop:
+            return VDD
+        return VDD * max(0.0, 1 - (time - stop) / width)
+
+    first, second = (fall_delay, rise_delay) if falling_output else (rise_delay, fall_delay)
+    output = [pulse(time, 0.5e-9 + first, 2.5e-9 + second, 100e-12) for time in times]
+    if falling_output:
+        output = [VDD - value for value in output]
+    waves = {"time": times,
+             "v(a)": [pulse(time, 0.5e-9, 2.5e-9, 50e-12) for time in times],
+             "v(y)": output,
+             "i(va)": [0.0] * len(times),
+             "i(vvpwr)": [supply_current] * len(times),
+             "i(vvpb)": [0.0] * len(times)}
+    return entry, waves
+
+
+@pytest.mark.parametrize("rise, fall", [(150e-12, 90e-12), (90e-12, 150e-12)])
+def test_edge_run_keeps_rise_and_fall_apart(rise, fall):
+    entry, waves = edge_waves(rise, fall)
+    figures = ch.measure_edge(entry, waves, VDD, BUFFER, 0.0, 0.0)
+    # 50 % points: half of the 100 ps output ramp after, half of the 50 ps input ramp before
+    assert figures["rise"] == pytest.approx((rise + 25e-12) * 1e9, abs=1e-6)
+    assert figures["fall"] == pytest.approx((fall + 25e-12) * 1e9, abs=1e-6)
+    assert figures["rise_slew"] == pytest.approx(0.060, abs=1e-6)
+
+    # an inverter takes its rise from the falling input
+    entry, waves = edge_waves(rise, fall, falling_output=True)
+    inverter = ch.SinglePins("A", "Y", "negative_unate")
+    figures = ch.measure_edge(entry, waves, VDD, inverter, 0.0, 0.0)
+    assert figures["rise"] == pytest.approx((rise + 25e-12) * 1e9, abs=1e-6)
+    assert figures["fall"] == pytest.approx((fall + 25e-12) * 1e9, abs=1e-6)
+
+
+def test_edge_run_energy_less_leakage_and_load():
+    entry, waves = edge_waves(150e-12, 90e-12)
+    figures = ch.measure_edge(entry, waves, VDD, BUFFER, 0.0, 0.0)
+    assert figures["rise_energy"] == pytest.approx(VDD * 1e-3 * 2.5e-9 * 1e12 - 5e-15 * VDD ** 2 * 1e12)
+    assert figures["fall_energy"] == pytest.approx(VDD * 1e-3 * 1.5e-9 * 1e12)
+    figures = ch.measure_edge(entry, waves, VDD, BUFFER, VDD * 1e-3, VDD * 1e-3)
+    assert figures["rise_energy"] == pytest.approx(-5e-15 * VDD ** 2 * 1e12)
+    assert figures["fall_energy"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_run_without_an_output_edge_fails():
+    entry, waves = edge_waves(150e-12, 90e-12)
+    waves["v(y)"] = [0.0] * len(waves["time"])
+    with pytest.raises(CharacteriseError, match="no rise"):
+        ch.measure_edge(entry, waves, VDD, BUFFER, 0.0, 0.0)
+
+
+def test_single_rail_leakage_lines():
+    text = "leak0 = 9.1e-12\nlevel0_y = 2.0e-07\nleak1 = 9.2e-12\nlevel1_y = 1.8\n"
+    assert ch.parse_leakage(text, 2, outputs=("Y",)) == [(9.1e-12, 2.0e-07), (9.2e-12, 1.8)]
+    with pytest.raises(CharacteriseError, match="no level printed for state 1"):
+        ch.parse_leakage(text.replace("level1_y = 1.8\n", ""), 2, outputs=("Y",))
+
+
+def test_single_deck_refuses_other_ports(tmp_path):
+    plan = ch.SinglePlan(BUFFER, 1, VDD, slews=[0.1], loads=[0.005])
+    netlist = tmp_path / "zisabl_clkdrv_1.spice"
+    netlist.write_text(".subckt zisabl_clkdrv_1 A CLK VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(CharacteriseError, match="are not"):
+        ch.single_deck("zisabl_clkdrv_1", netlist, TT, BUFFER, plan)
+    netlist.write_text(".subckt zisabl_clkdrv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    lines = ch.single_deck("zisabl_clkdrv_1", netlist, TT, BUFFER, plan).splitlines()
+    assert lines.count("op") == 2 and sum(line.startswith("tran ") for line in lines) == 1
+
+
+def test_single_rail_cell_in_liberty(tmp_path):
+    plan = ch.SinglePlan(BUFFER, 1, VDD, slews=[0.1, 0.25], loads=[0.005, 0.015])
+    measured = {}
+    for slew in range(2):
+        for load in range(2):
+            measured[(slew, load)] = {"rise": 0.1 + slew + load, "rise_slew": 0.2, "fall": 0.05,
+                                      "fall_slew": 0.1, "rise_energy": 0.004, "fall_energy": 0.009,
+                                      "rise_c": 0.0019 + 0.0001 * load, "fall_c": 0.0018}
+    cell = ch.assemble_single("zisabl_clkdrv_1", BUFFER, 6.256, plan, measured, {"!A": 0.009, "A": 0.01})
+    pin, = cell.inputs
+    assert (pin.rise_capacitance, pin.fall_capacitance, pin.clock) == (0.002, 0.0018, False)
+    assert pin.rise_energy is None
+    output, = cell.outputs
+    arc, = output.arcs
+    assert output.function == "A" and arc.related == "A" and arc.sense == "positive_unate"
+    assert arc.cell_rise.values == [[0.1, 1.1], [1.1, 2.1]]
+    text = ch.liberty_text("zisabl_tt_025C_1v80", TT, [cell], [0.1, 0.25], [0.005, 0.015], ["test"])
+    assert 'function : "A";' in text and "timing_sense : positive_unate;" in text
+    with pytest.raises(CharacteriseError, match="no run"):
+        ch.assemble_single("zisabl_clkdrv_1", BUFFER, 6.256, plan, {}, {})

@@ -1,7 +1,8 @@
 # ============================================================================
-# zisabl/characterise.py   NLDM characterisation of extracted SABL cells
+# zisabl/characterise.py   NLDM characterisation of extracted zisabl cells
 # ============================================================================
 import argparse
+import inspect
 import itertools
 import os
 import re
@@ -15,7 +16,7 @@ from pathlib import Path
 from zisabl import ROOT
 from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
                             Table, liberty_text)
-from zisabl.netlist import NetlistError, parse_cell
+from zisabl.netlist import NetlistError, is_sabl, parse_cell
 from zisabl.spice import SpiceError, corners, header, read_waves, run
 
 # ----------------------------------------------------------------------------
@@ -377,10 +378,10 @@ def deck(cell, netlist, corner, logic, plan, states):
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-LEAK_LINE = re.compile(r"^\s*(leak|level)(\d+)(_y|_y_n)?\s*=\s*(\S+)\s*$")
+LEAK_LINE = re.compile(r"^\s*(leak|level)(\d+)(_[a-z][a-z_]*)?\s*=\s*(\S+)\s*$")
 
 
-def parse_leakage(text, count):
+def parse_leakage(text, count, outputs=OUTPUTS):
     """Leakage (W) and output levels (V) of each state, as printed by the leakage deck."""
     found = {}
     for line in text.splitlines():
@@ -396,17 +397,17 @@ def parse_leakage(text, count):
             raise CharacteriseError(f"unreadable leakage line '{line.strip()}'") from None
     results = []
     for index in range(count):
-        keys = [("leak", index, None), ("level", index, "_y"), ("level", index, "_y_n")]
+        keys = [("leak", index, None)] + [("level", index, f"_{output.lower()}") for output in outputs]
         missing = [key for key in keys if key not in found]
         if missing:
             raise CharacteriseError(f"no {missing[0][0]} printed for state {index}")
-        results.append((found[keys[0]], found[keys[1]], found[keys[2]]))
+        results.append(tuple(found[key] for key in keys))
     return results
 
 
-def check_state(name, levels, vdd, expected):
-    """Both outputs within 10 % of the rails that the state should give."""
-    for output, level in zip(OUTPUTS, levels):
+def check_state(name, levels, vdd, expected, outputs=OUTPUTS):
+    """Every output within 10 % of the rail that the state should give."""
+    for output, level in zip(outputs, levels):
         target = vdd if output in expected else 0.0
         if abs(level - target) > 0.1 * vdd:
             raise CharacteriseError(f"state {name}: {output} settled at {level:.3f} V, not {target:g} V")
@@ -575,18 +576,24 @@ def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
     started = time.process_time()
     children = os.times()
     try:
-        source, drive = parse_cell(cell)
+        source, drive = parse_cell(cell, single_rail=True)
     except NetlistError as error:
         raise CharacteriseError(str(error)) from None
-    logic = cell_logic(source.INPUTS, source.function)
     netlist = Path(netlist_folder) / f"{cell}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
     folder = Path(work_folder) / cell / corner.name
 
-    plan = Plan(logic, drive, corner.vdd)
-    leakage, measured = run_plan(cell, netlist, corner, logic, plan, folder)
-    cell_data = assemble(cell, logic, cell_area(cell, lef_folder), plan, measured, leakage)
+    if is_sabl(source):
+        logic = cell_logic(source.INPUTS, source.function)
+        plan = Plan(logic, drive, corner.vdd)
+        leakage, measured = run_plan(cell, netlist, corner, logic, plan, folder)
+        cell_data = assemble(cell, logic, cell_area(cell, lef_folder), plan, measured, leakage)
+    else:
+        pins = single_rail_pins(source.PORTS, source.function)
+        plan = SinglePlan(pins, drive, corner.vdd)
+        leakage, measured = run_single(cell, netlist, corner, pins, plan, folder)
+        cell_data = assemble_single(cell, pins, cell_area(cell, lef_folder), plan, measured, leakage)
 
     usage = os.times()
     cpu = (time.process_time() - started + usage.children_user - children.children_user
@@ -664,6 +671,195 @@ def middle_figures(cell):
     for pin in cell.inputs:
         figures[f"{pin.name} capacitance"] = pin.capacitance
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Single-rail cells
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class SinglePins:
+    """The input, the output and the unateness of a one-input static cell."""
+    input: str
+    output: str
+    sense: str                          # positive_unate or negative_unate
+
+    def output_level(self, input_level):
+        return input_level if self.sense == "positive_unate" else 1 - input_level
+
+    @property
+    def function(self):
+        return self.input if self.sense == "positive_unate" else f"!{self.input}"
+
+
+def single_rail_pins(ports, function):
+    inputs = list(inspect.signature(function).parameters)
+    outputs = [port for port in ports if port not in SUPPLY_PINS and port not in inputs]
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise CharacteriseError(f"a single-rail cell needs one input and one output, found inputs "
+                                f"{' '.join(inputs) or 'none'} and outputs {' '.join(outputs) or 'none'}")
+    levels = [bool(function(**{inputs[0]: level})) for level in (0, 1)]
+    if levels == [False, True]:
+        sense = "positive_unate"
+    elif levels == [True, False]:
+        sense = "negative_unate"
+    else:
+        raise CharacteriseError(f"output {outputs[0]} does not follow input {inputs[0]}")
+    return SinglePins(inputs[0], outputs[0], sense)
+
+
+class SinglePlan:
+    """One transient per slew and load: the input rises, settles and falls back."""
+
+    def __init__(self, pins, drive, vdd, slews=SLEWS, loads=LOADS):
+        self.pins = pins
+        self.vdd = vdd
+        self.slews = list(slews)
+        self.loads = [load * drive for load in loads]
+        self.runs = []
+        for slew_index, slew in enumerate(self.slews):
+            width = ramp(slew)
+            back = START + width + SETTLE
+            stop = back + width + SETTLE
+            for load_index, load in enumerate(self.loads):
+                sources = {pins.input: step_source(START, width, True, vdd, back=back)}
+                self.runs.append(Run("edge", (slew_index, load_index), sources,
+                                     {pins.output: load * 1e-12}, width, stop,
+                                     {"rise": START, "fall": back, "end": stop}))
+
+
+def single_vectors(pins):
+    names = [f"v({pins.input.lower()})", f"v({pins.output.lower()})"]
+    return names + [f"i(v{pin.lower()})" for pin in (pins.input,) + SUPPLY_PINS]
+
+
+def single_deck(cell, netlist, corner, pins, plan):
+    """Operating points of both input levels, then every transient of the plan."""
+    ports = subckt_ports(netlist, cell)
+    expected = {pins.input, pins.output} | set(SUPPLY_PINS)
+    if set(ports) != expected:
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
+    source, output = f"v{pins.input.lower()}", pins.output.lower()
+
+    lines = [f"* {cell} characterisation at {corner.name}", header(corner).rstrip(),
+             f".include \"{Path(netlist).resolve()}\"",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}"]
+    for pin in SUPPLY_PINS:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {SUPPLY_LEVEL[pin] * corner.vdd:g}")
+    lines += [f"{source} {pins.input.lower()} 0 pwl(0 0 1000 0)", f"cload_{output} {output} 0 0",
+              OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # leakage at each input level
+    for index, level in enumerate((0, 1)):
+        volts = level * corner.vdd
+        terms = [f"{SUPPLY_LEVEL[pin] * corner.vdd:g} * i(v{pin.lower()})" for pin in SUPPLY_PINS]
+        terms.append(f"{volts:g} * i({source})")
+        lines += [f"alter @{source}[pwl] = [ 0 {volts:g} 1000 {volts:g} ]", "op",
+                  f"let leak{index} = -({' + '.join(terms)})", f"print leak{index}",
+                  f"let level{index}_{output} = v({output})", f"print level{index}_{output}",
+                  "destroy all"]
+    lines.append("save " + " ".join(single_vectors(pins)))
+
+    for index, entry in enumerate(plan.runs):
+        for pin, points in entry.sources.items():
+            points = points + [(1e3, points[-1][1])]
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
+        lines.append(f"alter cload_{output} = {entry.loads[pins.output]:.6g}")
+        lines.append(f"tran {entry.step:.6g} {entry.stop:.10g} 0 {entry.step * 10:.6g}")
+        lines.append(f"wrdata run{index}.txt " + " ".join(single_vectors(pins)))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_edge(entry, waves, vdd, pins, leak_high, leak_low):
+    """Delays and transitions (ns), energies (pJ) and input charge (pF) of one run.
+
+    The input rises at mark "rise" and falls at "fall". leak_high and
+    leak_low are the leakage (W) with the output high and low.
+    """
+    times = waves["time"]
+    rise, fall, end = entry.marks["rise"], entry.marks["fall"], entry.marks["end"]
+    input_values = waves[f"v({pins.input.lower()})"]
+    output_values = waves[f"v({pins.output.lower()})"]
+    positive = pins.sense == "positive_unate"
+
+    input_rise, _ = edge(times, input_values, vdd, True, rise)
+    input_fall, _ = edge(times, input_values, vdd, False, fall)
+    first, first_slew = edge(times, output_values, vdd, positive, rise)
+    second, second_slew = edge(times, output_values, vdd, not positive, fall)
+    if positive:
+        rise_delay, rise_slew = first - input_rise, first_slew
+        fall_delay, fall_slew = second - input_fall, second_slew
+    else:
+        rise_delay, rise_slew = second - input_fall, second_slew
+        fall_delay, fall_slew = first - input_rise, first_slew
+
+    # the load's C VDD squared is the output net's, not the cell's
+    power = supply_power(waves, vdd)
+    load_energy = entry.loads[pins.output] * vdd ** 2
+    first_energy = integral(times, power, 0.0, fall)
+    second_energy = integral(times, power, fall, end)
+    if positive:
+        rise_energy = first_energy - leak_high * fall - load_energy
+        fall_energy = second_energy - leak_low * (end - fall)
+    else:
+        fall_energy = first_energy - leak_low * fall
+        rise_energy = second_energy - leak_high * (end - fall) - load_energy
+
+    current = waves[f"i(v{pins.input.lower()})"]
+    return {
+        "rise": rise_delay * 1e9, "rise_slew": rise_slew * 1e9,
+        "fall": fall_delay * 1e9, "fall_slew": fall_slew * 1e9,
+        "rise_energy": rise_energy * 1e12, "fall_energy": fall_energy * 1e12,
+        "rise_c": -integral(times, current, 0.0, fall) / vdd * 1e12,
+        "fall_c": integral(times, current, fall, end) / vdd * 1e12,
+    }
+
+
+def run_single(cell, netlist, corner, pins, plan, folder):
+    """Leakage and every transient of a single-rail cell in one ngspice process."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("run*.txt"):
+        stale.unlink()
+    text = run(single_deck(cell, netlist, corner, pins, plan), folder, "tables")
+
+    leakage = {}
+    states = parse_leakage(text, 2, outputs=(pins.output,))
+    for level, (power, output_level) in zip((0, 1), states):
+        name = pins.input if level else f"!{pins.input}"
+        check_state(name, (output_level,), corner.vdd,
+                    [pins.output] if pins.output_level(level) else [], outputs=(pins.output,))
+        leakage[name] = power * 1e9
+    high = leakage[pins.input if pins.output_level(1) else f"!{pins.input}"] * 1e-9
+    low = leakage[f"!{pins.input}" if pins.output_level(1) else pins.input] * 1e-9
+
+    measured = {}
+    for index, entry in enumerate(plan.runs):
+        try:
+            waves = read_waves(folder / f"run{index}.txt")
+            missing = [name for name in single_vectors(pins) if name not in waves]
+            if missing:
+                raise CharacteriseError(f"run{index}.txt: no column {missing[0]}")
+            measured[entry.key] = measure_edge(entry, waves, corner.vdd, pins, high, low)
+        except (CharacteriseError, SpiceError) as error:
+            raise CharacteriseError(f"{cell} at {corner.name}, run {index} ({entry.kind} "
+                                    f"{entry.key}): {error}") from None
+    return leakage, measured
+
+
+def assemble_single(name, pins, area, plan, measured, leakage):
+    if not measured:
+        raise CharacteriseError(f"{name}: no run was measured")
+    tables = {kind: Table(plan.slews, plan.loads, grid(plan, lambda slew, load: measured[(slew, load)][kind]))
+              for kind in ("rise", "rise_slew", "fall", "fall_slew", "rise_energy", "fall_energy")}
+    arc = Arc(pins.input, sense=pins.sense, cell_rise=tables["rise"], rise_transition=tables["rise_slew"],
+              cell_fall=tables["fall"], fall_transition=tables["fall_slew"])
+    power = Power(pins.input, tables["rise_energy"], tables["fall_energy"])
+    inputs = [InputPin(pins.input, max(figures["rise_c"] for figures in measured.values()),
+                       max(figures["fall_c"] for figures in measured.values()))]
+    outputs = [OutputPin(pins.output, pins.function, [arc], [power], max(plan.loads))]
+    return Cell(name, area, inputs, outputs, leakage)
 
 
 # ----------------------------------------------------------------------------
