@@ -158,3 +158,85 @@ def test_and2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
     assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx([240, 220, 190],
                                                                                  abs=1e-3)
     assert found["least_step_ps"] == pytest.approx(20, abs=1e-3)
+
+
+# ============================================================================
+# Clock driver deck
+# ============================================================================
+CLKDRV_SUMMARY = re.compile(r"^\.meas tran (common_x\d_ps|least_step_ps) .*$", re.MULTILINE)
+RATED = {1: 15e-15, 2: 30e-15, 4: 60e-15}
+
+
+@pytest.fixture(scope="module")
+def clkdrv_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drives_clkdrv")
+    cells = [f"zisabl_clkdrv_{drive}" for drive in (1, 2, 4)]
+    deck = schematic_deck("drives_clkdrv.sp", TT, cells, folder)
+    return spice.figures(spice.run(deck, folder, "drives_clkdrv"))
+
+
+def test_clkdrv_deck_figures(clkdrv_run):
+    figures = clkdrv_run
+    for drive in (1, 2, 4):
+        for edge in ("rise", "fall"):
+            seconds = figures[f"t_x{drive}_{edge}"]
+            assert 30e-12 < seconds < 600e-12
+            assert figures[f"{edge}_x{drive}_ps"] == pytest.approx(seconds * 1e12, abs=0.01)
+            assert figures[f"{edge}_slew_x{drive}_ps"] == pytest.approx(
+                figures[f"s_x{drive}_{edge}"] * 1e12, abs=0.01)
+        common = max(figures[f"c_x{drive}_rise"], figures[f"c_x{drive}_fall"]) * 1e12
+        assert figures[f"common_x{drive}_ps"] == pytest.approx(common, abs=0.01)
+    # x2 carries its own rated load in both copies
+    assert figures["c_x2_rise"] == pytest.approx(figures["t_x2_rise"], rel=1e-6)
+
+
+def test_clkdrv_deck_agrees_with_the_characteriser(clkdrv_run, tmp_path):
+    # The characteriser reads its own waveforms at the Liberty grid point of
+    # the x1 rated load (0.1 ns, 15 fF), where the deck uses ngspice's .meas.
+    from zisabl import characterise as ch
+    from zisabl.cells import clkdrv
+
+    netlist = tmp_path / "zisabl_clkdrv_1.spice"
+    netlist.write_text(cell_spice("zisabl_clkdrv_1"))
+    pins = ch.single_rail_pins(clkdrv.PORTS, clkdrv.function)
+    plan = ch.SinglePlan(pins, 1, TT.vdd, slews=[0.1], loads=[RATED[1] * 1e12])
+    _, measured = ch.run_single("zisabl_clkdrv_1", netlist, TT, pins, plan, tmp_path / "work")
+    figures = measured[(0, 0)]
+    for edge in ("rise", "fall"):
+        assert figures[edge] * 1e3 == pytest.approx(clkdrv_run[f"{edge}_x1_ps"], abs=1.0)
+        assert figures[f"{edge}_slew"] * 1e3 == pytest.approx(clkdrv_run[f"{edge}_slew_x1_ps"], abs=1.0)
+    assert figures["rise"] != pytest.approx(figures["fall"], abs=0.005)
+
+
+def clkdrv_summary(values, tmp_path):
+    lines = ["zisabl drives summary check", "v1 one 0 1", "r1 one 0 1k", ".tran 1n 10n",
+             ".meas tran level max v(one)"]
+    lines += [f".meas tran {name} param='{seconds:g}'" for name, seconds in values.items()]
+    lines += [match.group(0) for match in CLKDRV_SUMMARY.finditer((DECKS / "drives_clkdrv.sp").read_text())]
+    lines.append(".end")
+    return spice.figures(spice.run("\n".join(lines) + "\n", tmp_path, "summary"))
+
+
+@pytest.mark.parametrize("x1, x2, x4, common, least", [
+    # the slower edge is the rise, then the fall
+    ((390, 270), (250, 220), (200, 230), (390, 250, 230), 20),
+    ((270, 390), (220, 250), (230, 200), (390, 250, 230), 20),
+    # the smaller step first, then second
+    ((300, 300), (295, 295), (200, 200), (300, 295, 200), 5),
+    ((300, 300), (205, 205), (200, 200), (300, 205, 200), 5),
+    # x4 just slower than x2
+    ((300, 300), (250, 250), (250.1, 250.1), (300, 250, 250.1), -0.1),
+])
+def test_clkdrv_summary_picks_slower_edge_and_least_step(tmp_path, x1, x2, x4, common, least):
+    values = {f"c_x{drive}_{edge}": picoseconds * 1e-12
+              for drive, pair in zip((1, 2, 4), (x1, x2, x4))
+              for edge, picoseconds in zip(("rise", "fall"), pair)}
+    found = clkdrv_summary(values, tmp_path)
+    assert [found[f"common_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx(common, abs=1e-3)
+    assert found["least_step_ps"] == pytest.approx(least, abs=1e-3)
+
+
+def test_clkdrv_deck_without_a_cell_fails(tmp_path):
+    deck = schematic_deck("drives_clkdrv.sp", TT, ["zisabl_clkdrv_1", "zisabl_clkdrv_2"], tmp_path)
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "drives_clkdrv")
