@@ -105,3 +105,26 @@ def test_committed_models_have_a_delay_for_every_liberty_arc():
                 arcs.add(key)
                 assert delays[key][0] == pytest.approx(middle(timing, "cell_rise"), abs=5e-5)
         assert set(delays) == arcs, name
+
+
+# ----------------------------------------------------------------------------
+# Single-rail cell
+# ----------------------------------------------------------------------------
+def test_single_rail_buffer_has_rise_and_fall_delays():
+    from zisabl.liberty import Arc, Cell, InputPin, OutputPin, Table
+
+    slews, loads = [0.04, 0.1, 0.25], [0.002, 0.005, 0.015]
+
+    def table(base):
+        return Table(slews, loads, [[base + row + 0.1 * column for column in range(3)] for row in range(3)])
+
+    arc = Arc("A", cell_rise=table(0.2), rise_transition=table(0.1),
+              cell_fall=table(0.15), fall_transition=table(0.05))
+    cell = Cell("zisabl_clkdrv_1", 6.256, [InputPin("A", 0.0019, 0.0019)],
+                [OutputPin("Y", "A", [arc], [], 0.04)], {"A": 0.01, "!A": 0.01})
+    library = parse_liberty(liberty_text("zisabl_tt_025C_1v80", CORNER, [cell], slews, loads, ["test"]))
+    text = module_text(library.get_groups("cell")[0], [])
+    assert "module zisabl_clkdrv_1 (A, Y);" in text
+    assert "assign Y = A;" in text
+    # rise and fall kept apart: middle of 3 x 3 is base + 1 + 0.1
+    assert specify(text) == {("A", "Y"): (1.3, 1.25)}
