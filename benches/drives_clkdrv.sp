@@ -65,6 +65,7 @@ cyc_4  yc_4  0  30f
 .meas tran fall_slew_x2_ps param='s_x2_fall * 1e12'
 .meas tran rise_slew_x4_ps param='s_x4_rise * 1e12'
 .meas tran fall_slew_x4_ps param='s_x4_fall * 1e12'
+.meas tran worst_slew_ps   param='max(max(max(s_x1_rise, s_x1_fall), max(s_x2_rise, s_x2_fall)), max(s_x4_rise, s_x4_fall)) * 1e12'
 
 * ----------------------------------------------------------------------------
 * Delay at the common load, the slower edge

@@ -163,7 +163,7 @@ def test_and2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
 # ============================================================================
 # Clock driver deck
 # ============================================================================
-CLKDRV_SUMMARY = re.compile(r"^\.meas tran (common_x\d_ps|least_step_ps) .*$", re.MULTILINE)
+CLKDRV_SUMMARY = re.compile(r"^\.meas tran (common_x\d_ps|least_step_ps|worst_slew_ps) .*$", re.MULTILINE)
 RATED = {1: 15e-15, 2: 30e-15, 4: 60e-15}
 
 
@@ -186,6 +186,8 @@ def test_clkdrv_deck_figures(clkdrv_run):
                 figures[f"s_x{drive}_{edge}"] * 1e12, abs=0.01)
         common = max(figures[f"c_x{drive}_rise"], figures[f"c_x{drive}_fall"]) * 1e12
         assert figures[f"common_x{drive}_ps"] == pytest.approx(common, abs=0.01)
+    slews = [figures[f"s_x{drive}_{edge}"] for drive in (1, 2, 4) for edge in ("rise", "fall")]
+    assert figures["worst_slew_ps"] == pytest.approx(max(slews) * 1e12, abs=0.01)
     # x2 carries its own rated load in both copies
     assert figures["c_x2_rise"] == pytest.approx(figures["t_x2_rise"], rel=1e-6)
 
@@ -234,6 +236,15 @@ def test_clkdrv_summary_picks_slower_edge_and_least_step(tmp_path, x1, x2, x4, c
     found = clkdrv_summary(values, tmp_path)
     assert [found[f"common_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx(common, abs=1e-3)
     assert found["least_step_ps"] == pytest.approx(least, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest", range(6))
+def test_clkdrv_summary_picks_the_worst_slew_in_any_place(tmp_path, slowest):
+    names = [f"s_x{drive}_{edge}" for drive in (1, 2, 4) for edge in ("rise", "fall")]
+    values = {name: (300e-12 if index == slowest else 100e-12 + 10e-12 * index)
+              for index, name in enumerate(names)}
+    values.update({f"c_x{drive}_{edge}": 100e-12 for drive in (1, 2, 4) for edge in ("rise", "fall")})
+    assert clkdrv_summary(values, tmp_path)["worst_slew_ps"] == pytest.approx(300, abs=1e-3)
 
 
 def test_clkdrv_deck_without_a_cell_fails(tmp_path):
