@@ -302,6 +302,12 @@ sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
 centre line, seven nets for six met1 tracks, because AND is not its own mirror
 image and one contact of the complement subtree moves from ``dy`` to ``dy_n``.
 
+A single-rail cell has no pairs to balance, so the rules above do not apply
+to it. The clock driver is written in the tail alone, as one diffusion strip
+in each row: the first inverter, the shared supply contact and the folded
+output inverter (section 5). Its input is on track 2, the node between the
+stages on track 3 and the x4 drains on track 6.
+
 8. Errors
 =========
 
