@@ -9,8 +9,8 @@ from zisabl.sabl import BODY, DRIVES, FLAVOUR, LENGTH, Device
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 NETS = ("mid",)
 
-# The first stage stays one finger at every drive, so the input pin is the
-# same on every drive and the second stage sees a fanout of 1, 2 or 4.
+# The first stage stays one finger at every drive, so the input pin is alike
+# on every drive and the first stage drives a fanout of 1, 2 or 4.
 FIRST_STAGE = 1
 
 
