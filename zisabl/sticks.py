@@ -120,6 +120,7 @@ class Stick:
                 raise StickError(f"{self.path}:{drain.line}: at drive {drive} a fold has "
                                  f"{fold.drains(drive)} drains, and its drain has no track to join "
                                  f"them, found '{items[0].kind}:{items[0].net}'")
+
         def unfolded(section):
             columns = []
             for element in section:
