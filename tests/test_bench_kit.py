@@ -10,6 +10,7 @@ import pytest
 
 from zisabl.benches import kit
 from zisabl.benches.energy import BenchError
+from zisabl.netlist import cell_spice
 from zisabl.spice import Corner, SpiceError, figures, run
 from zisabl.stimulus import EDGE, PERIOD, WARMUP, rise_time
 
@@ -419,5 +420,80 @@ def test_delay_and_slew_agree_with_ngspice_measures(xnor2_runs):
     deck = (folder / "kit.spice").read_text()
     deck = re.sub(r"^wrdata .*$", "\n".join(measures), deck, count=1, flags=re.MULTILINE)
     values = figures(run(deck, folder / "measures", "measures"))
+    assert values["check_delay"] == pytest.approx(slowest.delay, abs=0.5 * PS)
+    assert values["check_slew"] == pytest.approx(slowest.slew, abs=0.5 * PS)
+
+
+# ----------------------------------------------------------------------------
+# SABL cells
+# ----------------------------------------------------------------------------
+def buf_waves(delays, vdd=1.8):
+    """Ideal buf pins and outputs: each rising rail 100 ps after the rise, the output delays later."""
+    order = kit.energy_bench.code_order(2)
+    end = rise_time(len(order)) + PERIOD / 4
+    times = [step * PS for step in range(int(end / PS) + 1)]
+    shapes = {"v(in_a)": [], "v(in_a_n)": [], "v(y)": [], "v(y_n)": []}
+    for cycle, index in enumerate(order):
+        start = rise_time(cycle)
+        high = {"v(in_a)": index == 1, "v(in_a_n)": index == 0, "v(y)": index == 1, "v(y_n)": index == 0}
+        for name, on in high.items():
+            if not on:
+                continue
+            begins = start + 100 * PS - 10 * PS + (delays[cycle] if name.startswith("v(y") else 0.0)
+            shapes[name].append((begins, begins + 20 * PS, start + PERIOD / 2, start + PERIOD / 2 + 20 * PS))
+    waves = {"time": times}
+    for name, pulses in shapes.items():
+        points = [(0.0, 0.0)]
+        for begins, top, falls, bottom in pulses:
+            points += [(begins, 0.0), (top, vdd), (falls, vdd), (bottom, 0.0)]
+        points.append((end, 0.0))
+        waves[name] = pwl(points, times)
+    return order, waves
+
+
+@pytest.mark.parametrize("slow", [WARMUP, WARMUP + 3])
+def test_sabl_arcs_from_the_rising_input_rail(slow):
+    order = kit.energy_bench.code_order(2)
+    delays = [50 * PS] * len(order)
+    delays[slow] = 70 * PS
+    order, waves = buf_waves(delays)
+    found = kit.sabl_arcs(waves, {"A": "A_N"}, lambda A: bool(A), order, 1.8)
+    assert len(found) == len(order) - WARMUP
+    for arc in found:
+        code = order[arc.cycle]
+        assert arc.pin == ("A" if code else "A_N") and arc.rising == bool(code)
+        assert arc.delay / PS == pytest.approx(delays[arc.cycle] / PS, abs=0.01)
+        assert arc.slew / PS == pytest.approx(12.0, abs=0.01)
+    assert kit.worst(found).cycle == slow
+
+
+def test_sabl_command_fails_without_its_netlist_or_cell(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert kit.main(["zisabl_buf_1", "--corner", "tt_025C_1v80", "--netlist",
+                     str(tmp_path / "absent.spice"), "--dir", str(tmp_path)]) == 1
+    assert "netlist not found" in capsys.readouterr().err
+    assert kit.main(["zisabl_xor9_1", "--corner", "tt_025C_1v80", "--dir", str(tmp_path)]) == 1
+    assert "no SABL cell 'xor9'" in capsys.readouterr().err
+
+
+def test_sabl_delay_agrees_with_an_ngspice_measure(tmp_path):
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(cell_spice("zisabl_buf_1"))
+    measured = kit.sabl_bench("zisabl_buf_1", netlist, tmp_path / "run", TT)
+    slowest = kit.worst(measured.arcs)
+    start = rise_time(slowest.cycle)
+    output = "y" if slowest.rising else "y_n"
+    half = f"{TT.vdd / 2:g}"
+    measures = [
+        f"meas tran check_delay trig v(in_{slowest.pin.lower()}) val={half} rise=1 td={start:g} "
+        f"targ v({output}) val={half} rise=1 td={start:g}",
+        f"meas tran check_slew trig v({output}) val={0.2 * TT.vdd:g} rise=1 td={start:g} "
+        f"targ v({output}) val={0.8 * TT.vdd:g} rise=1 td={start:g}",
+    ]
+    deck = (tmp_path / "run" / "kit.spice").read_text()
+    deck = re.sub(r"^wrdata .*$", "\n".join(measures), deck, count=1, flags=re.MULTILINE)
+    values = figures(run(deck, tmp_path / "measures", "measures"))
+    assert 50 * PS < slowest.delay < 500 * PS
     assert values["check_delay"] == pytest.approx(slowest.delay, abs=0.5 * PS)
     assert values["check_slew"] == pytest.approx(slowest.slew, abs=0.5 * PS)

@@ -135,7 +135,7 @@ def probes(inputs, subckt):
             + [f"i(vq_{rail.lower()})" for rail in rails(inputs)])
 
 
-def deck(cell, subckt, inputs, netlist, where, order):
+def deck(cell, subckt, inputs, netlist, where, order, more=()):
     vdd = where.vdd
     codes = legal_codes(inputs)
     stop = rise_time(len(order)) + PERIOD / 4
@@ -160,7 +160,7 @@ def deck(cell, subckt, inputs, netlist, where, order):
         lines += ["", *driven_rail(rail, levels, vdd, DRIVER, "vdrive", "in_" + rail.lower())]
     lines += [
         "",
-        *transient(stop, WAVES, " ".join(probes(inputs, subckt))),
+        *transient(stop, WAVES, " ".join(probes(inputs, subckt) + list(more))),
         ".end",
     ]
     return "\n".join(lines) + "\n"

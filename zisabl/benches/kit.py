@@ -12,9 +12,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zisabl import ROOT, energy
+from zisabl.benches import energy as energy_bench
 from zisabl.benches.energy import BenchError, bench_corner, read_subckt, setting
+from zisabl.netlist import NetlistError, parse_cell
 from zisabl.spice import SpiceError, header, run
-from zisabl.stimulus import EDGE, LOAD, PERIOD, WARMUP, de_bruijn, driver_subckt, rise_time, transient
+from zisabl.stimulus import (EDGE, LOAD, PERIOD, WARMUP, code_label, de_bruijn, driver_subckt,
+                             legal_codes, rail_high, rails, rise_time, transient)
 
 CDL = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "cdl" / "sky130_fd_sc_hd.cdl"
 LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -531,29 +534,98 @@ def bench(name, cdl, liberty, netlist, folder, where, load=LOAD):
     return measured
 
 
+# ----------------------------------------------------------------------------
+# SABL cells
+# ----------------------------------------------------------------------------
+def sabl_arcs(waves, inputs, function, order, vdd, period=PERIOD):
+    """Delay and slew from every input rail that rises to the output rail that rises."""
+    codes = legal_codes(inputs)
+    times = waves["time"]
+    found = []
+    for cycle in range(WARMUP, len(order)):
+        code = codes[order[cycle]]
+        rising = function(**code)
+        output = waves["v(y)" if rising else "v(y_n)"]
+        start, stop = rise_time(cycle, period), rise_time(cycle, period) + period / 2
+        arrival = energy.crossing(times, output, MIDDLE * vdd, True, start, stop)
+        transition = slew(times, output, True, vdd, start, stop)
+        for rail in rails(inputs):
+            if not rail_high(inputs, code, rail):
+                continue
+            moved = energy.crossing(times, waves[f"v(in_{rail.lower()})"], MIDDLE * vdd, True,
+                                    start, stop)
+            found.append(Arc(cycle, code_label(inputs, codes[order[cycle - 1]]), code_label(inputs, code),
+                             rail, rising, arrival - moved, transition))
+    return found
+
+
+def sabl_bench(name, netlist, folder, where):
+    """The same figures for a SABL cell, on the energy bench's deck with its input pins probed."""
+    source, _ = parse_cell(name)
+    inputs, function = source.INPUTS, source.function
+    subckt = read_subckt(netlist, name)
+    order = energy_bench.code_order(len(legal_codes(inputs)))
+    pins = [f"v(in_{rail.lower()})" for rail in rails(inputs)]
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / energy_bench.WAVES).unlink(missing_ok=True)
+    run(energy_bench.deck(name, subckt, inputs, Path(netlist).resolve(), where, order, pins), folder, "kit")
+    waves = energy.load(folder / energy_bench.WAVES,
+                        ["time"] + energy_bench.probes(inputs, subckt) + pins)
+
+    energy_bench.check_logic(waves, inputs, function, order, where.vdd)
+    cycles = energy_bench.cycle_energies(waves, subckt, inputs, function, order, where.vdd)
+    windowed = [cycle.window for cycle in cycles]
+    period = [cycle.period for cycle in cycles]
+    found = sabl_arcs(waves, inputs, function, order, where.vdd)
+    slowest = worst(found)
+    lines = [
+        f"slowest arc in cycle {slowest.cycle}, {slowest.previous} to {slowest.code}, "
+        f"{slowest.pin} rises and {'Y' if slowest.rising else 'Y_N'} rises",
+        f"energy_fJ = {statistics.fmean(windowed) * 1e15:.3f}",
+        f"energy_period_fJ = {statistics.fmean(period) * 1e15:.3f}",
+        f"energy_min_fJ = {min(windowed) * 1e15:.3f}",
+        f"energy_max_fJ = {max(windowed) * 1e15:.3f}",
+        f"deviation_pct = {max(deviation(windowed), deviation(period)) * 100:.2f}",
+        f"delay_ps = {slowest.delay * 1e12:.2f}",
+        f"slew_ps = {slowest.slew * 1e12:.2f}",
+    ]
+    print("\n".join(lines), flush=True)
+    return Measured(windowed, found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zisabl.benches.kit",
                                      description="Energy and delay of one kit cell with the "
                                                  "library's input drivers and load.")
-    parser.add_argument("cell", help="kit cell name such as sky130_fd_sc_hd__xnor2_1")
+    parser.add_argument("cell", help="kit cell name such as sky130_fd_sc_hd__xnor2_1, or a SABL "
+                                     "cell such as zisabl_xnor2_1")
     parser.add_argument("--corner", help="corner name from the limits file (default: SIGNOFF_CORNER)")
     parser.add_argument("--cdl", help="CDL holding the cell (default: the kit's, under PDK_ROOT)")
     parser.add_argument("--liberty", help="Liberty giving the cell's function (default: the kit's "
                                           "tt file, under PDK_ROOT)")
-    parser.add_argument("--netlist", help="a second netlist of the cell, simulated beside the CDL "
-                                          "(default: SIGNOFF_NETLIST, else none)")
+    parser.add_argument("--netlist", help="a second netlist of a kit cell, simulated beside the CDL, "
+                                          "or the netlist of a SABL cell (default: SIGNOFF_NETLIST, "
+                                          "else none for a kit cell and build/extracted/CELL.spice "
+                                          "for a SABL cell)")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR, "
                                       "else build/benches/kit/CELL/CORNER)")
     args = parser.parse_args(argv)
 
     try:
         where = bench_corner(args.corner)
-        cdl = args.cdl or kit_file(CDL)
-        liberty = args.liberty or kit_file(LIBERTY)
         netlist = setting(args.netlist, "SIGNOFF_NETLIST")
         folder = setting(args.dir, "SIGNOFF_DIR", ROOT / "build" / "benches" / "kit" / args.cell / where.name)
-        bench(args.cell, cdl, liberty, netlist, folder, where)
-    except SpiceError as error:
+        if args.cell.startswith("zisabl_"):
+            if netlist is None:
+                netlist = ROOT / "build" / "extracted" / f"{args.cell}.spice"
+            sabl_bench(args.cell, netlist, folder, where)
+        else:
+            cdl = args.cdl or kit_file(CDL)
+            liberty = args.liberty or kit_file(LIBERTY)
+            bench(args.cell, cdl, liberty, netlist, folder, where)
+    except (SpiceError, NetlistError) as error:
         print(f"zisabl.benches.kit: error: {error}", file=sys.stderr)
         return 1
     return 0
