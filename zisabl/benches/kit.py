@@ -373,6 +373,10 @@ def check_levels(waves, cell, view, function, order, vdd, period=PERIOD):
 # ----------------------------------------------------------------------------
 def cycle_energies(waves, view, count, period=PERIOD):
     """Supply energy of every counted cycle, from one grid rise to the next."""
+    # A static cell has no precharge phase, so there are no windows to open
+    # on clock edges and each cycle is integrated whole. The inputs move one
+    # edge after the grid's rise and the output settles well before the next,
+    # so every cycle holds all the switching that its input change causes.
     times = waves["time"]
     supply = energy.Supply(times, energy.supply_power(waves[view.pin("vpwr")],
                                                        waves[f"i({view.supply})"]))
