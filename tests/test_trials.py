@@ -163,3 +163,58 @@ def test_unknown_cell_stops_the_trials_before_any_deck(decks, capsys):
     assert trials.main(["nocell"]) == 1
     assert "no SABL cell nocell" in capsys.readouterr().err
     assert not decks.exists()
+
+
+# ============================================================================
+# Candidates that evaluate a code wrongly
+# ============================================================================
+
+def two_corner_candidate(label, devices, deviation, logic_error=""):
+    return [trials.Trial("and2", label, "", and2.INPUTS, [("A", "dy", "f")] * devices, and2.function,
+                         corner, energies=[1.0, 1.0 - deviation / 100], logic_error=logic_error)
+            for corner in trials.CORNERS]
+
+
+@pytest.mark.parametrize("wrong_corner", list(trials.CORNERS))
+def test_a_wrong_code_at_either_corner_rejects_the_candidate(wrong_corner):
+    small = two_corner_candidate("S", 5, 1.0)
+    for trial in small:
+        if trial.corner == wrong_corner:
+            trial.logic_error = "and2_S: cycle 3 code {'A': 1}: v(y) = 0.000 V at the end of evaluation"
+    large = two_corner_candidate("L", 7, 2.0)
+    assert trials.choose(small + large) == "L"
+    assert trials.choose(large + small) == "L"
+    assert trials.choose(small) is None
+
+
+def test_report_names_a_wrong_candidate(capsys):
+    wrong = two_corner_candidate("W", 6, 0.0, "and2_W_tt: cycle 3 code {'A': 1}: v(y) = 0.000 V at the end "
+                                              "of evaluation")
+    wrong[0].energies = wrong[1].energies = []
+    trials.report(wrong)
+    printed = capsys.readouterr().out
+    assert "wrong logic, cycle 3 code {'A': 1}: v(y) = 0.000 V" in printed
+    assert printed.count("wrong logic") == 2
+
+
+def test_run_records_a_wrong_code_and_stops_on_a_failed_simulation(decks, tmp_path, monkeypatch):
+    trial = buf_trial("tt")
+    monkeypatch.setattr(trials.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 0}))
+    monkeypatch.setattr(trials, "read_waves", lambda path: {})
+
+    def wrong(trial, waves):
+        raise trials.LogicError("buf_tt: cycle 2 code {'A': 0}: v(y) = 1.700 V at the end of evaluation")
+
+    monkeypatch.setattr(trials, "measure", wrong)
+    decks.mkdir()
+    assert trials.run(trial).logic_error.startswith("buf_tt: cycle 2")
+
+    def garbled(trial, waves):
+        raise trials.TrialError("buf_tt: no column v(y)")
+
+    monkeypatch.setattr(trials, "measure", garbled)
+    with pytest.raises(trials.TrialError, match="no column"):
+        trials.run(buf_trial("tt"))
+    monkeypatch.setattr(trials.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1}))
+    with pytest.raises(trials.TrialError, match="ngspice exited with 1"):
+        trials.run(buf_trial("tt"))

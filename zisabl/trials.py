@@ -60,6 +60,7 @@ class Trial:
     corner: str
     energies: list = field(default_factory=list)
     charges: dict = field(default_factory=dict)
+    logic_error: str = ""
 
     @property
     def name(self):
@@ -71,6 +72,10 @@ class Trial:
 
 
 class TrialError(SpiceError):
+    pass
+
+
+class LogicError(TrialError):
     pass
 
 
@@ -181,7 +186,7 @@ def check_logic(trial, waves, order, codes):
         for rail, high in (("v(y)", expected), ("v(y_n)", not expected)):
             level = sample(times, waves[rail], evaluated)
             if (level > 0.9 * vdd) != high or (0.1 * vdd <= level <= 0.9 * vdd):
-                raise TrialError(f"{trial.name}: cycle {cycle} code {code}: {rail} = {level:.3f} V at "
+                raise LogicError(f"{trial.name}: cycle {cycle} code {code}: {rail} = {level:.3f} V at "
                                  f"the end of evaluation")
         precharged = rise_time(cycle + 1) - EDGE
         if precharged > times[-1]:
@@ -189,7 +194,7 @@ def check_logic(trial, waves, order, codes):
         for rail in ("v(y)", "v(y_n)"):
             level = sample(times, waves[rail], precharged)
             if level >= 0.1 * vdd:
-                raise TrialError(f"{trial.name}: cycle {cycle}: {rail} = {level:.3f} V at the end of precharge")
+                raise LogicError(f"{trial.name}: cycle {cycle}: {rail} = {level:.3f} V at the end of precharge")
 
 
 def supply_energy(times, current, vdd, start, stop):
@@ -240,7 +245,13 @@ def run(trial, environment=None):
                                 stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise TrialError(f"{trial.name}: ngspice exited with {result.returncode}, see {log}")
-    measure(trial, read_waves(data))
+
+    # A network that evaluates a code wrongly is a rejected candidate, and
+    # the other trials still run.
+    try:
+        measure(trial, read_waves(data))
+    except LogicError as error:
+        trial.logic_error = str(error)
     return trial
 
 
@@ -263,6 +274,8 @@ def choose(cell_trials):
         by_label.setdefault(trial.label, []).append(trial)
     passing = []
     for label, group in by_label.items():
+        if any(trial.logic_error for trial in group):
+            continue
         worst = max(deviation(trial.energies) for trial in group)
         if len(group) == len(CORNERS) and round(worst * 100, 9) <= BOUND:
             passing.append((len(group[0].dpdn), worst, label))
@@ -288,6 +301,10 @@ def report(all_trials):
     print(f"{'cell':<5} {'DPDN':<5} {'devices':>7} {'corner':<6} {'mean fJ':>8} {'dev %':>6} {'NSD %':>6}  "
           "mean fJ by code")
     for trial in all_trials:
+        if trial.logic_error:
+            print(f"{trial.cell:<5} {trial.label or '-':<5} {len(trial.dpdn):>7} {trial.corner:<6} "
+                  f"wrong logic, {trial.logic_error.split(': ', 1)[1]}")
+            continue
         codes = legal_codes(trial.inputs)
         order = code_order(len(codes))[WARMUP:]
         by_code = []
@@ -355,7 +372,12 @@ def main(argv=None):
 
     report(all_trials)
     print()
-    print("Logic: every cycle of every trial evaluated to its code and precharged to 00.")
+    wrong = sorted({trial.name.rsplit("_", 1)[0] for trial in all_trials if trial.logic_error})
+    if wrong:
+        print(f"Logic: {', '.join(wrong)} evaluated a code wrongly and cannot be chosen. Every "
+              "other trial evaluated every cycle to its code and precharged to 00.")
+    else:
+        print("Logic: every cycle of every trial evaluated to its code and precharged to 00.")
     agreed = True
     for name, chosen, drawn in choices(all_trials, [(name, module) for name, module in cell_modules()
                                                     if not names or name in names]):
@@ -368,7 +390,7 @@ def main(argv=None):
         print(f"zisabl/cells/{name}.py is drawn from DPDN {drawn or 'none named'}")
         agreed = agreed and chosen is not None and drawn == chosen
 
-    report_pins([trial for trial in all_trials if trial.corner == "tt"])
+    report_pins([trial for trial in all_trials if trial.corner == "tt" and not trial.logic_error])
     return 0 if agreed else 1
 
 
