@@ -24,7 +24,8 @@ def schematic_deck(deck, corner, cells, folder):
     return "\n".join([title, spice.header(corner).rstrip(), *includes, body])
 
 
-CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11")}
+CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11"),
+         "ao21": ("000", "001", "010", "011", "100", "101", "110", "111")}
 
 
 @pytest.fixture(scope="module")
