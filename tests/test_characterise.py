@@ -4,7 +4,7 @@
 import pytest
 
 from zisabl import characterise as ch
-from zisabl.cells import and2, buf
+from zisabl.cells import and2, ao21, buf
 from zisabl.characterise import CharacteriseError
 from zisabl.netlist import cell_spice
 from zisabl.spice import Corner, figures, header, run
@@ -376,3 +376,24 @@ def test_clock_run_inputs_return_to_00_after_the_clock_falls():
 
     # the clock's energy and charge are counted before the inputs move
     assert entry.marks["end"] == pytest.approx(entry.sources["A"][1][0])
+
+
+def test_side_states_leave_out_codes_that_rise_without_the_pin():
+    logic = ch.cell_logic(ao21.INPUTS, ao21.function, ao21.DPDN)
+    labels = lambda pin, output: ["".join(str(code[true]) for true in ao21.INPUTS)
+                                  for code in logic.side_states(pin, output)]
+    # B1 with A2_N raises Y in 101 before A1 arrives; A2_N and B1_N raise Y_N in 000
+    assert labels("A1", "Y") == ["111", "110"]
+    assert labels("A1_N", "Y_N") == ["010"]
+    assert labels("B1", "Y") == ["101", "011", "001"]
+    plain = ch.cell_logic(ao21.INPUTS, ao21.function)
+    assert len(plain.side_states("A1", "Y")) == 3
+
+
+@pytest.mark.parametrize("cell", [buf, and2])
+def test_side_states_of_the_drawn_buf_and_and2_follow_the_function(cell):
+    plain = ch.cell_logic(cell.INPUTS, cell.function)
+    drawn = ch.cell_logic(cell.INPUTS, cell.function, cell.DPDN)
+    for output in ch.OUTPUTS:
+        for pin in plain.related(output):
+            assert drawn.side_states(pin, output) == plain.side_states(pin, output)

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zisabl import ROOT
+from zisabl.benches.data_arcs import rising_codes
 from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
                             Table, liberty_text)
 from zisabl.netlist import NetlistError, parse_cell
@@ -61,6 +62,7 @@ class Logic:
     """Rails, legal codes and the monotone rail functions of one cell."""
     pairs: tuple                       # (true, complement) per input
     products: dict                     # output -> tuple of rail sets (prime implicants)
+    dpdn: tuple = ()                   # (gate, node, node) devices of the cell
 
     @property
     def rails(self):
@@ -91,10 +93,18 @@ class Logic:
 
     def side_states(self, pin, output):
         """Codes in which the rise of pin, as the last rail, raises output."""
-        return [code for code in self.codes() if code[pin] and self.value(output, code)]
+        found = [code for code in self.codes() if code[pin] and self.value(output, code)]
+        if not self.dpdn:
+            return found
+
+        # Where the other rails already pull the output's top node down, the
+        # output rises before pin does, so that code has no arc from pin.
+        rising = rising_codes(dict(self.pairs), list(self.dpdn), pin, output)
+        return [code for code in found
+                if {true: code[true] for true, _ in self.pairs} in rising]
 
 
-def cell_logic(inputs, function):
+def cell_logic(inputs, function, dpdn=()):
     """Prime implicants over the rails of each output, from the single-rail function."""
     pairs = tuple(dict(inputs).items())
     names = [true for true, _ in pairs]
@@ -121,7 +131,7 @@ def cell_logic(inputs, function):
         if not implicants:
             raise CharacteriseError(f"output {output} is never high")
         products[output] = tuple(implicants)
-    logic = Logic(pairs, products)
+    logic = Logic(pairs, products, tuple(tuple(device) for device in dpdn))
     for code in codes:
         key = tuple(code[rail] for rail in rails)
         for output in OUTPUTS:
@@ -578,7 +588,7 @@ def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
         source, drive = parse_cell(cell)
     except NetlistError as error:
         raise CharacteriseError(str(error)) from None
-    logic = cell_logic(source.INPUTS, source.function)
+    logic = cell_logic(source.INPUTS, source.function, source.DPDN)
     netlist = Path(netlist_folder) / f"{cell}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
