@@ -12,6 +12,10 @@ TREE = [("A1", "dy", "n1"), ("A2", "n1", "f"),
         ("A1_N", "m", "n1"), ("A2_N", "m", "f"),
         ("B1", "m", "dy"), ("B1_N", "m", "dy_n")]
 
+# T with A1_N also from m to f, so that B1 & A1_N & A2 pulls dy down through
+# two devices instead of three.
+SHORTCUT = TREE + [("A1_N", "m", "f")]
+
 # Equal depth, A1 at the foot and B1 at the top. p1 holds A1 & A2, p2 the
 # rest, and each pin gates as many devices as its complement.
 EQUAL = [("A1", "f", "n1"), ("A1_N", "f", "n2"),
@@ -48,6 +52,7 @@ CANDIDATES = {
     "T": ("and2 T with B1 on its other node", TREE),
     "TD": ("T, dummy on dy_n", TREE + DUMMY_DY_N),
     "TG": ("T, dummy from dy_n to VGND", TREE + GROUNDED_DY_N),
+    "TC": ("T with a shortcut from m to f, dummy from dy_n to VGND", SHORTCUT + GROUNDED_DY_N),
     "E": ("equal-depth tree, A1 at the foot", EQUAL),
     "ED": ("E, dummy on dy_n", EQUAL + DUMMY_DY_N),
     "EB": ("E, two off devices from dy_n to n1", EQUAL + BALLAST_N1),
