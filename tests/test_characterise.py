@@ -397,3 +397,11 @@ def test_side_states_of_the_drawn_buf_and_and2_follow_the_function(cell):
     for output in ch.OUTPUTS:
         for pin in plain.related(output):
             assert drawn.side_states(pin, output) == plain.side_states(pin, output)
+
+
+def test_side_states_fail_where_the_dpdn_never_waits_for_the_pin():
+    uncut = ch.cell_logic(buf.INPUTS, buf.function, [("A", "dy", "f"), ("A_N", "dy_n", "f")])
+    assert uncut.side_states("A", "Y") == [{"A": 1, "A_N": 0}]
+    shorted = ch.cell_logic(buf.INPUTS, buf.function, [("VPWR", "dy", "f"), ("A_N", "dy_n", "f")])
+    with pytest.raises(ch.CharacteriseError, match="without waiting for A"):
+        shorted.side_states("A", "Y")

@@ -100,8 +100,11 @@ class Logic:
         # Where the other rails already pull the output's top node down, the
         # output rises before pin does, so that code has no arc from pin.
         rising = rising_codes(dict(self.pairs), list(self.dpdn), pin, output)
-        return [code for code in found
-                if {true: code[true] for true, _ in self.pairs} in rising]
+        waiting = [code for code in found if {true: code[true] for true, _ in self.pairs} in rising]
+        if found and not waiting:
+            raise CharacteriseError(f"the DPDN raises {output} without waiting for {pin} in every "
+                                    f"code of the arc {pin} -> {output}")
+        return waiting
 
 
 def cell_logic(inputs, function, dpdn=()):
