@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zisabl import ROOT
+from zisabl.benches.data_arcs import rising_codes
 from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
                             Table, liberty_text)
 from zisabl.netlist import NetlistError, is_sabl, parse_cell
@@ -62,6 +63,7 @@ class Logic:
     """Rails, legal codes and the monotone rail functions of one cell."""
     pairs: tuple                       # (true, complement) per input
     products: dict                     # output -> tuple of rail sets (prime implicants)
+    dpdn: tuple = ()                   # (gate, node, node) devices of the cell
 
     @property
     def rails(self):
@@ -92,10 +94,21 @@ class Logic:
 
     def side_states(self, pin, output):
         """Codes in which the rise of pin, as the last rail, raises output."""
-        return [code for code in self.codes() if code[pin] and self.value(output, code)]
+        found = [code for code in self.codes() if code[pin] and self.value(output, code)]
+        if not self.dpdn:
+            return found
+
+        # Where the other rails already pull the output's top node down, the
+        # output rises before pin does, so that code has no arc from pin.
+        rising = rising_codes(dict(self.pairs), list(self.dpdn), pin, output)
+        waiting = [code for code in found if {true: code[true] for true, _ in self.pairs} in rising]
+        if found and not waiting:
+            raise CharacteriseError(f"the DPDN raises {output} without waiting for {pin} in every "
+                                    f"code of the arc {pin} -> {output}")
+        return waiting
 
 
-def cell_logic(inputs, function):
+def cell_logic(inputs, function, dpdn=()):
     """Prime implicants over the rails of each output, from the single-rail function."""
     pairs = tuple(dict(inputs).items())
     names = [true for true, _ in pairs]
@@ -122,7 +135,7 @@ def cell_logic(inputs, function):
         if not implicants:
             raise CharacteriseError(f"output {output} is never high")
         products[output] = tuple(implicants)
-    logic = Logic(pairs, products)
+    logic = Logic(pairs, products, tuple(tuple(device) for device in dpdn))
     for code in codes:
         key = tuple(code[rail] for rail in rails)
         for output in OUTPUTS:
@@ -585,7 +598,7 @@ def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
     folder = Path(work_folder) / cell / corner.name
 
     if is_sabl(source):
-        logic = cell_logic(source.INPUTS, source.function)
+        logic = cell_logic(source.INPUTS, source.function, source.DPDN)
         plan = Plan(logic, drive, corner.vdd)
         leakage, measured = run_plan(cell, netlist, corner, logic, plan, folder)
         cell_data = assemble(cell, logic, cell_area(cell, lef_folder), plan, measured, leakage)
