@@ -13,7 +13,7 @@ from zisabl.sticks import parse
 SPEC = load_spec()
 RULES = Rules()
 CELLS = ROOT / "zisabl" / "cells"
-LIBRARY = [(function, drive) for function in ("buf", "and2") for drive in (1, 2, 4)]
+LIBRARY = [(function, drive) for function in ("buf", "and2", "xnor2") for drive in (1, 2, 4)]
 
 
 def built(function, drive):
@@ -84,7 +84,7 @@ def test_abstract_equals_the_committed_lef(layout):
     assert lef_text(layout, SPEC) == (ROOT / "lef" / f"{layout.name}.lef").read_text()
 
 
-@pytest.mark.parametrize("function", ["buf", "and2"])
+@pytest.mark.parametrize("function", ["buf", "and2", "xnor2"])
 def test_drive_adds_fingers_at_the_cell_edge(function):
     widths = [built(function, drive).width for drive in (1, 2, 4)]
     assert widths[0] < widths[1] < widths[2]
@@ -100,7 +100,7 @@ def test_drive_adds_fingers_at_the_cell_edge(function):
         assert gates <= mirrored
 
 
-@pytest.mark.parametrize("function", ["buf", "and2"])
+@pytest.mark.parametrize("function", ["buf", "and2", "xnor2"])
 def test_drains_join_on_met1_from_two_drains(function):
     track = SPEC.tracks[6 - 1]
     for drive in (1, 2, 4):

@@ -11,7 +11,7 @@ import hdl21 as h
 import pytest
 
 from zisabl import trials
-from zisabl.cells import and2, buf
+from zisabl.cells import and2, buf, xnor2
 from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
 from zisabl.sabl import mos_flavour
 from zisabl.spice import SpiceError
@@ -175,7 +175,7 @@ def conducts(dpdn, inputs, code, start):
     return reached
 
 
-@pytest.mark.parametrize("cell", [buf, and2])
+@pytest.mark.parametrize("cell", [buf, and2, xnor2])
 def test_dpdn_function(cell):
     for bits in itertools.product((0, 1), repeat=len(cell.INPUTS)):
         code = dict(zip(cell.INPUTS, bits))
