@@ -13,7 +13,7 @@ from zisabl.sticks import parse
 SPEC = load_spec()
 RULES = Rules()
 CELLS = ROOT / "zisabl" / "cells"
-LIBRARY = [(function, drive) for function in ("buf", "and2") for drive in (1, 2, 4)]
+LIBRARY = [(function, drive) for function in ("buf", "and2", "mux2") for drive in (1, 2, 4)]
 
 
 def built(function, drive):
@@ -50,7 +50,9 @@ def test_outputs_are_mirror_images(layout):
 def test_pins(layout):
     names = {pin.name: pin for pin in layout.pins}
     assert set(names) == set(layout.ports)
-    assert names["Y"].direction == "OUTPUT" and names["A"].direction == "INPUT"
+    assert names["Y"].direction == names["Y_N"].direction == "OUTPUT"
+    inputs = set(layout.ports) - {"Y", "Y_N", "VGND", "VNB", "VPB", "VPWR"}
+    assert "CLK" in inputs and all(names[port].direction == "INPUT" for port in inputs)
     assert names["VPWR"].abutment and names["VPWR"].ports[0][0] == "met1"
     assert names["VPB"].ports[0][0] == "nwell" and names["VNB"].ports[0][0] == "pwell"
 
@@ -84,7 +86,7 @@ def test_abstract_equals_the_committed_lef(layout):
     assert lef_text(layout, SPEC) == (ROOT / "lef" / f"{layout.name}.lef").read_text()
 
 
-@pytest.mark.parametrize("function", ["buf", "and2"])
+@pytest.mark.parametrize("function", ["buf", "and2", "mux2"])
 def test_drive_adds_fingers_at_the_cell_edge(function):
     widths = [built(function, drive).width for drive in (1, 2, 4)]
     assert widths[0] < widths[1] < widths[2]
@@ -100,7 +102,7 @@ def test_drive_adds_fingers_at_the_cell_edge(function):
         assert gates <= mirrored
 
 
-@pytest.mark.parametrize("function", ["buf", "and2"])
+@pytest.mark.parametrize("function", ["buf", "and2", "mux2"])
 def test_drains_join_on_met1_from_two_drains(function):
     track = SPEC.tracks[6 - 1]
     for drive in (1, 2, 4):

@@ -26,7 +26,7 @@ def test_small_case_parses():
 
 
 def test_cells_parse():
-    for name in ("buf", "and2"):
+    for name in ("buf", "and2", "mux2"):
         stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
         assert any(isinstance(element, Twist) for element in stick.centre)
 
@@ -209,7 +209,7 @@ def test_malformed_fold(tmp_path, body, pattern):
 
 
 def test_cells_fold_their_output_inverters():
-    for name in ("buf", "and2"):
+    for name in ("buf", "and2", "mux2"):
         stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
         assert len(stick.folds) == 1 and stick.half[0] is stick.folds[0]
         fold = stick.folds[0]

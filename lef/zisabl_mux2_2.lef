@@ -1,0 +1,228 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO zisabl_mux2_2
+  CLASS CORE ;
+  FOREIGN zisabl_mux2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 21.620 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 12.565 0.765 12.735 1.095 ;
+    END
+  END A0
+  PIN A0_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 13.485 0.765 13.655 1.095 ;
+    END
+  END A0_N
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.645 0.765 11.815 1.095 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 14.405 0.765 14.575 1.095 ;
+    END
+  END A1_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.265 2.155 1.955 ;
+        RECT 7.505 1.265 7.675 1.955 ;
+        RECT 19.925 0.765 20.095 1.955 ;
+        RECT 20.845 0.765 21.015 1.955 ;
+      LAYER met1 ;
+        RECT 1.925 1.755 2.215 1.985 ;
+        RECT 7.445 1.755 7.735 1.985 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 0.070 1.800 20.930 1.940 ;
+    END
+  END CLK
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 15.785 0.765 15.955 1.095 ;
+    END
+  END S
+  PIN S_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 16.705 0.765 16.875 1.095 ;
+    END
+  END S_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 21.620 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 21.620 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 21.810 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 21.620 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.280 1.235 2.255 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.425 0.280 8.595 2.255 ;
+    END
+  END Y_N
+  OBS
+    LAYER li1 ;
+      RECT 0.195 0.000 0.365 0.610 ;
+      RECT 0.195 1.925 0.365 2.720 ;
+      RECT 0.435 0.765 0.605 1.275 ;
+      RECT 1.405 0.765 1.575 1.275 ;
+      RECT 1.645 0.000 1.815 0.610 ;
+      RECT 1.645 1.925 1.815 2.720 ;
+      RECT 2.325 0.280 2.495 2.255 ;
+      RECT 2.705 0.765 2.875 1.615 ;
+      RECT 3.045 0.280 3.215 0.935 ;
+      RECT 3.045 1.925 3.215 2.720 ;
+      RECT 4.390 1.105 4.560 1.615 ;
+      RECT 4.390 1.105 5.270 1.275 ;
+      RECT 6.445 0.280 6.615 0.935 ;
+      RECT 6.445 1.925 6.615 2.720 ;
+      RECT 6.785 0.765 6.955 1.615 ;
+      RECT 7.165 0.280 7.335 2.255 ;
+      RECT 7.845 0.000 8.015 0.610 ;
+      RECT 7.845 1.925 8.015 2.720 ;
+      RECT 8.085 0.765 8.255 1.275 ;
+      RECT 9.055 0.765 9.225 1.275 ;
+      RECT 9.295 0.000 9.465 0.610 ;
+      RECT 9.295 1.925 9.465 2.720 ;
+      RECT 9.855 0.280 10.025 0.610 ;
+      RECT 10.195 0.000 10.365 1.275 ;
+      RECT 10.575 0.280 10.745 0.935 ;
+      RECT 11.305 0.280 11.475 2.295 ;
+      RECT 11.885 0.280 12.055 0.610 ;
+      RECT 12.905 0.280 13.075 1.615 ;
+      RECT 13.825 0.280 13.995 0.935 ;
+      RECT 14.745 0.280 14.915 2.295 ;
+      RECT 15.445 0.280 15.615 2.295 ;
+      RECT 16.125 0.280 16.295 2.295 ;
+      RECT 17.045 0.280 17.215 1.615 ;
+      RECT 17.605 0.280 17.775 0.610 ;
+      RECT 17.945 0.000 18.115 1.275 ;
+      RECT 18.325 0.280 18.495 0.935 ;
+      RECT 18.540 1.265 18.710 2.720 ;
+      RECT 18.755 0.280 18.925 0.610 ;
+      RECT 19.545 0.280 19.715 2.295 ;
+      RECT 20.265 0.000 20.435 1.275 ;
+      RECT 21.225 0.280 21.395 2.295 ;
+      RECT 0.000 -0.085 21.620 0.085 ;
+      RECT 0.000 2.635 21.620 2.805 ;
+    LAYER met1 ;
+      RECT 0.375 1.075 0.665 1.305 ;
+      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 2.265 1.075 2.555 1.305 ;
+      RECT 2.645 1.415 2.935 1.645 ;
+      RECT 2.985 0.735 3.275 0.965 ;
+      RECT 4.760 1.120 4.900 1.600 ;
+      RECT 4.330 1.415 4.620 1.645 ;
+      RECT 5.040 1.075 5.330 1.305 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 6.385 0.735 6.675 0.965 ;
+      RECT 6.725 1.415 7.015 1.645 ;
+      RECT 7.105 1.075 7.395 1.305 ;
+      RECT 8.025 1.075 8.315 1.305 ;
+      RECT 8.995 1.075 9.285 1.305 ;
+      RECT 9.795 0.395 10.085 0.625 ;
+      RECT 10.135 1.075 10.425 1.305 ;
+      RECT 10.515 0.735 10.805 0.965 ;
+      RECT 11.245 2.095 11.535 2.325 ;
+      RECT 11.825 0.395 12.115 0.625 ;
+      RECT 12.845 1.415 13.135 1.645 ;
+      RECT 13.765 0.735 14.055 0.965 ;
+      RECT 14.685 2.095 14.975 2.325 ;
+      RECT 15.385 2.095 15.675 2.325 ;
+      RECT 16.065 2.095 16.355 2.325 ;
+      RECT 16.985 1.415 17.275 1.645 ;
+      RECT 17.545 0.395 17.835 0.625 ;
+      RECT 17.885 1.075 18.175 1.305 ;
+      RECT 18.265 0.735 18.555 0.965 ;
+      RECT 18.695 0.395 18.985 0.625 ;
+      RECT 19.485 2.095 19.775 2.325 ;
+      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 21.165 2.095 21.455 2.325 ;
+      RECT 0.520 1.120 4.830 1.260 ;
+      RECT 2.790 1.460 4.475 1.600 ;
+      RECT 0.070 0.780 5.225 0.920 ;
+      RECT 4.830 1.460 6.870 1.600 ;
+      RECT 5.185 1.120 9.140 1.260 ;
+      RECT 5.225 0.440 18.840 0.580 ;
+      RECT 0.070 0.440 4.855 0.580 ;
+      RECT 5.595 0.780 18.410 0.920 ;
+      RECT 10.280 1.120 20.350 1.260 ;
+      RECT 11.390 2.140 15.530 2.280 ;
+      RECT 12.990 1.460 17.130 1.600 ;
+      RECT 16.210 2.140 21.310 2.280 ;
+    LAYER met2 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 4.855 0.440 5.295 0.580 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 5.155 0.780 5.595 0.920 ;
+  END
+END zisabl_mux2_2
+
+END LIBRARY

@@ -1,0 +1,41 @@
+# ============================================================================
+# zisabl/cells/mux2.py   dual-rail SABL two-input multiplexer
+# ============================================================================
+INPUTS = {"A0": "A0_N", "A1": "A1_N", "S": "S_N"}
+
+# ----------------------------------------------------------------------------
+# Schematic trial candidates
+# ----------------------------------------------------------------------------
+# The select pair sits on the footer node and each data pair above its own
+# select device, so the data pair of the branch that is off still ties its
+# node to a top node in every code.
+SELECT_LOW = [("S", "f", "n1"), ("S_N", "f", "n2"),
+              ("A1", "n1", "dy"), ("A1_N", "n1", "dy_n"),
+              ("A0", "n2", "dy"), ("A0_N", "n2", "dy_n")]
+BRIDGE = [("VGND", "dy", "dy_n")]
+DUMMY_TOPS = [("VGND", "dy", "dy"), ("VGND", "dy_n", "dy_n")]
+WIDE_SELECT = [("S", "f", "n1"), ("S", "f", "n1"),
+               ("S_N", "f", "n2"), ("S_N", "f", "n2"),
+               ("A1", "n1", "dy"), ("A1_N", "n1", "dy_n"),
+               ("A0", "n2", "dy"), ("A0_N", "n2", "dy_n")]
+
+CANDIDATES = {
+    "L": ("select below data", SELECT_LOW),
+    "LB": ("L, a dummy from dy to dy_n", SELECT_LOW + BRIDGE),
+    "LB2": ("L, two dummies from dy to dy_n", SELECT_LOW + BRIDGE + BRIDGE),
+    "LD": ("L, a dummy on each top node", SELECT_LOW + DUMMY_TOPS),
+    "LW": ("L, select devices of two fingers", WIDE_SELECT),
+}
+CHOSEN = "LB"
+
+# ----------------------------------------------------------------------------
+# Drawn network
+# ----------------------------------------------------------------------------
+# LB with a second dummy from dy to dy_n. The contacts of dy_n in the tail
+# reach track 2 and stand further from their pin gates than those of dy,
+# so the layout gives dy the two ends of this dummy's strip.
+DPDN = SELECT_LOW + BRIDGE + BRIDGE
+
+
+def function(A0, A1, S):
+    return bool(A1 if S else A0)
