@@ -4,7 +4,7 @@
 import pytest
 
 from zisabl import characterise as ch
-from zisabl.cells import and2, buf
+from zisabl.cells import and2, buf, mux2
 from zisabl.characterise import CharacteriseError
 from zisabl.netlist import cell_spice
 from zisabl.spice import Corner, figures, header, run
@@ -36,6 +36,34 @@ def test_side_states_of_a_complement_pin():
     sides = logic.side_states("A_N", "Y_N")
     assert sides == [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}, {"A": 0, "A_N": 1, "B": 0, "B_N": 1}]
     assert logic.side_states("A", "Y") == [{"A": 1, "A_N": 0, "B": 1, "B_N": 0}]
+
+
+@pytest.mark.parametrize("cell", [buf, and2], ids=["buf", "and2"])
+def test_dpdn_keeps_every_side_state_of_buf_and_and2(cell):
+    plain = ch.cell_logic(cell.INPUTS, cell.function)
+    drawn = ch.cell_logic(cell.INPUTS, cell.function, cell.DPDN)
+    for output in ch.OUTPUTS:
+        for pin in plain.related(output):
+            assert drawn.side_states(pin, output) == plain.side_states(pin, output)
+
+
+def test_mux2_data_pin_counts_only_where_selected():
+    plain = ch.cell_logic(mux2.INPUTS, mux2.function)
+    drawn = ch.cell_logic(mux2.INPUTS, mux2.function, mux2.DPDN)
+    assert plain.function("Y") == "CLK & (A0 & A1 | A0 & S_N | A1 & S)"
+    selected = [{"A0": 1, "A0_N": 0, "A1": 1, "A1_N": 0, "S": 0, "S_N": 1},
+                {"A0": 1, "A0_N": 0, "A1": 0, "A1_N": 1, "S": 0, "S_N": 1}]
+    assert drawn.side_states("A0", "Y") == selected
+    assert {"A0": 1, "A0_N": 0, "A1": 1, "A1_N": 0, "S": 1, "S_N": 0} in plain.side_states("A0", "Y")
+    assert [code["S"] for code in drawn.side_states("A1_N", "Y_N")] == [1, 1]
+    assert len(drawn.side_states("S", "Y")) == 2
+
+
+def test_pin_that_never_gates_the_dpdn_fails():
+    tied = [("VPWR" if gate == "S_N" else gate, upper, lower) for gate, upper, lower in mux2.DPDN]
+    logic = ch.cell_logic(mux2.INPUTS, mux2.function, tied)
+    with pytest.raises(CharacteriseError, match="S_N, rising last, raises Y"):
+        logic.side_states("S_N", "Y")
 
 
 def test_output_that_is_never_high_fails():

@@ -43,6 +43,8 @@ POOL = 4
 SUPPLY_PINS = ("VPWR", "VPB", "VGND", "VNB")
 SUPPLY_LEVEL = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 OUTPUTS = ("Y", "Y_N")
+TOP = {"Y": "dy", "Y_N": "dy_n"}
+BOTTOM = "f"
 SENSE_NETS = ("sy", "sy_n")
 
 BUILD = ROOT / "build"
@@ -61,6 +63,7 @@ class Logic:
     """Rails, legal codes and the monotone rail functions of one cell."""
     pairs: tuple                       # (true, complement) per input
     products: dict                     # output -> tuple of rail sets (prime implicants)
+    dpdn: tuple = ()                   # (gate, node, node) devices, empty for the function alone
 
     @property
     def rails(self):
@@ -91,10 +94,39 @@ class Logic:
 
     def side_states(self, pin, output):
         """Codes in which the rise of pin, as the last rail, raises output."""
-        return [code for code in self.codes() if code[pin] and self.value(output, code)]
+        found = [code for code in self.codes() if code[pin] and self.value(output, code)]
+        if not self.dpdn:
+            return found
+
+        # A code counts only where the DPDN has no path to the output's top
+        # node before the pin rises. In mux2 with S and A1 high, A0 rising last
+        # changes nothing, and its run would time the S path instead.
+        pair = next(pair for pair in self.pairs if pin in pair)
+        found = [code for code in found
+                 if not conducts(self.dpdn, {rail for rail in code if code[rail] and rail not in pair},
+                                 TOP[output])]
+        if not found:
+            raise CharacteriseError(f"no legal code in which {pin}, rising last, raises {output} "
+                                    "through the DPDN")
+        return found
 
 
-def cell_logic(inputs, function):
+def conducts(dpdn, high, top, bottom=BOTTOM):
+    """Whether the DPDN joins top to bottom with the rails in high raised."""
+    on = set(high) | {"VPWR"}
+    seen, frontier = {top}, [top]
+    while frontier:
+        node = frontier.pop()
+        for gate, upper, lower in dpdn:
+            if gate in on and node in (upper, lower):
+                other = lower if node == upper else upper
+                if other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+    return bottom in seen
+
+
+def cell_logic(inputs, function, dpdn=()):
     """Prime implicants over the rails of each output, from the single-rail function."""
     pairs = tuple(dict(inputs).items())
     names = [true for true, _ in pairs]
@@ -121,7 +153,7 @@ def cell_logic(inputs, function):
         if not implicants:
             raise CharacteriseError(f"output {output} is never high")
         products[output] = tuple(implicants)
-    logic = Logic(pairs, products)
+    logic = Logic(pairs, products, tuple(tuple(device) for device in dpdn))
     for code in codes:
         key = tuple(code[rail] for rail in rails)
         for output in OUTPUTS:
@@ -578,7 +610,7 @@ def characterise(cell, corner, netlist_folder, lef_folder, work_folder):
         source, drive = parse_cell(cell)
     except NetlistError as error:
         raise CharacteriseError(str(error)) from None
-    logic = cell_logic(source.INPUTS, source.function)
+    logic = cell_logic(source.INPUTS, source.function, source.DPDN)
     netlist = Path(netlist_folder) / f"{cell}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
