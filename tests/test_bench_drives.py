@@ -24,7 +24,8 @@ def schematic_deck(deck, corner, cells, folder):
     return "\n".join([title, spice.header(corner).rstrip(), *includes, body])
 
 
-CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11")}
+CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11"),
+         "mux2": ("000", "001", "010", "011", "100", "101", "110", "111")}
 
 
 @pytest.fixture(scope="module")
@@ -156,5 +157,16 @@ def test_and2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
 
     found = summary("drives_and2.sp", delays("and2", codes(200), codes(180), codes(150)), tmp_path)
     assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx([240, 220, 190],
+                                                                                 abs=1e-3)
+    assert found["least_step_ps"] == pytest.approx(20, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest", range(8))
+def test_mux2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
+    def codes(base):
+        return [base + (80 if index == slowest else 5 * index) for index in range(8)]
+
+    found = summary("drives_mux2.sp", delays("mux2", codes(200), codes(180), codes(150)), tmp_path)
+    assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx([280, 260, 230],
                                                                                  abs=1e-3)
     assert found["least_step_ps"] == pytest.approx(20, abs=1e-3)

@@ -1,0 +1,90 @@
+zisabl drives bench: clock-to-output delay of zisabl_mux2 at x1, x2 and x4
+* ============================================================================
+* benches/drives_mux2.sp   clock-to-output delay of mux2 by drive
+* ============================================================================
+* Each code is set during precharge and held through evaluation. Delays run
+* from CLK at 50% to the rising rail at 50%, with 10 fF on each rail.
+
+* ----------------------------------------------------------------------------
+* Supplies, clock and inputs
+* ----------------------------------------------------------------------------
+vpwr   vpwr  0  {vdd}
+vclk   clk   0  pulse(0 {vdd} 1n 50p 50p 950p 2n)
+
+* cycles 0 to 7: (A0 A1 S) = 000, 001, 010, 011, 100, 101, 110, 111
+va0    a0    0  pwl(0 0  8.5n 0  8.55n {vdd})
+va0_n  a0_n  0  pwl(0 0  0.5n 0  0.55n {vdd}
++                  8.1n {vdd}  8.15n 0)
+va1    a1    0  pwl(0 0  4.5n 0  4.55n {vdd}
++                  8.1n {vdd}  8.15n 0
++                  12.5n 0  12.55n {vdd})
+va1_n  a1_n  0  pwl(0 0  0.5n 0  0.55n {vdd}
++                  4.1n {vdd}  4.15n 0
++                  8.5n 0  8.55n {vdd}
++                  12.1n {vdd}  12.15n 0)
+vs     s     0  pwl(0 0  2.5n 0  2.55n {vdd}
++                  4.1n {vdd}  4.15n 0
++                  6.5n 0  6.55n {vdd}
++                  8.1n {vdd}  8.15n 0
++                  10.5n 0  10.55n {vdd}
++                  12.1n {vdd}  12.15n 0
++                  14.5n 0  14.55n {vdd})
+vs_n   s_n   0  pwl(0 0  0.5n 0  0.55n {vdd}
++                  2.1n {vdd}  2.15n 0
++                  4.5n 0  4.55n {vdd}
++                  6.1n {vdd}  6.15n 0
++                  8.5n 0  8.55n {vdd}
++                  10.1n {vdd}  10.15n 0
++                  12.5n 0  12.55n {vdd}
++                  14.1n {vdd}  14.15n 0)
+
+* ----------------------------------------------------------------------------
+* Cells under test
+* ----------------------------------------------------------------------------
+x1     a0 a0_n a1 a1_n s s_n clk 0 0 vpwr vpwr y_1 y_n_1  zisabl_mux2_1
+x2     a0 a0_n a1 a1_n s s_n clk 0 0 vpwr vpwr y_2 y_n_2  zisabl_mux2_2
+x4     a0 a0_n a1 a1_n s s_n clk 0 0 vpwr vpwr y_4 y_n_4  zisabl_mux2_4
+
+cy_1   y_1   0  10f
+cyn_1  y_n_1 0  10f
+cy_2   y_2   0  10f
+cyn_2  y_n_2 0  10f
+cy_4   y_4   0  10f
+cyn_4  y_n_4 0  10f
+
+.tran 1p 16n
+
+* ----------------------------------------------------------------------------
+* Delays
+* ----------------------------------------------------------------------------
+.meas tran t_x1_000 trig v(clk) val={vdd/2} rise=1 targ v(y_n_1) val={vdd/2} rise=1 td=1n
+.meas tran t_x1_001 trig v(clk) val={vdd/2} rise=2 targ v(y_n_1) val={vdd/2} rise=1 td=3n
+.meas tran t_x1_010 trig v(clk) val={vdd/2} rise=3 targ v(y_n_1) val={vdd/2} rise=1 td=5n
+.meas tran t_x1_011 trig v(clk) val={vdd/2} rise=4 targ v(y_1)   val={vdd/2} rise=1 td=7n
+.meas tran t_x1_100 trig v(clk) val={vdd/2} rise=5 targ v(y_1)   val={vdd/2} rise=1 td=9n
+.meas tran t_x1_101 trig v(clk) val={vdd/2} rise=6 targ v(y_n_1) val={vdd/2} rise=1 td=11n
+.meas tran t_x1_110 trig v(clk) val={vdd/2} rise=7 targ v(y_1)   val={vdd/2} rise=1 td=13n
+.meas tran t_x1_111 trig v(clk) val={vdd/2} rise=8 targ v(y_1)   val={vdd/2} rise=1 td=15n
+.meas tran t_x2_000 trig v(clk) val={vdd/2} rise=1 targ v(y_n_2) val={vdd/2} rise=1 td=1n
+.meas tran t_x2_001 trig v(clk) val={vdd/2} rise=2 targ v(y_n_2) val={vdd/2} rise=1 td=3n
+.meas tran t_x2_010 trig v(clk) val={vdd/2} rise=3 targ v(y_n_2) val={vdd/2} rise=1 td=5n
+.meas tran t_x2_011 trig v(clk) val={vdd/2} rise=4 targ v(y_2)   val={vdd/2} rise=1 td=7n
+.meas tran t_x2_100 trig v(clk) val={vdd/2} rise=5 targ v(y_2)   val={vdd/2} rise=1 td=9n
+.meas tran t_x2_101 trig v(clk) val={vdd/2} rise=6 targ v(y_n_2) val={vdd/2} rise=1 td=11n
+.meas tran t_x2_110 trig v(clk) val={vdd/2} rise=7 targ v(y_2)   val={vdd/2} rise=1 td=13n
+.meas tran t_x2_111 trig v(clk) val={vdd/2} rise=8 targ v(y_2)   val={vdd/2} rise=1 td=15n
+.meas tran t_x4_000 trig v(clk) val={vdd/2} rise=1 targ v(y_n_4) val={vdd/2} rise=1 td=1n
+.meas tran t_x4_001 trig v(clk) val={vdd/2} rise=2 targ v(y_n_4) val={vdd/2} rise=1 td=3n
+.meas tran t_x4_010 trig v(clk) val={vdd/2} rise=3 targ v(y_n_4) val={vdd/2} rise=1 td=5n
+.meas tran t_x4_011 trig v(clk) val={vdd/2} rise=4 targ v(y_4)   val={vdd/2} rise=1 td=7n
+.meas tran t_x4_100 trig v(clk) val={vdd/2} rise=5 targ v(y_4)   val={vdd/2} rise=1 td=9n
+.meas tran t_x4_101 trig v(clk) val={vdd/2} rise=6 targ v(y_n_4) val={vdd/2} rise=1 td=11n
+.meas tran t_x4_110 trig v(clk) val={vdd/2} rise=7 targ v(y_4)   val={vdd/2} rise=1 td=13n
+.meas tran t_x4_111 trig v(clk) val={vdd/2} rise=8 targ v(y_4)   val={vdd/2} rise=1 td=15n
+
+.meas tran delay_x1_ps   param='max(max(max(t_x1_000, t_x1_001), max(t_x1_010, t_x1_011)), max(max(t_x1_100, t_x1_101), max(t_x1_110, t_x1_111))) * 1e12'
+.meas tran delay_x2_ps   param='max(max(max(t_x2_000, t_x2_001), max(t_x2_010, t_x2_011)), max(max(t_x2_100, t_x2_101), max(t_x2_110, t_x2_111))) * 1e12'
+.meas tran delay_x4_ps   param='max(max(max(t_x4_000, t_x4_001), max(t_x4_010, t_x4_011)), max(max(t_x4_100, t_x4_101), max(t_x4_110, t_x4_111))) * 1e12'
+.meas tran least_step_ps param='min(delay_x1_ps - delay_x2_ps, delay_x2_ps - delay_x4_ps)'
+
+.end
