@@ -1,7 +1,8 @@
 # ============================================================================
 # Makefile   zisabl library build, tests and sign-off
 # ============================================================================
-CELLS   ?= zisabl_buf_1 zisabl_buf_2 zisabl_buf_4 zisabl_and2_1 zisabl_and2_2 zisabl_and2_4
+CELLS   ?= zisabl_buf_1 zisabl_buf_2 zisabl_buf_4 zisabl_and2_1 zisabl_and2_2 zisabl_and2_4 \
+           zisabl_mux2_1 zisabl_mux2_2 zisabl_mux2_4
 VENV    := .venv
 PY      := $(VENV)/bin/python
 BUILD   := build
