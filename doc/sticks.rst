@@ -283,6 +283,41 @@ sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
 centre line, seven nets for six met1 tracks, because AND is not its own mirror
 image and one contact of the complement subtree moves from ``dy`` to ``dy_n``.
 
+The mux2 tail adds the three rules below to those of and2. Each was found on
+the extracted mux2_1 at tt, and the figure beside it is the imbalance that it
+removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Rule
+     - Imbalance removed
+   * - A contact of ``dy`` or ``dy_n`` next to a pin gate stands between two
+       pin gates, whose spacing the met2 column grid fixes. At a strip end a
+       ``dy_n`` contact, whose li1 reaches track 2, stands 0.34 um from the
+       gate and a ``dy`` contact 0.24 um.
+     - 0.15 fF of junction on ``dy_n``, and 0.148 fF of input charge on
+       A0_N (chain bench)
+   * - VGND runs on track 3 from a dummy's gate at the start of the tail to
+       the footer, so ``dy_n`` on track 2 has ground above it as ``dy`` on
+       track 1 has the rail below it. The internal nodes run on tracks 4
+       and 6.
+     - ``dy_n`` coupled up to 0.25 fF more than ``dy`` to ``n1``, ``f`` and
+       CLK. Moving that coupling to ground in the extracted netlist lowered
+       the deviation from 2.96% to 2.26%.
+   * - The footer is placed after the last contact of a top node, so no CLK
+       gate pad lies under the wire of ``dy_n``.
+     - 0.21 fF more from CLK to ``dy_n`` than to ``dy``
+
+The drawn mux2 network is LB with a second dummy from ``dy`` to ``dy_n``. It
+shares a strip with the always-on device at the end of the tail, where ``dy``
+takes both ends, and that junction balances the longer li1 of the ``dy_n``
+contacts. With this tail every pair of mux2 is within 0.085 fF at x1 and
+within 0.075 fF at x2 and x4 at tt. At ss the ``dy`` pair of mux2_2 and
+mux2_4 reads 0.107 fF, because the junction grows at ss and the wiring that
+it balances does not.
+
 8. Errors
 =========
 

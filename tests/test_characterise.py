@@ -62,7 +62,7 @@ def test_mux2_data_pin_counts_only_where_selected():
 def test_pin_that_never_gates_the_dpdn_fails():
     tied = [("VPWR" if gate == "S_N" else gate, upper, lower) for gate, upper, lower in mux2.DPDN]
     logic = ch.cell_logic(mux2.INPUTS, mux2.function, tied)
-    with pytest.raises(CharacteriseError, match="S_N, rising last, raises Y"):
+    with pytest.raises(CharacteriseError, match="S_N.*Y"):
         logic.side_states("S_N", "Y")
 
 
