@@ -31,9 +31,9 @@ CHOSEN = "LB"
 # ----------------------------------------------------------------------------
 # Drawn network
 # ----------------------------------------------------------------------------
-# LB with a second dummy from dy to dy_n. The contacts of dy_n in the tail
-# reach track 2 and stand further from their pin gates than those of dy,
-# so the layout gives dy the two ends of this dummy's strip.
+# LB with a second dummy from dy to dy_n. It shares a strip with the
+# always-on device, where dy takes both ends, and that junction balances the
+# longer li1 of the dy_n contacts, which reach track 2.
 DPDN = SELECT_LOW + BRIDGE + BRIDGE
 
 
