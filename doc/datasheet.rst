@@ -30,24 +30,44 @@ zisabl_buf_4      Y = A               13.34     2.72      36.28
 zisabl_and2_1     Y = A & B           21.16     2.72      57.56
 zisabl_and2_2     Y = A & B           22.54     2.72      61.31
 zisabl_and2_4     Y = A & B           25.30     2.72      68.82
+zisabl_xnor2_1    Y = !(A ^ B)        19.78     2.72      53.80
+zisabl_xnor2_2    Y = !(A ^ B)        20.70     2.72      56.30
+zisabl_xnor2_4    Y = !(A ^ B)        23.46     2.72      63.81
+zisabl_ao21_1     Y = (A1 & A2) | B1  19.32     2.72      52.55
+zisabl_ao21_2     Y = (A1 & A2) | B1  20.70     2.72      56.30
+zisabl_mux2_1     Y = S ? A1 : A0     20.24     2.72      55.05
+zisabl_mux2_2     Y = S ? A1 : A0     21.62     2.72      58.81
+zisabl_mux2_4     Y = S ? A1 : A0     24.38     2.72      66.31
+zisabl_clkdrv_1   Y = A (static)      2.30      2.72      6.26
+zisabl_clkdrv_2   Y = A (static)      2.76      2.72      7.51
+zisabl_clkdrv_4   Y = A (static)      4.14      2.72      11.26
 ================  ==================  ========  ========  ========
 
 Y_N is always the complement of Y during evaluation. An or2 is an and2 with
-both input pairs and the output pair swapped.
+both input pairs and the output pair swapped, and an xor2 is an xnor2 with
+one input pair swapped. zisabl_ao21_4 is drawn but not in this release,
+because its characterisation does not finish at ss (design review row 36).
+clkdrv is a single-rail static buffer for the logic clock (section 3.1), and
+the rest of this section and sections 2.3 and 4 concern the SABL cells.
 
 The pins are listed below in netlist order.
 
 =========  =========  ==========================================================
 Pin        Direction  Function
 =========  =========  ==========================================================
-A, A_N     input      first input pair (true, complement)
-B, B_N     input      second input pair (and2 only)
+A, A_N     input      first input pair (true, complement); A alone in clkdrv
+B, B_N     input      second input pair (and2, xnor2)
+A1, A1_N   input      first AND input of ao21, data input 1 of mux2
+A2, A2_N   input      second AND input of ao21
+B1, B1_N   input      OR input of ao21
+A0, A0_N   input      data input 0 of mux2
+S, S_N     input      select pair of mux2
 CLK        input      precharge while low, evaluate while high
 VGND       supply     ground
 VNB        supply     p-well bias, tied to VGND in a row
 VPB        supply     n-well bias, tied to VPWR in a row
 VPWR       supply     1.8 V
-Y, Y_N     output     result pair, 00 during precharge
+Y, Y_N     output     result pair, 00 during precharge; Y alone in clkdrv
 =========  =========  ==========================================================
 
 2. Characteristics
@@ -89,18 +109,38 @@ zisabl_buf_4   tt      361 (124)   336 (80)    360         353         20
 zisabl_and2_1  tt      417 (144)   330 (73)    432         395         5
 zisabl_and2_2  tt      455 (145)   359 (77)    467         423         10
 zisabl_and2_4  tt      536 (157)   416 (89)    543         494         20
+zisabl_xnor2_1 tt      418 (139)   330 (73)    416         423         5
+zisabl_xnor2_2 tt      455 (141)   357 (77)    451         446         10
+zisabl_xnor2_4 tt      534 (154)   415 (89)    530         509         20
+zisabl_ao21_1  tt      483 (143)   325 (71)    484         408         5
+zisabl_ao21_2  tt      528 (145)   353 (76)    528         453         10
+zisabl_mux2_1  tt      449 (143)   352 (75)    449         387         5
+zisabl_mux2_2  tt      484 (145)   381 (80)    485         420         10
+zisabl_mux2_4  tt      561 (157)   438 (92)    561         495         20
 zisabl_buf_1   ss      461 (162)   379 (99)    461         444         5
 zisabl_buf_2   ss      511 (169)   416 (105)   511         493         10
 zisabl_buf_4   ss      621 (194)   493 (122)   620         599         20
 zisabl_and2_1  ss      749 (232)   466 (112)   784         670         5
 zisabl_and2_2  ss      822 (236)   508 (118)   851         732         10
 zisabl_and2_4  ss      974 (256)   591 (134)   993         872         20
+zisabl_xnor2_1 ss      753 (224)   465 (112)   747         687         5
+zisabl_xnor2_2 ss      824 (227)   506 (118)   815         745         10
+zisabl_xnor2_4 ss      972 (249)   590 (134)   964         878         20
+zisabl_ao21_1  ss      893 (231)   461 (111)   895         740         5
+zisabl_ao21_2  ss      979 (235)   503 (116)   978         826         10
+zisabl_mux2_1  ss      811 (230)   496 (116)   811         674         5
+zisabl_mux2_2  ss      879 (234)   539 (121)   878         741         10
+zisabl_mux2_4  ss      1021 (255)  622 (137)   1021        885         20
 =============  ======  ==========  ==========  ==========  ==========  ======
 
 The input pin capacitance is 0.54 fF on A of buf, 0.53 fF on A and 0.52 fF
 on A_N of and2, and 1.59 fF on B and 1.58 fF on B_N at tt, at every drive.
-CLK has 5.8 fF (buf) and 8.4 fF (and2_1) to 9.1 fF (and2_4), because the CLK
-wire of and2 runs over both halves to its footer in the tail. The and2 is
+xnor2 has 0.54 fF on A and 1.62 fF on B, ao21 0.52 to 0.55 fF on every pin,
+and mux2 0.54 to 0.56 fF, with each complement within 0.03 fF of its true
+pin.
+CLK has 5.8 fF (buf) and 8.0 fF (ao21_1) to 9.7 fF (mux2_4) on the cells
+whose DPDN is in a tail, because their CLK wire runs over both halves to the
+footer. The and2 is
 about 5% slower than in the last release (and2_1 CLK to Y 417 ps against
 395 ps at tt), for the wiring that balances its pairs (section 6.2).
 
@@ -117,7 +157,38 @@ buf       tt      297     272     299
 buf       ss      494     464     522
 and2      tt      430     397     426
 and2      ss      733     693     756
+xnor2     tt      429     396     424
+xnor2     ss      724     684     750
+mux2      tt      441     407     436
+mux2      ss      752     711     773
 ========  ======  ======  ======  ======
+
+The ao21 drives bench needs ao21_4 and gives no value in this release. On the
+developer's branch it measured 480, 453 and 494 ps at tt and 827, 797 and
+885 ps at ss.
+
+The clock driver clkdrv is rated at 15 fF per unit of drive (15, 30 and
+60 fF), which covers the CLK pins of about five SABL gates (8 to 10 fF each)
+on x4 with room for the wire. Its delays and 20% to 80% output slews at the
+rated load, from the same drives run, are listed below. The delay of
+clkdrv_1 is the lag of the logic clock CKL behind the register clock CKR.
+
+========  ======  ======  ======  ========  ========
+Cell      Corner  Rise    Fall    Rise      Fall
+                  ps      ps      slew ps   slew ps
+========  ======  ======  ======  ========  ========
+clkdrv_1  tt      238     195     232       113
+clkdrv_2  tt      251     222     228       114
+clkdrv_4  tt      282     278     232       125
+clkdrv_1  ss      344     290     329       189
+clkdrv_2  ss      364     330     323       191
+clkdrv_4  ss      416     414     329       205
+========  ======  ======  ======  ========  ========
+
+At a common 30 fF each larger clkdrv is faster (the step is 17.1 ps at tt and
+21.6 ps at ss). Its rise is about twice as slow as its fall, because the
+output stage has one 0.73 um pfet_01v8_hvt finger per 0.42 um nfet finger
+(design review row 39).
 
 2.3 Energy and balance
 ----------------------
@@ -146,16 +217,37 @@ zisabl_buf_4   tt      81.49     85.56     0.34       0.11       0.02
 zisabl_and2_1  tt      62.41     64.79     2.19       2.13       0.97
 zisabl_and2_2  tt      70.79     74.12     2.37       2.25       0.89
 zisabl_and2_4  tt      91.42     95.50     2.27       2.10       0.73
+zisabl_xnor2_1 tt      62.77     65.19     2.04       2.17       0.87
+zisabl_xnor2_2 tt      71.27     74.58     2.19       2.09       0.79
+zisabl_xnor2_4 tt      92.02     96.05     2.18       1.85       0.97
+zisabl_ao21_1  tt      57.55     59.61     6.29       5.76       1.51
+zisabl_ao21_2  tt      66.12     69.04     5.57       5.42       1.18
+zisabl_mux2_1  tt      63.84     66.44     2.43       2.26       1.36
+zisabl_mux2_2  tt      72.35     75.84     2.58       2.29       1.06
+zisabl_mux2_4  tt      93.04     97.14     2.42       2.14       1.14
 zisabl_buf_1   ss      41.91     43.45     0.22       0.24       0.01
 zisabl_buf_2   ss      48.99     50.94     0.17       0.18       0.02
 zisabl_buf_4   ss      64.07     66.95     0.10       0.12       0.03
 zisabl_and2_1  ss      47.54     49.02     2.68       1.96       1.10
 zisabl_and2_2  ss      53.91     55.18     2.07       1.46       1.15
 zisabl_and2_4  ss      -         -         -          -          -
+zisabl_xnor2_1 ss      47.66     49.12     2.58       1.48       1.39
+zisabl_xnor2_2 ss      54.04     55.26     1.76       1.17       0.93
+zisabl_xnor2_4 ss      -         -         -          -          -
+zisabl_ao21_1  ss      44.27     45.62     6.79       7.62       1.43
+zisabl_ao21_2  ss      -         -         -          -          -
+zisabl_mux2_1  ss      48.48     50.12     2.11       1.58       1.37
+zisabl_mux2_2  ss      54.97     56.29     1.90       1.25       1.15
+zisabl_mux2_4  ss      -         -         -          -          -
 =============  ======  ========  ========  =========  =========  ======
 
-Every cell meets the 3% deviation and the 1.5% memory bound where the bench
-completes. Redrawing buf for balance (section 6.2) took its deviation at tt
+Every cell but ao21 meets the 3% deviation and the 1.5% memory bound where
+the bench completes. No fully connected ao21 network that evaluates every
+code came under the trial bound (section 5.2, design review row 35), so
+ao21 misses both rows, and its rows stand in ``signoff/pending``. At ss the
+bench gives no value for the x4 cells of and2, xnor2 and mux2, whose sense
+node is still above 10% of VDD when the 1 ns evaluation ends, nor for
+ao21_2. Redrawing buf for balance (section 6.2) took its deviation at tt
 from 1.55% to 0.21% windowed. The and2 reads 2.19% to 2.37% at tt, against
 2.18% to 2.41% before the redraw of this release, and its pairs now hold
 (below). With ideal inputs its deviation is mostly the schematic's own (1.77%
@@ -187,17 +279,34 @@ zisabl_buf_4   tt      83.68     109.17    0.11       0.0002
 zisabl_and2_1  tt      66.80     122.22    1.51       0.0022
 zisabl_and2_2  tt      74.94     131.10    0.82       0.0027
 zisabl_and2_4  tt      95.48     152.00    1.01       0.0057
+zisabl_xnor2_1 tt      66.70     122.20    1.08       0.0786
+zisabl_xnor2_2 tt      74.84     131.11    0.69       0.0850
+zisabl_xnor2_4 tt      95.61     152.18    0.90       0.0821
+zisabl_ao21_1  tt      62.08     137.92    5.03       0.1265
+zisabl_ao21_2  tt      70.39     146.92    4.03       0.1287
+zisabl_mux2_1  tt      68.47     144.52    1.59       0.0485
+zisabl_mux2_2  tt      76.69     153.85    1.32       0.0486
+zisabl_mux2_4  tt      97.42     174.80    1.47       0.0487
 zisabl_buf_1   ss      43.74     63.96     0.20       0.0001
 zisabl_buf_2   ss      50.73     70.87     0.17       0.0002
 zisabl_buf_4   ss      66.00     86.65     0.12       0.0001
 zisabl_and2_1  ss      51.90     96.29     1.62       0.0101
 zisabl_and2_2  ss      58.75     103.74    1.04       0.0097
 zisabl_and2_4  ss      74.68     119.72    1.15       0.0099
+zisabl_xnor2_1 ss      51.79     96.26     0.87       0.0771
+zisabl_xnor2_2 ss      58.71     103.74    0.79       0.0836
+zisabl_xnor2_4 ss      74.71     119.78    0.89       0.0798
+zisabl_ao21_1  ss      48.34     109.27    5.49       0.0973
+zisabl_ao21_2  ss      55.16     116.71    4.51       0.0985
+zisabl_mux2_1  ss      53.17     114.32    1.40       0.0453
+zisabl_mux2_2  ss      60.24     122.00    1.24       0.0452
+zisabl_mux2_4  ss      76.15     137.98    1.10       0.0447
 =============  ======  ========  ========  =========  ========
 
-Every chain meets both bounds at both corners. In and2_1 the input charge
-fell from 0.391 fF at tt in the last release to 0.0022 fF, and the chain
-deviation from 1.58% to 1.51%.
+Every chain but ao21's meets both bounds at both corners. In and2_1 the
+input charge fell from 0.391 fF at tt in the last release to 0.0022 fF, and
+the chain deviation from 1.58% to 1.51%. The ao21 pin A1 draws more than
+A1_N because A1 touches ``dy`` and A1_N an internal node in its network.
 
 The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
@@ -215,11 +324,31 @@ zisabl_buf_4   0.000     .         0.000     -0.067    0.000     -0.067
 zisabl_and2_1  0.015     0.000     -0.020    -0.042    -0.021    -0.062
 zisabl_and2_2  0.015     0.000     0.000     -0.046    0.007     -0.046
 zisabl_and2_4  0.015     -0.001    0.000     -0.047    0.007     -0.047
+zisabl_xnor2_1 0.014     0.028     -0.003    -0.044    -0.025    -0.047
+zisabl_xnor2_2 0.014     0.028     0.000     -0.055    -0.026    -0.055
+zisabl_xnor2_4 0.014     0.028     0.000     -0.056    -0.026    -0.055
 =============  ========  ========  ========  ========  ========  ========
 
+The three-input cells are listed below in the same way, with their input
+pairs in the order of their pins.
+
+=============  ========  ========  ========  ========  ========  ========  ========
+Cell           First     Second    Third     Y         sy        dy        sy + Y
+               pair      pair      pair
+=============  ========  ========  ========  ========  ========  ========  ========
+zisabl_ao21_1  -0.009    0.015     0.004     -0.020    -0.042    -0.013    -0.062
+zisabl_ao21_2  -0.009    0.015     0.003     0.000     -0.047    0.015     -0.046
+zisabl_mux2_1  0.000     -0.001    0.010     -0.009    -0.044    0.052     -0.053
+zisabl_mux2_2  0.000     -0.002    0.010     -0.001    -0.048    0.074     -0.048
+zisabl_mux2_4  0.000     -0.002    0.010     0.000     -0.047    0.075     -0.047
+=============  ========  ========  ========  ========  ========  ========  ========
+
 At ss only ``dy`` changes (to -0.035 fF for and2_1 and -0.006 fF for and2_2
-and and2_4), because junctions and wiring scale differently. Both cells meet
-both rows at both corners. In the last release the and2 missed them, with
+and and2_4), because junctions and wiring scale differently. buf, and2,
+xnor2 and ao21 meet both rows at both corners. The mux2 top nodes are
+matched by junction against wiring, so its ``dy`` pair grows to 0.085 fF
+(x1) and 0.107 fF (x2 and x4) at ss, over the bound at x2 and x4 (design
+review row 38). In the last release the and2 missed them, with
 sy at -0.169 to -0.373 fF, B at 0.156 fF and the sum at -0.218 to -0.532 fF,
 and the redraw that removed each part is given in ``doc/sticks.rst``
 section 7.
@@ -284,6 +413,15 @@ output inverter Y_N       pfet   Y_N, VPWR               sy_n      d
 output inverter Y_N       nfet   Y_N, VGND               sy_n      d
 ========================  =====  ======================  ========  =======
 
+3.1 Clock driver
+----------------
+
+clkdrv is a single-rail static buffer for the logic clock. Its first
+inverter is one finger at every drive (nfet_01v8 0.42 um, pfet_01v8_hvt
+0.73 um), so the A pin is 1.92 fF at tt on every drive, and its output
+inverter has d fingers at drive d. It has no precharge, no pairs and no
+DPDN, so its figures are its delays and slews (section 2.2).
+
 4. DPDN of each cell
 ====================
 
@@ -298,7 +436,7 @@ edge on ``dy``. No dummy has both ends on one node, because Magic then
 writes the node's whole diffusion on that dummy as well (design review row
 33). The DPDNs are given in ``zisabl/cells/NAME.py``.
 
-The buf and and2 networks are listed below.
+The drawn networks are listed below.
 
 ======  =====================================================  =======
 Cell    Devices (gate: node to node)                           Count
@@ -307,15 +445,29 @@ buf     A: dy to f, A_N: dy_n to f                             2
 and2    A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      8
         dy_n, B: n2 to dy_n, B_N: n2 to dy_n, two dummies
         from dy to VGND
+xnor2   A: f to n1, A_N: f to n2, B: n1 to dy, B_N: n1 to      9
+        dy_n, B_N: n2 to dy, B: n2 to dy_n, two dummies
+        from dy_n to dy, one dummy from dy to VGND
+ao21    A2: f to n1, A1: n1 to dy, A2_N: f to m, A1_N: n1 to   7
+        m, B1: m to dy, B1_N: m to dy_n, one dummy from dy_n
+        to VGND
+mux2    S: f to n1, S_N: f to n2, A1: n1 to dy, A1_N: n1 to    8
+        dy_n, A0: n2 to dy, A0_N: n2 to dy_n, two dummies
+        from dy to dy_n
 ======  =====================================================  =======
 
-The and2 network has a series depth of two for every code, and its internal
-nodes float during precharge. The reason for this choice is given in section
-5.3.
+The and2, xnor2 and mux2 networks have a series depth of two for every code,
+and their internal nodes float during precharge. ao21 uses the network with
+one series branch, because every equal-depth ao21 network tried evaluated a
+code wrongly (section 5.5). The reason for each choice is given in sections
+5.3 and 5.5.
 
 Schematic netlists are written by::
 
     .venv/bin/python -m zisabl.netlist --out build/schematic zisabl_buf_1 zisabl_and2_4
+
+The candidates of each cell are listed in its module (``CANDIDATES``), with
+the label of the one it is drawn from (``CHOSEN``).
 
 which ``make schematics`` runs.
 
@@ -468,6 +620,46 @@ devices at the same series depth. The same run shows the imbalance that T
 would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.079 fF
 more per rise than B, which lies below A in the series branch.
 
+5.5 xnor2, ao21 and mux2
+-----------------------
+
+The three later cells were tried on the same testbench, each on its own
+developer's branch (``make trials TRIAL_CELLS=NAME``, decks committed under
+``trials/``). The cells with eight codes run every ordered pair of codes in
+the same 64 cycles. The whole-period deviations are listed below.
+
+=====  =========  ====  =====  =====  ============================================
+Cell   Candidate  Dev.  tt %   ss %   Network
+=====  =========  ====  =====  =====  ============================================
+xnor2  X          6     0.63   0.71   A at the footer, B at the top nodes (drawn)
+xnor2  XB         6     0.63   0.71   B at the footer, A at the top nodes
+xnor2  XL         9     0.58   0.61   X with the drawn dummies
+ao21   T          6     6.71   7.40   one series branch (A2, A1) and B1 on m
+ao21   TD         7     5.63   6.27   T, dummy with both ends on dy_n
+ao21   TG         7     6.09   6.73   T, dummy from dy_n to VGND (drawn)
+ao21   TC         8     6.60   8.01   T with a second A1_N from m to f
+ao21   E, ED, EB  10-12 -      -      equal depth, A1 at the foot: code 110 wrong
+ao21   F          12    -      -      equal depth, B1 at the foot: code 010 wrong
+ao21   S          14    5.93   -      equal depth, no shared node: 110 fails at ss
+mux2   L          6     2.35   2.29   select below data
+mux2   LB         7     2.03   1.94   L, a dummy from dy to dy_n (chosen)
+mux2   LB2        8     1.75   1.64   L, two such dummies (drawn)
+mux2   LD         8     1.75   1.64   L, a dummy on each top node
+mux2   LW         8     3.81   4.15   L, select devices of two fingers
+=====  =========  ====  =====  =====  ============================================
+
+xnor2 maps onto itself when A, ``dy`` and ``n1`` are swapped with their
+partners and B is not, so its codes cost alike, and X is chosen with 1.5 points to spare. mux2 LB is
+the fewest devices under 2.2% at both corners, and the layout draws its
+dummy as two (LB2), which only lowers the trial deviation. No ao21 network
+that evaluates every code comes under 2.2%. In the equal-depth networks the
+falling inputs leave the floating internal nodes 0.2 to 0.4 V below ground,
+the top node of the losing side dips first when evaluation starts, and the
+sense amplifier latches the wrong way (design review row 35). ao21 is drawn
+from TG so that its layout, pairs and views exist, and ``make trials`` exits
+with an error for it. TD reads lower only through the extra junction of a
+dummy with both ends on one node, which the drawn cells do not use.
+
 6. Layout
 =========
 
@@ -520,6 +712,16 @@ zisabl_and2_*     mirrored sense amplifier, twists of the sense nodes and of
                   the top nodes (met2 hop) at the centre line; DPDN, footer,
                   always-on device and two dummies on dy in the tail, whose
                   wires run on over the true half
+zisabl_xnor2_*    as and2; the tail's B strip is its own mirror image about
+                  n1, and the always-on device follows the DPDN
+zisabl_ao21_*     as and2; B1 and B1_N either side of m, A1 and A1_N either
+                  side of n1, A2 and A2_N with the two footer fingers, no
+                  input on a track
+zisabl_mux2_*     as and2; each top-node contact between two pin gates, a
+                  VGND wire on track 3 above dy_n as the rail is below dy,
+                  the footer after the top-node wires end
+zisabl_clkdrv_*   single-rail, in the tail alone: the first inverter, the
+                  shared supply contact and the folded output inverter
 ================  ============================================================
 
 In every cell the true half lies left of the centre line and the complement
@@ -572,10 +774,10 @@ The stick files describe x1. The output inverter of each half is written as
 a fold, which the generator draws with d gate fingers at drive d between
 alternating drain and supply contacts, the supply contact still shared with
 the precharge device. At x4 the two drain contacts of each output are joined
-on met1 track 6. The x2 cells are 0.92 um (buf) and 1.38 um (and2) wider than
-x1, and the x4 cells 3.68 um and 4.14 um. The build of the six cells from
-sticks to GDS and LEF took 2.8 CPU seconds in the ``make views`` of this
-release (``python -m zisabl.build``, printed by every build and in CI's cells
+on met1 track 6. The x2 cells are 0.92 um (buf, xnor2) or 1.38 um (and2,
+ao21, mux2) wider than x1, and the x4 cells 3.68 um (buf, xnor2) or 4.14 um
+(and2, mux2). The build of the seventeen cells from sticks to GDS and LEF
+took 7.3 CPU seconds in the ``make views`` of this release (``python -m zisabl.build``, printed by every build and in CI's cells
 step).
 
 7. Views
@@ -616,9 +818,10 @@ sign-off knows each cell's legal codes and that it precharges while CLK is
 low (``legal`` and ``precharge`` in ``signoff/zisabl.toml``). It re-simulates
 the clock arcs, the pin capacitance, the leakage and the energy, and notes
 that it does not simulate the data arcs, which the project's data-arc benches
-re-simulate instead (section 8.2). The characterisation of the six cells at
-both corners took 4.4 CPU minutes, from 0.21 minutes for buf_1 to 0.62
-minutes for and2_4 (printed by ``make liberty`` for each cell and corner).
+re-simulate instead (section 8.2). The characterisation of the seventeen cells
+at both corners took 20.4 CPU minutes in the ``make views`` of this release,
+from 0.11 minutes for clkdrv_1 to 1.45 minutes for mux2_4 at tt (printed
+by ``make liberty`` for each cell and corner).
 
 Note that the Liberty functions give and2 no arc from A or B to Y_N, yet in
 the equal-depth DPDN Y_N waits for one rail of each pair, so a timer follows
@@ -684,42 +887,91 @@ dpdn        floating nodes in evaluation and     the networks of section 4, in w
 data arcs   each data arc's delay and slew       a delay line of exactly 100 ps; a 10%
             against Liberty                      error planted in a table must fail
 drives      clock-to-output delay at 10 fF of    a waveform read of one buf evaluation,
-            x1, x2 and x4                        within 1 ps
+            x1, x2 and x4; clkdrv delay and      within 1 ps; clkdrv against its Liberty
+            slew at its rated load               at the same point, within 0.6 ps
+kit         energy, deviation, delay and slew    a 5 fF step of the load adds C VDD
+            of a kit cell from the kit's CDL     squared to the output-rising cycles
+            and from the extracted kit layout    (16.27 against 16.20 fJ); delays within
+                                                 0.5 ps of ngspice's own measure
 ==========  ===================================  =========================================
 
-Three faults are planted in copies of the project by sign-off
-(``tests/faults/``), and each is caught. Cutting the B device from ``n1`` to
-``dy`` of and2, and leaving out the precharge pfet of ``sy``, both in the
-schematic and the sticks together so that LVS still matches, fail the logic
-check. A lone diffusion contact of B on B's wire in the tail of and2_1 is no
-device, so LVS matches without a schematic change. It adds 0.41 fF to B
-alone (pairs bench, tt), the nearest drawable size under the plan's 0.5 fF
-(the next position up gave 0.59 fF). Under it the fault run of ``signoff
-run`` read an input charge of 1.231 fF at tt and 1.223 fF at ss, against
-0.0022 and 0.0101 fF for the clean cell and the 0.1 fF bound.
+Six faults are planted in copies of the project by sign-off
+(``tests/faults/``). Cutting the B device from ``n1`` to ``dy`` of and2,
+leaving out the precharge pfet of ``sy`` of and2, and swapping the select and
+A1 pairs of mux2_1, each in the schematic and the sticks together so that LVS
+still matches, fail the logic check. A lone diffusion contact of B on B's
+wire in the tail of and2_1 is no device, so LVS matches without a schematic
+change. It adds 0.41 fF to B alone (pairs bench, tt), the nearest drawable
+size under the plan's 0.5 fF (the next position up gave 0.59 fF). Under it
+the fault run of ``signoff run`` read an input charge of 1.231 fF at tt and
+1.223 fF at ss, against 0.0022 and 0.0101 fF for the clean cell and the
+0.1 fF bound.
+
+A met1 stub of 1.70 fF at tt (pairs bench) is drawn on Y of xnor2_1 and, in
+a second fault, on Y_N. The energy bound asks for at least 2 x 0.03 x E /
+VDD squared on one rail, 1.16 fF at tt and 1.12 fF at ss for xnor2_1. The
+stub on Y is caught at both corners. The stub on Y_N raises the deviation to
+10.98% at tt, but at ss the energy bench gives no value, so sign-off counts
+no catch and the fault stands in ``signoff/pending`` (design review row 37).
+
+8.3 Kit cells
+-------------
+
+The kit benches (``zisabl.benches.kit``) drive sky130_fd_sc_hd__xnor2_1 and
+sky130_fd_sc_hd__a21o_1 through the same input drivers, with the same 5 fF
+load and 2 ns grid, over every ordered pair of input codes. Each cycle runs
+from one grid rise to the next, because a static cell has no precharge. The
+figures of the sign-off run of this release are listed below beside the
+SABL cells of the same function at x1 (energy bench and Liberty, sections
+2.2 and 2.3). The kit figures are from the kit's extracted layout, with the
+CDL netlist's in parentheses.
+
+=========================  ======  ========  =============  ============  =========
+Cell                       Corner  Area um2  Energy fJ      Deviation %   Delay ps
+=========================  ======  ========  =============  ============  =========
+sky130_fd_sc_hd__xnor2_1   tt      8.76      11.32 (8.77)   102 (107)     169 (124)
+zisabl_xnor2_1             tt      53.80     62.77          2.04          418
+sky130_fd_sc_hd__a21o_1    tt      7.51      10.05 (8.02)   125 (126)     182 (129)
+zisabl_ao21_1              tt      52.55     57.55          6.29          483
+sky130_fd_sc_hd__xnor2_1   ss      8.76      9.08 (6.95)    101 (108)     251 (178)
+zisabl_xnor2_1             ss      53.80     47.66          2.58          753
+sky130_fd_sc_hd__a21o_1    ss      7.51      8.05 (6.35)    124 (126)     279 (194)
+zisabl_ao21_1              ss      52.55     44.27          6.79          893
+=========================  ======  ========  =============  ============  =========
+
+The kit delay is the worst input-to-output delay over every transition that
+toggles the output, and the SABL delay is CLK to Y at the middle of its
+Liberty table. A kit cell's deviation passes 100% because a cycle in which
+its inputs rise and its output stays returns charge to VPWR through the
+gate capacitance (the least cycle is below zero). The SABL cells spend about
+five and a half times the energy and six to seven times the area of the
+single-rail kit cells, and their deviation is some fifty times smaller (about
+twenty times for ao21).
 
 9. Sign-off
 ===========
 
 ``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
-results below for the six cells. Every item that fails is listed, with its
-measured value, in ``signoff/pending``.
+results below for the seventeen cells of this release. Every item that fails
+is listed, with its measured value, in ``signoff/pending``.
 
 ==========  ================================================================
 Check       Result
 ==========  ================================================================
-drc         pass (KLayout deck and Magic full rules)
-abutment    pass (every pair and flip, with PDK cells, 150 junctions)
+drc         pass (KLayout deck and Magic full rules, 17 cells)
+abutment    pass (every pair and flip, with PDK cells)
 lvs         pass (Magic and Netgen)
 pex         pass
 lef         pass
 original    pass
-logic       pass (49 items)
-liberty     pass (74 items)
-arcs        pass (247 items)
+logic       pass (125 items)
+liberty     pass (195 items)
+arcs        open (706 of 708): the precharge arc CLK to Y fall of mux2_2
+            and mux2_4 at ss and the largest loads
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
-faults      pass (the two logic faults and the input-B fault are caught)
-spec        open (57 of 62): energy, memory and node level of and2_4 at ss;
-            drive (buf and and2)
+faults      open (5 of 6): the stub on Y_N of xnor2_1 gives no value at ss
+spec        open (122 of 147): ao21's energy, memory, input charge and
+            chain rows; energy, memory and node level of the x4 cells at
+            ss; the mux2_2 and mux2_4 top-node pairs at ss; the drive rows
 routed      open (no routed block yet)
 ==========  ================================================================

@@ -488,9 +488,76 @@ while redrawing and2 for them.
        ``tests/test_bench_chain.py`` reads the clock of the deck.
 
 
-7. Outside the review
+7. Central cells
+----------------
+
+Building xnor2, ao21, mux2 and clkdrv at every drive found the cases in
+Table 7. The figures are from the developers' runs on each cell's branch
+(``make trials TRIAL_CELLS=NAME`` and the benches of ``signoff run``) and
+from the sign-off run of this release.
+
+.. list-table:: Table 7. Central cells
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - No fully connected ao21 DPDN meets the 2.2% trial bound. The
+       equal-depth trees evaluate a code wrongly: the falling inputs leave
+       the floating internal nodes 0.2 to 0.4 V below ground, the top node
+       of the losing side dips first when evaluation starts, and the sense
+       amplifier latches the wrong way. The best network that evaluates
+       every code (T with a dummy from ``dy_n`` to VGND) reads 6.09% at tt
+       and 6.73% at ss.
+     - high
+     - None yet. ao21 is drawn from that network so that its layout,
+       pairs and views exist, and its energy, memory, input-charge and
+       chain rows are pending. A later sense enable or internal nodes that
+       are precharged are the candidates.
+     - ``make trials TRIAL_CELLS=ao21``; the energy and chain benches of
+       ao21 (pending rows).
+   * - 36
+     - ao21_4 at ss does not reach 80% of VDD at its largest Liberty load
+       (160 fF) within the 2 ns high phase of the characteriser, so
+       ``make liberty`` stops and no view can be written.
+     - high
+     - ao21_4 is drawn but left out of the build until the drive scaling of
+       row 25 is done.
+     - Pending row zisabl-plan:cell:zisabl_ao21_4.
+   * - 37
+     - In xnor2 at ss, Y_N reaches 90% of VDD about 45 ps later than Y, so the
+       1.70 fF stub fault on Y_N pushes the energy bench's window past the end
+       of the 1 ns evaluation and the bench gives no value, which sign-off
+       does not count as a catch.
+     - medium
+     - None yet. The stub on Y is caught at both corners and the stub on Y_N
+       at tt.
+     - The two xnor2_1 stub faults of ``signoff run`` (one pending).
+   * - 38
+     - The mux2 top nodes are matched by junction against wiring, and the
+       junction grows at ss while the wiring does not, so dy and dy_n of
+       mux2_2 and mux2_4 read 0.107 fF apart at ss (0.074 fF at tt).
+     - medium
+     - None yet. A variant with matched li1 met every pair but raised mux2_1's
+       memory at ss to 1.68%.
+     - The pairs benches of mux2 (pending rows).
+   * - 39
+     - The clkdrv output stage has one 0.73 um pfet_01v8_hvt finger per
+       0.42 um nfet finger, so its rise is about twice as slow as its fall
+       (rise slew 232 ps against 113 ps at x1, 15 fF, tt).
+     - low
+     - None yet. A wider pfet needs a fold of the p row alone that shares a
+       supply contact with another fold.
+     - The drives bench of clkdrv (slew row, passes).
+
+
+8. Outside the review
 ---------------------
 
 The review did not examine the routed block's clock tree, rows turned 180
-degrees in a routed block, junction leakage, the ao21, mux2 and cswap
-deviations, or power-up.
+degrees in a routed block, junction leakage, the cswap deviations, or
+power-up.
