@@ -62,19 +62,6 @@ class KitCell:
     devices: list
 
 
-def joined_lines(text):
-    """Lines with their continuations joined, each with its first line number."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+"):
-            if not joined:
-                raise BenchError(f"line {number}: continuation with nothing to continue")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((number, line))
-    return joined
-
-
 def device_line(words, where):
     """An M card of the CDL as an instance of the kit's device subcircuit."""
     if len(words) < 6 or not DEVICE.fullmatch(words[5]):
@@ -107,7 +94,7 @@ def read_cdl(path, name):
     if not path.is_file():
         raise BenchError(f"{path}: CDL not found")
     found, directions, devices = None, {}, []
-    for number, line in joined_lines(path.read_text(errors="replace")):
+    for number, line in energy_bench.logical_lines(path.read_text(errors="replace")):
         words = line.split()
         if not words:
             continue
