@@ -375,17 +375,23 @@ def deck(cell, netlist, corner, logic, plan, states):
     lines += _operating_points(corner, logic, states)
     lines.append("save " + " ".join(vectors(logic)))
 
-    for index, entry in enumerate(plan.runs):
+    lines += transients(plan.runs, vectors(logic))
+    return "\n".join(lines)
+
+
+def transients(runs, saved):
+    """One transient a run, each with its sources and loads set, and the deck's end."""
+    lines = []
+    for index, entry in enumerate(runs):
         for pin, points in entry.sources.items():
             points = points + [(1e3, points[-1][1])]
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
         for output, load in entry.loads.items():
             lines.append(f"alter cload_{output.lower()} = {load:.6g}")
         lines.append(f"tran {entry.step:.6g} {entry.stop:.10g} 0 {entry.step * 10:.6g}")
-        lines.append(f"wrdata run{index}.txt " + " ".join(vectors(logic)))
+        lines.append(f"wrdata run{index}.txt " + " ".join(saved))
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines + ["quit", ".endc", ".end", ""]
 
 
 # ----------------------------------------------------------------------------
@@ -772,15 +778,7 @@ def single_deck(cell, netlist, corner, pins, plan):
                   "destroy all"]
     lines.append("save " + " ".join(single_vectors(pins)))
 
-    for index, entry in enumerate(plan.runs):
-        for pin, points in entry.sources.items():
-            points = points + [(1e3, points[-1][1])]
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(points)} ]")
-        lines.append(f"alter cload_{output} = {entry.loads[pins.output]:.6g}")
-        lines.append(f"tran {entry.step:.6g} {entry.stop:.10g} 0 {entry.step * 10:.6g}")
-        lines.append(f"wrdata run{index}.txt " + " ".join(single_vectors(pins)))
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
+    lines += transients(plan.runs, single_vectors(pins))
     return "\n".join(lines)
 
 
