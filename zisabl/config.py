@@ -9,6 +9,7 @@ from zisabl import ROOT
 
 SPEC_PATH = ROOT / "spec" / "zisabl.toml"
 RULES_PATH = ROOT / "rules" / "sky130.toml"
+DEVICE_SET = "specified"
 
 
 class ConfigError(Exception):
@@ -88,11 +89,20 @@ class Spec:
     tracks: list
     track_width: float
     pin_layer: str
+    devices: str = DEVICE_SET
+    lvtn: tuple | None = None       # y extent of the lvtn islands, where the set is lvt
+    lvtn_edge: float = 0.0          # least distance of an island from a side edge
 
 
-def load_spec(path=SPEC_PATH):
+def load_spec(path=SPEC_PATH, devices=DEVICE_SET):
+    """The specification with the bands and implants of one device set."""
     data = _read(path)
     g = lambda key, kind=float: _get(data, path, key, kind)
+    sets = g("devices", dict)
+    if devices not in sets:
+        raise ConfigError(f"{path}: no device set '{devices}' (sets: {', '.join(sets)})")
+    d = lambda key, kind=float: g(f"devices.{devices}.{key}", kind)
+    lvt = "lvtn" in sets[devices]
     spec = Spec(
         site_name=g("site.name", str),
         site_width=g("site.width"),
@@ -110,16 +120,19 @@ def load_spec(path=SPEC_PATH):
         nwell_overhang=g("wells.nwell_overhang"),
         nsdm=g("wells.nsdm", "pair"),
         psdm=g("wells.psdm", "pair"),
-        hvtp=g("wells.hvtp", "pair"),
-        npc=g("wells.npc", "pair"),
-        n=Band(g("bands.n.diff", "pair"), g("bands.n.contact_y"), g("bands.n.device", str)),
-        p=Band(g("bands.p.diff", "pair"), g("bands.p.contact_y"), g("bands.p.device", str)),
+        hvtp=d("hvtp", "pair"),
+        npc=d("npc", "pair"),
+        n=Band(d("n_diff", "pair"), d("n_contact_y"), d("n_device", str)),
+        p=Band(d("p_diff", "pair"), d("p_contact_y"), d("p_device", str)),
         gate_length=g("gates.length"),
-        row_a_y=g("gates.row_a_y"),
-        row_b_y=g("gates.row_b_y"),
+        row_a_y=d("row_a_y"),
+        row_b_y=d("row_b_y"),
         tracks=g("tracks.y", "floats"),
         track_width=g("tracks.width"),
         pin_layer=g("pins.layer", str),
+        devices=devices,
+        lvtn=d("lvtn", "pair") if lvt else None,
+        lvtn_edge=d("lvtn_edge") if lvt else 0.0,
     )
     steps = spec.height / spec.track_pitch
     if abs(steps - round(steps)) > 1e-6:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from zisabl.sabl import DRIVES, cell_module
+from zisabl.sabl import DRIVES, cell_module, frame_of
 
 CELL_NAME = re.compile(r"zisabl_([a-z][a-z0-9]*)_([0-9]+)")
 
@@ -57,14 +57,14 @@ def module_spice(module):
     return text.getvalue()
 
 
-def spice(name, inputs, dpdn, drive):
-    return module_spice(cell_module(name, inputs, dpdn, drive))
+def spice(name, inputs, dpdn, drive, sizing="hd", devices="hd"):
+    return module_spice(cell_module(name, inputs, dpdn, drive, sizing, devices))
 
 
 def cell_spice(name):
     source, drive = parse_cell(name, single_rail=True)
     if is_sabl(source):
-        return spice(name, source.INPUTS, source.DPDN, drive)
+        return spice(name, source.INPUTS, source.DPDN, drive, *frame_of(source))
     return module_spice(source.cell_module(name, drive))
 
 

@@ -8,17 +8,56 @@ import sky130_hdl21
 
 from zisabl.config import load_spec
 
-# finger widths are the heights of the spec's diffusion bands
-_SPEC = load_spec()
-NFET = _SPEC.n.device
-PFET = _SPEC.p.device
-FINGER = {"n": _SPEC.n.width, "p": _SPEC.p.width}
-LENGTH = _SPEC.gate_length
+DEVICE_SETS = ("specified", "hd")
+SPECS = {name: load_spec(devices=name) for name in DEVICE_SETS}
+LENGTH = SPECS["hd"].gate_length
 DRIVES = (1, 2, 4)
+
+# device names and finger widths of each set, the heights of its bands
+DEVICE_NAMES = {name: {"n": spec.n.device, "p": spec.p.device} for name, spec in SPECS.items()}
+FINGERS = {name: {"n": spec.n.width, "p": spec.p.width} for name, spec in SPECS.items()}
+
+# the hd set, which the clock driver and the input drivers of the benches use
+NFET = DEVICE_NAMES["hd"]["n"]
+PFET = DEVICE_NAMES["hd"]["p"]
+FINGER = FINGERS["hd"]
 
 CONTROL = ("CLK", "VGND", "VNB", "VPB", "VPWR")
 OUTPUTS = ("Y", "Y_N")
 FRAME_NETS = ("sy", "sy_n", "dy", "dy_n", "f")
+
+
+@dataclass(frozen=True)
+class Sizing:
+    """Fingers of each frame role at drives 1, 2 and 4.
+
+    sense sizes the cross-coupled nfets, each DPDN device and each half of
+    the footer. The always-on device is one finger at every drive.
+    """
+    name: str
+    out_n: tuple
+    out_p: tuple
+    sense: tuple
+    precharge: tuple
+    load: tuple
+
+    def fingers(self, role, drive):
+        if drive not in DRIVES:
+            raise ValueError(f"drive {drive} is not one of {DRIVES}")
+        return getattr(self, role)[DRIVES.index(drive)]
+
+
+SIZINGS = {
+    sizing.name: sizing for sizing in (
+        # the first frame: only the output inverters grow
+        Sizing("hd",       (1, 2, 4), (1, 2, 4),  (1, 1, 1), (1, 1, 1), (1, 1, 1)),
+        # the sense amplifier grows with the drive, output pfet at twice the nfet
+        Sizing("scaled",   (1, 2, 4), (2, 4, 8),  (1, 2, 4), (1, 2, 4), (1, 2, 4)),
+    )
+}
+
+# stick fold scales: the roles of the n row and the p row
+SCALES = {"out": ("out_n", "out_p"), "sense": ("sense", "precharge")}
 
 
 @dataclass(frozen=True)
@@ -29,10 +68,11 @@ class Device:
     gate: str
     source: str
     fingers: int
+    devices: str = "hd"
 
     @property
     def width(self):
-        return round(self.fingers * FINGER[self.kind], 4)
+        return round(self.fingers * FINGERS[self.devices][self.kind], 4)
 
 
 def port_names(inputs):
@@ -42,30 +82,34 @@ def port_names(inputs):
     return names + list(CONTROL) + list(OUTPUTS)
 
 
-def frame_devices(drive):
-    return [
-        Device("mp_pre_sy", "p", "sy", "CLK", "VPWR", 1),
-        Device("mp_pre_sy_n", "p", "sy_n", "CLK", "VPWR", 1),
-        Device("mp_load_sy", "p", "sy", "sy_n", "VPWR", 1),
-        Device("mp_load_sy_n", "p", "sy_n", "sy", "VPWR", 1),
-        Device("mn_cross_sy", "n", "sy", "sy_n", "dy", 1),
-        Device("mn_cross_sy_n", "n", "sy_n", "sy", "dy_n", 1),
-        Device("mn_on", "n", "dy", "VPWR", "dy_n", 1),
-        Device("mn_foot", "n", "f", "CLK", "VGND", 2),
-        Device("mp_out_y", "p", "Y", "sy", "VPWR", drive),
-        Device("mn_out_y", "n", "Y", "sy", "VGND", drive),
-        Device("mp_out_y_n", "p", "Y_N", "sy_n", "VPWR", drive),
-        Device("mn_out_y_n", "n", "Y_N", "sy_n", "VGND", drive),
+def frame_devices(drive, sizing="hd", devices="hd"):
+    size = SIZINGS[sizing]
+    fingers = lambda role: size.fingers(role, drive)
+    table = [
+        ("mp_pre_sy", "p", "sy", "CLK", "VPWR", fingers("precharge")),
+        ("mp_pre_sy_n", "p", "sy_n", "CLK", "VPWR", fingers("precharge")),
+        ("mp_load_sy", "p", "sy", "sy_n", "VPWR", fingers("load")),
+        ("mp_load_sy_n", "p", "sy_n", "sy", "VPWR", fingers("load")),
+        ("mn_cross_sy", "n", "sy", "sy_n", "dy", fingers("sense")),
+        ("mn_cross_sy_n", "n", "sy_n", "sy", "dy_n", fingers("sense")),
+        ("mn_on", "n", "dy", "VPWR", "dy_n", 1),
+        ("mn_foot", "n", "f", "CLK", "VGND", 2 * fingers("sense")),
+        ("mp_out_y", "p", "Y", "sy", "VPWR", fingers("out_p")),
+        ("mn_out_y", "n", "Y", "sy", "VGND", fingers("out_n")),
+        ("mp_out_y_n", "p", "Y_N", "sy_n", "VPWR", fingers("out_p")),
+        ("mn_out_y_n", "n", "Y_N", "sy_n", "VGND", fingers("out_n")),
     ]
+    return [Device(*row, devices) for row in table]
 
 
-def dpdn_devices(dpdn):
-    return [Device(f"mn_dpdn{index}", "n", upper, gate, lower, 1)
+def dpdn_devices(dpdn, drive=1, sizing="hd", devices="hd"):
+    fingers = SIZINGS[sizing].fingers("sense", drive)
+    return [Device(f"mn_dpdn{index}", "n", upper, gate, lower, fingers, devices)
             for index, (gate, upper, lower) in enumerate(dpdn, start=1)]
 
 
-def devices(dpdn, drive):
-    return frame_devices(drive) + dpdn_devices(dpdn)
+def devices(dpdn, drive, sizing="hd", device_set="hd"):
+    return frame_devices(drive, sizing, device_set) + dpdn_devices(dpdn, drive, sizing, device_set)
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +120,9 @@ class SablParams:
     name = h.Param(dtype=str, desc="Cell name")
     inputs = h.Param(dtype=tuple, desc="Input pairs as (true, complement)")
     dpdn = h.Param(dtype=tuple, desc="DPDN devices as (gate, node, node)")
-    drive = h.Param(dtype=int, desc="Output inverter fingers", default=1)
+    drive = h.Param(dtype=int, desc="Drive, 1, 2 or 4", default=1)
+    sizing = h.Param(dtype=str, desc="Frame sizing, a key of SIZINGS", default="hd")
+    devices = h.Param(dtype=str, desc="Device set, one of DEVICE_SETS", default="hd")
 
 
 def mos_flavour(name, kind):
@@ -92,12 +138,14 @@ def mos_flavour(name, kind):
     raise ValueError(f"{name} is not a MOS device of sky130_hdl21")
 
 
-FLAVOUR = {"n": mos_flavour(NFET, "n"), "p": mos_flavour(PFET, "p")}
+FLAVOURS = {name: {kind: mos_flavour(device, kind) for kind, device in names.items()}
+            for name, names in DEVICE_NAMES.items()}
+FLAVOUR = FLAVOURS["hd"]
 BODY = {"n": "VNB", "p": "VPB"}
 
 
 def _mos(device):
-    kind, vth, family = FLAVOUR[device.kind]
+    kind, vth, family = FLAVOURS[device.devices][device.kind]
     mos = h.Mos(tp=kind, vth=vth, family=family, w=device.width, l=LENGTH)
     return mos, BODY[device.kind]
 
@@ -106,6 +154,10 @@ def _mos(device):
 def Sabl(params: SablParams) -> h.Module:
     if params.drive not in DRIVES:
         raise ValueError(f"drive {params.drive} is not one of {DRIVES}")
+    if params.sizing not in SIZINGS:
+        raise ValueError(f"sizing '{params.sizing}' is not one of {', '.join(SIZINGS)}")
+    if params.devices not in DEVICE_SETS:
+        raise ValueError(f"device set '{params.devices}' is not one of {', '.join(DEVICE_SETS)}")
 
     module = h.Module(name=params.name)
     nets = {}
@@ -116,23 +168,29 @@ def Sabl(params: SablParams) -> h.Module:
 
     # Nets named only by the DPDN are made internal so that a broken
     # network still netlists and is left to the DPDN analysis.
-    for device in devices(params.dpdn, params.drive):
+    cell_devices = devices(params.dpdn, params.drive, params.sizing, params.devices)
+    for device in cell_devices:
         for name in (device.drain, device.gate, device.source):
             if name not in nets:
                 nets[name] = module.add(h.Signal(name=name))
 
-    for device in devices(params.dpdn, params.drive):
+    for device in cell_devices:
         mos, body = _mos(device)
         module.add(mos(d=nets[device.drain], g=nets[device.gate],
                        s=nets[device.source], b=nets[body]), name=device.name)
     return module
 
 
-def cell_module(name, inputs, dpdn, drive):
+def frame_of(source):
+    """The sizing and device set that a cells module names, the first frame's by default."""
+    return getattr(source, "SIZING", "hd"), getattr(source, "DEVICES", "hd")
+
+
+def cell_module(name, inputs, dpdn, drive, sizing="hd", devices="hd"):
     params = SablParams(name=name,
                         inputs=tuple(dict(inputs).items()),
                         dpdn=tuple(tuple(device) for device in dpdn),
-                        drive=drive)
+                        drive=drive, sizing=sizing, devices=devices)
     module = Sabl(params)
 
     # Hdl21 names a generated module after its parameters, so the cell
