@@ -11,6 +11,8 @@ from zisabl import ROOT
 from zisabl.config import ConfigError, Rules, load_spec
 from zisabl.layout import build, write_gds
 from zisabl.lef import write_lef
+from zisabl.netlist import NetlistError, parse_cell
+from zisabl.sabl import SCALES, SIZINGS, frame_of
 from zisabl.sticks import StickError, parse
 
 CELL_NAME = re.compile(r"^zisabl_([a-z0-9]+)_([124])$")
@@ -26,10 +28,21 @@ def stick_and_drive(cell):
     return ROOT / "zisabl" / "cells" / f"{function}.stick", int(drive)
 
 
-def build_cell(cell, out, spec, rules):
+def frame(cell):
+    """The spec of a cell's device set and its fold scales at its drive."""
+    source, drive = parse_cell(cell, single_rail=True)
+    sizing, devices = frame_of(source)
+    size = SIZINGS[sizing]
+    scales = {scale: (size.fingers(n_role, drive), size.fingers(p_role, drive))
+              for scale, (n_role, p_role) in SCALES.items()}
+    return load_spec(devices=devices), scales
+
+
+def build_cell(cell, out, rules):
     try:
         path, drive = stick_and_drive(cell)
-        stick = parse(path, tracks=len(spec.tracks)).at_drive(drive)
+        spec, scales = frame(cell)
+        stick = parse(path, tracks=len(spec.tracks)).at_drive(drive, scales)
     except StickError as error:
         message = str(error)
         raise StickError(message if message.startswith(cell) else f"{cell}: {message}") from None
@@ -51,10 +64,9 @@ def main(argv=None):
 
     start = time.process_time()
     try:
-        spec = load_spec()
         rules = Rules()
-        layouts = [build_cell(cell, out, spec, rules) for cell in args.cells]
-    except (ConfigError, StickError) as error:
+        layouts = [build_cell(cell, out, rules) for cell in args.cells]
+    except (ConfigError, StickError, NetlistError) as error:
         print(f"zisabl.build: {error}", file=sys.stderr)
         return 2
 

@@ -40,7 +40,7 @@ EDGE = {
 IN_STRIP = {("diff", "diff"), ("diff", "poly")}
 
 # gate areas that must keep clear of the cell edge, by row
-GATES = {"p": "pgate"}
+GATES = {"n": "ngate", "p": "pgate"}
 
 LAYERS = {"diff", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1", "via", "met2"} | set(GATES.values())
 
@@ -77,12 +77,17 @@ def spacing_table(rules):
     return table
 
 
-def edge_margins(rules, grid):
+def edge_margins(rules, grid, spec=None):
     margins = {layer: snap_up(rules[name] / 2, grid) for layer, name in EDGE.items()}
 
     # hvtp ends at the edge of a cell that stands alone, and must still
-    # enclose every p gate.
+    # enclose every p gate. A plain p gate keeps the same distance from the
+    # hvtp of the neighbour (hvtp.4), so both sets use one margin.
     margins[GATES["p"]] = snap_up(rules["hvtp.3"], grid)
+
+    # lvt n gates sit inside an island that keeps its own distance from the edge
+    if spec is not None and spec.lvtn is not None:
+        margins[GATES["n"]] = snap_up(spec.lvtn_edge + rules["lvtn.4b"], grid)
     return margins
 
 

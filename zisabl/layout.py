@@ -73,6 +73,11 @@ class Drawer:
         spans = []                                          # (net, low, high)
         shared = (n_item is not None and p_item is not None and n_item.kind == p_item.kind == "g"
                   and n_item.net == p_item.net)
+        if n_item is not None and p_item is not None and n_item.kind == p_item.kind == "g" \
+                and not shared:
+            problem = split_gate_problem(self.spec, self.rules, line)
+            if problem:
+                content.problems.append(problem)
 
         for row, item in (("n", n_item), ("p", p_item)):
             if item is None:
@@ -206,8 +211,6 @@ class Drawer:
 def band_problems(spec, rules):
     """Check the spec's bands and rows against the rule table, as text."""
     half = rules["licon.1"] / 2
-    pad = half + rules["licon.8"]
-    li = half + rules["li.5"]
     pad_met = rules["ct.1"] / 2 + rules["m1.4"]
     n_low, n_high = spec.n.diff
     p_low, p_high = spec.p.diff
@@ -215,8 +218,6 @@ def band_problems(spec, rules):
     checks = [
         ("licon.14", (spec.row_a_y - half) - n_high),
         ("licon.9 + psd.5a", p_low - (spec.row_b_y + half), rules["licon.9"] + rules["psd.5a"]),
-        ("poly.2 between gate rows", (spec.row_b_y - pad) - (spec.row_a_y + pad), rules["poly.2"]),
-        ("li.3 between gate rows", (spec.row_b_y - li) - (spec.row_a_y + li), rules["li.3"]),
         ("poly.2 to the row below", 2 * (n_low - rules["poly.8"]), rules["poly.2"]),
         ("poly.2 to the row above", 2 * (spec.height - p_high - rules["poly.8"]), rules["poly.2"]),
         ("difftap.8", p_low - spec.nwell[0]),
@@ -225,14 +226,31 @@ def band_problems(spec, rules):
         ("psd.5a", p_low - spec.psdm[0]),
         ("licon.15 below", (spec.row_a_y - half) - spec.npc[0]),
         ("licon.15 above", spec.npc[1] - (spec.row_b_y + half)),
+        ("npc.4 below", spec.npc[0] - n_high),
+        ("npc.4 above", p_low - spec.npc[1]),
         ("hvtp.1", spec.hvtp[1] - spec.hvtp[0]),
-        ("hvtp.3 below", p_low - spec.hvtp[0]),
-        ("hvtp.3 above", spec.hvtp[1] - p_high),
         ("licon.5a in n diff", min(spec.n.contact_y - half - n_low, n_high - spec.n.contact_y - half)),
         ("licon.5a in p diff", min(spec.p.contact_y - half - p_low, p_high - spec.p.contact_y - half)),
         ("m1.2 to the rails", min(spec.tracks) - pad_met - rail, rules["m1.2"]),
         ("m1.2 to the top rail", spec.height - rail - max(spec.tracks) - pad_met, rules["m1.2"]),
     ]
+    if spec.hvtp[0] <= p_low:
+        # hvtp over the p row encloses every p gate
+        checks += [("hvtp.3 below", p_low - spec.hvtp[0]),
+                   ("hvtp.3 above", spec.hvtp[1] - p_high)]
+    else:
+        # hvtp is a band above plain p gates
+        checks += [("hvtp.4", spec.hvtp[0] - p_high)]
+    if spec.lvtn is not None:
+        low, high = spec.lvtn
+        checks += [
+            ("lvtn.1", high - low),
+            ("lvtn.2 to the row below", 2 * low, rules["lvtn.2"]),
+            ("lvtn.4b below", n_low - low),
+            ("lvtn.4b above", high - n_high),
+            ("lvtn.3b", p_low - high),
+            ("lvtn.2 to the side edges", 2 * spec.lvtn_edge, rules["lvtn.2"]),
+        ]
     found = []
     for check in checks:
         name, value = check[0], check[1]
@@ -240,6 +258,18 @@ def band_problems(spec, rules):
         if value < limit - 1e-9:
             found.append(f"spec: {name} is {value:.3f}, below {limit:.3f}")
     return found
+
+
+def split_gate_problem(spec, rules, line):
+    """A column with a different gate in each row needs both pad rows apart."""
+    pad = rules["licon.1"] / 2 + rules["licon.8"]
+    li = rules["licon.1"] / 2 + rules["li.5"]
+    for name, gap, limit in (("poly.2", (spec.row_b_y - pad) - (spec.row_a_y + pad), rules["poly.2"]),
+                             ("li.3", (spec.row_b_y - li) - (spec.row_a_y + li), rules["li.3"])):
+        if gap < limit - 1e-9:
+            return (f"line {line}: a different gate in each row needs the gate rows "
+                    f"{name} apart, and they are {gap:.3f} apart")
+    return None
 
 
 # ---------------------------------------------------------------------------
@@ -268,21 +298,27 @@ def _strip_state(left, right):
     return states
 
 
-def build(stick, spec, rules, drive=1):
+def build(stick, spec, rules, drive=1, scales=None):
     """Compact a stick at a drive into a CellLayout; problems found go into layout.problems."""
-    stick = stick.at_drive(drive)
+    stick = stick.at_drive(drive, scales)
     drawer = Drawer(spec, rules)
     pins = {port for port in stick.ports if port not in SUPPLIES}
 
-    def pin_grid(*contents):
-        """Columns that carry a pin sit on the met2 column grid."""
+    def pin_grid(*contents, copy=0):
+        """Columns that carry a pin sit on the met2 column grid.
+
+        Only the first copy of a scaled fold does, because its wire on a
+        track joins the others and the pin needs one access on the grid.
+        """
+        if copy:
+            return None
         for content in contents:
             if any(item is not None and item.net in pins for item in content.rows.values()):
                 return (spec.first_column, spec.column_pitch)
         return None
 
     table = spacing_table(rules)
-    margins = edge_margins(rules, spec.grid)
+    margins = edge_margins(rules, spec.grid, spec)
     problems = band_problems(spec, rules)
 
     # half columns: left and right drawings
@@ -303,7 +339,7 @@ def build(stick, spec, rules, drive=1):
         problems += left.problems + right.problems
         union = left.rects + [rect.mirrored() for rect in right.rects]
         element = Element(union, _strip_state(left, right), f"line {column.line}",
-                          pin_grid(left, right))
+                          pin_grid(left, right, copy=column.copy))
         halves.append((left, right, element))
 
     # A twist that follows a column is drawn over that column and placed
@@ -385,7 +421,8 @@ def build(stick, spec, rules, drive=1):
         content = drawer.content(column.n, column.p, column.line)
         problems += content.problems
         strips = {row: content.rows[row] is not None for row in ("n", "p")}
-        tail.append((content, Element(content.rects, strips, f"line {column.line}", pin_grid(content))))
+        tail.append((content, Element(content.rects, strips, f"line {column.line}",
+                                      pin_grid(content, copy=column.copy))))
     final = positions + [round(2 * centre_line - x, 4) for x in reversed(half_x)]
     if tail:
         sequence = sequence + [entry[1] for entry in tail]
@@ -502,6 +539,8 @@ def _draw(layout, placed, drawer, stick, spec, edge):
     shapes.append(Shape("nsdm", 0.0, spec.nsdm[0], width, spec.nsdm[1]))
     shapes.append(Shape("psdm", 0.0, spec.psdm[0], width, spec.psdm[1]))
     shapes.append(Shape("hvtp", 0.0, spec.hvtp[0], width, spec.hvtp[1]))
+    if spec.lvtn is not None:
+        shapes.append(Shape("lvtn", spec.lvtn_edge, spec.lvtn[0], width - spec.lvtn_edge, spec.lvtn[1]))
     shapes.append(Shape("npc", 0.0, spec.npc[0], width, spec.npc[1]))
     shapes.append(Shape("prbnd", 0.0, 0.0, width, spec.height))
 

@@ -31,8 +31,9 @@ FRAME_NETS = ("sy", "sy_n", "dy", "dy_n", "f")
 class Sizing:
     """Fingers of each frame role at drives 1, 2 and 4.
 
-    sense sizes the cross-coupled nfets, each DPDN device and each half of
-    the footer. The always-on device is one finger at every drive.
+    sense sizes the cross-coupled nfets, and dpdn each DPDN device and each
+    half of the footer (as sense where it is not given). The always-on
+    device is one finger at every drive.
     """
     name: str
     out_n: tuple
@@ -40,10 +41,13 @@ class Sizing:
     sense: tuple
     precharge: tuple
     load: tuple
+    dpdn: tuple | None = None
 
     def fingers(self, role, drive):
         if drive not in DRIVES:
             raise ValueError(f"drive {drive} is not one of {DRIVES}")
+        if role == "dpdn" and self.dpdn is None:
+            role = "sense"
         return getattr(self, role)[DRIVES.index(drive)]
 
 
@@ -53,6 +57,9 @@ SIZINGS = {
         Sizing("hd",       (1, 2, 4), (1, 2, 4),  (1, 1, 1), (1, 1, 1), (1, 1, 1)),
         # the sense amplifier grows with the drive, output pfet at twice the nfet
         Sizing("scaled",   (1, 2, 4), (2, 4, 8),  (1, 2, 4), (1, 2, 4), (1, 2, 4)),
+        # a DPDN drawn in the tail stays one finger with a two-finger footer,
+        # and x4 keeps to the width that a tap at each side reaches (LU.2)
+        Sizing("tail",     (1, 2, 4), (2, 4, 6),  (1, 2, 2), (1, 2, 2), (1, 2, 2), (1, 1, 1)),
     )
 }
 
@@ -93,7 +100,7 @@ def frame_devices(drive, sizing="hd", devices="hd"):
         ("mn_cross_sy", "n", "sy", "sy_n", "dy", fingers("sense")),
         ("mn_cross_sy_n", "n", "sy_n", "sy", "dy_n", fingers("sense")),
         ("mn_on", "n", "dy", "VPWR", "dy_n", 1),
-        ("mn_foot", "n", "f", "CLK", "VGND", 2 * fingers("sense")),
+        ("mn_foot", "n", "f", "CLK", "VGND", 2 * fingers("dpdn")),
         ("mp_out_y", "p", "Y", "sy", "VPWR", fingers("out_p")),
         ("mn_out_y", "n", "Y", "sy", "VGND", fingers("out_n")),
         ("mp_out_y_n", "p", "Y_N", "sy_n", "VPWR", fingers("out_p")),
@@ -103,7 +110,7 @@ def frame_devices(drive, sizing="hd", devices="hd"):
 
 
 def dpdn_devices(dpdn, drive=1, sizing="hd", devices="hd"):
-    fingers = SIZINGS[sizing].fingers("sense", drive)
+    fingers = SIZINGS[sizing].fingers("dpdn", drive)
     return [Device(f"mn_dpdn{index}", "n", upper, gate, lower, fingers, devices)
             for index, (gate, upper, lower) in enumerate(dpdn, start=1)]
 

@@ -31,6 +31,7 @@ class Column:
     line: int = 0
     right_n: Item | None = None
     right_p: Item | None = None
+    copy: int = 0           # copy of a scaled fold that drew the column, from 0
 
 
 @dataclass(frozen=True)
@@ -49,39 +50,91 @@ def _untracked(item):
 
 @dataclass(frozen=True)
 class Fold:
-    """Three half columns, drain, gate and supply, that repeat with the drive.
+    """Half columns that repeat with the drive, a device or a chain of them.
 
-    `columns` is as written, so at drive 1 the fold is those three columns.
-    The supply end is the one that holds rail contacts: it stays next to the
-    neighbouring column, which may share it.
+    `columns` is as written, so at one copy in each row the fold is those
+    columns. The anchored end stays next to the neighbouring column, which
+    may share it, and copies run away from it, each the mirror image of the
+    one before and sharing its end contacts. A fold written with a scale
+    name repeats each row by the multiplier that the cell's sizing gives
+    that scale; a plain fold is scale "out" with both rows at the drive.
     """
-    columns: tuple          # three Columns in file order
-    supply_first: bool      # the supply column is written first
+    columns: tuple          # Columns in file order
+    supply_first: bool      # the anchored end is written first
     line: int = 0
+    scale: str = "out"
+    plain: bool = True      # written as three plain fold lines
 
     @property
     def drain(self):
-        return self.columns[2] if self.supply_first else self.columns[0]
+        return self.columns[-1] if self.supply_first else self.columns[0]
 
     @staticmethod
     def drains(drive):
         return (drive + 1) // 2
 
-    def at(self, drive):
-        """The columns at a drive, left to right: `drive` gates between
-        alternating supply and drain contacts, a supply at the shared end.
+    def rows(self, multipliers):
+        """Items of each row from the anchored end, `multipliers` copies each."""
+        ordered = self.columns if self.supply_first else self.columns[::-1]
+        rows = {}
+        for index, row in enumerate(("n", "p")):
+            written = [getattr(column, row) for column in ordered]
+            items = list(written)
+            for copy in range(2, multipliers[index] + 1):
+                items += (written[::-1] if copy % 2 == 0 else written)[1:]
+            rows[row] = items
+        return rows
 
-        The drain's tracks join the drains, so they are dropped where the
-        fold draws one drain only (drive 1 and 2).
-        """
-        first, gate, last = self.columns
-        supply, drain = (first, last) if self.supply_first else (last, first)
-        if self.drains(drive) < 2:
-            drain = replace(drain, n=_untracked(drain.n), p=_untracked(drain.p))
-        sequence = [supply]
-        for finger in range(1, drive + 1):
-            sequence += [gate, drain if finger % 2 else supply]
-        return sequence if self.supply_first else sequence[::-1]
+    def at_multipliers(self, multipliers):
+        """The columns with `multipliers` (n, p) copies, left to right."""
+        rows = self.rows(multipliers)
+        length = max(len(items) for items in rows.values())
+        for items in rows.values():
+            items += [None] * (length - len(items))
+        ordered = self.columns if self.supply_first else self.columns[::-1]
+        lines = [column.line for column in ordered]
+        for copy in range(2, max(multipliers) + 1):
+            lines += (lines[:len(ordered)][::-1] if copy % 2 == 0 else lines[:len(ordered)])[1:]
+
+        # a lone device's drain tracks join its drains, so they go where
+        # the fold draws the drain in one column only
+        far = len(self.columns) - 1
+        drain_columns = {index for row in ("n", "p") for index in range(far, length, 2 * far)
+                         if rows[row][index] is not None}
+        single = len(self.columns) == 3 and len(drain_columns) < 2
+        columns = []
+        for index in range(length):
+            n_item, p_item = rows["n"][index], rows["p"][index]
+            if single and index % (2 * far) == far:
+                n_item, p_item = _untracked(n_item), _untracked(p_item)
+            copy = 0 if self.plain or index == 0 else (index - 1) // far
+            columns.append(Column(n_item, p_item, "both", lines[index], copy=copy))
+        return columns if self.supply_first else columns[::-1]
+
+    def at(self, drive):
+        return self.at_multipliers((drive, drive))
+
+    def drain_columns(self, multipliers):
+        rows = self.rows(multipliers)
+        far = len(self.columns) - 1
+        return {index for row in ("n", "p") for index in range(far, len(rows[row]), 2 * far)
+                if rows[row][index] is not None}
+
+
+def _merged(left, right):
+    """One column for two touching fold ends that hold the same contacts, else None."""
+    items = {}
+    for row in ("n", "p"):
+        a, b = getattr(left, row), getattr(right, row)
+        if a is not None and b is not None and a != b:
+            return None
+        item = a if a is not None else b
+        if item is not None and item.kind != "c":
+            return None
+        items[row] = item
+    if items["n"] is None and items["p"] is None:
+        return None
+    return Column(items["n"], items["p"], "both", left.line)
 
 
 @dataclass
@@ -107,24 +160,44 @@ class Stick:
     def folds(self):
         return [element for element in self.half + self.tail if isinstance(element, Fold)]
 
-    def at_drive(self, drive):
-        """The stick with every fold drawn at a drive: plain columns only."""
+    def at_drive(self, drive, scales=None):
+        """The stick with every fold drawn at a drive: plain columns only.
+
+        `scales` maps a fold scale to its (n, p) multipliers at this drive;
+        by default "out" is the drive in both rows.
+        """
         if not isinstance(drive, int) or drive < 1:
             raise StickError(f"{self.path}: drive must be a whole number from 1, found '{drive}'")
         if drive != 1 and not self.folds:
             raise StickError(f"{self.path}: drive {drive} needs a fold, and there is none")
+        scales = dict(scales or {"out": (drive, drive)})
         for fold in self.folds:
+            if fold.scale not in scales:
+                raise StickError(f"{self.path}:{fold.line}: unknown fold scale '{fold.scale}' "
+                                 f"(scales: {', '.join(sorted(scales))})")
             drain = fold.drain
             items = [item for item in (drain.n, drain.p) if item is not None]
-            if fold.drains(drive) > 1 and not any(item.tracks for item in items):
+            if len(fold.columns) == 3 and len(fold.drain_columns(scales[fold.scale])) > 1 \
+                    and not any(item.tracks for item in items):
                 raise StickError(f"{self.path}:{drain.line}: at drive {drive} a fold has "
-                                 f"{fold.drains(drive)} drains, and its drain has no track to join "
-                                 f"them, found '{items[0].kind}:{items[0].net}'")
+                                 f"{len(fold.drain_columns(scales[fold.scale]))} drains, and its drain "
+                                 f"has no track to join them, found '{items[0].kind}:{items[0].net}'")
 
         def unfolded(section):
             columns = []
+            previous_fold = False
             for element in section:
-                columns += element.at(drive) if isinstance(element, Fold) else [element]
+                if not isinstance(element, Fold):
+                    columns.append(element)
+                    previous_fold = False
+                    continue
+                drawn = element.at_multipliers(scales[element.scale])
+                joined = _merged(columns[-1], drawn[0]) if previous_fold else None
+                if joined is not None:
+                    columns[-1] = joined
+                    drawn = drawn[1:]
+                columns += drawn
+                previous_fold = True
             return columns
 
         return replace(self, half=unfolded(self.half), tail=unfolded(self.tail))
@@ -161,10 +234,33 @@ def _is_rail(item, row):
     return item.kind == "c" and item.net == RAILS[row]
 
 
-def _fold(path, lines):
-    """Check three fold lines, (number, text, n item, p item, tokens), and make a Fold."""
+def _fold(path, lines, scale=None):
+    """Check fold lines, (number, text, n item, p item, tokens), and make a Fold.
+
+    A plain fold (no scale) is three lines, a contact, a gate and a contact
+    in each row it uses, with a supply end and a drain end. A scaled fold is
+    any odd number of lines from three, with contacts on the odd lines and
+    gates on the even ones wherever a row has an item, and is anchored at
+    its supply end, or at its first line where neither end is all supply.
+    """
     if all(item is None for line in lines for item in line[2:4]):
         _fail(path, lines[0][0], "a fold needs a device, found", lines[0][1])
+    if scale is not None:
+        if len(lines) < 3 or len(lines) % 2 == 0:
+            _fail(path, lines[-1][0], f"a fold of scale '{scale}' takes an odd number of lines from "
+                  f"three, it ends after {len(lines)} at", lines[-1][1])
+        for position, (number, _, *items, tokens) in enumerate(lines):
+            for index, item in enumerate(items):
+                if item is not None and item.kind != ("g" if position % 2 else "c"):
+                    _fail(path, number, "a fold alternates contacts and gates from a contact, found",
+                          tokens[index])
+        ends = []
+        for number, text, n_item, p_item, _ in (lines[0], lines[-1]):
+            present = [(row, item) for row, item in (("n", n_item), ("p", p_item)) if item is not None]
+            ends.append(bool(present) and all(_is_rail(item, row) for row, item in present))
+        columns = tuple(Column(n_item, p_item, "both", number) for number, _, n_item, p_item, _ in lines)
+        return Fold(columns, ends[0] or not ends[1], lines[0][0], scale, plain=False)
+
     for index in (0, 1):                    # n row, p row
         if all(line[2 + index] is None for line in lines):
             continue                        # a row that the fold leaves empty
@@ -200,7 +296,8 @@ def parse(path, tracks=6):
         raise StickError(f"{path}: stick file not found")
     stick = Stick(path=path)
     section = "half"
-    folding = []                            # fold lines of the group being read
+    folding = []                            # plain fold lines of the group being read
+    scaled = None                           # (scale, section, lines) of a scaled fold
 
     last_line = 0
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
@@ -209,7 +306,11 @@ def parse(path, tracks=6):
             continue
         keyword, arguments = words[0], words[1:]
         previous_line, last_line = last_line, number
-        if folding and keyword != "fold":
+        scale = arguments[0] if keyword == "fold" and len(arguments) == 3 else None
+        if scaled and (keyword != "fold" or scale != scaled[0]):
+            getattr(stick, scaled[1]).append(_fold(path, scaled[2], scaled[0]))
+            scaled = None
+        if folding and (keyword != "fold" or scale is not None):
             _fail(path, folding[-1][0], "a fold takes three lines, drain, gate and supply, "
                   f"it ends after {len(folding)} at", folding[-1][1])
 
@@ -258,11 +359,18 @@ def parse(path, tracks=6):
             if section == "centre":
                 _fail(path, number, "a fold belongs to the half or the tail, not the centre, found",
                       keyword)
-            if len(arguments) != 2:
-                _fail(path, number, "a column has an n item and a p item, found", raw.strip())
-            n_item = _item(path, number, arguments[0], stick, "n", tracks)
-            p_item = _item(path, number, arguments[1], stick, "p", tracks)
-            folding.append((number, " ".join(words), n_item, p_item, tuple(arguments)))
+            if len(arguments) not in (2, 3):
+                _fail(path, number, "a fold line has [SCALE] an n item and a p item, found", raw.strip())
+            items = arguments[-2:]
+            n_item = _item(path, number, items[0], stick, "n", tracks)
+            p_item = _item(path, number, items[1], stick, "p", tracks)
+            entry = (number, " ".join(words), n_item, p_item, tuple(items))
+            if scale is not None:
+                if scaled is None:
+                    scaled = (scale, section, [])
+                scaled[2].append(entry)
+                continue
+            folding.append(entry)
             if len(folding) == 3:
                 getattr(stick, section).append(_fold(path, folding))
                 folding = []
@@ -302,6 +410,8 @@ def parse(path, tracks=6):
         else:
             _fail(path, number, "unknown keyword", keyword)
 
+    if scaled:
+        getattr(stick, scaled[1]).append(_fold(path, scaled[2], scaled[0]))
     if folding:
         _fail(path, folding[-1][0], "a fold takes three lines, drain, gate and supply, "
               f"it ends after {len(folding)} at", folding[-1][1])

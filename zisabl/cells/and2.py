@@ -2,6 +2,8 @@
 # zisabl/cells/and2.py   dual-rail SABL two-input AND
 # ============================================================================
 INPUTS = {"A": "A_N", "B": "B_N"}
+SIZING = "tail"
+DEVICES = "specified"
 
 # ----------------------------------------------------------------------------
 # Schematic trial candidates

@@ -2,6 +2,8 @@
 # zisabl/cells/buf.py   dual-rail SABL buffer
 # ============================================================================
 INPUTS = {"A": "A_N"}
+SIZING = "scaled"
+DEVICES = "specified"
 
 DPDN = [
     ("A", "dy", "f"),
