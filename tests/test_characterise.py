@@ -1,6 +1,10 @@
 # ============================================================================
 # tests/test_characterise.py   characteriser logic, measurements and runs
 # ============================================================================
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
+
 import pytest
 
 from zisabl import characterise as ch
@@ -562,3 +566,42 @@ def test_single_rail_cell_in_liberty(tmp_path):
     assert 'function : "A";' in text and "timing_sense : positive_unate;" in text
     with pytest.raises(CharacteriseError, match="no run"):
         ch.assemble_single("zisabl_clkdrv_1", BUFFER, 6.256, plan, {}, {})
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+class Recorder:
+    """A stdout that keeps each write and each flush in order."""
+
+    def __init__(self):
+        self.events = []
+
+    def write(self, text):
+        self.events.append(("write", text))
+        return len(text)
+
+    def flush(self):
+        self.events.append(("flush", ""))
+
+
+def test_each_cell_line_is_flushed_as_its_job_ends(monkeypatch, tmp_path):
+    def job(arguments):
+        if arguments[0] == "zisabl_and2_1":
+            raise CharacteriseError("no run")
+        return SimpleNamespace(cpu_seconds=6.0)
+
+    monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(ch, "_job", job)
+    recorder = Recorder()
+    monkeypatch.setattr(sys, "stdout", recorder)
+    status = ch.main(["--work", str(tmp_path), "--out", str(tmp_path), "zisabl_buf_1", "zisabl_and2_1"])
+
+    assert status == 1
+    events = recorder.events
+    lines = [index for index, (kind, text) in enumerate(events) if text.startswith("cpu: characterise")]
+    assert sorted(events[index][1] for index in lines) == [
+        "cpu: characterise zisabl_buf_1 ss_100C_1v60 0.10 min",
+        "cpu: characterise zisabl_buf_1 tt_025C_1v80 0.10 min"]
+    for index in lines:
+        assert events[index + 1:index + 3] == [("write", "\n"), ("flush", "")]

@@ -9,7 +9,7 @@ import re
 import statistics
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -904,8 +904,12 @@ def main(argv=None):
     jobs = [(cell, corner, args.netlists, args.lef, args.work) for corner in found for cell in args.cells]
     results = {}
     failed = False
+    # Each line is flushed as its job ends, because under make and CI stdout is
+    # a pipe, which would hold every line to the end of the step.
     with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, POOL))) as pool:
-        for (cell, corner, *_), future in zip(jobs, [pool.submit(_job, job) for job in jobs]):
+        futures = {pool.submit(_job, job): job for job in jobs}
+        for future in as_completed(futures):
+            cell, corner, *_ = futures[future]
             try:
                 result = future.result()
             except (CharacteriseError, SpiceError, LibertyError) as error:
@@ -913,7 +917,7 @@ def main(argv=None):
                 failed = True
                 continue
             results[(cell, corner.name)] = result
-            print(f"cpu: characterise {cell} {corner.name} {result.cpu_seconds / 60:.2f} min")
+            print(f"cpu: characterise {cell} {corner.name} {result.cpu_seconds / 60:.2f} min", flush=True)
     if failed:
         return 1
 
@@ -927,8 +931,8 @@ def main(argv=None):
         path = args.out / f"{library_name(corner)}.lib"
         path.write_text(liberty_text(library_name(corner), corner, cells, list(SLEWS),
                                      list(LOADS), banner))
-        print(f"wrote {path}")
-    print(f"cpu: characterise total {total / 60:.2f} min")
+        print(f"wrote {path}", flush=True)
+    print(f"cpu: characterise total {total / 60:.2f} min", flush=True)
     return 0
 
 
