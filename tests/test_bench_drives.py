@@ -1,7 +1,9 @@
 # ============================================================================
 # tests/test_bench_drives.py   drives decks on schematic cells
 # ============================================================================
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -10,7 +12,19 @@ from zisabl.netlist import cell_spice
 
 DECKS = ROOT / "benches"
 TT = spice.Corner("tt_025C_1v80", "tt", 1.8, 25)
-SUMMARY = re.compile(r"^\.meas tran (delay_x\d_ps|least_step_ps) .*$", re.MULTILINE)
+SUMMARY = re.compile(r"^\.meas tran (delay_x\d(_\d0f)?_ps|least_step_ps|scaling_margin_ps|kit_xnor2_1_ps"
+                     r"|x1_kit_ratio) .*$", re.MULTILINE)
+KIT_SPICE = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_CELL = "sky130_fd_sc_hd__xnor2_1"
+SCALED = {2: "20f", 4: "40f"}
+
+
+def kit_subckt():
+    """The kit's xnor2_1 from its SPICE netlist, as signoff supplies it to a schematic deck."""
+    text = (Path(os.environ["PDK_ROOT"]) / KIT_SPICE).read_text()
+    match = re.search(rf"^\.subckt {KIT_CELL} .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{KIT_CELL} not in the kit's SPICE netlist"
+    return match.group(0) + "\n"
 
 
 def schematic_deck(deck, corner, cells, folder):
@@ -21,10 +35,12 @@ def schematic_deck(deck, corner, cells, folder):
         path = folder / f"{cell}.spice"
         path.write_text(cell_spice(cell))
         includes.append(f".include {path.name}")
+    (folder / f"{KIT_CELL}.spice").write_text(kit_subckt())
+    includes.append(f".include {KIT_CELL}.spice")
     return "\n".join([title, spice.header(corner).rstrip(), *includes, body])
 
 
-CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11"),
+CODES = {"buf": ("a0", "a1"), "and2": ("00", "01", "10", "11"), "xnor2": ("00", "01", "10", "11"),
          "mux2": ("000", "001", "010", "011", "100", "101", "110", "111"),
          "ao21": ("000", "001", "010", "011", "100", "101", "110", "111")}
 
@@ -59,6 +75,29 @@ def test_deck_worst_code_and_step(runs, function):
     steps = (figures["delay_x1_ps"] - figures["delay_x2_ps"],
              figures["delay_x2_ps"] - figures["delay_x4_ps"])
     assert figures["least_step_ps"] == pytest.approx(min(steps), abs=0.01)
+
+
+@pytest.mark.parametrize("function", CODES)
+def test_deck_scaled_loads_are_slower_than_10_ff(runs, function):
+    figures = runs[function]
+    scaled = []
+    for drive, load in SCALED.items():
+        per_code = [figures[f"t_x{drive}_{load}_{code}"] for code in CODES[function]]
+        assert all(seconds > figures[f"t_x{drive}_{code}"]
+                   for seconds, code in zip(per_code, CODES[function]))
+        assert figures[f"delay_x{drive}_{load}_ps"] == pytest.approx(max(per_code) * 1e12, abs=0.01)
+        scaled.append(figures[f"delay_x{drive}_{load}_ps"])
+    assert figures["scaling_margin_ps"] == pytest.approx(figures["delay_x1_ps"] - max(scaled), abs=0.01)
+
+
+def test_kit_cell_is_alike_in_every_deck(runs):
+    for function, figures in runs.items():
+        moves = [figures[f"t_kit_{move}"] for move in range(1, 9)]
+        assert all(20e-12 < seconds < 400e-12 for seconds in moves)
+        assert figures["kit_xnor2_1_ps"] == pytest.approx(max(moves) * 1e12, abs=0.01)
+        assert figures["x1_kit_ratio"] == pytest.approx(
+            figures["delay_x1_ps"] / figures["kit_xnor2_1_ps"], rel=1e-4)
+        assert figures["kit_xnor2_1_ps"] == pytest.approx(runs["buf"]["kit_xnor2_1_ps"], abs=0.5)
 
 
 def test_deck_without_a_cell_fails(tmp_path):
@@ -128,10 +167,14 @@ def summary(deck, values, tmp_path):
     return spice.figures(spice.run("\n".join(lines) + "\n", tmp_path, "summary"))
 
 
-def delays(function, *by_drive):
-    return {f"t_x{drive}_{code}": picoseconds * 1e-12
-            for drive, per_code in zip((1, 2, 4), by_drive)
-            for code, picoseconds in zip(CODES[function], per_code)}
+def delays(function, x1, x2, x4, x2_20f=None, x4_40f=None, kit=(100,) * 8):
+    """Per-code delays in ps; the scaled copies default to their 10 fF twins."""
+    by_name = {"x1": x1, "x2": x2, "x4": x4, "x2_20f": x2_20f or x2, "x4_40f": x4_40f or x4}
+    values = {f"t_{name}_{code}": picoseconds * 1e-12
+              for name, per_code in by_name.items()
+              for code, picoseconds in zip(CODES[function], per_code)}
+    values.update({f"t_kit_{move}": picoseconds * 1e-12 for move, picoseconds in enumerate(kit, 1)})
+    return values
 
 
 @pytest.mark.parametrize("x1, x2, x4, worst, least", [
@@ -171,6 +214,31 @@ def test_mux2_summary_picks_worst_code_in_any_place(tmp_path, slowest):
     assert [found[f"delay_x{drive}_ps"] for drive in (1, 2, 4)] == pytest.approx([280, 260, 230],
                                                                                  abs=1e-3)
     assert found["least_step_ps"] == pytest.approx(20, abs=1e-3)
+
+
+@pytest.mark.parametrize("x2_20f, x4_40f, margin", [
+    # the slower scaled copy is x4, then x2
+    ((170, 175), (185, 190), -10),
+    ((185, 190), (170, 175), -10),
+    # both just faster than x1, in both orders
+    ((179.9, 179.9), (179.8, 179.8), 0.1),
+    ((179.8, 179.8), (179.9, 179.9), 0.1),
+])
+def test_buf_summary_scaling_margin_takes_the_slower_copy(tmp_path, x2_20f, x4_40f, margin):
+    values = delays("buf", (180, 170), (160, 150), (140, 130), x2_20f, x4_40f)
+    found = summary("drives_buf.sp", values, tmp_path)
+    assert found["delay_x2_20f_ps"] == pytest.approx(max(x2_20f), abs=1e-3)
+    assert found["delay_x4_40f_ps"] == pytest.approx(max(x4_40f), abs=1e-3)
+    assert found["scaling_margin_ps"] == pytest.approx(margin, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest", range(8))
+def test_and2_summary_kit_takes_the_worst_move_in_any_place(tmp_path, slowest):
+    kit = [300 if move == slowest else 100 + 10 * move for move in range(8)]
+    values = delays("and2", (240, 200, 200, 200), (220,) * 4, (190,) * 4, kit=kit)
+    found = summary("drives_and2.sp", values, tmp_path)
+    assert found["kit_xnor2_1_ps"] == pytest.approx(300, abs=1e-3)
+    assert found["x1_kit_ratio"] == pytest.approx(0.8, abs=1e-6)
 
 
 # ============================================================================
