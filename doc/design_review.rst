@@ -354,16 +354,23 @@ in Table 5.
      - With six cells, signoff's abutment rows put kit cells beside ours in
        flipped rows. Every hd cell draws hvtp over its top half, so two kit
        cells' hvtp met at a single corner beside a zisabl cell (hvtp.1,
-       hvtp.2). Our lvtn must come within 0.055 um of VGND to enclose an n
-       gate, so across the shared rail it met a flipped row's lvtn at a
-       corner, and any inset left a 0.08 um neck at a one-site offset
-       (lvtn.1a, lvtn.2).
+       hvtp.2). The lvtn of the first frame came within 0.055 um of VGND to
+       enclose its n gates, so across the shared rail it met a flipped row's
+       lvtn at a corner, and any inset left a 0.08 um neck at a one-site
+       offset (lvtn.1a, lvtn.2).
      - high
-     - The cells use the kit's hd device set, nfet_01v8 and pfet_01v8_hvt,
-       with hvtp over the full width at y 1.25 to 2.72 and no lvtn. The and2
-       trial moved from 2.03% to 1.77% at tt, and the cells are slower.
-     - The abutment check of ``signoff run`` on the six cells (150
-       junctions). Pending row zisabl-plan:plan:device_set.
+     - The first seventeen cells use the kit's hd device set, nfet_01v8 and
+       pfet_01v8_hvt, with hvtp over the full width at y 1.25 to 2.72 and no
+       lvtn. The and2 trial moved from 2.03% to 1.77% at tt, and the cells
+       are slower. The specified devices return with the implant rows of the
+       architecture's section 3. Every lvtn island starts at y 0.19 or
+       higher and at least 0.19 um from the side edges, and hvtp covers the
+       full width at y 2.34 to 2.72. The redrawn buf and and2 with these
+       rows are judged by signoff's drc, abutment and lvs (row 40).
+     - drc, abutment and lvs of ``signoff run`` on the redrawn buf and and2
+       at every drive (signoff run of this release). Pending row
+       zisabl-plan:plan:device_set for the cells still on the hd set
+       (row 43).
    * - 25
      - The frame grows only the output inverters with the drive. The x1
        sense amplifier then drives four times the gate at x4, so at 10 fF
@@ -374,7 +381,8 @@ in Table 5.
      - None yet. The cross-coupled nfets, the DPDN and the footer must grow
        with the drive, which the stick format does not fold yet.
      - The drive rows and the and2_4 energy rows, pending with their values
-       (zisabl-plan:plan:drive_scaling).
+       (zisabl-plan:plan:drive_scaling). Amended by row 44, which adds the
+       drive-scaling rows at 20 and 40 fF.
    * - 26
      - In the equal-depth and2 DPDN every path to the footer passes through
        both input pairs, so Y_N waits for a rail of A and of B. Liberty's
@@ -555,7 +563,96 @@ from the sign-off run of this release.
      - The drives bench of clkdrv (slew row, passes).
 
 
-8. Outside the review
+8. Frame change
+---------------
+
+The plan's review of the resized frame and the specified device set found
+the cases in Table 8. The plan numbers them 23 to 27, and each failing case
+below starts with that number.
+
+.. list-table:: Table 8. Frame change
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - Plan 23. The p row ends at y 2.16 for plain pfets and the p band of
+       the spec starts at y 1.75, so every pfet_01v8 finger would be
+       0.41 um wide. Magic's difftap.2 and the smallest model bin refuse
+       it, and the probe of the implant rows ran only the kit's KLayout
+       decks.
+     - high
+     - The p row is laid out for a 0.42 um finger (diffusion from y 1.74 or
+       lower) and the n row for a 0.42 um lvt finger from y 0.37. Both
+       gate-contact rows move to keep licon.14 and npc.4. buf_1 is drawn
+       first and goes through ``signoff run`` before the other cells follow.
+     - drc, abutment and lvs of ``signoff run`` on buf_1, then on buf and
+       and2 at every drive (issue 14).
+   * - 41
+     - Plan 24. The sizing trials judged the whole-period deviation, while
+       the energy row judges the larger of the windowed and whole-period
+       figures. At ss the windowed figure of the drawn x1 cells is 0.5 to
+       1.1 points higher (and2_1 2.68% against 1.96%), so a DPDN at 2.2% in
+       its trial can land at 3.2% to 4.1%.
+     - high
+     - Trials run through the energy bench's own integrator and are judged
+       on the larger figure at tt and ss. Each drawn cell reports its
+       extracted figure less its trial figure against the 0.8-point layout
+       share, and a cell over it is listed.
+     - The trial table of the resized frame in the datasheet
+       (``make trials`` on buf and and2 at x1, x2 and x4) and the
+       datasheet's column of extracted less trial deviation (issue 14).
+   * - 42
+     - Plan 25. A cell costs about 3.1 CPU minutes of extraction,
+       characterisation, sign-off checks and benches at both corners. The
+       rest of the library, the tile and the block would take CI to about
+       133 CPU minutes (75 minutes on 2 cores) before any resizing, and a
+       sense stack at a third of the output gate doubles or quadruples the
+       fingers of x2 and x4.
+     - high
+     - Each cell is allowed about 2 CPU minutes for both corners. The sizing
+       trials weigh simulation cost beside width, and every change that
+       redraws cells reports their CPU time against the allowance and lists
+       a cell over it.
+     - The CPU print of each CI step, where the characteriser's line for
+       each cell and corner now appears as that job ends, and the per-cell
+       figures of buf and and2 before and after the redraw (issue 14).
+   * - 43
+     - Plan 26. Removing the device-set pending row once buf and and2 are
+       redrawn would leave eight SABL cells and three clkdrv cells on the hd
+       set, unmet and unlisted. The abutment check of CI lays 500 of 799
+       junctions, so a junction of a redrawn cell with an old-frame or kit
+       cell can go unchecked.
+     - high
+     - The pending row is narrowed to the cells still on the hd set, and
+       removed only when none is, after an abutment run that lays every
+       junction.
+     - ``signoff/pending``, and an abutment run of ``signoff run`` at
+       release size that lays every junction before the row is removed (not
+       scheduled).
+   * - 44
+     - Plan 27. Targets of x2 at most 0.75 and x4 at most 0.6 of the x1
+       delay at 10 fF reject the planned sizing once the extraction factor,
+       which grows with the drive (and2 1.21, 1.25 and 1.26), is applied. A
+       two-stage ao21 can never meet them, because its first stage does not
+       speed up at a fixed load. The kit's own drives hardly differ at 10 fF
+       (buf_1 159 ps and buf_4 137 ps rising).
+     - high
+     - The scaling row is set at a load proportional to the drive: x2 at
+       20 fF and x4 at 40 fF must be no slower than x1 at 10 fF, worst code,
+       at tt and ss. Sizings are judged on trial delay times the per-drive
+       factor, the ao21 trials report x1, x2 and x4 delays, and a two-stage
+       ao21 counts as depth two for clock width.
+     - The drives benches at 10, 20 and 40 fF at tt and ss, whose scaling
+       margin is judged by the drive_scaling rows of ``signoff run``
+       (pending with their values), and the ao21 trial table (issue 14).
+
+
+9. Outside the review
 ---------------------
 
 The review did not examine the routed block's clock tree, rows turned 180
