@@ -6,14 +6,33 @@ zisabl stick diagram format
 =============
 
 A stick file (``zisabl/cells/FUNCTION.stick``) describes the layout of one
-SABL cell at drive x1 without coordinates, and the generator folds the
-output inverters for x2 and x4 (section 5). The cell is a row of columns on
-one slice. Every column holds one item in the n row (nfet_01v8
-diffusion, below the n-well) and one in the p row (pfet_01v8_hvt diffusion
-under hvtp, inside it). These are the devices of the PDK's hd cells, and no
-lvtn is drawn. The heights of the rows, of the implants,
-of the two rows of gate contacts and of the six met1 tracks come from
-``spec/zisabl.toml``. The compactor (``zisabl/compact.py``) places each
+SABL cell at drive x1 without coordinates, and the generator folds its
+devices for x2 and x4 (section 5). The cell is a row of columns on one
+slice. Every column holds one item in the n row (below the n-well) and one
+in the p row (inside it). The heights of the rows, of the implants, of the
+two rows of gate contacts and of the six met1 tracks come from the cell's
+device set in ``spec/zisabl.toml``, which the cell names in its
+``zisabl/cells/FUNCTION.py`` together with its sizing. The sets are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Set
+     - Devices
+     - Implants
+   * - ``specified``
+     - nfet_01v8_lvt and pfet_01v8, 0.42 um fingers in both rows
+     - one lvtn island over the n row, 0.26 um in from the side edges; hvtp
+       as a band from y 2.34 um to the top edge
+   * - ``hd``
+     - nfet_01v8 (0.42 um) and pfet_01v8_hvt (0.73 um), as in the PDK's hd
+       cells
+     - hvtp across the whole p row, no lvtn
+
+buf and and2 use the specified set. xnor2, mux2, ao21 and clkdrv are still
+drawn on the hd set. The compactor (``zisabl/compact.py``) places each
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
 that carries a pin is moved on to the next met2 column of the spec's grid.
@@ -21,10 +40,17 @@ In the tail, a contact that starts a diffusion strip is then moved right up
 to the column after it, so the slack before a gate on the pin grid is not
 left as diffusion of the contact's net.
 
-Every layer keeps half its spacing rule from the cell's side edges. hvtp
-runs across the whole cell, as in the PDK's own cells, and ends at the side
-edges of a cell that stands alone. The p gates are therefore kept at least
-hvtp.3 from the side edges.
+Every layer keeps half its spacing rule from the cell's side edges. Every p
+gate keeps 0.18 um from the side edges, which is hvtp.3 inside the hd set's
+hvtp and hvtp.4 from a neighbour's hvtp on the specified set. On the
+specified set every n gate keeps 0.44 um, the island's inset and lvtn.4b.
+
+The two rows of gate contacts of the specified set lie 0.355 um apart, at
+y 1.065 um (licon.14 from the n row) and 1.42 um (licon.9 and psd.5a from the
+p row). That is too close for poly.2 and li.3 between two pads, so a column
+holds one gate net only: the n and p gates of a column are one poly line, or
+one row has no gate. The generator reports a column with a different gate
+in each row.
 
 The true half of the cell is written once. The generator mirrors it about
 the cell's centre line and renames every net to its partner (``pair``), so
@@ -145,14 +171,61 @@ centre line.
 =========
 
 A cell is drawn at drive x1, x2 and x4 (``zisabl_FUNCTION_DRIVE``) from one
-stick file. The output inverter of the half is written as a fold: three
-``fold`` lines in a row, the drain contact, the gate and the supply contact
-as at x1. The supply end is the one whose contacts are rails (``c:VGND``
-in the n row, ``c:VPWR`` in the p row). It may be written first or last,
-and it stays next to the neighbouring column, so a supply contact that x1
-shares with the next device is still shared. At drive d the generator
-draws d gate fingers between drain and supply contacts that alternate,
-with a supply contact at both ends from x2 on:
+stick file. Every device that grows with the drive is written in a fold.
+
+A scaled fold is a run of ``fold SCALE N P`` lines of one scale, an odd
+number of at least three. Where a row has an item, the odd lines hold
+contacts and the even lines gates, so each row is a chain of devices in
+series. The cell's sizing (``SIZINGS`` in ``zisabl/sabl.py``) gives each
+scale a number of copies in each row at each drive, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Scale
+     - n row
+     - p row
+   * - ``out``
+     - output nfet (out_n)
+     - output pfet (out_p)
+   * - ``sense``
+     - cross-coupled nfet, with the DPDN and footer of a split DPDN (sense)
+     - precharge and load pfets (precharge)
+
+The fold is anchored at the end whose items are all rail contacts, or at
+its first line where neither end is. The first copy is drawn as written from
+the anchor and each further copy is the mirror image of the one before,
+sharing its end contact, so every device of the chain gets one finger a
+copy. A row with fewer copies than the other is left empty beyond them. Two
+folds that touch share one column where their touching ends hold the same
+contacts (or a contact and nothing). The buffer's output inverter at x2
+(one nfet copy per drive, two pfet copies) is drawn as follows:
+
+.. code-block:: text
+
+   written        x2, n row            x2, p row
+   Y              -                    VPWR
+   g              -                    g
+   VGND           VGND                 Y
+                  g                    g
+                  Y                    VPWR
+                  g                    g
+                  VGND                 Y
+                                       g
+                                       VPWR
+
+Every copy keeps the tracks of its items, so a gate of the second copy
+reaches the gate's track, and a net that a fold draws in several columns
+needs a track to join them. The tracks of the far end of a one-device fold
+(its drain) are dropped where the drain is drawn in one column only, where
+the single drain joins its n and p contacts by li1 alone. Only the first
+copy of a fold goes onto the met2 column grid, because its track joins the
+others and a pin needs one access on the grid.
+
+The plain ``fold N P`` of the hd cells is three lines, the drain, the gate
+and the supply of one device, with both rows at the drive, and is anchored
+at its supply end:
 
 .. code-block:: text
 
@@ -160,23 +233,11 @@ with a supply contact at both ends from x2 on:
    x2   VGND  g  Y  g  VGND
    x4   VGND  g  Y  g  VGND  g  Y  g  VGND
 
-Every finger is a copy of the written column with its tracks, so each gate
-reaches the gate's track. The fingers of a device are parallel devices,
-which LVS merges into the one device of d times the finger width that the
-schematic writes. The complement half is the mirror image of the true
-half, so it folds the same way. A row may be empty in all three lines of
-a fold.
-
-The tracks of the drain contact are the met1 track that joins the drains.
-They are drawn only where the fold has two drains or more (x4), and are
-dropped at x1 and x2, where the single drain joins its n and p contacts by
-li1 alone. The x1 cell is thus the stick file's columns as written. The
-track must be free beside the fold on both sides of the cell: the cells use
-track 6, far from the gates' track 3, so that the fingers are not pushed
-apart.
-
-Folding widens a cell by the columns it adds. A drain column carries the
-output pin and is moved to the met2 column grid like any pin column.
+The fingers of a device are parallel devices, which LVS merges into the one
+device of the schematic. The complement half is the mirror image of the true
+half, so it folds the same way. Folding widens a cell by the columns it
+adds, and a cell must stay within about 29.4 um, so that a tap at each side
+keeps every diffusion within 15 um (LU.2 and LU.3).
 
 A fold may also be written in the tail. It is then drawn once, in place,
 and is neither mirrored nor renamed. A single-rail cell has no halves, so
@@ -201,8 +262,9 @@ are joined to the first stage's drain on met1 at every drive.
 ==========
 
 The buffer (``zisabl/cells/buf.stick``) is listed below. The true half
-holds the output inverter of Y (a fold), the precharge device, the cross-coupled
-pair, one footer finger and the DPDN device of A. The centre holds the
+holds the output inverter (a fold of scale ``out``) and a fold of scale
+``sense`` that holds the footer finger under the precharge pfet, the DPDN
+device of A, and the cross-coupled nfet under its load. The centre holds the
 always-on device, with the twist of the sense nodes drawn over its gate.
 
 .. code-block:: text
@@ -218,17 +280,18 @@ always-on device, with the twist of the sense nodes drawn over its gate.
    pair dy dy_n
 
    half
-   #    n row          p row
-   fold c:Y            c:Y@6          # output inverter: drain, gate, supply
-   fold g:sy@4         g:sy
-   fold c:VGND         c:VPWR
-   col  g:CLK          g:CLK@3        # footer finger, precharge
-   col  c:f@1          c:sy@4
-   col  g:A            g:sy_n@5       # DPDN, cross-coupled load
-   col  c:dy@2         c:VPWR
-   col  g:sy_n@5       -              # cross-coupled nfet
-   col  c:sy@4         -
-   col  -              -
+   #          n row          p row
+   fold out   c:Y            c:Y@6          # output inverter: drain, gate, supply
+   fold out   g:sy@4         g:sy@4
+   fold out   c:VGND         c:VPWR
+   fold sense c:VGND         c:VPWR         # footer finger, precharge
+   fold sense g:CLK          g:CLK@3
+   fold sense c:f@1          c:sy@4
+   fold sense g:A@6          -              # DPDN
+   fold sense c:dy@2         c:VPWR
+   fold sense g:sy_n@5       g:sy_n         # cross-coupled nfet and load
+   fold sense c:sy@4         c:sy
+   col        -              -
 
    centre
    col  c:dy@2         -              # always-on device
@@ -244,19 +307,26 @@ below. It was chosen from the extracted pairs of buf and and2 at every drive
 (``signoff run signoff/zisabl.toml``, datasheet section 2.3), and xnor2,
 ao21, mux2 and the later cells follow it.
 
-* The frame is mirrored. The true half holds the output inverter (a fold),
-  the precharge device, the cross-coupled pair and the sense nfet, and the
-  complement half is its mirror image.
+* The frame is mirrored. The true half holds the output inverter (a fold
+  of scale ``out``) and a fold of scale ``sense`` with the precharge device,
+  the cross-coupled pair and, where the DPDN is split, the footer finger and
+  the DPDN device under them. The complement half is its mirror image.
 * Every pair of nets runs on mirrored tracks, so each net of a pair has the
   same neighbours as its partner. In buf the tracks are 1 ``f``, 2 ``dy`` and
-  ``dy_n``, 3 CLK and 4 and 5 the sense nodes, with 6 kept for the x4 drains.
+  ``dy_n``, 3 CLK, 4 and 5 the sense nodes, and 6 the drains of Y over the
+  output inverter and A over the sense fold.
 * A DPDN that is its own mirror image under the renaming of ``pair`` (buf)
-  is split between the halves, each device beside its sense nfet. The
-  always-on device sits on the centre line, and the sense nodes cross above
-  its gate with a ``twist ... met2``. Its gate is tied to VPWR on li1 at the
-  centre line, which leaves no room for an li1 hop there.
+  is split between the halves, each device beside its sense nfet, and grows
+  with the drive in the sense fold. The always-on device sits on the centre
+  line, and the sense nodes cross above its gate with a ``twist ... met2``.
+  Its gate is tied to VPWR on li1 at the centre line, which leaves no room
+  for an li1 hop there.
 * Any other DPDN is drawn in the tail, after the complement half, with the
-  rules below. and2 is drawn this way.
+  rules below. and2 is drawn this way. The tail is not folded: at two copies
+  the B and B_N wires, which share track 4, and the internal nodes on
+  tracks 3 and 6 would overlap, and no track is free. Its DPDN stays one
+  finger a device with a two-finger footer at every drive (sizing ``tail``),
+  while the half grows.
 
 The rules of a tail DPDN are listed below, each with the imbalance that it
 removes in the extracted and2.

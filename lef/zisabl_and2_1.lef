@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.160 BY 2.720 ;
+  SIZE 22.080 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.625 0.765 17.795 1.095 ;
+        RECT 18.545 0.900 18.715 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.385 0.765 20.555 1.095 ;
+        RECT 21.305 0.900 21.475 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.185 0.765 11.355 1.615 ;
-        RECT 12.565 0.765 12.735 1.615 ;
+        RECT 12.105 0.900 12.275 1.615 ;
+        RECT 13.485 0.900 13.655 1.615 ;
       LAYER met1 ;
-        RECT 11.125 1.415 11.415 1.645 ;
-        RECT 12.505 1.415 12.795 1.645 ;
-        RECT 11.270 1.460 12.650 1.600 ;
+        RECT 12.045 1.415 12.335 1.645 ;
+        RECT 13.425 1.415 13.715 1.645 ;
+        RECT 12.190 1.460 13.570 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.765 13.655 1.615 ;
-        RECT 14.865 0.765 15.035 1.615 ;
+        RECT 14.405 0.900 14.575 1.615 ;
+        RECT 15.785 0.900 15.955 1.615 ;
       LAYER met1 ;
-        RECT 13.425 1.415 13.715 1.645 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 13.570 1.460 14.950 1.600 ;
+        RECT 14.345 1.415 14.635 1.645 ;
+        RECT 15.725 1.415 16.015 1.645 ;
+        RECT 14.490 1.460 15.870 1.600 ;
     END
   END B_N
   PIN CLK
@@ -56,16 +56,16 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.265 1.695 1.955 ;
-        RECT 7.045 1.265 7.215 1.955 ;
-        RECT 18.545 0.765 18.715 1.955 ;
-        RECT 19.465 0.765 19.635 1.955 ;
+        RECT 1.985 1.255 2.155 1.955 ;
+        RECT 7.505 1.255 7.675 1.955 ;
+        RECT 19.465 0.900 19.635 1.955 ;
+        RECT 20.385 0.900 20.555 1.955 ;
       LAYER met1 ;
-        RECT 1.465 1.755 1.755 1.985 ;
-        RECT 6.985 1.755 7.275 1.985 ;
-        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 1.925 1.755 2.215 1.985 ;
+        RECT 7.445 1.755 7.735 1.985 ;
         RECT 19.405 1.755 19.695 1.985 ;
-        RECT 0.070 1.800 19.550 1.940 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 0.070 1.800 20.470 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +74,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.160 0.240 ;
+        RECT 0.000 -0.240 22.080 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +82,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.160 1.305 ;
+        RECT 0.000 0.000 22.080 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +90,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.350 2.910 ;
+        RECT -0.190 1.305 22.270 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +99,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.160 2.960 ;
+        RECT 0.000 2.480 22.080 2.960 ;
     END
   END VPWR
   PIN Y
@@ -107,7 +107,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.280 0.775 2.255 ;
+        RECT 1.065 0.415 1.235 2.115 ;
     END
   END Y
   PIN Y_N
@@ -115,97 +115,103 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.965 0.280 8.135 2.255 ;
+        RECT 8.425 0.415 8.595 2.115 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.945 0.765 1.115 1.275 ;
-      RECT 1.185 0.000 1.355 0.610 ;
-      RECT 1.185 1.925 1.355 2.720 ;
-      RECT 1.865 0.280 2.035 2.255 ;
-      RECT 2.245 0.765 2.415 1.615 ;
-      RECT 2.585 0.280 2.755 0.935 ;
-      RECT 2.585 1.925 2.755 2.720 ;
-      RECT 3.930 1.105 4.100 1.615 ;
-      RECT 3.930 1.105 4.810 1.275 ;
-      RECT 5.985 0.280 6.155 0.935 ;
-      RECT 5.985 1.925 6.155 2.720 ;
-      RECT 6.325 0.765 6.495 1.615 ;
-      RECT 6.705 0.280 6.875 2.255 ;
-      RECT 7.385 0.000 7.555 0.610 ;
-      RECT 7.385 1.925 7.555 2.720 ;
-      RECT 7.625 0.765 7.795 1.275 ;
-      RECT 8.525 0.280 8.695 0.935 ;
-      RECT 8.740 1.265 8.910 2.720 ;
-      RECT 8.955 0.280 9.125 0.610 ;
-      RECT 9.515 0.280 9.685 0.610 ;
-      RECT 9.855 0.000 10.025 1.095 ;
-      RECT 10.195 0.000 10.365 0.610 ;
-      RECT 10.805 0.280 10.975 1.275 ;
-      RECT 11.425 0.280 11.595 0.610 ;
-      RECT 12.225 0.280 12.395 0.935 ;
-      RECT 12.905 0.280 13.075 2.295 ;
-      RECT 13.825 0.280 13.995 0.935 ;
-      RECT 14.485 0.280 14.655 1.275 ;
-      RECT 15.205 0.280 15.375 0.935 ;
-      RECT 15.765 0.000 15.935 0.610 ;
-      RECT 16.105 0.000 16.275 1.095 ;
-      RECT 16.445 0.280 16.615 0.610 ;
-      RECT 17.285 0.280 17.455 1.275 ;
-      RECT 17.965 0.280 18.135 1.275 ;
-      RECT 18.785 0.000 18.955 0.610 ;
-      RECT 19.805 0.280 19.975 1.275 ;
-      RECT 20.725 0.280 20.895 2.295 ;
-      RECT 0.000 -0.085 21.160 0.085 ;
-      RECT 0.000 2.635 21.160 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 1.405 0.900 1.575 1.275 ;
+      RECT 1.645 0.000 1.815 0.745 ;
+      RECT 1.645 1.785 1.815 2.720 ;
+      RECT 2.325 0.415 2.495 2.115 ;
+      RECT 2.705 0.900 2.875 1.615 ;
+      RECT 3.045 0.415 3.215 0.935 ;
+      RECT 3.045 1.785 3.215 2.720 ;
+      RECT 4.390 1.105 4.560 1.615 ;
+      RECT 4.390 1.105 5.270 1.275 ;
+      RECT 6.445 0.415 6.615 0.935 ;
+      RECT 6.445 1.785 6.615 2.720 ;
+      RECT 6.785 0.900 6.955 1.615 ;
+      RECT 7.165 0.415 7.335 2.115 ;
+      RECT 7.845 0.000 8.015 0.745 ;
+      RECT 7.845 1.785 8.015 2.720 ;
+      RECT 8.085 0.900 8.255 1.275 ;
+      RECT 9.080 1.105 9.250 1.585 ;
+      RECT 9.295 1.785 9.465 2.720 ;
+      RECT 9.460 0.415 9.630 0.935 ;
+      RECT 9.675 1.255 9.845 2.720 ;
+      RECT 9.890 0.415 10.060 0.745 ;
+      RECT 10.450 0.415 10.620 0.745 ;
+      RECT 10.790 0.000 10.960 1.230 ;
+      RECT 11.130 0.000 11.300 0.745 ;
+      RECT 11.725 0.415 11.895 1.275 ;
+      RECT 12.345 0.415 12.515 0.745 ;
+      RECT 13.145 0.415 13.315 0.935 ;
+      RECT 13.825 0.415 13.995 2.295 ;
+      RECT 14.745 0.415 14.915 0.935 ;
+      RECT 15.405 0.415 15.575 1.275 ;
+      RECT 16.125 0.415 16.295 0.935 ;
+      RECT 16.685 0.000 16.855 0.745 ;
+      RECT 17.025 0.000 17.195 1.230 ;
+      RECT 17.365 0.415 17.535 0.745 ;
+      RECT 18.205 0.415 18.375 1.275 ;
+      RECT 18.885 0.415 19.055 1.275 ;
+      RECT 19.705 0.000 19.875 0.745 ;
+      RECT 20.725 0.415 20.895 1.275 ;
+      RECT 21.645 0.415 21.815 2.295 ;
+      RECT 0.000 -0.085 22.080 0.085 ;
+      RECT 0.000 2.635 22.080 2.805 ;
     LAYER met1 ;
-      RECT 0.885 1.075 1.175 1.305 ;
-      RECT 1.805 1.075 2.095 1.305 ;
-      RECT 2.185 1.415 2.475 1.645 ;
-      RECT 2.525 0.735 2.815 0.965 ;
-      RECT 4.300 1.120 4.440 1.600 ;
-      RECT 3.870 1.415 4.160 1.645 ;
-      RECT 4.580 1.075 4.870 1.305 ;
-      RECT 4.695 0.440 4.835 0.920 ;
-      RECT 4.235 0.380 4.555 0.640 ;
-      RECT 4.975 0.720 5.295 0.980 ;
-      RECT 5.925 0.735 6.215 0.965 ;
-      RECT 6.265 1.415 6.555 1.645 ;
-      RECT 6.645 1.075 6.935 1.305 ;
-      RECT 7.565 1.075 7.855 1.305 ;
-      RECT 8.465 0.735 8.755 0.965 ;
-      RECT 8.895 0.395 9.185 0.625 ;
-      RECT 9.455 0.395 9.745 0.625 ;
-      RECT 10.745 1.075 11.035 1.305 ;
-      RECT 11.365 0.395 11.655 0.625 ;
-      RECT 12.165 0.735 12.455 0.965 ;
-      RECT 12.845 2.095 13.135 2.325 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.425 1.075 14.715 1.305 ;
-      RECT 15.145 0.735 15.435 0.965 ;
-      RECT 16.385 0.395 16.675 0.625 ;
-      RECT 17.225 1.075 17.515 1.305 ;
-      RECT 17.905 1.075 18.195 1.305 ;
-      RECT 19.745 1.075 20.035 1.305 ;
-      RECT 20.665 2.095 20.955 2.325 ;
-      RECT 1.030 1.120 4.370 1.260 ;
-      RECT 2.330 1.460 4.015 1.600 ;
-      RECT 0.070 0.780 4.765 0.920 ;
-      RECT 4.370 1.460 6.410 1.600 ;
-      RECT 4.725 1.120 7.710 1.260 ;
-      RECT 4.765 0.440 16.530 0.580 ;
-      RECT 0.070 0.440 4.395 0.580 ;
-      RECT 5.135 0.780 15.290 0.920 ;
-      RECT 10.890 1.120 17.370 1.260 ;
-      RECT 12.990 2.140 20.810 2.280 ;
-      RECT 18.050 1.120 19.890 1.260 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 2.265 1.075 2.555 1.305 ;
+      RECT 2.645 1.415 2.935 1.645 ;
+      RECT 2.985 0.735 3.275 0.965 ;
+      RECT 4.760 1.120 4.900 1.600 ;
+      RECT 4.330 1.415 4.620 1.645 ;
+      RECT 5.040 1.075 5.330 1.305 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 6.385 0.735 6.675 0.965 ;
+      RECT 6.725 1.415 7.015 1.645 ;
+      RECT 7.105 1.075 7.395 1.305 ;
+      RECT 8.025 1.075 8.315 1.305 ;
+      RECT 9.020 1.075 9.310 1.305 ;
+      RECT 9.400 0.735 9.690 0.965 ;
+      RECT 9.830 0.395 10.120 0.625 ;
+      RECT 10.390 0.395 10.680 0.625 ;
+      RECT 11.665 1.075 11.955 1.305 ;
+      RECT 12.285 0.395 12.575 0.625 ;
+      RECT 13.085 0.735 13.375 0.965 ;
+      RECT 13.765 2.095 14.055 2.325 ;
+      RECT 14.685 0.735 14.975 0.965 ;
+      RECT 15.345 1.075 15.635 1.305 ;
+      RECT 16.065 0.735 16.355 0.965 ;
+      RECT 17.305 0.395 17.595 0.625 ;
+      RECT 18.145 1.075 18.435 1.305 ;
+      RECT 18.825 1.075 19.115 1.305 ;
+      RECT 20.665 1.075 20.955 1.305 ;
+      RECT 21.585 2.095 21.875 2.325 ;
+      RECT 0.495 1.120 4.830 1.260 ;
+      RECT 2.790 1.460 4.475 1.600 ;
+      RECT 0.070 0.780 5.225 0.920 ;
+      RECT 4.830 1.460 6.870 1.600 ;
+      RECT 5.185 1.120 9.165 1.260 ;
+      RECT 5.225 0.440 17.450 0.580 ;
+      RECT 0.070 0.440 4.855 0.580 ;
+      RECT 5.595 0.780 16.210 0.920 ;
+      RECT 11.810 1.120 18.290 1.260 ;
+      RECT 13.910 2.140 21.730 2.280 ;
+      RECT 18.970 1.120 20.810 1.260 ;
     LAYER met2 ;
-      RECT 4.235 0.380 4.555 0.640 ;
-      RECT 4.975 0.720 5.295 0.980 ;
-      RECT 4.395 0.440 4.835 0.580 ;
-      RECT 4.695 0.440 4.835 0.920 ;
-      RECT 4.695 0.780 5.135 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 4.855 0.440 5.295 0.580 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 5.155 0.780 5.595 0.920 ;
   END
 END zisabl_and2_1
 

@@ -6,7 +6,7 @@ MACRO zisabl_and2_2
   CLASS CORE ;
   FOREIGN zisabl_and2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 22.540 BY 2.720 ;
+  SIZE 24.380 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.005 0.765 19.175 1.095 ;
+        RECT 20.845 0.900 21.015 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.765 0.765 21.935 1.095 ;
+        RECT 23.605 0.900 23.775 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.765 12.735 1.615 ;
-        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 14.405 0.900 14.575 1.615 ;
+        RECT 15.785 0.900 15.955 1.615 ;
       LAYER met1 ;
-        RECT 12.505 1.415 12.795 1.645 ;
-        RECT 13.885 1.415 14.175 1.645 ;
-        RECT 12.650 1.460 14.030 1.600 ;
+        RECT 14.345 1.415 14.635 1.645 ;
+        RECT 15.725 1.415 16.015 1.645 ;
+        RECT 14.490 1.460 15.870 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.765 15.035 1.615 ;
-        RECT 16.245 0.765 16.415 1.615 ;
+        RECT 16.705 0.900 16.875 1.615 ;
+        RECT 18.085 0.900 18.255 1.615 ;
       LAYER met1 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 16.185 1.415 16.475 1.645 ;
-        RECT 14.950 1.460 16.330 1.600 ;
+        RECT 16.645 1.415 16.935 1.645 ;
+        RECT 18.025 1.415 18.315 1.645 ;
+        RECT 16.790 1.460 18.170 1.600 ;
     END
   END B_N
   PIN CLK
@@ -56,16 +56,20 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.265 2.155 1.955 ;
-        RECT 7.505 1.265 7.675 1.955 ;
-        RECT 19.925 0.765 20.095 1.955 ;
-        RECT 20.845 0.765 21.015 1.955 ;
+        RECT 2.905 1.255 3.075 1.955 ;
+        RECT 5.025 1.255 5.195 1.955 ;
+        RECT 6.765 1.255 6.935 1.955 ;
+        RECT 8.885 1.255 9.055 1.955 ;
+        RECT 21.765 0.900 21.935 1.955 ;
+        RECT 22.685 0.900 22.855 1.955 ;
       LAYER met1 ;
-        RECT 1.925 1.755 2.215 1.985 ;
-        RECT 7.445 1.755 7.735 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
-        RECT 20.785 1.755 21.075 1.985 ;
-        RECT 0.070 1.800 20.930 1.940 ;
+        RECT 2.845 1.755 3.135 1.985 ;
+        RECT 4.965 1.755 5.255 1.985 ;
+        RECT 6.705 1.755 6.995 1.985 ;
+        RECT 8.825 1.755 9.115 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 0.070 1.800 22.770 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +78,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 22.540 0.240 ;
+        RECT 0.000 -0.240 24.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +86,7 @@ MACRO zisabl_and2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 22.540 1.305 ;
+        RECT 0.000 0.000 24.380 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +94,7 @@ MACRO zisabl_and2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 22.730 2.910 ;
+        RECT -0.190 1.305 24.570 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +103,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 22.540 2.960 ;
+        RECT 0.000 2.480 24.380 2.960 ;
     END
   END VPWR
   PIN Y
@@ -107,7 +111,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.280 1.235 2.255 ;
+        RECT 0.625 1.785 0.795 2.295 ;
+        RECT 1.985 0.415 2.155 2.295 ;
+      LAYER met1 ;
+        RECT 0.565 2.095 0.855 2.325 ;
+        RECT 1.925 2.095 2.215 2.325 ;
+        RECT 0.710 2.140 2.070 2.280 ;
     END
   END Y
   PIN Y_N
@@ -115,105 +124,130 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.425 0.280 8.595 2.255 ;
+        RECT 9.805 0.415 9.975 2.295 ;
+        RECT 11.165 1.785 11.335 2.295 ;
+      LAYER met1 ;
+        RECT 9.745 2.095 10.035 2.325 ;
+        RECT 11.105 2.095 11.395 2.325 ;
+        RECT 9.890 2.140 11.250 2.280 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.195 0.000 0.365 0.610 ;
-      RECT 0.195 1.925 0.365 2.720 ;
-      RECT 0.435 0.765 0.605 1.275 ;
-      RECT 1.405 0.765 1.575 1.275 ;
-      RECT 1.645 0.000 1.815 0.610 ;
-      RECT 1.645 1.925 1.815 2.720 ;
-      RECT 2.325 0.280 2.495 2.255 ;
-      RECT 2.705 0.765 2.875 1.615 ;
-      RECT 3.045 0.280 3.215 0.935 ;
-      RECT 3.045 1.925 3.215 2.720 ;
-      RECT 4.390 1.105 4.560 1.615 ;
-      RECT 4.390 1.105 5.270 1.275 ;
-      RECT 6.445 0.280 6.615 0.935 ;
-      RECT 6.445 1.925 6.615 2.720 ;
-      RECT 6.785 0.765 6.955 1.615 ;
-      RECT 7.165 0.280 7.335 2.255 ;
-      RECT 7.845 0.000 8.015 0.610 ;
-      RECT 7.845 1.925 8.015 2.720 ;
-      RECT 8.085 0.765 8.255 1.275 ;
-      RECT 9.055 0.765 9.225 1.275 ;
-      RECT 9.295 0.000 9.465 0.610 ;
-      RECT 9.295 1.925 9.465 2.720 ;
-      RECT 9.855 0.280 10.025 0.935 ;
-      RECT 10.070 1.265 10.240 2.720 ;
-      RECT 10.285 0.280 10.455 0.610 ;
-      RECT 10.845 0.280 11.015 0.610 ;
-      RECT 11.185 0.000 11.355 1.095 ;
-      RECT 11.525 0.000 11.695 0.610 ;
-      RECT 12.185 0.280 12.355 1.275 ;
-      RECT 12.805 0.280 12.975 0.610 ;
-      RECT 13.605 0.280 13.775 0.935 ;
-      RECT 14.285 0.280 14.455 2.295 ;
-      RECT 15.205 0.280 15.375 0.935 ;
-      RECT 15.865 0.280 16.035 1.275 ;
-      RECT 16.585 0.280 16.755 0.935 ;
-      RECT 17.145 0.000 17.315 0.610 ;
-      RECT 17.485 0.000 17.655 1.095 ;
-      RECT 17.825 0.280 17.995 0.610 ;
-      RECT 18.665 0.280 18.835 1.275 ;
-      RECT 19.345 0.280 19.515 1.275 ;
-      RECT 20.165 0.000 20.335 0.610 ;
-      RECT 21.185 0.280 21.355 1.275 ;
-      RECT 22.105 0.280 22.275 2.295 ;
-      RECT 0.000 -0.085 22.540 0.085 ;
-      RECT 0.000 2.635 22.540 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 0.950 1.105 1.120 1.585 ;
+      RECT 1.165 0.000 1.335 0.745 ;
+      RECT 1.165 1.785 1.335 2.720 ;
+      RECT 1.475 0.900 1.645 1.275 ;
+      RECT 2.325 0.900 2.495 1.275 ;
+      RECT 2.565 0.000 2.735 0.745 ;
+      RECT 2.565 1.785 2.735 2.720 ;
+      RECT 3.245 0.415 3.415 2.115 ;
+      RECT 3.625 0.900 3.795 1.615 ;
+      RECT 3.965 0.415 4.135 0.935 ;
+      RECT 3.965 1.785 4.135 2.720 ;
+      RECT 4.305 0.900 4.475 1.615 ;
+      RECT 4.685 0.415 4.855 2.115 ;
+      RECT 5.365 1.785 5.535 2.720 ;
+      RECT 5.540 1.105 5.710 1.615 ;
+      RECT 5.540 1.105 6.420 1.275 ;
+      RECT 6.425 1.785 6.595 2.720 ;
+      RECT 7.105 0.415 7.275 2.115 ;
+      RECT 7.485 0.900 7.655 1.615 ;
+      RECT 7.825 0.415 7.995 0.935 ;
+      RECT 7.825 1.785 7.995 2.720 ;
+      RECT 8.165 0.900 8.335 1.615 ;
+      RECT 8.545 0.415 8.715 2.115 ;
+      RECT 9.225 0.000 9.395 0.745 ;
+      RECT 9.225 1.785 9.395 2.720 ;
+      RECT 9.465 0.900 9.635 1.275 ;
+      RECT 10.315 0.900 10.485 1.275 ;
+      RECT 10.625 0.000 10.795 0.745 ;
+      RECT 10.625 1.785 10.795 2.720 ;
+      RECT 10.840 1.105 11.010 1.585 ;
+      RECT 11.380 1.105 11.550 1.585 ;
+      RECT 11.595 1.785 11.765 2.720 ;
+      RECT 11.760 0.415 11.930 0.935 ;
+      RECT 11.975 1.255 12.145 2.720 ;
+      RECT 12.190 0.415 12.360 0.745 ;
+      RECT 12.750 0.415 12.920 0.745 ;
+      RECT 13.090 0.000 13.260 1.230 ;
+      RECT 13.430 0.000 13.600 0.745 ;
+      RECT 14.025 0.415 14.195 1.275 ;
+      RECT 14.645 0.415 14.815 0.745 ;
+      RECT 15.445 0.415 15.615 0.935 ;
+      RECT 16.125 0.415 16.295 2.295 ;
+      RECT 17.045 0.415 17.215 0.935 ;
+      RECT 17.705 0.415 17.875 1.275 ;
+      RECT 18.425 0.415 18.595 0.935 ;
+      RECT 18.985 0.000 19.155 0.745 ;
+      RECT 19.325 0.000 19.495 1.230 ;
+      RECT 19.665 0.415 19.835 0.745 ;
+      RECT 20.505 0.415 20.675 1.275 ;
+      RECT 21.185 0.415 21.355 1.275 ;
+      RECT 22.005 0.000 22.175 0.745 ;
+      RECT 23.025 0.415 23.195 1.275 ;
+      RECT 23.945 0.415 24.115 2.295 ;
+      RECT 0.000 -0.085 24.380 0.085 ;
+      RECT 0.000 2.635 24.380 2.805 ;
     LAYER met1 ;
-      RECT 0.375 1.075 0.665 1.305 ;
-      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 0.890 1.075 1.180 1.305 ;
+      RECT 1.415 1.075 1.705 1.305 ;
       RECT 2.265 1.075 2.555 1.305 ;
-      RECT 2.645 1.415 2.935 1.645 ;
-      RECT 2.985 0.735 3.275 0.965 ;
-      RECT 4.760 1.120 4.900 1.600 ;
-      RECT 4.330 1.415 4.620 1.645 ;
-      RECT 5.040 1.075 5.330 1.305 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 6.385 0.735 6.675 0.965 ;
-      RECT 6.725 1.415 7.015 1.645 ;
-      RECT 7.105 1.075 7.395 1.305 ;
-      RECT 8.025 1.075 8.315 1.305 ;
-      RECT 8.995 1.075 9.285 1.305 ;
-      RECT 9.795 0.735 10.085 0.965 ;
-      RECT 10.225 0.395 10.515 0.625 ;
-      RECT 10.785 0.395 11.075 0.625 ;
-      RECT 12.125 1.075 12.415 1.305 ;
-      RECT 12.745 0.395 13.035 0.625 ;
-      RECT 13.545 0.735 13.835 0.965 ;
-      RECT 14.225 2.095 14.515 2.325 ;
-      RECT 15.145 0.735 15.435 0.965 ;
-      RECT 15.805 1.075 16.095 1.305 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.765 0.395 18.055 0.625 ;
-      RECT 18.605 1.075 18.895 1.305 ;
-      RECT 19.285 1.075 19.575 1.305 ;
+      RECT 3.185 1.075 3.475 1.305 ;
+      RECT 3.565 1.415 3.855 1.645 ;
+      RECT 3.905 0.735 4.195 0.965 ;
+      RECT 4.245 1.415 4.535 1.645 ;
+      RECT 4.625 1.075 4.915 1.305 ;
+      RECT 5.910 1.120 6.050 1.600 ;
+      RECT 5.480 1.415 5.770 1.645 ;
+      RECT 6.190 1.075 6.480 1.305 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 7.045 1.075 7.335 1.305 ;
+      RECT 7.425 1.415 7.715 1.645 ;
+      RECT 7.765 0.735 8.055 0.965 ;
+      RECT 8.105 1.415 8.395 1.645 ;
+      RECT 8.485 1.075 8.775 1.305 ;
+      RECT 9.405 1.075 9.695 1.305 ;
+      RECT 10.255 1.075 10.545 1.305 ;
+      RECT 10.780 1.075 11.070 1.305 ;
+      RECT 11.320 1.075 11.610 1.305 ;
+      RECT 11.700 0.735 11.990 0.965 ;
+      RECT 12.130 0.395 12.420 0.625 ;
+      RECT 12.690 0.395 12.980 0.625 ;
+      RECT 13.965 1.075 14.255 1.305 ;
+      RECT 14.585 0.395 14.875 0.625 ;
+      RECT 15.385 0.735 15.675 0.965 ;
+      RECT 16.065 2.095 16.355 2.325 ;
+      RECT 16.985 0.735 17.275 0.965 ;
+      RECT 17.645 1.075 17.935 1.305 ;
+      RECT 18.365 0.735 18.655 0.965 ;
+      RECT 19.605 0.395 19.895 0.625 ;
+      RECT 20.445 1.075 20.735 1.305 ;
       RECT 21.125 1.075 21.415 1.305 ;
-      RECT 22.045 2.095 22.335 2.325 ;
-      RECT 0.520 1.120 4.830 1.260 ;
-      RECT 2.790 1.460 4.475 1.600 ;
-      RECT 0.070 0.780 5.225 0.920 ;
-      RECT 4.830 1.460 6.870 1.600 ;
-      RECT 5.185 1.120 9.140 1.260 ;
-      RECT 5.225 0.440 17.910 0.580 ;
-      RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 16.670 0.920 ;
-      RECT 12.270 1.120 18.750 1.260 ;
-      RECT 14.370 2.140 22.190 2.280 ;
-      RECT 19.430 1.120 21.270 1.260 ;
+      RECT 22.965 1.075 23.255 1.305 ;
+      RECT 23.885 2.095 24.175 2.325 ;
+      RECT 0.495 1.120 5.980 1.260 ;
+      RECT 3.710 1.460 5.625 1.600 ;
+      RECT 0.070 0.780 6.375 0.920 ;
+      RECT 5.980 1.460 8.250 1.600 ;
+      RECT 6.335 1.120 11.465 1.260 ;
+      RECT 6.375 0.440 19.750 0.580 ;
+      RECT 0.070 0.440 6.005 0.580 ;
+      RECT 6.745 0.780 18.510 0.920 ;
+      RECT 14.110 1.120 20.590 1.260 ;
+      RECT 16.210 2.140 24.030 2.280 ;
+      RECT 21.270 1.120 23.110 1.260 ;
     LAYER met2 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 4.855 0.440 5.295 0.580 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 5.155 0.780 5.595 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 6.005 0.440 6.445 0.580 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 6.305 0.780 6.745 0.920 ;
   END
 END zisabl_and2_2
 

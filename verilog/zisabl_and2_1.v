@@ -16,12 +16,12 @@ module zisabl_and2_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.4173, 0.3303);
-    (A +=> Y) = 0.3629;
-    (B +=> Y) = 0.3652;
-    (CLK +=> Y_N) = (0.4316, 0.3352);
-    (A_N +=> Y_N) = 0.3945;
-    (B_N +=> Y_N) = 0.3697;
+    (CLK +=> Y) = (0.3006, 0.3811);
+    (A +=> Y) = 0.2611;
+    (B +=> Y) = 0.2660;
+    (CLK +=> Y_N) = (0.3129, 0.3856);
+    (A_N +=> Y_N) = 0.2825;
+    (B_N +=> Y_N) = 0.2695;
   endspecify
 endmodule
 

@@ -16,12 +16,12 @@ module zisabl_and2_2 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.4554, 0.3588);
-    (A +=> Y) = 0.4004;
-    (B +=> Y) = 0.4027;
-    (CLK +=> Y_N) = (0.4667, 0.3629);
-    (A_N +=> Y_N) = 0.4234;
-    (B_N +=> Y_N) = 0.4057;
+    (CLK +=> Y) = (0.3467, 0.2808);
+    (A +=> Y) = 0.3103;
+    (B +=> Y) = 0.3139;
+    (CLK +=> Y_N) = (0.3623, 0.2848);
+    (A_N +=> Y_N) = 0.3214;
+    (B_N +=> Y_N) = 0.3188;
   endspecify
 endmodule
 

@@ -16,12 +16,12 @@ module zisabl_and2_4 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & (A_N | B_N);
 
   specify
-    (CLK +=> Y) = (0.5356, 0.4160);
-    (A +=> Y) = 0.4795;
-    (B +=> Y) = 0.4811;
-    (CLK +=> Y_N) = (0.5433, 0.4199);
-    (A_N +=> Y_N) = 0.4943;
-    (B_N +=> Y_N) = 0.4829;
+    (CLK +=> Y) = (0.4128, 0.3050);
+    (A +=> Y) = 0.3741;
+    (B +=> Y) = 0.3776;
+    (CLK +=> Y_N) = (0.4253, 0.3087);
+    (A_N +=> Y_N) = 0.3814;
+    (B_N +=> Y_N) = 0.3820;
   endspecify
 endmodule
 

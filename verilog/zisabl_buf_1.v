@@ -14,10 +14,10 @@ module zisabl_buf_1 (A, A_N, CLK, Y, Y_N);
   assign Y_N = CLK & A_N;
 
   specify
-    (CLK +=> Y) = (0.2688, 0.2603);
-    (A +=> Y) = 0.2653;
-    (CLK +=> Y_N) = (0.2689, 0.2609);
-    (A_N +=> Y_N) = 0.2655;
+    (CLK +=> Y) = (0.1906, 0.2767);
+    (A +=> Y) = 0.1933;
+    (CLK +=> Y_N) = (0.1907, 0.2772);
+    (A_N +=> Y_N) = 0.1934;
   endspecify
 endmodule
 

@@ -14,10 +14,10 @@ module zisabl_buf_2 (A, A_N, CLK, Y, Y_N);
   assign Y_N = CLK & A_N;
 
   specify
-    (CLK +=> Y) = (0.2977, 0.2855);
-    (A +=> Y) = 0.2924;
-    (CLK +=> Y_N) = (0.2976, 0.2860);
-    (A_N +=> Y_N) = 0.2924;
+    (CLK +=> Y) = (0.1753, 0.2546);
+    (A +=> Y) = 0.1798;
+    (CLK +=> Y_N) = (0.1754, 0.2549);
+    (A_N +=> Y_N) = 0.1800;
   endspecify
 endmodule
 
