@@ -3,48 +3,90 @@
 # ============================================================================
 import pytest
 
-from zisabl.config import ConfigError, Rules, load_spec
+from zisabl.config import SPEC_PATH, ConfigError, Rules, load_spec
 
 
-def test_spec_loads():
-    spec = load_spec()
+@pytest.mark.parametrize("devices, n_width, p_width", [
+    ("specified", 0.42, 0.42),
+    ("hd", 0.42, 0.73),
+])
+def test_spec_loads(devices, n_width, p_width):
+    spec = load_spec(devices=devices)
+    assert spec.devices == devices
     assert spec.height == 2.72 and len(spec.tracks) == 6
-    assert spec.n.width == 0.42 and spec.p.width == 0.73
+    assert spec.n.width == n_width and spec.p.width == p_width
 
 
-def test_implants_and_devices():
-    spec = load_spec()
+def test_specified_set_is_the_default():
+    assert load_spec() == load_spec(devices="specified")
+
+
+def test_implants_and_devices_of_the_specified_set():
+    spec = load_spec(devices="specified")
+    assert spec.hvtp == (2.34, 2.72)
+    assert spec.lvtn == (0.19, 0.97) and spec.lvtn_edge == 0.26
+    assert spec.n.device == "sky130_fd_pr__nfet_01v8_lvt"
+    assert spec.p.device == "sky130_fd_pr__pfet_01v8"
+    assert (spec.row_a_y, spec.row_b_y) == (1.065, 1.42)
+
+
+def test_implants_and_devices_of_the_hd_set():
+    spec = load_spec(devices="hd")
     assert spec.hvtp == (1.25, 2.72)
-    assert not hasattr(spec, "lvtn")
+    assert spec.lvtn is None and spec.lvtn_edge == 0.0
     assert spec.n.device == "sky130_fd_pr__nfet_01v8"
     assert spec.p.device == "sky130_fd_pr__pfet_01v8_hvt"
+    assert (spec.row_a_y, spec.row_b_y) == (0.93, 1.43)
 
 
-@pytest.mark.parametrize("text, key", [
-    ("hvtp        = [1.25, 2.72]\n", "wells.hvtp"),
-    ('device      = "sky130_fd_pr__nfet_01v8"\n', "bands.n.device"),
+def test_unknown_device_set_names_the_file():
+    with pytest.raises(ConfigError) as error:
+        load_spec(devices="nokit")
+    assert str(error.value) == f"{SPEC_PATH}: no device set 'nokit' (sets: specified, hd)"
+
+
+@pytest.mark.parametrize("text, devices, key", [
+    ("hvtp        = [2.34, 2.72]\n", "specified", "devices.specified.hvtp"),
+    ("lvtn_edge   = 0.26\n", "specified", "devices.specified.lvtn_edge"),
+    ('n_device    = "sky130_fd_pr__nfet_01v8_lvt"\n', "specified", "devices.specified.n_device"),
+    ("hvtp        = [1.25, 2.72]\n", "hd", "devices.hd.hvtp"),
+    ('n_device    = "sky130_fd_pr__nfet_01v8"\n', "hd", "devices.hd.n_device"),
 ])
-def test_missing_implant_or_device_key(edited_spec, text, key):
+def test_missing_implant_or_device_key(edited_spec, text, devices, key):
     with pytest.raises(ConfigError, match=f"zisabl.toml: missing key '{key}'"):
-        load_spec(edited_spec(text, ""))
+        load_spec(edited_spec(text, ""), devices=devices)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("hvtp        = [1.25, 2.72]", "hvtp        = [2.72, 1.25]", "'wells.hvtp' must be"),
-    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25]", "'wells.hvtp' must be"),
-    ("hvtp        = [1.25, 2.72]", 'hvtp        = "1.25 2.72"', "'wells.hvtp' must be"),
-    ('device      = "sky130_fd_pr__nfet_01v8"', "device      = 1.8", "'bands.n.device' must be str"),
-    ('device      = "sky130_fd_pr__nfet_01v8"', "device      = [\"nfet\"]", "'bands.n.device' must be str"),
+def test_missing_key_of_the_other_set_is_not_read(edited_spec):
+    path = edited_spec("hvtp        = [1.25, 2.72]\n", "")
+    assert load_spec(path, devices="specified").hvtp == (2.34, 2.72)
+
+
+@pytest.mark.parametrize("old, new, devices, message", [
+    ("hvtp        = [2.34, 2.72]", "hvtp        = [2.72, 2.34]", "specified", "'devices.specified.hvtp' must be"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19]", "specified", "'devices.specified.lvtn' must be"),
+    ("lvtn_edge   = 0.26", 'lvtn_edge   = "0.26"', "specified", "'devices.specified.lvtn_edge' must be float"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [2.72, 1.25]", "hd", "'devices.hd.hvtp' must be"),
+    ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25]", "hd", "'devices.hd.hvtp' must be"),
+    ("hvtp        = [1.25, 2.72]", 'hvtp        = "1.25 2.72"', "hd", "'devices.hd.hvtp' must be"),
+    ('n_device    = "sky130_fd_pr__nfet_01v8"', "n_device    = 1.8", "hd", "'devices.hd.n_device' must be str"),
+    ('n_device    = "sky130_fd_pr__nfet_01v8"', 'n_device    = ["nfet"]', "hd",
+     "'devices.hd.n_device' must be str"),
 ])
-def test_garbled_implant_or_device_key(edited_spec, old, new, message):
+def test_garbled_implant_or_device_key(edited_spec, old, new, devices, message):
     with pytest.raises(ConfigError, match=message):
-        load_spec(edited_spec(old, new))
+        load_spec(edited_spec(old, new), devices=devices)
 
 
-def test_missing_key_names_file_and_key(edited_spec):
-    path = edited_spec("row_a_y     = 0.93\n", "")
-    with pytest.raises(ConfigError, match=r"zisabl.toml: missing key 'gates.row_a_y'"):
-        load_spec(path)
+@pytest.mark.parametrize("text, devices, key", [
+    ("row_a_y     = 1.065\n", "specified", "devices.specified.row_a_y"),
+    ("row_a_y     = 0.93\n", "hd", "devices.hd.row_a_y"),
+    ("length      = 0.15\n", "hd", "gates.length"),
+])
+def test_missing_key_names_file_and_key(edited_spec, text, devices, key):
+    path = edited_spec(text, "")
+    with pytest.raises(ConfigError, match=f"zisabl.toml: missing key '{key}'"):
+        load_spec(path, devices=devices)
 
 
 def test_malformed_pair(edited_spec):
