@@ -7,7 +7,7 @@ import pytest
 
 from zisabl.compact import (SPACING, CompactError, Element, Rect, edge_margins, least_offset, place,
                             pull_right, spacing_table, violations)
-from zisabl.config import RULES_PATH, ConfigError, Rules
+from zisabl.config import RULES_PATH, ConfigError, Rules, load_spec
 
 RULES = Rules()
 TABLE = spacing_table(RULES)
@@ -85,6 +85,21 @@ def test_only_p_gates_have_an_edge_margin():
     assert "ngate" not in margins
 
 
+def test_n_gates_keep_the_island_margin_on_an_lvt_set_only():
+    assert "ngate" not in edge_margins(RULES, GRID, load_spec(devices="hd"))
+    margins = edge_margins(RULES, GRID, load_spec(devices="specified"))
+    assert margins["ngate"] == pytest.approx(0.26 + 0.18)
+    assert margins["pgate"] == pytest.approx(0.18)
+
+
+def test_n_gate_just_inside_the_island_margin_is_reported():
+    margins = edge_margins(RULES, GRID, load_spec(devices="specified"))
+    gate = element(box("ngate", width=0.15, row="n"), name="gate")
+    assert violations([gate], [0.515], TABLE, margins) == []
+    found = violations([gate], [0.515 - GRID], TABLE, margins)
+    assert found == ["gate: ngate within 0.44 of the edge"]
+
+
 @pytest.mark.parametrize("order", [("diff", "pgate"), ("pgate", "diff")])
 def test_greatest_edge_margin_wins_in_either_order(order):
     margins = edge_margins(RULES, GRID)
@@ -102,9 +117,10 @@ def test_gate_just_inside_its_margin_is_reported():
     assert found == ["gate: pgate within 0.18 of the edge"]
 
 
-def test_gates_have_no_spacing_of_their_own():
-    a = element(box("pgate", row="p"), name="a")
-    b = element(box("pgate", row="p"), name="b")
+@pytest.mark.parametrize("layer, row", [("pgate", "p"), ("ngate", "n")])
+def test_gates_have_no_spacing_of_their_own(layer, row):
+    a = element(box(layer, row=row), name="a")
+    b = element(box(layer, row=row), name="b")
     assert place([a, b], TABLE, {}, GRID) == [0.0, 0.0]
 
 
@@ -114,11 +130,6 @@ def test_missing_implant_rule_fails(tmp_path):
     path.write_text("".join(line for line in lines if not line.startswith('"hvtp.3"')))
     with pytest.raises(ConfigError, match='missing key \'rules."hvtp.3"\''):
         edge_margins(Rules(path), GRID)
-
-
-def test_n_gate_layer_is_unknown():
-    with pytest.raises(CompactError, match="unknown layer 'ngate'"):
-        place([element(box("ngate", row="n"))], TABLE, {}, GRID)
 
 
 def test_unknown_layer_fails():
