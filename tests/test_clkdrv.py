@@ -4,8 +4,9 @@
 import pytest
 
 from zisabl import ROOT
+from zisabl.build import frame
 from zisabl.cells import clkdrv
-from zisabl.config import Rules, load_spec
+from zisabl.config import Rules
 from zisabl.layout import build
 from zisabl.lef import lef_text
 from zisabl.netlist import cell_spice, main
@@ -13,13 +14,14 @@ from zisabl.sticks import parse
 
 from test_netlist import NFET, PFET, one_cell, subckts, widths
 
-SPEC = load_spec()
 RULES = Rules()
 DRIVES = (1, 2, 4)
+SPEC, _ = frame("zisabl_clkdrv_1")
 
 
 def built(drive):
-    layout = build(parse(ROOT / "zisabl" / "cells" / "clkdrv.stick"), SPEC, RULES, drive)
+    spec, scales = frame(f"zisabl_clkdrv_{drive}")
+    layout = build(parse(ROOT / "zisabl" / "cells" / "clkdrv.stick"), spec, RULES, drive, scales)
     layout.name = f"zisabl_clkdrv_{drive}"
     return layout
 
@@ -46,6 +48,13 @@ def test_two_inverters_with_the_second_folded(drive):
     for device in devices:
         assert device["bulk"] == ("VNB" if device["model"] == NFET else "VPB")
         assert device["l"] == 0.15
+
+
+@pytest.mark.parametrize("drive", DRIVES)
+def test_drawn_on_the_hd_set_with_both_rows_at_the_drive(drive):
+    spec, scales = frame(f"zisabl_clkdrv_{drive}")
+    assert spec.devices == "hd" and spec.p.device == PFET
+    assert scales["out"] == (drive, drive)
 
 
 def test_function_is_a_buffer():

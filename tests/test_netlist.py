@@ -13,12 +13,25 @@ import pytest
 from zisabl import trials
 from zisabl.cells import and2, buf, xnor2
 from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
-from zisabl.sabl import mos_flavour
+from zisabl.sabl import SIZINGS, frame_of, mos_flavour
 from zisabl.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
+LVT_NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PLAIN_PFET = "sky130_fd_pr__pfet_01v8"
+
+# model and finger width of each row
+HD = {"n": (NFET, 0.42), "p": (PFET, 0.73)}
+SPECIFIED = {"n": (LVT_NFET, 0.42), "p": (PLAIN_PFET, 0.42)}
+
+# fingers at each drive: output n, output p, cross-coupled n, precharge, load, DPDN
+FINGERS = {
+    "hd":     {1: (1, 1, 1, 1, 1, 1), 2: (2, 2, 1, 1, 1, 1), 4: (4, 4, 1, 1, 1, 1)},
+    "scaled": {1: (1, 2, 1, 1, 1, 1), 2: (2, 4, 2, 2, 2, 2), 4: (4, 8, 4, 4, 4, 4)},
+    "tail":   {1: (1, 2, 1, 1, 1, 1), 2: (2, 4, 2, 2, 2, 1), 4: (4, 6, 2, 2, 2, 1)},
+}
 PARAM = re.compile(r"(\w+)='([^']*)'")
 
 
@@ -71,29 +84,31 @@ def widths(devices):
     return {key: round(value, 4) for key, value in total.items()}
 
 
-def expected_frame(drive):
-    n, p = 0.42, 0.73
+def expected_frame(fingers, devices):
+    out_n, out_p, sense, precharge, load, dpdn = fingers
+    (nfet, n), (pfet, p) = devices["n"], devices["p"]
     rows = [
-        (PFET, "CLK", ("VPWR", "sy"), p),
-        (PFET, "CLK", ("VPWR", "sy_n"), p),
-        (PFET, "sy_n", ("VPWR", "sy"), p),
-        (PFET, "sy", ("VPWR", "sy_n"), p),
-        (NFET, "sy_n", ("dy", "sy"), n),
-        (NFET, "sy", ("dy_n", "sy_n"), n),
-        (NFET, "VPWR", ("dy", "dy_n"), n),
-        (NFET, "CLK", ("VGND", "f"), 2 * n),
-        (PFET, "sy", ("VPWR", "Y"), drive * p),
-        (NFET, "sy", ("VGND", "Y"), drive * n),
-        (PFET, "sy_n", ("VPWR", "Y_N"), drive * p),
-        (NFET, "sy_n", ("VGND", "Y_N"), drive * n),
+        (pfet, "CLK", ("VPWR", "sy"), precharge * p),
+        (pfet, "CLK", ("VPWR", "sy_n"), precharge * p),
+        (pfet, "sy_n", ("VPWR", "sy"), load * p),
+        (pfet, "sy", ("VPWR", "sy_n"), load * p),
+        (nfet, "sy_n", ("dy", "sy"), sense * n),
+        (nfet, "sy", ("dy_n", "sy_n"), sense * n),
+        (nfet, "VPWR", ("dy", "dy_n"), n),
+        (nfet, "CLK", ("VGND", "f"), 2 * dpdn * n),
+        (pfet, "sy", ("VPWR", "Y"), out_p * p),
+        (nfet, "sy", ("VGND", "Y"), out_n * n),
+        (pfet, "sy_n", ("VPWR", "Y_N"), out_p * p),
+        (nfet, "sy_n", ("VGND", "Y_N"), out_n * n),
     ]
     return {(model, gate, channel): round(width, 4) for model, gate, channel, width in rows}
 
 
-def expected_dpdn(dpdn):
+def expected_dpdn(dpdn, fingers, devices):
+    nfet, n = devices["n"]
     total = defaultdict(float)
     for gate, upper, lower in dpdn:
-        total[(NFET, gate, tuple(sorted((upper, lower))))] += 0.42
+        total[(nfet, gate, tuple(sorted((upper, lower))))] += fingers[-1] * n
     return {key: round(value, 4) for key, value in total.items()}
 
 
@@ -122,21 +137,38 @@ def test_and2_ports():
 @pytest.mark.parametrize("drive", [1, 2, 4])
 def test_buf_devices(drive):
     _, _, devices = one_cell(f"zisabl_buf_{drive}")
-    assert widths(devices) == merged(expected_frame(drive), expected_dpdn(buf.DPDN))
+    fingers = FINGERS["scaled"][drive]
+    assert widths(devices) == merged(expected_frame(fingers, SPECIFIED),
+                                     expected_dpdn(buf.DPDN, fingers, SPECIFIED))
 
 
-def test_and2_devices():
-    _, _, devices = one_cell("zisabl_and2_1")
-    assert widths(devices) == merged(expected_frame(1), expected_dpdn(and2.DPDN))
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_and2_devices(drive):
+    _, _, devices = one_cell(f"zisabl_and2_{drive}")
+    fingers = FINGERS["tail"][drive]
+    assert widths(devices) == merged(expected_frame(fingers, SPECIFIED),
+                                     expected_dpdn(and2.DPDN, fingers, SPECIFIED))
     assert len(devices) == 12 + len(and2.DPDN)
 
 
-@pytest.mark.parametrize("name", ["zisabl_buf_1", "zisabl_and2_4"])
-def test_models_bodies_and_length(name):
-    _, _, devices = one_cell(name)
-    for device in devices:
-        assert device["model"] in (NFET, PFET)
-        assert device["bulk"] == ("VNB" if device["model"] == NFET else "VPB")
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_xnor2_stays_on_the_hd_frame(drive):
+    _, _, devices = one_cell(f"zisabl_xnor2_{drive}")
+    fingers = FINGERS["hd"][drive]
+    assert widths(devices) == merged(expected_frame(fingers, HD), expected_dpdn(xnor2.DPDN, fingers, HD))
+
+
+@pytest.mark.parametrize("name, devices", [
+    ("zisabl_buf_1", SPECIFIED),
+    ("zisabl_and2_4", SPECIFIED),
+    ("zisabl_xnor2_2", HD),
+])
+def test_models_bodies_and_length(name, devices):
+    nfet, pfet = devices["n"][0], devices["p"][0]
+    _, _, found = one_cell(name)
+    assert {device["model"] for device in found} == {nfet, pfet}
+    for device in found:
+        assert device["bulk"] == ("VNB" if device["model"] == nfet else "VPB")
         assert device["l"] == 0.15
 
 
@@ -155,6 +187,42 @@ def test_devices_are_the_kit_hd_thresholds():
     assert (kind, vth, family) == (h.MosType.PMOS, h.MosVth.HIGH, h.MosFamily.CORE)
     kind, vth, family = mos_flavour(NFET, "n")
     assert (kind, vth, family) == (h.MosType.NMOS, h.MosVth.STD, h.MosFamily.CORE)
+
+
+def test_specified_devices_are_lvt_n_and_plain_p():
+    assert mos_flavour(LVT_NFET, "n") == (h.MosType.NMOS, h.MosVth.LOW, h.MosFamily.CORE)
+    assert mos_flavour(PLAIN_PFET, "p") == (h.MosType.PMOS, h.MosVth.STD, h.MosFamily.CORE)
+
+
+# ============================================================================
+# Frame sizing
+# ============================================================================
+
+@pytest.mark.parametrize("sizing", sorted(FINGERS))
+def test_sizing_fingers_at_each_drive(sizing):
+    roles = ("out_n", "out_p", "sense", "precharge", "load", "dpdn")
+    for drive, fingers in FINGERS[sizing].items():
+        assert tuple(SIZINGS[sizing].fingers(role, drive) for role in roles) == fingers
+
+
+def test_dpdn_falls_back_to_sense():
+    scaled, tail = SIZINGS["scaled"], SIZINGS["tail"]
+    assert scaled.dpdn is None
+    assert [scaled.fingers("dpdn", drive) for drive in (1, 2, 4)] == [1, 2, 4]
+    assert [tail.fingers("dpdn", drive) for drive in (1, 2, 4)] == [1, 1, 1]
+    assert [tail.fingers("sense", drive) for drive in (1, 2, 4)] == [1, 2, 2]
+
+
+@pytest.mark.parametrize("drive", [0, 3, 8])
+def test_sizing_of_an_unknown_drive_fails(drive):
+    with pytest.raises(ValueError, match=rf"drive {drive} is not one of \(1, 2, 4\)"):
+        SIZINGS["scaled"].fingers("out_p", drive)
+
+
+def test_cells_name_their_frame():
+    assert frame_of(buf) == ("scaled", "specified")
+    assert frame_of(and2) == ("tail", "specified")
+    assert frame_of(xnor2) == ("hd", "hd")
 
 
 def test_buf_dpdn_as_given():
