@@ -200,7 +200,8 @@ def test_short_fold_names_file_line_and_token():
     ("fold c:VGND c:VPWR\nfold g:A g:A\nfold c:VGND c:VPWR\n", r":7: .* both are supply at"),
     ("fold c:Y c:Y\nfold g:A g:A\nfold c:Y c:Y\n", r":7: .* both are drain at 'fold c:Y c:Y'"),
     ("fold c:Y c:Y\nfold g:A g:A\nfold c:VGND c:Y\n", r":7: a fold end is all rail .* 'fold c:VGND c:Y'"),
-    ("fold c:Y c:Y\nfold g:A\n", r":6: a column has an n item and a p item, found 'fold g:A'"),
+    ("fold c:Y c:Y\nfold g:A\n", r":6: a fold line has \[SCALE\] an n item and a p item, found 'fold g:A'"),
+    ("fold out c:Y c:Y g:A\n", r":5: a fold line has \[SCALE\] an n item .* 'fold out c:Y c:Y g:A'"),
     ("fold c:Y c:Q\n", r":5: unknown net 'Q'"),
 ])
 def test_malformed_fold(tmp_path, body, pattern):
@@ -208,13 +209,22 @@ def test_malformed_fold(tmp_path, body, pattern):
         parse(write(tmp_path, body))
 
 
-def test_cells_fold_their_output_inverters():
-    for name in ("buf", "and2", "mux2"):
-        stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
-        assert len(stick.folds) == 1 and stick.half[0] is stick.folds[0]
-        fold = stick.folds[0]
-        assert fold.drain.n.net == fold.drain.p.net == "Y"
-        assert fold.columns[1].n.net == "sy"
+@pytest.mark.parametrize("name, scales", [
+    ("buf", ["out", "sense"]),
+    ("and2", ["out", "sense"]),
+    ("mux2", ["out"]),
+])
+def test_cells_fold_their_output_inverters(name, scales):
+    stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
+    assert [fold.scale for fold in stick.folds] == scales
+    assert stick.half[:len(scales)] == stick.folds
+    fold = stick.folds[0]
+    assert fold.plain == (name == "mux2") and not fold.supply_first
+    assert fold.drain.n.net == fold.drain.p.net == "Y"
+    assert fold.columns[1].n.net == fold.columns[1].p.net == "sy"
+    # the sense fold starts at the supply that the output inverter ends on
+    for fold in stick.folds[1:]:
+        assert fold.supply_first and fold.columns[0].p == Item("c", "VPWR")
 
 
 def test_twist_hop_layer(tmp_path):
@@ -297,3 +307,168 @@ def test_half_and_tail_folds_unfold_together(tmp_path):
             "tail\nfold c:VGND c:VPWR\nfold g:s g:s\nfold c:Y c:Y@6\n")
     stick = parse(write(tmp_path, body)).at_drive(2)
     assert len(stick.half) == 6 and len(stick.tail) == 5
+
+
+# ============================================================================
+# Scaled folds
+# ============================================================================
+
+def scaled_case():
+    return parse(CASES / "stick_scaled_fold.stick")
+
+
+def test_scaled_folds_parse_as_one_element_a_scale():
+    stick = scaled_case()
+    out, sense = stick.folds
+    assert stick.half[:2] == [out, sense] and len(stick.half) == 3
+    assert (out.scale, out.line, len(out.columns), out.supply_first, out.plain) == ("out", 15, 3, False, False)
+    assert (sense.scale, sense.line, len(sense.columns), sense.supply_first) == ("sense", 18, 5, True)
+    assert sense.columns[3].n == Item("g", "A", (2,)) and sense.columns[3].p is None
+
+
+@pytest.mark.parametrize("body, pattern", [
+    ("fold out c:Y c:Y\n", r":5: a fold of scale 'out' takes an odd number of lines from three, "
+                           r"it ends after 1 at 'fold out c:Y c:Y'"),
+    ("fold out c:Y c:Y\nfold out g:A g:A\ncol - -\n", r":6: .* odd number .* after 2 at 'fold out g:A g:A'"),
+    ("fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\nfold out g:A g:A\n",
+     r":8: .* odd number .* after 4 at"),
+    ("fold out c:Y c:Y\nfold out c:A g:A\nfold out c:VGND c:VPWR\n",
+     r":6: a fold alternates contacts and gates from a contact, found 'c:A'"),
+    ("fold out c:Y c:Y\nfold out g:A c:A\nfold out c:VGND c:VPWR\n", r":6: a fold alternates .* 'c:A'"),
+    ("fold out g:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\n", r":5: a fold alternates .* 'g:Y'"),
+    ("fold out - -\nfold out - -\nfold out - -\n", r":5: a fold needs a device"),
+    ("centre\nfold out c:Y c:Y\n", r":6: a fold belongs to the half or the tail, not the centre"),
+])
+def test_malformed_scaled_fold(tmp_path, body, pattern):
+    with pytest.raises(StickError, match=pattern):
+        parse(write(tmp_path, body))
+
+
+def test_a_scale_change_ends_a_fold(tmp_path):
+    body = ("fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\n"
+            "fold sense c:VGND c:VPWR\nfold sense g:A g:A\nfold sense c:s c:s\n")
+    folds = parse(write(tmp_path, body)).folds
+    assert [(fold.scale, fold.line, len(fold.columns)) for fold in folds] == [("out", 5, 3), ("sense", 8, 3)]
+    # cut short by the next scale
+    with pytest.raises(StickError, match=r":6: a fold of scale 'out' .* after 2 at 'fold out g:A g:A'"):
+        parse(write(tmp_path, "fold out c:Y c:Y\nfold out g:A g:A\n" + body[body.index("fold sense"):]))
+    # and by a plain fold, which may not start inside it
+    with pytest.raises(StickError, match=r":6: a fold of scale 'out' .* after 2"):
+        parse(write(tmp_path, "fold out c:Y c:Y\nfold out g:A g:A\nfold c:VGND c:VPWR\n"))
+    with pytest.raises(StickError, match=r":6: a fold takes three lines, .* after 2 at 'fold g:A g:A'"):
+        parse(write(tmp_path, "fold c:Y c:Y\nfold g:A g:A\nfold out c:VGND c:VPWR\n"))
+
+
+def test_unknown_scale_at_a_drive_names_file_and_line(tmp_path):
+    path = write(tmp_path, "col c:Y c:Y\nfold big c:VGND c:VPWR\nfold big g:A g:A\nfold big c:Y c:Y\n")
+    stick = parse(path)
+    with pytest.raises(StickError) as error:
+        stick.at_drive(1)
+    assert str(error.value) == f"{path}:6: unknown fold scale 'big' (scales: out)"
+    with pytest.raises(StickError, match=r":6: unknown fold scale 'big' \(scales: out, sense\)"):
+        stick.at_drive(2, {"sense": (2, 2), "out": (2, 2)})
+
+
+@pytest.mark.parametrize("multipliers, out_fold", [
+    # p more than n: the n row is left empty beyond its copy, away from the supply
+    ((1, 2), [("-", "c:VPWR"), ("-", "g:s"), DRAIN, ("g:s", "g:s"), SUPPLY]),
+    # n more than p
+    ((2, 1), [("c:VGND", "-"), ("g:s", "-"), DRAIN, ("g:s", "g:s"), SUPPLY]),
+    ((1, 1), [DRAIN, ("g:s", "g:s"), SUPPLY]),
+])
+def test_unequal_multipliers_unfold_from_the_supply(multipliers, out_fold):
+    stick = scaled_case().at_drive(1, {"out": multipliers, "sense": (1, 1)})
+    sense = [("g:CLK", "g:CLK"), ("c:m", "c:s"), ("g:A", "-"), ("c:s", "c:VPWR"), ("-", "-")]
+    assert nets(stick) == out_fold + sense
+
+
+def test_unequal_multipliers_of_a_fold_anchored_first(tmp_path):
+    stick = parse(write(tmp_path, "fold out c:VGND c:VPWR\nfold out g:A g:A\nfold out c:Y c:Y\n"))
+    assert stick.folds[0].supply_first
+    assert nets(stick.at_drive(1, {"out": (1, 2)})) == [SUPPLY, GATE, DRAIN, ("-", "g:A"), ("-", "c:VPWR")]
+    assert nets(stick.at_drive(1, {"out": (2, 1)})) == [SUPPLY, GATE, DRAIN, ("g:A", "-"), ("c:VGND", "-")]
+
+
+def test_fold_without_a_supply_end_is_anchored_at_its_first_line(tmp_path):
+    stick = parse(write(tmp_path, "fold out c:s c:s\nfold out g:A g:A\nfold out c:Y c:Y\n"))
+    assert stick.folds[0].supply_first
+    assert nets(stick.at_drive(1, {"out": (1, 2)})) == [("c:s", "c:s"), GATE, DRAIN, ("-", "g:A"),
+                                                        ("-", "c:s")]
+    # an end that mixes a rail and another net is no supply end
+    stick = parse(write(tmp_path, "fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:s\n"))
+    assert stick.folds[0].supply_first
+    stick = parse(write(tmp_path, "fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND -\n"))
+    assert not stick.folds[0].supply_first
+
+
+def test_touching_fold_ends_merge_into_one_column():
+    stick = scaled_case().at_drive(1, {"out": (1, 1), "sense": (1, 1)})
+    assert len(stick.half) == 3 + 5 - 1 + 1
+    shared = stick.half[2]
+    assert (shared.n, shared.p, shared.line) == (Item("c", "VGND"), Item("c", "VPWR"), 17)
+
+
+@pytest.mark.parametrize("second, merged", [
+    ("fold sense c:VGND c:VPWR\n", [SUPPLY]),
+    ("fold sense c:VGND -\n", [SUPPLY]),
+    ("fold sense - c:VPWR\n", [SUPPLY]),
+    ("fold sense c:s c:VPWR\n", [SUPPLY, ("c:s", "c:VPWR")]),
+    ("fold sense c:VGND@1 c:VPWR\n", [SUPPLY, SUPPLY]),
+])
+def test_fold_ends_merge_only_with_the_same_contacts(tmp_path, second, merged):
+    body = ("fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\n"
+            + second + "fold sense g:A g:A\nfold sense c:s c:s\n")
+    half = nets(parse(write(tmp_path, body)).at_drive(1, {"out": (1, 1), "sense": (1, 1)}))
+    assert half == [DRAIN, GATE] + merged + [GATE, ("c:s", "c:s")]
+
+
+def test_a_column_between_folds_keeps_them_apart(tmp_path):
+    body = ("fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\ncol c:VGND c:VPWR\n"
+            "fold sense c:VGND c:VPWR\nfold sense g:A g:A\nfold sense c:s c:s\n")
+    assert nets(parse(write(tmp_path, body)).at_drive(1, {"out": (1, 1), "sense": (1, 1)})) == [
+        DRAIN, GATE, SUPPLY, SUPPLY, SUPPLY, GATE, ("c:s", "c:s")]
+
+
+def test_copies_are_numbered_from_the_anchor_and_keep_their_lines():
+    stick = scaled_case().at_drive(1, {"out": (1, 3), "sense": (3, 1)})
+    out = stick.half[:7]
+    assert [column.line for column in out] == [15, 16, 17, 16, 15, 16, 17]
+    assert [column.copy for column in out] == [2, 2, 1, 1, 0, 0, 0]
+    sense = stick.half[7:-1]
+    assert [column.line for column in sense] == [19, 20, 21, 22, 21, 20, 19, 18, 19, 20, 21, 22]
+    assert [column.copy for column in sense] == [0, 0, 0, 0, 1, 1, 1, 1, 2, 2, 2, 2]
+    assert nets(stick)[7:11] == [("g:CLK", "g:CLK"), ("c:m", "c:s"), ("g:A", "-"), ("c:s", "c:VPWR")]
+    assert nets(stick)[11:-1] == [("g:A", "-"), ("c:m", "-"), ("g:CLK", "-"), ("c:VGND", "-"),
+                                  ("g:CLK", "-"), ("c:m", "-"), ("g:A", "-"), ("c:s", "-")]
+
+
+def test_plain_fold_copies_are_not_counted():
+    half = fold_case().at_drive(4).half
+    assert {column.copy for column in half} == {0}
+
+
+@pytest.mark.parametrize("multipliers, tracks", [
+    ((1, 1), [(), ()]),
+    ((1, 2), [(), ()]),
+    ((2, 1), [(), ()]),
+    ((1, 3), [(6,), (), (6,)]),
+    ((3, 3), [(), (6,), (), (6,)]),
+])
+def test_drain_tracks_only_where_a_fold_draws_two_drain_columns(multipliers, tracks):
+    stick = scaled_case().at_drive(1, {"out": multipliers, "sense": (1, 1)})
+    drains = [item.tracks for column in stick.half for item in (column.n, column.p)
+              if item is not None and item.net == "Y"]
+    assert drains == tracks
+
+
+def test_chain_keeps_the_tracks_of_its_far_end():
+    stick = scaled_case().at_drive(1, {"out": (1, 1), "sense": (1, 1)})
+    far = stick.half[-2]
+    assert far.n == Item("c", "s", (3,)) and far.line == 22
+
+
+def test_two_drain_columns_without_a_track_fail(tmp_path):
+    path = write(tmp_path, "fold out c:Y c:Y\nfold out g:A g:A\nfold out c:VGND c:VPWR\n")
+    assert len(parse(path).at_drive(1, {"out": (1, 2)}).half) == 5
+    with pytest.raises(StickError, match=r":5: at drive 1 a fold has 2 drains, .* no track .* 'c:Y'"):
+        parse(path).at_drive(1, {"out": (1, 3)})
