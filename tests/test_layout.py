@@ -1,25 +1,61 @@
 # ============================================================================
 # tests/test_layout.py   layout generator and build tests
 # ============================================================================
+from functools import cache
+
 import pytest
 
 from zisabl import ROOT
+from zisabl.build import frame
 from zisabl.build import main as build_main
 from zisabl.config import Rules, load_spec
-from zisabl.layout import build
+from zisabl.layout import band_problems, build, split_gate_problem
 from zisabl.lef import lef_text
 from zisabl.sticks import parse
 
 SPEC = load_spec()
+HD = load_spec(devices="hd")
 RULES = Rules()
 CELLS = ROOT / "zisabl" / "cells"
-LIBRARY = [(function, drive) for function in ("buf", "and2", "xnor2", "mux2") for drive in (1, 2, 4)]
+CASES = ROOT / "tests" / "cases"
+DRIVES = (1, 2, 4)
+LIBRARY = [(function, drive) for function in ("buf", "and2", "xnor2", "mux2") for drive in DRIVES]
+SPECIFIED_CELLS = [cell for cell in LIBRARY if cell[0] in ("buf", "and2")]
+HD_CELLS = [cell for cell in LIBRARY if cell[0] in ("xnor2", "mux2")]
+
+# output inverter fingers (n row, p row) at each drive
+OUTPUT_FINGERS = {
+    "buf":   {1: (1, 2), 2: (2, 4), 4: (4, 8)},
+    "and2":  {1: (1, 2), 2: (2, 4), 4: (4, 6)},
+    "xnor2": {1: (1, 1), 2: (2, 2), 4: (4, 4)},
+    "mux2":  {1: (1, 1), 2: (2, 2), 4: (4, 4)},
+}
 
 
+@cache
 def built(function, drive):
-    layout = build(parse(CELLS / f"{function}.stick"), SPEC, RULES, drive)
-    layout.name = f"zisabl_{function}_{drive}"
+    cell = f"zisabl_{function}_{drive}"
+    spec, scales = frame(cell)
+    layout = build(parse(CELLS / f"{function}.stick"), spec, RULES, drive, scales)
+    layout.name = cell
     return layout
+
+
+def spec_of(layout):
+    return frame(layout.name)[0]
+
+
+def on_grid(x, spec):
+    steps = (x - spec.first_column) / spec.column_pitch
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _gates(layout, row, net=None):
+    """Poly that crosses a row's diffusion band, of one net or of any."""
+    spec = spec_of(layout)
+    band = {"n": spec.n, "p": spec.p}[row].diff
+    return [s for s in layout.on("poly") if s.y0 <= band[0] and s.y1 >= band[1]
+            and net in (None, s.net)]
 
 
 @pytest.fixture(scope="module", params=LIBRARY, ids=[f"{f}_{d}" for f, d in LIBRARY])
@@ -32,9 +68,10 @@ def test_no_problems(layout):
 
 
 def test_width_is_whole_sites(layout):
-    sites = layout.width / SPEC.site_width
+    spec = spec_of(layout)
+    sites = layout.width / spec.site_width
     assert abs(sites - round(sites)) < 1e-6
-    assert layout.height == SPEC.height
+    assert layout.height == spec.height
 
 
 def test_outputs_are_mirror_images(layout):
@@ -83,36 +120,49 @@ def test_build_command_builds_the_drives(tmp_path, capsys):
 
 
 def test_abstract_equals_the_committed_lef(layout):
-    assert lef_text(layout, SPEC) == (ROOT / "lef" / f"{layout.name}.lef").read_text()
+    assert lef_text(layout, spec_of(layout)) == (ROOT / "lef" / f"{layout.name}.lef").read_text()
+
+
+def test_frame_of_a_cell():
+    spec, scales = frame("zisabl_and2_4")
+    assert spec.devices == "specified" and scales == {"out": (4, 6), "sense": (2, 2)}
+    spec, scales = frame("zisabl_buf_2")
+    assert spec.devices == "specified" and scales == {"out": (2, 4), "sense": (2, 2)}
+    spec, scales = frame("zisabl_xnor2_4")
+    assert spec.devices == "hd" and scales == {"out": (4, 4), "sense": (1, 1)}
 
 
 @pytest.mark.parametrize("function", ["buf", "and2", "xnor2", "mux2"])
 def test_drive_adds_fingers_at_the_cell_edge(function):
-    widths = [built(function, drive).width for drive in (1, 2, 4)]
+    widths = [built(function, drive).width for drive in DRIVES]
     assert widths[0] < widths[1] < widths[2]
-    for drive in (1, 2, 4):
+    for drive in DRIVES:
         layout = built(function, drive)
-        left = [s for s in layout.shapes if s.layer == "poly" and s.net == "sy"
-                and s.x1 < layout.centre_line]
-        gates = {round(s.x0, 3) for s in left if s.y1 - s.y0 > 1.0}
-        assert len(gates) == drive
-        right = [s for s in layout.shapes if s.layer == "poly" and s.net == "sy_n"
-                 and s.x0 > layout.centre_line and s.y1 - s.y0 > 1.0]
-        mirrored = {round(2 * layout.centre_line - s.x1, 3) for s in right}
-        assert gates <= mirrored
+        centre = layout.centre_line
+        for row, fingers in zip(("n", "p"), OUTPUT_FINGERS[function][drive]):
+            gates = {round(s.x0, 3) for s in _gates(layout, row, "sy") if s.x1 < centre}
+            assert len(gates) == fingers, (drive, row)
+            mirrored = {round(2 * centre - s.x1, 3) for s in _gates(layout, row, "sy_n")
+                        if s.x0 > centre}
+            assert gates <= mirrored
 
 
 @pytest.mark.parametrize("function", ["buf", "and2", "xnor2", "mux2"])
 def test_drains_join_on_met1_from_two_drains(function):
-    track = SPEC.tracks[6 - 1]
-    for drive in (1, 2, 4):
+    for drive in DRIVES:
         layout = built(function, drive)
+        spec = spec_of(layout)
+        track = spec.tracks[6 - 1]
+        drains = [(fingers + 1) // 2 for fingers in OUTPUT_FINGERS[function][drive]]
         for net in ("Y", "Y_N"):
             wires = [s for s in layout.shapes if s.layer == "met1" and s.net == net]
-            contacts = [s for s in layout.shapes if s.layer == "licon" and s.net == net
-                        and s.y0 < SPEC.n.contact_y < s.y1]
-            assert len(contacts) == (drive + 1) // 2
-            if drive < 4:
+            contacts = []
+            for band, count in zip((spec.n, spec.p), drains):
+                row = [s for s in layout.shapes if s.layer == "licon" and s.net == net
+                       and s.y0 < band.contact_y < s.y1]
+                assert len(row) == count, (drive, net)
+                contacts += row
+            if max(drains) < 2:
                 assert wires == []
                 continue
             wire = [s for s in wires if s.y0 < track < s.y1 and s.y1 - s.y0 < 0.2]
@@ -120,60 +170,162 @@ def test_drains_join_on_met1_from_two_drains(function):
             assert all(wire[0].x0 - 1e-6 <= (c.x0 + c.x1) / 2 <= wire[0].x1 + 1e-6 for c in contacts)
 
 
-def test_band_plan_meets_the_rules():
-    from zisabl.layout import band_problems
-    assert band_problems(SPEC, RULES) == []
+def test_pins_cross_a_met2_column_and_a_met1_track(layout):
+    spec = spec_of(layout)
+    for pin in layout.pins:
+        if pin.use != "SIGNAL":
+            continue
+        li = [rect for layer, rect in pin.ports if layer == "li1"]
+        on_column = any(on_grid((x0 + x1) / 2, spec) for x0, y0, x1, y1 in li)
+        on_track = any(y0 <= spec.first_track + k * spec.track_pitch <= y1
+                       for x0, y0, x1, y1 in li for k in range(8))
+        assert on_column and on_track, pin.name
+
+
+@pytest.mark.parametrize("drive", [2, 4])
+def test_only_the_first_copy_of_a_pin_column_is_on_the_met2_grid(drive):
+    layout = built("buf", drive)
+    spec = spec_of(layout)
+
+    # each list runs from the supply that the two folds share
+    gates = sorted((s.x0 + s.x1) / 2 for s in _gates(layout, "n", "A"))
+    drains = sorted(((s.x0 + s.x1) / 2 for s in layout.shapes if s.layer == "licon" and s.net == "Y"
+                     and s.y0 < spec.p.contact_y < s.y1), reverse=True)
+    for first, *later in (gates, drains):
+        assert later and on_grid(first, spec)
+        assert not all(on_grid(x, spec) for x in later)
+
+
+# ---------------------------------------------------------------------------
+# Band plan
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("devices", ["specified", "hd"])
+def test_band_plan_meets_the_rules(devices):
+    assert band_problems(load_spec(devices=devices), RULES) == []
 
 
 @pytest.mark.parametrize("old, new, rule", [
-    ("row_b_y     = 1.43", "row_b_y     = 1.425", "li.3 between gate rows"),
-    ("diff        = [1.75, 2.48]", "diff        = [1.745, 2.48]", "licon.9 + psd.5a"),
-    ("diff        = [1.75, 2.48]", "diff        = [1.75, 2.49]", "poly.2 to the row above"),
+    ("p_diff      = [1.75, 2.48]", "p_diff      = [1.745, 2.48]", "licon.9 + psd.5a"),
+    ("p_diff      = [1.75, 2.48]", "p_diff      = [1.75, 2.49]", "poly.2 to the row above"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25, 2.655]", "hvtp.3 above"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.575, 2.72]", "hvtp.3 below"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [2.0, 2.375]", "hvtp.1"),
 ])
 def test_band_plan_just_past_a_limit(edited_spec, old, new, rule):
-    from zisabl.layout import band_problems
-    found = band_problems(load_spec(edited_spec(old, new)), RULES)
+    found = band_problems(load_spec(edited_spec(old, new), devices="hd"), RULES)
     assert any(rule in text for text in found), found
 
 
-def test_pins_cross_a_met2_column_and_a_met1_track(layout):
-    for pin in layout.pins:
-        if pin.use != "SIGNAL":
-            continue
-        li = [rect for layer, rect in pin.ports if layer == "li1"]
-        on_column = any(abs((x - SPEC.first_column) / SPEC.column_pitch
-                            - round((x - SPEC.first_column) / SPEC.column_pitch)) < 1e-6
-                        and x0 <= x <= x1
-                        for x0, y0, x1, y1 in li for x in ((x0 + x1) / 2,))
-        on_track = any(y0 <= SPEC.first_track + k * SPEC.track_pitch <= y1
-                       for x0, y0, x1, y1 in li for k in range(8))
-        assert on_column and on_track, pin.name
+@pytest.mark.parametrize("old, new, rule", [
+    ("hvtp        = [2.34, 2.72]", "hvtp        = [2.335, 2.72]", "hvtp.4 is 0.175"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19, 0.565]", "lvtn.1 is 0.375"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.185, 0.97]", "lvtn.2 to the row below is 0.370"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.195, 0.97]", "lvtn.4b below is 0.175"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19, 0.965]", "lvtn.4b above is 0.175"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19, 1.51]", "lvtn.3b is 0.230"),
+    ("lvtn_edge   = 0.26", "lvtn_edge   = 0.185", "lvtn.2 to the side edges is 0.370"),
+    ("npc         = [0.88, 1.62]", "npc         = [0.875, 1.62]", "npc.4 below is 0.085"),
+    ("npc         = [0.88, 1.62]", "npc         = [0.88, 1.655]", "npc.4 above is 0.085"),
+    ("row_a_y     = 1.065", "row_a_y     = 1.06", "licon.14 is 0.185"),
+])
+def test_band_plan_of_the_specified_set_just_past_a_limit(edited_spec, old, new, rule):
+    found = band_problems(load_spec(edited_spec(old, new), devices="specified"), RULES)
+    assert any(rule in text for text in found), found
 
 
-def _gates(layout, row):
-    band = {"n": SPEC.n, "p": SPEC.p}[row].diff
-    return [s for s in layout.on("poly") if s.y0 <= band[0] and s.y1 >= band[1]]
+# ---------------------------------------------------------------------------
+# Split gates
+# ---------------------------------------------------------------------------
+def test_split_gate_rows_at_and_past_the_limit(edited_spec):
+    assert split_gate_problem(HD, RULES, 7) is None
+    closer = load_spec(edited_spec("row_b_y     = 1.43", "row_b_y     = 1.425"), devices="hd")
+    assert split_gate_problem(closer, RULES, 7) == (
+        "line 7: a different gate in each row needs the gate rows li.3 apart, and they are 0.165 apart")
+    assert split_gate_problem(SPEC, RULES, 7) == (
+        "line 7: a different gate in each row needs the gate rows poly.2 apart, and they are 0.085 apart")
 
 
-def test_implants_span_the_cell_as_the_kit_rows(layout):
+def test_split_gate_column_is_reported_on_the_specified_set_only():
+    stick = parse(CASES / "stick_split_gate.stick")
+    specified = build(stick, SPEC, RULES)
+    assert any(problem.startswith("line 13: a different gate in each row")
+               for problem in specified.problems)
+    assert build(stick, HD, RULES).problems == []
+
+
+def test_shared_gate_column_is_not_a_split_gate():
+    stick = parse(CASES / "stick_scaled_fold.stick")
+    assert build(stick, SPEC, RULES, 1, {"out": (1, 1), "sense": (1, 1)}).problems == []
+
+
+# ---------------------------------------------------------------------------
+# Implants
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("function, drive", HD_CELLS)
+def test_implants_span_the_cell_as_the_kit_rows(function, drive):
+    layout = built(function, drive)
     hvtp, = layout.on("hvtp")
     assert hvtp.rect == (0.0, 1.25, layout.width, 2.72)
     assert layout.on("lvtn") == []
     assert not [s for s in layout.shapes if s.layer in ("ngate", "pgate")]
 
 
-def test_p_gates_are_enclosed_by_hvtp(layout):
+@pytest.mark.parametrize("function, drive", SPECIFIED_CELLS)
+def test_implants_are_the_top_band_and_one_lvtn_island(function, drive):
+    layout = built(function, drive)
+    hvtp, = layout.on("hvtp")
+    assert hvtp.rect == (0.0, 2.34, layout.width, 2.72)
+    lvtn, = layout.on("lvtn")
+    assert lvtn.rect == pytest.approx((0.26, 0.19, layout.width - 0.26, 0.97))
+    assert not [s for s in layout.shapes if s.layer in ("ngate", "pgate")]
+
+
+def test_lvtn_island_is_drawn_on_the_specified_set_only():
+    stick = parse(CASES / "stick_scaled_fold.stick")
+    scales = {"out": (1, 2), "sense": (1, 1)}
+    specified = build(stick, SPEC, RULES, 1, scales)
+    lvtn, = specified.on("lvtn")
+    assert lvtn.rect == pytest.approx((0.26, 0.19, specified.width - 0.26, 0.97))
+    assert build(stick, HD, RULES, 1, scales).on("lvtn") == []
+
+
+@pytest.mark.parametrize("function, drive", HD_CELLS)
+def test_p_gates_are_enclosed_by_hvtp(function, drive):
+    layout = built(function, drive)
     hvtp, = layout.on("hvtp")
     enclosure = min(min(gate.x0 - hvtp.x0, hvtp.x1 - gate.x1) for gate in _gates(layout, "p"))
     assert enclosure >= RULES["hvtp.3"] - 1e-9
 
 
-def test_n_diffusion_is_clear_of_hvtp(layout):
+@pytest.mark.parametrize("function, drive", SPECIFIED_CELLS)
+def test_p_gates_keep_clear_of_every_hvtp(function, drive):
+    layout = built(function, drive)
+    spec = spec_of(layout)
     hvtp, = layout.on("hvtp")
-    n_diff = [s for s in layout.on("diff") if s.y1 <= SPEC.nwell[0]]
+    assert hvtp.y0 - spec.p.diff[1] >= RULES["hvtp.4"] - 1e-9
+    # a neighbour's hvtp reaches the side edges
+    clearance = min(min(gate.x0, layout.width - gate.x1) for gate in _gates(layout, "p"))
+    assert clearance >= RULES["hvtp.4"] - 1e-9
+
+
+@pytest.mark.parametrize("function, drive", SPECIFIED_CELLS)
+def test_n_gates_are_enclosed_by_the_lvtn_island(function, drive):
+    layout = built(function, drive)
+    spec = spec_of(layout)
+    lvtn, = layout.on("lvtn")
+    gates = _gates(layout, "n")
+    assert gates
+    enclosure = min(min(gate.x0 - lvtn.x0, lvtn.x1 - gate.x1) for gate in gates)
+    assert enclosure >= RULES["lvtn.4b"] - 1e-9
+    assert min(spec.n.diff[0] - lvtn.y0, lvtn.y1 - spec.n.diff[1]) >= RULES["lvtn.4b"] - 1e-9
+    p_diff = [s for s in layout.on("diff") if s.y0 >= spec.nwell[0]]
+    assert p_diff and min(s.y0 for s in p_diff) - lvtn.y1 >= RULES["lvtn.3b"] - 1e-9
+
+
+def test_n_diffusion_is_clear_of_hvtp(layout):
+    spec = spec_of(layout)
+    hvtp, = layout.on("hvtp")
+    n_diff = [s for s in layout.on("diff") if s.y1 <= spec.nwell[0]]
     assert n_diff and all(s.y1 < hvtp.y0 for s in n_diff)
 
 
@@ -190,7 +342,7 @@ def test_buf_centre_is_mirrored_about_the_always_on_gate(drive):
     def spans(net):
         return sorted((round(s.x0, 3), round(s.x1, 3), s.y0, s.y1)
                       for s in layout.shapes if s.net == net and s.layer == "met1"
-                      and s.y1 < SPEC.tracks[2])
+                      and s.y1 < spec_of(layout).tracks[2])
     mirrored = sorted((round(2 * centre - x1, 3), round(2 * centre - x0, 3), y0, y1)
                       for x0, x1, y0, y1 in spans("dy"))
     assert len(mirrored) == len(spans("dy_n"))
@@ -210,7 +362,7 @@ def test_met2_hop_encloses_its_vias():
                        and via.x0 - s.x0 >= RULES[rule] - 1e-9 and s.x1 - via.x1 >= RULES[rule] - 1e-9
                        and via.y0 - s.y0 >= RULES[rule] - 1e-9 and s.y1 - via.y1 >= RULES[rule] - 1e-9
                        for s in layout.shapes)
-    assert "met2" in lef_text(layout, SPEC)
+    assert "met2" in lef_text(layout, spec_of(layout))
 
 
 # ---------------------------------------------------------------------------
