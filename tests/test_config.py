@@ -63,13 +63,17 @@ def test_missing_key_of_the_other_set_is_not_read(edited_spec):
 
 
 @pytest.mark.parametrize("old, new, devices, message", [
-    ("hvtp        = [2.34, 2.72]", "hvtp        = [2.72, 2.34]", "specified", "'devices.specified.hvtp' must be"),
-    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19]", "specified", "'devices.specified.lvtn' must be"),
-    ("lvtn_edge   = 0.26", 'lvtn_edge   = "0.26"', "specified", "'devices.specified.lvtn_edge' must be float"),
+    ("hvtp        = [2.34, 2.72]", "hvtp        = [2.72, 2.34]", "specified",
+     "'devices.specified.hvtp' must be"),
+    ("lvtn        = [0.19, 0.97]", "lvtn        = [0.19]", "specified",
+     "'devices.specified.lvtn' must be"),
+    ("lvtn_edge   = 0.26", 'lvtn_edge   = "0.26"', "specified",
+     "'devices.specified.lvtn_edge' must be float"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [2.72, 1.25]", "hd", "'devices.hd.hvtp' must be"),
     ("hvtp        = [1.25, 2.72]", "hvtp        = [1.25]", "hd", "'devices.hd.hvtp' must be"),
     ("hvtp        = [1.25, 2.72]", 'hvtp        = "1.25 2.72"', "hd", "'devices.hd.hvtp' must be"),
-    ('n_device    = "sky130_fd_pr__nfet_01v8"', "n_device    = 1.8", "hd", "'devices.hd.n_device' must be str"),
+    ('n_device    = "sky130_fd_pr__nfet_01v8"', "n_device    = 1.8", "hd",
+     "'devices.hd.n_device' must be str"),
     ('n_device    = "sky130_fd_pr__nfet_01v8"', 'n_device    = ["nfet"]', "hd",
      "'devices.hd.n_device' must be str"),
 ])

@@ -321,7 +321,8 @@ def test_scaled_folds_parse_as_one_element_a_scale():
     stick = scaled_case()
     out, sense = stick.folds
     assert stick.half[:2] == [out, sense] and len(stick.half) == 3
-    assert (out.scale, out.line, len(out.columns), out.supply_first, out.plain) == ("out", 15, 3, False, False)
+    assert (out.scale, out.line, len(out.columns), out.supply_first) == ("out", 15, 3, False)
+    assert not out.plain
     assert (sense.scale, sense.line, len(sense.columns), sense.supply_first) == ("sense", 18, 5, True)
     assert sense.columns[3].n == Item("g", "A", (2,)) and sense.columns[3].p is None
 
