@@ -224,8 +224,9 @@ copy of a fold goes onto the met2 column grid, because its track joins the
 others and a pin needs one access on the grid.
 
 The plain ``fold N P`` of the hd cells is three lines, the drain, the gate
-and the supply of one device, with both rows at the drive, and is anchored
-at its supply end:
+and the supply of one device. It takes the copies of scale ``out``, which
+the hd sizing sets to the drive in both rows, and is anchored at its supply
+end:
 
 .. code-block:: text
 

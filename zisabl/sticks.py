@@ -57,7 +57,7 @@ class Fold:
     may share it, and copies run away from it, each the mirror image of the
     one before and sharing its end contacts. A fold written with a scale
     name repeats each row by the multiplier that the cell's sizing gives
-    that scale; a plain fold is scale "out" with both rows at the drive.
+    that scale; a plain fold is three lines of scale "out".
     """
     columns: tuple          # Columns in file order
     supply_first: bool      # the anchored end is written first
