@@ -20,7 +20,7 @@ SOURCES := $(wildcard zisabl/*.py zisabl/cells/*.py zisabl/cells/*.stick) \
            spec/zisabl.toml rules/sky130.toml
 
 .PHONY: all venv schematics layouts mags extracted liberty verilog views test pytest signoff \
-        figures trials clean
+        figures trials sizing clean
 
 all: schematics layouts mags liberty verilog
 
@@ -103,6 +103,10 @@ figures: $(VENV)/.done
 # TRIAL_CELLS="xnor2 ao21" runs only those cells' trials; every deck is written
 trials: $(VENV)/.done
 	$(PY) -m zisabl.trials $(TRIAL_CELLS)
+
+# the frame sizing study of buf and and2; SIZING_CELLS=buf runs one cell
+sizing: $(VENV)/.done
+	$(PY) -m zisabl.trials --sizing $(SIZING_CELLS)
 
 clean:
 	rm -rf $(BUILD)

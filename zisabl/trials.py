@@ -1,19 +1,24 @@
 # ============================================================================
-# zisabl/trials.py   schematic energy trials of SABL DPDNs
+# zisabl/trials.py   schematic trials of SABL DPDNs and frame sizings
 # ============================================================================
 import math
 import os
+import resource
 import shutil
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zisabl import ROOT
-from zisabl.netlist import cell_source, spice
-from zisabl.spice import MODEL_LIBRARY, SpiceError, read_waves
+from zisabl import ROOT, characterise, energy, sabl
+from zisabl.benches import energy as energy_bench
+from zisabl.liberty import LibertyError
+from zisabl.netlist import NetlistError, cell_source, spice
+from zisabl.sabl import DRIVES, SIZINGS, Sizing
+from zisabl.spice import MODEL_LIBRARY, SpiceError, corners, header, read_waves
+from zisabl.spice import run as run_deck
 from zisabl.stimulus import (EDGE, LOAD, PERIOD, WARMUP, clock_source, de_bruijn, driven_rail,
                              driver_subckt, integrate, legal_codes, rail_high, rails, rise_time,
                              sample, transient)
@@ -332,8 +337,535 @@ def report_pins(pin_trials):
                   f"{true_rise - complement_rise:>9.4f} {true_all - complement_all:>10.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Frame sizings
+# ----------------------------------------------------------------------------
+TRIAL_SIZINGS = (
+    Sizing("scaled3", (1, 2, 4), (3, 6, 12), (1, 2, 4), (1, 2, 4), (1, 2, 4)),
+    Sizing("skewed",  (1, 2, 4), (2, 4, 8),  (1, 2, 4), (1, 1, 2), (1, 1, 1)),
+    Sizing("third",   (1, 2, 4), (3, 6, 12), (2, 4, 8), (1, 2, 3), (1, 1, 1)),
+)
+
+
+def register(sizings):
+    """Add sizings to the generator's table, refusing a name it holds with other fingers."""
+    for sizing in sizings:
+        known = SIZINGS.get(sizing.name)
+        if known is not None and known != sizing:
+            raise TrialError(f"sizing '{sizing.name}' is already registered with other fingers")
+        SIZINGS[sizing.name] = sizing
+
+
+register(TRIAL_SIZINGS)
+
+# sizing and device set of each study row, the present frame first
+STUDY = (
+    ("hd",      "hd"),
+    ("scaled",  "specified"),
+    ("scaled3", "specified"),
+    ("skewed",  "specified"),
+    ("third",   "specified"),
+)
+STUDY_CELLS = ("buf", "and2")
+
+# drawn over schematic delay at tt, x1, x2 and x4
+EXTRACTION = {"buf": (1.11, 1.17, 1.21), "and2": (1.21, 1.25, 1.26)}
+
+SENSE_WIRE = 1e-15
+DPDN_WIRE = 0.5e-15
+BASE_LOAD = 10                     # fF on each output rail at x1
+# (drive, fF) of the drive row at the base load and of the scaling row
+DELAY_POINTS = ((1, 10), (2, 10), (4, 10), (2, 20), (4, 40))
+INPUT_RAMP = 100e-12
+INPUT_LEAD = PERIOD / 4            # code set this long before the clock rises
+DELAY_WARMUP = 1
+SETTLED = 0.1                      # of VDD, falling sense node at the end of evaluation
+SLACK = PERIOD / 8
+DELAY_WAVES = "delay.dat"
+WORKERS = 3
+
+
+def fingers(dpdn, drive, sizing, device_set):
+    """n and p fingers of a cell, DPDN included."""
+    counts = {"n": 0, "p": 0}
+    for device in sabl.devices(dpdn, drive, sizing, device_set):
+        counts[device.kind] += device.fingers
+    return counts["n"], counts["p"]
+
+
+def wire_nets(inputs, dpdn):
+    """Nets of the DPDN that are neither ports nor sense nodes."""
+    ports = set(sabl.port_names(inputs))
+    nets = {"dy", "dy_n", "f"}
+    for _, upper, lower in dpdn:
+        nets.update((upper, lower))
+    return sorted(nets - ports - set(energy_bench.SENSE))
+
+
+def wired(text, name, nets):
+    """A cell netlist with wiring capacitance on its sense and DPDN nodes."""
+    lines = text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".ends":
+        raise TrialError(f"{name}: netlist does not end with .ends")
+    capacitors = [f"cwire_{net} {net} VGND {SENSE_WIRE * 1e15:g}f" for net in energy_bench.SENSE]
+    capacitors += [f"cwire_{net} {net} VGND {DPDN_WIRE * 1e15:g}f" for net in nets]
+    return "\n".join(lines[:-1] + ["* wiring", *capacitors, lines[-1]]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Delay deck
+# ----------------------------------------------------------------------------
+def delay_order(count):
+    """One cycle of every code, after a warm-up cycle of the last."""
+    if count < 2:
+        raise TrialError("a cell needs at least two legal codes")
+    return [count - 1] + list(range(count))
+
+
+def ramps(levels, vdd):
+    """A rail set during precharge ahead of each cycle where it is high, back to 0 after the clock falls."""
+    points = [(0.0, 0.0)]
+    for cycle, high in enumerate(levels):
+        if not high:
+            continue
+        rise = rise_time(cycle) - INPUT_LEAD
+        fall = rise_time(cycle) + PERIOD / 2 + EDGE
+        points += [(rise, 0.0), (rise + INPUT_RAMP, vdd), (fall, vdd), (fall + INPUT_RAMP, 0.0)]
+    return " ".join(f"{time * 1e12:.0f}p {level:g}" for time, level in points)
+
+
+def instance(drive, load):
+    return f"x{drive}_{load}"
+
+
+def delay_probes(drive, load):
+    name = instance(drive, load)
+    return [f"v(y_{drive}_{load})", f"v(y_n_{drive}_{load})", f"v({name}.sy)", f"v({name}.sy_n)"]
+
+
+def delay_deck(cell, inputs, netlists, where):
+    """Every drive at every load beside each other, on shared ideal sources."""
+    vdd = where.vdd
+    codes = legal_codes(inputs)
+    order = delay_order(len(codes))
+    lines = [
+        f"* zisabl sizing trial, clock-to-output delay of {cell} at {where.name}",
+        header(where).rstrip(),
+        *[f".include {netlists[drive]}" for drive in DRIVES],
+        "",
+        f"vvpwr vpwr 0 {vdd:g}",
+        clock_source("vclk", "clk", vdd),
+    ]
+    for rail in rails(inputs):
+        levels = [rail_high(inputs, codes[index], rail) for index in order]
+        lines.append(f"v{node(rail)} {node(rail)} 0 pwl({ramps(levels, vdd)})")
+
+    probes = ["v(clk)"]
+    for drive, load in DELAY_POINTS:
+        name = f"zisabl_{cell}_{drive}"
+        ports = energy_bench.read_subckt(netlists[drive], name).ports
+        outputs = {"Y": f"y_{drive}_{load}", "Y_N": f"y_n_{drive}_{load}"}
+        nodes = [outputs.get(port) or energy_bench.port_node(port, inputs) for port in ports]
+        lines += ["", f"{instance(drive, load)} {' '.join(nodes)} {name}",
+                  f"cy_{drive}_{load} {outputs['Y']} 0 {load}f",
+                  f"cy_n_{drive}_{load} {outputs['Y_N']} 0 {load}f"]
+        probes += delay_probes(drive, load)
+    lines += ["", *transient(rise_time(len(order)) + PERIOD / 4, DELAY_WAVES, " ".join(probes)), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Delay and sense measurements
+# ----------------------------------------------------------------------------
+def rise_delay(times, clock, output, vdd, rise):
+    """CLK at 50% to the output at 50%, both rising, within the evaluation from rise."""
+    middle = vdd / 2
+    clock_time = energy.crossing(times, clock, middle, True, rise - SLACK, rise + SLACK)
+    return energy.crossing(times, output, middle, True, clock_time, rise + PERIOD / 2) - clock_time
+
+
+def worst(values):
+    """The greatest of positive, finite values."""
+    if not values:
+        raise TrialError("nothing to pick the worst of")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise TrialError(f"a value is not positive and finite ({', '.join(f'{v:.4g}' for v in values)})")
+    return max(values)
+
+
+def code_delays(waves, inputs, function, order, vdd, drive, load):
+    """Delay of each measured cycle to the rail that its code raises."""
+    times = waves["time"]
+    codes = legal_codes(inputs)
+    y, y_n = delay_probes(drive, load)[:2]
+    found = []
+    for cycle in range(DELAY_WARMUP, len(order)):
+        rising, losing = (y, y_n) if function(**codes[order[cycle]]) else (y_n, y)
+
+        # The rising rail of a large load need not reach 90% within the phase,
+        # so only the losing rail is held to a level.
+        level = sample(times, waves[losing], energy_bench.end_of_evaluation(cycle))
+        if level >= SETTLED * vdd:
+            raise TrialError(f"cycle {cycle}: {losing} = {level:.3f} V at the end of evaluation, "
+                             f"so the code evaluated wrongly")
+        found.append(rise_delay(times, waves["v(clk)"], waves[rising], vdd, rise_time(cycle)))
+    return found
+
+
+def sense_level(waves, inputs, function, order, vdd, drive, load):
+    """Highest level of the falling sense node at the end of evaluation, as a fraction of VDD."""
+    times = waves["time"]
+    codes = legal_codes(inputs)
+    sy, sy_n = delay_probes(drive, load)[2:]
+    levels = []
+    for cycle in range(DELAY_WARMUP, len(order)):
+        falling = sy if function(**codes[order[cycle]]) else sy_n
+        levels.append(sample(times, waves[falling], energy_bench.end_of_evaluation(cycle)) / vdd)
+    if not levels:
+        raise TrialError("no measured cycle")
+    return max(levels)
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+def known(values):
+    if any(value is None for value in values):
+        raise TrialError("a delay of the row was not measured")
+    return values
+
+
+def drive_row(delays, factors=(1, 1, 1)):
+    """Delay at the base load falls from x1 to x2 to x4."""
+    scaled = [delay * factor for delay, factor in zip(known(delays), factors, strict=True)]
+    return all(later < earlier for earlier, later in zip(scaled, scaled[1:]))
+
+
+def scaling_row(x1, x2, x4, factors=(1, 1, 1)):
+    """x2 at twice and x4 at four times the base load no slower than x1 at the base load."""
+    x1, x2, x4 = (delay * factor for delay, factor in zip(known([x1, x2, x4]), factors, strict=True))
+    return x2 <= x1 and x4 <= x1
+
+
+def larger_deviation(window, period):
+    return max(window, period)
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+# Each job runs one ngspice process in a worker of its own, so the children's
+# rusage of that worker over the job is exactly that process.
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@dataclass(frozen=True)
+class EnergyFigures:
+    energy: float
+    window: float
+    period: float
+    cpu: float
+
+    @property
+    def deviation(self):
+        return larger_deviation(self.window, self.period)
+
+
+@dataclass(frozen=True)
+class DelayFigures:
+    delays: dict                       # (drive, load) -> s, worst code
+    sense: dict                        # drive -> fraction of VDD at load times the drive
+    cpu: float
+
+
+def energy_job(cell, netlist, folder, where):
+    """Energy bench deck and integrator on one schematic drive."""
+    module = cell_source(cell)
+    name = Path(netlist).stem
+    subckt = energy_bench.read_subckt(netlist, name)
+    order = energy_bench.code_order(len(legal_codes(module.INPUTS)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / energy_bench.WAVES).unlink(missing_ok=True)
+
+    started = child_seconds()
+    run_deck(energy_bench.deck(name, subckt, module.INPUTS, Path(netlist).resolve(), where, order),
+             folder, "energy")
+    cpu = child_seconds() - started
+
+    waves = energy.load(folder / energy_bench.WAVES, ["time"] + energy_bench.probes(module.INPUTS, subckt))
+    energy_bench.check_logic(waves, module.INPUTS, module.function, order, where.vdd)
+    cycles = energy_bench.cycle_energies(waves, subckt, module.INPUTS, module.function, order, where.vdd)
+    windowed = [cycle.window for cycle in cycles]
+    period = [cycle.period for cycle in cycles]
+    return EnergyFigures(statistics.fmean(windowed), energy_bench.deviation(windowed),
+                         energy_bench.deviation(period), cpu)
+
+
+def delay_job(cell, netlists, folder, where):
+    """Worst-code delays of every drive and load, and the sense levels at the base load times the drive."""
+    module = cell_source(cell)
+    order = delay_order(len(legal_codes(module.INPUTS)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DELAY_WAVES).unlink(missing_ok=True)
+
+    started = child_seconds()
+    run_deck(delay_deck(cell, module.INPUTS, netlists, where), folder, "delay")
+    cpu = child_seconds() - started
+
+    columns = ["time", "v(clk)"] + [probe for point in DELAY_POINTS for probe in delay_probes(*point)]
+    waves = energy.load(folder / DELAY_WAVES, columns)
+    delays = {(drive, load): worst(code_delays(waves, module.INPUTS, module.function, order,
+                                               where.vdd, drive, load))
+              for drive, load in DELAY_POINTS}
+    sense = {drive: sense_level(waves, module.INPUTS, module.function, order, where.vdd,
+                                drive, BASE_LOAD * drive)
+             for drive in DRIVES}
+    return DelayFigures(delays, sense, cpu)
+
+
+def characterisation_job(cell, netlists, folder, where):
+    """CPU seconds of the characteriser on a schematic netlist."""
+    # The area comes from the committed LEF of the drawn cell and is not used.
+    result = characterise.characterise(cell, where, netlists, ROOT / "lef", folder)
+    return result.cpu_seconds
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+def study_netlists(cells, folder):
+    """Schematic and wired netlists of every study row and drive, by (cell, sizing)."""
+    written = {}
+    for cell in cells:
+        module = cell_source(cell)
+        nets = wire_nets(module.INPUTS, module.DPDN)
+        for sizing, device_set in STUDY:
+            row = Path(folder) / f"{cell}_{sizing}"
+            (row / "wired").mkdir(parents=True, exist_ok=True)
+            plain, wire = {}, {}
+            for drive in DRIVES:
+                name = f"zisabl_{cell}_{drive}"
+                text = spice(name, module.INPUTS, module.DPDN, drive, sizing, device_set)
+                plain[drive] = row / f"{name}.spice"
+                plain[drive].write_text(text)
+                wire[drive] = row / "wired" / f"{name}.spice"
+                wire[drive].write_text(wired(text, name, nets))
+            written[cell, sizing] = (row, plain, wire)
+    return written
+
+
+def study_jobs(cells, netlists, found):
+    """(key, function, arguments) of every run, characterisation last because it is the longest."""
+    jobs = []
+    for where in found:
+        for cell in cells:
+            for sizing, _ in STUDY:
+                row, plain, wire = netlists[cell, sizing]
+                jobs.append((("delay", cell, sizing, where.process), delay_job,
+                             (cell, wire, row / f"delay_{where.process}", where)))
+                for drive in DRIVES:
+                    jobs.append((("energy", cell, sizing, where.process, drive), energy_job,
+                                 (cell, plain[drive], row / f"energy_{drive}_{where.process}", where)))
+    typical = next(where for where in found if where.process == "tt")
+    for cell in cells:
+        for sizing, _ in STUDY:
+            row, _, _ = netlists[cell, sizing]
+            for drive in DRIVES:
+                jobs.append((("characterise", cell, sizing, drive), characterisation_job,
+                             (f"zisabl_{cell}_{drive}", row, row / "characterise", typical)))
+    return jobs
+
+
+def progress(key, value):
+    kind, cell, sizing, *rest = key
+    where = " ".join(str(part) for part in rest)
+    if kind == "energy":
+        text = (f"{value.energy * 1e15:.2f} fJ, deviation {value.window * 100:.3f}% windowed, "
+                f"{value.period * 100:.3f}% whole period, ngspice {value.cpu:.1f} s")
+    elif kind == "delay":
+        text = ", ".join(f"x{drive} {load} fF {seconds * 1e12:.0f} ps"
+                         for (drive, load), seconds in value.delays.items())
+        text += ", sense " + ", ".join(f"x{drive} {level * 100:.2f}%" for drive, level in value.sense.items())
+    else:
+        text = f"{value:.1f} CPU s"
+    return f"{kind} {cell} {sizing} {where}: {text}"
+
+
+STUDY_ERRORS = (SpiceError, NetlistError, characterise.CharacteriseError, LibertyError)
+
+
+def run_study(jobs, workers=WORKERS):
+    """Results and failures by key, each printed as it ends."""
+    results, failures = {}, {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *arguments): key for key, function, arguments in jobs}
+        for future in as_completed(futures):
+            key = futures[future]
+            try:
+                results[key] = future.result()
+            except STUDY_ERRORS as error:
+                failures[key] = str(error)
+                print(f"failed {' '.join(map(str, key))}: {error}", flush=True)
+                continue
+            print(progress(key, results[key]), flush=True)
+    return results, failures
+
+
+# ----------------------------------------------------------------------------
+# Study tables
+# ----------------------------------------------------------------------------
+def simple_table(heading, rows):
+    """A reStructuredText simple table, which also reads as plain text."""
+    columns = list(zip(*(heading + rows)))
+    widths = [max(len(cell) for cell in column) for column in columns]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, *map(line, heading), rule, *map(line, rows), rule])
+
+
+def verdict(check):
+    """yes or no, or 'not run' when a figure of the check is missing."""
+    try:
+        return "yes" if check() else "no"
+    except (TrialError, KeyError):
+        return "not run"
+
+
+def figure(results, key, format_value):
+    return format_value(results[key]) if key in results else "not run"
+
+
+def delay_table(cells, results, processes):
+    heading = [["Cell", "Sizing", "Corner", "x1", "x2", "x4", "x2", "x4", "Drive", "Drive", "Scaling",
+                "Scaling"],
+               ["", "", "", "10 fF", "10 fF", "10 fF", "20 fF", "40 fF", "trial", "x factor", "trial",
+                "x factor"]]
+    rows = []
+    for cell in cells:
+        factors = EXTRACTION[cell]
+        for sizing, _ in STUDY:
+            for process in processes:
+                found = results.get(("delay", cell, sizing, process))
+                delays = found.delays if found else {}
+                base = [delays.get((drive, BASE_LOAD)) for drive in DRIVES]
+                scaled = [delays.get((drive, BASE_LOAD * drive)) for drive in DRIVES]
+                rows.append([cell, sizing, process]
+                            + [f"{delays[key] * 1e12:.0f}" if key in delays else "not run" for key in DELAY_POINTS]
+                            + [verdict(lambda: drive_row(base)),
+                               verdict(lambda: drive_row(base, factors)),
+                               verdict(lambda: scaling_row(*scaled)),
+                               verdict(lambda: scaling_row(*scaled, factors))])
+    return simple_table(heading, rows)
+
+
+def energy_table(cells, results, processes):
+    heading = [["Cell", "Sizing", "Corner", "x1", "x2", "x4", "x1 %", "x2 %", "x4 %", "Larger,",
+                f"At most"],
+               ["", "", "", "fJ", "fJ", "fJ", "window,", "window,", "window,", "worst %",
+                f"{BOUND:g}%"],
+               ["", "", "", "", "", "", "period", "period", "period", "", ""]]
+    rows = []
+    for cell in cells:
+        for sizing, _ in STUDY:
+            for process in processes:
+                keys = [("energy", cell, sizing, process, drive) for drive in DRIVES]
+                found = [results.get(key) for key in keys]
+                row = [cell, sizing, process]
+                row += [f"{value.energy * 1e15:.2f}" if value else "not run" for value in found]
+                row += [f"{value.window * 100:.2f}, {value.period * 100:.2f}" if value else "not run"
+                        for value in found]
+                if all(found):
+                    larger = max(value.deviation for value in found) * 100
+                    row += [f"{larger:.2f}", "yes" if round(larger, 9) <= BOUND else "no"]
+                else:
+                    row += ["not run", "not run"]
+                rows.append(row)
+    return simple_table(heading, rows)
+
+
+def cost_table(cells, results):
+    heading = [["Cell", "Sizing", "Devices", "n fingers", "p fingers", "Sense node at ss,",
+                "Characterisation"],
+               ["", "", "", "x1/x2/x4", "x1/x2/x4", "% of VDD, x1/x2/x4", "CPU s at tt, x1/x2/x4"]]
+    rows = []
+    for cell in cells:
+        module = cell_source(cell)
+        for sizing, device_set in STUDY:
+            counts = [fingers(module.DPDN, drive, sizing, device_set) for drive in DRIVES]
+            slow = results.get(("delay", cell, sizing, "ss"))
+            sense = "/".join(f"{slow.sense[drive] * 100:.2f}" for drive in DRIVES) if slow else "not run"
+            cpu = "/".join(figure(results, ("characterise", cell, sizing, drive), lambda value: f"{value:.1f}")
+                           for drive in DRIVES)
+            rows.append([cell, sizing, device_set, "/".join(str(n) for n, _ in counts),
+                         "/".join(str(p) for _, p in counts), sense, cpu])
+    return simple_table(heading, rows)
+
+
+def sense_settled(cells, results):
+    """Every falling sense node below SETTLED of VDD at ss, by (cell, sizing); None where not run."""
+    found = {}
+    for cell in cells:
+        for sizing, _ in STUDY:
+            slow = results.get(("delay", cell, sizing, "ss"))
+            found[cell, sizing] = None if slow is None else all(level < SETTLED for level in slow.sense.values())
+    return found
+
+
+def sizing_main(names):
+    unknown = [name for name in names if name not in STUDY_CELLS]
+    if unknown:
+        print(f"zisabl.trials: error: no sizing study of {', '.join(unknown)}; the study runs "
+              f"{', '.join(STUDY_CELLS)}", file=sys.stderr)
+        return 1
+    try:
+        root = kit_root()
+        found = [where for where in corners() if where.process in CORNERS]
+    except (TrialError, SpiceError) as error:
+        print(f"zisabl.trials: error: {error}", file=sys.stderr)
+        return 1
+    if shutil.which("ngspice") is None:
+        print("zisabl.trials: error: ngspice is not on PATH", file=sys.stderr)
+        return 1
+    os.environ["PDK_ROOT"] = str(root)
+    cells = [cell for cell in STUDY_CELLS if not names or cell in names]
+
+    netlists = study_netlists(cells, RESULTS / "sizing")
+    results, failures = run_study(study_jobs(cells, netlists, found))
+
+    processes = [where.process for where in found]
+    print()
+    print("Clock-to-output delay, worst code, ps, 1 fF on each sense node and 0.5 fF on each DPDN node")
+    print(delay_table(cells, results, processes))
+    print()
+    print(f"Energy per cycle and deviation, energy bench integrator, {LOAD * 1e15:g} fF on each rail")
+    print(energy_table(cells, results, processes))
+    print()
+    print("Fingers, falling sense node after a 1 ns evaluation at ss with 10 fF times the drive, "
+          "and characterisation CPU time of the schematic")
+    print(cost_table(cells, results))
+    print(flush=True)
+
+    for (cell, sizing), settled in sense_settled(cells, results).items():
+        if settled is False:
+            print(f"Sense: {cell} {sizing} leaves a sense node at or above {SETTLED:.0%} of VDD at ss")
+    if failures:
+        print(f"{len(failures)} runs failed: {', '.join(' '.join(map(str, key)) for key in failures)}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     names = list(argv or [])
+    if names[:1] == ["--sizing"]:
+        return sizing_main(names[1:])
     known = [name for name, _ in cell_modules()]
     unknown = [name for name in names if name not in known]
     if unknown:
