@@ -1,12 +1,13 @@
 # ============================================================================
-# tests/test_trials.py   trial decks, kit lookup and committed paths
+# tests/test_trials.py   trial decks, sizing study and committed paths
 # ============================================================================
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from zisabl import ROOT, spice, trials
+from zisabl import ROOT, energy, sabl, spice, trials
 from zisabl.cells import and2, buf
 
 LIBRARY_LINE = re.compile(r'^\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" (\w+)$')
@@ -218,3 +219,259 @@ def test_run_records_a_wrong_code_and_stops_on_a_failed_simulation(decks, tmp_pa
     monkeypatch.setattr(trials.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1}))
     with pytest.raises(trials.TrialError, match="ngspice exited with 1"):
         trials.run(buf_trial("tt"))
+
+
+# ============================================================================
+# Frame sizing study
+# ============================================================================
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+TT = spice.Corner("tt_025C_1v80", "tt", 1.8, 25)
+CASE_COLUMNS = ["time", "v(clk)"] + trials.delay_probes(1, 10)
+
+
+def not_a(A):
+    return not A
+
+
+def case_waves():
+    return energy.load(CASES / "sizing_delay.dat", CASE_COLUMNS)
+
+
+def test_trial_sizings_are_registered_with_their_fingers():
+    assert sabl.SIZINGS["scaled3"].out_p == (3, 6, 12)
+    assert sabl.SIZINGS["skewed"].precharge == (1, 1, 2)
+    assert sabl.SIZINGS["third"].sense == (2, 4, 8)
+    assert [sizing for sizing, _ in trials.STUDY] == ["hd", "scaled", "scaled3", "skewed", "third"]
+
+
+def test_a_sizing_name_is_not_registered_twice_with_other_fingers():
+    trials.register(trials.TRIAL_SIZINGS)
+    other = sabl.Sizing("third", (1, 2, 4), (3, 6, 12), (2, 4, 8), (1, 2, 4), (1, 1, 1))
+    with pytest.raises(trials.TrialError, match="already registered"):
+        trials.register([other])
+    assert sabl.SIZINGS["third"].precharge == (1, 2, 3)
+
+
+def test_fingers_count_the_frame_and_the_dpdn():
+    # buf scaled x1: cross 2, always-on 1, footer 2, output 2, DPDN 2; precharge 2, loads 2, output 4
+    assert trials.fingers(buf.DPDN, 1, "scaled", "specified") == (9, 8)
+    # and2 third x4: cross 16, always-on 1, footer 16, output 8, DPDN 8 x 8; precharge 6, loads 2, output 24
+    assert trials.fingers(and2.DPDN, 4, "third", "specified") == (105, 32)
+
+
+def test_wiring_goes_on_the_sense_and_dpdn_nodes():
+    assert trials.wire_nets(and2.INPUTS, and2.DPDN) == ["dy", "dy_n", "f", "n1", "n2"]
+    assert trials.wire_nets(buf.INPUTS, buf.DPDN) == ["dy", "dy_n", "f"]
+    text = trials.wired(".subckt c A Y\nm1 Y A VGND VGND n\n.ends\n", "c", ["dy"])
+    lines = text.splitlines()
+    assert lines[-4:] == ["cwire_sy sy VGND 1f", "cwire_sy_n sy_n VGND 1f", "cwire_dy dy VGND 0.5f", ".ends"]
+    with pytest.raises(trials.TrialError, match="does not end with .ends"):
+        trials.wired(".subckt c A Y\n", "c", ["dy"])
+
+
+def test_delay_deck_ramps_loads_and_instances(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "kit")))
+    netlists = {}
+    for drive in (1, 2, 4):
+        name = f"zisabl_buf_{drive}"
+        netlists[drive] = tmp_path / f"{name}.spice"
+        netlists[drive].write_text(f".subckt {name} A A_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    lines = trials.delay_deck("buf", buf.INPUTS, netlists, TT).splitlines()
+    cells = [line for line in lines if line.startswith("x")]
+    assert cells == [f"x{drive}_{load} in_a in_a_n clk 0 0 vpwr vpwr y_{drive}_{load} y_n_{drive}_{load} "
+                     f"zisabl_buf_{drive}" for drive, load in trials.DELAY_POINTS]
+    assert f"cy_n_4_40 y_n_4_40 0 40f" in lines
+    assert f"cy_2_10 y_2_10 0 10f" in lines
+
+    # order [1, 0, 1]: A in cycles 0 and 2, A_N in cycle 1, each set 500 ps before the clock
+    source = next(line for line in lines if line.startswith("vin_a_n "))
+    assert "2500p 0 2600p 1.8 4050p 1.8 4150p 0" in source
+    source = next(line for line in lines if line.startswith("vin_a "))
+    assert "500p 0 600p 1.8 2050p 1.8 2150p 0 4500p 0 4600p 1.8" in source
+
+
+def test_delay_order_needs_two_codes():
+    assert trials.delay_order(4) == [3, 0, 1, 2, 3]
+    with pytest.raises(trials.TrialError):
+        trials.delay_order(1)
+
+
+# ----------------------------------------------------------------------------
+# Delay measurement
+# ----------------------------------------------------------------------------
+def test_delays_and_sense_levels_of_the_case():
+    waves = case_waves()
+    order = trials.delay_order(2)
+    delays = trials.code_delays(waves, buf.INPUTS, buf.function, order, 1.8, 1, 10)
+    assert delays == pytest.approx([225 * PS, 275 * PS], abs=0.01 * PS)
+    assert trials.worst(delays) == pytest.approx(275 * PS, abs=0.01 * PS)
+
+    # sy_n in code 0, sy in code 1, and not the warm-up cycle's 50%
+    level = trials.sense_level(waves, buf.INPUTS, buf.function, order, 1.8, 1, 10)
+    assert level == pytest.approx(0.15 / 1.8)
+
+
+def test_a_code_evaluated_the_wrong_way_fails():
+    with pytest.raises(trials.TrialError, match="evaluated wrongly"):
+        trials.code_delays(case_waves(), buf.INPUTS, not_a, trials.delay_order(2), 1.8, 1, 10)
+
+
+def straight(times, corners):
+    def value(time):
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return corners[-1][1] if time > corners[-1][0] else corners[0][1]
+    return [value(time) for time in times]
+
+
+@pytest.mark.parametrize("shift, found", [(-1, True), (1, False)])
+def test_output_just_inside_and_just_past_the_evaluation(shift, found):
+    # the output reaches 50% one ps before or after the clock starts to fall
+    times = [index * PS for index in range(0, 3001)]
+    rise = 1000 * PS
+    clock = straight(times, [(0, 0), (rise, 0), (rise + 50 * PS, 1.8), (3000 * PS, 1.8)])
+    middle = rise + trials.PERIOD / 2 + shift * PS
+    output = straight(times, [(0, 0), (middle - 100 * PS, 0), (middle + 100 * PS, 1.8), (3000 * PS, 1.8)])
+    if found:
+        assert trials.rise_delay(times, clock, output, 1.8, rise) == pytest.approx(middle - rise - 25 * PS)
+    else:
+        with pytest.raises(energy.EnergyError, match="no rising crossing"):
+            trials.rise_delay(times, clock, output, 1.8, rise)
+
+
+def test_a_clock_that_never_rises_fails():
+    times = [index * PS for index in range(0, 3001)]
+    with pytest.raises(energy.EnergyError, match="no rising crossing"):
+        trials.rise_delay(times, [0.0] * len(times), [1.8] * len(times), 1.8, 1000 * PS)
+
+
+def test_missing_column_and_garbled_file_fail():
+    with pytest.raises(energy.EnergyError, match="no column v\\(y_4_40\\)"):
+        energy.load(CASES / "sizing_delay.dat", CASE_COLUMNS + ["v(y_4_40)"])
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        energy.load(CASES / "trial_garbled.dat", ["time"])
+
+
+@pytest.mark.parametrize("values", [[200 * PS, 250 * PS], [250 * PS, 200 * PS]])
+def test_worst_code_in_either_order(values):
+    assert trials.worst(values) == 250 * PS
+
+
+@pytest.mark.parametrize("values", [[], [200 * PS, 0.0], [float("nan"), 200 * PS]])
+def test_worst_of_nothing_or_of_a_bad_value_fails(values):
+    with pytest.raises(trials.TrialError):
+        trials.worst(values)
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+def test_drive_row_must_fall_strictly():
+    assert trials.drive_row([300 * PS, 250 * PS, 249.999 * PS])
+    assert not trials.drive_row([300 * PS, 250 * PS, 250 * PS])
+    assert not trials.drive_row([250 * PS, 300 * PS, 200 * PS])
+    assert not trials.drive_row([200 * PS, 250 * PS, 300 * PS])
+
+
+def test_drive_row_with_the_extraction_factors():
+    # 100, 97, 96 fall, but 121, 121.25, 120.96 do not
+    delays = [100 * PS, 97 * PS, 96 * PS]
+    assert trials.drive_row(delays)
+    assert not trials.drive_row(delays, trials.EXTRACTION["and2"])
+    assert trials.drive_row([100 * PS, 96 * PS, 95 * PS], trials.EXTRACTION["and2"])
+
+
+def test_scaling_row_at_and_just_past_the_limit():
+    assert trials.scaling_row(200 * PS, 200 * PS, 200 * PS)
+    assert not trials.scaling_row(200 * PS, 200.001 * PS, 150 * PS)
+    assert not trials.scaling_row(200 * PS, 150 * PS, 200.001 * PS)
+    # buf factors: x2 at 1.17 / 1.11 of x1 is exactly no slower
+    factors = trials.EXTRACTION["buf"]
+    assert trials.scaling_row(117 * PS, 111 * PS, 100 * PS, factors)
+    assert not trials.scaling_row(117 * PS, 111.001 * PS, 100 * PS, factors)
+
+
+def test_a_row_with_a_missing_delay_fails():
+    with pytest.raises(trials.TrialError, match="not measured"):
+        trials.drive_row([300 * PS, None, 200 * PS])
+    with pytest.raises(trials.TrialError, match="not measured"):
+        trials.scaling_row(300 * PS, 200 * PS, None)
+    assert trials.verdict(lambda: trials.drive_row([300 * PS, None, 200 * PS])) == "not run"
+
+
+@pytest.mark.parametrize("window, period", [(0.021, 0.018), (0.018, 0.021)])
+def test_energy_is_judged_on_the_larger_deviation(window, period):
+    assert trials.EnergyFigures(40e-15, window, period, 1.0).deviation == 0.021
+
+
+def test_bound_and_sense_limit_just_past():
+    assert trials.under_bound(2.2)
+    assert not trials.under_bound(2.2001)
+    assert trials.settled([0.0999, 0.05])
+    assert not trials.settled([0.05, 0.1])
+    assert not trials.settled([0.1, 0.05])
+    with pytest.raises(trials.TrialError):
+        trials.settled([])
+
+
+# ----------------------------------------------------------------------------
+# Runs that cannot be made
+# ----------------------------------------------------------------------------
+def test_runs_without_a_netlist_fail_and_are_listed(tmp_path, capsys):
+    jobs = [(("energy", "buf", "hd", "tt", 1), trials.energy_job,
+             ("buf", tmp_path / "zisabl_buf_1.spice", tmp_path / "energy", TT)),
+            (("characterise", "buf", "hd", 1), trials.characterisation_job,
+             ("zisabl_buf_1", tmp_path, tmp_path / "characterise", TT))]
+    results, failures = trials.run_study(jobs, workers=1)
+    assert results == {}
+    assert sorted(failures) == [("characterise", "buf", "hd", 1), ("energy", "buf", "hd", "tt", 1)]
+    printed = capsys.readouterr().out
+    assert "failed energy buf hd tt 1" in printed and "failed characterise buf hd 1" in printed
+
+
+def test_tables_say_not_run_where_a_result_is_missing():
+    delay = trials.DelayFigures({(1, 10): 300 * PS, (2, 10): 250 * PS, (4, 10): 200 * PS,
+                                 (2, 20): 280 * PS}, {1: 0.01, 2: 0.02}, 1.0)
+    results = {("delay", "buf", "hd", "ss"): delay}
+    table = trials.delay_table(["buf"], results, ["ss"])
+    row = next(line for line in table.splitlines() if line.startswith("buf   hd"))
+    assert row.split()[3:] == ["300", "250", "200", "280", "not", "run", "yes", "yes", "not", "run",
+                               "not", "run"]
+    cost = trials.cost_table(["buf"], results)
+    row = next(line for line in cost.splitlines() if line.startswith("buf   hd"))
+    assert "not run" in row and "0.0" not in row
+    assert trials.sense_settled(["buf"], results)[("buf", "hd")] is None
+
+
+def test_garbled_waves_of_an_energy_run_fail(tmp_path, monkeypatch):
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(trials.spice("zisabl_buf_1", buf.INPUTS, buf.DPDN, 1))
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "kit")))
+
+    def garbled(deck, folder, name):
+        (Path(folder) / "energy.dat").write_text((CASES / "trial_garbled.dat").read_text())
+        return ""
+
+    monkeypatch.setattr(trials, "run_deck", garbled)
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        trials.energy_job("buf", netlist, tmp_path / "energy", TT)
+
+
+# ----------------------------------------------------------------------------
+# Second measurement
+# ----------------------------------------------------------------------------
+def test_delays_agree_with_ngspice_measures(tmp_path):
+    netlists = trials.study_netlists(["buf"], tmp_path)
+    row, _, wired_netlists = netlists["buf", "hd"]
+    deck = trials.delay_deck("buf", buf.INPUTS, wired_netlists, TT)
+
+    # code 0 raises Y_N in cycle 1 and code 1 raises Y in cycle 2
+    measures = ["meas tran check_a0 trig v(clk) val=0.9 rise=2 targ v(y_n_1_10) val=0.9 rise=1 td=2n",
+                "meas tran check_a1 trig v(clk) val=0.9 rise=3 targ v(y_1_10) val=0.9 rise=2"]
+    deck = deck.replace("\nwrdata ", "\n" + "\n".join(measures) + "\nwrdata ")
+    figures = spice.figures(spice.run(deck, row / "check", "delay"))
+    waves = energy.load(row / "check" / trials.DELAY_WAVES, ["time", "v(clk)"] + trials.delay_probes(1, 10))
+    delays = trials.code_delays(waves, buf.INPUTS, buf.function, trials.delay_order(2), 1.8, 1, 10)
+    assert delays == pytest.approx([figures["check_a0"], figures["check_a1"]], abs=0.5 * PS)

@@ -444,7 +444,7 @@ def delay_probes(drive, load):
 
 
 def delay_deck(cell, inputs, netlists, where):
-    """Every drive at every load beside each other, on shared ideal sources."""
+    """The drive and scaling points side by side, on shared ideal sources."""
     vdd = where.vdd
     codes = legal_codes(inputs)
     order = delay_order(len(codes))
@@ -551,6 +551,17 @@ def larger_deviation(window, period):
     return max(window, period)
 
 
+def under_bound(percent):
+    return round(percent, 9) <= BOUND
+
+
+def settled(levels):
+    """Every falling sense node below SETTLED of VDD."""
+    if not levels:
+        raise TrialError("no sense level was measured")
+    return all(level < SETTLED for level in levels)
+
+
 # ----------------------------------------------------------------------------
 # Jobs
 # ----------------------------------------------------------------------------
@@ -605,7 +616,7 @@ def energy_job(cell, netlist, folder, where):
 
 
 def delay_job(cell, netlists, folder, where):
-    """Worst-code delays of every drive and load, and the sense levels at the base load times the drive."""
+    """Worst-code delay of each point, and the sense levels at the base load times the drive."""
     module = cell_source(cell)
     order = delay_order(len(legal_codes(module.INPUTS)))
     folder = Path(folder)
@@ -779,11 +790,11 @@ def energy_table(cells, results, processes):
                 found = [results.get(key) for key in keys]
                 row = [cell, sizing, process]
                 row += [f"{value.energy * 1e15:.2f}" if value else "not run" for value in found]
-                row += [f"{value.window * 100:.2f}, {value.period * 100:.2f}" if value else "not run"
+                row += [f"{value.window * 100:.3f}, {value.period * 100:.3f}" if value else "not run"
                         for value in found]
                 if all(found):
                     larger = max(value.deviation for value in found) * 100
-                    row += [f"{larger:.2f}", "yes" if round(larger, 9) <= BOUND else "no"]
+                    row += [f"{larger:.3f}", "yes" if under_bound(larger) else "no"]
                 else:
                     row += ["not run", "not run"]
                 rows.append(row)
@@ -800,7 +811,8 @@ def cost_table(cells, results):
         for sizing, device_set in STUDY:
             counts = [fingers(module.DPDN, drive, sizing, device_set) for drive in DRIVES]
             slow = results.get(("delay", cell, sizing, "ss"))
-            sense = "/".join(f"{slow.sense[drive] * 100:.2f}" for drive in DRIVES) if slow else "not run"
+            levels = slow.sense if slow else {}
+            sense = "/".join(f"{levels[drive] * 100:.2f}" if drive in levels else "not run" for drive in DRIVES)
             cpu = "/".join(figure(results, ("characterise", cell, sizing, drive), lambda value: f"{value:.1f}")
                            for drive in DRIVES)
             rows.append([cell, sizing, device_set, "/".join(str(n) for n, _ in counts),
@@ -814,7 +826,8 @@ def sense_settled(cells, results):
     for cell in cells:
         for sizing, _ in STUDY:
             slow = results.get(("delay", cell, sizing, "ss"))
-            found[cell, sizing] = None if slow is None else all(level < SETTLED for level in slow.sense.values())
+            complete = slow is not None and all(drive in slow.sense for drive in DRIVES)
+            found[cell, sizing] = settled([slow.sense[drive] for drive in DRIVES]) if complete else None
     return found
 
 
