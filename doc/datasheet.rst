@@ -660,6 +660,179 @@ from TG so that its layout, pairs and views exist, and ``make trials`` exits
 with an error for it. TD reads lower only through the extra junction of a
 dummy with both ends on one node, which the drawn cells do not use.
 
+5.6 Sizing of the frame
+-----------------------
+
+The frame generator takes a sizing, which gives the fingers of each role at
+x1, x2 and x4, and a device set. The sense role sizes the cross-coupled
+nfets, each DPDN device and each half of the footer, so the footer has twice
+its fingers, and the always-on device is one finger at every drive. Five
+sizings of buf and and2 (its drawn DPDN, section 4) were simulated at
+schematic level. The present frame (hd) uses the hd device set (nfet_01v8
+0.42 um and pfet_01v8_hvt 0.73 um fingers) and the other four use the
+specified set (nfet_01v8_lvt and pfet_01v8, both 0.42 um fingers). The
+fingers of each role at x1/x2/x4 are listed below.
+
+=======  =========  ========  ========  ========  =========  ========
+Sizing   Devices    Output n  Output p  Sense     Precharge  Load
+=======  =========  ========  ========  ========  =========  ========
+hd       hd         1/2/4     1/2/4     1/1/1     1/1/1      1/1/1
+scaled   specified  1/2/4     2/4/8     1/2/4     1/2/4      1/2/4
+scaled3  specified  1/2/4     3/6/12    1/2/4     1/2/4      1/2/4
+skewed   specified  1/2/4     2/4/8     1/2/4     1/1/2      1/1/1
+third    specified  1/2/4     3/6/12    2/4/8     1/2/3      1/1/1
+=======  =========  ========  ========  ========  =========  ========
+
+The scaled sizing is the one that the layout can draw, because the precharge
+and load pfets share poly columns with the footer and the cross-coupled
+nfets. The skewed sizing keeps the loads at one finger, and the third sizing
+sets the sense stack at a third of the output gate.
+
+The study is run by ``make sizing`` (``.venv/bin/python -m zisabl.trials
+--sizing``), which writes its netlists and decks under ``build/trials/sizing``
+and runs at most three ngspice processes at once, each on one thread. The
+conditions are listed below.
+
+=================  ============================================================
+Item               Setting
+=================  ============================================================
+Corners            tt at 1.80 V and 25 C, ss at 1.60 V and 100 C
+Delay              CLK at 50% to the rising rail at 50%, slowest code, one
+                   cycle of every code after a warm-up cycle
+Delay inputs       ideal sources with 100 ps ramps, each rail of the code set
+                   500 ps before the clock rises and returned to 0 after the
+                   clock falls
+Delay loads        10 fF on each rail at every drive, 20 fF at x2 and 40 fF
+                   at x4
+Wiring             1 fF from each sense node and 0.5 fF from each other DPDN
+                   net (``dy``, ``dy_n``, ``f`` and the internal nodes) to
+                   ground, in the delay runs only
+Sense node level   the falling sense node at the end of a 1 ns evaluation
+                   (start of the clock's rise to start of its fall), slowest
+                   code, at ss with 10 fF times the drive on each rail
+Energy             the energy bench's own deck and windowed integrator
+                   (section 8.1) on the schematic, 5 fF on each rail
+Characterisation   ``zisabl.characterise`` on the schematic netlist at tt,
+                   its full grid, CPU time of the process and its ngspice
+                   child as ``make liberty`` prints it
+=================  ============================================================
+
+The clock-to-output delays in ps are listed below (``make sizing``, on commit
+af3dedf). The drive row holds when the delay at 10 fF falls from x1 to x2
+to x4, and the scaling row when x2 at 20 fF and x4 at 40 fF are no slower
+than x1 at 10 fF. The "x factor" columns first multiply each delay by the
+ratio of drawn to schematic delay of the present cells at tt (buf 1.11,
+1.17 and 1.21, and2 1.21, 1.25 and 1.26 at x1, x2 and x4).
+
+====  =======  ======  =====  =====  =====  =====  =====  =====  ========  =======  ========
+Cell  Sizing   Corner  x1     x2     x4     x2     x4     Drive  Drive     Scaling  Scaling
+                       10 fF  10 fF  10 fF  20 fF  40 fF  trial  x factor  trial    x factor
+====  =======  ======  =====  =====  =====  =====  =====  =====  ========  =======  ========
+buf   hd       tt      267    233    248    293    347    no     no        no       no
+buf   hd       ss      425    379    411    463    552    no     no        no       no
+buf   scaled   tt      182    122    92     160    149    yes    yes       yes      yes
+buf   scaled   ss      273    180    135    229    210    yes    yes       yes      yes
+buf   scaled3  tt      162    113    87     140    128    yes    yes       yes      yes
+buf   scaled3  ss      247    168    130    204    185    yes    yes       yes      yes
+buf   skewed   tt      182    116    84     154    140    yes    yes       yes      yes
+buf   skewed   ss      273    170    124    218    196    yes    yes       yes      yes
+buf   third    tt      121    83     64     108    101    yes    yes       yes      yes
+buf   third    ss      174    121    94     153    143    yes    yes       yes      yes
+and2  hd       tt      355    318    336    387    453    no     no        no       no
+and2  hd       ss      580    530    570    630    741    no     no        no       no
+and2  scaled   tt      242    168    128    211    194    yes    yes       yes      yes
+and2  scaled   ss      372    251    191    310    281    yes    yes       yes      yes
+and2  scaled3  tt      219    156    123    189    172    yes    yes       yes      yes
+and2  scaled3  ss      341    237    186    281    254    yes    yes       yes      yes
+and2  skewed   tt      242    159    119    202    183    yes    yes       yes      yes
+and2  skewed   ss      372    234    176    291    262    yes    yes       yes      yes
+and2  third    tt      164    117    92     147    136    yes    yes       yes      yes
+and2  third    ss      239    172    137    212    196    yes    yes       yes      yes
+====  =======  ======  =====  =====  =====  =====  =====  =====  ========  =======  ========
+
+The hd frame fails both rows at both corners. Its x4 is slower than its x2
+at 10 fF, and its x2 at 20 fF and x4 at 40 fF are slower than its x1 at
+10 fF. The four sizings on the specified set meet both rows at
+both corners, with and without the factors. The hd delays at tt equal those
+given for this frame in zisabl architecture, section 5.2 (buf 267, 233 and
+248 ps).
+
+The energy per cycle and the energy deviation in percent (windowed, then
+whole-period) are listed below (same run). A sizing is held to the larger of
+the two figures, worst over the drives, against the 2.2% circuit share of the
+3% bound (section 5.3).
+
+====  =======  ======  =====  =====  ======  ============  ============  ============  =======  =======
+Cell  Sizing   Corner  x1     x2     x4      x1 %          x2 %          x4 %          Larger,  At most
+                       fJ     fJ     fJ      window,       window,       window,       worst %  2.2%
+                                             period        period        period
+====  =======  ======  =====  =====  ======  ============  ============  ============  =======  =======
+buf   hd       tt      38.93  46.31  59.88   0.001, 0.002  0.002, 0.002  0.002, 0.004  0.004    yes
+buf   hd       ss      30.58  36.51  47.16   0.001, 0.003  0.002, 0.004  0.002, 0.009  0.009    yes
+buf   scaled   tt      36.30  54.92  92.12   0.001, 0.002  0.005, 0.006  0.010, 0.011  0.011    yes
+buf   scaled   ss      28.79  44.18  74.50   0.002, 0.003  0.009, 0.012  0.018, 0.023  0.023    yes
+buf   scaled3  tt      38.80  59.42  101.19  0.001, 0.002  0.005, 0.006  0.009, 0.011  0.011    yes
+buf   scaled3  ss      30.66  47.64  81.40   0.002, 0.004  0.009, 0.013  0.017, 0.023  0.023    yes
+buf   skewed   tt      36.30  50.68  80.89   0.001, 0.002  0.011, 0.014  0.014, 0.023  0.023    yes
+buf   skewed   ss      28.79  40.39  65.11   0.002, 0.003  0.025, 0.041  0.031, 0.060  0.060    yes
+buf   third    tt      45.00  69.73  116.15  0.011, 0.014  0.017, 0.025  0.025, 0.053  0.053    yes
+buf   third    ss      35.98  56.35  94.03   0.025, 0.039  0.032, 0.057  0.048, 0.111  0.111    yes
+and2  hd       tt      42.64  49.44  62.94   1.565, 1.774  1.552, 1.856  1.742, 1.742  1.856    yes
+and2  hd       ss      33.25  38.63  49.53   1.762, 1.704  1.598, 1.662  1.590, 1.240  1.762    yes
+and2  scaled   tt      39.95  62.95  109.64  1.700, 1.700  1.133, 1.401  0.919, 0.681  1.700    yes
+and2  scaled   ss      31.37  49.96  87.90   1.730, 1.625  1.226, 1.215  0.970, 0.623  1.730    yes
+and2  scaled3  tt      42.14  67.22  118.63  2.136, 1.756  1.538, 1.465  0.587, 0.760  2.136    yes
+and2  scaled3  ss      33.10  53.23  94.80   1.657, 1.661  1.611, 1.266  1.143, 0.609  1.661    yes
+and2  skewed   tt      39.95  58.40  98.12   1.700, 1.700  1.835, 1.870  1.149, 1.472  1.870    yes
+and2  skewed   ss      31.37  45.94  77.61   1.730, 1.625  1.874, 1.833  1.533, 1.285  1.874    yes
+and2  third    tt      52.76  86.24  151.99  1.800, 1.819  0.902, 1.449  1.182, 1.391  1.819    yes
+and2  third    ss      41.71  68.83  121.83  1.871, 1.767  0.970, 1.217  1.915, 0.938  1.915    yes
+====  =======  ======  =====  =====  ======  ============  ============  ============  =======  =======
+
+Every sizing stays within the circuit share at both corners. The closest is
+and2 scaled3 at tt, whose x1 reads 2.136% windowed. The hd and2 at x1
+repeats the schematic figures of the energy bench (section 8.1). The buf
+figures stay below 0.12% in every sizing, because its two codes are mirror
+images.
+
+The fingers of each cell, DPDN included, the falling sense node level at ss
+and the CPU time of one characterisation at tt are listed below (same run).
+
+====  =======  =========  =========  =========  ==================  =====================
+Cell  Sizing   Devices    n fingers  p fingers  Sense node at ss,   Characterisation
+                          x1/x2/x4   x1/x2/x4   % of VDD, x1/x2/x4  CPU s at tt, x1/x2/x4
+====  =======  =========  =========  =========  ==================  =====================
+buf   hd       hd         9/11/15    6/8/12     0.07/0.20/1.04      9.0/8.9/11.5
+buf   scaled   specified  9/17/33    8/16/32    0.00/0.00/0.00      12.5/11.0/10.2
+buf   scaled3  specified  9/17/33    10/20/40   0.00/0.00/0.00      12.0/9.6/11.6
+buf   skewed   specified  9/17/33    8/12/22    0.00/0.00/0.00      12.0/14.3/13.9
+buf   third    specified  15/29/57   10/18/32   0.00/0.00/0.01      13.1/12.4/11.9
+and2  hd       hd         15/17/21   6/8/12     1.09/2.23/5.47      27.4/29.3/28.3
+and2  scaled   specified  15/29/57   8/16/32    0.22/0.04/0.03      24.1/28.1/29.3
+and2  scaled3  specified  15/29/57   10/20/40   0.27/0.05/0.03      24.0/27.0/27.7
+and2  skewed   specified  15/29/57   8/12/22    0.22/0.03/0.03      22.8/28.1/29.1
+and2  third    specified  27/53/105  10/18/32   0.01/0.02/0.07      26.7/32.4/30.8
+====  =======  =========  =========  =========  ==================  =====================
+
+Every sense node is below 10% of VDD at the end of the evaluation, and a
+level shown as 0.00 is below 0.005% of VDD. The highest is the hd and2 at x4
+(5.47%). The third sizing has 1.7 to 1.8 times the n fingers of the other
+specified sizings at every drive. An earlier run of the study on
+commit ae1c3e5 gave the same delays and energy figures, and characterisation
+CPU times of 9.0 to 13.1 s for buf and 17.4 to 26.9 s for and2, so the CPU
+time moves by a few seconds between runs on the same machine and shows no
+consistent trend with the sizing.
+
+The study did not run the following:
+
+- extracted or drawn netlists of the new sizings, which have no layout yet
+- characterisation at ss
+- the pairs, chain, memory, input charge, clock width and data-arc benches
+- energy runs with the wiring capacitance of the delay runs
+- loads other than the five delay points
+- the kit's sky130_fd_sc_hd__xnor2_1 beside the cells
+- the cells other than buf and and2
+
 6. Layout
 =========
 
