@@ -365,6 +365,7 @@ STUDY = (
     ("scaled3", "specified"),
     ("skewed",  "specified"),
     ("third",   "specified"),
+    ("tail",    "specified"),
 )
 STUDY_CELLS = ("buf", "and2")
 
