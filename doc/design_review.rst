@@ -568,7 +568,8 @@ from the sign-off run of this release.
 
 The plan's review of the resized frame and the specified device set found
 the cases in Table 8. The plan numbers them 23 to 27, and each failing case
-below starts with that number.
+below starts with that number. Rows 45 to 47 were found while buf and and2
+were redrawn.
 
 .. list-table:: Table 8. Frame change
    :header-rows: 1
@@ -590,8 +591,10 @@ below starts with that number.
        lower) and the n row for a 0.42 um lvt finger from y 0.37. Both
        gate-contact rows move to keep licon.14 and npc.4. buf_1 is drawn
        first and goes through ``signoff run`` before the other cells follow.
-     - drc, abutment and lvs of ``signoff run`` on buf_1, then on buf and
-       and2 at every drive (issue 14).
+     - drc, abutment and lvs of ``signoff run`` on buf_1 alone, then on buf
+       and and2 at every drive: all pass with nfet_01v8_lvt and pfet_01v8,
+       beside kit cells in 500 of 799 junctions (``signoff run`` of this
+       release).
    * - 41
      - Plan 24. The sizing trials judged the whole-period deviation, while
        the energy row judges the larger of the windowed and whole-period
@@ -603,9 +606,10 @@ below starts with that number.
        on the larger figure at tt and ss. Each drawn cell reports its
        extracted figure less its trial figure against the 0.8-point layout
        share, and a cell over it is listed.
-     - The trial table of the resized frame in the datasheet
-       (``make trials`` on buf and and2 at x1, x2 and x4) and the
-       datasheet's column of extracted less trial deviation (issue 14).
+     - The sizing table of the datasheet (section 5.6, ``make sizing`` on
+       buf and and2 at x1, x2 and x4) and its extracted less trial column.
+       buf is within the share, and2_1 is over it (0.9 points at tt, 1.1 at
+       ss) and is listed in ``signoff/pending``.
    * - 42
      - Plan 25. A cell costs about 3.1 CPU minutes of extraction,
        characterisation, sign-off checks and benches at both corners. The
@@ -631,9 +635,9 @@ below starts with that number.
      - The pending row is narrowed to the cells still on the hd set, and
        removed only when none is, after an abutment run that lays every
        junction.
-     - ``signoff/pending``, and an abutment run of ``signoff run`` at
-       release size that lays every junction before the row is removed (not
-       scheduled).
+     - ``signoff/pending`` row zisabl-plan:plan:device_set, now naming
+       xnor2, mux2, ao21 and clkdrv, and an abutment run at release size
+       that lays every junction before the row is removed (issue 16).
    * - 44
      - Plan 27. Targets of x2 at most 0.75 and x4 at most 0.6 of the x1
        delay at 10 fF reject the planned sizing once the extraction factor,
@@ -647,9 +651,48 @@ below starts with that number.
        at tt and ss. Sizings are judged on trial delay times the per-drive
        factor, the ao21 trials report x1, x2 and x4 delays, and a two-stage
        ao21 counts as depth two for clock width.
-     - The drives benches at 10, 20 and 40 fF at tt and ss, whose scaling
-       margin is judged by the drive_scaling rows of ``signoff run``
-       (pending with their values), and the ao21 trial table (issue 14).
+     - The drives benches at 10, 20 and 40 fF at tt and ss, judged by the
+       drive_scaling rows of ``signoff run``. buf meets them (margin 14.7 ps
+       at tt and 21.5 ps at ss), and2 misses them (row 46), and the other
+       cells wait for issues 15 and 16.
+   * - 45
+     - The two gate-contact rows of the specified set lie 0.355 um apart
+       (y 1.065 for licon.14 from the n row, y 1.42 for licon.9 and psd.5a
+       from the p row). Two pads need 0.48 um for poly.2 and 0.5 um for
+       li.3, so a column cannot hold a different gate in each row, and the
+       plan's pfet loads at one finger beside a growing cross-coupled pair
+       cannot share its columns.
+     - medium
+     - A column holds one gate net, and the generator reports any other.
+       The precharge and load pfets share poly with the footer and the
+       cross-coupled nfets and grow with them (sizing scaled). In the
+       trials the plan's loads at one finger (skewed) give the same x1
+       delay (buf 182 ps at tt) and an x4 at 40 fF 9 ps faster (140 against
+       149 ps), and both meet the drive and scaling rows.
+     - Unit tests of the split-gate check; ``make sizing`` (datasheet
+       section 5.6).
+   * - 46
+     - The and2 DPDN lies in the tail. Folded to two copies, B and B_N on
+       track 4 and ``f`` and ``n1`` on track 3 short (met1 shorts reported
+       by the generator), and the drawing is 31.28 um wide at x2 and
+       34.04 um at x4, past the 29.4 um that keeps every diffusion within
+       15 um of a tap at each side (LU.2, LU.3).
+     - high
+     - and2 keeps a one-finger DPDN with a two-finger footer at every drive
+       and grows its half (sizing tail, 27.14 um at x4). It misses the drive
+       and scaling rows, and its x4 does not settle in 1 ns at ss. A DPDN
+       that grows with the drive needs the double-height site, an
+       architecture change that is reviewed first (not scheduled).
+     - drive_and2, drive_scaling_and2 and the and2_4 energy rows of
+       ``signoff run``, listed in ``signoff/pending``.
+   * - 47
+     - The first drawing of buf_4 on the scaled sizing was 33.58 um wide and
+       failed LU.2 and LU.3 in ``signoff run`` (6 and 4 errors), because
+       every copy of a pin column was moved onto the met2 column grid.
+     - medium
+     - Only the first copy of a scaled fold goes onto the grid, and its track
+       joins the others. buf_4 is 28.98 um wide.
+     - drc of ``signoff run`` on buf_4; unit test of the pin grid.
 
 
 9. Outside the review
