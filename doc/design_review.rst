@@ -434,10 +434,10 @@ while redrawing and2 for them.
      - The drivers are schematic bufs. The spread of the total is divided by
        the cell's own mean energy, and each pin's charge is judged against
        its complement's.
-     - The chain benches (buf 0.20% at most, and2 1.62% at most, input
-       charge 0.011 fF at most, at tt and ss). The and2_1 input-B fault
-       (0.41 fF on B) moves the input charge above the bound, and
-       ``signoff run`` counts it as caught.
+     - The chain benches of the redrawn cells (buf 0.21% at most, and2
+       1.18% at most, input charge 0.018 fF at most, at tt and ss). The
+       and2_1 input-B fault (0.40 fF on B) moves the input charge to
+       1.23 fF, and ``signoff run`` counts it as caught.
    * - 29
      - Plan 19. A DPDN split between the halves needs seven or eight nets
        across the centre line against six met1 tracks.
