@@ -24,12 +24,12 @@ LEF abstract, and area is the figure of ``signoff run signoff/zisabl.toml``.
 Cell              Function            Width um  Height    Area um2
                   (evaluation)                  um
 ================  ==================  ========  ========  ========
-zisabl_buf_1      Y = A               9.66      2.72      26.28
-zisabl_buf_2      Y = A               10.58     2.72      28.78
-zisabl_buf_4      Y = A               13.34     2.72      36.28
-zisabl_and2_1     Y = A & B           21.16     2.72      57.56
-zisabl_and2_2     Y = A & B           22.54     2.72      61.31
-zisabl_and2_4     Y = A & B           25.30     2.72      68.82
+zisabl_buf_1      Y = A               10.58     2.72      28.78
+zisabl_buf_2      Y = A               16.10     2.72      43.79
+zisabl_buf_4      Y = A               28.98     2.72      78.83
+zisabl_and2_1     Y = A & B           22.08     2.72      60.06
+zisabl_and2_2     Y = A & B           24.38     2.72      66.31
+zisabl_and2_4     Y = A & B           27.14     2.72      73.82
 zisabl_xnor2_1    Y = !(A ^ B)        19.78     2.72      53.80
 zisabl_xnor2_2    Y = !(A ^ B)        20.70     2.72      56.30
 zisabl_xnor2_4    Y = !(A ^ B)        23.46     2.72      63.81
@@ -45,10 +45,14 @@ zisabl_clkdrv_4   Y = A (static)      4.14      2.72      11.26
 
 Y_N is always the complement of Y during evaluation. An or2 is an and2 with
 both input pairs and the output pair swapped, and an xor2 is an xnor2 with
-one input pair swapped. zisabl_ao21_4 is drawn but not in this release,
-because its characterisation does not finish at ss (design review row 36).
-clkdrv is a single-rail static buffer for the logic clock (section 3.1), and
-the rest of this section and sections 2.3 and 4 concern the SABL cells.
+one input pair swapped. buf and and2 are drawn on a frame that grows with
+the drive, with nfet_01v8_lvt and pfet_01v8 devices (section 3). xnor2, ao21
+and mux2 keep the first frame, in which only the output inverters grow, and
+they and clkdrv use the PDK's hd device set. zisabl_ao21_4 is drawn but not
+in this release, because its characterisation does not finish at ss (design
+review row 36). clkdrv is a single-rail static buffer for the logic clock
+(section 3.1), and the rest of this section and sections 2.3 and 4 concern
+the SABL cells.
 
 The pins are listed below in netlist order.
 
@@ -94,21 +98,22 @@ from 20% to 80% of VDD.
 
 The delays below are the middle grid point of the Liberty tables (input slew
 0.1 ns, 5 fF times the drive on each output rail) as written by
-``make liberty`` for this release. The clock arcs take the slowest legal code.
-A data arc (A to Y and so on) is the domino case, in which the input rises
-after CLK, and is given for the slowest of the cell's data pins.
+``make liberty`` for this release, on the views of commit c0f4bad. The clock
+arcs take the slowest legal code. A data arc (A to Y and so on) is the
+domino case, in which the input rises after CLK, and is given for the
+slowest of the cell's data pins.
 
-=============  ======  ==========  ==========  ==========  ==========  ======
+============== ======  ==========  ==========  ==========  ==========  ======
 Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
                        rise ps     fall ps     Y_N rise    Y or Y_N    fF
                        (slew)      (slew)      ps          rise ps
-=============  ======  ==========  ==========  ==========  ==========  ======
-zisabl_buf_1   tt      269 (107)   260 (63)    269         266         5
-zisabl_buf_2   tt      298 (110)   285 (67)    298         292         10
-zisabl_buf_4   tt      361 (124)   336 (80)    360         353         20
-zisabl_and2_1  tt      417 (144)   330 (73)    432         395         5
-zisabl_and2_2  tt      455 (145)   359 (77)    467         423         10
-zisabl_and2_4  tt      536 (157)   416 (89)    543         494         20
+============== ======  ==========  ==========  ==========  ==========  ======
+zisabl_buf_1   tt      191 (75)    277 (67)    191         193         5
+zisabl_buf_2   tt      175 (73)    255 (63)    175         180         10
+zisabl_buf_4   tt      172 (73)    248 (62)    172         176         20
+zisabl_and2_1  tt      301 (105)   381 (83)    313         283         5
+zisabl_and2_2  tt      347 (119)   281 (67)    362         321         10
+zisabl_and2_4  tt      413 (144)   305 (74)    425         382         20
 zisabl_xnor2_1 tt      418 (139)   330 (73)    416         423         5
 zisabl_xnor2_2 tt      455 (141)   357 (77)    451         446         10
 zisabl_xnor2_4 tt      534 (154)   415 (89)    530         509         20
@@ -117,12 +122,12 @@ zisabl_ao21_2  tt      528 (145)   353 (76)    528         453         10
 zisabl_mux2_1  tt      449 (143)   352 (75)    449         387         5
 zisabl_mux2_2  tt      484 (145)   381 (80)    485         420         10
 zisabl_mux2_4  tt      561 (157)   438 (92)    561         495         20
-zisabl_buf_1   ss      461 (162)   379 (99)    461         444         5
-zisabl_buf_2   ss      511 (169)   416 (105)   511         493         10
-zisabl_buf_4   ss      621 (194)   493 (122)   620         599         20
-zisabl_and2_1  ss      749 (232)   466 (112)   784         670         5
-zisabl_and2_2  ss      822 (236)   508 (118)   851         732         10
-zisabl_and2_4  ss      974 (256)   591 (134)   993         872         20
+zisabl_buf_1   ss      322 (113)   402 (99)    322         315         5
+zisabl_buf_2   ss      298 (109)   367 (94)    298         291         10
+zisabl_buf_4   ss      293 (110)   358 (93)    293         283         20
+zisabl_and2_1  ss      530 (170)   541 (116)   563         470         5
+zisabl_and2_2  ss      612 (192)   396 (98)    654         554         10
+zisabl_and2_4  ss      727 (236)   433 (105)   763         661         20
 zisabl_xnor2_1 ss      753 (224)   465 (112)   747         687         5
 zisabl_xnor2_2 ss      824 (227)   506 (118)   815         745         10
 zisabl_xnor2_4 ss      972 (249)   590 (134)   964         878         20
@@ -131,47 +136,66 @@ zisabl_ao21_2  ss      979 (235)   503 (116)   978         826         10
 zisabl_mux2_1  ss      811 (230)   496 (116)   811         674         5
 zisabl_mux2_2  ss      879 (234)   539 (121)   878         741         10
 zisabl_mux2_4  ss      1021 (255)  622 (137)   1021        885         20
-=============  ======  ==========  ==========  ==========  ==========  ======
+============== ======  ==========  ==========  ==========  ==========  ======
 
-The input pin capacitance is 0.54 fF on A of buf, 0.53 fF on A and 0.52 fF
-on A_N of and2, and 1.59 fF on B and 1.58 fF on B_N at tt, at every drive.
-xnor2 has 0.54 fF on A and 1.62 fF on B, ao21 0.52 to 0.55 fF on every pin,
-and mux2 0.54 to 0.56 fF, with each complement within 0.03 fF of its true
-pin.
-CLK has 5.8 fF (buf) and 8.0 fF (ao21_1) to 9.7 fF (mux2_4) on the cells
-whose DPDN is in a tail, because their CLK wire runs over both halves to the
-footer. The and2 is
-about 5% slower than in the last release (and2_1 CLK to Y 417 ps against
-395 ps at tt), for the wiring that balances its pairs (section 6.2).
+At tt the input pins of buf carry 0.63 fF at x1, 1.83 fF at x2 and 4.06 fF
+at x4, because its DPDN devices grow with the drive. The and2 pins carry
+0.48 fF on A, 0.46 fF on A_N and 1.41 fF on B and on B_N at every drive,
+because its DPDN stays one finger a device. xnor2 has 0.54 fF on A and
+1.62 fF on B, ao21 0.52 to 0.55 fF on every pin, and mux2 0.54 to 0.56 fF,
+with each complement within 0.03 fF of its true pin. CLK carries 5.1, 9.1
+and 17.4 fF on buf_1, buf_2 and buf_4, whose footer and precharge devices
+grow with the drive, and 8.0, 10.1 and 10.5 fF on and2_1, and2_2 and
+and2_4. On the first-frame cells whose DPDN is in a tail it carries 8.0 fF
+(ao21_1) to 9.7 fF (mux2_4), because their CLK wire runs over both halves to
+the footer.
 
-At equal load the larger drives are faster only at large loads. At 10 fF on
-each rail the drives bench (``benches/drives_*.sp``) measured the worst-code
-clock-to-output delays below, and x4 is slower than x2 because the sense
-amplifier is the same at every drive and drives four times the output gate
-(design review row 25).
+The drives benches (``benches/drives_*.sp``) load each rail of the x1, x2
+and x4 cells of a function with 10 fF, and a second x2 and x4 with 20 fF and
+40 fF. Each code is set during precharge by ideal sources with 50 ps ramps,
+and the delay runs from CLK at 50% to the rising rail at 50%, worst code.
+The same deck runs sky130_fd_sc_hd__xnor2_1, extracted from the PDK's
+layout, with 10 fF and the same ramps, and takes its worst delay over eight
+input moves that toggle Y. The drive step is the lesser of x1 less x2 and x2
+less x4 at 10 fF, and the scaling margin is x1 at 10 fF less the slower of
+x2 at 20 fF and x4 at 40 fF. The drive and scaling rows require each to be
+at least 0 ps. The figures of the sign-off run of this release, on the views
+of commit c0f4bad, are listed below.
 
-========  ======  ======  ======  ======
-Function  Corner  x1 ps   x2 ps   x4 ps
-========  ======  ======  ======  ======
-buf       tt      297     272     299
-buf       ss      494     464     522
-and2      tt      430     397     426
-and2      ss      733     693     756
-xnor2     tt      429     396     424
-xnor2     ss      724     684     750
-mux2      tt      441     407     436
-mux2      ss      752     711     773
-========  ======  ======  ======  ======
+========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
+Function  Corner  x1      x2      x4      Drive   x2      x4      Scaling  Kit      x1
+                  10 fF   10 fF   10 fF   step    20 fF   40 fF   margin   xnor2_1  over
+                  ps      ps      ps      ps      ps      ps      ps       ps       kit
+========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
+buf       tt      209.3   157.7   134.4   23.3    194.7   192.6   14.7     246.8    0.85
+buf       ss      339.1   263.1   227.2   35.8    317.6   314.3   21.5     349.0    0.97
+and2      tt      307.3   309.1   328.4   -19.3   361.5   435.1   -127.8   246.8    1.25
+and2      ss      506.9   527.0   566.7   -39.7   609.2   735.3   -228.4   349.0    1.45
+xnor2     tt      429.1   395.5   424.4   -28.9   465.8   543.8   -114.7   246.8    1.74
+xnor2     ss      724.4   683.8   749.9   -66.1   792.3   938.3   -213.9   349.0    2.08
+mux2      tt      441.5   407.2   435.8   -28.6   477.3   555.4   -114.0   246.8    1.79
+mux2      ss      752.3   711.1   773.3   -62.2   818.9   959.5   -207.2   349.0    2.16
+========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
+
+buf meets the drive and scaling rows at both corners, and and2 misses both
+rows at both corners. Its x2 and x4 are slower than its x1 at 10 fF, because
+the DPDN in its tail stays one finger a device with a two-finger footer at
+every drive (sizing tail, section 5.6), while the output gate and the
+precharge and load devices on each sense node grow. xnor2 and mux2 keep the
+first frame, whose sense amplifier is the same at every drive, so their x4
+is slower than their x2 (design review row 25). The rows that are missed are
+listed in ``signoff/pending``.
 
 The ao21 drives bench needs ao21_4 and gives no value in this release. On the
 developer's branch it measured 480, 453 and 494 ps at tt and 827, 797 and
 885 ps at ss.
 
-The clock driver clkdrv is rated at 15 fF per unit of drive (15, 30 and
-60 fF), which covers the CLK pins of about five SABL gates (8 to 10 fF each)
-on x4 with room for the wire. Its delays and 20% to 80% output slews at the
-rated load, from the same drives run, are listed below. The delay of
-clkdrv_1 is the lag of the logic clock CKL behind the register clock CKR.
+The clock driver clkdrv is rated at 15 fF per unit of drive (15, 30 and 60
+fF), which covers the CLK pins of about five SABL gates of 8 to 10 fF each
+on x4 with room for the wire, buf_4 (17.4 fF) counting as two. Its delays
+and 20% to 80% output slews at the rated load, from the same drives run, are
+listed below. The delay of clkdrv_1 is the lag of the logic clock CKL behind
+the register clock CKR.
 
 ========  ======  ======  ======  ========  ========
 Cell      Corner  Rise    Fall    Rise      Fall
@@ -204,19 +228,19 @@ one rising clock edge to the next. The deviation is (max - min) / max over
 every cycle, and the specification bounds the larger of the windowed and
 whole-period figures at 3%. The memory figure is the largest spread of one
 code's energy over its previous codes, in percent of the cycle energy. The
-results of the run of this release are listed below.
+results of the sign-off run of this release are listed below.
 
-=============  ======  ========  ========  =========  =========  ======
+============== ======  ========  ========  =========  =========  ======
 Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
                        fJ        fJ        windowed   whole      %
                        windowed  period    %          %
-=============  ======  ========  ========  =========  =========  ======
-zisabl_buf_1   tt      53.36     54.62     0.21       0.23       0.01
-zisabl_buf_2   tt      62.57     64.24     0.16       0.17       0.01
-zisabl_buf_4   tt      81.49     85.56     0.34       0.11       0.02
-zisabl_and2_1  tt      62.41     64.79     2.19       2.13       0.97
-zisabl_and2_2  tt      70.79     74.12     2.37       2.25       0.89
-zisabl_and2_4  tt      91.42     95.50     2.27       2.10       0.73
+============== ======  ========  ========  =========  =========  ======
+zisabl_buf_1   tt      51.08     52.53     0.40       0.24       0.01
+zisabl_buf_2   tt      79.77     81.68     0.16       0.18       0.01
+zisabl_buf_4   tt      141.28    144.30    0.10       0.11       0.01
+zisabl_and2_1  tt      60.86     63.29     2.60       2.38       0.99
+zisabl_and2_2  tt      82.31     86.16     2.18       1.85       0.96
+zisabl_and2_4  tt      100.31    104.85    1.96       1.63       0.88
 zisabl_xnor2_1 tt      62.77     65.19     2.04       2.17       0.87
 zisabl_xnor2_2 tt      71.27     74.58     2.19       2.09       0.79
 zisabl_xnor2_4 tt      92.02     96.05     2.18       1.85       0.97
@@ -225,11 +249,11 @@ zisabl_ao21_2  tt      66.12     69.04     5.57       5.42       1.18
 zisabl_mux2_1  tt      63.84     66.44     2.43       2.26       1.36
 zisabl_mux2_2  tt      72.35     75.84     2.58       2.29       1.06
 zisabl_mux2_4  tt      93.04     97.14     2.42       2.14       1.14
-zisabl_buf_1   ss      41.91     43.45     0.22       0.24       0.01
-zisabl_buf_2   ss      48.99     50.94     0.17       0.18       0.02
-zisabl_buf_4   ss      64.07     66.95     0.10       0.12       0.03
-zisabl_and2_1  ss      47.54     49.02     2.68       1.96       1.10
-zisabl_and2_2  ss      53.91     55.18     2.07       1.46       1.15
+zisabl_buf_1   ss      40.23     41.75     0.20       0.25       0.01
+zisabl_buf_2   ss      63.16     65.02     0.17       0.19       0.02
+zisabl_buf_4   ss      111.50    114.86    0.11       0.12       0.03
+zisabl_and2_1  ss      46.62     48.84     2.87       2.49       1.19
+zisabl_and2_2  ss      63.56     65.27     2.23       2.02       1.02
 zisabl_and2_4  ss      -         -         -          -          -
 zisabl_xnor2_1 ss      47.66     49.12     2.58       1.48       1.39
 zisabl_xnor2_2 ss      54.04     55.26     1.76       1.17       0.93
@@ -239,74 +263,83 @@ zisabl_ao21_2  ss      -         -         -          -          -
 zisabl_mux2_1  ss      48.48     50.12     2.11       1.58       1.37
 zisabl_mux2_2  ss      54.97     56.29     1.90       1.25       1.15
 zisabl_mux2_4  ss      -         -         -          -          -
-=============  ======  ========  ========  =========  =========  ======
+============== ======  ========  ========  =========  =========  ======
 
 Every cell but ao21 meets the 3% deviation and the 1.5% memory bound where
 the bench completes. No fully connected ao21 network that evaluates every
 code came under the trial bound (section 5.2, design review row 35), so
-ao21 misses both rows, and its rows stand in ``signoff/pending``. At ss the
-bench gives no value for the x4 cells of and2, xnor2 and mux2, whose sense
-node is still above 10% of VDD when the 1 ns evaluation ends, nor for
-ao21_2. Redrawing buf for balance (section 6.2) took its deviation at tt
-from 1.55% to 0.21% windowed. The and2 reads 2.19% to 2.37% at tt, against
-2.18% to 2.41% before the redraw of this release, and its pairs now hold
-(below). With ideal inputs its deviation is mostly the schematic's own (1.77%
-for its DPDN at tt, section 5.2). and2_1 at ss reads 2.68% windowed and has
-the least margin of any cell. The bench gives no value for and2_4 at ss,
-where the sense node is still at 0.22 V (14.0% of VDD) when the 1 ns
-evaluation ends, so the cell misses the node-level row (14.7% of VDD against
-10%). The cause is the one that makes x4 slow at 10 fF (design review row
-25).
+ao21 misses both rows, and its rows stand in ``signoff/pending``.
+
+buf reads at most 0.40% (buf_1, windowed, tt), because its two codes are
+mirror images. and2 reads 1.96% to 2.60% at tt and 2.23% to 2.87% at ss, and
+and2_1 at ss, at 2.87% windowed, has the least margin of any cell. The
+deviation of each drawn cell less its trial figure is given in section 5.6.
+At the end of evaluation at ss the highest DPDN node of and2_1 is at 2.5% of
+VDD and that of and2_2 at 6.3%, against the 10% bound.
+
+At ss the bench gives no value for the x4 cells of and2, xnor2 and mux2, nor
+for ao21_2. In xnor2_4, mux2_4 and ao21_2 the sense node is still above 10%
+of VDD when the 1 ns evaluation ends, because the first frame's sense
+amplifier is the same at every drive (design review row 25). In and2_4 the
+integration window from 11 ns reaches 12 ns without a stop (30.4 fJ so far),
+and before it stopped the bench printed 10.3% of VDD for the highest DPDN
+node at the end of evaluation. Its one-finger DPDN, in series with the
+two-finger footer, discharges the sense node of the x4 half too slowly
+(design review row 46), so and2_4 has no ss value for the energy, memory and
+node-level rows.
 
 The chain benches (``zisabl.benches.chain``) drive each input pair of the
-extracted cell from a schematic zisabl_buf_1, whose own supply is counted
-with the cell's. The chain deviation is the spread of the total energy over
-the cell's own mean energy, and the input charge is the charge each buf
-drives into a pin while it rises, over every legal code, less that of the
-complement pin, divided by VDD. Both are bounded (3% and 0.1 fF). The chain
-bench clocks at 4 ns with a 2 ns evaluation phase, because at ss a buf_1 and
-an and2 behind it do not finish within 1 ns (Y at 0.76 V when 1 ns ends,
-design review row 34). The results are listed below.
+extracted cell from a schematic zisabl_buf_1, on the sizing and devices of
+the drawn buf, whose own supply is counted with the cell's. The chain
+deviation is the spread of the total energy over the cell's own mean energy,
+and the input charge is the charge each buf drives into a pin while it
+rises, over every legal code, less that of the complement pin, divided by
+VDD. Both are bounded (3% and 0.1 fF). The chain bench clocks at 4 ns with a
+2 ns evaluation phase, because at ss a buf_1 and an and2 of the first frame
+behind it did not finish within 1 ns (design review row 34). The results of
+the sign-off run of this release are listed below.
 
-=============  ======  ========  ========  =========  ========
+============== ======  ========  ========  =========  ========
 Cell           Corner  Cell      Total     Chain      Input
                        energy    energy    deviation  charge
                        fJ        fJ        %          fF
-=============  ======  ========  ========  =========  ========
-zisabl_buf_1   tt      55.28     80.84     0.20       0.0002
-zisabl_buf_2   tt      64.35     89.89     0.15       0.0002
-zisabl_buf_4   tt      83.68     109.17    0.11       0.0002
-zisabl_and2_1  tt      66.80     122.22    1.51       0.0022
-zisabl_and2_2  tt      74.94     131.10    0.82       0.0027
-zisabl_and2_4  tt      95.48     152.00    1.01       0.0057
-zisabl_xnor2_1 tt      66.70     122.20    1.08       0.0786
-zisabl_xnor2_2 tt      74.84     131.11    0.69       0.0850
-zisabl_xnor2_4 tt      95.61     152.18    0.90       0.0821
-zisabl_ao21_1  tt      62.08     137.92    5.03       0.1265
-zisabl_ao21_2  tt      70.39     146.92    4.03       0.1287
-zisabl_mux2_1  tt      68.47     144.52    1.59       0.0485
-zisabl_mux2_2  tt      76.69     153.85    1.32       0.0486
-zisabl_mux2_4  tt      97.42     174.80    1.47       0.0487
-zisabl_buf_1   ss      43.74     63.96     0.20       0.0001
-zisabl_buf_2   ss      50.73     70.87     0.17       0.0002
-zisabl_buf_4   ss      66.00     86.65     0.12       0.0001
-zisabl_and2_1  ss      51.90     96.29     1.62       0.0101
-zisabl_and2_2  ss      58.75     103.74    1.04       0.0097
-zisabl_and2_4  ss      74.68     119.72    1.15       0.0099
-zisabl_xnor2_1 ss      51.79     96.26     0.87       0.0771
-zisabl_xnor2_2 ss      58.71     103.74    0.79       0.0836
-zisabl_xnor2_4 ss      74.71     119.78    0.89       0.0798
-zisabl_ao21_1  ss      48.34     109.27    5.49       0.0973
-zisabl_ao21_2  ss      55.16     116.71    4.51       0.0985
-zisabl_mux2_1  ss      53.17     114.32    1.40       0.0453
-zisabl_mux2_2  ss      60.24     122.00    1.24       0.0452
-zisabl_mux2_4  ss      76.15     137.98    1.10       0.0447
-=============  ======  ========  ========  =========  ========
+============== ======  ========  ========  =========  ========
+zisabl_buf_1   tt      53.12     76.31     0.20       0.0000
+zisabl_buf_2   tt      83.52     112.21    0.16       0.0005
+zisabl_buf_4   tt      147.98    186.55    0.09       0.0008
+zisabl_and2_1  tt      64.86     114.51    0.83       0.0174
+zisabl_and2_2  tt      87.87     137.97    0.92       0.0122
+zisabl_and2_4  tt      105.65    155.82    0.73       0.0114
+zisabl_xnor2_1 tt      66.97     117.03    0.72       0.0798
+zisabl_xnor2_2 tt      75.07     125.97    0.93       0.0863
+zisabl_xnor2_4 tt      95.89     147.05    0.89       0.0829
+zisabl_ao21_1  tt      62.38     130.31    5.62       0.1188
+zisabl_ao21_2  tt      70.65     139.28    4.14       0.1197
+zisabl_mux2_1  tt      68.68     136.92    1.34       0.0476
+zisabl_mux2_2  tt      76.93     146.25    1.36       0.0478
+zisabl_mux2_4  tt      97.63     167.10    1.46       0.0479
+zisabl_buf_1   ss      41.98     60.44     0.21       0.0000
+zisabl_buf_2   ss      66.16     88.66     0.15       0.0005
+zisabl_buf_4   ss      117.19    147.28    0.09       0.0008
+zisabl_and2_1  ss      50.40     90.09     1.18       0.0076
+zisabl_and2_2  ss      69.22     109.11    1.06       0.0085
+zisabl_and2_4  ss      82.59     122.55    0.88       0.0055
+zisabl_xnor2_1 ss      51.97     92.01     0.85       0.0782
+zisabl_xnor2_2 ss      58.88     99.56     0.81       0.0845
+zisabl_xnor2_4 ss      74.96     115.71    0.91       0.0818
+zisabl_ao21_1  ss      48.55     103.08    5.41       0.0894
+zisabl_ao21_2  ss      55.38     110.55    4.32       0.0905
+zisabl_mux2_1  ss      53.38     108.16    1.64       0.0443
+zisabl_mux2_2  ss      60.44     115.82    1.25       0.0446
+zisabl_mux2_4  ss      76.40     131.85    1.24       0.0442
+============== ======  ========  ========  =========  ========
 
-Every chain but ao21's meets both bounds at both corners. In and2_1 the
-input charge fell from 0.391 fF at tt in the last release to 0.0022 fF, and
-the chain deviation from 1.58% to 1.51%. The ao21 pin A1 draws more than
-A1_N because A1 touches ``dy`` and A1_N an internal node in its network.
+Every chain but ao21's meets both bounds at both corners. The largest input
+charge of buf and and2 is 0.0174 fF (and2_1 at tt). The driving buf_1 has
+the resized frame of this release, so the chain figures of xnor2, ao21 and
+mux2 differ from those of the last release although their layouts have not
+changed. The ao21 pin A1 draws more than A1_N because A1 touches ``dy`` and
+A1_N an internal node in its network.
 
 The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
@@ -315,19 +348,19 @@ and overlap from W and L) with the PDK's unit values at the corner. Table
 values are true minus complement in fF at tt. The bound is 0.1 fF for each
 pair and for the signed sum of sy and Y, the nets that charge when Y rises.
 
-=============  ========  ========  ========  ========  ========  ========
+============== ========  ========  ========  ========  ========  ========
 Cell           A         B         Y         sy        dy        sy + Y
-=============  ========  ========  ========  ========  ========  ========
-zisabl_buf_1   0.000     .         0.001     -0.071    0.000     -0.070
-zisabl_buf_2   0.000     .         0.000     -0.069    0.000     -0.068
-zisabl_buf_4   0.000     .         0.000     -0.067    0.000     -0.067
-zisabl_and2_1  0.015     0.000     -0.020    -0.042    -0.021    -0.062
-zisabl_and2_2  0.015     0.000     0.000     -0.046    0.007     -0.046
-zisabl_and2_4  0.015     -0.001    0.000     -0.047    0.007     -0.047
+============== ========  ========  ========  ========  ========  ========
+zisabl_buf_1   0.000     .         0.001     -0.070    0.000     -0.069
+zisabl_buf_2   0.000     .         0.001     -0.069    -0.002    -0.068
+zisabl_buf_4   0.000     .         0.000     -0.066    -0.002    -0.066
+zisabl_and2_1  0.019     0.001     -0.001    -0.054    0.080     -0.055
+zisabl_and2_2  0.019     0.001     0.000     -0.076    0.074     -0.076
+zisabl_and2_4  0.019     0.001     -0.001    -0.076    0.074     -0.077
 zisabl_xnor2_1 0.014     0.028     -0.003    -0.044    -0.025    -0.047
 zisabl_xnor2_2 0.014     0.028     0.000     -0.055    -0.026    -0.055
 zisabl_xnor2_4 0.014     0.028     0.000     -0.056    -0.026    -0.055
-=============  ========  ========  ========  ========  ========  ========
+============== ========  ========  ========  ========  ========  ========
 
 The three-input cells are listed below in the same way, with their input
 pairs in the order of their pins.
@@ -343,15 +376,14 @@ zisabl_mux2_2  0.000     -0.002    0.010     -0.001    -0.048    0.074     -0.04
 zisabl_mux2_4  0.000     -0.002    0.010     0.000     -0.047    0.075     -0.047
 =============  ========  ========  ========  ========  ========  ========  ========
 
-At ss only ``dy`` changes (to -0.035 fF for and2_1 and -0.006 fF for and2_2
-and and2_4), because junctions and wiring scale differently. buf, and2,
-xnor2 and ao21 meet both rows at both corners. The mux2 top nodes are
-matched by junction against wiring, so its ``dy`` pair grows to 0.085 fF
-(x1) and 0.107 fF (x2 and x4) at ss, over the bound at x2 and x4 (design
-review row 38). In the last release the and2 missed them, with
-sy at -0.169 to -0.373 fF, B at 0.156 fF and the sum at -0.218 to -0.532 fF,
-and the redraw that removed each part is given in ``doc/sticks.rst``
-section 7.
+At ss only ``dy`` changes, because junctions and wiring scale differently,
+to 0.068 fF for and2_1 and 0.062 fF for and2_2 and and2_4. buf, and2, xnor2
+and ao21 meet both rows at both corners. The largest pair of buf and and2 is
+``dy`` of and2_1 at tt (0.080 fF), and the largest sum is -0.077 fF
+(and2_4). The mux2 top nodes are matched by junction against wiring, so its
+``dy`` pair grows to 0.085 fF (x1) and 0.107 fF (x2 and x4) at ss, over the
+bound at x2 and x4 (design review row 38). The floorplan rules that balance
+the and2 tail are given in ``doc/sticks.rst`` section 7.
 
 2.4 Energy per transition
 -------------------------
@@ -364,54 +396,79 @@ energy benches of ``signoff run signoff/zisabl.toml`` on the x1 cells.
 .. image:: figures/energy_transitions.svg
    :alt: energy of each transition of zisabl_buf_1 and zisabl_and2_1 at tt and ss
 
-The chart was drawn from the sign-off run of this release. The buf's two
-codes lie within 0.23% of each other at both corners, where the earlier
-layout showed a 0.70 fJ step at tt.
+The chart was drawn from the sign-off run of this release, on the views of
+commit c0f4bad. The transitions of buf_1 span 0.24% at tt and 0.25% at ss,
+and its code 0 costs 0.12 fJ more than code 1 at tt (0.10 fJ at ss). In
+and2_1 the transition from 10 to 01 costs the most at both corners (1.73%
+above the mean at tt and 1.80% at ss), and code 01 has the highest mean.
 
 3. SABL gate
 ============
 
 Every combinational zisabl cell is a dual-rail sense-amplifier-based logic
 (SABL) gate for SKY130. Two cross-coupled inverters form a sense amplifier on
-the sense nodes ``sy`` and ``sy_n``, which two pfet_01v8_hvt devices precharge
-while CLK is low. While CLK is high the footer conducts and a differential
-pull-down network (DPDN) of nfet_01v8 devices discharges one sense node.
-An always-on nfet joins the DPDN top nodes ``dy`` and ``dy_n``, so both are
-discharged in every evaluation. Static inverters buffer ``sy`` to Y and
-``sy_n`` to Y_N. Both outputs are low during precharge and exactly one of
-them rises in each evaluation.
+the sense nodes ``sy`` and ``sy_n``, which two pfets precharge while CLK is
+low. While CLK is high the footer conducts and a differential pull-down
+network (DPDN) of nfets discharges one sense node. An always-on nfet joins
+the DPDN top nodes ``dy`` and ``dy_n``, so both are discharged in every
+evaluation. Static inverters buffer ``sy`` to Y and ``sy_n`` to Y_N. Both
+outputs are low during precharge and exactly one of them rises in each
+evaluation.
 
 The frame is common to every cell and comes from one Hdl21 generator
-(``zisabl/sabl.py``). Only the DPDN differs between functions. Cells are
-named zisabl_FUNCTION_DRIVE, and the drive (1, 2 or 4) sets the fingers of
-the output inverters and nothing else.
+(``zisabl/sabl.py``). Only the DPDN differs between functions. Each cell
+names a sizing, which gives the fingers of every frame device at x1, x2 and
+x4, and a device set (``SIZING`` and ``DEVICES`` in
+``zisabl/cells/NAME.py``). Cells are named zisabl_FUNCTION_DRIVE. The device
+sets are listed below.
 
-The devices are those of the PDK's own hd cells, nfet_01v8 and
-pfet_01v8_hvt, rather than the nfet_01v8_lvt and pfet_01v8 of the first
-design, because the cells must abut hd cells in flipped rows (design review
-row 24).
+=========  =======================  =======================  ==========================
+Set        n finger                 p finger                 Cells
+=========  =======================  =======================  ==========================
+specified  nfet_01v8_lvt, 0.42 um   pfet_01v8, 0.42 um       buf, and2
+hd         nfet_01v8, 0.42 um       pfet_01v8_hvt, 0.73 um   xnor2, ao21, mux2, clkdrv
+=========  =======================  =======================  ==========================
 
-The frame contains the devices below at drive d. An nfet finger is
-nfet_01v8 0.42 um wide and a pfet finger is pfet_01v8_hvt 0.73 um wide, both
-with L = 0.15 um and the body on VNB or VPB. A device of k fingers is
+The specified set is that of the first design. The last release drew every
+cell on the PDK's hd set, because no drawing of the specified set was then
+shown to abut hd cells in flipped rows (design review row 24). buf and and2
+are now drawn on the specified set with the implant rows of section 6.1, and
+pass drc, abutment (500 of 799 junctions laid, with PDK cells) and lvs in
+the sign-off run of this release (design review row 40).
+
+The frame contains the devices below. The fingers are given at x1/x2/x4 for
+each sizing: hd is the first frame, kept by xnor2, ao21 and mux2, scaled is
+the sizing of buf and tail that of and2 (section 5.6). Every device has
+L = 0.15 um and its body on VNB or VPB, and a device of k fingers is
 netlisted as one instance of width k times the finger width.
 
-========================  =====  ======================  ========  =======
-Device                    Type   Drain, source           Gate      Fingers
-========================  =====  ======================  ========  =======
-precharge                 pfet   sy, VPWR                CLK       1
-precharge                 pfet   sy_n, VPWR              CLK       1
-cross-coupled load        pfet   sy, VPWR                sy_n      1
-cross-coupled load        pfet   sy_n, VPWR              sy        1
-cross-coupled             nfet   sy, dy                  sy_n      1
-cross-coupled             nfet   sy_n, dy_n              sy        1
-always-on                 nfet   dy, dy_n                VPWR      1
-footer                    nfet   f, VGND                 CLK       2
-output inverter Y         pfet   Y, VPWR                 sy        d
-output inverter Y         nfet   Y, VGND                 sy        d
-output inverter Y_N       pfet   Y_N, VPWR               sy_n      d
-output inverter Y_N       nfet   Y_N, VGND               sy_n      d
-========================  =====  ======================  ========  =======
+===================  =====  ==================  ========  ======  ======  ======
+Device               Type   Drain, source       Gate      hd      scaled  tail
+===================  =====  ==================  ========  ======  ======  ======
+precharge            pfet   sy, VPWR            CLK       1/1/1   1/2/4   1/2/2
+precharge            pfet   sy_n, VPWR          CLK       1/1/1   1/2/4   1/2/2
+cross-coupled load   pfet   sy, VPWR            sy_n      1/1/1   1/2/4   1/2/2
+cross-coupled load   pfet   sy_n, VPWR          sy        1/1/1   1/2/4   1/2/2
+cross-coupled        nfet   sy, dy              sy_n      1/1/1   1/2/4   1/2/2
+cross-coupled        nfet   sy_n, dy_n          sy        1/1/1   1/2/4   1/2/2
+always-on            nfet   dy, dy_n            VPWR      1/1/1   1/1/1   1/1/1
+footer               nfet   f, VGND             CLK       2/2/2   2/4/8   2/2/2
+DPDN, each device    nfet   section 4           inputs    1/1/1   1/2/4   1/1/1
+output inverter Y    pfet   Y, VPWR             sy        1/2/4   2/4/8   2/4/6
+output inverter Y    nfet   Y, VGND             sy        1/2/4   1/2/4   1/2/4
+output inverter Y_N  pfet   Y_N, VPWR           sy_n      1/2/4   2/4/8   2/4/6
+output inverter Y_N  nfet   Y_N, VGND           sy_n      1/2/4   1/2/4   1/2/4
+===================  =====  ==================  ========  ======  ======  ======
+
+In the scaled sizing the sense stack (cross-coupled nfets, DPDN and footer),
+the precharge and load pfets and the output inverter all grow with the
+drive, and the output pfet has twice the fingers of the output nfet. The
+tail sizing grows the half in the same way up to x2. At x4 it holds the
+cross-coupled, precharge and load devices at two fingers and the output pfet
+at six, so that and2_4 stays within the 29.4 um that a tap at each side
+allows (LU.2 and LU.3). Its DPDN stays one finger a device with a two-finger
+footer at every drive, because the and2 DPDN lies in the tail, which cannot
+be folded (section 6.2).
 
 3.1 Clock driver
 ----------------
@@ -425,8 +482,10 @@ DPDN, so its figures are its delays and slews (section 2.2).
 4. DPDN of each cell
 ====================
 
-A DPDN device is an nfet_01v8 of one finger between the footer node
-``f``, the top nodes and internal nodes ``n1``, ``n2`` and so on. A path from
+A DPDN device is an nfet of the cell's device set (nfet_01v8_lvt in buf and
+and2, nfet_01v8 in the others) between the footer node ``f``, the top nodes
+and internal nodes ``n1``, ``n2`` and so on. It has one finger at x1, and its
+fingers at x2 and x4 follow the cell's sizing (section 3). A path from
 ``dy`` to ``f`` conducts exactly when Y is 1 and a path from ``dy_n`` to
 ``f`` exactly when Y is 0. A dummy device runs from a top node to VGND with
 its gate on VGND. The two dummies of and2 give ``dy`` as many contacts and
@@ -462,14 +521,13 @@ one series branch, because every equal-depth ao21 network tried evaluated a
 code wrongly (section 5.5). The reason for each choice is given in sections
 5.3 and 5.5.
 
-Schematic netlists are written by::
+Schematic netlists are written by the command below, which ``make
+schematics`` runs::
 
     .venv/bin/python -m zisabl.netlist --out build/schematic zisabl_buf_1 zisabl_and2_4
 
 The candidates of each cell are listed in its module (``CANDIDATES``), with
 the label of the one it is drawn from (``CHOSEN``).
-
-which ``make schematics`` runs.
 
 5. Schematic trials
 ===================
@@ -483,6 +541,9 @@ testbench below. The decks are in ``trials/`` and are written and run by
 one thread a run and the SKY130 combined models. The decks name the model
 library as ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, which
 ngspice expands from the environment, so PDK_ROOT must be set to run them.
+The trials of sections 5.2 to 5.5 ran on the first frame (sizing hd, the hd
+device set), as the committed decks show. The resized frame of buf and and2
+was chosen by the study of section 5.6.
 
 =====================  =========================================================
 Item                   Setting
@@ -530,9 +591,10 @@ VD         6        V with a dummy on dy
 
 T is the classic network with one series branch (A, B) and one parallel
 branch. E has the same series depth for every code. In ED the dummy gives
-``dy`` and ``dy_n`` three DPDN diffusions each. T has one diffusion on ``dy``
-and two on ``dy_n``, and a tied dummy adds two, so TD overshoots by one. V replaces the two B devices
-on ``n2`` by one always-on device, so that ``n2`` never floats.
+``dy`` and ``dy_n`` three DPDN diffusions each. T has one diffusion on
+``dy`` and two on ``dy_n``, and a tied dummy adds two, so TD overshoots by
+one. V replaces the two B devices on ``n2`` by one always-on device, so that
+``n2`` never floats.
 
 The energy per cycle of every trial is listed below (``make trials``).
 
@@ -621,16 +683,16 @@ would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.079 fF
 more per rise than B, which lies below A in the series branch.
 
 5.5 xnor2, ao21 and mux2
------------------------
+------------------------
 
 The three later cells were tried on the same testbench, each on its own
 developer's branch (``make trials TRIAL_CELLS=NAME``, decks committed under
 ``trials/``). The cells with eight codes run every ordered pair of codes in
 the same 64 cycles. The whole-period deviations are listed below.
 
-=====  =========  ====  =====  =====  ============================================
+=====  =========  ===== =====  =====  ============================================
 Cell   Candidate  Dev.  tt %   ss %   Network
-=====  =========  ====  =====  =====  ============================================
+=====  =========  ===== =====  =====  ============================================
 xnor2  X          6     0.63   0.71   A at the footer, B at the top nodes (drawn)
 xnor2  XB         6     0.63   0.71   B at the footer, A at the top nodes
 xnor2  XL         9     0.58   0.61   X with the drawn dummies
@@ -646,47 +708,53 @@ mux2   LB         7     2.03   1.94   L, a dummy from dy to dy_n (chosen)
 mux2   LB2        8     1.75   1.64   L, two such dummies (drawn)
 mux2   LD         8     1.75   1.64   L, a dummy on each top node
 mux2   LW         8     3.81   4.15   L, select devices of two fingers
-=====  =========  ====  =====  =====  ============================================
+=====  =========  ===== =====  =====  ============================================
 
 xnor2 maps onto itself when A, ``dy`` and ``n1`` are swapped with their
-partners and B is not, so its codes cost alike, and X is chosen with 1.5 points to spare. mux2 LB is
-the fewest devices under 2.2% at both corners, and the layout draws its
-dummy as two (LB2), which only lowers the trial deviation. No ao21 network
-that evaluates every code comes under 2.2%. In the equal-depth networks the
-falling inputs leave the floating internal nodes 0.2 to 0.4 V below ground,
-the top node of the losing side dips first when evaluation starts, and the
-sense amplifier latches the wrong way (design review row 35). ao21 is drawn
-from TG so that its layout, pairs and views exist, and ``make trials`` exits
-with an error for it. TD reads lower only through the extra junction of a
-dummy with both ends on one node, which the drawn cells do not use.
+partners and B is not, so its codes cost alike, and X is chosen with 1.5
+points to spare. mux2 LB is the fewest devices under 2.2% at both corners,
+and the layout draws its dummy as two (LB2), which only lowers the trial
+deviation. No ao21 network that evaluates every code comes under 2.2%. In
+the equal-depth networks the falling inputs leave the floating internal
+nodes 0.2 to 0.4 V below ground, the top node of the losing side dips first
+when evaluation starts, and the sense amplifier latches the wrong way
+(design review row 35). ao21 is drawn from TG so that its layout, pairs and
+views exist, and ``make trials`` exits with an error for it. TD reads lower
+only through the extra junction of a dummy with both ends on one node, which
+the drawn cells do not use.
 
 5.6 Sizing of the frame
 -----------------------
 
 The frame generator takes a sizing, which gives the fingers of each role at
 x1, x2 and x4, and a device set. The sense role sizes the cross-coupled
-nfets, each DPDN device and each half of the footer, so the footer has twice
-its fingers, and the always-on device is one finger at every drive. Five
-sizings of buf and and2 (its drawn DPDN, section 4) were simulated at
-schematic level. The present frame (hd) uses the hd device set (nfet_01v8
-0.42 um and pfet_01v8_hvt 0.73 um fingers) and the other four use the
-specified set (nfet_01v8_lvt and pfet_01v8, both 0.42 um fingers). The
+nfets, and the DPDN role each DPDN device and each half of the footer, so
+the footer has twice its fingers. The DPDN role follows the sense role
+except in the tail sizing, and the always-on device is one finger at every
+drive. Six sizings of buf and and2 (its drawn DPDN, section 4) were
+simulated at schematic level. The first frame (hd) uses the hd device set
+(nfet_01v8 0.42 um and pfet_01v8_hvt 0.73 um fingers) and the other five use
+the specified set (nfet_01v8_lvt and pfet_01v8, both 0.42 um fingers). The
 fingers of each role at x1/x2/x4 are listed below.
 
-=======  =========  ========  ========  ========  =========  ========
-Sizing   Devices    Output n  Output p  Sense     Precharge  Load
-=======  =========  ========  ========  ========  =========  ========
-hd       hd         1/2/4     1/2/4     1/1/1     1/1/1      1/1/1
-scaled   specified  1/2/4     2/4/8     1/2/4     1/2/4      1/2/4
-scaled3  specified  1/2/4     3/6/12    1/2/4     1/2/4      1/2/4
-skewed   specified  1/2/4     2/4/8     1/2/4     1/1/2      1/1/1
-third    specified  1/2/4     3/6/12    2/4/8     1/2/3      1/1/1
-=======  =========  ========  ========  ========  =========  ========
+=======  =========  ========  ========  ========  ========  =========  ========
+Sizing   Devices    Output n  Output p  Sense     DPDN      Precharge  Load
+=======  =========  ========  ========  ========  ========  =========  ========
+hd       hd         1/2/4     1/2/4     1/1/1     1/1/1     1/1/1      1/1/1
+scaled   specified  1/2/4     2/4/8     1/2/4     1/2/4     1/2/4      1/2/4
+scaled3  specified  1/2/4     3/6/12    1/2/4     1/2/4     1/2/4      1/2/4
+skewed   specified  1/2/4     2/4/8     1/2/4     1/2/4     1/1/2      1/1/1
+third    specified  1/2/4     3/6/12    2/4/8     2/4/8     1/2/3      1/1/1
+tail     specified  1/2/4     2/4/6     1/2/2     1/1/1     1/2/2      1/2/2
+=======  =========  ========  ========  ========  ========  =========  ========
 
-The scaled sizing is the one that the layout can draw, because the precharge
-and load pfets share poly columns with the footer and the cross-coupled
-nfets. The skewed sizing keeps the loads at one finger, and the third sizing
-sets the sense stack at a third of the output gate.
+The scaled sizing is the one that the layout can draw for a split DPDN,
+because the precharge and load pfets share poly columns with the footer and
+the cross-coupled nfets (design review row 45). The skewed sizing keeps the
+loads at one finger, and the third sizing sets the sense stack at a third of
+the output gate. The tail sizing is the one drawn for a DPDN in the tail,
+which stays one finger a device with a two-finger footer while the half
+grows.
 
 The study is run by ``make sizing`` (``.venv/bin/python -m zisabl.trials
 --sizing``), which writes its netlists and decks under ``build/trials/sizing``
@@ -717,12 +785,18 @@ Characterisation   ``zisabl.characterise`` on the schematic netlist at tt,
                    child as ``make liberty`` prints it
 =================  ============================================================
 
-The clock-to-output delays in ps are listed below (``make sizing``, on commit
-af3dedf). The drive row holds when the delay at 10 fF falls from x1 to x2
-to x4, and the scaling row when x2 at 20 fF and x4 at 40 fF are no slower
-than x1 at 10 fF. The "x factor" columns first multiply each delay by the
-ratio of drawn to schematic delay of the present cells at tt (buf 1.11,
-1.17 and 1.21, and2 1.21, 1.25 and 1.26 at x1, x2 and x4).
+The study was first run on commit af3dedf with the first five sizings. It
+was run again on commit ce26dc3 with the tail sizing added, and that run
+gave the same delays, energies, deviations and sense node levels for the
+other five, to the last digit of the tables. The tail rows below come from
+the run on ce26dc3 and the others from the run on af3dedf.
+
+The clock-to-output delays in ps are listed below. The drive row holds when
+the delay at 10 fF falls from x1 to x2 to x4, and the scaling row when x2 at
+20 fF and x4 at 40 fF are no slower than x1 at 10 fF. The "x factor"
+columns first multiply each delay by the ratio of drawn to schematic delay
+of the first-frame cells at tt (buf 1.11, 1.17 and 1.21, and2 1.21, 1.25 and
+1.26 at x1, x2 and x4).
 
 ====  =======  ======  =====  =====  =====  =====  =====  =====  ========  =======  ========
 Cell  Sizing   Corner  x1     x2     x4     x2     x4     Drive  Drive     Scaling  Scaling
@@ -738,6 +812,8 @@ buf   skewed   tt      182    116    84     154    140    yes    yes       yes  
 buf   skewed   ss      273    170    124    218    196    yes    yes       yes      yes
 buf   third    tt      121    83     64     108    101    yes    yes       yes      yes
 buf   third    ss      174    121    94     153    143    yes    yes       yes      yes
+buf   tail     tt      182    165    172    207    258    no     no        no       no
+buf   tail     ss      273    255    270    312    387    no     no        no       no
 and2  hd       tt      355    318    336    387    453    no     no        no       no
 and2  hd       ss      580    530    570    630    741    no     no        no       no
 and2  scaled   tt      242    168    128    211    194    yes    yes       yes      yes
@@ -748,19 +824,23 @@ and2  skewed   tt      242    159    119    202    183    yes    yes       yes  
 and2  skewed   ss      372    234    176    291    262    yes    yes       yes      yes
 and2  third    tt      164    117    92     147    136    yes    yes       yes      yes
 and2  third    ss      239    172    137    212    196    yes    yes       yes      yes
+and2  tail     tt      242    234    246    284    349    no     no        no       no
+and2  tail     ss      372    370    395    442    542    no     no        no       no
 ====  =======  ======  =====  =====  =====  =====  =====  =====  ========  =======  ========
 
 The hd frame fails both rows at both corners. Its x4 is slower than its x2
 at 10 fF, and its x2 at 20 fF and x4 at 40 fF are slower than its x1 at
-10 fF. The four sizings on the specified set meet both rows at
-both corners, with and without the factors. The hd delays at tt equal those
-given for this frame in zisabl architecture, section 5.2 (buf 267, 233 and
-248 ps).
+10 fF. The four sizings on the specified set whose DPDN grows with the drive
+meet both rows at both corners, with and without the factors. The tail
+sizing fails both rows at both corners, for buf as for and2: its x1 equals
+that of scaled, its x2 gains only 8 ps at tt on and2 and its x4 is slower
+than its x2. The hd delays at tt equal those given for this frame in zisabl
+architecture, section 5.2 (buf 267, 233 and 248 ps).
 
 The energy per cycle and the energy deviation in percent (windowed, then
-whole-period) are listed below (same run). A sizing is held to the larger of
-the two figures, worst over the drives, against the 2.2% circuit share of the
-3% bound (section 5.3).
+whole-period) are listed below (same runs). A sizing is held to the larger
+of the two figures, worst over the drives, against the 2.2% circuit share of
+the 3% bound (section 5.3).
 
 ====  =======  ======  =====  =====  ======  ============  ============  ============  =======  =======
 Cell  Sizing   Corner  x1     x2     x4      x1 %          x2 %          x4 %          Larger,  At most
@@ -777,6 +857,8 @@ buf   skewed   tt      36.30  50.68  80.89   0.001, 0.002  0.011, 0.014  0.014, 
 buf   skewed   ss      28.79  40.39  65.11   0.002, 0.003  0.025, 0.041  0.031, 0.060  0.060    yes
 buf   third    tt      45.00  69.73  116.15  0.011, 0.014  0.017, 0.025  0.025, 0.053  0.053    yes
 buf   third    ss      35.98  56.35  94.03   0.025, 0.039  0.032, 0.057  0.048, 0.111  0.111    yes
+buf   tail     tt      36.30  51.14  62.31   0.001, 0.002  0.002, 0.002  0.001, 0.001  0.002    yes
+buf   tail     ss      28.79  40.94  49.40   0.002, 0.003  0.006, 0.009  0.006, 0.010  0.010    yes
 and2  hd       tt      42.64  49.44  62.94   1.565, 1.774  1.552, 1.856  1.742, 1.742  1.856    yes
 and2  hd       ss      33.25  38.63  49.53   1.762, 1.704  1.598, 1.662  1.590, 1.240  1.762    yes
 and2  scaled   tt      39.95  62.95  109.64  1.700, 1.700  1.133, 1.401  0.919, 0.681  1.700    yes
@@ -787,16 +869,19 @@ and2  skewed   tt      39.95  58.40  98.12   1.700, 1.700  1.835, 1.870  1.149, 
 and2  skewed   ss      31.37  45.94  77.61   1.730, 1.625  1.874, 1.833  1.533, 1.285  1.874    yes
 and2  third    tt      52.76  86.24  151.99  1.800, 1.819  0.902, 1.449  1.182, 1.391  1.819    yes
 and2  third    ss      41.71  68.83  121.83  1.871, 1.767  0.970, 1.217  1.915, 0.938  1.915    yes
+and2  tail     tt      39.95  54.87  66.93   1.700, 1.700  0.741, 0.963  1.130, 1.019  1.700    yes
+and2  tail     ss      31.37  43.82  53.07   1.730, 1.625  1.103, 0.783  1.068, 0.825  1.730    yes
 ====  =======  ======  =====  =====  ======  ============  ============  ============  =======  =======
 
 Every sizing stays within the circuit share at both corners. The closest is
 and2 scaled3 at tt, whose x1 reads 2.136% windowed. The hd and2 at x1
 repeats the schematic figures of the energy bench (section 8.1). The buf
 figures stay below 0.12% in every sizing, because its two codes are mirror
-images.
+images. At x1 the tail sizing has the same devices as scaled and gives the
+same figures.
 
 The fingers of each cell, DPDN included, the falling sense node level at ss
-and the CPU time of one characterisation at tt are listed below (same run).
+and the CPU time of one characterisation at tt are listed below (same runs).
 
 ====  =======  =========  =========  =========  ==================  =====================
 Cell  Sizing   Devices    n fingers  p fingers  Sense node at ss,   Characterisation
@@ -807,30 +892,95 @@ buf   scaled   specified  9/17/33    8/16/32    0.00/0.00/0.00      12.5/11.0/10
 buf   scaled3  specified  9/17/33    10/20/40   0.00/0.00/0.00      12.0/9.6/11.6
 buf   skewed   specified  9/17/33    8/12/22    0.00/0.00/0.00      12.0/14.3/13.9
 buf   third    specified  15/29/57   10/18/32   0.00/0.00/0.01      13.1/12.4/11.9
+buf   tail     specified  9/13/17    8/16/20    0.00/0.02/0.12      9.4/9.3/9.7
 and2  hd       hd         15/17/21   6/8/12     1.09/2.23/5.47      27.4/29.3/28.3
 and2  scaled   specified  15/29/57   8/16/32    0.22/0.04/0.03      24.1/28.1/29.3
 and2  scaled3  specified  15/29/57   10/20/40   0.27/0.05/0.03      24.0/27.0/27.7
 and2  skewed   specified  15/29/57   8/12/22    0.22/0.03/0.03      22.8/28.1/29.1
 and2  third    specified  27/53/105  10/18/32   0.01/0.02/0.07      26.7/32.4/30.8
+and2  tail     specified  15/19/23   8/16/20    0.22/1.04/2.38      18.4/20.5/25.3
 ====  =======  =========  =========  =========  ==================  =====================
 
 Every sense node is below 10% of VDD at the end of the evaluation, and a
 level shown as 0.00 is below 0.005% of VDD. The highest is the hd and2 at x4
-(5.47%). The third sizing has 1.7 to 1.8 times the n fingers of the other
-specified sizings at every drive. An earlier run of the study on
-commit ae1c3e5 gave the same delays and energy figures, and characterisation
-CPU times of 9.0 to 13.1 s for buf and 17.4 to 26.9 s for and2, so the CPU
-time moves by a few seconds between runs on the same machine and shows no
-consistent trend with the sizing.
+(5.47%), and the tail and2 at x4 reaches 2.38%. The third sizing has 1.7 to
+1.8 times the n fingers of the other specified sizings at every drive. The
+characterisation CPU time moves by a few seconds between runs on the same
+machine and shows no consistent trend with the sizing. In the run on
+ce26dc3 the other five sizings took 8.6 to 12.2 s for buf and 19.3 to
+28.2 s for and2, against 8.9 to 14.3 s and 22.8 to 32.4 s in the run on
+af3dedf, and an earlier run on commit ae1c3e5 gave 9.0 to 13.1 s and 17.4
+to 26.9 s.
+
+The drawn cells use the sizings below.
+
+=====  =======  ================================================================
+Cell   Sizing   Reason
+=====  =======  ================================================================
+buf    scaled   the sizing that the sticks can draw for its split DPDN, which
+                meets the drive and scaling rows in the trials, with and
+                without the factors, and on the extracted cells (section 2.2)
+and2   tail     the widest half that keeps and2_4 within 29.4 um with a
+                one-finger DPDN in the tail
+=====  =======  ================================================================
+
+The and2 DPDN lies in the tail (section 6.2). Folded to two copies, the B
+and B_N wires on track 4 and the ``f`` and ``n1`` wires on track 3 short,
+and the drawn x2 reached 31.28 um, past the 29.4 um that a tap at each side
+allows for LU.2 and LU.3. With the folded tail and the tail half, x4 reached
+34.04 um (design review row 46). and2 therefore keeps a one-finger DPDN with
+a two-finger footer at every drive, and and2_4 is 27.14 um wide. The tail
+sizing misses the drive and scaling rows in the trials and on the extracted
+cells (section 2.2). A DPDN that grows with the drive needs the
+double-height site, an architecture change that is not scheduled.
+
+The ratio of extracted to trial delay at 10 fF and tt is 1.15, 1.29 and 1.46
+for buf (scaled) and 1.27, 1.32 and 1.33 for and2 (tail) at x1, x2 and x4,
+from the drives benches of the sign-off run of this release against the
+table above. Both are higher at every drive than the factors of the first
+frame.
+
+Each drawn cell's extracted energy deviation, the larger of its windowed and
+whole-period figures from the energy benches of the sign-off run of this
+release (section 2.3), less the trial figure of its own sizing at the same
+drive and corner (the larger of the two figures in the energy table above),
+is listed below against the 0.8-point layout share of section 5.3.
+
+=============  =======  ======  =========  ======  ==========  ======
+Cell           Sizing   Corner  Extracted  Trial   Extracted   Within
+                                %          %       less trial  0.8
+                                                   points
+=============  =======  ======  =========  ======  ==========  ======
+zisabl_buf_1   scaled   tt      0.404      0.002   0.402       yes
+zisabl_buf_1   scaled   ss      0.252      0.003   0.249       yes
+zisabl_buf_2   scaled   tt      0.183      0.006   0.177       yes
+zisabl_buf_2   scaled   ss      0.187      0.012   0.175       yes
+zisabl_buf_4   scaled   tt      0.106      0.011   0.095       yes
+zisabl_buf_4   scaled   ss      0.120      0.023   0.097       yes
+zisabl_and2_1  tail     tt      2.595      1.700   0.895       no
+zisabl_and2_1  tail     ss      2.866      1.730   1.136       no
+zisabl_and2_2  tail     tt      2.182      0.963   1.219       no
+zisabl_and2_2  tail     ss      2.226      1.103   1.123       no
+zisabl_and2_4  tail     tt      1.961      1.130   0.831       no
+zisabl_and2_4  tail     ss      -          1.068   -           -
+=============  =======  ======  =========  ======  ==========  ======
+
+Every buf is within the layout share at both corners. Every and2 is over it
+where the bench gives a value: and2_1 at tt and ss, and2_2 at tt and ss,
+and and2_4 at tt. The energy bench gives no value for and2_4 at ss (section
+2.3). The extracted and2 deviations still meet the 3% bound, the highest
+being and2_1 at ss (2.866%).
 
 The study did not run the following:
 
-- extracted or drawn netlists of the new sizings, which have no layout yet
+- extracted netlists, whose figures above come from the sign-off run
 - characterisation at ss
 - the pairs, chain, memory, input charge, clock width and data-arc benches
+  on the trial netlists
 - energy runs with the wiring capacitance of the delay runs
 - loads other than the five delay points
-- the kit's sky130_fd_sc_hd__xnor2_1 beside the cells
+- the kit's sky130_fd_sc_hd__xnor2_1 beside the cells, which the drives
+  benches of the sign-off run measure instead (section 2.2)
 - the cells other than buf and and2
 
 6. Layout
@@ -841,31 +991,46 @@ The study did not run the following:
 
 Every cell is a row cell on the PDK's site unithd, 2.72 um high, with VGND
 and VPWR on met1 rails 0.48 um wide at the bottom and top edges, as in the
-PDK's own rows. The n-well, implants and rails run to the cell edges, so the
-cells abut each other and sky130_fd_sc_hd cells in either flip. The vertical
-plan below is set in ``spec/zisabl.toml`` and is checked against
-``rules/sky130.toml`` when a cell is built.
+PDK's own rows. The n-well and rails run to the cell edges, and the implants
+follow the rows below, so the cells abut each other and sky130_fd_sc_hd
+cells in either flip. The vertical plan of each device set is set in
+``spec/zisabl.toml`` and is checked against ``rules/sky130.toml`` when a
+cell is built. It is listed below.
 
-==========================  ===========================  ==============================
-Item                        y (um)                       Contents
-==========================  ===========================  ==============================
-n diffusion                 0.235 to 0.655               nfet_01v8 fingers, 0.42 um
-gate contact row A          0.93                         contacts of n gates
-gate contact row B          1.43                         contacts of p gates
-hvtp                        1.25 to 2.72, full width     as in every hd cell
-p diffusion                 1.75 to 2.48                 pfet_01v8_hvt fingers, 0.73 um
-met1 tracks 1 to 6          0.51 to 2.21, 0.34 apart     horizontal wiring
-n-well                      from 1.305                   VPB
-==========================  ===========================  ==============================
+==================  =====================  =====================  ==========================
+Item                hd set, y (um)         specified set, y (um)  Contents
+==================  =====================  =====================  ==========================
+n diffusion         0.235 to 0.655         0.37 to 0.79           n fingers, 0.42 um
+lvtn                none                   0.19 to 0.97           island over the n row
+gate contact row A  0.93                   1.065                  contacts of n gates
+gate contact row B  1.43                   1.42                   contacts of p gates
+n-well              from 1.305             from 1.305             VPB
+p diffusion         1.75 to 2.48           1.74 to 2.16           p fingers, 0.73 um (hd) or
+                                                                  0.42 um (specified)
+hvtp                1.25 to 2.72           2.34 to 2.72           full width
+met1 tracks 1 to 6  0.51 to 2.21, 0.34     0.51 to 2.21, 0.34     horizontal wiring
+                    apart                  apart
+==================  =====================  =====================  ==========================
 
-The p finger is 0.73 um because a poly contact in row B must stay 0.235 um
-from p diffusion (licon.9 with psd.5a), which the first drawn buf showed.
-hvtp covers the whole top half of every cell, as it does in every hd cell,
-so that the hvtp of two hd cells never meets at a single corner beside a
-zisabl cell in the next row. No lvtn is drawn, because lvtn must come within
-0.055 um of VGND to enclose an n gate, and across the shared rail of a flipped
-row it then leaves a corner, a neck or a gap under 0.38 um for some site
-offset (design review row 24).
+On the hd set the p finger is 0.73 um because a poly contact in row B must
+stay 0.235 um from p diffusion (licon.9 with psd.5a), which the first drawn
+buf showed. hvtp covers the whole top half of the cell, as it does in every
+hd cell, so that the hvtp of two hd cells never meets at a single corner
+beside a zisabl cell in the next row. No lvtn is drawn, because lvtn must
+come within 0.055 um of VGND to enclose an n gate at y 0.235, and across the
+shared rail of a flipped row it then leaves a corner, a neck or a gap under
+0.38 um for some site offset (design review row 24).
+
+On the specified set hvtp is a band along the top edge, which meets the hvtp
+of PDK cells beside and above without a corner. Every plain p gate keeps
+0.18 um from that band and from the side edges (hvtp.4 against a neighbour's
+hvtp). The lvtn island keeps 0.19 um from VGND and 0.26 um from the side
+edges, because lvtn.9 holds it 0.38 um from the PDK's hvtp corner at y 1.25,
+and every n gate keeps 0.44 um from the side edges (the island's inset and
+lvtn.4b). The two gate-contact rows lie 0.355 um apart (licon.14 from the n
+row, licon.9 and psd.5a from the p row), which is too close for two pads, so
+a column holds one gate net only (design review row 45). buf and and2 drawn
+on this set pass drc, abutment and lvs in the sign-off run of this release.
 
 6.2 Cells
 ---------
@@ -878,12 +1043,15 @@ below. Widths and areas are in section 1.
 ================  ============================================================
 Cells             Floorplan
 ================  ============================================================
-zisabl_buf_*      mirrored halves, each with its DPDN device; always-on
-                  device on the centre line with the sense-node twist over
-                  its gate
-zisabl_and2_*     mirrored sense amplifier, twists of the sense nodes and of
-                  the top nodes (met2 hop) at the centre line; DPDN, footer,
-                  always-on device and two dummies on dy in the tail, whose
+zisabl_buf_*      mirrored halves, each with its output inverter and a sense
+                  fold of footer finger, precharge, DPDN device and
+                  cross-coupled pair, both folded by drive; always-on device
+                  on the centre line with the sense-node twist over its gate
+zisabl_and2_*     mirrored halves, each with its output inverter and a sense
+                  fold of precharge and cross-coupled pair; twists of the
+                  sense nodes and of the top nodes (met2 hop) at the centre
+                  line; DPDN, two-finger footer, always-on device and two
+                  dummies on dy in the tail, which is not folded, and whose
                   wires run on over the true half
 zisabl_xnor2_*    as and2; the tail's B strip is its own mirror image about
                   n1, and the always-on device follows the DPDN
@@ -912,46 +1080,92 @@ A column that carries a pin is placed on the met2 column grid (x = 0.23 um
 plus a whole number of 0.46 um sites), and every li1 pin crosses a met1
 track, so the router reaches each pin on its grids.
 
-The widths before and after the redraw for balance are listed below, with
-the area of the x1 cells beside the PDK's cell of the same function
-(sky130_fd_sc_hd__buf_1, 1.38 um, and sky130_fd_sc_hd__and2_1, 2.30 um, both
-2.72 um high and single-rail).
+The balance redraw of the last release made and2 seven sites wider than it
+was before. Its centre holds a second twist, and its tail has more diffusion
+breaks, between the contacts of each B and B_N stretch and around the
+dummies. One tail tried in that redraw was 0.92 um narrower (the always-on
+device last and the B and B_N stretches in the other order). Its pairs were
+within 0.045 fF at tt, but its input charge in the chain bench was about
+twenty times that of the tail drawn, so the wider tail was kept for the
+margin.
 
-=============  ==========  ==========  ============  ====================
-Cell           Width       Width       Area after    Area over the PDK's
-               before um   after um    um2           x1 cell
-=============  ==========  ==========  ============  ====================
-zisabl_buf_1   9.66        9.66        26.28         7.0
-zisabl_buf_2   10.58       10.58       28.78         .
-zisabl_buf_4   13.34       13.34       36.28         .
-zisabl_and2_1  17.94       21.16       57.56         9.2
-zisabl_and2_2  19.32       22.54       61.31         .
-zisabl_and2_4  22.08       25.30       68.82         .
-=============  ==========  ==========  ============  ====================
+6.3 Area, speed and energy of the redrawn cells
+-----------------------------------------------
 
-"Before" is the last release. The buf kept its width. The and2 is 3.22 um
-(seven sites) wider at every drive. Its centre holds a second twist, and its
-tail has more diffusion breaks, between the contacts of each B and B_N
-stretch and around the dummies. One tail tried while redrawing was 0.92 um
-narrower (the always-on device last and the B and B_N stretches in the other
-order). Its pairs were within 0.045 fF at tt, but its input
-charge was 0.052 fF against 0.0022 fF for the tail drawn (and2_1, chain bench
-at tt, before strip-start contacts were pulled to their gates), so the wider
-tail was kept for the margin. A dual-rail cell replaces two single-rail PDK
-cells, so the fair ratio is half the last column.
+buf and and2 are compared below with the last release, in which they had
+the first frame on the hd set. Width and area are those of the LEF, the
+delay is the worst-code clock-to-output delay at 10 fF on each rail from the
+drives benches (section 2.2), and the energy is the windowed energy per
+cycle of the energy benches at 5 fF and tt (section 2.3). "Before" is taken
+from the datasheet of the last release, and "after" from the sign-off run of
+this release on the views of commit c0f4bad.
 
-6.3 Drives
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Cell           Width   Width   Area    Area    Delay   Delay   Delay   Delay   Energy  Energy
+               before  after   before  after   tt      tt      ss      ss      before  after
+               um      um      um2     um2     before  after   before  after   fJ      fJ
+                                               ps      ps      ps      ps
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+zisabl_buf_1   9.66    10.58   26.28   28.78   297     209     494     339     53.36   51.08
+zisabl_buf_2   10.58   16.10   28.78   43.79   272     158     464     263     62.57   79.77
+zisabl_buf_4   13.34   28.98   36.28   78.83   299     134     522     227     81.49   141.28
+zisabl_and2_1  21.16   22.08   57.56   60.06   430     307     733     507     62.41   60.86
+zisabl_and2_2  22.54   24.38   61.31   66.31   397     309     693     527     70.79   82.31
+zisabl_and2_4  25.30   27.14   68.82   73.82   426     328     756     567     91.42   100.31
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The PDK's single-rail cells beside them are listed below. Their areas are
+those of their 2.72 um high layouts, and the delay of
+sky130_fd_sc_hd__xnor2_1 comes from the same drives decks at 10 fF.
+
+========================  ======  ======  ======  ======
+Cell                      Width   Area    Delay   Delay
+                          um      um2     tt ps   ss ps
+========================  ======  ======  ======  ======
+sky130_fd_sc_hd__buf_1    1.38    3.75    .       .
+sky130_fd_sc_hd__and2_1   2.30    6.26    .       .
+sky130_fd_sc_hd__xnor2_1  3.22    8.76    246.8   349.0
+========================  ======  ======  ======  ======
+
+The resized buf is faster at every drive, by 30% at x1 and 55% at x4 at tt,
+and its delay now falls from x1 to x4. Its sense fold grows with the drive,
+so buf_4 is 15.64 um wider than before, and its energy per cycle is 4% lower
+at x1 and 27% and 73% higher at x2 and x4. The resized and2 is 22% to 29%
+faster at tt and 24% to 31% at ss, 0.92 to 1.84 um wider, and its energy per
+cycle is 2% lower at x1 and 16% and 10% higher at x2 and x4. Its delay does
+not fall from x1 to x4, because its DPDN stays one finger a device (section
+2.2).
+
+buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and and2_1 9.6 times
+that of sky130_fd_sc_hd__and2_1. A dual-rail cell replaces two single-rail
+PDK cells, so the fair ratios are half of these (3.8 and 4.8). buf_1 takes
+0.85 of the delay of sky130_fd_sc_hd__xnor2_1 at tt and 0.97 at ss, and
+and2_1 1.25 and 1.45.
+
+6.4 Drives
 ----------
 
-The stick files describe x1. The output inverter of each half is written as
-a fold, which the generator draws with d gate fingers at drive d between
-alternating drain and supply contacts, the supply contact still shared with
-the precharge device. At x4 the two drain contacts of each output are joined
-on met1 track 6. The x2 cells are 0.92 um (buf, xnor2) or 1.38 um (and2,
-ao21, mux2) wider than x1, and the x4 cells 3.68 um (buf, xnor2) or 4.14 um
-(and2, mux2). The build of the seventeen cells from sticks to GDS and LEF
-took 7.3 CPU seconds in the ``make views`` of this release (``python -m zisabl.build``, printed by every build and in CI's cells
-step).
+The stick files describe x1, and every frame device that grows with the
+drive is written in a fold (``doc/sticks.rst`` section 5). In the cells of
+the first frame the output inverter of each half is a plain fold, which the
+generator draws with d gate fingers at drive d between alternating drain
+and supply contacts, the supply contact still shared with the precharge
+device. At x4 the two drain contacts of each output are joined on met1
+track 6. The x2 cells of xnor2, ao21 and mux2 are 0.92 um (xnor2) or 1.38 um
+wider than x1, and the x4 cells 3.68 um (xnor2) or 4.14 um (mux2).
+
+buf and and2 write the output inverter as a fold of scale ``out`` and the
+precharge and cross-coupled devices, with buf's footer finger and DPDN
+device, as a fold of scale ``sense``. The sizing gives each scale its copies
+in each row, and only the first copy of a fold goes onto the met2 column
+grid (design review row 47). buf_2 and buf_4 are 5.52 and 18.40 um wider
+than buf_1, and and2_2 and and2_4 2.30 and 5.06 um wider than and2_1. buf_4
+(28.98 um) and and2_4 (27.14 um) stay within the 29.4 um that keeps every
+diffusion within 15 um of a tap at each side (LU.2 and LU.3).
+
+The build of the seventeen cells from sticks to GDS and LEF took 14.65 CPU
+seconds in the ``make all`` of this release (``python -m zisabl.build``,
+printed by every build and in CI's cells step).
 
 7. Views
 ========
@@ -991,10 +1205,11 @@ sign-off knows each cell's legal codes and that it precharges while CLK is
 low (``legal`` and ``precharge`` in ``signoff/zisabl.toml``). It re-simulates
 the clock arcs, the pin capacitance, the leakage and the energy, and notes
 that it does not simulate the data arcs, which the project's data-arc benches
-re-simulate instead (section 8.2). The characterisation of the seventeen cells
-at both corners took 20.4 CPU minutes in the ``make views`` of this release,
-from 0.11 minutes for clkdrv_1 to 1.45 minutes for mux2_4 at tt (printed
-by ``make liberty`` for each cell and corner).
+re-simulate instead (section 8.2). The characterisation of the seventeen
+cells at both corners took 17.79 CPU minutes in the ``make all`` of this
+release, from 0.08 minutes for clkdrv to 1.50 minutes for mux2_4 at ss
+(printed by ``make liberty`` for each cell and corner). buf took 0.15 to
+0.48 minutes a cell and corner, and and2 0.37 to 0.73 minutes.
 
 Note that the Liberty functions give and2 no arc from A or B to Y_N, yet in
 the equal-depth DPDN Y_N waits for one rail of each pair, so a timer follows
@@ -1029,11 +1244,11 @@ an error and never a zero. The integrator (``zisabl/energy.py``) is checked in
 the unit tests against C VDD squared on a switched 10 fF and 20 fF capacitor
 in ngspice (within 0.04% for each window).
 
-On the schematic and2 the energy bench (``signoff sim signoff/zisabl.toml
-energy_and2_1 --schematic``) gave a windowed deviation of 1.76% against
-1.70% for the whole period at ss, and 1.57% against 1.77% at tt, so the two
-lie within 0.5 points. The whole-period figures equal those of ``make
-trials`` (section 5.2).
+On the schematic and2 of the first frame (sizing hd) the energy bench
+(``signoff sim signoff/zisabl.toml energy_and2_1 --schematic``) gave a
+windowed deviation of 1.76% against 1.70% for the whole period at ss, and
+1.57% against 1.77% at tt, so the two lie within 0.5 points. The
+whole-period figures equal those of ``make trials`` (section 5.2).
 
 8.2 Benches
 -----------
@@ -1060,8 +1275,10 @@ dpdn        floating nodes in evaluation and     the networks of section 4, in w
 data arcs   each data arc's delay and slew       a delay line of exactly 100 ps; a 10%
             against Liberty                      error planted in a table must fail
 drives      clock-to-output delay at 10 fF of    a waveform read of one buf evaluation,
-            x1, x2 and x4; clkdrv delay and      within 1 ps; clkdrv against its Liberty
-            slew at its rated load               at the same point, within 0.6 ps
+            x1, x2 and x4, of x2 at 20 fF and    within 1 ps; clkdrv against its Liberty
+            x4 at 40 fF, and of the kit's        at the same point, within 0.6 ps
+            xnor2_1 at 10 fF; clkdrv delay and
+            slew at its rated load
 kit         energy, deviation, delay and slew    a 5 fF step of the load adds C VDD
             of a kit cell from the kit's CDL     squared to the output-rising cycles
             and from the extracted kit layout    (16.27 against 16.20 fJ); delays within
@@ -1074,11 +1291,12 @@ leaving out the precharge pfet of ``sy`` of and2, and swapping the select and
 A1 pairs of mux2_1, each in the schematic and the sticks together so that LVS
 still matches, fail the logic check. A lone diffusion contact of B on B's
 wire in the tail of and2_1 is no device, so LVS matches without a schematic
-change. It adds 0.41 fF to B alone (pairs bench, tt), the nearest drawable
-size under the plan's 0.5 fF (the next position up gave 0.59 fF). Under it
-the fault run of ``signoff run`` read an input charge of 1.231 fF at tt and
-1.223 fF at ss, against 0.0022 and 0.0101 fF for the clean cell and the
-0.1 fF bound.
+change. It adds about 0.40 fF to B alone on the redrawn and2_1 (pairs
+bench, tt). Its position was chosen on the and2_1 of the last release as the
+nearest drawable size under the plan's 0.5 fF (the next position up gave
+0.59 fF there). Under it the fault run of the sign-off run
+of this release read an input charge of 1.233 fF at tt and 1.217 fF at ss,
+against 0.0174 and 0.0076 fF for the clean cell and the 0.1 fF bound.
 
 A met1 stub of 1.70 fF at tt (pairs bench) is drawn on Y of xnor2_1 and, in
 a second fault, on Y_N. The energy bound asks for at least 2 x 0.03 x E /
@@ -1125,15 +1343,18 @@ twenty times for ao21).
 ===========
 
 ``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
-results below for the seventeen cells of this release. Every item that fails
-is listed, with its measured value, in ``signoff/pending``.
+results below for the seventeen cells of this release, on the views of
+commit c0f4bad. Every item that fails is listed, with its measured value, in
+``signoff/pending``. The run ends SIGNOFF OPEN and took 43.2 CPU minutes
+(2430.6 s user and 163.2 s system).
 
 ==========  ================================================================
 Check       Result
 ==========  ================================================================
+lock        pass (the locked limits file is unchanged and included)
 drc         pass (KLayout deck and Magic full rules, 17 cells)
-abutment    pass (every pair and flip, with PDK cells)
-lvs         pass (Magic and Netgen)
+abutment    pass (500 of 799 side-by-side junctions laid, with PDK cells)
+lvs         pass (Magic and Netgen, 34 items)
 pex         pass
 lef         pass
 original    pass
@@ -1143,8 +1364,11 @@ arcs        open (706 of 708): the precharge arc CLK to Y fall of mux2_2
             and mux2_4 at ss and the largest loads
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
 faults      open (5 of 6): the stub on Y_N of xnor2_1 gives no value at ss
-spec        open (122 of 147): ao21's energy, memory, input charge and
-            chain rows; energy, memory and node level of the x4 cells at
-            ss; the mux2_2 and mux2_4 top-node pairs at ss; the drive rows
+spec        open (124 of 164): ao21's energy, memory, input charge and
+            chain rows; energy, memory and node level of and2_4, xnor2_4,
+            mux2_4 and ao21_2 at ss; the mux2_2 and mux2_4 top-node pairs
+            at ss; the drive and drive-scaling rows of and2, xnor2, mux2
+            and ao21; twelve rows whose benches are not built yet (saff,
+            capture, hold, clock width and tile)
 routed      open (no routed block yet)
 ==========  ================================================================
