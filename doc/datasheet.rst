@@ -966,10 +966,10 @@ zisabl_and2_4  tail     ss      -          1.068   -           -
 =============  =======  ======  =========  ======  ==========  ======
 
 Every buf is within the layout share at both corners. Every and2 is over it
-where the bench gives a value: and2_1 at tt and ss, and2_2 at tt and ss,
-and and2_4 at tt. The energy bench gives no value for and2_4 at ss (section
-2.3). The extracted and2 deviations still meet the 3% bound, the highest
-being and2_1 at ss (2.866%).
+where the bench gives a value: and2_1 at tt and ss, and2_2 at tt and ss, and
+and2_4 at tt, and the excess is listed in ``signoff/pending``. The energy
+bench gives no value for and2_4 at ss (section 2.3). The extracted and2
+deviations still meet the 3% bound, the highest being and2_1 at ss (2.866%).
 
 The study did not run the following:
 
