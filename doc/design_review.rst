@@ -608,8 +608,9 @@ were redrawn.
        share, and a cell over it is listed.
      - The sizing table of the datasheet (section 5.6, ``make sizing`` on
        buf and and2 at x1, x2 and x4) and its extracted less trial column.
-       buf is within the share, and2_1 is over it (0.9 points at tt, 1.1 at
-       ss) and is listed in ``signoff/pending``.
+       buf is within the share. and2 is over it at every drive where the
+       bench gives a value (and2_1 0.90 points at tt and 1.14 at ss) and is
+       listed in ``signoff/pending``.
    * - 42
      - Plan 25. A cell costs about 3.1 CPU minutes of extraction,
        characterisation, sign-off checks and benches at both corners. The
