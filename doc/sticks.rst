@@ -368,8 +368,8 @@ within 0.080 fF at every drive and both corners, and the per-code sums are
 within 0.077 fF (``signoff run`` of this release, datasheet section 2.3).
 The widths are given in datasheet section 6.3. The and2 tail is not folded,
 as the list at the start of this section says, and a DPDN that grows with
-the drive would need the double-height site, which is an architecture
-change not yet reviewed.
+the drive would need the double-height site, an architecture change that
+needs its own design review first.
 
 A split DPDN for and2 was counted and not drawn. It needs ``f``, CLK, both
 sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
