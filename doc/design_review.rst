@@ -683,7 +683,8 @@ were redrawn.
        and grows its half (sizing tail, 27.14 um at x4). It misses the drive
        and scaling rows, and its x4 does not settle in 1 ns at ss. A DPDN
        that grows with the drive needs the double-height site, an
-       architecture change that needs its own design review first (not scheduled).
+       architecture change that needs its own design review first (not
+       scheduled).
      - drive_and2, drive_scaling_and2 and the and2_4 energy rows of
        ``signoff run``, listed in ``signoff/pending``.
    * - 47
