@@ -69,10 +69,6 @@ class Fold:
     def drain(self):
         return self.columns[-1] if self.supply_first else self.columns[0]
 
-    @staticmethod
-    def drains(drive):
-        return (drive + 1) // 2
-
     def rows(self, multipliers):
         """Items of each row from the anchored end, `multipliers` copies each."""
         ordered = self.columns if self.supply_first else self.columns[::-1]
@@ -99,9 +95,7 @@ class Fold:
         # a lone device's drain tracks join its drains, so they go where
         # the fold draws the drain in one column only
         far = len(self.columns) - 1
-        drain_columns = {index for row in ("n", "p") for index in range(far, length, 2 * far)
-                         if rows[row][index] is not None}
-        single = len(self.columns) == 3 and len(drain_columns) < 2
+        single = len(self.columns) == 3 and len(self.drain_columns(multipliers)) < 2
         columns = []
         for index in range(length):
             n_item, p_item = rows["n"][index], rows["p"][index]
@@ -111,10 +105,8 @@ class Fold:
             columns.append(Column(n_item, p_item, "both", lines[index], copy=copy))
         return columns if self.supply_first else columns[::-1]
 
-    def at(self, drive):
-        return self.at_multipliers((drive, drive))
-
     def drain_columns(self, multipliers):
+        """Positions from the anchored end that hold the far end of a copy in some row."""
         rows = self.rows(multipliers)
         far = len(self.columns) - 1
         return {index for row in ("n", "p") for index in range(far, len(rows[row]), 2 * far)
@@ -177,11 +169,11 @@ class Stick:
                                  f"(scales: {', '.join(sorted(scales))})")
             drain = fold.drain
             items = [item for item in (drain.n, drain.p) if item is not None]
-            if len(fold.columns) == 3 and len(fold.drain_columns(scales[fold.scale])) > 1 \
-                    and not any(item.tracks for item in items):
+            drains = len(fold.drain_columns(scales[fold.scale]))
+            if len(fold.columns) == 3 and drains > 1 and not any(item.tracks for item in items):
                 raise StickError(f"{self.path}:{drain.line}: at drive {drive} a fold has "
-                                 f"{len(fold.drain_columns(scales[fold.scale]))} drains, and its drain "
-                                 f"has no track to join them, found '{items[0].kind}:{items[0].net}'")
+                                 f"{drains} drains, and its drain has no track to join them, "
+                                 f"found '{items[0].kind}:{items[0].net}'")
 
         def unfolded(section):
             columns = []
