@@ -1137,8 +1137,8 @@ not fall from x1 to x4, because its DPDN stays one finger a device (section
 2.2).
 
 buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and and2_1 9.6 times
-that of sky130_fd_sc_hd__and2_1. A dual-rail cell replaces two single-rail
-PDK cells, so the fair ratios are half of these (3.8 and 4.8). buf_1 takes
+that of sky130_fd_sc_hd__and2_1. A dual-rail cell gives both rails, which
+takes two single-rail PDK cells, so per rail the ratios are 3.8 and 4.8. buf_1 takes
 0.85 of the delay of sky130_fd_sc_hd__xnor2_1 at tt and 0.97 at ss, and
 and2_1 1.25 and 1.45.
 
