@@ -1372,3 +1372,26 @@ spec        open (124 of 164): ao21's energy, memory, input charge and
             capture, hold, clock width and tile)
 routed      open (no routed block yet)
 ==========  ================================================================
+
+The CPU cost of buf and and2, each function's three drives taken together
+and divided by three, is listed below against the allowance of about
+2 CPU minutes a cell of the CI budget. It was measured on clones of the last
+release (0a906be) and of this one (c0f4bad), with extraction by ``signoff
+extract``, characterisation by ``zisabl.characterise`` at both corners, and
+the checks and benches of ``signoff run --only
+drc,abutment,lvs,pex,logic,liberty,arcs,spec`` on a configuration that holds
+only that function's cells and benches. The energy bench of and2_4 stops at
+ss in both, so its figure is a lower bound.
+
+========  =======  ==========  ================  ===========  ========  =========
+Function  Release  Extraction  Characterisation  Checks and   Per cell  Allowance
+                   s           s                 benches s    s         120 s
+========  =======  ==========  ================  ===========  ========  =========
+buf       last     5.5         93.6              141.3        80        met
+buf       this     5.4         133.8             179.2        106       met
+and2      last     5.5         210.0             444.7        220       missed
+and2      this     5.3         241.8             514.5        254       missed
+========  =======  ==========  ================  ===========  ========  =========
+
+and2 was over the allowance before the redraw and is listed in
+``signoff/pending``.
