@@ -242,7 +242,8 @@ def test_trial_sizings_are_registered_with_their_fingers():
     assert sabl.SIZINGS["scaled3"].out_p == (3, 6, 12)
     assert sabl.SIZINGS["skewed"].precharge == (1, 1, 2)
     assert sabl.SIZINGS["third"].sense == (2, 4, 8)
-    assert [sizing for sizing, _ in trials.STUDY] == ["hd", "scaled", "scaled3", "skewed", "third"]
+    assert [sizing for sizing, _ in trials.STUDY] == ["hd", "scaled", "scaled3", "skewed", "third", "tail"]
+    assert dict(trials.STUDY)["tail"] == "specified"
 
 
 def test_a_sizing_name_is_not_registered_twice_with_other_fingers():
