@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 import pytest
 
-from zisabl import trials
+from zisabl import sabl, trials
 from zisabl.cells import and2, buf, xnor2
 from zisabl.netlist import NetlistError, cell_spice, main, parse_cell, spice
 from zisabl.sabl import SIZINGS, frame_of, mos_flavour
@@ -425,6 +425,21 @@ def test_deck_names_its_generator_and_load():
     assert ".temp 100" in text
     assert "cy y 0 5f" in text and "cy_n y_n 0 5f" in text
     assert "vvpwr vpwr 0 1.6" in text
+
+
+def test_deck_is_drawn_on_the_cells_own_frame():
+    hd = trials.deck(trials.Trial("and2", "E", "", and2.INPUTS, and2.EQUAL, and2.function, "tt"))
+    tail = trials.deck(trials.Trial("and2", "E", "", and2.INPUTS, and2.EQUAL, and2.function, "tt",
+                                    sabl.frame_of(and2)))
+    assert "* frame: sizing hd, device set hd" in hd
+    assert "* frame: sizing tail, device set specified" in tail
+    assert "nfet_01v8_lvt" in tail and "nfet_01v8_lvt" not in hd
+
+
+def test_trials_take_the_frame_of_each_cell():
+    found = {(trial.cell, trial.frame) for trial in trials.trials()}
+    assert ("and2", ("tail", "specified")) in found
+    assert ("buf", ("scaled", "specified")) in found
 
 
 def test_supply_energy_of_a_switched_capacitor_is_c_vdd_squared(tmp_path):

@@ -63,6 +63,7 @@ class Trial:
     dpdn: list
     function: object
     corner: str
+    frame: tuple = ("hd", "hd")                # sizing and device set
     energies: list = field(default_factory=list)
     charges: dict = field(default_factory=dict)
     logic_error: str = ""
@@ -134,10 +135,11 @@ def deck(trial):
         f"* zisabl schematic trial {' '.join(filter(None, (trial.cell, trial.label)))} "
         f"({trial.description}) at {trial.corner}",
         f"* {GENERATED}. Run with ngspice in this folder, with PDK_ROOT set.",
+        f"* frame: sizing {trial.frame[0]}, device set {trial.frame[1]}",
         f".lib \"{MODELS}\" {trial.corner}",
         f".temp {temperature}",
         "",
-        spice(f"zisabl_{trial.cell}_1", trial.inputs, trial.dpdn, 1).rstrip(),
+        spice(f"zisabl_{trial.cell}_1", trial.inputs, trial.dpdn, 1, *trial.frame).rstrip(),
         "",
         "* input driver stage on its own supply",
         *driver_subckt("trial_inverter"),
@@ -266,7 +268,7 @@ def trials():
         for name, module in cell_modules():
             for label, (description, dpdn) in candidates(name, module).items():
                 found.append(Trial(name, label, description, module.INPUTS, dpdn, module.function,
-                                   corner))
+                                   corner, sabl.frame_of(module)))
     return found
 
 
