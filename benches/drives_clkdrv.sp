@@ -4,7 +4,7 @@ zisabl drives bench: delay and output slew of zisabl_clkdrv at x1, x2 and x4
 * ============================================================================
 * A ramps in 0.1 ns from 20% to 80% of VDD (0.1667 ns whole), the middle
 * input slew of the Liberty tables. Each drive has one copy at its rated
-* load (15 fF per unit of drive) and one at the common load of 30 fF.
+* load (20 fF per unit of drive) and one at the common load of 30 fF.
 
 * ----------------------------------------------------------------------------
 * Supply and input
@@ -19,9 +19,9 @@ x1     a 0 0 vpwr vpwr y_1    zisabl_clkdrv_1
 x2     a 0 0 vpwr vpwr y_2    zisabl_clkdrv_2
 x4     a 0 0 vpwr vpwr y_4    zisabl_clkdrv_4
 
-cy_1   y_1   0  15f
-cy_2   y_2   0  30f
-cy_4   y_4   0  60f
+cy_1   y_1   0  20f
+cy_2   y_2   0  40f
+cy_4   y_4   0  80f
 
 * ----------------------------------------------------------------------------
 * Cells at the common load

@@ -6,7 +6,7 @@ MACRO zisabl_clkdrv_2
   CLASS CORE ;
   FOREIGN zisabl_clkdrv_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 2.720 ;
+  SIZE 5.980 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,14 @@ MACRO zisabl_clkdrv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.765 0.775 1.095 ;
+        RECT 0.575 0.765 0.745 1.585 ;
+        RECT 1.115 0.765 1.285 1.585 ;
+        RECT 1.985 0.765 2.155 1.230 ;
+      LAYER met1 ;
+        RECT 0.515 0.735 0.805 0.965 ;
+        RECT 1.055 0.735 1.345 0.965 ;
+        RECT 1.925 0.735 2.215 0.965 ;
+        RECT 0.660 0.780 2.070 0.920 ;
     END
   END A
   PIN VGND
@@ -23,7 +30,7 @@ MACRO zisabl_clkdrv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
     END
   END VGND
   PIN VNB
@@ -31,7 +38,7 @@ MACRO zisabl_clkdrv_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 1.305 ;
+        RECT 0.000 0.000 5.980 1.305 ;
     END
   END VNB
   PIN VPB
@@ -39,7 +46,7 @@ MACRO zisabl_clkdrv_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.950 2.910 ;
+        RECT -0.190 1.305 6.170 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -48,7 +55,7 @@ MACRO zisabl_clkdrv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 2.760 2.960 ;
+        RECT 0.000 2.480 5.980 2.960 ;
     END
   END VPWR
   PIN Y
@@ -56,25 +63,45 @@ MACRO zisabl_clkdrv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.280 1.695 2.255 ;
+        RECT 2.905 0.415 3.075 2.295 ;
+        RECT 3.985 1.785 4.155 2.295 ;
+        RECT 5.065 1.785 5.235 2.295 ;
+      LAYER met1 ;
+        RECT 2.845 2.095 3.135 2.325 ;
+        RECT 3.925 2.095 4.215 2.325 ;
+        RECT 5.005 2.095 5.295 2.325 ;
+        RECT 2.990 2.140 5.150 2.280 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.195 0.280 0.365 2.255 ;
-      RECT 0.845 0.000 1.015 0.610 ;
-      RECT 0.845 1.925 1.015 2.720 ;
-      RECT 1.145 0.765 1.315 1.275 ;
-      RECT 1.865 0.765 2.035 1.275 ;
-      RECT 2.105 0.000 2.275 0.610 ;
-      RECT 2.105 1.925 2.275 2.720 ;
-      RECT 0.000 -0.085 2.760 0.085 ;
-      RECT 0.000 2.635 2.760 2.805 ;
+      RECT 0.195 1.105 0.365 2.115 ;
+      RECT 0.790 1.785 0.960 2.720 ;
+      RECT 1.495 0.415 1.665 2.115 ;
+      RECT 2.325 0.000 2.495 0.745 ;
+      RECT 2.325 1.785 2.495 2.720 ;
+      RECT 2.565 0.900 2.735 1.275 ;
+      RECT 3.245 0.900 3.415 1.275 ;
+      RECT 3.485 0.000 3.655 0.745 ;
+      RECT 3.485 1.785 3.655 2.720 ;
+      RECT 3.770 1.105 3.940 1.585 ;
+      RECT 4.310 1.105 4.480 1.585 ;
+      RECT 4.525 1.785 4.695 2.720 ;
+      RECT 4.850 1.105 5.020 1.585 ;
+      RECT 5.390 1.105 5.560 1.585 ;
+      RECT 5.605 1.785 5.775 2.720 ;
+      RECT 0.000 -0.085 5.980 0.085 ;
+      RECT 0.000 2.635 5.980 2.805 ;
     LAYER met1 ;
       RECT 0.135 1.075 0.425 1.305 ;
-      RECT 1.085 1.075 1.375 1.305 ;
-      RECT 1.805 1.075 2.095 1.305 ;
-      RECT 0.280 1.120 1.950 1.260 ;
+      RECT 1.435 1.075 1.725 1.305 ;
+      RECT 2.505 1.075 2.795 1.305 ;
+      RECT 3.185 1.075 3.475 1.305 ;
+      RECT 3.710 1.075 4.000 1.305 ;
+      RECT 4.250 1.075 4.540 1.305 ;
+      RECT 4.790 1.075 5.080 1.305 ;
+      RECT 5.330 1.075 5.620 1.305 ;
+      RECT 0.280 1.120 5.475 1.260 ;
   END
 END zisabl_clkdrv_2
 

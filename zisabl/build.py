@@ -29,9 +29,14 @@ def stick_and_drive(cell):
 
 
 def frame(cell):
-    """The spec of a cell's device set and its fold scales at its drive."""
+    """The spec of a cell's device set and its fold scales at its drive.
+
+    A single-rail cell that sizes its own stages gives its scales itself.
+    """
     source, drive = parse_cell(cell, single_rail=True)
     sizing, devices = frame_of(source)
+    if hasattr(source, "scales"):
+        return load_spec(devices=devices), source.scales(drive)
     size = SIZINGS[sizing]
     scales = {scale: (size.fingers(n_role, drive), size.fingers(p_role, drive))
               for scale, (n_role, p_role) in SCALES.items()}
