@@ -245,7 +245,7 @@ def test_and2_summary_kit_takes_the_worst_move_in_any_place(tmp_path, slowest):
 # Clock driver deck
 # ============================================================================
 CLKDRV_SUMMARY = re.compile(r"^\.meas tran (common_x\d_ps|least_step_ps|worst_slew_ps) .*$", re.MULTILINE)
-RATED = {1: 15e-15, 2: 30e-15, 4: 60e-15}
+RATED = {1: 20e-15, 2: 40e-15, 4: 80e-15}
 
 
 @pytest.fixture(scope="module")
@@ -269,8 +269,8 @@ def test_clkdrv_deck_figures(clkdrv_run):
         assert figures[f"common_x{drive}_ps"] == pytest.approx(common, abs=0.01)
     slews = [figures[f"s_x{drive}_{edge}"] for drive in (1, 2, 4) for edge in ("rise", "fall")]
     assert figures["worst_slew_ps"] == pytest.approx(max(slews) * 1e12, abs=0.01)
-    # x2 carries its own rated load in both copies
-    assert figures["c_x2_rise"] == pytest.approx(figures["t_x2_rise"], rel=1e-6)
+    # the common 30 fF is under the rated 40 fF of x2
+    assert figures["c_x2_rise"] < figures["t_x2_rise"] and figures["c_x2_fall"] < figures["t_x2_fall"]
 
 
 def test_clkdrv_deck_agrees_with_the_characteriser(clkdrv_run, tmp_path):

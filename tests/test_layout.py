@@ -130,6 +130,8 @@ def test_frame_of_a_cell():
     assert spec.devices == "specified" and scales == {"out": (2, 4), "sense": (2, 2)}
     spec, scales = frame("zisabl_xnor2_4")
     assert spec.devices == "hd" and scales == {"out": (4, 4), "sense": (1, 1)}
+    spec, scales = frame("zisabl_clkdrv_4")
+    assert spec.devices == "specified" and scales == {"first": (2, 6), "out": (4, 12)}
 
 
 @pytest.mark.parametrize("function", ["buf", "and2", "xnor2", "mux2"])

@@ -297,6 +297,7 @@ def test_parse_cell_takes_a_single_rail_cell_only_when_asked():
         parse_cell("zisabl_clkdrv_1")
     source, drive = parse_cell("zisabl_clkdrv_4", single_rail=True)
     assert source.PORTS[0] == "A" and drive == 4
+    assert source.DEVICES == "specified"
     assert parse_cell("zisabl_buf_2", single_rail=True)[0] is buf
 
 

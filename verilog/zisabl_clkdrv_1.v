@@ -10,7 +10,7 @@ module zisabl_clkdrv_1 (A, Y);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.1365, 0.1418);
+    (A +=> Y) = (0.1061, 0.1182);
   endspecify
 endmodule
 

@@ -10,7 +10,7 @@ module zisabl_clkdrv_2 (A, Y);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.1498, 0.1664);
+    (A +=> Y) = (0.1225, 0.1343);
   endspecify
 endmodule
 

@@ -10,7 +10,7 @@ module zisabl_clkdrv_4 (A, Y);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.1800, 0.2172);
+    (A +=> Y) = (0.1201, 0.1323);
   endspecify
 endmodule
 

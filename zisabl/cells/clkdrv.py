@@ -49,9 +49,12 @@ def function(A):
 # Rating
 # ----------------------------------------------------------------------------
 # A leaf drives the CLK pins of one slice and the wire between them. The
-# rating covers five tail-frame gates at x4 (about 10.5 fF each) with about
-# 27 fF of wire on clkdrv_4.
-RATING = 20.0           # fF per unit of drive
+# busiest leaf is CKL, on two mux2, an xnor2, a cswap and a dr2sr. Its wire
+# is taken as 200 um of met1 and met2 at 0.12 fF/um, an estimate until the
+# tile is routed.
+RATING    = 20.0        # fF per unit of drive
+LEAF_PINS = 5
+LEAF_WIRE = 24.0        # fF
 
 
 def rated_load(drive):
