@@ -31,7 +31,7 @@ the table below.
        cells
      - hvtp across the whole p row, no lvtn
 
-buf and and2 use the specified set. xnor2, mux2, ao21 and clkdrv are still
+buf, and2 and clkdrv use the specified set. xnor2, mux2 and ao21 are still
 drawn on the hd set. The compactor (``zisabl/compact.py``) places each
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
@@ -243,21 +243,25 @@ keeps every diffusion within 15 um (LU.2 and LU.3).
 A fold may also be written in the tail. It is then drawn once, in place,
 and is neither mirrored nor renamed. A single-rail cell has no halves, so
 it is written in the tail alone. The clock driver
-(``zisabl/cells/clkdrv.stick``) is an example, in which the first inverter
-is two plain columns and the output inverter is a fold that shares its
-supply contact with the first inverter:
+(``zisabl/cells/clkdrv.stick``) is an example. Each inverter is a scaled
+fold of its own (``first`` and ``out``), and the two folds share their
+supply contacts:
 
 .. code-block:: text
 
    tail
-   col    c:mid@3        c:mid          # first stage: drain, gate
-   col    g:A@2          g:A
-   fold   c:VGND         c:VPWR         # output stage: supply, gate, drain
-   fold   g:mid@3        g:mid
-   fold   c:Y            c:Y@6
+   fold first   c:mid@3        c:mid@3        # first stage: drain, gate, supply
+   fold first   g:A@2          g:A@2
+   fold first   c:VGND         c:VPWR
+   fold out     c:VGND         c:VPWR         # output stage: supply, gate, drain
+   fold out     g:mid@3        g:mid@3
+   fold out     c:Y@6          c:Y@6
 
-Every finger of the output stage keeps the gate's track 3, so the gates
-are joined to the first stage's drain on met1 at every drive.
+A single-rail cell that is not built on the SABL frame gives its own fold
+scales (``scales`` in its ``zisabl/cells/FUNCTION.py``) in place of a
+sizing. clkdrv has three p copies per n copy in both folds, so the p row
+runs on past the n row. Every p gate and p drain carries its track,
+because a p finger beyond the n row has no n item to join it by li1.
 
 6. Example
 ==========
@@ -413,9 +417,9 @@ it balances does not.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip
-in each row: the first inverter, the shared supply contact and the folded
-output inverter (section 5). Its input is on track 2, the node between the
-stages on track 3 and the x4 drains on track 6.
+in each row: the folded first inverter, the shared supply contact and the
+folded output inverter (section 5). Its input is on track 2, the node
+between the stages on track 3 and the output drains on track 6.
 
 8. Errors
 =========
