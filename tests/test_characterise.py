@@ -56,9 +56,94 @@ def test_mux2_data_pin_counts_only_where_selected():
 
 def test_pin_that_never_gates_the_dpdn_fails():
     tied = [("VPWR" if gate == "S_N" else gate, upper, lower) for gate, upper, lower in mux2.DPDN]
-    logic = ch.cell_logic(mux2.INPUTS, mux2.function, tied)
-    with pytest.raises(CharacteriseError, match="S_N.*Y"):
-        logic.side_states("S_N", "Y")
+    with pytest.raises(CharacteriseError, match="A0=0 A1=1 S=1: both dy and dy_n reach f"):
+        ch.cell_logic(mux2.INPUTS, mux2.function, tied)
+
+
+# ----------------------------------------------------------------------------
+# Rails each output waits for
+# ----------------------------------------------------------------------------
+def test_equal_depth_and2_waits_for_a_rail_of_each_pair():
+    logic = ch.cell_logic(and2.INPUTS, and2.function, and2.DPDN)
+    assert logic.related("Y") == ["A", "B"]
+    assert logic.related("Y_N") == ["A", "A_N", "B", "B_N"]
+    assert logic.function("Y") == "CLK & A & B"
+    assert logic.function("Y_N") == "CLK & (A & B_N | A_N & B | A_N & B_N)"
+
+
+def test_tree_and2_keeps_the_single_rail_function_where_it_adds_nothing():
+    logic = ch.cell_logic(and2.INPUTS, and2.function, and2.TREE)
+    assert logic.function("Y") == "CLK & A & B"
+    assert logic.related("Y_N") == ["A_N", "B", "B_N"]
+    assert logic.function("Y_N") == "CLK & (B_N | A_N & B)"
+
+
+@pytest.mark.parametrize("cell", [buf, mux2])
+def test_cells_whose_dpdn_adds_no_rail_are_unchanged(cell):
+    plain = ch.cell_logic(cell.INPUTS, cell.function)
+    drawn = ch.cell_logic(cell.INPUTS, cell.function, cell.DPDN)
+    for output in ch.OUTPUTS:
+        assert drawn.function(output) == plain.function(output)
+        assert drawn.related(output) == plain.related(output)
+
+
+def test_ao21_outputs_wait_for_both_rails_of_a1_and_a2():
+    logic = ch.cell_logic(ao21.INPUTS, ao21.function, ao21.DPDN)
+    assert logic.related("Y") == ["A1", "A1_N", "A2", "A2_N", "B1"]
+    assert logic.related("Y_N") == ["A1_N", "A2", "A2_N", "B1_N"]
+    assert logic.function("Y_N") == "CLK & (A2_N & B1_N | A1_N & A2 & B1_N)"
+
+
+@pytest.mark.parametrize("cell", [buf, and2, ao21, mux2])
+def test_drawn_functions_equal_the_cell_function_on_every_legal_code(cell):
+    logic = ch.cell_logic(cell.INPUTS, cell.function, cell.DPDN)
+    for code in logic.codes():
+        value = bool(cell.function(**{true: code[true] for true in cell.INPUTS}))
+        assert logic.value("Y", code) == value
+        assert logic.value("Y_N", code) == (not value)
+
+
+def test_new_arcs_of_and2_have_their_own_side_states():
+    logic = ch.cell_logic(and2.INPUTS, and2.function, and2.DPDN)
+    assert logic.side_states("A", "Y_N") == [{"A": 1, "A_N": 0, "B": 0, "B_N": 1}]
+    assert logic.side_states("B", "Y_N") == [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}]
+    assert logic.side_states("B_N", "Y_N") == [{"A": 1, "A_N": 0, "B": 0, "B_N": 1},
+                                                {"A": 0, "A_N": 1, "B": 0, "B_N": 1}]
+    plan = ch.Plan(logic, 1, VDD, kinds=("data",))
+    assert len(plan.runs) == 8 * len(ch.SLEWS) * len(ch.LOADS)
+    arcs = {entry.key[:2] for entry in plan.runs}
+    assert ("Y_N", "A") in arcs and ("Y_N", "B") in arcs and ("Y", "A_N") not in arcs
+
+
+def test_conducting_sets_are_the_least_paths():
+    assert ch.conducting_sets(and2.INPUTS, and2.DPDN, "Y") == (frozenset({"A", "B"}),)
+    assert ch.conducting_sets(and2.INPUTS, and2.DPDN, "Y_N") == (
+        frozenset({"A", "B_N"}), frozenset({"A_N", "B"}), frozenset({"A_N", "B_N"}))
+    assert ch.waited_rails(and2.INPUTS, and2.DPDN, "Y_N") == ["A", "A_N", "B", "B_N"]
+
+
+@pytest.mark.parametrize("dpdn, message", [
+    ([("A", "dy")] + and2.EQUAL[1:], "not a tuple of three names"),
+    ([("B_N", "n1", "dy") if device == ("B", "n1", "dy") else device for device in and2.EQUAL],
+     "A=1 B=1: neither dy nor dy_n reaches f"),
+    ([("A", "f", "n1"), ("VPWR", "f", "n2")] + and2.EQUAL[2:], "both dy and dy_n reach f"),
+    ([("A", "f", "n1")] + and2.EQUAL[2:], "A=0 B=0: neither"),
+    ([("X", "f", "n1")] + and2.EQUAL[1:], "gate 'X' is not an input pin"),
+])
+def test_garbled_dpdn_fails(dpdn, message):
+    with pytest.raises(CharacteriseError, match=message):
+        ch.cell_logic(and2.INPUTS, and2.function, dpdn)
+
+
+def test_rail_on_a_path_it_never_ends_fails():
+    # {A, C} conducts, yet B or B_N with C always gets there first
+    inputs = {"A": "A_N", "B": "B_N", "C": "C_N"}
+    dpdn = [("B", "dy", "f"), ("B_N", "dy", "m"), ("C", "m", "f"), ("A", "dy", "m"),
+            ("B_N", "dy_n", "k"), ("C_N", "k", "f"), ("A_N", "m", "j"), ("VGND", "j", "dy_n")]
+    with pytest.raises(CharacteriseError, match="Y conducts through A, which it never waits for"):
+        ch.cell_logic(inputs, lambda A, B, C: B or C, dpdn)
+    waited = ch.waited_rails(inputs, dpdn, "Y")
+    assert waited == ["B", "B_N", "C"]
 
 
 def test_output_that_is_never_high_fails():
@@ -425,9 +510,61 @@ def test_side_states_of_the_drawn_buf_and_and2_follow_the_function(cell):
 def test_side_states_fail_where_the_dpdn_never_waits_for_the_pin():
     uncut = ch.cell_logic(buf.INPUTS, buf.function, [("A", "dy", "f"), ("A_N", "dy_n", "f")])
     assert uncut.side_states("A", "Y") == [{"A": 1, "A_N": 0}]
-    shorted = ch.cell_logic(buf.INPUTS, buf.function, [("VPWR", "dy", "f"), ("A_N", "dy_n", "f")])
+    with pytest.raises(ch.CharacteriseError, match="A=0: both dy and dy_n reach f"):
+        ch.cell_logic(buf.INPUTS, buf.function, [("VPWR", "dy", "f"), ("A_N", "dy_n", "f")])
+
+    # a Logic built by hand still refuses an arc that its network never waits for
+    shorted = ch.Logic(tuple(buf.INPUTS.items()), {"Y": (frozenset({"A"}),), "Y_N": (frozenset({"A_N"}),)},
+                       (("VPWR", "dy", "f"), ("A_N", "dy_n", "f")))
     with pytest.raises(ch.CharacteriseError, match="without waiting for A"):
         shorted.side_states("A", "Y")
+
+
+# ----------------------------------------------------------------------------
+# Tables from the measured runs
+# ----------------------------------------------------------------------------
+def and2_measured(plan, logic, fall_of):
+    """Synthetic figures of the drawn and2: every entry 0.1 but the clock falls."""
+    grid = [(slew, load) for slew in range(len(plan.slews)) for load in range(len(plan.loads))]
+    clock, data = {}, {}
+    for index, code in enumerate(logic.codes()):
+        output = "Y" if logic.value("Y", code) else "Y_N"
+        for slew, load in grid:
+            clock[(output, index, slew, load)] = {
+                "rise": 0.1, "rise_slew": 0.1, "fall": fall_of(index, slew, load), "fall_slew": 0.1,
+                "rise_energy": 0.1, "fall_energy": 0.1, "clock_rise_c": 0.001, "clock_fall_c": 0.001}
+    for output in ch.OUTPUTS:
+        for pin in logic.related(output):
+            for index, code in enumerate(logic.codes()):
+                if code in logic.side_states(pin, output):
+                    for slew, load in grid:
+                        data[(output, pin, index, slew, load)] = (0.1, 0.1)
+    pin = {}
+    for pair_index, pair in enumerate(logic.pairs):
+        for slew in range(len(plan.slews)):
+            pin[(pair_index, (1,), slew)] = ({rail: (0.001, 0.001) for rail in pair},
+                                             {rail: (0.1, 0.1) for rail in pair})
+    return {"clock": clock, "data": data, "pin": pin}
+
+
+@pytest.mark.parametrize("slow", [1, 3])
+def test_clock_fall_table_is_the_slowest_code_at_each_entry(slow):
+    # codes 1 (A=1 B=0), 2 and 3 raise Y_N; the slow one is slowest only at the largest load
+    logic = ch.cell_logic(and2.INPUTS, and2.function, and2.DPDN)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.04, 0.1], loads=[0.005, 0.04], kinds=())
+
+    def fall(index, slew, load):
+        if index == slow and load == 1:
+            return 0.9
+        return 0.5 if index == 2 else 0.4
+
+    measured = and2_measured(plan, logic, fall)
+    cell = ch.assemble("zisabl_and2_1", logic, 20.0, plan, measured, {"!CLK": 1.0})
+    y_n = next(pin for pin in cell.outputs if pin.name == "Y_N")
+    clock = next(arc for arc in y_n.arcs if arc.related == "CLK")
+    assert clock.cell_fall.values == [[0.5, 0.9], [0.5, 0.9]]
+    assert [arc.related for arc in y_n.arcs] == ["CLK", "A", "A_N", "B", "B_N"]
+    assert all(arc.cell_rise.values == [[0.1, 0.1], [0.1, 0.1]] for arc in y_n.arcs[1:])
 
 
 # ----------------------------------------------------------------------------

@@ -296,7 +296,7 @@ def test_committed_liberty_with_planted_error_fails(corner, tmp_path):
     path = ROOT / "lib" / f"zisabl_{corner}.lib"
     clean = [exact(arc) for arc in arcs_of(path, "zisabl_and2_1")]
     assert [(result.case.arc.pin, result.case.arc.output) for result in clean] == [
-        ("A", "Y"), ("B", "Y"), ("A_N", "Y_N"), ("B_N", "Y_N")]
+        ("A", "Y"), ("B", "Y"), ("A", "Y_N"), ("A_N", "Y_N"), ("B", "Y_N"), ("B_N", "Y_N")]
     assert dict(compare([result.case.arc for result in clean], clean))["worst_ratio"] == 0
 
     # the B_N -> Y_N rise_transition values, 10% larger

@@ -14,7 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zisabl import ROOT
-from zisabl.benches.data_arcs import rising_codes
+from zisabl.benches.data_arcs import TOP, reaches, rising_codes
+from zisabl.dpdn import DpdnError, analyse
 from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
                             Table, liberty_text)
 from zisabl.netlist import NetlistError, is_sabl, parse_cell
@@ -108,8 +109,34 @@ class Logic:
         return waiting
 
 
+def waited_rails(inputs, dpdn, output):
+    """Rails that, rising last in some legal code, raise output through the DPDN."""
+    rails = [rail for pair in dict(inputs).items() for rail in pair]
+    return [rail for rail in rails if rising_codes(dict(inputs), list(dpdn), rail, output)]
+
+
+def conducting_sets(inputs, dpdn, output):
+    """Least sets of high rails, one a pair at most, that join output's top node to the footer."""
+    pairs = list(dict(inputs).items())
+    rails = [rail for pair in pairs for rail in pair]
+    found = []
+    for choice in itertools.product((None, 0, 1), repeat=len(pairs)):
+        high = frozenset(pair[side] for pair, side in zip(pairs, choice) if side is not None)
+        if any(known <= high for known in found):
+            continue
+        if reaches(list(dpdn), high, TOP[output]):
+            found.append(high)
+    found = [high for high in found if not any(other < high for other in found)]
+    return tuple(sorted(found, key=lambda high: (len(high), sorted(rails.index(rail) for rail in high))))
+
+
 def cell_logic(inputs, function, dpdn=()):
-    """Prime implicants over the rails of each output, from the single-rail function."""
+    """Monotone rail functions of each output, from the single-rail function and the DPDN.
+
+    An output keeps the prime implicants of the single-rail function unless
+    its DPDN waits for a rail outside them. It then takes the DPDN's own
+    conducting sets, so that each rail it waits for has an arc.
+    """
     pairs = tuple(dict(inputs).items())
     names = [true for true, _ in pairs]
     logic = Logic(pairs, {})
@@ -135,7 +162,29 @@ def cell_logic(inputs, function, dpdn=()):
         if not implicants:
             raise CharacteriseError(f"output {output} is never high")
         products[output] = tuple(implicants)
-    logic = Logic(pairs, products, tuple(tuple(device) for device in dpdn))
+
+    # rails the drawn network waits for
+    dpdn = [tuple(device) for device in dpdn]
+    if dpdn:
+        try:
+            report = analyse(dpdn, dict(inputs), function=function)
+        except DpdnError as error:
+            raise CharacteriseError(f"DPDN: {error}") from None
+        if report.function_errors:
+            raise CharacteriseError("DPDN: " + "; ".join(line for line in report.listing() if "reach" in line))
+        for output in OUTPUTS:
+            # A network that gives the function waits for every rail of its
+            # prime implicants, so only rails beyond them need other products.
+            waited = waited_rails(inputs, dpdn, output)
+            if set(waited) == set().union(*products[output]):
+                continue
+            sets = conducting_sets(inputs, dpdn, output)
+            idle = [rail for rail in rails if rail in set().union(*sets) and rail not in waited]
+            if idle:
+                raise CharacteriseError(f"{output} conducts through {' '.join(idle)}, which it never "
+                                        f"waits for, so no function fits its arcs")
+            products[output] = sets
+    logic = Logic(pairs, products, tuple(dpdn))
     for code in codes:
         key = tuple(code[rail] for rail in rails)
         for output in OUTPUTS:
