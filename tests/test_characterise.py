@@ -300,6 +300,30 @@ def test_clock_run_delays_slews_and_energy():
     assert figures["fall_energy"] == pytest.approx(0.0, abs=1e-12)
 
 
+def test_clock_run_that_falls_from_a_partial_swing_fails():
+    entry, waves = clock_waves(150e-12, 120e-12)
+    fall = waves["time"].index(2.5e-9)
+    for share, fails in ((1 - ch.SETTLED * 0.9, False), (1 - ch.SETTLED * 1.1, True)):
+        short = [min(value, share * VDD) if time < 2.5e-9 + 120e-12 else value
+                 for time, value in zip(waves["time"], waves["v(y)"])]
+        if fails:
+            with pytest.raises(CharacteriseError, match="Y was at 1.79 V when the clock fell"):
+                ch.measure_clock(entry, dict(waves, **{"v(y)": short}), VDD, "Y", 0.0, 0.0)
+        else:
+            assert short[fall] < VDD
+            ch.measure_clock(entry, dict(waves, **{"v(y)": short}), VDD, "Y", 0.0, 0.0)
+
+
+def test_clock_run_whose_inputs_move_before_the_output_fell_fails():
+    entry, waves = clock_waves(150e-12, 120e-12)
+    ch.measure_clock(entry, waves, VDD, "Y", 0.0, 0.0)
+    # the output crosses 20 % of VDD 80 ps after its fall starts
+    early = dict(entry.marks, end=2.5e-9 + 120e-12 + 79e-12)
+    with pytest.raises(CharacteriseError, match="above 20 % of VDD when the inputs returned"):
+        ch.measure_clock(ch.Run("clock", entry.key, {}, entry.loads, entry.ramp, entry.stop, early),
+                         waves, VDD, "Y", 0.0, 0.0)
+
+
 def test_clock_run_without_an_output_edge_fails():
     entry, waves = clock_waves(150e-12, 120e-12)
     with pytest.raises(CharacteriseError, match="no rise"):
@@ -477,7 +501,7 @@ def test_clock_run_inputs_return_to_00_after_the_clock_falls():
     entry = plan.runs[0]
     clock_low = entry.marks["fall"] + 0.1e-9 / 0.6
     assert entry.sources["A"][0] == (0.0, VDD)
-    assert entry.sources["A"][1] == (pytest.approx(clock_low + ch.SETTLE / 2), VDD)
+    assert entry.sources["A"][1] == (pytest.approx(clock_low + ch.SETTLE), VDD)
     assert entry.sources["A"][2][1] == 0.0
     assert entry.sources["A_N"] == [(0.0, 0.0)]
     assert entry.sources["A"][2][0] < entry.stop
@@ -565,6 +589,20 @@ def test_clock_fall_table_is_the_slowest_code_at_each_entry(slow):
     assert clock.cell_fall.values == [[0.5, 0.9], [0.5, 0.9]]
     assert [arc.related for arc in y_n.arcs] == ["CLK", "A", "A_N", "B", "B_N"]
     assert all(arc.cell_rise.values == [[0.1, 0.1], [0.1, 0.1]] for arc in y_n.arcs[1:])
+
+
+def test_clock_plan_holds_each_code_through_the_fall():
+    logic = ch.cell_logic(mux2.INPUTS, mux2.function, mux2.DPDN)
+    plan = ch.Plan(logic, 2, VDD, slews=[0.04], loads=[0.04], kinds=("clock",))
+    assert len(plan.runs) == 8
+    for entry, code in zip(plan.runs, logic.codes()):
+        clock_low = entry.marks["fall"] + 0.04e-9 / 0.6
+        assert entry.marks["fall"] - entry.marks["rise"] == pytest.approx(0.04e-9 / 0.6 + ch.HIGH)
+        for rail in logic.rails:
+            assert entry.sources[rail][0] == (0.0, code[rail] * VDD)
+            if code[rail]:
+                assert entry.sources[rail][1] == (pytest.approx(clock_low + ch.SETTLE), VDD)
+        assert entry.stop > entry.marks["end"] + ch.EDGE
 
 
 # ----------------------------------------------------------------------------

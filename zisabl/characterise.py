@@ -31,9 +31,14 @@ RAMP_SHARE = 0.6                                 # a 20-80 % slew is 0.6 of the 
 START = 0.1e-9             # first edge of every run
 EDGE = 50e-12              # whole ramp of the clock in data runs and of settled inputs
 DATA_LAG = 300e-12         # measured pin starts this long after CLK reaches VDD
-HIGH = 2e-9                # clock high time of a clock run
 SETTLE = 2e-9              # time left after the last edge
 DWELL = 0.5e-9             # pin runs: time between the rise and the fall
+
+# An output must settle before the clock falls, because a fall from part of
+# the swing is shorter. With 2 ns high, mux2_2 at ss, 40 ps and 80 fF was
+# still at 84 % of VDD, and its fall came 8 % early.
+HIGH = 5e-9                # clock high time of a clock run
+SETTLED = 0.005            # share of VDD an output may lack when the clock falls
 
 # Gear integration, reltol 1e-3 and a step of 10 ps plus 1 % of the ramp are
 # what signoff's arcs decks use, so that both simulations of one grid point
@@ -294,8 +299,8 @@ class Plan:
             for slew_index, slew in enumerate(self.slews):
                 width = ramp(slew)
                 rise, fall = START, START + width + HIGH
-                back = fall + width + SETTLE / 2
-                stop = fall + width + SETTLE
+                back = fall + width + SETTLE
+                stop = back + SETTLE / 2
                 for load_index, load in enumerate(self.loads):
                     # inputs return to 00 once the output has fallen, as in a domino chain
                     sources = self._levels(code)
@@ -519,6 +524,14 @@ def measure_clock(entry, waves, vdd, output, leak_high, leak_low):
     clock_fall, _ = edge(times, waves["v(clk)"], vdd, False, fall)
     out_rise, rise_slew = edge(times, values, vdd, True, rise)
     out_fall, fall_slew = edge(times, values, vdd, False, fall)
+
+    # the fall starts from VDD and ends before the inputs return to 00
+    before = max(index for index, time in enumerate(times) if time <= fall)
+    if values[before] < (1 - SETTLED) * vdd:
+        raise CharacteriseError(f"{output} was at {values[before]:.4g} V when the clock fell, "
+                                f"short of {(1 - SETTLED) * vdd:.4g} V")
+    if crossing(times, values, 0.2 * vdd, False, fall) > end:
+        raise CharacteriseError(f"{output} was above 20 % of VDD when the inputs returned to 00")
 
     # the load's C VDD squared is the output net's, not the cell's
     power = supply_power(waves, vdd)
