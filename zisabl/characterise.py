@@ -14,7 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zisabl import ROOT
-from zisabl.benches.data_arcs import rising_codes
+from zisabl.benches.data_arcs import TOP, reaches, rising_codes
+from zisabl.dpdn import DpdnError, analyse
 from zisabl.liberty import (Arc, Cell, InputPin, LibertyError, OutputPin, Power,
                             Table, liberty_text)
 from zisabl.netlist import NetlistError, is_sabl, parse_cell
@@ -30,9 +31,14 @@ RAMP_SHARE = 0.6                                 # a 20-80 % slew is 0.6 of the 
 START = 0.1e-9             # first edge of every run
 EDGE = 50e-12              # whole ramp of the clock in data runs and of settled inputs
 DATA_LAG = 300e-12         # measured pin starts this long after CLK reaches VDD
-HIGH = 2e-9                # clock high time of a clock run
 SETTLE = 2e-9              # time left after the last edge
 DWELL = 0.5e-9             # pin runs: time between the rise and the fall
+
+# An output must settle before the clock falls, because a fall from part of
+# the swing is shorter. With 2 ns high, mux2_2 at ss, 40 ps and 80 fF was
+# still at 84 % of VDD, and its fall came 8 % early.
+HIGH = 5e-9                # clock high time of a clock run
+SETTLED = 0.005            # share of VDD an output may lack when the clock falls
 
 # Gear integration, reltol 1e-3 and a step of 10 ps plus 1 % of the ramp are
 # what signoff's arcs decks use, so that both simulations of one grid point
@@ -108,8 +114,34 @@ class Logic:
         return waiting
 
 
+def waited_rails(inputs, dpdn, output):
+    """Rails that, rising last in some legal code, raise output through the DPDN."""
+    rails = [rail for pair in dict(inputs).items() for rail in pair]
+    return [rail for rail in rails if rising_codes(dict(inputs), list(dpdn), rail, output)]
+
+
+def conducting_sets(inputs, dpdn, output):
+    """Least sets of high rails, one a pair at most, that join output's top node to the footer."""
+    pairs = list(dict(inputs).items())
+    rails = [rail for pair in pairs for rail in pair]
+    found = []
+    for choice in itertools.product((None, 0, 1), repeat=len(pairs)):
+        high = frozenset(pair[side] for pair, side in zip(pairs, choice) if side is not None)
+        if any(known <= high for known in found):
+            continue
+        if reaches(list(dpdn), high, TOP[output]):
+            found.append(high)
+    found = [high for high in found if not any(other < high for other in found)]
+    return tuple(sorted(found, key=lambda high: (len(high), sorted(rails.index(rail) for rail in high))))
+
+
 def cell_logic(inputs, function, dpdn=()):
-    """Prime implicants over the rails of each output, from the single-rail function."""
+    """Monotone rail functions of each output, from the single-rail function and the DPDN.
+
+    An output keeps the prime implicants of the single-rail function unless
+    its DPDN waits for a rail outside them. It then takes the DPDN's own
+    conducting sets, so that each rail it waits for has an arc.
+    """
     pairs = tuple(dict(inputs).items())
     names = [true for true, _ in pairs]
     logic = Logic(pairs, {})
@@ -135,7 +167,29 @@ def cell_logic(inputs, function, dpdn=()):
         if not implicants:
             raise CharacteriseError(f"output {output} is never high")
         products[output] = tuple(implicants)
-    logic = Logic(pairs, products, tuple(tuple(device) for device in dpdn))
+
+    # rails the drawn network waits for
+    dpdn = [tuple(device) for device in dpdn]
+    if dpdn:
+        try:
+            report = analyse(dpdn, dict(inputs), function=function)
+        except DpdnError as error:
+            raise CharacteriseError(f"DPDN: {error}") from None
+        if report.function_errors:
+            raise CharacteriseError("DPDN: " + "; ".join(line for line in report.listing() if "reach" in line))
+        for output in OUTPUTS:
+            # A network that gives the function waits for every rail of its
+            # prime implicants, so only rails beyond them need other products.
+            waited = waited_rails(inputs, dpdn, output)
+            if set(waited) == set().union(*products[output]):
+                continue
+            sets = conducting_sets(inputs, dpdn, output)
+            idle = [rail for rail in rails if rail in set().union(*sets) and rail not in waited]
+            if idle:
+                raise CharacteriseError(f"{output} conducts through {' '.join(idle)}, which it never "
+                                        f"waits for, so no function fits its arcs")
+            products[output] = sets
+    logic = Logic(pairs, products, tuple(dpdn))
     for code in codes:
         key = tuple(code[rail] for rail in rails)
         for output in OUTPUTS:
@@ -245,8 +299,8 @@ class Plan:
             for slew_index, slew in enumerate(self.slews):
                 width = ramp(slew)
                 rise, fall = START, START + width + HIGH
-                back = fall + width + SETTLE / 2
-                stop = fall + width + SETTLE
+                back = fall + width + SETTLE
+                stop = back + SETTLE / 2
                 for load_index, load in enumerate(self.loads):
                     # inputs return to 00 once the output has fallen, as in a domino chain
                     sources = self._levels(code)
@@ -470,6 +524,14 @@ def measure_clock(entry, waves, vdd, output, leak_high, leak_low):
     clock_fall, _ = edge(times, waves["v(clk)"], vdd, False, fall)
     out_rise, rise_slew = edge(times, values, vdd, True, rise)
     out_fall, fall_slew = edge(times, values, vdd, False, fall)
+
+    # the fall starts from VDD and ends before the inputs return to 00
+    before = max(index for index, time in enumerate(times) if time <= fall)
+    if values[before] < (1 - SETTLED) * vdd:
+        raise CharacteriseError(f"{output} was at {values[before]:.4g} V when the clock fell, "
+                                f"short of {(1 - SETTLED) * vdd:.4g} V")
+    if crossing(times, values, 0.2 * vdd, False, fall) > end:
+        raise CharacteriseError(f"{output} was above 20 % of VDD when the inputs returned to 00")
 
     # the load's C VDD squared is the output net's, not the cell's
     power = supply_power(waves, vdd)
