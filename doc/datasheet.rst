@@ -1189,14 +1189,17 @@ Input slew index        0.01, 0.04, 0.1, 0.25 and 0.6 ns (20% to 80% of a
                         straight ramp)
 Load index              0.5, 2, 5, 15 and 40 fF times the drive, the same load
                         on both output rails
-Functions               buf: Y = CLK & A, Y_N = CLK & A_N; and2: Y = CLK & A & B,
-                        Y_N = CLK & (A_N | B_N)
+Functions               the rails that each output waits for in the drawn DPDN,
+                        for example buf: Y = CLK & A, Y_N = CLK & A_N; and2:
+                        Y = CLK & A & B, Y_N = CLK & (A & B_N | A_N & B |
+                        A_N & B_N)
 Clock arcs              CLK to Y and Y_N, rise from the rising clock
-                        (evaluation), fall from the falling clock (precharge),
-                        slowest legal code
-Data arcs               each input to the output of its function, rise only, the
-                        input rising 300 ps after CLK with the other rails of
-                        the code already high, slowest legal code
+                        (evaluation), fall from the falling clock (precharge)
+                        once the output has settled, slowest legal code
+Data arcs               each input rail to every output that waits for it,
+                        rise only, the input rising 300 ps after CLK with the
+                        other rails of the code already high, slowest legal
+                        code
 Also carried            input pin capacitance, leakage of every legal code with
                         CLK low and high, internal power of Y and Y_N from CLK
 ======================  ==========================================================
@@ -1211,9 +1214,24 @@ release, from 0.08 minutes for clkdrv to 1.50 minutes for mux2_4 at ss
 (printed by ``make liberty`` for each cell and corner). buf took 0.15 to
 0.48 minutes a cell and corner, and and2 0.37 to 0.73 minutes.
 
-Note that the Liberty functions give and2 no arc from A or B to Y_N, yet in
-the equal-depth DPDN Y_N waits for one rail of each pair, so a timer follows
-only the rail that the function names (design review row 26).
+An output rail waits for an input rail when that rail, rising last in some
+legal code, joins the output's top node to the footer node. The rails are
+found from the drawn DPDN by the switch-level analysis of the data-arc bench.
+Where they are the inputs of the single-rail function, the function is kept.
+Otherwise the output's function lists the conducting sets of the network, so
+every such rail has an arc of its own, and the function still equals the
+cell's on every legal code. In the equal-depth and2 DPDN every path passes
+through both input pairs, so Y_N has arcs from A and B as well as from A_N
+and B_N, and a timer takes the later rail of each pair (design review
+row 26). ao21 gains A1_N and A2_N to Y and A2 to Y_N in the same way. buf,
+xnor2 and mux2 keep their functions.
+
+Each clock run holds CLK high for 5 ns and holds the inputs for 2 ns after
+the clock falls, and a run fails when the output is more than 0.5% short of
+VDD as CLK falls, or above 20% of VDD as the inputs return to 00. With a
+2 ns high phase the output of mux2_2 at ss, 80 fF, had reached only 84% of
+VDD when CLK fell, so its precharge table was 7.9% fast against sign-off's
+own run of 10 ns (design review row 48).
 
 7.2 Verilog
 -----------

@@ -389,10 +389,17 @@ in Table 5.
        functions (Y_N = CLK & (A_N | B_N)) give no arc from A or B to Y_N, so
        with code A = 1, B = 0 a timer misses an A that rises after B_N.
      - medium
-     - None yet. Dual-rail timing arcs on both rails of each pair, or a
-       timing rule that the rails of a pair arrive together.
-     - The data-arc bench prints the dependency as a note. Pending row
-       zisabl-plan:plan:dual_rail_arcs.
+     - Each output rail has an arc from every input rail that it waits for
+       in the drawn DPDN, and its Liberty function lists the network's
+       conducting sets where the single-rail function misses one (and2
+       Y_N = CLK & (A & B_N | A_N & B | A_N & B_N)). Both forms agree on
+       every legal code. This departs from the Y_N = CLK & (A_N | B_N) of
+       the plan's timing model, because an arc from A needs A in the
+       function.
+     - Unit tests of the derivation in ``tests/test_characterise.py``;
+       ``tests/test_sta_chain.py``, in which OpenSTA puts Y_N of an and2_1
+       behind the later of A and A_N, and of B and B_N, at tt and ss; the
+       data-arc benches of ``signoff run``.
 
 
 6. Pair balance
@@ -558,9 +565,14 @@ from the sign-off run of this release.
        0.42 um nfet finger, so its rise is about twice as slow as its fall
        (rise slew 232 ps against 113 ps at x1, 15 fF, tt).
      - low
-     - None yet. A wider pfet needs a fold of the p row alone that shares a
-       supply contact with another fold.
-     - The drives bench of clkdrv (slew row, passes).
+     - clkdrv is drawn on the specified set with three 0.42 um pfet_01v8
+       fingers per nfet_01v8_lvt finger in both stages, as two scaled folds
+       that share their supply contacts. At the rated load (20 fF per unit
+       of drive) its slews are 141 ps rising and 127 ps falling at x1, tt,
+       and 196 and 209 ps at ss. The first stage doubles at x4, because at
+       one size x4 was no faster than x2 at 30 fF at ss in the schematic
+       sweep.
+     - The drives bench of clkdrv (drive and slew rows) in ``signoff run``.
 
 
 8. Frame change
