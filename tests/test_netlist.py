@@ -343,16 +343,32 @@ def test_deviation_either_order():
         trials.deviation([1.0, 0.0])
 
 
-def candidate(label, devices, deviations):
+def candidate(label, devices, deviations, whole=None):
+    """Trials whose bench reads `deviations` windowed and `whole` (or the same) over the period."""
+    whole = whole or deviations
     return [trials.Trial("and2", label, "", and2.INPUTS, [("A", "dy", "f")] * devices, and2.function,
-                         corner, energies=[1.0, 1.0 - deviation / 100])
-            for corner, deviation in zip(trials.CORNERS, deviations)]
+                         corner, energies=[1.0, 1.0 - period / 100],
+                         bench=trials.EnergyFigures(1.0, window / 100, period / 100, 0.0))
+            for corner, window, period in zip(trials.CORNERS, deviations, whole)]
 
 
 def test_choose_at_and_past_the_bound():
     assert trials.choose(candidate("X", 6, [2.2, 2.2])) == "X"
     assert trials.choose(candidate("X", 6, [2.2, 2.21])) is None
     assert trials.choose(candidate("X", 6, [2.21, 1.0])) is None
+
+
+def test_choose_judges_the_larger_of_windowed_and_whole_period():
+    assert trials.choose(candidate("X", 6, [2.21, 1.0], whole=[1.0, 1.0])) is None
+    assert trials.choose(candidate("X", 6, [1.0, 1.0], whole=[1.0, 2.21])) is None
+    assert trials.choose(candidate("X", 6, [2.2, 1.0], whole=[1.0, 2.2])) == "X"
+
+
+def test_choose_needs_the_bench_figures():
+    found = candidate("X", 6, [1.0, 1.0])
+    found[1].bench = None
+    with pytest.raises(trials.TrialError, match="no energy bench figures"):
+        trials.choose(found)
 
 
 def test_choose_fewest_devices_either_order():

@@ -172,7 +172,8 @@ def test_unknown_cell_stops_the_trials_before_any_deck(decks, capsys):
 
 def two_corner_candidate(label, devices, deviation, logic_error=""):
     return [trials.Trial("and2", label, "", and2.INPUTS, [("A", "dy", "f")] * devices, and2.function,
-                         corner, energies=[1.0, 1.0 - deviation / 100], logic_error=logic_error)
+                         corner, energies=[1.0, 1.0 - deviation / 100], logic_error=logic_error,
+                         bench=trials.EnergyFigures(1.0, deviation / 100, deviation / 100, 0.0))
             for corner in trials.CORNERS]
 
 
@@ -219,6 +220,27 @@ def test_run_records_a_wrong_code_and_stops_on_a_failed_simulation(decks, tmp_pa
     monkeypatch.setattr(trials.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1}))
     with pytest.raises(trials.TrialError, match="ngspice exited with 1"):
         trials.run(buf_trial("tt"))
+
+
+def test_run_rejects_a_candidate_whose_energy_bench_gives_no_figure(decks, monkeypatch):
+    monkeypatch.setattr(trials.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 0}))
+    monkeypatch.setattr(trials, "read_waves", lambda path: {})
+    monkeypatch.setattr(trials, "measure", lambda trial, waves: None)
+
+    def no_stop(trial):
+        raise trials.energy_bench.BenchError("the window from 11 ns reached 12 ns without a stop")
+
+    monkeypatch.setattr(trials, "bench_figures", no_stop)
+    decks.mkdir()
+    trial = trials.run(buf_trial("ss"))
+    assert trial.logic_error.startswith("energy bench: the window")
+    assert trial.bench is None
+
+
+def test_bench_figures_need_a_corner_of_the_trial_process(monkeypatch):
+    monkeypatch.setattr(trials, "corners", lambda: [spice.Corner("tt_025C_1v80", "tt", 1.8, 25)])
+    with pytest.raises(trials.TrialError, match="no sign-off corner of process ss"):
+        trials.bench_figures(buf_trial("ss"))
 
 
 # ============================================================================

@@ -67,6 +67,14 @@ class Trial:
     energies: list = field(default_factory=list)
     charges: dict = field(default_factory=dict)
     logic_error: str = ""
+    bench: object = None                       # EnergyFigures of the energy bench at x1
+
+    @property
+    def judged(self):
+        """The energy row's figure: the larger of the bench's windowed and whole-period deviations."""
+        if self.bench is None:
+            raise TrialError(f"{self.name}: no energy bench figures")
+        return self.bench.deviation
 
     @property
     def name(self):
@@ -259,7 +267,25 @@ def run(trial, environment=None):
         measure(trial, read_waves(data))
     except LogicError as error:
         trial.logic_error = str(error)
+        return trial
+    try:
+        trial.bench = bench_figures(trial)
+    except energy_bench.BenchError as error:
+        trial.logic_error = f"energy bench: {error}"
     return trial
+
+
+def bench_figures(trial):
+    """The energy bench's deck and integrator on the candidate at x1, as the energy row judges."""
+    where = next((corner for corner in corners() if corner.process == trial.corner), None)
+    if where is None:
+        raise TrialError(f"{trial.name}: no sign-off corner of process {trial.corner}")
+    folder = RESULTS / f"{trial.name}_bench"
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"zisabl_{trial.cell}_1"
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(spice(name, trial.inputs, trial.dpdn, 1, *trial.frame))
+    return energy_job(trial.cell, netlist, folder, where)
 
 
 def trials():
@@ -283,7 +309,7 @@ def choose(cell_trials):
     for label, group in by_label.items():
         if any(trial.logic_error for trial in group):
             continue
-        worst = max(deviation(trial.energies) for trial in group)
+        worst = max(trial.judged for trial in group)
         if len(group) == len(CORNERS) and round(worst * 100, 9) <= BOUND:
             passing.append((len(group[0].dpdn), worst, label))
     return min(passing)[2] if passing else None
@@ -305,8 +331,8 @@ def choices(all_trials, modules):
 def report(all_trials):
     print(f"Energy per cycle, whole period, {CYCLES} counted cycles, {LOAD * 1e15:g} fF per rail, "
           f"{PERIOD * 1e9:g} ns clock")
-    print(f"{'cell':<5} {'DPDN':<5} {'devices':>7} {'corner':<6} {'mean fJ':>8} {'dev %':>6} {'NSD %':>6}  "
-          "mean fJ by code")
+    print(f"{'cell':<5} {'DPDN':<5} {'devices':>7} {'corner':<6} {'mean fJ':>8} {'dev %':>6} {'NSD %':>6} "
+          f"{'bench windowed %':>16} {'bench whole %':>13}  mean fJ by code")
     for trial in all_trials:
         if trial.logic_error:
             print(f"{trial.cell:<5} {trial.label or '-':<5} {len(trial.dpdn):>7} {trial.corner:<6} "
@@ -321,7 +347,8 @@ def report(all_trials):
             by_code.append(f"{label}:{statistics.fmean(values) * 1e15:.2f}")
         print(f"{trial.cell:<5} {trial.label or '-':<5} {len(trial.dpdn):>7} {trial.corner:<6} "
               f"{statistics.fmean(trial.energies) * 1e15:>8.2f} {deviation(trial.energies) * 100:>6.2f} "
-              f"{nsd(trial.energies) * 100:>6.2f}  {' '.join(by_code)}")
+              f"{nsd(trial.energies) * 100:>6.2f} {trial.bench.window * 100:>16.3f} "
+              f"{trial.bench.period * 100:>13.3f}  {' '.join(by_code)}")
 
 
 def report_pins(pin_trials):
@@ -922,7 +949,8 @@ def main(argv=None):
     print()
     wrong = sorted({trial.name.rsplit("_", 1)[0] for trial in all_trials if trial.logic_error})
     if wrong:
-        print(f"Logic: {', '.join(wrong)} evaluated a code wrongly and cannot be chosen. Every "
+        print(f"Logic: {', '.join(wrong)} evaluated a code wrongly or gave no energy bench figure "
+              "and cannot be chosen. Every "
               "other trial evaluated every cycle to its code and precharged to 00.")
     else:
         print("Logic: every cycle of every trial evaluated to its code and precharged to 00.")
@@ -934,7 +962,8 @@ def main(argv=None):
             print(f"No {name} DPDN stays at or under {BOUND}% at both corners.")
         else:
             print(f"Chosen {name} DPDN: {chosen} (fewest devices among those at or under {BOUND}% "
-                  f"at both corners)")
+                  f"at both corners, on the larger of the energy bench's windowed and whole-period "
+                  f"deviations)")
         print(f"zisabl/cells/{name}.py is drawn from DPDN {drawn or 'none named'}")
         agreed = agreed and chosen is not None and drawn == chosen
 
