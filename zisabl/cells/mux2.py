@@ -2,6 +2,8 @@
 # zisabl/cells/mux2.py   dual-rail SABL two-input multiplexer
 # ============================================================================
 INPUTS = {"A0": "A0_N", "A1": "A1_N", "S": "S_N"}
+SIZING = "tail"
+DEVICES = "specified"
 
 # ----------------------------------------------------------------------------
 # Schematic trial candidates
@@ -26,6 +28,10 @@ CANDIDATES = {
     "LD": ("L, a dummy on each top node", SELECT_LOW + DUMMY_TOPS),
     "LW": ("L, select devices of two fingers", WIDE_SELECT),
 }
+# On the tail sizing, judged on the larger of the energy bench's windowed and
+# whole-period deviations at x1, x2 and x4, L reaches 2.340% (x1 at ss), LB
+# 2.195% (x1 at tt) and LB2 1.599% (x1 at ss). The whole period alone would
+# pass L at 2.07%.
 CHOSEN = "LB"
 
 # ----------------------------------------------------------------------------
