@@ -6,7 +6,7 @@ MACRO zisabl_mux2_1
   CLASS CORE ;
   FOREIGN zisabl_mux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.240 BY 2.720 ;
+  SIZE 21.160 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.185 0.765 11.355 1.095 ;
+        RECT 12.105 0.900 12.275 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.765 12.275 1.095 ;
+        RECT 13.025 0.900 13.195 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 0.765 10.435 1.095 ;
+        RECT 11.185 0.900 11.355 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.025 0.765 13.195 1.095 ;
+        RECT 13.945 0.900 14.115 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -46,16 +46,16 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.265 1.695 1.955 ;
-        RECT 7.045 1.265 7.215 1.955 ;
-        RECT 18.545 0.765 18.715 1.955 ;
-        RECT 19.465 0.765 19.635 1.955 ;
+        RECT 1.985 1.255 2.155 1.955 ;
+        RECT 7.505 1.255 7.675 1.955 ;
+        RECT 19.465 0.900 19.635 1.955 ;
+        RECT 20.385 0.900 20.555 1.955 ;
       LAYER met1 ;
-        RECT 1.465 1.755 1.755 1.985 ;
-        RECT 6.985 1.755 7.275 1.985 ;
-        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 1.925 1.755 2.215 1.985 ;
+        RECT 7.445 1.755 7.735 1.985 ;
         RECT 19.405 1.755 19.695 1.985 ;
-        RECT 0.070 1.800 19.550 1.940 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 0.070 1.800 20.470 1.940 ;
     END
   END CLK
   PIN S
@@ -63,7 +63,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.765 14.575 1.095 ;
+        RECT 15.325 0.900 15.495 1.230 ;
     END
   END S
   PIN S_N
@@ -71,7 +71,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.325 0.765 15.495 1.095 ;
+        RECT 16.245 0.900 16.415 1.230 ;
     END
   END S_N
   PIN VGND
@@ -80,7 +80,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 20.240 0.240 ;
+        RECT 0.000 -0.240 21.160 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +88,7 @@ MACRO zisabl_mux2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 20.240 1.305 ;
+        RECT 0.000 0.000 21.160 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +96,7 @@ MACRO zisabl_mux2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 20.430 2.910 ;
+        RECT -0.190 1.305 21.350 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +105,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 20.240 2.960 ;
+        RECT 0.000 2.480 21.160 2.960 ;
     END
   END VPWR
   PIN Y
@@ -113,7 +113,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.280 0.775 2.255 ;
+        RECT 1.065 0.415 1.235 2.115 ;
     END
   END Y
   PIN Y_N
@@ -121,99 +121,105 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.965 0.280 8.135 2.255 ;
+        RECT 8.425 0.415 8.595 2.115 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.945 0.765 1.115 1.275 ;
-      RECT 1.185 0.000 1.355 0.610 ;
-      RECT 1.185 1.925 1.355 2.720 ;
-      RECT 1.865 0.280 2.035 2.255 ;
-      RECT 2.245 0.765 2.415 1.615 ;
-      RECT 2.585 0.280 2.755 0.935 ;
-      RECT 2.585 1.925 2.755 2.720 ;
-      RECT 3.930 1.105 4.100 1.615 ;
-      RECT 3.930 1.105 4.810 1.275 ;
-      RECT 5.985 0.280 6.155 0.935 ;
-      RECT 5.985 1.925 6.155 2.720 ;
-      RECT 6.325 0.765 6.495 1.615 ;
-      RECT 6.705 0.280 6.875 2.255 ;
-      RECT 7.385 0.000 7.555 0.610 ;
-      RECT 7.385 1.925 7.555 2.720 ;
-      RECT 7.625 0.765 7.795 1.275 ;
-      RECT 8.525 0.280 8.695 0.610 ;
-      RECT 8.865 0.000 9.035 1.275 ;
-      RECT 9.245 0.280 9.415 0.935 ;
-      RECT 9.925 0.280 10.095 2.295 ;
-      RECT 10.505 0.280 10.675 0.610 ;
-      RECT 11.525 0.280 11.695 1.615 ;
-      RECT 12.445 0.280 12.615 0.935 ;
-      RECT 13.365 0.280 13.535 2.295 ;
-      RECT 14.065 0.280 14.235 2.295 ;
-      RECT 14.745 0.280 14.915 2.295 ;
-      RECT 15.665 0.280 15.835 1.615 ;
-      RECT 16.225 0.280 16.395 0.610 ;
-      RECT 16.565 0.000 16.735 1.275 ;
-      RECT 16.945 0.280 17.115 0.935 ;
-      RECT 17.160 1.265 17.330 2.720 ;
-      RECT 17.375 0.280 17.545 0.610 ;
-      RECT 18.165 0.280 18.335 2.295 ;
-      RECT 18.885 0.000 19.055 1.275 ;
-      RECT 19.845 0.280 20.015 2.295 ;
-      RECT 0.000 -0.085 20.240 0.085 ;
-      RECT 0.000 2.635 20.240 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 1.405 0.900 1.575 1.275 ;
+      RECT 1.645 0.000 1.815 0.745 ;
+      RECT 1.645 1.785 1.815 2.720 ;
+      RECT 2.325 0.415 2.495 2.115 ;
+      RECT 2.705 0.900 2.875 1.615 ;
+      RECT 3.045 0.415 3.215 0.935 ;
+      RECT 3.045 1.785 3.215 2.720 ;
+      RECT 4.390 1.105 4.560 1.615 ;
+      RECT 4.390 1.105 5.270 1.275 ;
+      RECT 6.445 0.415 6.615 0.935 ;
+      RECT 6.445 1.785 6.615 2.720 ;
+      RECT 6.785 0.900 6.955 1.615 ;
+      RECT 7.165 0.415 7.335 2.115 ;
+      RECT 7.845 0.000 8.015 0.745 ;
+      RECT 7.845 1.785 8.015 2.720 ;
+      RECT 8.085 0.900 8.255 1.275 ;
+      RECT 9.080 1.105 9.250 1.585 ;
+      RECT 9.295 1.785 9.465 2.720 ;
+      RECT 9.295 0.415 9.465 0.745 ;
+      RECT 9.635 0.000 9.805 1.275 ;
+      RECT 10.015 0.415 10.185 0.935 ;
+      RECT 10.845 0.415 11.015 2.295 ;
+      RECT 11.425 0.415 11.595 0.745 ;
+      RECT 12.445 0.415 12.615 1.615 ;
+      RECT 13.365 0.415 13.535 0.935 ;
+      RECT 14.285 0.415 14.455 2.295 ;
+      RECT 14.985 0.415 15.155 2.295 ;
+      RECT 15.665 0.415 15.835 2.295 ;
+      RECT 16.585 0.415 16.755 1.615 ;
+      RECT 17.145 0.415 17.315 0.745 ;
+      RECT 17.485 0.000 17.655 1.275 ;
+      RECT 17.865 0.415 18.035 0.935 ;
+      RECT 18.080 1.255 18.250 2.720 ;
+      RECT 18.295 0.415 18.465 0.745 ;
+      RECT 19.085 0.415 19.255 2.295 ;
+      RECT 19.805 0.000 19.975 1.275 ;
+      RECT 20.765 0.415 20.935 2.295 ;
+      RECT 0.000 -0.085 21.160 0.085 ;
+      RECT 0.000 2.635 21.160 2.805 ;
     LAYER met1 ;
-      RECT 0.885 1.075 1.175 1.305 ;
-      RECT 1.805 1.075 2.095 1.305 ;
-      RECT 2.185 1.415 2.475 1.645 ;
-      RECT 2.525 0.735 2.815 0.965 ;
-      RECT 4.300 1.120 4.440 1.600 ;
-      RECT 3.870 1.415 4.160 1.645 ;
-      RECT 4.580 1.075 4.870 1.305 ;
-      RECT 4.695 0.440 4.835 0.920 ;
-      RECT 4.235 0.380 4.555 0.640 ;
-      RECT 4.975 0.720 5.295 0.980 ;
-      RECT 5.925 0.735 6.215 0.965 ;
-      RECT 6.265 1.415 6.555 1.645 ;
-      RECT 6.645 1.075 6.935 1.305 ;
-      RECT 7.565 1.075 7.855 1.305 ;
-      RECT 8.465 0.395 8.755 0.625 ;
-      RECT 8.805 1.075 9.095 1.305 ;
-      RECT 9.185 0.735 9.475 0.965 ;
-      RECT 9.865 2.095 10.155 2.325 ;
-      RECT 10.445 0.395 10.735 0.625 ;
-      RECT 11.465 1.415 11.755 1.645 ;
-      RECT 12.385 0.735 12.675 0.965 ;
-      RECT 13.305 2.095 13.595 2.325 ;
-      RECT 14.005 2.095 14.295 2.325 ;
-      RECT 14.685 2.095 14.975 2.325 ;
-      RECT 15.605 1.415 15.895 1.645 ;
-      RECT 16.165 0.395 16.455 0.625 ;
-      RECT 16.505 1.075 16.795 1.305 ;
-      RECT 16.885 0.735 17.175 0.965 ;
-      RECT 17.315 0.395 17.605 0.625 ;
-      RECT 18.105 2.095 18.395 2.325 ;
-      RECT 18.825 1.075 19.115 1.305 ;
-      RECT 19.785 2.095 20.075 2.325 ;
-      RECT 1.030 1.120 4.370 1.260 ;
-      RECT 2.330 1.460 4.015 1.600 ;
-      RECT 0.070 0.780 4.765 0.920 ;
-      RECT 4.370 1.460 6.410 1.600 ;
-      RECT 4.725 1.120 7.710 1.260 ;
-      RECT 4.765 0.440 17.460 0.580 ;
-      RECT 0.070 0.440 4.395 0.580 ;
-      RECT 5.135 0.780 17.030 0.920 ;
-      RECT 8.950 1.120 18.970 1.260 ;
-      RECT 10.010 2.140 14.150 2.280 ;
-      RECT 11.610 1.460 15.750 1.600 ;
-      RECT 14.830 2.140 19.930 2.280 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 2.265 1.075 2.555 1.305 ;
+      RECT 2.645 1.415 2.935 1.645 ;
+      RECT 2.985 0.735 3.275 0.965 ;
+      RECT 4.760 1.120 4.900 1.600 ;
+      RECT 4.330 1.415 4.620 1.645 ;
+      RECT 5.040 1.075 5.330 1.305 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 6.385 0.735 6.675 0.965 ;
+      RECT 6.725 1.415 7.015 1.645 ;
+      RECT 7.105 1.075 7.395 1.305 ;
+      RECT 8.025 1.075 8.315 1.305 ;
+      RECT 9.020 1.075 9.310 1.305 ;
+      RECT 9.235 0.395 9.525 0.625 ;
+      RECT 9.575 1.075 9.865 1.305 ;
+      RECT 9.955 0.735 10.245 0.965 ;
+      RECT 10.785 2.095 11.075 2.325 ;
+      RECT 11.365 0.395 11.655 0.625 ;
+      RECT 12.385 1.415 12.675 1.645 ;
+      RECT 13.305 0.735 13.595 0.965 ;
+      RECT 14.225 2.095 14.515 2.325 ;
+      RECT 14.925 2.095 15.215 2.325 ;
+      RECT 15.605 2.095 15.895 2.325 ;
+      RECT 16.525 1.415 16.815 1.645 ;
+      RECT 17.085 0.395 17.375 0.625 ;
+      RECT 17.425 1.075 17.715 1.305 ;
+      RECT 17.805 0.735 18.095 0.965 ;
+      RECT 18.235 0.395 18.525 0.625 ;
+      RECT 19.025 2.095 19.315 2.325 ;
+      RECT 19.745 1.075 20.035 1.305 ;
+      RECT 20.705 2.095 20.995 2.325 ;
+      RECT 0.495 1.120 4.830 1.260 ;
+      RECT 2.790 1.460 4.475 1.600 ;
+      RECT 0.070 0.780 5.225 0.920 ;
+      RECT 4.830 1.460 6.870 1.600 ;
+      RECT 5.185 1.120 9.165 1.260 ;
+      RECT 5.225 0.440 18.380 0.580 ;
+      RECT 0.070 0.440 4.855 0.580 ;
+      RECT 5.595 0.780 17.950 0.920 ;
+      RECT 9.720 1.120 19.890 1.260 ;
+      RECT 10.930 2.140 15.070 2.280 ;
+      RECT 12.530 1.460 16.670 1.600 ;
+      RECT 15.750 2.140 20.850 2.280 ;
     LAYER met2 ;
-      RECT 4.235 0.380 4.555 0.640 ;
-      RECT 4.975 0.720 5.295 0.980 ;
-      RECT 4.395 0.440 4.835 0.580 ;
-      RECT 4.695 0.440 4.835 0.920 ;
-      RECT 4.695 0.780 5.135 0.920 ;
+      RECT 4.695 0.380 5.015 0.640 ;
+      RECT 5.435 0.720 5.755 0.980 ;
+      RECT 4.855 0.440 5.295 0.580 ;
+      RECT 5.155 0.440 5.295 0.920 ;
+      RECT 5.155 0.780 5.595 0.920 ;
   END
 END zisabl_mux2_1
 

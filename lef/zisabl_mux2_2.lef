@@ -6,7 +6,7 @@ MACRO zisabl_mux2_2
   CLASS CORE ;
   FOREIGN zisabl_mux2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.620 BY 2.720 ;
+  SIZE 23.460 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.765 12.735 1.095 ;
+        RECT 14.405 0.900 14.575 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.765 13.655 1.095 ;
+        RECT 15.325 0.900 15.495 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.645 0.765 11.815 1.095 ;
+        RECT 13.485 0.900 13.655 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.765 14.575 1.095 ;
+        RECT 16.245 0.900 16.415 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -46,16 +46,20 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.265 2.155 1.955 ;
-        RECT 7.505 1.265 7.675 1.955 ;
-        RECT 19.925 0.765 20.095 1.955 ;
-        RECT 20.845 0.765 21.015 1.955 ;
+        RECT 2.905 1.255 3.075 1.955 ;
+        RECT 5.025 1.255 5.195 1.955 ;
+        RECT 6.765 1.255 6.935 1.955 ;
+        RECT 8.885 1.255 9.055 1.955 ;
+        RECT 21.765 0.900 21.935 1.955 ;
+        RECT 22.685 0.900 22.855 1.955 ;
       LAYER met1 ;
-        RECT 1.925 1.755 2.215 1.985 ;
-        RECT 7.445 1.755 7.735 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
-        RECT 20.785 1.755 21.075 1.985 ;
-        RECT 0.070 1.800 20.930 1.940 ;
+        RECT 2.845 1.755 3.135 1.985 ;
+        RECT 4.965 1.755 5.255 1.985 ;
+        RECT 6.705 1.755 6.995 1.985 ;
+        RECT 8.825 1.755 9.115 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 0.070 1.800 22.770 1.940 ;
     END
   END CLK
   PIN S
@@ -63,7 +67,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.765 15.955 1.095 ;
+        RECT 17.625 0.900 17.795 1.230 ;
     END
   END S
   PIN S_N
@@ -71,7 +75,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.765 16.875 1.095 ;
+        RECT 18.545 0.900 18.715 1.230 ;
     END
   END S_N
   PIN VGND
@@ -80,7 +84,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.620 0.240 ;
+        RECT 0.000 -0.240 23.460 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +92,7 @@ MACRO zisabl_mux2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.620 1.305 ;
+        RECT 0.000 0.000 23.460 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +100,7 @@ MACRO zisabl_mux2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.810 2.910 ;
+        RECT -0.190 1.305 23.650 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +109,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.620 2.960 ;
+        RECT 0.000 2.480 23.460 2.960 ;
     END
   END VPWR
   PIN Y
@@ -113,7 +117,12 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.280 1.235 2.255 ;
+        RECT 0.625 1.785 0.795 2.295 ;
+        RECT 1.985 0.415 2.155 2.295 ;
+      LAYER met1 ;
+        RECT 0.565 2.095 0.855 2.325 ;
+        RECT 1.925 2.095 2.215 2.325 ;
+        RECT 0.710 2.140 2.070 2.280 ;
     END
   END Y
   PIN Y_N
@@ -121,107 +130,132 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.425 0.280 8.595 2.255 ;
+        RECT 9.805 0.415 9.975 2.295 ;
+        RECT 11.165 1.785 11.335 2.295 ;
+      LAYER met1 ;
+        RECT 9.745 2.095 10.035 2.325 ;
+        RECT 11.105 2.095 11.395 2.325 ;
+        RECT 9.890 2.140 11.250 2.280 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.195 0.000 0.365 0.610 ;
-      RECT 0.195 1.925 0.365 2.720 ;
-      RECT 0.435 0.765 0.605 1.275 ;
-      RECT 1.405 0.765 1.575 1.275 ;
-      RECT 1.645 0.000 1.815 0.610 ;
-      RECT 1.645 1.925 1.815 2.720 ;
-      RECT 2.325 0.280 2.495 2.255 ;
-      RECT 2.705 0.765 2.875 1.615 ;
-      RECT 3.045 0.280 3.215 0.935 ;
-      RECT 3.045 1.925 3.215 2.720 ;
-      RECT 4.390 1.105 4.560 1.615 ;
-      RECT 4.390 1.105 5.270 1.275 ;
-      RECT 6.445 0.280 6.615 0.935 ;
-      RECT 6.445 1.925 6.615 2.720 ;
-      RECT 6.785 0.765 6.955 1.615 ;
-      RECT 7.165 0.280 7.335 2.255 ;
-      RECT 7.845 0.000 8.015 0.610 ;
-      RECT 7.845 1.925 8.015 2.720 ;
-      RECT 8.085 0.765 8.255 1.275 ;
-      RECT 9.055 0.765 9.225 1.275 ;
-      RECT 9.295 0.000 9.465 0.610 ;
-      RECT 9.295 1.925 9.465 2.720 ;
-      RECT 9.855 0.280 10.025 0.610 ;
-      RECT 10.195 0.000 10.365 1.275 ;
-      RECT 10.575 0.280 10.745 0.935 ;
-      RECT 11.305 0.280 11.475 2.295 ;
-      RECT 11.885 0.280 12.055 0.610 ;
-      RECT 12.905 0.280 13.075 1.615 ;
-      RECT 13.825 0.280 13.995 0.935 ;
-      RECT 14.745 0.280 14.915 2.295 ;
-      RECT 15.445 0.280 15.615 2.295 ;
-      RECT 16.125 0.280 16.295 2.295 ;
-      RECT 17.045 0.280 17.215 1.615 ;
-      RECT 17.605 0.280 17.775 0.610 ;
-      RECT 17.945 0.000 18.115 1.275 ;
-      RECT 18.325 0.280 18.495 0.935 ;
-      RECT 18.540 1.265 18.710 2.720 ;
-      RECT 18.755 0.280 18.925 0.610 ;
-      RECT 19.545 0.280 19.715 2.295 ;
-      RECT 20.265 0.000 20.435 1.275 ;
-      RECT 21.225 0.280 21.395 2.295 ;
-      RECT 0.000 -0.085 21.620 0.085 ;
-      RECT 0.000 2.635 21.620 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 0.950 1.105 1.120 1.585 ;
+      RECT 1.165 0.000 1.335 0.745 ;
+      RECT 1.165 1.785 1.335 2.720 ;
+      RECT 1.475 0.900 1.645 1.275 ;
+      RECT 2.325 0.900 2.495 1.275 ;
+      RECT 2.565 0.000 2.735 0.745 ;
+      RECT 2.565 1.785 2.735 2.720 ;
+      RECT 3.245 0.415 3.415 2.115 ;
+      RECT 3.625 0.900 3.795 1.615 ;
+      RECT 3.965 0.415 4.135 0.935 ;
+      RECT 3.965 1.785 4.135 2.720 ;
+      RECT 4.305 0.900 4.475 1.615 ;
+      RECT 4.685 0.415 4.855 2.115 ;
+      RECT 5.365 1.785 5.535 2.720 ;
+      RECT 5.540 1.105 5.710 1.615 ;
+      RECT 5.540 1.105 6.420 1.275 ;
+      RECT 6.425 1.785 6.595 2.720 ;
+      RECT 7.105 0.415 7.275 2.115 ;
+      RECT 7.485 0.900 7.655 1.615 ;
+      RECT 7.825 0.415 7.995 0.935 ;
+      RECT 7.825 1.785 7.995 2.720 ;
+      RECT 8.165 0.900 8.335 1.615 ;
+      RECT 8.545 0.415 8.715 2.115 ;
+      RECT 9.225 0.000 9.395 0.745 ;
+      RECT 9.225 1.785 9.395 2.720 ;
+      RECT 9.465 0.900 9.635 1.275 ;
+      RECT 10.315 0.900 10.485 1.275 ;
+      RECT 10.625 0.000 10.795 0.745 ;
+      RECT 10.625 1.785 10.795 2.720 ;
+      RECT 10.840 1.105 11.010 1.585 ;
+      RECT 11.380 1.105 11.550 1.585 ;
+      RECT 11.595 1.785 11.765 2.720 ;
+      RECT 11.595 0.415 11.765 0.745 ;
+      RECT 11.935 0.000 12.105 1.275 ;
+      RECT 12.315 0.415 12.485 0.935 ;
+      RECT 13.145 0.415 13.315 2.295 ;
+      RECT 13.725 0.415 13.895 0.745 ;
+      RECT 14.745 0.415 14.915 1.615 ;
+      RECT 15.665 0.415 15.835 0.935 ;
+      RECT 16.585 0.415 16.755 2.295 ;
+      RECT 17.285 0.415 17.455 2.295 ;
+      RECT 17.965 0.415 18.135 2.295 ;
+      RECT 18.885 0.415 19.055 1.615 ;
+      RECT 19.445 0.415 19.615 0.745 ;
+      RECT 19.785 0.000 19.955 1.275 ;
+      RECT 20.165 0.415 20.335 0.935 ;
+      RECT 20.380 1.255 20.550 2.720 ;
+      RECT 20.595 0.415 20.765 0.745 ;
+      RECT 21.385 0.415 21.555 2.295 ;
+      RECT 22.105 0.000 22.275 1.275 ;
+      RECT 23.065 0.415 23.235 2.295 ;
+      RECT 0.000 -0.085 23.460 0.085 ;
+      RECT 0.000 2.635 23.460 2.805 ;
     LAYER met1 ;
-      RECT 0.375 1.075 0.665 1.305 ;
-      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 0.890 1.075 1.180 1.305 ;
+      RECT 1.415 1.075 1.705 1.305 ;
       RECT 2.265 1.075 2.555 1.305 ;
-      RECT 2.645 1.415 2.935 1.645 ;
-      RECT 2.985 0.735 3.275 0.965 ;
-      RECT 4.760 1.120 4.900 1.600 ;
-      RECT 4.330 1.415 4.620 1.645 ;
-      RECT 5.040 1.075 5.330 1.305 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 6.385 0.735 6.675 0.965 ;
-      RECT 6.725 1.415 7.015 1.645 ;
-      RECT 7.105 1.075 7.395 1.305 ;
-      RECT 8.025 1.075 8.315 1.305 ;
-      RECT 8.995 1.075 9.285 1.305 ;
-      RECT 9.795 0.395 10.085 0.625 ;
-      RECT 10.135 1.075 10.425 1.305 ;
-      RECT 10.515 0.735 10.805 0.965 ;
-      RECT 11.245 2.095 11.535 2.325 ;
-      RECT 11.825 0.395 12.115 0.625 ;
-      RECT 12.845 1.415 13.135 1.645 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.685 2.095 14.975 2.325 ;
-      RECT 15.385 2.095 15.675 2.325 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.985 1.415 17.275 1.645 ;
-      RECT 17.545 0.395 17.835 0.625 ;
-      RECT 17.885 1.075 18.175 1.305 ;
-      RECT 18.265 0.735 18.555 0.965 ;
-      RECT 18.695 0.395 18.985 0.625 ;
-      RECT 19.485 2.095 19.775 2.325 ;
-      RECT 20.205 1.075 20.495 1.305 ;
-      RECT 21.165 2.095 21.455 2.325 ;
-      RECT 0.520 1.120 4.830 1.260 ;
-      RECT 2.790 1.460 4.475 1.600 ;
-      RECT 0.070 0.780 5.225 0.920 ;
-      RECT 4.830 1.460 6.870 1.600 ;
-      RECT 5.185 1.120 9.140 1.260 ;
-      RECT 5.225 0.440 18.840 0.580 ;
-      RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 18.410 0.920 ;
-      RECT 10.280 1.120 20.350 1.260 ;
-      RECT 11.390 2.140 15.530 2.280 ;
-      RECT 12.990 1.460 17.130 1.600 ;
-      RECT 16.210 2.140 21.310 2.280 ;
+      RECT 3.185 1.075 3.475 1.305 ;
+      RECT 3.565 1.415 3.855 1.645 ;
+      RECT 3.905 0.735 4.195 0.965 ;
+      RECT 4.245 1.415 4.535 1.645 ;
+      RECT 4.625 1.075 4.915 1.305 ;
+      RECT 5.910 1.120 6.050 1.600 ;
+      RECT 5.480 1.415 5.770 1.645 ;
+      RECT 6.190 1.075 6.480 1.305 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 7.045 1.075 7.335 1.305 ;
+      RECT 7.425 1.415 7.715 1.645 ;
+      RECT 7.765 0.735 8.055 0.965 ;
+      RECT 8.105 1.415 8.395 1.645 ;
+      RECT 8.485 1.075 8.775 1.305 ;
+      RECT 9.405 1.075 9.695 1.305 ;
+      RECT 10.255 1.075 10.545 1.305 ;
+      RECT 10.780 1.075 11.070 1.305 ;
+      RECT 11.320 1.075 11.610 1.305 ;
+      RECT 11.535 0.395 11.825 0.625 ;
+      RECT 11.875 1.075 12.165 1.305 ;
+      RECT 12.255 0.735 12.545 0.965 ;
+      RECT 13.085 2.095 13.375 2.325 ;
+      RECT 13.665 0.395 13.955 0.625 ;
+      RECT 14.685 1.415 14.975 1.645 ;
+      RECT 15.605 0.735 15.895 0.965 ;
+      RECT 16.525 2.095 16.815 2.325 ;
+      RECT 17.225 2.095 17.515 2.325 ;
+      RECT 17.905 2.095 18.195 2.325 ;
+      RECT 18.825 1.415 19.115 1.645 ;
+      RECT 19.385 0.395 19.675 0.625 ;
+      RECT 19.725 1.075 20.015 1.305 ;
+      RECT 20.105 0.735 20.395 0.965 ;
+      RECT 20.535 0.395 20.825 0.625 ;
+      RECT 21.325 2.095 21.615 2.325 ;
+      RECT 22.045 1.075 22.335 1.305 ;
+      RECT 23.005 2.095 23.295 2.325 ;
+      RECT 0.495 1.120 5.980 1.260 ;
+      RECT 3.710 1.460 5.625 1.600 ;
+      RECT 0.070 0.780 6.375 0.920 ;
+      RECT 5.980 1.460 8.250 1.600 ;
+      RECT 6.335 1.120 11.465 1.260 ;
+      RECT 6.375 0.440 20.680 0.580 ;
+      RECT 0.070 0.440 6.005 0.580 ;
+      RECT 6.745 0.780 20.250 0.920 ;
+      RECT 12.020 1.120 22.190 1.260 ;
+      RECT 13.230 2.140 17.370 2.280 ;
+      RECT 14.830 1.460 18.970 1.600 ;
+      RECT 18.050 2.140 23.150 2.280 ;
     LAYER met2 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 4.855 0.440 5.295 0.580 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 5.155 0.780 5.595 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 6.005 0.440 6.445 0.580 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 6.305 0.780 6.745 0.920 ;
   END
 END zisabl_mux2_2
 

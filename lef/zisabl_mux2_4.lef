@@ -6,7 +6,7 @@ MACRO zisabl_mux2_4
   CLASS CORE ;
   FOREIGN zisabl_mux2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 24.380 BY 2.720 ;
+  SIZE 26.220 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.325 0.765 15.495 1.095 ;
+        RECT 17.165 0.900 17.335 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.245 0.765 16.415 1.095 ;
+        RECT 18.085 0.900 18.255 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.765 14.575 1.095 ;
+        RECT 16.245 0.900 16.415 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.765 17.335 1.095 ;
+        RECT 19.005 0.900 19.175 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -46,16 +46,20 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.365 1.265 3.535 1.955 ;
-        RECT 8.885 1.265 9.055 1.955 ;
-        RECT 22.685 0.765 22.855 1.955 ;
-        RECT 23.605 0.765 23.775 1.955 ;
+        RECT 4.285 1.255 4.455 1.955 ;
+        RECT 6.405 1.255 6.575 1.955 ;
+        RECT 8.145 1.255 8.315 1.955 ;
+        RECT 10.265 1.255 10.435 1.955 ;
+        RECT 24.525 0.900 24.695 1.955 ;
+        RECT 25.445 0.900 25.615 1.955 ;
       LAYER met1 ;
-        RECT 3.305 1.755 3.595 1.985 ;
-        RECT 8.825 1.755 9.115 1.985 ;
-        RECT 22.625 1.755 22.915 1.985 ;
-        RECT 23.545 1.755 23.835 1.985 ;
-        RECT 0.070 1.800 23.690 1.940 ;
+        RECT 4.225 1.755 4.515 1.985 ;
+        RECT 6.345 1.755 6.635 1.985 ;
+        RECT 8.085 1.755 8.375 1.985 ;
+        RECT 10.205 1.755 10.495 1.985 ;
+        RECT 24.465 1.755 24.755 1.985 ;
+        RECT 25.385 1.755 25.675 1.985 ;
+        RECT 0.070 1.800 25.530 1.940 ;
     END
   END CLK
   PIN S
@@ -63,7 +67,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.545 0.765 18.715 1.095 ;
+        RECT 20.385 0.900 20.555 1.230 ;
     END
   END S
   PIN S_N
@@ -71,7 +75,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.465 0.765 19.635 1.095 ;
+        RECT 21.305 0.900 21.475 1.230 ;
     END
   END S_N
   PIN VGND
@@ -80,7 +84,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 24.380 0.240 ;
+        RECT 0.000 -0.240 26.220 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +92,7 @@ MACRO zisabl_mux2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 24.380 1.305 ;
+        RECT 0.000 0.000 26.220 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +100,7 @@ MACRO zisabl_mux2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 24.570 2.910 ;
+        RECT -0.190 1.305 26.410 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +109,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 24.380 2.960 ;
+        RECT 0.000 2.480 26.220 2.960 ;
     END
   END VPWR
   PIN Y
@@ -113,12 +117,14 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.280 1.235 2.295 ;
-        RECT 2.445 0.280 2.615 2.295 ;
+        RECT 0.625 1.785 0.795 2.295 ;
+        RECT 1.815 0.415 1.985 2.295 ;
+        RECT 3.365 0.415 3.535 2.295 ;
       LAYER met1 ;
-        RECT 1.005 2.095 1.295 2.325 ;
-        RECT 2.385 2.095 2.675 2.325 ;
-        RECT 1.150 2.140 2.530 2.280 ;
+        RECT 0.565 2.095 0.855 2.325 ;
+        RECT 1.755 2.095 2.045 2.325 ;
+        RECT 3.305 2.095 3.595 2.325 ;
+        RECT 0.710 2.140 3.450 2.280 ;
     END
   END Y
   PIN Y_N
@@ -126,124 +132,146 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.805 0.280 9.975 2.295 ;
-        RECT 11.185 0.280 11.355 2.295 ;
+        RECT 11.185 0.415 11.355 2.295 ;
+        RECT 12.735 0.415 12.905 2.295 ;
+        RECT 13.925 1.785 14.095 2.295 ;
       LAYER met1 ;
-        RECT 9.745 2.095 10.035 2.325 ;
         RECT 11.125 2.095 11.415 2.325 ;
-        RECT 9.890 2.140 11.270 2.280 ;
+        RECT 12.675 2.095 12.965 2.325 ;
+        RECT 13.865 2.095 14.155 2.325 ;
+        RECT 11.270 2.140 14.010 2.280 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.195 0.000 0.365 0.610 ;
-      RECT 0.195 1.925 0.365 2.720 ;
-      RECT 0.435 0.765 0.605 1.275 ;
-      RECT 1.405 0.765 1.575 1.275 ;
-      RECT 1.645 0.000 1.815 0.610 ;
-      RECT 1.645 1.925 1.815 2.720 ;
-      RECT 1.945 0.765 2.115 1.275 ;
-      RECT 2.785 0.765 2.955 1.275 ;
-      RECT 3.025 0.000 3.195 0.610 ;
-      RECT 3.025 1.925 3.195 2.720 ;
-      RECT 3.705 0.280 3.875 2.255 ;
-      RECT 4.085 0.765 4.255 1.615 ;
-      RECT 4.425 0.280 4.595 0.935 ;
-      RECT 4.425 1.925 4.595 2.720 ;
-      RECT 5.770 1.105 5.940 1.615 ;
-      RECT 5.770 1.105 6.650 1.275 ;
-      RECT 7.825 0.280 7.995 0.935 ;
-      RECT 7.825 1.925 7.995 2.720 ;
-      RECT 8.165 0.765 8.335 1.615 ;
-      RECT 8.545 0.280 8.715 2.255 ;
-      RECT 9.225 0.000 9.395 0.610 ;
-      RECT 9.225 1.925 9.395 2.720 ;
-      RECT 9.465 0.765 9.635 1.275 ;
-      RECT 10.305 0.765 10.475 1.275 ;
-      RECT 10.605 0.000 10.775 0.610 ;
-      RECT 10.605 1.925 10.775 2.720 ;
-      RECT 10.845 0.765 11.015 1.275 ;
-      RECT 11.815 0.765 11.985 1.275 ;
-      RECT 12.055 0.000 12.225 0.610 ;
-      RECT 12.055 1.925 12.225 2.720 ;
-      RECT 12.615 0.280 12.785 0.610 ;
-      RECT 12.955 0.000 13.125 1.275 ;
-      RECT 13.335 0.280 13.505 0.935 ;
-      RECT 14.065 0.280 14.235 2.295 ;
-      RECT 14.645 0.280 14.815 0.610 ;
-      RECT 15.665 0.280 15.835 1.615 ;
-      RECT 16.585 0.280 16.755 0.935 ;
-      RECT 17.505 0.280 17.675 2.295 ;
-      RECT 18.205 0.280 18.375 2.295 ;
-      RECT 18.885 0.280 19.055 2.295 ;
-      RECT 19.805 0.280 19.975 1.615 ;
-      RECT 20.365 0.280 20.535 0.610 ;
-      RECT 20.705 0.000 20.875 1.275 ;
-      RECT 21.085 0.280 21.255 0.935 ;
-      RECT 21.300 1.265 21.470 2.720 ;
-      RECT 21.515 0.280 21.685 0.610 ;
-      RECT 22.305 0.280 22.475 2.295 ;
-      RECT 23.025 0.000 23.195 1.275 ;
-      RECT 23.985 0.280 24.155 2.295 ;
-      RECT 0.000 -0.085 24.380 0.085 ;
-      RECT 0.000 2.635 24.380 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 0.950 1.105 1.120 1.585 ;
+      RECT 1.165 0.000 1.335 0.745 ;
+      RECT 1.165 1.785 1.335 2.720 ;
+      RECT 1.475 0.900 1.645 1.275 ;
+      RECT 2.155 0.900 2.325 1.275 ;
+      RECT 2.395 0.000 2.565 0.745 ;
+      RECT 2.395 1.785 2.565 2.720 ;
+      RECT 2.695 0.900 2.865 1.275 ;
+      RECT 3.705 0.900 3.875 1.275 ;
+      RECT 3.945 0.000 4.115 0.745 ;
+      RECT 3.945 1.785 4.115 2.720 ;
+      RECT 4.625 0.415 4.795 2.115 ;
+      RECT 5.005 0.900 5.175 1.615 ;
+      RECT 5.345 0.415 5.515 0.935 ;
+      RECT 5.345 1.785 5.515 2.720 ;
+      RECT 5.685 0.900 5.855 1.615 ;
+      RECT 6.065 0.415 6.235 2.115 ;
+      RECT 6.745 1.785 6.915 2.720 ;
+      RECT 6.920 1.105 7.090 1.615 ;
+      RECT 6.920 1.105 7.800 1.275 ;
+      RECT 7.805 1.785 7.975 2.720 ;
+      RECT 8.485 0.415 8.655 2.115 ;
+      RECT 8.865 0.900 9.035 1.615 ;
+      RECT 9.205 0.415 9.375 0.935 ;
+      RECT 9.205 1.785 9.375 2.720 ;
+      RECT 9.545 0.900 9.715 1.615 ;
+      RECT 9.925 0.415 10.095 2.115 ;
+      RECT 10.605 0.000 10.775 0.745 ;
+      RECT 10.605 1.785 10.775 2.720 ;
+      RECT 10.845 0.900 11.015 1.275 ;
+      RECT 11.855 0.900 12.025 1.275 ;
+      RECT 12.155 0.000 12.325 0.745 ;
+      RECT 12.155 1.785 12.325 2.720 ;
+      RECT 12.395 0.900 12.565 1.275 ;
+      RECT 13.075 0.900 13.245 1.275 ;
+      RECT 13.385 0.000 13.555 0.745 ;
+      RECT 13.385 1.785 13.555 2.720 ;
+      RECT 13.600 1.105 13.770 1.585 ;
+      RECT 14.140 1.105 14.310 1.585 ;
+      RECT 14.355 1.785 14.525 2.720 ;
+      RECT 14.355 0.415 14.525 0.745 ;
+      RECT 14.695 0.000 14.865 1.275 ;
+      RECT 15.075 0.415 15.245 0.935 ;
+      RECT 15.905 0.415 16.075 2.295 ;
+      RECT 16.485 0.415 16.655 0.745 ;
+      RECT 17.505 0.415 17.675 1.615 ;
+      RECT 18.425 0.415 18.595 0.935 ;
+      RECT 19.345 0.415 19.515 2.295 ;
+      RECT 20.045 0.415 20.215 2.295 ;
+      RECT 20.725 0.415 20.895 2.295 ;
+      RECT 21.645 0.415 21.815 1.615 ;
+      RECT 22.205 0.415 22.375 0.745 ;
+      RECT 22.545 0.000 22.715 1.275 ;
+      RECT 22.925 0.415 23.095 0.935 ;
+      RECT 23.140 1.255 23.310 2.720 ;
+      RECT 23.355 0.415 23.525 0.745 ;
+      RECT 24.145 0.415 24.315 2.295 ;
+      RECT 24.865 0.000 25.035 1.275 ;
+      RECT 25.825 0.415 25.995 2.295 ;
+      RECT 0.000 -0.085 26.220 0.085 ;
+      RECT 0.000 2.635 26.220 2.805 ;
     LAYER met1 ;
-      RECT 0.375 1.075 0.665 1.305 ;
-      RECT 1.345 1.075 1.635 1.305 ;
-      RECT 1.885 1.075 2.175 1.305 ;
-      RECT 2.725 1.075 3.015 1.305 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 0.890 1.075 1.180 1.305 ;
+      RECT 1.415 1.075 1.705 1.305 ;
+      RECT 2.095 1.075 2.385 1.305 ;
+      RECT 2.635 1.075 2.925 1.305 ;
       RECT 3.645 1.075 3.935 1.305 ;
-      RECT 4.025 1.415 4.315 1.645 ;
-      RECT 4.365 0.735 4.655 0.965 ;
-      RECT 6.140 1.120 6.280 1.600 ;
-      RECT 5.710 1.415 6.000 1.645 ;
-      RECT 6.420 1.075 6.710 1.305 ;
-      RECT 6.535 0.440 6.675 0.920 ;
-      RECT 6.075 0.380 6.395 0.640 ;
-      RECT 6.815 0.720 7.135 0.980 ;
-      RECT 7.765 0.735 8.055 0.965 ;
-      RECT 8.105 1.415 8.395 1.645 ;
-      RECT 8.485 1.075 8.775 1.305 ;
-      RECT 9.405 1.075 9.695 1.305 ;
-      RECT 10.245 1.075 10.535 1.305 ;
+      RECT 4.565 1.075 4.855 1.305 ;
+      RECT 4.945 1.415 5.235 1.645 ;
+      RECT 5.285 0.735 5.575 0.965 ;
+      RECT 5.625 1.415 5.915 1.645 ;
+      RECT 6.005 1.075 6.295 1.305 ;
+      RECT 7.290 1.120 7.430 1.600 ;
+      RECT 6.860 1.415 7.150 1.645 ;
+      RECT 7.570 1.075 7.860 1.305 ;
+      RECT 7.685 0.440 7.825 0.920 ;
+      RECT 7.225 0.380 7.545 0.640 ;
+      RECT 7.965 0.720 8.285 0.980 ;
+      RECT 8.425 1.075 8.715 1.305 ;
+      RECT 8.805 1.415 9.095 1.645 ;
+      RECT 9.145 0.735 9.435 0.965 ;
+      RECT 9.485 1.415 9.775 1.645 ;
+      RECT 9.865 1.075 10.155 1.305 ;
       RECT 10.785 1.075 11.075 1.305 ;
-      RECT 11.755 1.075 12.045 1.305 ;
-      RECT 12.555 0.395 12.845 0.625 ;
-      RECT 12.895 1.075 13.185 1.305 ;
-      RECT 13.275 0.735 13.565 0.965 ;
-      RECT 14.005 2.095 14.295 2.325 ;
-      RECT 14.585 0.395 14.875 0.625 ;
-      RECT 15.605 1.415 15.895 1.645 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.445 2.095 17.735 2.325 ;
-      RECT 18.145 2.095 18.435 2.325 ;
-      RECT 18.825 2.095 19.115 2.325 ;
-      RECT 19.745 1.415 20.035 1.645 ;
-      RECT 20.305 0.395 20.595 0.625 ;
-      RECT 20.645 1.075 20.935 1.305 ;
-      RECT 21.025 0.735 21.315 0.965 ;
-      RECT 21.455 0.395 21.745 0.625 ;
-      RECT 22.245 2.095 22.535 2.325 ;
-      RECT 22.965 1.075 23.255 1.305 ;
-      RECT 23.925 2.095 24.215 2.325 ;
-      RECT 0.520 1.120 6.210 1.260 ;
-      RECT 4.170 1.460 5.855 1.600 ;
-      RECT 0.070 0.780 6.605 0.920 ;
-      RECT 6.210 1.460 8.250 1.600 ;
-      RECT 6.565 1.120 11.900 1.260 ;
-      RECT 6.605 0.440 21.600 0.580 ;
-      RECT 0.070 0.440 6.235 0.580 ;
-      RECT 6.975 0.780 21.170 0.920 ;
-      RECT 13.040 1.120 23.110 1.260 ;
-      RECT 14.150 2.140 18.290 2.280 ;
-      RECT 15.750 1.460 19.890 1.600 ;
-      RECT 18.970 2.140 24.070 2.280 ;
+      RECT 11.795 1.075 12.085 1.305 ;
+      RECT 12.335 1.075 12.625 1.305 ;
+      RECT 13.015 1.075 13.305 1.305 ;
+      RECT 13.540 1.075 13.830 1.305 ;
+      RECT 14.080 1.075 14.370 1.305 ;
+      RECT 14.295 0.395 14.585 0.625 ;
+      RECT 14.635 1.075 14.925 1.305 ;
+      RECT 15.015 0.735 15.305 0.965 ;
+      RECT 15.845 2.095 16.135 2.325 ;
+      RECT 16.425 0.395 16.715 0.625 ;
+      RECT 17.445 1.415 17.735 1.645 ;
+      RECT 18.365 0.735 18.655 0.965 ;
+      RECT 19.285 2.095 19.575 2.325 ;
+      RECT 19.985 2.095 20.275 2.325 ;
+      RECT 20.665 2.095 20.955 2.325 ;
+      RECT 21.585 1.415 21.875 1.645 ;
+      RECT 22.145 0.395 22.435 0.625 ;
+      RECT 22.485 1.075 22.775 1.305 ;
+      RECT 22.865 0.735 23.155 0.965 ;
+      RECT 23.295 0.395 23.585 0.625 ;
+      RECT 24.085 2.095 24.375 2.325 ;
+      RECT 24.805 1.075 25.095 1.305 ;
+      RECT 25.765 2.095 26.055 2.325 ;
+      RECT 0.495 1.120 7.360 1.260 ;
+      RECT 5.090 1.460 7.005 1.600 ;
+      RECT 0.070 0.780 7.755 0.920 ;
+      RECT 7.360 1.460 9.630 1.600 ;
+      RECT 7.715 1.120 14.225 1.260 ;
+      RECT 7.755 0.440 23.440 0.580 ;
+      RECT 0.070 0.440 7.385 0.580 ;
+      RECT 8.125 0.780 23.010 0.920 ;
+      RECT 14.780 1.120 24.950 1.260 ;
+      RECT 15.990 2.140 20.130 2.280 ;
+      RECT 17.590 1.460 21.730 1.600 ;
+      RECT 20.810 2.140 25.910 2.280 ;
     LAYER met2 ;
-      RECT 6.075 0.380 6.395 0.640 ;
-      RECT 6.815 0.720 7.135 0.980 ;
-      RECT 6.235 0.440 6.675 0.580 ;
-      RECT 6.535 0.440 6.675 0.920 ;
-      RECT 6.535 0.780 6.975 0.920 ;
+      RECT 7.225 0.380 7.545 0.640 ;
+      RECT 7.965 0.720 8.285 0.980 ;
+      RECT 7.385 0.440 7.825 0.580 ;
+      RECT 7.685 0.440 7.825 0.920 ;
+      RECT 7.685 0.780 8.125 0.920 ;
   END
 END zisabl_mux2_4
 

@@ -20,15 +20,15 @@ CELLS = ROOT / "zisabl" / "cells"
 CASES = ROOT / "tests" / "cases"
 DRIVES = (1, 2, 4)
 LIBRARY = [(function, drive) for function in ("buf", "and2", "xnor2", "mux2") for drive in DRIVES]
-SPECIFIED_CELLS = [cell for cell in LIBRARY if cell[0] in ("buf", "and2")]
-HD_CELLS = [cell for cell in LIBRARY if cell[0] in ("xnor2", "mux2")]
+SPECIFIED_CELLS = [cell for cell in LIBRARY if cell[0] in ("buf", "and2", "mux2")]
+HD_CELLS = [cell for cell in LIBRARY if cell[0] in ("xnor2",)]
 
 # output inverter fingers (n row, p row) at each drive
 OUTPUT_FINGERS = {
     "buf":   {1: (1, 2), 2: (2, 4), 4: (4, 8)},
     "and2":  {1: (1, 2), 2: (2, 4), 4: (4, 6)},
     "xnor2": {1: (1, 1), 2: (2, 2), 4: (4, 4)},
-    "mux2":  {1: (1, 1), 2: (2, 2), 4: (4, 4)},
+    "mux2":  {1: (1, 2), 2: (2, 4), 4: (4, 6)},
 }
 
 
@@ -128,8 +128,19 @@ def test_frame_of_a_cell():
     assert spec.devices == "specified" and scales == {"out": (4, 6), "sense": (2, 2)}
     spec, scales = frame("zisabl_buf_2")
     assert spec.devices == "specified" and scales == {"out": (2, 4), "sense": (2, 2)}
+    spec, scales = frame("zisabl_mux2_4")
+    assert spec.devices == "specified" and scales == {"out": (4, 6), "sense": (2, 2)}
     spec, scales = frame("zisabl_xnor2_4")
     assert spec.devices == "hd" and scales == {"out": (4, 4), "sense": (1, 1)}
+
+
+# a tap at each side keeps every diffusion within 15 um of one (LU.2, LU.3)
+TAP_REACH_WIDTH = 29.4
+
+
+@pytest.mark.parametrize("function", ["and2", "mux2"])
+def test_tail_cells_stay_within_reach_of_a_tap_at_each_side(function):
+    assert built(function, 4).width <= TAP_REACH_WIDTH
 
 
 @pytest.mark.parametrize("function", ["buf", "and2", "xnor2", "mux2"])

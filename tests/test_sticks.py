@@ -212,14 +212,14 @@ def test_malformed_fold(tmp_path, body, pattern):
 @pytest.mark.parametrize("name, scales", [
     ("buf", ["out", "sense"]),
     ("and2", ["out", "sense"]),
-    ("mux2", ["out"]),
+    ("mux2", ["out", "sense"]),
 ])
 def test_cells_fold_their_output_inverters(name, scales):
     stick = parse(ROOT / "zisabl" / "cells" / f"{name}.stick")
     assert [fold.scale for fold in stick.folds] == scales
     assert stick.half[:len(scales)] == stick.folds
     fold = stick.folds[0]
-    assert fold.plain == (name == "mux2") and not fold.supply_first
+    assert not fold.plain and not fold.supply_first
     assert fold.drain.n.net == fold.drain.p.net == "Y"
     assert fold.columns[1].n.net == fold.columns[1].p.net == "sy"
     # the sense fold starts at the supply that the output inverter ends on
