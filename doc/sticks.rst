@@ -31,7 +31,7 @@ the table below.
        cells
      - hvtp across the whole p row, no lvtn
 
-buf and and2 use the specified set. xnor2, mux2, ao21 and clkdrv are still
+buf, and2 and mux2 use the specified set. xnor2, ao21 and clkdrv are still
 drawn on the hd set. The compactor (``zisabl/compact.py``) places each
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
@@ -405,11 +405,19 @@ removed.
 
 The drawn mux2 network is LB with a second dummy from ``dy`` to ``dy_n``. It
 shares a strip with the always-on device at the end of the tail, where ``dy``
-takes both ends, and that junction balances the longer li1 of the ``dy_n``
-contacts. With this tail every pair of mux2 is within 0.085 fF at x1 and
-within 0.075 fF at x2 and x4 at tt. At ss the ``dy`` pair of mux2_2 and
-mux2_4 reads 0.107 fF, because the junction grows at ss and the wiring that
-it balances does not.
+takes both ends. On the specified set mux2 has the half of and2 and keeps
+this tail, and mux2_4 is 26.22 um wide. The ``dy`` junction is then 0.147 fF
+heavier than the ``dy_n`` junction at tt and 0.176 fF at ss, against 0.063 fF
+less wiring, so the pair reads 0.084 fF at tt and 0.113 fF at ss at x1, and
+0.075 and 0.104 fF at x2 and x4. The junction grows at ss and the wiring
+that it balances does not.
+
+A tail with the dummy and the always-on device on two strips of their own
+gives each top node three strip-end contacts and one shared contact. The
+junctions then differ by only 0.046 fF at tt and 0.055 fF at ss, but the
+wiring of ``dy_n``, whose li1 reaches track 2 from four contacts, is
+0.093 fF heavier, and the pair reads 0.139 and 0.149 fF at x1. That tail is
+not drawn.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip
