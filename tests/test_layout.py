@@ -452,3 +452,26 @@ def test_tail_fold_widens_the_cell():
     path = ROOT / "tests" / "cases" / "stick_tail_fold.stick"
     widths = [build(parse(path), SPEC, RULES, drive).width for drive in (1, 2, 4)]
     assert widths[0] < widths[1] < widths[2]
+
+
+# ---------------------------------------------------------------------------
+# Twist in the tail
+# ---------------------------------------------------------------------------
+TAIL_TWIST_CELL = ("cell t\nports A VGND VNB VPB VPWR Y\noutputs Y\nnets m k\n"
+                   "tail\ncol c:m@1 -\ncol g:A@5 -\ncol c:k@2 -\ncol - -\n"
+                   "twist m k 1 2 met2\ncol - -\n"
+                   "col c:k@1 -\ncol g:A@5 -\ncol c:m@2 -\ncol - -\n"
+                   "col c:Y@6 -\ncol g:A@5 -\ncol c:VGND -\n")
+
+
+def test_tail_twist_hands_each_track_to_the_other_net(tmp_path):
+    path = tmp_path / "twist.stick"
+    path.write_text(TAIL_TWIST_CELL)
+    layout = build(parse(path), SPEC, RULES)
+    assert layout.problems == []
+    for track in (1, 2):
+        y = SPEC.tracks[track - 1]
+        wires = sorted((s.x0, s.net) for s in layout.shapes
+                       if s.layer == "met1" and s.y0 < y < s.y1 and s.net in ("m", "k") and s.x1 - s.x0 > 0.3)
+        assert [net for _, net in wires] == (["m", "k"] if track == 1 else ["k", "m"])
+

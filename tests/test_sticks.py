@@ -71,9 +71,11 @@ def test_rail_on_wrong_row(tmp_path):
         parse(write(tmp_path, "col c:VPWR -\n"))
 
 
-def test_twist_only_in_centre(tmp_path):
-    with pytest.raises(StickError, match="centre section"):
+def test_twist_only_in_centre_or_tail(tmp_path):
+    with pytest.raises(StickError, match="centre or the tail"):
         parse(write(tmp_path, "twist Y Y_N 3 4\n"))
+    stick = parse(write(tmp_path, "tail\ncol c:Y@1 -\ntwist Y Y_N 1 2 met2\ncol c:Y@2 -\n"))
+    assert isinstance(stick.tail[1], Twist) and stick.centre == []
 
 
 def test_one_sided_column_not_in_centre(tmp_path):

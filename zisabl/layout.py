@@ -418,6 +418,10 @@ def build(stick, spec, rules, drive=1, scales=None):
     # tail columns follow the right half, one-sided
     tail = []
     for column in stick.tail:
+        if isinstance(column, Twist):
+            content = drawer.twist(column)
+            tail.append((content, Element(content.rects, {"n": False, "p": False}, f"line {column.line}")))
+            continue
         content = drawer.content(column.n, column.p, column.line)
         problems += content.problems
         strips = {row: content.rows[row] is not None for row in ("n", "p")}
@@ -494,12 +498,30 @@ def _draw(layout, placed, drawer, stick, spec, edge):
             continue
         spans[(net, track)] = edge
 
+    # A net's wire on a track breaks where another net's item lies between
+    # two of its own, so a tail twist can hand a track back to the net that
+    # left it.
     wire = spec.track_width / 2
     for (net, track), xs in anchors.items():
         if (net, track) in lone:
             continue
         y = spec.tracks[track - 1]
-        shapes.append(Shape("met1", spans.get((net, track), min(xs)), y - wire, max(xs), y + wire, net))
+        others = sorted(x for (other, other_track), other_xs in anchors.items()
+                        if other != net and other_track == track and (other, other_track) not in lone
+                        for x in other_xs)
+        runs = []
+        for x in sorted(xs):
+            if runs and not any(runs[-1][-1] < other < x for other in others):
+                runs[-1].append(x)
+            else:
+                runs.append([x])
+        for index, run in enumerate(runs):
+            start = spans.get((net, track), run[0]) if index == 0 else run[0]
+            if len(run) < 2 and start == run[0]:
+                problems.append(f"{net} on track {track}: an item at x = {run[0]:.3f} is cut off "
+                                "from its wire by another net")
+                continue
+            shapes.append(Shape("met1", start, y - wire, run[-1], y + wire, net))
 
     # diffusion strips per row, in x order
     for row in ("n", "p"):

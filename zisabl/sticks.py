@@ -367,8 +367,8 @@ def parse(path, tracks=6):
                 getattr(stick, section).append(_fold(path, folding))
                 folding = []
         elif keyword == "twist":
-            if section != "centre":
-                _fail(path, number, "a twist belongs to the centre section, found", keyword)
+            if section not in ("centre", "tail"):
+                _fail(path, number, "a twist belongs to the centre or the tail, found", keyword)
             if len(arguments) not in (4, 5):
                 _fail(path, number, "twist takes NET NET TRACK TRACK [li1|met2], found", raw.strip())
             hop = arguments[4] if len(arguments) == 5 else "li1"
@@ -384,7 +384,7 @@ def parse(path, tracks=6):
             for value in (track_a, track_b):
                 if not 1 <= value <= tracks:
                     _fail(path, number, f"track out of range 1..{tracks}", str(value))
-            stick.centre.append(Twist(arguments[0], arguments[1], track_a, track_b, number, hop))
+            getattr(stick, section).append(Twist(arguments[0], arguments[1], track_a, track_b, number, hop))
         elif keyword == "span":
             if section != "tail":
                 _fail(path, number, "a span belongs to the tail section, found", keyword)
