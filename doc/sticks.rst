@@ -94,9 +94,9 @@ statements are listed in the table below.
      - half or tail, three lines in a row: the drain, the gate and the
        supply of a device that the drive folds into fingers (section 5)
    * - ``twist NET NET TA TB [HOP]``
-     - centre only: the first net moves from track TA to TB and the second
-       from TB to TA, passing the first on HOP (``li1``, the default, or
-       ``met2``)
+     - centre or tail: the first net moves from track TA to TB and the
+       second from TB to TA, passing the first on HOP (``li1``, the default,
+       or ``met2``)
    * - ``span NET TRACK``
      - tail only: the net's wire on TRACK starts at the cell's left edge, so
        a wire that runs over the complement half to the tail runs over the
@@ -161,6 +161,10 @@ at the twist. The second passes it on li1, between two mcons placed 0.36 um
 either side, or on met2 between two vias 0.37 um either side. This short
 hop is the only part of the pair that is not mirrored. A met2 hop is written
 to the LEF as an obstruction.
+
+A twist in the tail is a column of its own. A net's wire on a track then
+breaks wherever an item of another net lies between two of its own, so the
+net that left a track at the centre can take it back after a tail twist.
 
 A twist written after a centre column is drawn over that column and placed
 with it. The centre columns are placed as one group and moved so that their
@@ -422,6 +426,95 @@ junctions then differ by only 0.046 fF at tt and 0.055 fF at ss, but the
 wiring of ``dy_n``, whose li1 reaches track 2 from four contacts, is
 0.093 fF heavier, and the pair reads 0.139 and 0.149 fF at x1. That tail is
 not drawn.
+
+Tails with a second twist of the top nodes (``met2`` hop) were also drawn, so
+that part of the tail carries ``dy`` on track 2 and ``dy_n`` on track 1. Their
+figures at x1 are given in the table below, with the drawn tail first. The
+pair is ``dy`` less ``dy_n`` (fF), and deviation and memory are those of the
+energy bench (%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 11 11 12 12
+
+   * - Tail
+     - Junction tt / ss
+     - Wiring
+     - Pair tt / ss
+     - Deviation tt / ss
+     - Memory tt / ss
+     - Width x1 (um)
+   * - drawn: shared strip, ``dy`` at both ends
+     - 0.147 / 0.176
+     - -0.063
+     - 0.084 / 0.113
+     - 2.518 / 2.486
+     - 1.295 / 1.611
+     - 21.16
+   * - two strips of their own
+     - -0.046 / -0.055
+     - -0.093
+     - -0.139 / -0.149
+     - 2.395 / 2.540
+     - 1.273 / 1.856
+     - 21.62
+   * - two strips, twist between the data and select pairs
+     - 0 / 0
+     - -0.053
+     - -0.053 / -0.053
+     - 2.266 / 2.464
+     - 1.273 / 1.739
+     - 21.62
+   * - as above, dummy reversed
+     - 0 / 0
+     - -0.102
+     - -0.102 / -0.102
+     - 2.252 / 2.498
+     - 1.258 / 1.746
+     - 21.62
+   * - as above, always-on device reversed
+     - 0 / 0
+     - -0.240
+     - -0.240 / -0.240
+     - 2.245 / 2.523
+     - 1.267 / 1.848
+     - 21.62
+   * - two strips, twist between the select pair and the dummy
+     - 0 / 0
+     - -0.088
+     - -0.088 / -0.088
+     - 2.226 / 2.495
+     - 1.268 / 1.844
+     - 22.08
+   * - two strips, twist before the data pairs
+     - 0 / 0
+     - 0.056
+     - 0.056 / 0.056
+     - 2.555 / 2.386
+     - 1.579 / 1.729
+     - 21.62
+   * - one strip of three devices, twist before it, ``dy_n`` at the end
+     - 0.046 / 0.055
+     - -0.205
+     - -0.159 / -0.149
+     - 2.810 / 2.886
+     - 1.106 / 1.561
+     - 21.16
+   * - as above, ``dy`` at the end
+     - 0.046 / 0.055
+     - 0.059
+     - 0.104 / 0.114
+     - 2.873 / 2.811
+     - 1.098 / 1.552
+     - 21.16
+
+The twist between the data and select pairs matches the junctions exactly
+and holds the pair within 0.053 fF at both corners, with the lowest
+deviation. It is not drawn, because it raises the memory of mux2_1 at ss
+from 1.611% to 1.739%. Every tail that parts the dummy from the always-on
+device raises that memory, and none of the tails in the table brings it
+under 1.5%. The three-device strip comes nearest (1.552%), but it raises
+the deviation by about 0.3 points and misses the pair.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip
