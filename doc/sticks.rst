@@ -156,8 +156,9 @@ as warnings, and still writes the cell so that sign-off judges it.
 Cross-coupled nets cross the centre line in pairs. A ``twist`` exchanges
 their tracks there, so each net's wiring in one half is the mirror image of
 its partner's in the other. The centre may hold several twists, each its own
-column: and2 twists the sense nodes and the top nodes. The first net steps between the tracks on met1
-at the twist. The second passes it on li1, between two mcons placed 0.36 um
+column: and2 twists the sense nodes and the top nodes. The first net steps
+between the tracks on met1 at the twist. The second passes it on li1,
+between two mcons placed 0.36 um
 either side, or on met2 between two vias 0.37 um either side. This short
 hop is the only part of the pair that is not mirrored. A met2 hop is written
 to the LEF as an obstruction.
