@@ -412,27 +412,102 @@ removed.
        gate pad lies under the wire of ``dy_n``.
      - 0.21 fF more from CLK to ``dy_n`` than to ``dy``
 
-The drawn mux2 network is LB with a second dummy from ``dy`` to ``dy_n``. It
-shares a strip with the always-on device at the end of the tail, where ``dy``
-takes both ends. On the specified set mux2 has the half of and2 and keeps
-this tail, and mux2_4 is 26.22 um wide. The ``dy`` junction is then 0.147 fF
-heavier than the ``dy_n`` junction at tt and 0.176 fF at ss, against 0.063 fF
-less wiring, so the pair reads 0.084 fF at tt and 0.113 fF at ss at x1, and
-0.075 and 0.104 fF at x2 and x4. The junction grows at ss and the wiring
-that it balances does not.
+The drawn mux2 network is LB with a second dummy from ``dy`` to ``dy_n``.
+The second dummy and the always-on device each have a strip of their own, so
+each top node has three strip-end contacts and one shared contact, and the
+junctions of ``dy`` and ``dy_n`` are equal. The top nodes twist a second time
+between the data pairs and the select pair (``met2`` hop, section 4), so
+``dy`` reaches track 2 from the two strips at the end of the tail as ``dy_n``
+does from the first dummy and the data pairs. The always-on device starts at
+``dy_n``. On the specified set mux2 has the half of and2 and keeps this tail,
+and mux2_4 is 26.68 um wide.
+
+With equal junctions the top-node pair is wiring alone, so it is the same at
+both corners: ``dy`` less ``dy_n`` is -0.053 fF at x1 and -0.062 fF at x2 and
+x4. The figures of every drive are given in the table below, the former tail
+first and the drawn tail second in each entry. The worst pair is that of the
+pairs bench, deviation and memory are those of the energy bench, and chain
+deviation and input charge are those of the chain bench. The energy bench
+gives no value for mux2_4 at ss with either tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 15 15 15 15
+
+   * - Cell
+     - Corner
+     - Worst pair (fF)
+     - Deviation (%)
+     - Memory (%)
+     - Chain deviation (%)
+     - Input charge (fF)
+   * - mux2_1
+     - tt
+     - 0.084 / 0.056
+     - 2.518 / 2.266
+     - 1.295 / 1.273
+     - 1.607 / 1.199
+     - 0.037 / 0.039
+   * - mux2_1
+     - ss
+     - 0.113 / 0.056
+     - 2.486 / 2.464
+     - 1.611 / 1.739
+     - 1.917 / 2.024
+     - 0.038 / 0.041
+   * - mux2_2
+     - tt
+     - 0.078 / 0.078
+     - 2.554 / 2.607
+     - 1.290 / 1.298
+     - 1.377 / 1.410
+     - 0.044 / 0.047
+   * - mux2_2
+     - ss
+     - 0.104 / 0.078
+     - 2.381 / 2.342
+     - 1.386 / 1.359
+     - 1.386 / 1.252
+     - 0.049 / 0.051
+   * - mux2_4
+     - tt
+     - 0.078 / 0.078
+     - 2.405 / 2.326
+     - 1.179 / 1.158
+     - 1.264 / 1.265
+     - 0.037 / 0.039
+   * - mux2_4
+     - ss
+     - 0.105 / 0.078
+     - no value
+     - no value
+     - 1.263 / 1.278
+     - 0.048 / 0.051
+
+With the drawn tail every pair of mux2 is within 0.079 fF at every drive
+and both corners, the worst being the sense nodes, and the per-code sums are
+within 0.079 fF. The memory of mux2_1 at ss misses the 1.5% bound with
+either tail, and it is the only figure in the table that does.
+
+The former tail placed the second dummy and the always-on device on one
+strip, where ``dy`` took both ends. The ``dy`` junction was then 0.147 fF
+heavier than the ``dy_n`` junction at tt and 0.176 fF at ss, against
+0.063 fF less wiring, so the top-node pair read 0.084 fF at tt and 0.113 fF
+at ss at x1, and 0.075 and 0.104 fF at x2 and x4. The junction grows at ss
+and the wiring that it balanced does not.
 
 A tail with the dummy and the always-on device on two strips of their own
-gives each top node three strip-end contacts and one shared contact. The
-junctions then differ by only 0.046 fF at tt and 0.055 fF at ss, but the
-wiring of ``dy_n``, whose li1 reaches track 2 from four contacts, is
-0.093 fF heavier, and the pair reads 0.139 and 0.149 fF at x1. That tail is
-not drawn.
+and no second twist gives each top node three strip-end contacts and one
+shared contact. The junctions then differ by only 0.046 fF at tt and
+0.055 fF at ss, but the wiring of ``dy_n``, whose li1 reaches track 2 from
+four contacts, is 0.093 fF heavier, and the pair reads 0.139 and 0.149 fF
+at x1.
 
-Tails with a second twist of the top nodes (``met2`` hop) were also drawn, so
-that part of the tail carries ``dy`` on track 2 and ``dy_n`` on track 1. Their
-figures at x1 are given in the table below, with the drawn tail first. The
-pair is ``dy`` less ``dy_n`` (fF), and deviation and memory are those of the
-energy bench (%).
+Tails with a second twist of the top nodes (``met2`` hop), so that part of
+the tail carries ``dy`` on track 2 and ``dy_n`` on track 1, were also drawn.
+Their figures at x1 are given in the table below, with the former tail
+first. The pair is ``dy`` less ``dy_n`` (fF), and deviation and memory are
+those of the energy bench (%).
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +520,7 @@ energy bench (%).
      - Deviation tt / ss
      - Memory tt / ss
      - Width x1 (um)
-   * - drawn: shared strip, ``dy`` at both ends
+   * - former: shared strip, ``dy`` at both ends
      - 0.147 / 0.176
      - -0.063
      - 0.084 / 0.113
@@ -459,7 +534,7 @@ energy bench (%).
      - 2.395 / 2.540
      - 1.273 / 1.856
      - 21.62
-   * - two strips, twist between the data and select pairs
+   * - drawn: two strips, twist between the data and select pairs
      - 0 / 0
      - -0.053
      - -0.053 / -0.053
@@ -509,13 +584,14 @@ energy bench (%).
      - 1.098 / 1.552
      - 21.16
 
-The twist between the data and select pairs matches the junctions exactly
-and holds the pair within 0.053 fF at both corners, with the lowest
-deviation. It is not drawn, because it raises the memory of mux2_1 at ss
-from 1.611% to 1.739%. Every tail that parts the dummy from the always-on
-device raises that memory, and none of the tails in the table brings it
-under 1.5%. The three-device strip comes nearest (1.552%), but it raises
-the deviation by about 0.3 points and misses the pair.
+The drawn tail matches the junctions exactly, holds the top-node pair
+within 0.053 fF at both corners and lowers the deviation of mux2_1 at both
+corners. It raises the memory of mux2_1 at ss from 1.611% to 1.739%, which
+misses the bound in either tail, and adds no other miss at any drive. Every
+tail that parts the dummy from the always-on device raises that memory, and
+none of the tails in the table brings it under 1.5%. The three-device strip
+comes nearest (1.552%), but it raises the deviation by about 0.3 points and
+misses the pair.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip

@@ -6,7 +6,7 @@ MACRO zisabl_mux2_1
   CLASS CORE ;
   FOREIGN zisabl_mux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.160 BY 2.720 ;
+  SIZE 21.620 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -48,14 +48,14 @@ MACRO zisabl_mux2_1
       LAYER li1 ;
         RECT 1.985 1.255 2.155 1.955 ;
         RECT 7.505 1.255 7.675 1.955 ;
-        RECT 19.465 0.900 19.635 1.955 ;
-        RECT 20.385 0.900 20.555 1.955 ;
+        RECT 19.925 0.900 20.095 1.955 ;
+        RECT 20.845 0.900 21.015 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 19.405 1.755 19.695 1.985 ;
-        RECT 20.325 1.755 20.615 1.985 ;
-        RECT 0.070 1.800 20.470 1.940 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 0.070 1.800 20.930 1.940 ;
     END
   END CLK
   PIN S
@@ -80,7 +80,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.160 0.240 ;
+        RECT 0.000 -0.240 21.620 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +88,7 @@ MACRO zisabl_mux2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.160 1.305 ;
+        RECT 0.000 0.000 21.620 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +96,7 @@ MACRO zisabl_mux2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.350 2.910 ;
+        RECT -0.190 1.305 21.810 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +105,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.160 2.960 ;
+        RECT 0.000 2.480 21.620 2.960 ;
     END
   END VPWR
   PIN Y
@@ -157,16 +157,17 @@ MACRO zisabl_mux2_1
       RECT 14.985 0.415 15.155 2.295 ;
       RECT 15.665 0.415 15.835 2.295 ;
       RECT 16.585 0.415 16.755 1.615 ;
-      RECT 17.145 0.415 17.315 0.745 ;
-      RECT 17.485 0.000 17.655 1.275 ;
-      RECT 17.865 0.415 18.035 0.935 ;
-      RECT 18.080 1.255 18.250 2.720 ;
-      RECT 18.295 0.415 18.465 0.745 ;
-      RECT 19.085 0.415 19.255 2.295 ;
-      RECT 19.805 0.000 19.975 1.275 ;
-      RECT 20.765 0.415 20.935 2.295 ;
-      RECT 0.000 -0.085 21.160 0.085 ;
-      RECT 0.000 2.635 21.160 2.805 ;
+      RECT 17.145 0.415 17.315 0.935 ;
+      RECT 17.525 0.000 17.695 1.275 ;
+      RECT 17.865 0.415 18.035 0.745 ;
+      RECT 18.425 0.415 18.595 0.745 ;
+      RECT 18.640 1.255 18.810 2.720 ;
+      RECT 18.855 0.415 19.025 0.935 ;
+      RECT 19.545 0.415 19.715 2.295 ;
+      RECT 20.265 0.000 20.435 1.275 ;
+      RECT 21.225 0.415 21.395 2.295 ;
+      RECT 0.000 -0.085 21.620 0.085 ;
+      RECT 0.000 2.635 21.620 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -192,34 +193,45 @@ MACRO zisabl_mux2_1
       RECT 12.385 1.415 12.675 1.645 ;
       RECT 13.305 0.735 13.595 0.965 ;
       RECT 14.225 2.095 14.515 2.325 ;
+      RECT 14.300 0.440 14.440 0.920 ;
+      RECT 13.840 0.720 14.160 0.980 ;
+      RECT 14.580 0.380 14.900 0.640 ;
       RECT 14.925 2.095 15.215 2.325 ;
       RECT 15.605 2.095 15.895 2.325 ;
       RECT 16.525 1.415 16.815 1.645 ;
-      RECT 17.085 0.395 17.375 0.625 ;
-      RECT 17.425 1.075 17.715 1.305 ;
-      RECT 17.805 0.735 18.095 0.965 ;
-      RECT 18.235 0.395 18.525 0.625 ;
-      RECT 19.025 2.095 19.315 2.325 ;
-      RECT 19.745 1.075 20.035 1.305 ;
-      RECT 20.705 2.095 20.995 2.325 ;
+      RECT 17.085 0.735 17.375 0.965 ;
+      RECT 17.465 1.075 17.755 1.305 ;
+      RECT 17.805 0.395 18.095 0.625 ;
+      RECT 18.365 0.395 18.655 0.625 ;
+      RECT 18.795 0.735 19.085 0.965 ;
+      RECT 19.485 2.095 19.775 2.325 ;
+      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 21.165 2.095 21.455 2.325 ;
       RECT 0.495 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
+      RECT 14.370 0.780 18.940 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.165 1.260 ;
-      RECT 5.225 0.440 18.380 0.580 ;
+      RECT 5.225 0.440 14.370 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 17.950 0.920 ;
-      RECT 9.720 1.120 19.890 1.260 ;
+      RECT 14.740 0.440 18.510 0.580 ;
+      RECT 5.595 0.780 14.000 0.920 ;
+      RECT 9.720 1.120 20.350 1.260 ;
       RECT 10.930 2.140 15.070 2.280 ;
       RECT 12.530 1.460 16.670 1.600 ;
-      RECT 15.750 2.140 20.850 2.280 ;
+      RECT 15.750 2.140 21.310 2.280 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;
       RECT 4.855 0.440 5.295 0.580 ;
       RECT 5.155 0.440 5.295 0.920 ;
       RECT 5.155 0.780 5.595 0.920 ;
+      RECT 13.840 0.720 14.160 0.980 ;
+      RECT 14.580 0.380 14.900 0.640 ;
+      RECT 14.000 0.780 14.440 0.920 ;
+      RECT 14.300 0.440 14.440 0.920 ;
+      RECT 14.300 0.440 14.740 0.580 ;
   END
 END zisabl_mux2_1
 

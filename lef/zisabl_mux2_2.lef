@@ -6,7 +6,7 @@ MACRO zisabl_mux2_2
   CLASS CORE ;
   FOREIGN zisabl_mux2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 23.460 BY 2.720 ;
+  SIZE 23.920 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -50,16 +50,16 @@ MACRO zisabl_mux2_2
         RECT 5.025 1.255 5.195 1.955 ;
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
-        RECT 21.765 0.900 21.935 1.955 ;
-        RECT 22.685 0.900 22.855 1.955 ;
+        RECT 22.225 0.900 22.395 1.955 ;
+        RECT 23.145 0.900 23.315 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
-        RECT 21.705 1.755 21.995 1.985 ;
-        RECT 22.625 1.755 22.915 1.985 ;
-        RECT 0.070 1.800 22.770 1.940 ;
+        RECT 22.165 1.755 22.455 1.985 ;
+        RECT 23.085 1.755 23.375 1.985 ;
+        RECT 0.070 1.800 23.230 1.940 ;
     END
   END CLK
   PIN S
@@ -84,7 +84,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 23.460 0.240 ;
+        RECT 0.000 -0.240 23.920 0.240 ;
     END
   END VGND
   PIN VNB
@@ -92,7 +92,7 @@ MACRO zisabl_mux2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 23.460 1.305 ;
+        RECT 0.000 0.000 23.920 1.305 ;
     END
   END VNB
   PIN VPB
@@ -100,7 +100,7 @@ MACRO zisabl_mux2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 23.650 2.910 ;
+        RECT -0.190 1.305 24.110 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -109,7 +109,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 23.460 2.960 ;
+        RECT 0.000 2.480 23.920 2.960 ;
     END
   END VPWR
   PIN Y
@@ -185,16 +185,17 @@ MACRO zisabl_mux2_2
       RECT 17.285 0.415 17.455 2.295 ;
       RECT 17.965 0.415 18.135 2.295 ;
       RECT 18.885 0.415 19.055 1.615 ;
-      RECT 19.445 0.415 19.615 0.745 ;
-      RECT 19.785 0.000 19.955 1.275 ;
-      RECT 20.165 0.415 20.335 0.935 ;
-      RECT 20.380 1.255 20.550 2.720 ;
-      RECT 20.595 0.415 20.765 0.745 ;
-      RECT 21.385 0.415 21.555 2.295 ;
-      RECT 22.105 0.000 22.275 1.275 ;
-      RECT 23.065 0.415 23.235 2.295 ;
-      RECT 0.000 -0.085 23.460 0.085 ;
-      RECT 0.000 2.635 23.460 2.805 ;
+      RECT 19.445 0.415 19.615 0.935 ;
+      RECT 19.825 0.000 19.995 1.275 ;
+      RECT 20.165 0.415 20.335 0.745 ;
+      RECT 20.725 0.415 20.895 0.745 ;
+      RECT 20.940 1.255 21.110 2.720 ;
+      RECT 21.155 0.415 21.325 0.935 ;
+      RECT 21.845 0.415 22.015 2.295 ;
+      RECT 22.565 0.000 22.735 1.275 ;
+      RECT 23.525 0.415 23.695 2.295 ;
+      RECT 0.000 -0.085 23.920 0.085 ;
+      RECT 0.000 2.635 23.920 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -228,34 +229,45 @@ MACRO zisabl_mux2_2
       RECT 14.685 1.415 14.975 1.645 ;
       RECT 15.605 0.735 15.895 0.965 ;
       RECT 16.525 2.095 16.815 2.325 ;
+      RECT 16.600 0.440 16.740 0.920 ;
+      RECT 16.140 0.720 16.460 0.980 ;
+      RECT 16.880 0.380 17.200 0.640 ;
       RECT 17.225 2.095 17.515 2.325 ;
       RECT 17.905 2.095 18.195 2.325 ;
       RECT 18.825 1.415 19.115 1.645 ;
-      RECT 19.385 0.395 19.675 0.625 ;
-      RECT 19.725 1.075 20.015 1.305 ;
-      RECT 20.105 0.735 20.395 0.965 ;
-      RECT 20.535 0.395 20.825 0.625 ;
-      RECT 21.325 2.095 21.615 2.325 ;
-      RECT 22.045 1.075 22.335 1.305 ;
-      RECT 23.005 2.095 23.295 2.325 ;
+      RECT 19.385 0.735 19.675 0.965 ;
+      RECT 19.765 1.075 20.055 1.305 ;
+      RECT 20.105 0.395 20.395 0.625 ;
+      RECT 20.665 0.395 20.955 0.625 ;
+      RECT 21.095 0.735 21.385 0.965 ;
+      RECT 21.785 2.095 22.075 2.325 ;
+      RECT 22.505 1.075 22.795 1.305 ;
+      RECT 23.465 2.095 23.755 2.325 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
+      RECT 16.670 0.780 21.240 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 20.680 0.580 ;
+      RECT 6.375 0.440 16.670 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
-      RECT 6.745 0.780 20.250 0.920 ;
-      RECT 12.020 1.120 22.190 1.260 ;
+      RECT 17.040 0.440 20.810 0.580 ;
+      RECT 6.745 0.780 16.300 0.920 ;
+      RECT 12.020 1.120 22.650 1.260 ;
       RECT 13.230 2.140 17.370 2.280 ;
       RECT 14.830 1.460 18.970 1.600 ;
-      RECT 18.050 2.140 23.150 2.280 ;
+      RECT 18.050 2.140 23.610 2.280 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;
       RECT 6.005 0.440 6.445 0.580 ;
       RECT 6.305 0.440 6.445 0.920 ;
       RECT 6.305 0.780 6.745 0.920 ;
+      RECT 16.140 0.720 16.460 0.980 ;
+      RECT 16.880 0.380 17.200 0.640 ;
+      RECT 16.300 0.780 16.740 0.920 ;
+      RECT 16.600 0.440 16.740 0.920 ;
+      RECT 16.600 0.440 17.040 0.580 ;
   END
 END zisabl_mux2_2
 

@@ -6,7 +6,7 @@ MACRO zisabl_mux2_4
   CLASS CORE ;
   FOREIGN zisabl_mux2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 26.220 BY 2.720 ;
+  SIZE 26.680 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -50,16 +50,16 @@ MACRO zisabl_mux2_4
         RECT 6.405 1.255 6.575 1.955 ;
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
-        RECT 24.525 0.900 24.695 1.955 ;
-        RECT 25.445 0.900 25.615 1.955 ;
+        RECT 24.985 0.900 25.155 1.955 ;
+        RECT 25.905 0.900 26.075 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
-        RECT 24.465 1.755 24.755 1.985 ;
-        RECT 25.385 1.755 25.675 1.985 ;
-        RECT 0.070 1.800 25.530 1.940 ;
+        RECT 24.925 1.755 25.215 1.985 ;
+        RECT 25.845 1.755 26.135 1.985 ;
+        RECT 0.070 1.800 25.990 1.940 ;
     END
   END CLK
   PIN S
@@ -84,7 +84,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 26.220 0.240 ;
+        RECT 0.000 -0.240 26.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -92,7 +92,7 @@ MACRO zisabl_mux2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 26.220 1.305 ;
+        RECT 0.000 0.000 26.680 1.305 ;
     END
   END VNB
   PIN VPB
@@ -100,7 +100,7 @@ MACRO zisabl_mux2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 26.410 2.910 ;
+        RECT -0.190 1.305 26.870 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -109,7 +109,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 26.220 2.960 ;
+        RECT 0.000 2.480 26.680 2.960 ;
     END
   END VPWR
   PIN Y
@@ -197,16 +197,17 @@ MACRO zisabl_mux2_4
       RECT 20.045 0.415 20.215 2.295 ;
       RECT 20.725 0.415 20.895 2.295 ;
       RECT 21.645 0.415 21.815 1.615 ;
-      RECT 22.205 0.415 22.375 0.745 ;
-      RECT 22.545 0.000 22.715 1.275 ;
-      RECT 22.925 0.415 23.095 0.935 ;
-      RECT 23.140 1.255 23.310 2.720 ;
-      RECT 23.355 0.415 23.525 0.745 ;
-      RECT 24.145 0.415 24.315 2.295 ;
-      RECT 24.865 0.000 25.035 1.275 ;
-      RECT 25.825 0.415 25.995 2.295 ;
-      RECT 0.000 -0.085 26.220 0.085 ;
-      RECT 0.000 2.635 26.220 2.805 ;
+      RECT 22.205 0.415 22.375 0.935 ;
+      RECT 22.585 0.000 22.755 1.275 ;
+      RECT 22.925 0.415 23.095 0.745 ;
+      RECT 23.485 0.415 23.655 0.745 ;
+      RECT 23.700 1.255 23.870 2.720 ;
+      RECT 23.915 0.415 24.085 0.935 ;
+      RECT 24.605 0.415 24.775 2.295 ;
+      RECT 25.325 0.000 25.495 1.275 ;
+      RECT 26.285 0.415 26.455 2.295 ;
+      RECT 0.000 -0.085 26.680 0.085 ;
+      RECT 0.000 2.635 26.680 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -244,34 +245,45 @@ MACRO zisabl_mux2_4
       RECT 17.445 1.415 17.735 1.645 ;
       RECT 18.365 0.735 18.655 0.965 ;
       RECT 19.285 2.095 19.575 2.325 ;
+      RECT 19.360 0.440 19.500 0.920 ;
+      RECT 18.900 0.720 19.220 0.980 ;
+      RECT 19.640 0.380 19.960 0.640 ;
       RECT 19.985 2.095 20.275 2.325 ;
       RECT 20.665 2.095 20.955 2.325 ;
       RECT 21.585 1.415 21.875 1.645 ;
-      RECT 22.145 0.395 22.435 0.625 ;
-      RECT 22.485 1.075 22.775 1.305 ;
-      RECT 22.865 0.735 23.155 0.965 ;
-      RECT 23.295 0.395 23.585 0.625 ;
-      RECT 24.085 2.095 24.375 2.325 ;
-      RECT 24.805 1.075 25.095 1.305 ;
-      RECT 25.765 2.095 26.055 2.325 ;
+      RECT 22.145 0.735 22.435 0.965 ;
+      RECT 22.525 1.075 22.815 1.305 ;
+      RECT 22.865 0.395 23.155 0.625 ;
+      RECT 23.425 0.395 23.715 0.625 ;
+      RECT 23.855 0.735 24.145 0.965 ;
+      RECT 24.545 2.095 24.835 2.325 ;
+      RECT 25.265 1.075 25.555 1.305 ;
+      RECT 26.225 2.095 26.515 2.325 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
+      RECT 19.430 0.780 24.000 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 23.440 0.580 ;
+      RECT 7.755 0.440 19.430 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 8.125 0.780 23.010 0.920 ;
-      RECT 14.780 1.120 24.950 1.260 ;
+      RECT 19.800 0.440 23.570 0.580 ;
+      RECT 8.125 0.780 19.060 0.920 ;
+      RECT 14.780 1.120 25.410 1.260 ;
       RECT 15.990 2.140 20.130 2.280 ;
       RECT 17.590 1.460 21.730 1.600 ;
-      RECT 20.810 2.140 25.910 2.280 ;
+      RECT 20.810 2.140 26.370 2.280 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;
       RECT 7.385 0.440 7.825 0.580 ;
       RECT 7.685 0.440 7.825 0.920 ;
       RECT 7.685 0.780 8.125 0.920 ;
+      RECT 18.900 0.720 19.220 0.980 ;
+      RECT 19.640 0.380 19.960 0.640 ;
+      RECT 19.060 0.780 19.500 0.920 ;
+      RECT 19.360 0.440 19.500 0.920 ;
+      RECT 19.360 0.440 19.800 0.580 ;
   END
 END zisabl_mux2_4
 

@@ -475,3 +475,20 @@ def test_tail_twist_hands_each_track_to_the_other_net(tmp_path):
                        if s.layer == "met1" and s.y0 < y < s.y1 and s.net in ("m", "k") and s.x1 - s.x0 > 0.3)
         assert [net for _, net in wires] == (["m", "k"] if track == 1 else ["k", "m"])
 
+
+
+@pytest.mark.parametrize("drive", DRIVES)
+def test_mux2_top_nodes_take_their_tracks_back_in_the_tail(drive):
+    layout = built("mux2", drive)
+    spec = spec_of(layout)
+    contacts = {net: [s for s in layout.shapes if s.layer == "licon" and s.net == net
+                      and s.y0 < spec.n.contact_y < s.y1] for net in ("dy", "dy_n")}
+    assert len(contacts["dy"]) == len(contacts["dy_n"])
+    # dy_n passes on met2 at the centre and again in the tail
+    assert len([s for s in layout.shapes if s.layer == "via" and s.net == "dy_n"]) == 4
+    for net, track in (("dy", 2), ("dy_n", 1)):
+        y = spec.tracks[track - 1]
+        wires = sorted((s.x0, s.x1) for s in layout.shapes if s.layer == "met1" and s.net == net
+                       and s.y0 < y < s.y1 and s.x1 - s.x0 > 1.0)
+        assert len(wires) == 2, net
+        assert wires[0][0] < 0.1 and wires[0][1] < layout.centre_line + 0.5 < wires[1][0], net

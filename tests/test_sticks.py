@@ -31,6 +31,13 @@ def test_cells_parse():
         assert any(isinstance(element, Twist) for element in stick.centre)
 
 
+def test_mux2_tail_twists_its_top_nodes_back():
+    stick = parse(ROOT / "zisabl" / "cells" / "mux2.stick")
+    twists = [element for element in stick.tail if isinstance(element, Twist)]
+    found = [(twist.first, twist.second, twist.track_a, twist.track_b, twist.hop) for twist in twists]
+    assert found == [("dy", "dy_n", 1, 2, "met2")]
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(StickError, match="not found"):
         parse(tmp_path / "none.stick")

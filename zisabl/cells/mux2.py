@@ -37,9 +37,9 @@ CHOSEN = "LB"
 # ----------------------------------------------------------------------------
 # Drawn network
 # ----------------------------------------------------------------------------
-# LB with a second dummy from dy to dy_n. It shares a strip with the
-# always-on device, where dy takes both ends, and that junction balances the
-# longer li1 of the dy_n contacts, which reach track 2.
+# LB with a second dummy from dy to dy_n. The second dummy and the always-on
+# device are drawn on strips of their own, so dy and dy_n have equal
+# junctions, and the top nodes twist again before them to match the wiring.
 DPDN = SELECT_LOW + BRIDGE + BRIDGE
 
 
