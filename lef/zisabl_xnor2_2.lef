@@ -6,7 +6,7 @@ MACRO zisabl_xnor2_2
   CLASS CORE ;
   FOREIGN zisabl_xnor2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.700 BY 2.720 ;
+  SIZE 21.620 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.765 17.335 1.095 ;
+        RECT 18.085 0.900 18.255 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.925 0.765 20.095 1.095 ;
+        RECT 20.845 0.900 21.015 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 0.765 10.435 1.615 ;
-        RECT 11.645 0.765 11.815 1.615 ;
+        RECT 12.105 0.900 12.275 1.615 ;
+        RECT 13.485 0.900 13.655 1.615 ;
       LAYER met1 ;
-        RECT 10.205 1.415 10.495 1.645 ;
-        RECT 11.585 1.415 11.875 1.645 ;
-        RECT 10.350 1.460 11.730 1.600 ;
+        RECT 12.045 1.415 12.335 1.645 ;
+        RECT 13.425 1.415 13.715 1.645 ;
+        RECT 12.190 1.460 13.570 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.765 12.735 1.615 ;
-        RECT 13.945 0.765 14.115 1.615 ;
+        RECT 14.405 0.900 14.575 1.615 ;
+        RECT 15.785 0.900 15.955 1.615 ;
       LAYER met1 ;
-        RECT 12.505 1.415 12.795 1.645 ;
-        RECT 13.885 1.415 14.175 1.645 ;
-        RECT 12.650 1.460 14.030 1.600 ;
+        RECT 14.345 1.415 14.635 1.645 ;
+        RECT 15.725 1.415 16.015 1.645 ;
+        RECT 14.490 1.460 15.870 1.600 ;
     END
   END B_N
   PIN CLK
@@ -56,16 +56,20 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.265 2.155 1.955 ;
-        RECT 7.505 1.265 7.675 1.955 ;
-        RECT 18.085 0.765 18.255 1.955 ;
-        RECT 19.005 0.765 19.175 1.955 ;
+        RECT 2.905 1.255 3.075 1.955 ;
+        RECT 5.025 1.255 5.195 1.955 ;
+        RECT 6.765 1.255 6.935 1.955 ;
+        RECT 8.885 1.255 9.055 1.955 ;
+        RECT 19.005 0.900 19.175 1.955 ;
+        RECT 19.925 0.900 20.095 1.955 ;
       LAYER met1 ;
-        RECT 1.925 1.755 2.215 1.985 ;
-        RECT 7.445 1.755 7.735 1.985 ;
-        RECT 18.025 1.755 18.315 1.985 ;
+        RECT 2.845 1.755 3.135 1.985 ;
+        RECT 4.965 1.755 5.255 1.985 ;
+        RECT 6.705 1.755 6.995 1.985 ;
+        RECT 8.825 1.755 9.115 1.985 ;
         RECT 18.945 1.755 19.235 1.985 ;
-        RECT 0.070 1.800 19.090 1.940 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 0.070 1.800 20.010 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +78,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 20.700 0.240 ;
+        RECT 0.000 -0.240 21.620 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +86,7 @@ MACRO zisabl_xnor2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 20.700 1.305 ;
+        RECT 0.000 0.000 21.620 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +94,7 @@ MACRO zisabl_xnor2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 20.890 2.910 ;
+        RECT -0.190 1.305 21.810 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +103,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 20.700 2.960 ;
+        RECT 0.000 2.480 21.620 2.960 ;
     END
   END VPWR
   PIN Y
@@ -107,7 +111,12 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.280 1.235 2.255 ;
+        RECT 0.625 1.785 0.795 2.295 ;
+        RECT 1.985 0.415 2.155 2.295 ;
+      LAYER met1 ;
+        RECT 0.565 2.095 0.855 2.325 ;
+        RECT 1.925 2.095 2.215 2.325 ;
+        RECT 0.710 2.140 2.070 2.280 ;
     END
   END Y
   PIN Y_N
@@ -115,101 +124,122 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.425 0.280 8.595 2.255 ;
+        RECT 9.805 0.415 9.975 2.295 ;
+        RECT 11.165 1.785 11.335 2.295 ;
+      LAYER met1 ;
+        RECT 9.745 2.095 10.035 2.325 ;
+        RECT 11.105 2.095 11.395 2.325 ;
+        RECT 9.890 2.140 11.250 2.280 ;
     END
   END Y_N
   OBS
     LAYER li1 ;
-      RECT 0.195 0.000 0.365 0.610 ;
-      RECT 0.195 1.925 0.365 2.720 ;
-      RECT 0.435 0.765 0.605 1.275 ;
-      RECT 1.405 0.765 1.575 1.275 ;
-      RECT 1.645 0.000 1.815 0.610 ;
-      RECT 1.645 1.925 1.815 2.720 ;
-      RECT 2.325 0.280 2.495 2.255 ;
-      RECT 2.705 0.765 2.875 1.615 ;
-      RECT 3.045 0.280 3.215 0.935 ;
-      RECT 3.045 1.925 3.215 2.720 ;
-      RECT 4.390 1.105 4.560 1.615 ;
-      RECT 4.390 1.105 5.270 1.275 ;
-      RECT 6.445 0.280 6.615 0.935 ;
-      RECT 6.445 1.925 6.615 2.720 ;
-      RECT 6.785 0.765 6.955 1.615 ;
-      RECT 7.165 0.280 7.335 2.255 ;
-      RECT 7.845 0.000 8.015 0.610 ;
-      RECT 7.845 1.925 8.015 2.720 ;
-      RECT 8.085 0.765 8.255 1.275 ;
-      RECT 9.055 0.765 9.225 1.275 ;
-      RECT 9.295 0.000 9.465 0.610 ;
-      RECT 9.295 1.925 9.465 2.720 ;
-      RECT 9.885 0.280 10.055 1.275 ;
-      RECT 10.605 0.280 10.775 0.935 ;
-      RECT 10.945 0.000 11.115 1.095 ;
-      RECT 11.285 0.280 11.455 0.610 ;
-      RECT 11.985 0.280 12.155 2.295 ;
-      RECT 12.905 0.280 13.075 0.935 ;
-      RECT 13.245 0.000 13.415 1.095 ;
-      RECT 13.585 0.280 13.755 0.610 ;
-      RECT 14.325 0.280 14.495 1.275 ;
-      RECT 14.885 0.000 15.055 0.610 ;
-      RECT 15.225 0.000 15.395 1.095 ;
-      RECT 15.565 0.280 15.735 0.610 ;
-      RECT 15.780 1.265 15.950 2.720 ;
-      RECT 15.995 0.280 16.165 0.935 ;
-      RECT 16.825 0.280 16.995 2.295 ;
-      RECT 17.505 0.280 17.675 1.615 ;
-      RECT 18.325 0.000 18.495 0.610 ;
-      RECT 19.385 0.280 19.555 1.615 ;
-      RECT 20.265 0.280 20.435 1.275 ;
-      RECT 0.000 -0.085 20.700 0.085 ;
-      RECT 0.000 2.635 20.700 2.805 ;
+      RECT 0.195 1.785 0.365 2.720 ;
+      RECT 0.410 1.105 0.580 1.585 ;
+      RECT 0.950 1.105 1.120 1.585 ;
+      RECT 1.165 0.000 1.335 0.745 ;
+      RECT 1.165 1.785 1.335 2.720 ;
+      RECT 1.475 0.900 1.645 1.275 ;
+      RECT 2.325 0.900 2.495 1.275 ;
+      RECT 2.565 0.000 2.735 0.745 ;
+      RECT 2.565 1.785 2.735 2.720 ;
+      RECT 3.245 0.415 3.415 2.115 ;
+      RECT 3.625 0.900 3.795 1.615 ;
+      RECT 3.965 0.415 4.135 0.935 ;
+      RECT 3.965 1.785 4.135 2.720 ;
+      RECT 4.305 0.900 4.475 1.615 ;
+      RECT 4.685 0.415 4.855 2.115 ;
+      RECT 5.365 1.785 5.535 2.720 ;
+      RECT 5.540 1.105 5.710 1.615 ;
+      RECT 5.540 1.105 6.420 1.275 ;
+      RECT 6.425 1.785 6.595 2.720 ;
+      RECT 7.105 0.415 7.275 2.115 ;
+      RECT 7.485 0.900 7.655 1.615 ;
+      RECT 7.825 0.415 7.995 0.935 ;
+      RECT 7.825 1.785 7.995 2.720 ;
+      RECT 8.165 0.900 8.335 1.615 ;
+      RECT 8.545 0.415 8.715 2.115 ;
+      RECT 9.225 0.000 9.395 0.745 ;
+      RECT 9.225 1.785 9.395 2.720 ;
+      RECT 9.465 0.900 9.635 1.275 ;
+      RECT 10.315 0.900 10.485 1.275 ;
+      RECT 10.625 0.000 10.795 0.745 ;
+      RECT 10.625 1.785 10.795 2.720 ;
+      RECT 10.840 1.105 11.010 1.585 ;
+      RECT 11.380 1.105 11.550 1.585 ;
+      RECT 11.595 1.785 11.765 2.720 ;
+      RECT 11.865 0.415 12.035 0.745 ;
+      RECT 12.485 0.415 12.655 1.275 ;
+      RECT 13.145 0.415 13.315 2.295 ;
+      RECT 13.825 0.415 13.995 0.935 ;
+      RECT 14.785 0.415 14.955 1.275 ;
+      RECT 15.445 0.415 15.615 2.295 ;
+      RECT 16.025 0.415 16.195 0.745 ;
+      RECT 16.585 0.415 16.755 0.935 ;
+      RECT 16.800 1.255 16.970 2.720 ;
+      RECT 17.015 0.415 17.185 0.745 ;
+      RECT 17.745 0.415 17.915 1.275 ;
+      RECT 18.425 0.415 18.595 1.275 ;
+      RECT 19.245 0.000 19.415 0.745 ;
+      RECT 20.265 0.415 20.435 1.275 ;
+      RECT 21.185 0.415 21.355 2.295 ;
+      RECT 0.000 -0.085 21.620 0.085 ;
+      RECT 0.000 2.635 21.620 2.805 ;
     LAYER met1 ;
-      RECT 0.375 1.075 0.665 1.305 ;
-      RECT 1.345 1.075 1.635 1.305 ;
+      RECT 0.350 1.075 0.640 1.305 ;
+      RECT 0.890 1.075 1.180 1.305 ;
+      RECT 1.415 1.075 1.705 1.305 ;
       RECT 2.265 1.075 2.555 1.305 ;
-      RECT 2.645 1.415 2.935 1.645 ;
-      RECT 2.985 0.735 3.275 0.965 ;
-      RECT 4.760 1.120 4.900 1.600 ;
-      RECT 4.330 1.415 4.620 1.645 ;
-      RECT 5.040 1.075 5.330 1.305 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 6.385 0.735 6.675 0.965 ;
-      RECT 6.725 1.415 7.015 1.645 ;
-      RECT 7.105 1.075 7.395 1.305 ;
-      RECT 8.025 1.075 8.315 1.305 ;
-      RECT 8.995 1.075 9.285 1.305 ;
-      RECT 9.825 1.075 10.115 1.305 ;
-      RECT 10.545 0.735 10.835 0.965 ;
-      RECT 11.225 0.395 11.515 0.625 ;
-      RECT 11.925 2.095 12.215 2.325 ;
-      RECT 12.845 0.735 13.135 0.965 ;
-      RECT 13.525 0.395 13.815 0.625 ;
-      RECT 14.265 1.075 14.555 1.305 ;
-      RECT 15.505 0.395 15.795 0.625 ;
-      RECT 15.935 0.735 16.225 0.965 ;
-      RECT 16.765 2.095 17.055 2.325 ;
-      RECT 17.445 1.415 17.735 1.645 ;
-      RECT 19.325 1.415 19.615 1.645 ;
+      RECT 3.185 1.075 3.475 1.305 ;
+      RECT 3.565 1.415 3.855 1.645 ;
+      RECT 3.905 0.735 4.195 0.965 ;
+      RECT 4.245 1.415 4.535 1.645 ;
+      RECT 4.625 1.075 4.915 1.305 ;
+      RECT 5.910 1.120 6.050 1.600 ;
+      RECT 5.480 1.415 5.770 1.645 ;
+      RECT 6.190 1.075 6.480 1.305 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 7.045 1.075 7.335 1.305 ;
+      RECT 7.425 1.415 7.715 1.645 ;
+      RECT 7.765 0.735 8.055 0.965 ;
+      RECT 8.105 1.415 8.395 1.645 ;
+      RECT 8.485 1.075 8.775 1.305 ;
+      RECT 9.405 1.075 9.695 1.305 ;
+      RECT 10.255 1.075 10.545 1.305 ;
+      RECT 10.780 1.075 11.070 1.305 ;
+      RECT 11.320 1.075 11.610 1.305 ;
+      RECT 11.805 0.395 12.095 0.625 ;
+      RECT 12.425 1.075 12.715 1.305 ;
+      RECT 13.085 2.095 13.375 2.325 ;
+      RECT 13.765 0.735 14.055 0.965 ;
+      RECT 14.725 1.075 15.015 1.305 ;
+      RECT 15.385 2.095 15.675 2.325 ;
+      RECT 15.965 0.395 16.255 0.625 ;
+      RECT 16.525 0.735 16.815 0.965 ;
+      RECT 16.955 0.395 17.245 0.625 ;
+      RECT 17.685 1.075 17.975 1.305 ;
+      RECT 18.365 1.075 18.655 1.305 ;
       RECT 20.205 1.075 20.495 1.305 ;
-      RECT 0.520 1.120 4.830 1.260 ;
-      RECT 2.790 1.460 4.475 1.600 ;
-      RECT 0.070 0.780 5.225 0.920 ;
-      RECT 4.830 1.460 6.870 1.600 ;
-      RECT 5.185 1.120 9.140 1.260 ;
-      RECT 5.225 0.440 15.650 0.580 ;
-      RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 16.080 0.920 ;
-      RECT 9.970 1.120 20.350 1.260 ;
-      RECT 12.070 2.140 16.910 2.280 ;
-      RECT 17.590 1.460 19.470 1.600 ;
+      RECT 21.125 2.095 21.415 2.325 ;
+      RECT 0.495 1.120 5.980 1.260 ;
+      RECT 3.710 1.460 5.625 1.600 ;
+      RECT 0.070 0.780 6.375 0.920 ;
+      RECT 5.980 1.460 8.250 1.600 ;
+      RECT 6.335 1.120 11.465 1.260 ;
+      RECT 6.375 0.440 17.100 0.580 ;
+      RECT 0.070 0.440 6.005 0.580 ;
+      RECT 6.745 0.780 16.670 0.920 ;
+      RECT 12.570 1.120 17.830 1.260 ;
+      RECT 13.230 2.140 21.270 2.280 ;
+      RECT 18.510 1.120 20.350 1.260 ;
     LAYER met2 ;
-      RECT 4.695 0.380 5.015 0.640 ;
-      RECT 5.435 0.720 5.755 0.980 ;
-      RECT 4.855 0.440 5.295 0.580 ;
-      RECT 5.155 0.440 5.295 0.920 ;
-      RECT 5.155 0.780 5.595 0.920 ;
+      RECT 5.845 0.380 6.165 0.640 ;
+      RECT 6.585 0.720 6.905 0.980 ;
+      RECT 6.005 0.440 6.445 0.580 ;
+      RECT 6.305 0.440 6.445 0.920 ;
+      RECT 6.305 0.780 6.745 0.920 ;
   END
 END zisabl_xnor2_2
 

@@ -45,22 +45,19 @@ def test_xnor2_candidates_compute_xnor(label):
     assert report.precharge == ("n1", "n2")
 
 
-def test_xnor2_is_drawn_from_the_chosen_candidate_and_dummies():
-    chosen = XNOR2.CANDIDATES[XNOR2.CHOSEN][1]
-    extra = list(XNOR2.DPDN)
-    for device in chosen:
-        extra.remove(device)
-    assert extra and all(gate == ALWAYS_OFF for gate, _, _ in extra)
-    # no dummy has both ends on one net, which Magic extracts with the
-    # node's whole diffusion on it
-    assert all(upper != lower for _, upper, lower in extra)
+def test_xnor2_is_drawn_from_the_chosen_candidate():
+    assert XNOR2.DPDN == XNOR2.CANDIDATES[XNOR2.CHOSEN][1]
 
 
-def test_xnor2_dummies_do_not_conduct():
-    # dropping the dummies changes no code's result
-    chosen = XNOR2.CANDIDATES[XNOR2.CHOSEN][1]
-    with_dummies = analyse(XNOR2.DPDN, XNOR2.INPUTS, function=XNOR2.function)
-    without = analyse(chosen, XNOR2.INPUTS, function=XNOR2.function)
+def test_xnor2_top_nodes_have_equal_gate_edges():
+    edges = {net: sum(net in (upper, lower) for _, upper, lower in XNOR2.DPDN) for net in ("dy", "dy_n")}
+    assert edges == {"dy": 2, "dy_n": 2}
+
+
+def test_xnor2_hd_dummies_do_not_conduct():
+    # dropping the dummies of candidate XL changes no code's result
+    with_dummies = analyse(XNOR2.CANDIDATES["XL"][1], XNOR2.INPUTS, function=XNOR2.function)
+    without = analyse(XNOR2.CANDIDATES["X"][1], XNOR2.INPUTS, function=XNOR2.function)
     assert [result.reaches for result in with_dummies.codes] == [result.reaches for result in without.codes]
 
 

@@ -20,14 +20,14 @@ CELLS = ROOT / "zisabl" / "cells"
 CASES = ROOT / "tests" / "cases"
 DRIVES = (1, 2, 4)
 LIBRARY = [(function, drive) for function in ("buf", "and2", "xnor2", "mux2") for drive in DRIVES]
-SPECIFIED_CELLS = [cell for cell in LIBRARY if cell[0] in ("buf", "and2")]
-HD_CELLS = [cell for cell in LIBRARY if cell[0] in ("xnor2", "mux2")]
+SPECIFIED_CELLS = [cell for cell in LIBRARY if cell[0] in ("buf", "and2", "xnor2")]
+HD_CELLS = [cell for cell in LIBRARY if cell[0] in ("mux2",)]
 
 # output inverter fingers (n row, p row) at each drive
 OUTPUT_FINGERS = {
     "buf":   {1: (1, 2), 2: (2, 4), 4: (4, 8)},
     "and2":  {1: (1, 2), 2: (2, 4), 4: (4, 6)},
-    "xnor2": {1: (1, 1), 2: (2, 2), 4: (4, 4)},
+    "xnor2": {1: (1, 2), 2: (2, 4), 4: (4, 6)},
     "mux2":  {1: (1, 1), 2: (2, 2), 4: (4, 4)},
 }
 
@@ -129,7 +129,9 @@ def test_frame_of_a_cell():
     spec, scales = frame("zisabl_buf_2")
     assert spec.devices == "specified" and scales == {"out": (2, 4), "sense": (2, 2)}
     spec, scales = frame("zisabl_xnor2_4")
-    assert spec.devices == "hd" and scales == {"out": (4, 4), "sense": (1, 1)}
+    assert spec.devices == "specified" and scales == {"out": (4, 6), "sense": (2, 2)}
+    spec, scales = frame("zisabl_ao21_2")
+    assert spec.devices == "hd" and scales == {"out": (2, 2), "sense": (1, 1)}
 
 
 @pytest.mark.parametrize("function", ["buf", "and2", "xnor2", "mux2"])

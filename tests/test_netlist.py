@@ -152,16 +152,19 @@ def test_and2_devices(drive):
 
 
 @pytest.mark.parametrize("drive", [1, 2, 4])
-def test_xnor2_stays_on_the_hd_frame(drive):
+def test_xnor2_devices(drive):
     _, _, devices = one_cell(f"zisabl_xnor2_{drive}")
-    fingers = FINGERS["hd"][drive]
-    assert widths(devices) == merged(expected_frame(fingers, HD), expected_dpdn(xnor2.DPDN, fingers, HD))
+    fingers = FINGERS["tail"][drive]
+    assert widths(devices) == merged(expected_frame(fingers, SPECIFIED),
+                                     expected_dpdn(xnor2.DPDN, fingers, SPECIFIED))
+    assert len(devices) == 12 + len(xnor2.DPDN)
 
 
 @pytest.mark.parametrize("name, devices", [
     ("zisabl_buf_1", SPECIFIED),
     ("zisabl_and2_4", SPECIFIED),
-    ("zisabl_xnor2_2", HD),
+    ("zisabl_xnor2_2", SPECIFIED),
+    ("zisabl_ao21_2", HD),
 ])
 def test_models_bodies_and_length(name, devices):
     nfet, pfet = devices["n"][0], devices["p"][0]
@@ -222,7 +225,7 @@ def test_sizing_of_an_unknown_drive_fails(drive):
 def test_cells_name_their_frame():
     assert frame_of(buf) == ("scaled", "specified")
     assert frame_of(and2) == ("tail", "specified")
-    assert frame_of(xnor2) == ("hd", "hd")
+    assert frame_of(xnor2) == ("tail", "specified")
 
 
 def test_buf_dpdn_as_given():
