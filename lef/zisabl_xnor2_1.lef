@@ -30,12 +30,12 @@ MACRO zisabl_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.805 0.900 9.975 1.615 ;
-        RECT 11.185 0.900 11.355 1.615 ;
+        RECT 9.805 0.900 9.975 1.275 ;
+        RECT 11.185 0.900 11.355 1.275 ;
       LAYER met1 ;
-        RECT 9.745 1.415 10.035 1.645 ;
-        RECT 11.125 1.415 11.415 1.645 ;
-        RECT 9.890 1.460 11.270 1.600 ;
+        RECT 9.745 1.075 10.035 1.305 ;
+        RECT 11.125 1.075 11.415 1.305 ;
+        RECT 9.890 1.120 11.270 1.260 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.900 12.275 1.615 ;
-        RECT 13.485 0.900 13.655 1.615 ;
+        RECT 12.105 0.900 12.275 1.275 ;
+        RECT 13.485 0.900 13.655 1.275 ;
       LAYER met1 ;
-        RECT 12.045 1.415 12.335 1.645 ;
-        RECT 13.425 1.415 13.715 1.645 ;
-        RECT 12.190 1.460 13.570 1.600 ;
+        RECT 12.045 1.075 12.335 1.305 ;
+        RECT 13.425 1.075 13.715 1.305 ;
+        RECT 12.190 1.120 13.570 1.260 ;
     END
   END B_N
   PIN CLK
@@ -141,16 +141,16 @@ MACRO zisabl_xnor2_1
       RECT 9.080 1.105 9.250 1.585 ;
       RECT 9.295 1.785 9.465 2.720 ;
       RECT 9.565 0.415 9.735 0.745 ;
-      RECT 10.185 0.415 10.355 1.275 ;
+      RECT 10.185 0.415 10.355 1.615 ;
       RECT 10.845 0.415 11.015 2.295 ;
-      RECT 11.525 0.415 11.695 0.935 ;
-      RECT 12.485 0.415 12.655 1.275 ;
+      RECT 11.565 0.415 11.735 0.935 ;
+      RECT 12.485 0.415 12.655 1.615 ;
       RECT 13.145 0.415 13.315 2.295 ;
       RECT 13.725 0.415 13.895 0.745 ;
       RECT 14.285 0.415 14.455 0.935 ;
       RECT 14.500 1.255 14.670 2.720 ;
       RECT 14.715 0.415 14.885 0.745 ;
-      RECT 15.445 0.415 15.615 1.275 ;
+      RECT 15.445 0.415 15.615 1.615 ;
       RECT 16.125 0.415 16.295 1.275 ;
       RECT 16.945 0.000 17.115 0.745 ;
       RECT 17.965 0.415 18.135 1.275 ;
@@ -175,15 +175,15 @@ MACRO zisabl_xnor2_1
       RECT 8.025 1.075 8.315 1.305 ;
       RECT 9.020 1.075 9.310 1.305 ;
       RECT 9.505 0.395 9.795 0.625 ;
-      RECT 10.125 1.075 10.415 1.305 ;
+      RECT 10.125 1.415 10.415 1.645 ;
       RECT 10.785 2.095 11.075 2.325 ;
-      RECT 11.465 0.735 11.755 0.965 ;
-      RECT 12.425 1.075 12.715 1.305 ;
+      RECT 11.505 0.735 11.795 0.965 ;
+      RECT 12.425 1.415 12.715 1.645 ;
       RECT 13.085 2.095 13.375 2.325 ;
       RECT 13.665 0.395 13.955 0.625 ;
       RECT 14.225 0.735 14.515 0.965 ;
       RECT 14.655 0.395 14.945 0.625 ;
-      RECT 15.385 1.075 15.675 1.305 ;
+      RECT 15.385 1.415 15.675 1.645 ;
       RECT 16.065 1.075 16.355 1.305 ;
       RECT 17.905 1.075 18.195 1.305 ;
       RECT 18.825 2.095 19.115 2.325 ;
@@ -195,7 +195,7 @@ MACRO zisabl_xnor2_1
       RECT 5.225 0.440 14.800 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
       RECT 5.595 0.780 14.370 0.920 ;
-      RECT 10.270 1.120 15.530 1.260 ;
+      RECT 10.270 1.460 15.530 1.600 ;
       RECT 10.930 2.140 18.970 2.280 ;
       RECT 16.210 1.120 18.050 1.260 ;
     LAYER met2 ;

@@ -30,12 +30,12 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.900 12.275 1.615 ;
-        RECT 13.485 0.900 13.655 1.615 ;
+        RECT 12.105 0.900 12.275 1.275 ;
+        RECT 13.485 0.900 13.655 1.275 ;
       LAYER met1 ;
-        RECT 12.045 1.415 12.335 1.645 ;
-        RECT 13.425 1.415 13.715 1.645 ;
-        RECT 12.190 1.460 13.570 1.600 ;
+        RECT 12.045 1.075 12.335 1.305 ;
+        RECT 13.425 1.075 13.715 1.305 ;
+        RECT 12.190 1.120 13.570 1.260 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.900 14.575 1.615 ;
-        RECT 15.785 0.900 15.955 1.615 ;
+        RECT 14.405 0.900 14.575 1.275 ;
+        RECT 15.785 0.900 15.955 1.275 ;
       LAYER met1 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 15.725 1.415 16.015 1.645 ;
-        RECT 14.490 1.460 15.870 1.600 ;
+        RECT 14.345 1.075 14.635 1.305 ;
+        RECT 15.725 1.075 16.015 1.305 ;
+        RECT 14.490 1.120 15.870 1.260 ;
     END
   END B_N
   PIN CLK
@@ -169,16 +169,16 @@ MACRO zisabl_xnor2_2
       RECT 11.380 1.105 11.550 1.585 ;
       RECT 11.595 1.785 11.765 2.720 ;
       RECT 11.865 0.415 12.035 0.745 ;
-      RECT 12.485 0.415 12.655 1.275 ;
+      RECT 12.485 0.415 12.655 1.615 ;
       RECT 13.145 0.415 13.315 2.295 ;
-      RECT 13.825 0.415 13.995 0.935 ;
-      RECT 14.785 0.415 14.955 1.275 ;
+      RECT 13.865 0.415 14.035 0.935 ;
+      RECT 14.785 0.415 14.955 1.615 ;
       RECT 15.445 0.415 15.615 2.295 ;
       RECT 16.025 0.415 16.195 0.745 ;
       RECT 16.585 0.415 16.755 0.935 ;
       RECT 16.800 1.255 16.970 2.720 ;
       RECT 17.015 0.415 17.185 0.745 ;
-      RECT 17.745 0.415 17.915 1.275 ;
+      RECT 17.745 0.415 17.915 1.615 ;
       RECT 18.425 0.415 18.595 1.275 ;
       RECT 19.245 0.000 19.415 0.745 ;
       RECT 20.265 0.415 20.435 1.275 ;
@@ -211,15 +211,15 @@ MACRO zisabl_xnor2_2
       RECT 10.780 1.075 11.070 1.305 ;
       RECT 11.320 1.075 11.610 1.305 ;
       RECT 11.805 0.395 12.095 0.625 ;
-      RECT 12.425 1.075 12.715 1.305 ;
+      RECT 12.425 1.415 12.715 1.645 ;
       RECT 13.085 2.095 13.375 2.325 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.725 1.075 15.015 1.305 ;
+      RECT 13.805 0.735 14.095 0.965 ;
+      RECT 14.725 1.415 15.015 1.645 ;
       RECT 15.385 2.095 15.675 2.325 ;
       RECT 15.965 0.395 16.255 0.625 ;
       RECT 16.525 0.735 16.815 0.965 ;
       RECT 16.955 0.395 17.245 0.625 ;
-      RECT 17.685 1.075 17.975 1.305 ;
+      RECT 17.685 1.415 17.975 1.645 ;
       RECT 18.365 1.075 18.655 1.305 ;
       RECT 20.205 1.075 20.495 1.305 ;
       RECT 21.125 2.095 21.415 2.325 ;
@@ -231,7 +231,7 @@ MACRO zisabl_xnor2_2
       RECT 6.375 0.440 17.100 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
       RECT 6.745 0.780 16.670 0.920 ;
-      RECT 12.570 1.120 17.830 1.260 ;
+      RECT 12.570 1.460 17.830 1.600 ;
       RECT 13.230 2.140 21.270 2.280 ;
       RECT 18.510 1.120 20.350 1.260 ;
     LAYER met2 ;

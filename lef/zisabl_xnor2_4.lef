@@ -30,12 +30,12 @@ MACRO zisabl_xnor2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.900 15.035 1.615 ;
-        RECT 16.245 0.900 16.415 1.615 ;
+        RECT 14.865 0.900 15.035 1.275 ;
+        RECT 16.245 0.900 16.415 1.275 ;
       LAYER met1 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 16.185 1.415 16.475 1.645 ;
-        RECT 14.950 1.460 16.330 1.600 ;
+        RECT 14.805 1.075 15.095 1.305 ;
+        RECT 16.185 1.075 16.475 1.305 ;
+        RECT 14.950 1.120 16.330 1.260 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_xnor2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.900 17.335 1.615 ;
-        RECT 18.545 0.900 18.715 1.615 ;
+        RECT 17.165 0.900 17.335 1.275 ;
+        RECT 18.545 0.900 18.715 1.275 ;
       LAYER met1 ;
-        RECT 17.105 1.415 17.395 1.645 ;
-        RECT 18.485 1.415 18.775 1.645 ;
-        RECT 17.250 1.460 18.630 1.600 ;
+        RECT 17.105 1.075 17.395 1.305 ;
+        RECT 18.485 1.075 18.775 1.305 ;
+        RECT 17.250 1.120 18.630 1.260 ;
     END
   END B_N
   PIN CLK
@@ -181,16 +181,16 @@ MACRO zisabl_xnor2_4
       RECT 14.140 1.105 14.310 1.585 ;
       RECT 14.355 1.785 14.525 2.720 ;
       RECT 14.625 0.415 14.795 0.745 ;
-      RECT 15.245 0.415 15.415 1.275 ;
+      RECT 15.245 0.415 15.415 1.615 ;
       RECT 15.905 0.415 16.075 2.295 ;
-      RECT 16.585 0.415 16.755 0.935 ;
-      RECT 17.545 0.415 17.715 1.275 ;
+      RECT 16.625 0.415 16.795 0.935 ;
+      RECT 17.545 0.415 17.715 1.615 ;
       RECT 18.205 0.415 18.375 2.295 ;
       RECT 18.785 0.415 18.955 0.745 ;
       RECT 19.345 0.415 19.515 0.935 ;
       RECT 19.560 1.255 19.730 2.720 ;
       RECT 19.775 0.415 19.945 0.745 ;
-      RECT 20.505 0.415 20.675 1.275 ;
+      RECT 20.505 0.415 20.675 1.615 ;
       RECT 21.185 0.415 21.355 1.275 ;
       RECT 22.005 0.000 22.175 0.745 ;
       RECT 23.025 0.415 23.195 1.275 ;
@@ -227,15 +227,15 @@ MACRO zisabl_xnor2_4
       RECT 13.540 1.075 13.830 1.305 ;
       RECT 14.080 1.075 14.370 1.305 ;
       RECT 14.565 0.395 14.855 0.625 ;
-      RECT 15.185 1.075 15.475 1.305 ;
+      RECT 15.185 1.415 15.475 1.645 ;
       RECT 15.845 2.095 16.135 2.325 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.485 1.075 17.775 1.305 ;
+      RECT 16.565 0.735 16.855 0.965 ;
+      RECT 17.485 1.415 17.775 1.645 ;
       RECT 18.145 2.095 18.435 2.325 ;
       RECT 18.725 0.395 19.015 0.625 ;
       RECT 19.285 0.735 19.575 0.965 ;
       RECT 19.715 0.395 20.005 0.625 ;
-      RECT 20.445 1.075 20.735 1.305 ;
+      RECT 20.445 1.415 20.735 1.645 ;
       RECT 21.125 1.075 21.415 1.305 ;
       RECT 22.965 1.075 23.255 1.305 ;
       RECT 23.885 2.095 24.175 2.325 ;
@@ -247,7 +247,7 @@ MACRO zisabl_xnor2_4
       RECT 7.755 0.440 19.860 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
       RECT 8.125 0.780 19.430 0.920 ;
-      RECT 15.330 1.120 20.590 1.260 ;
+      RECT 15.330 1.460 20.590 1.600 ;
       RECT 15.990 2.140 24.030 2.280 ;
       RECT 21.270 1.120 23.110 1.260 ;
     LAYER met2 ;
