@@ -205,6 +205,56 @@ def test_deck_connects_ports_by_name(monkeypatch):
         bench.port_node("SET", and2.INPUTS)
 
 
+def test_deck_clocks_at_the_bench_period(monkeypatch):
+    monkeypatch.setattr(bench, "header", lambda corner: "* models\n")
+    subckt = bench.read_subckt(NETLIST, "cell_two")
+    order = bench.code_order(4)
+    text = bench.deck("cell_two", subckt, and2.INPUTS, Path("netlist.spice"), TT, order,
+                      period=bench.BENCH_PERIOD)
+    assert bench.BENCH_PERIOD == 3e-9
+    assert "vclk clk 0 pulse(0 1.8 1500p 50p 50p 1450p 3000p)" in text
+    stop = rise_time(len(order), 3e-9) + 0.75e-9
+    assert f"tran 5p {stop * 1e12:.0f}p 0 5p" in text
+    # the first code that raises A starts one edge after its rising clock
+    first = next(cycle for cycle, index in enumerate(order) if legal_codes(and2.INPUTS)[index]["A"])
+    assert f"{(rise_time(first, 3e-9) + 50e-12) * 1e12:.0f}p 0 " in text
+
+
+def slow_outputs(inputs, function, order, vdd, period):
+    """The code's rail high from 1.2 ns to 1.6 ns after each rise."""
+    codes = legal_codes(inputs)
+    waves = {"time": [0.0], "v(y)": [0.0], "v(y_n)": [0.0]}
+    for cycle, index in enumerate(order):
+        high = function(**codes[index])
+        start = rise_time(cycle, period)
+        for offset, on in ((1.1e-9, False), (1.2e-9, True), (1.6e-9, True), (1.7e-9, False)):
+            waves["time"].append(start + offset)
+            waves["v(y)"].append(vdd if on and high else 0.0)
+            waves["v(y_n)"].append(vdd if on and not high else 0.0)
+    waves["time"].append(rise_time(len(order), period) + period / 4)
+    waves["v(y)"].append(0.0)
+    waves["v(y_n)"].append(0.0)
+    return waves
+
+
+def test_an_evaluation_of_1_2_ns_fits_the_bench_period_only():
+    order = bench.code_order(4)
+    waves = slow_outputs(and2.INPUTS, and2.function, order, 1.8, bench.BENCH_PERIOD)
+    bench.check_logic(waves, and2.INPUTS, and2.function, order, 1.8, period=bench.BENCH_PERIOD)
+    waves = slow_outputs(and2.INPUTS, and2.function, order, 1.8, PERIOD)
+    with pytest.raises(bench.BenchError, match="cycle 0 .*end of evaluation"):
+        bench.check_logic(waves, and2.INPUTS, and2.function, order, 1.8, period=PERIOD)
+
+
+def test_node_levels_at_the_bench_period():
+    period = bench.BENCH_PERIOD
+    times = [rise_time(0, period), rise_time(0, period) + period / 2, rise_time(1, period)]
+    waves = {"time": times, "v(xdut.n1)": [0.0, 0.03, -0.2]}
+    assert bench.node_levels(waves, ["n1"], [0], period) == pytest.approx((0.03, -0.2))
+    # read at the 2 ns clock the same samples land between the points
+    assert bench.node_levels(waves, ["n1"], [0])[0] != pytest.approx(0.03)
+
+
 def test_transitions_follow_the_code():
     subckt = bench.read_subckt(NETLIST, "cell_two")
     names = ["v(y)", "v(y_n)"] + [bench.probe(net) for net in bench.SENSE + tuple(subckt.internal)]

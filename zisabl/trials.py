@@ -605,13 +605,15 @@ def energy_job(cell, netlist, folder, where):
     (folder / energy_bench.WAVES).unlink(missing_ok=True)
 
     started = child_seconds()
-    run_deck(energy_bench.deck(name, subckt, module.INPUTS, Path(netlist).resolve(), where, order),
-             folder, "energy")
+    run_deck(energy_bench.deck(name, subckt, module.INPUTS, Path(netlist).resolve(), where, order,
+                               period=energy_bench.BENCH_PERIOD), folder, "energy")
     cpu = child_seconds() - started
 
     waves = energy.load(folder / energy_bench.WAVES, ["time"] + energy_bench.probes(module.INPUTS, subckt))
-    energy_bench.check_logic(waves, module.INPUTS, module.function, order, where.vdd)
-    cycles = energy_bench.cycle_energies(waves, subckt, module.INPUTS, module.function, order, where.vdd)
+    energy_bench.check_logic(waves, module.INPUTS, module.function, order, where.vdd,
+                             period=energy_bench.BENCH_PERIOD)
+    cycles = energy_bench.cycle_energies(waves, subckt, module.INPUTS, module.function, order, where.vdd,
+                                         energy_bench.BENCH_PERIOD)
     windowed = [cycle.window for cycle in cycles]
     period = [cycle.period for cycle in cycles]
     return EnergyFigures(statistics.fmean(windowed), energy_bench.deviation(windowed),

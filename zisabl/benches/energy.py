@@ -16,6 +16,10 @@ from zisabl.stimulus import (LOAD, PERIOD, WARMUP, clock_source, code_label, de_
                              driven_rail, driver_subckt, integrate, legal_codes, rail_high, rails,
                              rise_time, sample, transient)
 
+# The bench clocks at 3 ns for a 1.5 ns evaluation phase. At ss the x4 cells
+# of the tail sizing (and2_4, xnor2_4) still draw current when a 1 ns phase
+# ends, and the evaluation window would end before its stop.
+BENCH_PERIOD = 3e-9
 SLACK = PERIOD / 8
 SENSE = ("sy", "sy_n")
 TOP = ("dy", "dy_n")
@@ -135,10 +139,10 @@ def probes(inputs, subckt):
             + [f"i(vq_{rail.lower()})" for rail in rails(inputs)])
 
 
-def deck(cell, subckt, inputs, netlist, where, order, more=()):
+def deck(cell, subckt, inputs, netlist, where, order, more=(), period=PERIOD):
     vdd = where.vdd
     codes = legal_codes(inputs)
-    stop = rise_time(len(order)) + PERIOD / 4
+    stop = rise_time(len(order), period) + period / 4
     nodes = " ".join(port_node(port, inputs) for port in subckt.ports)
     lines = [
         f"* zisabl energy bench, {cell} at {where.name}",
@@ -150,14 +154,14 @@ def deck(cell, subckt, inputs, netlist, where, order, more=()):
         "",
         f"vvpwr vpwr 0 {vdd:g}",
         f"vvdrive vdrive 0 {vdd:g}",
-        clock_source("vclk", "clk", vdd),
+        clock_source("vclk", "clk", vdd, period),
         f"xdut {nodes} {subckt.name}",
         f"cy y 0 {LOAD * 1e15:g}f",
         f"cy_n y_n 0 {LOAD * 1e15:g}f",
     ]
     for rail in rails(inputs):
         levels = [rail_high(inputs, codes[index], rail) for index in order]
-        lines += ["", *driven_rail(rail, levels, vdd, DRIVER, "vdrive", "in_" + rail.lower())]
+        lines += ["", *driven_rail(rail, levels, vdd, DRIVER, "vdrive", "in_" + rail.lower(), period)]
     lines += [
         "",
         *transient(stop, WAVES, " ".join(probes(inputs, subckt) + list(more))),
@@ -197,14 +201,14 @@ def check_logic(waves, inputs, function, order, vdd, outputs=("v(y)", "v(y_n)"),
                                  f"of precharge")
 
 
-def node_levels(waves, nets, cycles):
+def node_levels(waves, nets, cycles, period=PERIOD):
     """Highest internal node level after evaluation and lowest after precharge, in volts."""
     if not nets:
         raise BenchError("no internal nodes to sample")
     times = waves["time"]
-    evaluated = [sample(times, waves[probe(net)], end_of_evaluation(cycle))
+    evaluated = [sample(times, waves[probe(net)], end_of_evaluation(cycle, period))
                  for cycle in cycles for net in nets]
-    precharged = [sample(times, waves[probe(net)], end_of_precharge(cycle))
+    precharged = [sample(times, waves[probe(net)], end_of_precharge(cycle, period))
                   for cycle in cycles for net in nets]
     return max(evaluated), min(precharged)
 
@@ -234,16 +238,17 @@ def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)
     return evaluation, precharge
 
 
-def cycle_energies(waves, subckt, inputs, function, order, vdd):
+def cycle_energies(waves, subckt, inputs, function, order, vdd, period=PERIOD):
     """Windowed and whole-period energy of every counted cycle."""
     codes = legal_codes(inputs)
     times = waves["time"]
     supply = energy.Supply(times, energy.supply_power(waves["v(vpwr)"], waves["i(vvpwr)"]))
     found = []
     for cycle in range(WARMUP, len(order)):
-        rise = rise_time(cycle)
-        edges = energy.edges(times, waves["v(clk)"], vdd, rise, rise + PERIOD / 2, rise + PERIOD, SLACK)
-        evaluation, precharge = transitions(waves, subckt, function(**codes[order[cycle]]), vdd, cycle)
+        rise = rise_time(cycle, period)
+        edges = energy.edges(times, waves["v(clk)"], vdd, rise, rise + period / 2, rise + period, SLACK)
+        evaluation, precharge = transitions(waves, subckt, function(**codes[order[cycle]]), vdd, cycle,
+                                            period=period)
         found.append(energy.cycle(times, supply, edges, evaluation, precharge))
     return found
 
@@ -289,7 +294,7 @@ def memory(groups):
     return max(deviation(means) for means in by_code.values())
 
 
-def pin_charges(waves, inputs, order):
+def pin_charges(waves, inputs, order, period=PERIOD):
     """Mean charge into each pin over the evaluation half, by rail and code."""
     times = waves["time"]
     charges = {}
@@ -297,9 +302,9 @@ def pin_charges(waves, inputs, order):
         current = waves[f"i(vq_{rail.lower()})"]
         by_code = {}
         for cycle in range(WARMUP, len(order)):
-            start = rise_time(cycle)
+            start = rise_time(cycle, period)
             by_code.setdefault(order[cycle], []).append(integrate(times, current, start,
-                                                                  start + PERIOD / 2))
+                                                                  start + period / 2))
         charges[rail] = {index: statistics.fmean(values) for index, values in by_code.items()}
     return charges
 
@@ -395,13 +400,14 @@ def bench(cell, netlist, folder, where):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / WAVES).unlink(missing_ok=True)
-    run(deck(cell, subckt, inputs, Path(netlist).resolve(), where, order), folder, "energy")
+    run(deck(cell, subckt, inputs, Path(netlist).resolve(), where, order, period=BENCH_PERIOD),
+        folder, "energy")
     waves = energy.load(folder / WAVES, ["time"] + probes(inputs, subckt))
     vdd = where.vdd
 
-    check_logic(waves, inputs, function, order, vdd)
-    highest, lowest = node_levels(waves, subckt.internal, range(WARMUP, len(order)))
-    pairs = pair_charges(pin_charges(waves, inputs, order), inputs, len(codes))
+    check_logic(waves, inputs, function, order, vdd, period=BENCH_PERIOD)
+    highest, lowest = node_levels(waves, subckt.internal, range(WARMUP, len(order)), BENCH_PERIOD)
+    pairs = pair_charges(pin_charges(waves, inputs, order, BENCH_PERIOD), inputs, len(codes))
     for (true, complement), (totals, rises) in pairs.items():
         print(f"pair {true}/{complement}: {totals[0] / vdd * 1e15:.4f} and {totals[1] / vdd * 1e15:.4f} fF "
               f"over every code, {rises[0] / vdd * 1e15:.4f} and {rises[1] / vdd * 1e15:.4f} fF per rise")
@@ -411,7 +417,7 @@ def bench(cell, netlist, folder, where):
     print(f"input_charge_rise_fF = {rise_charge(pairs) / vdd * 1e15:.4f}")
     sys.stdout.flush()
 
-    cycles = cycle_energies(waves, subckt, inputs, function, order, vdd)
+    cycles = cycle_energies(waves, subckt, inputs, function, order, vdd, BENCH_PERIOD)
     windowed = [cycle.window for cycle in cycles]
     period = [cycle.period for cycle in cycles]
     deviation_window, deviation_period = deviation(windowed), deviation(period)
