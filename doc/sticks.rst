@@ -31,7 +31,7 @@ the table below.
        cells
      - hvtp across the whole p row, no lvtn
 
-buf and and2 use the specified set. xnor2, mux2, ao21 and clkdrv are still
+buf, and2 and xnor2 use the specified set. mux2, ao21 and clkdrv are still
 drawn on the hd set. The compactor (``zisabl/compact.py``) places each
 column at the least x that the rule table ``rules/sky130.toml`` allows, so
 the file holds only the order of the columns and the connections. A column
@@ -410,6 +410,39 @@ contacts. With this tail every pair of mux2 is within 0.085 fF at x1 and
 within 0.075 fF at x2 and x4 at tt. At ss the ``dy`` pair of mux2_2 and
 mux2_4 reads 0.107 fF, because the junction grows at ss and the wiring that
 it balances does not.
+
+The xnor2 tail keeps the and2 rules but for its dummies. Its DPDN gives each
+top node two gate edges without them, so the drawn network is the trial
+network X. The three rules below were found on the extracted xnor2_1 of the
+resized frame, and the figure beside each is the imbalance that it removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Rule
+     - Imbalance removed
+   * - The one DPDN contact of ``dy_n`` stands between a B gate and a B_N
+       gate, whose spacing the column grid fixes, and ``dy`` takes the two
+       ends of the strip. A strip-end contact of ``dy_n`` stands 0.1 um
+       further from its pin gate than one of ``dy``, because its li1 reaches
+       track 2.
+     - 0.114 fF of junction on ``dy_n`` at tt, now 0.058 fF (0.072 fF at ss)
+   * - The always-on device follows the DPDN, ``dy_n`` first, so it ends the
+       wires of both top nodes.
+     - wiring 0.286 fF heavier on ``dy`` when its wire ran one stretch
+       further, now 0.032 fF at x1 and 0.025 fF at x2 and x4
+   * - B and B_N run on track 3 and ``n1`` on track 4.
+     - ``n1`` on track 3 coupled 0.50 fF to ``dy_n`` against 0.09 fF to
+       ``dy``, now 0.14 and 0.08 fF
+
+With this tail every pair of xnor2 is within 0.075 fF at every drive and
+both corners. B and B_N on track 3 still couple 0.19 fF each to ``dy_n``
+and 0.01 fF to ``dy``, and this coupling to switching inputs is the largest
+part of the energy deviation that the layout adds. A VGND wire on track 3
+over the DPDN, with the footer first and B and B_N on track 5, balanced it,
+but it raised the memory figure of xnor2_1 at ss to 1.84%, over its 1.5%
+bound, and was not taken.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip
