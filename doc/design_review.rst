@@ -549,17 +549,25 @@ from the sign-off run of this release.
        of the 1 ns evaluation and the bench gives no value, which sign-off
        does not count as a catch.
      - medium
-     - None yet. The stub on Y is caught at both corners and the stub on Y_N
-       at tt.
-     - The two xnor2_1 stub faults of ``signoff run`` (one pending).
+     - The energy bench clocks at 3 ns (row 50), and xnor2 is redrawn on the
+       resized frame. The stubs are sized from the bound at the new cycle
+       energy (1.19 fF planted against 1.14 fF) and both are caught at tt
+       and ss (Y 7.66% and 7.72%, Y_N 10.22% and 10.17% on the developer's
+       run).
+     - The two xnor2_1 stub faults of ``signoff run``.
    * - 38
      - The mux2 top nodes are matched by junction against wiring, and the
        junction grows at ss while the wiring does not, so dy and dy_n of
        mux2_2 and mux2_4 read 0.107 fF apart at ss (0.074 fF at tt).
      - medium
-     - None yet. A variant with matched li1 met every pair but raised mux2_1's
-       memory at ss to 1.68%.
-     - The pairs benches of mux2 (pending rows).
+     - The second dummy and the always-on device lie on strips of their own,
+       so ``dy`` and ``dy_n`` have equal junctions, and a second top-node
+       twist between the data and select pairs matches their wiring. The pair
+       is then wiring alone and the same at both corners (-0.053 fF at x1,
+       -0.062 fF at x2 and x4). The tails tried are listed in
+       ``doc/sticks.rst`` section 7. The drawing raises mux2_1's memory at ss
+       (row 53).
+     - The pairs benches of mux2 in ``signoff run``.
    * - 39
      - The clkdrv output stage has one 0.73 um pfet_01v8_hvt finger per
        0.42 um nfet finger, so its rise is about twice as slow as its fall
@@ -709,8 +717,102 @@ were redrawn.
      - drc of ``signoff run`` on buf_4; unit test of the pin grid.
 
 
-9. Outside the review
----------------------
+9. Central cells on the resized frame
+-------------------------------------
+
+Redrawing xnor2, mux2 and clkdrv on the resized frame, and the dual-rail
+arcs, found the cases in Table 9. The figures are from the developers' runs
+(``signoff sim`` of each bench on the cells of one branch, ``make trials``)
+unless the sign-off run of this release is named.
+
+.. list-table:: Table 9. Central cells on the resized frame
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - The precharge tables of mux2 were fast at ss and large loads (CLK to Y
+       fall of mux2_2 -7.9% at 80 fF, mux2_4 -9.2% at 160 fF). The clock run
+       held CLK high for 2 ns, and Y had reached only 84% of VDD when CLK
+       fell, so the fall began from part of the swing. Sign-off holds CLK
+       high for about 10 ns.
+     - high
+     - Clock runs hold CLK high for 5 ns and the inputs for 2 ns after the
+       fall, and a run fails when the output is more than 0.5% short of VDD
+       as CLK falls or above 20% of VDD as the inputs return to 00.
+     - Characteriser tests of both failures; the arcs check of ``signoff
+       run`` on mux2_2 and mux2_4 at ss.
+   * - 49
+     - ``make trials`` chose a DPDN on the whole-period deviation of its own
+       deck, so it chose mux2 L (2.07%), which the energy bench's windowed
+       figure puts at 2.34% at ss, over the 2.2% trial share.
+     - high
+     - Each candidate is also run through the energy bench's deck and
+       integrator on its cell's own frame, and the choice takes the larger
+       of the windowed and whole-period deviations at tt and ss.
+     - Trial tests of the choice in both orders and of a candidate whose
+       bench gives no figure; ``make trials`` (datasheet section 5).
+   * - 50
+     - The x4 tail cells at ss do not finish evaluating within the 1 ns high
+       phase of the 2 ns energy bench (and2_4, xnor2_4, mux2_4), so the bench
+       gave no value for their energy, memory and node rows.
+     - medium
+     - The energy bench clocks at 3 ns (1.5 ns evaluation). The least clock
+       width itself is the clock-width bench's, not built yet.
+     - Energy bench tests of the clock; the energy benches of ``signoff
+       run`` at ss.
+   * - 51
+     - The extracted xnor2 deviation is 1.7 to 2.2 points above its trial
+       at every drive, over the 0.8-point layout share, with every pair under
+       0.1 fF. B and B_N on track 3 couple about 0.19 fF each to ``dy_n`` and
+       0.01 fF to ``dy``. Moving that coupling to ground in the extracted x1
+       netlist lowered the ss deviation from 2.58% to 1.86%.
+     - high
+     - None yet. A VGND shield on track 3 (footer first, B and B_N on
+       track 5) read 1.98% and 2.11% but raised the memory at ss to 1.84%.
+       A shield beside B and B_N on one track needs a seventh track.
+     - The energy benches of xnor2; pending row zisabl-plan:share:xnor2.
+   * - 52
+     - xnor2 and mux2 miss the drive and drive-scaling rows, as and2 does
+       (row 46): on the tail sizing their DPDN stays one finger. On the
+       scaled sizing xnor2 meets both rows in the trial, but its drawing is
+       32.66 um wide at x4 before the DPDN is folded.
+     - high
+     - None without the double-height site (row 46).
+     - The drives benches of ``signoff run``; pending rows.
+   * - 53
+     - mux2_1's memory at ss is over 1.5% with every tail drawn: 1.611% with
+       the dummy and always-on device on one strip, 1.739% on two strips
+       with the second twist, 1.55% with a three-device strip that misses the
+       pair.
+     - medium
+     - None yet. The drawing that holds the pairs at both corners is kept
+       (row 38).
+     - The energy bench of mux2_1 at ss; pending row.
+   * - 54
+     - The redrawn cells cost more than the allowance of about 2 CPU minutes
+       a cell (row 42): on the developers' runs xnor2 took 4.3 to 5.7 and
+       mux2 6.0 to 8.1 CPU minutes a cell for both corners, mostly the chain
+       bench and characterisation.
+     - medium
+     - None yet. The whole CI run is held to its 100-minute budget.
+     - The CPU print of each CI step; pending rows.
+   * - 55
+     - The clkdrv rating (20 fF per unit of drive) rests on estimated CLK
+       pins for cswap and dr2sr, which are not drawn, and on an estimated
+       200 um of leaf wire (24 fF).
+     - low
+     - The rating is recomputed with ``clkdrv.leaf_load`` once those cells
+       and the tile are drawn.
+     - The rating test of the x4 slice leaf; the tile clock row.
+
+
+10. Outside the review
+----------------------
 
 The review did not examine the routed block's clock tree, rows turned 180
 degrees in a routed block, junction leakage, the cswap deviations, or

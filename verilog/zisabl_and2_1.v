@@ -13,14 +13,16 @@ module zisabl_and2_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   output Y_N;
 
   assign Y = CLK & A & B;
-  assign Y_N = CLK & (A_N | B_N);
+  assign Y_N = CLK & (A & B_N | A_N & B | A_N & B_N);
 
   specify
     (CLK +=> Y) = (0.3006, 0.3811);
     (A +=> Y) = 0.2611;
     (B +=> Y) = 0.2660;
     (CLK +=> Y_N) = (0.3129, 0.3856);
+    (A +=> Y_N) = 0.2621;
     (A_N +=> Y_N) = 0.2825;
+    (B +=> Y_N) = 0.2626;
     (B_N +=> Y_N) = 0.2695;
   endspecify
 endmodule

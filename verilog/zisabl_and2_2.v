@@ -13,14 +13,16 @@ module zisabl_and2_2 (A, A_N, B, B_N, CLK, Y, Y_N);
   output Y_N;
 
   assign Y = CLK & A & B;
-  assign Y_N = CLK & (A_N | B_N);
+  assign Y_N = CLK & (A & B_N | A_N & B | A_N & B_N);
 
   specify
     (CLK +=> Y) = (0.3467, 0.2808);
     (A +=> Y) = 0.3103;
     (B +=> Y) = 0.3139;
     (CLK +=> Y_N) = (0.3623, 0.2848);
+    (A +=> Y_N) = 0.3141;
     (A_N +=> Y_N) = 0.3214;
+    (B +=> Y_N) = 0.3119;
     (B_N +=> Y_N) = 0.3188;
   endspecify
 endmodule

@@ -13,14 +13,16 @@ module zisabl_and2_4 (A, A_N, B, B_N, CLK, Y, Y_N);
   output Y_N;
 
   assign Y = CLK & A & B;
-  assign Y_N = CLK & (A_N | B_N);
+  assign Y_N = CLK & (A & B_N | A_N & B | A_N & B_N);
 
   specify
     (CLK +=> Y) = (0.4128, 0.3050);
     (A +=> Y) = 0.3741;
     (B +=> Y) = 0.3776;
-    (CLK +=> Y_N) = (0.4253, 0.3087);
+    (CLK +=> Y_N) = (0.4253, 0.3088);
+    (A +=> Y_N) = 0.3776;
     (A_N +=> Y_N) = 0.3814;
+    (B +=> Y_N) = 0.3747;
     (B_N +=> Y_N) = 0.3820;
   endspecify
 endmodule

@@ -14,16 +14,19 @@ module zisabl_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, CLK, Y, Y_N);
   output Y;
   output Y_N;
 
-  assign Y = CLK & (B1 | A1 & A2);
-  assign Y_N = CLK & (A1_N & B1_N | A2_N & B1_N);
+  assign Y = CLK & (A1 & A2 | A2_N & B1 | A1_N & A2 & B1);
+  assign Y_N = CLK & (A2_N & B1_N | A1_N & A2 & B1_N);
 
   specify
-    (CLK +=> Y) = (0.4834, 0.3249);
+    (CLK +=> Y) = (0.4834, 0.3248);
     (A1 +=> Y) = 0.3840;
+    (A1_N +=> Y) = 0.4070;
     (A2 +=> Y) = 0.4035;
+    (A2_N +=> Y) = 0.3456;
     (B1 +=> Y) = 0.3971;
     (CLK +=> Y_N) = (0.4845, 0.3209);
     (A1_N +=> Y_N) = 0.4084;
+    (A2 +=> Y_N) = 0.4050;
     (A2_N +=> Y_N) = 0.3519;
     (B1_N +=> Y_N) = 0.3984;
   endspecify

@@ -14,16 +14,19 @@ module zisabl_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, CLK, Y, Y_N);
   output Y;
   output Y_N;
 
-  assign Y = CLK & (B1 | A1 & A2);
-  assign Y_N = CLK & (A1_N & B1_N | A2_N & B1_N);
+  assign Y = CLK & (A1 & A2 | A2_N & B1 | A1_N & A2 & B1);
+  assign Y_N = CLK & (A2_N & B1_N | A1_N & A2 & B1_N);
 
   specify
     (CLK +=> Y) = (0.5284, 0.3530);
     (A1 +=> Y) = 0.4118;
+    (A1_N +=> Y) = 0.4529;
     (A2 +=> Y) = 0.4494;
+    (A2_N +=> Y) = 0.3825;
     (B1 +=> Y) = 0.4428;
     (CLK +=> Y_N) = (0.5284, 0.3486);
     (A1_N +=> Y_N) = 0.4533;
+    (A2 +=> Y_N) = 0.4498;
     (A2_N +=> Y_N) = 0.3877;
     (B1_N +=> Y_N) = 0.4431;
   endspecify

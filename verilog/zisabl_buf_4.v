@@ -14,7 +14,7 @@ module zisabl_buf_4 (A, A_N, CLK, Y, Y_N);
   assign Y_N = CLK & A_N;
 
   specify
-    (CLK +=> Y) = (0.1720, 0.2482);
+    (CLK +=> Y) = (0.1720, 0.2481);
     (A +=> Y) = 0.1758;
     (CLK +=> Y_N) = (0.1721, 0.2483);
     (A_N +=> Y_N) = 0.1758;
