@@ -535,15 +535,14 @@ the label of the one it is drawn from (``CHOSEN``).
 5.1 Testbench
 -------------
 
-Each DPDN was simulated at schematic level before it is drawn, on the
-testbench below. The decks are in ``trials/`` and are written and run by
+Each DPDN is simulated at schematic level before it is drawn, on the
+testbench below, on the frame that its cell names (sizing and device set,
+section 3) at x1. The decks are in ``trials/`` and are written and run by
 ``make trials`` (``.venv/bin/python -m zisabl.trials``), with ngspice 45 on
 one thread a run and the SKY130 combined models. The decks name the model
 library as ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, which
 ngspice expands from the environment, so PDK_ROOT must be set to run them.
-The trials of sections 5.2 to 5.5 ran on the first frame (sizing hd, the hd
-device set), as the committed decks show. The resized frame of buf and and2
-was chosen by the study of section 5.6.
+Each deck names its frame in its third line.
 
 =====================  =========================================================
 Item                   Setting
@@ -563,12 +562,19 @@ Energy per cycle       VDD times the VPWR current (VPB tied to VPWR), integrated
                        from one rising clock edge to the next
 =====================  =========================================================
 
-The figures are whole-period integrals. The windowed integrator of the
-energy benches (section 8.1) is not applied here. Energy deviation is
-(max - min) / max over the 64 cycles, and NSD is the standard deviation over
-the mean. Every cycle was checked to evaluate to its code (the high rail
-above 90% of VDD at the end of evaluation) and to return to 00 (both rails
-below 10% of VDD at the end of precharge).
+Every candidate is also run through the deck and the integrator of the
+energy bench (section 8.1) on the same schematic, and a candidate is judged
+on the larger of the bench's windowed and whole-period deviations at tt and
+ss, as the energy row is. The deck's own figures are whole-period integrals.
+Energy deviation is (max - min) / max over the counted cycles, and NSD is the
+standard deviation over the mean. Every cycle was checked to evaluate to its
+code (the high rail above 90% of VDD at the end of evaluation) and to return
+to 00 (both rails below 10% of VDD at the end of precharge). The figures of
+sections 5.2 to 5.5 are from ``make trials TRIAL_CELLS="buf and2 xnor2
+mux2"`` on commit 9ceed45, where buf uses the scaled sizing and the others
+the tail sizing, all on the specified device set. The ao21 figures of
+section 5.5 are from the last release, on the first frame that ao21 still
+uses.
 
 5.2 Results
 -----------
@@ -596,60 +602,58 @@ branch. E has the same series depth for every code. In ED the dummy gives
 one. V replaces the two B devices on ``n2`` by one always-on device, so that
 ``n2`` never floats.
 
-The energy per cycle of every trial is listed below (``make trials``).
+The energy per cycle of every trial is listed below. "Deck" is the whole-period
+deviation of the trial deck, and "bench" the larger of the energy bench's
+windowed and whole-period deviations, which decides.
 
 ====  =========  ====  ======  =====  =====  ======  =====  =====
-Cell  Candidate  Dev.  tt fJ   tt %   tt     ss fJ   ss %   ss
-                                      NSD %                 NSD %
+Cell  Candidate  Dev.  tt fJ   tt %   tt %   ss fJ   ss %   ss %
+                               deck   bench          deck   bench
 ====  =========  ====  ======  =====  =====  ======  =====  =====
-buf              2     39.87   0.00   0.00   31.76   0.00   0.00
-and2  T          4     41.17   4.24   1.68   32.71   4.25   1.68
-and2  E          6     42.78   2.36   0.88   33.81   2.36   0.86
-and2  TD         5     42.33   3.61   1.44   33.64   3.65   1.47
-and2  ED         7     43.97   1.77   0.73   34.72   1.70   0.70
-and2  ED2        8     45.18   1.69   0.63   35.64   1.59   0.58
-and2  V          5     43.07   4.18   1.54   34.11   4.14   1.50
-and2  VD         6     44.25   3.43   1.28   35.02   3.35   1.24
+buf              2     37.19   0.00   0.00   29.67   0.00   0.00
+and2  T          4     38.44   3.90   4.33   30.61   3.77   4.25
+and2  E          6     40.00   2.19   2.46   31.71   2.20   2.33
+and2  TD         5     39.52   3.23   3.52   31.49   3.14   3.65
+and2  ED         7     41.11   1.70   1.68   32.60   1.63   1.68
+and2  ED2        8     42.25   1.71   1.74   33.51   1.63   1.65
+and2  V          5     40.26   3.82   3.95   31.98   3.82   4.27
+and2  VD         6     41.36   3.12   3.01   32.86   3.08   3.13
 ====  =========  ====  ======  =====  =====  ======  =====  =====
 
-The "%" columns are the energy deviation. The buf deviation is below 0.01%
-at both corners because its two codes are mirror images. The mean energy of
-each and2 code at tt is listed below (same run).
+The buf deviation is below 0.01% at both corners because its two codes are
+mirror images. The mean energy of each and2 code at tt in the trial deck is
+listed below (same run).
 
 =========  ======  ======  ======  ======
 Candidate  00 fJ   01 fJ   10 fJ   11 fJ
 =========  ======  ======  ======  ======
-T          41.47   40.52   42.15   40.52
-E          42.43   43.24   42.43   43.01
-TD         42.65   41.76   43.17   41.74
-ED         43.66   44.27   43.66   44.27
-ED2        44.92   45.38   44.92   45.51
-V          43.17   44.10   42.48   42.54
-VD         44.41   45.10   43.74   43.76
+T          38.70   37.90   39.29   37.88
+E          39.70   40.41   39.70   40.19
+TD         39.78   39.04   40.23   39.04
+ED         40.84   41.36   40.84   41.39
+ED2        42.00   42.40   42.00   42.58
+V          40.36   41.15   39.76   39.77
+VD         41.50   42.09   40.92   40.93
 =========  ======  ======  ======  ======
 
 5.3 Choice of the and2 DPDN
 ---------------------------
 
-A DPDN is drawn only when its schematic deviation is at most 2.2% at both
+A DPDN is drawn only when its trial deviation is at most 2.2% at both
 corners, which leaves 0.8 points of the 3% energy bound for layout, the cost
 of the 0.1 fF pair tolerance. ED is used for and2 because it is the candidate
-with the fewest devices that meets this at both corners (1.77% at tt and
-1.70% at ss). The drawn and2 gives its dummy on ``dy`` as two devices from
+with the fewest devices that meets this at both corners (1.68% at tt and ss
+on the bench). The drawn and2 gives its dummy on ``dy`` as two devices from
 ``dy`` to VGND, the same two gate edges on ``dy`` (section 4).
 
 T fails. Its codes 01 and 10 both raise Y_N, through branches of depth two
-and one, and differ by 1.6 fJ at tt. A dummy on ``dy`` still leaves 1.4 fJ
-between them (TD, 3.61%). E removes the depth difference, but its codes with
-B = 1 draw 0.6 to 0.8 fJ more than those with B = 0, and E stays at 2.36%
-at both corners. With the dummy on ``dy`` (ED) that step is about 0.6 fJ
-and the network is under 2.2% with 0.43 points to spare at tt. A second
-dummy (ED2) gains about 0.1 point for another device, and tying ``n2``
-to ``dy_n`` (V, VD) makes code 01 the most expensive and fails.
-
-The code means of ED at tt span 1.38%, and the remaining 0.4 points of its
-1.77% are spread between cycles of one code, which the energy benches show
-as their memory figure.
+and one, and differ by 1.4 fJ at tt. A dummy on ``dy`` still leaves 1.2 fJ
+between them (TD, 3.52%). E removes the depth difference, but its codes with
+B = 1 draw 0.5 to 0.7 fJ more than those with B = 0, and E reads 2.46% at tt
+on the bench. With the dummy on ``dy`` (ED) that step is about 0.5 fJ and
+the network is under 2.2% with 0.5 points to spare. A second dummy (ED2)
+gains nothing, and tying ``n2`` to ``dy_n`` (V, VD) makes code 01 the most
+expensive and fails.
 
 5.4 Input pin charge
 --------------------
@@ -658,70 +662,79 @@ An input pin that draws more charge when it rises than its complement makes
 the gate driving the pair leak, because the driver then draws more energy
 for one code than the other. The charge drawn through each input pin during
 evaluation was integrated in the tt trials (gate charge included), averaged
-for each code, and divided by VDD. The values for buf and the chosen and2 are
-listed below (``make trials``). "Per rise" is the mean over the codes in
-which the pin rises, and "all codes" is the sum over one pass of every legal
-code, which includes the small negative charge of a pin that stays low.
+for each code, and divided by VDD. The values for the drawn networks are
+listed below (same run). "Per rise" is the mean over the codes in which the
+pin rises, and "all codes" is the sum over one pass of every legal code,
+which includes the small negative charge of a pin that stays low.
 
-====  ====  ========  =========  ==============  ================
-Cell  Pin   Per rise  All codes  Pin minus       Pin minus
-            fF        fF         complement,     complement,
-                                 per rise fF     all codes fF
-====  ====  ========  =========  ==============  ================
-buf   A     0.584     0.641      0.0000          0.0000
-buf   A_N   0.584     0.641
-and2  A     0.498     0.939      0.0000          0.0000
-and2  A_N   0.498     0.939
-and2  B     1.144     2.470      0.0000          0.0000
-and2  B_N   1.144     2.470
-====  ====  ========  =========  ==============  ================
+=====  ====  ========  =========  ==============  ================
+Cell   Pin   Per rise  All codes  Pin minus       Pin minus
+             fF        fF         complement,     complement,
+                                  per rise fF     all codes fF
+=====  ====  ========  =========  ==============  ================
+buf    A     0.535     0.591      0.0000          0.0000
+and2   A     0.449     0.837      0.0000          0.0000
+and2   B     1.042     2.253      0.0000          0.0001
+xnor2  A     0.449     0.839      0.0000          0.0000
+xnor2  B     1.042     2.255      0.0000          0.0000
+mux2   A0    0.517     2.222      0.0000          0.0000
+mux2   A1    0.517     2.222      0.0000          0.0000
+mux2   S     0.443     1.633      0.0000          0.0000
+=====  ====  ========  =========  ==============  ================
 
-Every pair of the chosen cells is balanced to within 0.001 fF at schematic
-level. In both cells each true pin and its complement gate the same number of
+Every pair of the drawn networks is balanced to within 0.001 fF at schematic
+level, because each true pin and its complement gate the same number of
 devices at the same series depth. The same run shows the imbalance that T
-would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.079 fF
+would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.078 fF
 more per rise than B, which lies below A in the series branch.
 
 5.5 xnor2, ao21 and mux2
 ------------------------
 
-The three later cells were tried on the same testbench, each on its own
-developer's branch (``make trials TRIAL_CELLS=NAME``, decks committed under
-``trials/``). The cells with eight codes run every ordered pair of codes in
-the same 64 cycles. The whole-period deviations are listed below.
+The three later cells are tried on the same testbench. The cells with eight
+codes run every ordered pair of codes in the same 64 cycles. The deck's
+whole-period deviation and the bench figure that decides are listed below.
+ao21 has no bench figure, because its candidates ran in the last release,
+before the bench judged the trials.
 
-=====  =========  ===== =====  =====  ============================================
-Cell   Candidate  Dev.  tt %   ss %   Network
-=====  =========  ===== =====  =====  ============================================
-xnor2  X          6     0.63   0.71   A at the footer, B at the top nodes (drawn)
-xnor2  XB         6     0.63   0.71   B at the footer, A at the top nodes
-xnor2  XL         9     0.58   0.61   X with the drawn dummies
-ao21   T          6     6.71   7.40   one series branch (A2, A1) and B1 on m
-ao21   TD         7     5.63   6.27   T, dummy with both ends on dy_n
-ao21   TG         7     6.09   6.73   T, dummy from dy_n to VGND (drawn)
-ao21   TC         8     6.60   8.01   T with a second A1_N from m to f
-ao21   E, ED, EB  10-12 -      -      equal depth, A1 at the foot: code 110 wrong
-ao21   F          12    -      -      equal depth, B1 at the foot: code 010 wrong
-ao21   S          14    5.93   -      equal depth, no shared node: 110 fails at ss
-mux2   L          6     2.35   2.29   select below data
-mux2   LB         7     2.03   1.94   L, a dummy from dy to dy_n (chosen)
-mux2   LB2        8     1.75   1.64   L, two such dummies (drawn)
-mux2   LD         8     1.75   1.64   L, a dummy on each top node
-mux2   LW         8     3.81   4.15   L, select devices of two fingers
-=====  =========  ===== =====  =====  ============================================
+=====  =========  =====  =====  =====  =====  =====  ====================================
+Cell   Candidate  Dev.   tt %   tt %   ss %   ss %   Network
+                         deck   bench  deck   bench
+=====  =========  =====  =====  =====  =====  =====  ====================================
+xnor2  X          6      0.55   0.52   0.66   0.76   A at the footer, B at the top nodes
+                                                     (drawn)
+xnor2  XL         9      0.56   0.56   0.61   0.71   X with the dummies of the first frame
+ao21   T          6      6.71   -      7.40   -      one series branch (A2, A1) and B1 on m
+ao21   TD         7      5.63   -      6.27   -      T, dummy with both ends on dy_n
+ao21   TG         7      6.09   -      6.73   -      T, dummy from dy_n to VGND (drawn)
+ao21   TC         8      6.60   -      8.01   -      T with a second A1_N from m to f
+ao21   E, ED, EB  10-12  -      -      -      -      equal depth, A1 at the foot: code
+                                                     110 wrong
+ao21   F          12     -      -      -      -      equal depth, B1 at the foot: code
+                                                     010 wrong
+ao21   S          14     5.93   -      -      -      equal depth, no shared node: 110
+                                                     fails at ss
+mux2   L          6      2.07   1.98   2.05   2.26   select below data
+mux2   LB         7      1.80   2.12   1.76   1.71   L, a dummy from dy to dy_n (chosen)
+mux2   LB2        8      1.55   1.52   1.51   1.59   L, two such dummies (drawn)
+mux2   LD         8      1.55   1.52   1.51   1.59   L, a dummy on each top node
+mux2   LW         8      3.46   3.30   3.80   3.58   L, select devices of two fingers
+=====  =========  =====  =====  =====  =====  =====  ====================================
 
 xnor2 maps onto itself when A, ``dy`` and ``n1`` are swapped with their
-partners and B is not, so its codes cost alike, and X is chosen with 1.5
-points to spare. mux2 LB is the fewest devices under 2.2% at both corners,
-and the layout draws its dummy as two (LB2), which only lowers the trial
-deviation. No ao21 network that evaluates every code comes under 2.2%. In
-the equal-depth networks the falling inputs leave the floating internal
-nodes 0.2 to 0.4 V below ground, the top node of the losing side dips first
-when evaluation starts, and the sense amplifier latches the wrong way
-(design review row 35). ao21 is drawn from TG so that its layout, pairs and
-views exist, and ``make trials`` exits with an error for it. TD reads lower
-only through the extra junction of a dummy with both ends on one node, which
-the drawn cells do not use.
+partners and B is not, so its codes cost alike, and X is drawn as it is, with
+1.4 points to spare. The candidate with A and B exchanged read the same to
+0.01 points and is no longer listed. mux2 L is out at ss on the bench
+(2.26%) although its deck reads 2.05%, so LB is the fewest devices under
+2.2% at both corners, and the layout draws its dummy as two (LB2), which
+lowers the trial deviation to 1.59%. No ao21 network that evaluates every
+code comes under 2.2%. In the equal-depth networks the falling inputs leave
+the floating internal nodes 0.2 to 0.4 V below ground, the top node of the
+losing side dips first when evaluation starts, and the sense amplifier
+latches the wrong way (design review row 35). ao21 is drawn from TG so that
+its layout, pairs and views exist, and ``make trials`` exits with an error
+for it. TD reads lower only through the extra junction of a dummy with both
+ends on one node, which the drawn cells do not use.
 
 5.6 Sizing of the frame
 -----------------------
