@@ -30,25 +30,25 @@ zisabl_buf_4      Y = A               28.98     2.72      78.83
 zisabl_and2_1     Y = A & B           22.08     2.72      60.06
 zisabl_and2_2     Y = A & B           24.38     2.72      66.31
 zisabl_and2_4     Y = A & B           27.14     2.72      73.82
-zisabl_xnor2_1    Y = !(A ^ B)        19.78     2.72      53.80
-zisabl_xnor2_2    Y = !(A ^ B)        20.70     2.72      56.30
-zisabl_xnor2_4    Y = !(A ^ B)        23.46     2.72      63.81
+zisabl_xnor2_1    Y = !(A ^ B)        19.32     2.72      52.55
+zisabl_xnor2_2    Y = !(A ^ B)        21.62     2.72      58.81
+zisabl_xnor2_4    Y = !(A ^ B)        24.38     2.72      66.31
 zisabl_ao21_1     Y = (A1 & A2) | B1  19.32     2.72      52.55
 zisabl_ao21_2     Y = (A1 & A2) | B1  20.70     2.72      56.30
-zisabl_mux2_1     Y = S ? A1 : A0     20.24     2.72      55.05
-zisabl_mux2_2     Y = S ? A1 : A0     21.62     2.72      58.81
-zisabl_mux2_4     Y = S ? A1 : A0     24.38     2.72      66.31
-zisabl_clkdrv_1   Y = A (static)      2.30      2.72      6.26
-zisabl_clkdrv_2   Y = A (static)      2.76      2.72      7.51
-zisabl_clkdrv_4   Y = A (static)      4.14      2.72      11.26
+zisabl_mux2_1     Y = S ? A1 : A0     21.62     2.72      58.81
+zisabl_mux2_2     Y = S ? A1 : A0     23.92     2.72      65.06
+zisabl_mux2_4     Y = S ? A1 : A0     26.68     2.72      72.57
+zisabl_clkdrv_1   Y = A (static)      4.60      2.72      12.51
+zisabl_clkdrv_2   Y = A (static)      5.98      2.72      16.27
+zisabl_clkdrv_4   Y = A (static)      11.96     2.72      32.53
 ================  ==================  ========  ========  ========
 
 Y_N is always the complement of Y during evaluation. An or2 is an and2 with
 both input pairs and the output pair swapped, and an xor2 is an xnor2 with
-one input pair swapped. buf and and2 are drawn on a frame that grows with
-the drive, with nfet_01v8_lvt and pfet_01v8 devices (section 3). xnor2, ao21
-and mux2 keep the first frame, in which only the output inverters grow, and
-they and clkdrv use the PDK's hd device set. zisabl_ao21_4 is drawn but not
+one input pair swapped. buf, and2, xnor2 and mux2 are drawn on a frame that
+grows with the drive, with nfet_01v8_lvt and pfet_01v8 devices (section 3),
+and clkdrv uses the same devices. ao21 keeps the first frame, in which only
+the output inverters grow, and the PDK's hd device set. zisabl_ao21_4 is drawn but not
 in this release, because its characterisation does not finish at ss (design
 review row 36). clkdrv is a single-rail static buffer for the logic clock
 (section 3.1), and the rest of this section and sections 2.3 and 4 concern
@@ -425,20 +425,21 @@ sets are listed below.
 =========  =======================  =======================  ==========================
 Set        n finger                 p finger                 Cells
 =========  =======================  =======================  ==========================
-specified  nfet_01v8_lvt, 0.42 um   pfet_01v8, 0.42 um       buf, and2
-hd         nfet_01v8, 0.42 um       pfet_01v8_hvt, 0.73 um   xnor2, ao21, mux2, clkdrv
+specified  nfet_01v8_lvt, 0.42 um   pfet_01v8, 0.42 um       buf, and2, xnor2, mux2,
+                                                             clkdrv
+hd         nfet_01v8, 0.42 um       pfet_01v8_hvt, 0.73 um   ao21
 =========  =======================  =======================  ==========================
 
 The specified set is that of the first design. The last release drew every
 cell on the PDK's hd set, because no drawing of the specified set was then
-shown to abut hd cells in flipped rows (design review row 24). buf and and2
-are now drawn on the specified set with the implant rows of section 6.1, and
-pass drc, abutment (500 of 799 junctions laid, with PDK cells) and lvs in
-the sign-off run of this release (design review row 40).
+shown to abut hd cells in flipped rows (design review row 24). buf, and2,
+xnor2, mux2 and clkdrv are now drawn on the specified set with the implant
+rows of section 6.1, and pass drc, abutment (with PDK cells) and lvs in the
+sign-off run of this release (design review row 40).
 
 The frame contains the devices below. The fingers are given at x1/x2/x4 for
-each sizing: hd is the first frame, kept by xnor2, ao21 and mux2, scaled is
-the sizing of buf and tail that of and2 (section 5.6). Every device has
+each sizing: hd is the first frame, kept by ao21, scaled is the sizing of
+buf and tail that of and2, xnor2 and mux2 (section 5.6). Every device has
 L = 0.15 um and its body on VNB or VPB, and a device of k fingers is
 netlisted as one instance of width k times the finger width.
 
@@ -465,19 +466,24 @@ the precharge and load pfets and the output inverter all grow with the
 drive, and the output pfet has twice the fingers of the output nfet. The
 tail sizing grows the half in the same way up to x2. At x4 it holds the
 cross-coupled, precharge and load devices at two fingers and the output pfet
-at six, so that and2_4 stays within the 29.4 um that a tap at each side
-allows (LU.2 and LU.3). Its DPDN stays one finger a device with a two-finger
-footer at every drive, because the and2 DPDN lies in the tail, which cannot
-be folded (section 6.2).
+at six, so that the x4 cells stay within the 29.4 um that a tap at each
+side allows (LU.2 and LU.3). Their DPDN stays one finger a device with a
+two-finger footer at every drive, because the DPDN of and2, xnor2 and mux2
+lies in the tail, which cannot be folded (section 6.2).
 
 3.1 Clock driver
 ----------------
 
-clkdrv is a single-rail static buffer for the logic clock. Its first
-inverter is one finger at every drive (nfet_01v8 0.42 um, pfet_01v8_hvt
-0.73 um), so the A pin is 1.92 fF at tt on every drive, and its output
-inverter has d fingers at drive d. It has no precharge, no pairs and no
-DPDN, so its figures are its delays and slews (section 2.2).
+clkdrv is a single-rail static buffer for the logic clock, on the
+specified devices (nfet_01v8_lvt and pfet_01v8, 0.42 um fingers). Both
+inverters have three pfet fingers per nfet finger, which balances its rise
+and fall at tt and ss. The first inverter is one nfet finger at x1 and x2
+and two at x4, and the output inverter has d nfet fingers at drive d. Both
+are scaled folds whose p rows share the supply contacts (``doc/sticks.rst``
+section 5). It has no precharge, no pairs and no DPDN, so its figures are
+its delays and slews (section 2.2). A single size of first inverter left x4
+no faster than x2 at 30 fF at ss in the schematic sweep, so it doubles at x4
+and the A pin grows from 3.5 fF to 6.9 fF (tt).
 
 4. DPDN of each cell
 ====================

@@ -430,6 +430,32 @@ def test_deck_holds_the_low_sense_node_only_with_the_clock_high(tmp_path):
     assert lines.index("op") < lines.index(next(line for line in lines if line.startswith("tran ")))
 
 
+def solver_order(lines):
+    """Index of the last op, of the KLU switch and of the first transient."""
+    last_op = max(index for index, line in enumerate(lines) if line == "op")
+    first_tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    return last_op, lines.index(ch.TRANSIENT_SOLVER), first_tran
+
+
+def test_operating_points_use_the_default_solver_and_transients_klu(tmp_path):
+    logic = ch.cell_logic(buf.INPUTS, buf.function)
+    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
+    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist.write_text(".subckt zisabl_buf_1 A A_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    lines = ch.deck("zisabl_buf_1", netlist, TT, logic, plan, ch.leakage_states(logic)).splitlines()
+    option = next(line for line in lines if line.startswith(".option"))
+    assert "klu" not in option.split()
+    last_op, switch, first_tran = solver_order(lines)
+    assert last_op < switch < first_tran
+
+    single = tmp_path / "zisabl_clkdrv_1.spice"
+    single.write_text(".subckt zisabl_clkdrv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    lines = ch.single_deck("zisabl_clkdrv_1", single, TT, BUFFER,
+                           ch.SinglePlan(BUFFER, 1, VDD, slews=[0.1], loads=[0.005])).splitlines()
+    last_op, switch, first_tran = solver_order(lines)
+    assert last_op < switch < first_tran
+
+
 def test_area_from_the_lef_size(tmp_path):
     (tmp_path / "zisabl_buf_1.lef").write_text("MACRO zisabl_buf_1\n  SIZE 9.660 BY 2.720 ;\nEND\n")
     assert ch.cell_area("zisabl_buf_1", tmp_path) == pytest.approx(26.2752)

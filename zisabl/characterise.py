@@ -44,7 +44,12 @@ SETTLED = 0.005            # share of VDD an output may lack when the clock fall
 # what signoff's arcs decks use, so that both simulations of one grid point
 # integrate alike. itl1 lets the leakage operating points converge from the
 # hold conductance before gmin stepping can take them to the metastable point.
-OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 itl1=1000"
+OPTIONS = ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 itl1=1000"
+
+# KLU solves the transients only. Its operating point of one leakage state
+# of xnor2_2 left 0.33 uA unbalanced at ground (597 nW against 227 pW from
+# the default solver and from signoff).
+TRANSIENT_SOLVER = "option klu"
 HOLD = 1e-3                # S, steers the leakage operating points
 
 POOL = 4
@@ -427,7 +432,7 @@ def deck(cell, netlist, corner, logic, plan, states):
                   f"bhold_{sense} xdut.{sense} 0 i=v(hold_{sense})*v(xdut.{sense})"]
     lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += _operating_points(corner, logic, states)
-    lines.append("save " + " ".join(vectors(logic)))
+    lines += [TRANSIENT_SOLVER, "save " + " ".join(vectors(logic))]
 
     lines += transients(plan.runs, vectors(logic))
     return "\n".join(lines)
@@ -838,7 +843,7 @@ def single_deck(cell, netlist, corner, pins, plan):
                   f"let leak{index} = -({' + '.join(terms)})", f"print leak{index}",
                   f"let level{index}_{output} = v({output})", f"print level{index}_{output}",
                   "destroy all"]
-    lines.append("save " + " ".join(single_vectors(pins)))
+    lines += [TRANSIENT_SOLVER, "save " + " ".join(single_vectors(pins))]
 
     lines += transients(plan.runs, single_vectors(pins))
     return "\n".join(lines)
