@@ -98,7 +98,7 @@ from 20% to 80% of VDD.
 
 The delays below are the middle grid point of the Liberty tables (input slew
 0.1 ns, 5 fF times the drive on each output rail) as written by
-``make liberty`` for this release, on the views of commit c0f4bad. The clock
+``make liberty`` for this release, on the views of commit VIEWS. The clock
 arcs take the slowest legal code. A data arc (A to Y and so on) is the
 domino case, in which the input rises after CLK, and is given for the
 slowest of the cell's data pins.
@@ -114,41 +114,40 @@ zisabl_buf_4   tt      172 (73)    248 (62)    172         176         20
 zisabl_and2_1  tt      301 (105)   381 (83)    313         283         5
 zisabl_and2_2  tt      347 (119)   281 (67)    362         321         10
 zisabl_and2_4  tt      413 (144)   305 (74)    425         382         20
-zisabl_xnor2_1 tt      418 (139)   330 (73)    416         423         5
-zisabl_xnor2_2 tt      455 (141)   357 (77)    451         446         10
-zisabl_xnor2_4 tt      534 (154)   415 (89)    530         509         20
+zisabl_xnor2_1 tt      301 (104)   379 (82)    301         278         5
+zisabl_xnor2_2 tt      348 (118)   280 (67)    350         316         10
+zisabl_xnor2_4 tt      413 (143)   304 (73)    414         377         20
 zisabl_ao21_1  tt      483 (143)   325 (71)    484         408         5
 zisabl_ao21_2  tt      528 (145)   353 (76)    528         453         10
-zisabl_mux2_1  tt      449 (143)   352 (75)    449         387         5
-zisabl_mux2_2  tt      484 (145)   381 (80)    485         420         10
-zisabl_mux2_4  tt      561 (157)   438 (92)    561         495         20
+zisabl_mux2_1  tt      333 (106)   417 (88)    333         282         5
+zisabl_mux2_2  tt      381 (119)   300 (70)    382         328         10
+zisabl_mux2_4  tt      444 (145)   324 (76)    445         392         20
 zisabl_buf_1   ss      322 (113)   402 (99)    322         315         5
 zisabl_buf_2   ss      298 (109)   367 (94)    298         291         10
 zisabl_buf_4   ss      293 (110)   358 (93)    293         283         20
 zisabl_and2_1  ss      530 (170)   541 (116)   563         470         5
-zisabl_and2_2  ss      612 (192)   396 (98)    654         554         10
+zisabl_and2_2  ss      612 (192)   397 (98)    654         554         10
 zisabl_and2_4  ss      727 (236)   433 (105)   763         661         20
-zisabl_xnor2_1 ss      753 (224)   465 (112)   747         687         5
-zisabl_xnor2_2 ss      824 (227)   506 (118)   815         745         10
-zisabl_xnor2_4 ss      972 (249)   590 (134)   964         878         20
+zisabl_xnor2_1 ss      534 (168)   540 (115)   533         458         5
+zisabl_xnor2_2 ss      618 (190)   396 (97)    621         543         10
+zisabl_xnor2_4 ss      730 (234)   433 (105)   733         650         20
 zisabl_ao21_1  ss      893 (231)   461 (111)   895         740         5
 zisabl_ao21_2  ss      979 (235)   503 (116)   978         826         10
-zisabl_mux2_1  ss      811 (230)   496 (116)   811         674         5
-zisabl_mux2_2  ss      879 (234)   539 (121)   878         741         10
-zisabl_mux2_4  ss      1021 (255)  622 (137)   1021        885         20
+zisabl_mux2_1  ss      596 (171)   592 (122)   596         484         5
+zisabl_mux2_2  ss      683 (193)   424 (101)   686         575         10
+zisabl_mux2_4  ss      792 (237)   461 (108)   795         685         20
 ============== ======  ==========  ==========  ==========  ==========  ======
 
 At tt the input pins of buf carry 0.63 fF at x1, 1.83 fF at x2 and 4.06 fF
 at x4, because its DPDN devices grow with the drive. The and2 pins carry
 0.48 fF on A, 0.46 fF on A_N and 1.41 fF on B and on B_N at every drive,
-because its DPDN stays one finger a device. xnor2 has 0.54 fF on A and
-1.62 fF on B, ao21 0.52 to 0.55 fF on every pin, and mux2 0.54 to 0.56 fF,
+because its DPDN stays one finger a device. xnor2 has 0.48 fF on A and
+1.37 fF on B, mux2 0.48 to 0.50 fF on every pin and ao21 0.52 to 0.55 fF,
 with each complement within 0.03 fF of its true pin. CLK carries 5.1, 9.1
 and 17.4 fF on buf_1, buf_2 and buf_4, whose footer and precharge devices
-grow with the drive, and 8.0, 10.1 and 10.5 fF on and2_1, and2_2 and
-and2_4. On the first-frame cells whose DPDN is in a tail it carries 8.0 fF
-(ao21_1) to 9.7 fF (mux2_4), because their CLK wire runs over both halves to
-the footer.
+grow with the drive. On the tail sizing it carries 8.0, 10.1 and 10.5 fF on
+and2 and xnor2 at x1, x2 and x4, and 8.7, 10.8 and 11.3 fF on mux2, whose
+CLK wire runs over both halves to the footer. ao21 carries 8.0 and 8.2 fF.
 
 The drives benches (``benches/drives_*.sp``) load each rail of the x1, x2
 and x4 cells of a function with 10 fF, and a second x2 and x4 with 20 fF and
@@ -160,7 +159,7 @@ input moves that toggle Y. The drive step is the lesser of x1 less x2 and x2
 less x4 at 10 fF, and the scaling margin is x1 at 10 fF less the slower of
 x2 at 20 fF and x4 at 40 fF. The drive and scaling rows require each to be
 at least 0 ps. The figures of the sign-off run of this release, on the views
-of commit c0f4bad, are listed below.
+of commit VIEWS, are listed below.
 
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 Function  Corner  x1      x2      x4      Drive   x2      x4      Scaling  Kit      x1
@@ -171,48 +170,52 @@ buf       tt      209.3   157.7   134.4   23.3    194.7   192.6   14.7     246.8
 buf       ss      339.1   263.1   227.2   35.8    317.6   314.3   21.5     349.0    0.97
 and2      tt      307.3   309.1   328.4   -19.3   361.5   435.1   -127.8   246.8    1.25
 and2      ss      506.9   527.0   566.7   -39.7   609.2   735.3   -228.4   349.0    1.45
-xnor2     tt      429.1   395.5   424.4   -28.9   465.8   543.8   -114.7   246.8    1.74
-xnor2     ss      724.4   683.8   749.9   -66.1   792.3   938.3   -213.9   349.0    2.08
-mux2      tt      441.5   407.2   435.8   -28.6   477.3   555.4   -114.0   246.8    1.79
-mux2      ss      752.3   711.1   773.3   -62.2   818.9   959.5   -207.2   349.0    2.16
+xnor2     tt      303.3   303.3   323.4   -20.2   355.4   429.8   -126.5   246.8    1.23
+xnor2     ss      503.0   516.1   553.2   -37.1   597.8   722.0   -219.0   349.0    1.44
+mux2      tt      320.8   319.5   339.5   -19.9   373.0   448.4   -127.6   246.8    1.30
+mux2      ss      529.0   544.0   583.2   -39.1   630.4   758.2   -229.1   349.0    1.52
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 
-buf meets the drive and scaling rows at both corners, and and2 misses both
-rows at both corners. Its x2 and x4 are slower than its x1 at 10 fF, because
-the DPDN in its tail stays one finger a device with a two-finger footer at
-every drive (sizing tail, section 5.6), while the output gate and the
-precharge and load devices on each sense node grow. xnor2 and mux2 keep the
-first frame, whose sense amplifier is the same at every drive, so their x4
-is slower than their x2 (design review row 25). The rows that are missed are
-listed in ``signoff/pending``.
+buf meets the drive and scaling rows at both corners, and and2, xnor2 and
+mux2 miss both rows at both corners. Their x2 and x4 are no faster than their
+x1 at 10 fF, because the DPDN in the tail stays one finger a device with a
+two-finger footer at every drive (sizing tail, section 5.6), while the
+output gate and the precharge and load devices on each sense node grow
+(design review rows 46 and 52). The rows that are missed are listed in
+``signoff/pending``. On the resized frame xnor2 and mux2 at x1 are 126 and
+121 ps faster at tt than on the first frame.
 
 The ao21 drives bench needs ao21_4 and gives no value in this release. On the
 developer's branch it measured 480, 453 and 494 ps at tt and 827, 797 and
 885 ps at ss.
 
-The clock driver clkdrv is rated at 15 fF per unit of drive (15, 30 and 60
-fF), which covers the CLK pins of about five SABL gates of 8 to 10 fF each
-on x4 with room for the wire, buf_4 (17.4 fF) counting as two. Its delays
-and 20% to 80% output slews at the rated load, from the same drives run, are
-listed below. The delay of clkdrv_1 is the lag of the logic clock CKL behind
-the register clock CKR.
+The clock driver clkdrv is rated at 20 fF per unit of drive (20, 40 and
+80 fF). One slice's logic-clock leaf drives the CLK pins of two mux2, an
+xnor2, a cswap and a dr2sr. At x4, with cswap and dr2sr taken at the largest
+x4 pin drawn (mux2_4, 11.3 fF) until they exist, and 24 fF for 200 um of
+leaf wire, that is 79.6 fF at tt (``clkdrv.leaf_load``), within the 80 fF of
+clkdrv_4. Its delays and 20% to 80% output slews at the rated load, from the
+same drives run, are listed below. The delay of clkdrv_1 is the lag of the
+logic clock CKL behind the register clock CKR.
 
 ========  ======  ======  ======  ========  ========
 Cell      Corner  Rise    Fall    Rise      Fall
                   ps      ps      slew ps   slew ps
 ========  ======  ======  ======  ========  ========
-clkdrv_1  tt      238     195     232       113
-clkdrv_2  tt      251     222     228       114
-clkdrv_4  tt      282     278     232       125
-clkdrv_1  ss      344     290     329       189
-clkdrv_2  ss      364     330     323       191
-clkdrv_4  ss      416     414     329       205
+clkdrv_1  tt      172     186     141       127
+clkdrv_2  tt      190     204     140       127
+clkdrv_4  tt      187     201     141       127
+clkdrv_1  ss      249     273     196       209
+clkdrv_2  ss      275     297     196       208
+clkdrv_4  ss      271     294     196       208
 ========  ======  ======  ======  ========  ========
 
-At a common 30 fF each larger clkdrv is faster (the step is 17.1 ps at tt and
-21.6 ps at ss). Its rise is about twice as slow as its fall, because the
-output stage has one 0.73 um pfet_01v8_hvt finger per 0.42 um nfet finger
-(design review row 39).
+At a common 30 fF each larger clkdrv is faster (230, 181 and 145 ps at tt,
+the least step 36.8 ps, and 344, 261 and 203 ps at ss, 58.5 ps). Rise and
+fall slews are within 11% of each other at tt and 7% at ss, because each
+stage has three pfet fingers per nfet finger (design review row 39). The
+slews lie between the 0.1 ns and 0.25 ns points of the gates' CLK slew
+index.
 
 2.3 Energy and balance
 ----------------------
@@ -220,7 +223,8 @@ output stage has one 0.73 um pfet_01v8_hvt finger per 0.42 um nfet finger
 The energy benches (``zisabl.benches.energy``, run by ``signoff run
 signoff/zisabl.toml``) drive each input pair from ideal sources through two
 inverters on their own supply, load each output rail with 5 fF and clock the
-cell at 2 ns with a 1 ns evaluation phase. The codes follow a de Bruijn order
+cell at 3 ns with a 1.5 ns evaluation phase, which the x4 tail cells need at
+ss (design review row 50). The codes follow a de Bruijn order
 that holds every ordered pair of legal codes (every ordered triple for and2).
 The energy of a cycle is the VPWR and VPB supply energy in the evaluation and
 precharge windows of section 8.1, and the whole-period figure integrates from
@@ -235,58 +239,50 @@ Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
                        fJ        fJ        windowed   whole      %
                        windowed  period    %          %
 ============== ======  ========  ========  =========  =========  ======
-zisabl_buf_1   tt      51.08     52.53     0.40       0.24       0.01
-zisabl_buf_2   tt      79.77     81.68     0.16       0.18       0.01
-zisabl_buf_4   tt      141.28    144.30    0.10       0.11       0.01
-zisabl_and2_1  tt      60.86     63.29     2.60       2.38       0.99
-zisabl_and2_2  tt      82.31     86.16     2.18       1.85       0.96
-zisabl_and2_4  tt      100.31    104.85    1.96       1.63       0.88
-zisabl_xnor2_1 tt      62.77     65.19     2.04       2.17       0.87
-zisabl_xnor2_2 tt      71.27     74.58     2.19       2.09       0.79
-zisabl_xnor2_4 tt      92.02     96.05     2.18       1.85       0.97
-zisabl_ao21_1  tt      57.55     59.61     6.29       5.76       1.51
-zisabl_ao21_2  tt      66.12     69.04     5.57       5.42       1.18
-zisabl_mux2_1  tt      63.84     66.44     2.43       2.26       1.36
-zisabl_mux2_2  tt      72.35     75.84     2.58       2.29       1.06
-zisabl_mux2_4  tt      93.04     97.14     2.42       2.14       1.14
-zisabl_buf_1   ss      40.23     41.75     0.20       0.25       0.01
-zisabl_buf_2   ss      63.16     65.02     0.17       0.19       0.02
-zisabl_buf_4   ss      111.50    114.86    0.11       0.12       0.03
-zisabl_and2_1  ss      46.62     48.84     2.87       2.49       1.19
-zisabl_and2_2  ss      63.56     65.27     2.23       2.02       1.02
-zisabl_and2_4  ss      -         -         -          -          -
-zisabl_xnor2_1 ss      47.66     49.12     2.58       1.48       1.39
-zisabl_xnor2_2 ss      54.04     55.26     1.76       1.17       0.93
-zisabl_xnor2_4 ss      -         -         -          -          -
-zisabl_ao21_1  ss      44.27     45.62     6.79       7.62       1.43
-zisabl_ao21_2  ss      -         -         -          -          -
-zisabl_mux2_1  ss      48.48     50.12     2.11       1.58       1.37
-zisabl_mux2_2  ss      54.97     56.29     1.90       1.25       1.15
-zisabl_mux2_4  ss      -         -         -          -          -
+zisabl_buf_1   tt      51.30     52.61     0.19       0.23       0.01
+zisabl_buf_2   tt      80.11     81.84     0.17       0.18       0.00
+zisabl_buf_4   tt      141.57    144.61    0.10       0.10       0.01
+zisabl_and2_1  tt      61.07     63.51     1.90       2.13       0.84
+zisabl_and2_2  tt      82.50     86.47     2.04       1.59       0.72
+zisabl_and2_4  tt      100.69    105.42    1.82       1.47       0.70
+zisabl_xnor2_1 tt      59.47     61.71     2.48       2.77       0.71
+zisabl_xnor2_2 tt      81.00     84.64     2.34       2.46       0.77
+zisabl_xnor2_4 tt      99.17     103.62    2.33       2.25       0.72
+zisabl_ao21_1  tt      57.71     59.86     6.17       5.44       1.49
+zisabl_ao21_2  tt      66.33     69.41     5.42       5.00       1.19
+zisabl_mux2_1  tt      63.77     66.54     2.00       2.00       1.00
+zisabl_mux2_2  tt      85.43     89.58     2.46       1.91       0.99
+zisabl_mux2_4  tt      103.70    108.64    2.21       1.75       0.98
+zisabl_buf_1   ss      40.48     41.87     0.23       0.24       0.01
+zisabl_buf_2   ss      63.40     65.23     0.17       0.17       0.01
+zisabl_buf_4   ss      111.85    115.25    0.10       0.10       0.01
+zisabl_and2_1  ss      47.16     49.69     2.19       2.21       0.96
+zisabl_and2_2  ss      64.66     67.65     2.03       1.87       0.87
+zisabl_and2_4  ss      78.19     81.49     1.82       1.66       0.67
+zisabl_xnor2_1 ss      45.94     48.33     2.32       2.61       0.87
+zisabl_xnor2_2 ss      63.57     66.29     2.37       2.23       0.69
+zisabl_xnor2_4 ss      77.18     80.23     2.12       1.96       0.72
+zisabl_ao21_1  ss      44.74     46.94     6.54       6.08       1.38
+zisabl_ao21_2  ss      51.74     54.28     5.19       5.66       1.26
+zisabl_mux2_1  ss      49.16     51.99     2.34       2.09       1.19
+zisabl_mux2_2  ss      66.89     69.96     2.35       1.90       1.13
+zisabl_mux2_4  ss      80.36     83.75     2.08       1.68       1.01
 ============== ======  ========  ========  =========  =========  ======
 
-Every cell but ao21 meets the 3% deviation and the 1.5% memory bound where
-the bench completes. No fully connected ao21 network that evaluates every
-code came under the trial bound (section 5.2, design review row 35), so
-ao21 misses both rows, and its rows stand in ``signoff/pending``.
+Every cell but ao21 meets the 3% deviation and the 1.5% memory bound at
+both corners. No fully connected ao21 network that evaluates every code came
+under the trial bound (section 5.2, design review row 35), so ao21 misses the
+deviation row, and its rows stand in ``signoff/pending``. Every cell meets
+the node-level row, the highest DPDN node at the end of evaluation being
+that of mux2_4 at ss (2.05% of VDD).
 
-buf reads at most 0.40% (buf_1, windowed, tt), because its two codes are
-mirror images. and2 reads 1.96% to 2.60% at tt and 2.23% to 2.87% at ss, and
-and2_1 at ss, at 2.87% windowed, has the least margin of any cell. The
-deviation of each drawn cell less its trial figure is given in section 5.6.
-At the end of evaluation at ss the highest DPDN node of and2_1 is at 2.5% of
-VDD and that of and2_2 at 6.3%, against the 10% bound.
-
-At ss the bench gives no value for the x4 cells of and2, xnor2 and mux2, nor
-for ao21_2. In xnor2_4, mux2_4 and ao21_2 the sense node is still above 10%
-of VDD when the 1 ns evaluation ends, because the first frame's sense
-amplifier is the same at every drive (design review row 25). In and2_4 the
-integration window from 11 ns reaches 12 ns without a stop (30.4 fJ so far),
-and before it stopped the bench printed 10.3% of VDD for the highest DPDN
-node at the end of evaluation. Its one-finger DPDN, in series with the
-two-finger footer, discharges the sense node of the x4 half too slowly
-(design review row 46), so and2_4 has no ss value for the energy, memory and
-node-level rows.
+buf reads at most 0.25% (buf_1, ss), because its two codes are mirror
+images. xnor2 reads 2.12% to 2.77%, and2 1.82% to 2.21% and mux2 2.00% to
+2.46% over both corners, and xnor2_1 at tt, at 2.77% whole-period, has the
+least margin of any cell. The deviation of each drawn cell less its trial
+figure is given in section 5.6. The x4 tail cells, which gave no ss value
+on the 2 ns clock of the last release, now complete (and2_4 1.82%, xnor2_4
+2.12%, mux2_4 2.08%).
 
 The chain benches (``zisabl.benches.chain``) drive each input pair of the
 extracted cell from a schematic zisabl_buf_1, on the sizing and devices of
@@ -310,36 +306,34 @@ zisabl_buf_4   tt      147.98    186.55    0.09       0.0008
 zisabl_and2_1  tt      64.86     114.51    0.83       0.0174
 zisabl_and2_2  tt      87.87     137.97    0.92       0.0122
 zisabl_and2_4  tt      105.65    155.82    0.73       0.0114
-zisabl_xnor2_1 tt      66.97     117.03    0.72       0.0798
-zisabl_xnor2_2 tt      75.07     125.97    0.93       0.0863
-zisabl_xnor2_4 tt      95.89     147.05    0.89       0.0829
+zisabl_xnor2_1 tt      63.30     112.66    0.91       0.0307
+zisabl_xnor2_2 tt      86.65     136.47    0.71       0.0276
+zisabl_xnor2_4 tt      104.33    154.22    0.78       0.0295
 zisabl_ao21_1  tt      62.38     130.31    5.62       0.1188
 zisabl_ao21_2  tt      70.65     139.28    4.14       0.1197
-zisabl_mux2_1  tt      68.68     136.92    1.34       0.0476
-zisabl_mux2_2  tt      76.93     146.25    1.36       0.0478
-zisabl_mux2_4  tt      97.63     167.10    1.46       0.0479
+zisabl_mux2_1  tt      67.66     135.51    1.20       0.0391
+zisabl_mux2_2  tt      91.06     159.65    1.41       0.0466
+zisabl_mux2_4  tt      109.07    177.75    1.26       0.0392
 zisabl_buf_1   ss      41.98     60.44     0.21       0.0000
 zisabl_buf_2   ss      66.16     88.66     0.15       0.0005
 zisabl_buf_4   ss      117.19    147.28    0.09       0.0008
 zisabl_and2_1  ss      50.40     90.09     1.18       0.0076
 zisabl_and2_2  ss      69.22     109.11    1.06       0.0085
 zisabl_and2_4  ss      82.59     122.55    0.88       0.0055
-zisabl_xnor2_1 ss      51.97     92.01     0.85       0.0782
-zisabl_xnor2_2 ss      58.88     99.56     0.81       0.0845
-zisabl_xnor2_4 ss      74.96     115.71    0.91       0.0818
+zisabl_xnor2_1 ss      49.26     88.76     1.47       0.0337
+zisabl_xnor2_2 ss      68.29     107.95    0.79       0.0313
+zisabl_xnor2_4 ss      81.61     121.33    0.80       0.0325
 zisabl_ao21_1  ss      48.55     103.08    5.41       0.0894
 zisabl_ao21_2  ss      55.38     110.55    4.32       0.0905
-zisabl_mux2_1  ss      53.38     108.16    1.64       0.0443
-zisabl_mux2_2  ss      60.44     115.82    1.25       0.0446
-zisabl_mux2_4  ss      76.40     131.85    1.24       0.0442
+zisabl_mux2_1  ss      52.57     107.46    2.02       0.0406
+zisabl_mux2_2  ss      71.82     126.56    1.25       0.0513
+zisabl_mux2_4  ss      85.19     140.01    1.28       0.0507
 ============== ======  ========  ========  =========  ========
 
 Every chain but ao21's meets both bounds at both corners. The largest input
-charge of buf and and2 is 0.0174 fF (and2_1 at tt). The driving buf_1 has
-the resized frame of this release, so the chain figures of xnor2, ao21 and
-mux2 differ from those of the last release although their layouts have not
-changed. The ao21 pin A1 draws more than A1_N because A1 touches ``dy`` and
-A1_N an internal node in its network.
+charge outside ao21 is 0.0513 fF (mux2_2 at ss). The ao21 pin A1 draws more
+than A1_N because A1 touches ``dy`` and A1_N an internal node in its
+network.
 
 The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
@@ -357,9 +351,9 @@ zisabl_buf_4   0.000     .         0.000     -0.066    -0.002    -0.066
 zisabl_and2_1  0.019     0.001     -0.001    -0.054    0.080     -0.055
 zisabl_and2_2  0.019     0.001     0.000     -0.076    0.074     -0.076
 zisabl_and2_4  0.019     0.001     -0.001    -0.076    0.074     -0.077
-zisabl_xnor2_1 0.014     0.028     -0.003    -0.044    -0.025    -0.047
-zisabl_xnor2_2 0.014     0.028     0.000     -0.055    -0.026    -0.055
-zisabl_xnor2_4 0.014     0.028     0.000     -0.056    -0.026    -0.055
+zisabl_xnor2_1 0.015     -0.007    0.000     -0.052    -0.027    -0.053
+zisabl_xnor2_2 0.015     -0.007    0.000     -0.074    -0.034    -0.075
+zisabl_xnor2_4 0.015     -0.007    0.000     -0.075    -0.034    -0.075
 ============== ========  ========  ========  ========  ========  ========
 
 The three-input cells are listed below in the same way, with their input
@@ -369,21 +363,21 @@ pairs in the order of their pins.
 Cell           First     Second    Third     Y         sy        dy        sy + Y
                pair      pair      pair
 =============  ========  ========  ========  ========  ========  ========  ========
-zisabl_ao21_1  -0.009    0.015     0.004     -0.020    -0.042    -0.013    -0.062
+zisabl_ao21_1  -0.009    0.015     0.003     -0.020    -0.042    -0.013    -0.062
 zisabl_ao21_2  -0.009    0.015     0.003     0.000     -0.047    0.015     -0.046
-zisabl_mux2_1  0.000     -0.001    0.010     -0.009    -0.044    0.052     -0.053
-zisabl_mux2_2  0.000     -0.002    0.010     -0.001    -0.048    0.074     -0.048
-zisabl_mux2_4  0.000     -0.002    0.010     0.000     -0.047    0.075     -0.047
+zisabl_mux2_1  0.005     -0.005    0.011     -0.002    -0.056    -0.053    -0.058
+zisabl_mux2_2  0.005     -0.005    0.011     -0.001    -0.078    -0.062    -0.078
+zisabl_mux2_4  0.005     -0.005    0.011     -0.001    -0.078    -0.061    -0.079
 =============  ========  ========  ========  ========  ========  ========  ========
 
 At ss only ``dy`` changes, because junctions and wiring scale differently,
-to 0.068 fF for and2_1 and 0.062 fF for and2_2 and and2_4. buf, and2, xnor2
-and ao21 meet both rows at both corners. The largest pair of buf and and2 is
-``dy`` of and2_1 at tt (0.080 fF), and the largest sum is -0.077 fF
-(and2_4). The mux2 top nodes are matched by junction against wiring, so its
-``dy`` pair grows to 0.085 fF (x1) and 0.107 fF (x2 and x4) at ss, over the
-bound at x2 and x4 (design review row 38). The floorplan rules that balance
-the and2 tail are given in ``doc/sticks.rst`` section 7.
+to 0.068 fF for and2_1, 0.062 fF for and2_2 and and2_4, -0.040 fF for
+xnor2_1 and -0.048 fF for xnor2_2 and xnor2_4. The ``dy`` pair of mux2 is
+matched wiring against wiring and junction against junction, so it reads the
+same at both corners (design review row 38). Every cell meets both rows at
+both corners. The largest pair is ``dy`` of and2_1 at tt (0.080 fF), and the
+largest sum is -0.079 fF (mux2_4). The floorplan rules that balance the
+tails are given in ``doc/sticks.rst`` section 7.
 
 2.4 Energy per transition
 -------------------------
@@ -963,32 +957,48 @@ Each drawn cell's extracted energy deviation, the larger of its windowed and
 whole-period figures from the energy benches of the sign-off run of this
 release (section 2.3), less the trial figure of its own sizing at the same
 drive and corner (the larger of the two figures in the energy table above),
-is listed below against the 0.8-point layout share of section 5.3.
+is listed below against the 0.8-point layout share of section 5.3. The
+trial figures of xnor2 and mux2 come from the energy bench's deck on their
+schematics at the tail sizing, run on the developers' branches.
 
-=============  =======  ======  =========  ======  ==========  ======
-Cell           Sizing   Corner  Extracted  Trial   Extracted   Within
-                                %          %       less trial  0.8
-                                                   points
-=============  =======  ======  =========  ======  ==========  ======
-zisabl_buf_1   scaled   tt      0.404      0.002   0.402       yes
-zisabl_buf_1   scaled   ss      0.252      0.003   0.249       yes
-zisabl_buf_2   scaled   tt      0.183      0.006   0.177       yes
-zisabl_buf_2   scaled   ss      0.187      0.012   0.175       yes
-zisabl_buf_4   scaled   tt      0.106      0.011   0.095       yes
-zisabl_buf_4   scaled   ss      0.120      0.023   0.097       yes
-zisabl_and2_1  tail     tt      2.595      1.700   0.895       no
-zisabl_and2_1  tail     ss      2.866      1.730   1.136       no
-zisabl_and2_2  tail     tt      2.182      0.963   1.219       no
-zisabl_and2_2  tail     ss      2.226      1.103   1.123       no
-zisabl_and2_4  tail     tt      1.961      1.130   0.831       no
-zisabl_and2_4  tail     ss      -          1.068   -           -
-=============  =======  ======  =========  ======  ==========  ======
+=============== ======== ======= ========== ======= =========== ======
+Cell            Sizing   Corner  Extracted  Trial   Extracted   Within
+                                 %          %       less trial  0.8
+                                                    points
+=============== ======== ======= ========== ======= =========== ======
+zisabl_buf_1    scaled   tt      0.231      0.002   0.229       yes
+zisabl_buf_1    scaled   ss      0.245      0.003   0.242       yes
+zisabl_buf_2    scaled   tt      0.177      0.006   0.171       yes
+zisabl_buf_2    scaled   ss      0.172      0.012   0.160       yes
+zisabl_buf_4    scaled   tt      0.099      0.011   0.088       yes
+zisabl_buf_4    scaled   ss      0.099      0.023   0.076       yes
+zisabl_and2_1   tail     tt      2.129      1.700   0.429       yes
+zisabl_and2_1   tail     ss      2.209      1.730   0.479       yes
+zisabl_and2_2   tail     tt      2.041      0.963   1.078       no
+zisabl_and2_2   tail     ss      2.031      1.103   0.928       no
+zisabl_and2_4   tail     tt      1.821      1.130   0.691       yes
+zisabl_and2_4   tail     ss      1.823      1.068   0.755       yes
+zisabl_xnor2_1  tail     tt      2.773      0.561   2.212       no
+zisabl_xnor2_1  tail     ss      2.614      0.697   1.917       no
+zisabl_xnor2_2  tail     tt      2.464      0.375   2.089       no
+zisabl_xnor2_2  tail     ss      2.371      0.385   1.986       no
+zisabl_xnor2_4  tail     tt      2.333      0.363   1.970       no
+zisabl_xnor2_4  tail     ss      2.121      0.385   1.736       no
+zisabl_mux2_1   tail     tt      2.003      1.576   0.427       yes
+zisabl_mux2_1   tail     ss      2.338      1.599   0.739       yes
+zisabl_mux2_2   tail     tt      2.456      1.132   1.324       no
+zisabl_mux2_2   tail     ss      2.351      1.162   1.189       no
+zisabl_mux2_4   tail     tt      2.205      1.199   1.006       no
+zisabl_mux2_4   tail     ss      2.081      1.102   0.979       no
+=============== ======== ======= ========== ======= =========== ======
 
-Every buf is within the layout share at both corners. Every and2 is over it
-where the bench gives a value: and2_1 at tt and ss, and2_2 at tt and ss, and
-and2_4 at tt, and the excess is listed in ``signoff/pending``. The energy
-bench gives no value for and2_4 at ss (section 2.3). The extracted and2
-deviations still meet the 3% bound, the highest being and2_1 at ss (2.866%).
+Every buf is within the layout share at both corners, and so are and2_1,
+and2_4 and mux2_1. and2_2, xnor2 at every drive and mux2_2 and mux2_4 are
+over it, and the excess is listed in ``signoff/pending``. In xnor2 B and B_N
+on track 3 couple about 0.19 fF each to ``dy_n`` and 0.01 fF to ``dy``
+(design review row 51), which the pairs bench does not see because both
+rails of B carry the same coupling. Every extracted deviation still meets
+the 3% bound, the highest being xnor2_1 at tt (2.773%).
 
 The study did not run the following:
 
@@ -1072,16 +1082,20 @@ zisabl_and2_*     mirrored halves, each with its output inverter and a sense
                   line; DPDN, two-finger footer, always-on device and two
                   dummies on dy in the tail, which is not folded, and whose
                   wires run on over the true half
-zisabl_xnor2_*    as and2; the tail's B strip is its own mirror image about
-                  n1, and the always-on device follows the DPDN
+zisabl_xnor2_*    as and2; the ``dy_n`` contact of the DPDN between two pin
+                  gates and ``dy`` at both strip ends, the always-on device
+                  after the DPDN, n1 on track 4 away from ``dy_n``
 zisabl_ao21_*     as and2; B1 and B1_N either side of m, A1 and A1_N either
                   side of n1, A2 and A2_N with the two footer fingers, no
                   input on a track
 zisabl_mux2_*     as and2; each top-node contact between two pin gates, a
                   VGND wire on track 3 above dy_n as the rail is below dy,
-                  the footer after the top-node wires end
-zisabl_clkdrv_*   single-rail, in the tail alone: the first inverter, the
-                  shared supply contact and the folded output inverter
+                  the dummy and the always-on device on strips of their
+                  own, a second top-node twist between the data and select
+                  pairs, the footer after the top-node wires end
+zisabl_clkdrv_*   single-rail, in the tail alone: the folded first inverter,
+                  the shared supply contact and the folded output inverter,
+                  each with three p fingers per n finger
 ================  ============================================================
 
 In every cell the true half lies left of the centre line and the complement
@@ -1111,27 +1125,35 @@ margin.
 6.3 Area, speed and energy of the redrawn cells
 -----------------------------------------------
 
-buf and and2 are compared below with the last release, in which they had
-the first frame on the hd set. Width and area are those of the LEF, the
-delay is the worst-code clock-to-output delay at 10 fF on each rail from the
-drives benches (section 2.2), and the energy is the windowed energy per
-cycle of the energy benches at 5 fF and tt (section 2.3). "Before" is taken
-from the datasheet of the last release, and "after" from the sign-off run of
-this release on the views of commit c0f4bad.
+The redrawn cells are compared below with the release in which they last
+had the first frame on the hd set (buf and and2 two releases back, xnor2 and
+mux2 the last release). Width and area are those of the LEF, the delay is
+the worst-code clock-to-output delay at 10 fF on each rail from the drives
+benches (section 2.2), and the energy is the windowed energy per cycle of
+the energy benches at 5 fF and tt (section 2.3). "Before" is taken from the
+datasheet of that release, and "after" from the sign-off run of this release
+on the views of commit VIEWS, whose energy bench clocks at 3 ns instead of
+2 ns (the windowed energy of buf_1 moved by 0.4%).
 
-=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-Cell           Width   Width   Area    Area    Delay   Delay   Delay   Delay   Energy  Energy
-               before  after   before  after   tt      tt      ss      ss      before  after
-               um      um      um2     um2     before  after   before  after   fJ      fJ
-                                               ps      ps      ps      ps
-=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-zisabl_buf_1   9.66    10.58   26.28   28.78   297     209     494     339     53.36   51.08
-zisabl_buf_2   10.58   16.10   28.78   43.79   272     158     464     263     62.57   79.77
-zisabl_buf_4   13.34   28.98   36.28   78.83   299     134     522     227     81.49   141.28
-zisabl_and2_1  21.16   22.08   57.56   60.06   430     307     733     507     62.41   60.86
-zisabl_and2_2  22.54   24.38   61.31   66.31   397     309     693     527     70.79   82.31
-zisabl_and2_4  25.30   27.14   68.82   73.82   426     328     756     567     91.42   100.31
-=============  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+=============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Cell            Width   Width   Area    Area    Delay   Delay   Delay   Delay   Energy  Energy
+                before  after   before  after   tt      tt      ss      ss      before  after
+                um      um      um2     um2     before  after   before  after   fJ      fJ
+                                                ps      ps      ps      ps
+=============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+zisabl_buf_1    9.66    10.58   26.28   28.78   297     209     494     339     53.36   51.30
+zisabl_buf_2    10.58   16.10   28.78   43.79   272     158     464     263     62.57   80.11
+zisabl_buf_4    13.34   28.98   36.28   78.83   299     134     522     227     81.49   141.57
+zisabl_and2_1   21.16   22.08   57.56   60.06   430     307     733     507     62.41   61.07
+zisabl_and2_2   22.54   24.38   61.31   66.31   397     309     693     527     70.79   82.50
+zisabl_and2_4   25.30   27.14   68.82   73.82   426     328     756     567     91.42   100.69
+zisabl_xnor2_1  19.78   19.32   53.80   52.55   429     303     724     503     62.77   59.47
+zisabl_xnor2_2  20.70   21.62   56.30   58.81   396     303     684     516     71.27   81.00
+zisabl_xnor2_4  23.46   24.38   63.81   66.31   424     323     750     553     92.02   99.17
+zisabl_mux2_1   20.24   21.62   55.05   58.81   442     321     752     529     63.84   63.77
+zisabl_mux2_2   21.62   23.92   58.81   65.06   407     320     711     544     72.35   85.43
+zisabl_mux2_4   24.38   26.68   66.31   72.57   436     340     773     583     93.04   103.70
+=============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The PDK's single-rail cells beside them are listed below. Their areas are
 those of their 2.72 um high layouts, and the delay of
@@ -1146,20 +1168,25 @@ sky130_fd_sc_hd__and2_1   2.30    6.26    .       .
 sky130_fd_sc_hd__xnor2_1  3.22    8.76    246.8   349.0
 ========================  ======  ======  ======  ======
 
-The resized buf is faster at every drive, by 30% at x1 and 55% at x4 at tt,
+The resized xnor2 and mux2 are 27% to 29% faster at x1 at tt, and 21% to 31%
+at every drive and both corners. They are 0.46 um narrower (xnor2_1) to
+2.30 um wider (mux2_2), and their energy per cycle is 0% to 5% lower at x1
+and 8% to 18% higher at x2 and x4. The resized buf is faster at every
+drive, by 30% at x1 and 55% at x4 at tt,
 and its delay now falls from x1 to x4. Its sense fold grows with the drive,
 so buf_4 is 15.64 um wider than before, and its energy per cycle is 4% lower
-at x1 and 27% and 73% higher at x2 and x4. The resized and2 is 22% to 29%
+at x1 and 28% and 74% higher at x2 and x4. The resized and2 is 22% to 29%
 faster at tt and 24% to 31% at ss, 0.92 to 1.84 um wider, and its energy per
 cycle is 2% lower at x1 and 16% and 10% higher at x2 and x4. Its delay does
 not fall from x1 to x4, because its DPDN stays one finger a device (section
 2.2).
 
-buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and and2_1 9.6 times
-that of sky130_fd_sc_hd__and2_1. A dual-rail cell gives both rails, which
-takes two single-rail PDK cells, so per rail the ratios are 3.8 and 4.8. buf_1 takes
-0.85 of the delay of sky130_fd_sc_hd__xnor2_1 at tt and 0.97 at ss, and
-and2_1 1.25 and 1.45.
+buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and2_1 9.6 times
+that of sky130_fd_sc_hd__and2_1 and xnor2_1 6.0 times that of
+sky130_fd_sc_hd__xnor2_1. A dual-rail cell gives both rails, which takes two
+single-rail PDK cells, so per rail the ratios are 3.8, 4.8 and 3.0. buf_1
+takes 0.85 of the delay of sky130_fd_sc_hd__xnor2_1 at tt and 0.97 at ss,
+and2_1 1.25 and 1.45, xnor2_1 1.23 and 1.44, and mux2_1 1.30 and 1.52.
 
 6.4 Drives
 ----------
@@ -1170,17 +1197,18 @@ the first frame the output inverter of each half is a plain fold, which the
 generator draws with d gate fingers at drive d between alternating drain
 and supply contacts, the supply contact still shared with the precharge
 device. At x4 the two drain contacts of each output are joined on met1
-track 6. The x2 cells of xnor2, ao21 and mux2 are 0.92 um (xnor2) or 1.38 um
-wider than x1, and the x4 cells 3.68 um (xnor2) or 4.14 um (mux2).
+track 6. ao21_2 is 1.38 um wider than ao21_1.
 
-buf and and2 write the output inverter as a fold of scale ``out`` and the
-precharge and cross-coupled devices, with buf's footer finger and DPDN
-device, as a fold of scale ``sense``. The sizing gives each scale its copies
+buf, and2, xnor2 and mux2 write the output inverter as a fold of scale
+``out`` and the precharge and cross-coupled devices, with buf's footer finger
+and DPDN device, as a fold of scale ``sense``. The sizing gives each scale its copies
 in each row, and only the first copy of a fold goes onto the met2 column
 grid (design review row 47). buf_2 and buf_4 are 5.52 and 18.40 um wider
-than buf_1, and and2_2 and and2_4 2.30 and 5.06 um wider than and2_1. buf_4
-(28.98 um) and and2_4 (27.14 um) stay within the 29.4 um that keeps every
-diffusion within 15 um of a tap at each side (LU.2 and LU.3).
+than buf_1, and the x2 and x4 cells of and2, xnor2 and mux2 2.30 and 5.06 um
+wider than their x1. buf_4 (28.98 um), and2_4 (27.14 um), xnor2_4
+(24.38 um) and mux2_4 (26.68 um) stay within the 29.4 um that keeps every
+diffusion within 15 um of a tap at each side (LU.2 and LU.3). clkdrv folds
+both of its stages with three p copies per n copy (section 3.1).
 
 The build of the seventeen cells from sticks to GDS and LEF took 14.65 CPU
 seconds in the ``make all`` of this release (``python -m zisabl.build``,
@@ -1335,12 +1363,14 @@ nearest drawable size under the plan's 0.5 fF (the next position up gave
 of this release read an input charge of 1.233 fF at tt and 1.217 fF at ss,
 against 0.0174 and 0.0076 fF for the clean cell and the 0.1 fF bound.
 
-A met1 stub of 1.70 fF at tt (pairs bench) is drawn on Y of xnor2_1 and, in
-a second fault, on Y_N. The energy bound asks for at least 2 x 0.03 x E /
-VDD squared on one rail, 1.16 fF at tt and 1.12 fF at ss for xnor2_1. The
-stub on Y is caught at both corners. The stub on Y_N raises the deviation to
-10.98% at tt, but at ss the energy bench gives no value, so sign-off counts
-no catch and the fault stands in ``signoff/pending`` (design review row 37).
+A met1 stub is drawn on Y of xnor2_1 and, in a second fault, on Y_N. The
+pairs bench reads 1.187 fF on Y and 1.191 fF on Y_N at tt. The energy bound
+asks for at least 2 x 0.03 x E / VDD squared on one rail, 1.14 fF at tt
+(E = 61.71 fJ over the whole period) and 1.13 fF at ss for the redrawn
+xnor2_1. Both stubs are caught at tt and ss by the energy row. In the fault
+runs of the sign-off run of this release the stub on Y read 7.66% at tt and
+7.72% at ss, and the stub on Y_N 10.22% and 10.17%, against 2.77% and 2.61%
+for the clean cell (design review row 37).
 
 8.3 Kit cells
 -------------
@@ -1358,13 +1388,13 @@ CDL netlist's in parentheses.
 Cell                       Corner  Area um2  Energy fJ      Deviation %   Delay ps
 =========================  ======  ========  =============  ============  =========
 sky130_fd_sc_hd__xnor2_1   tt      8.76      11.32 (8.77)   102 (107)     169 (124)
-zisabl_xnor2_1             tt      53.80     62.77          2.04          418
+zisabl_xnor2_1             tt      52.55     59.47          2.77          301
 sky130_fd_sc_hd__a21o_1    tt      7.51      10.05 (8.02)   125 (126)     182 (129)
-zisabl_ao21_1              tt      52.55     57.55          6.29          483
+zisabl_ao21_1              tt      52.55     57.71          6.17          483
 sky130_fd_sc_hd__xnor2_1   ss      8.76      9.08 (6.95)    101 (108)     251 (178)
-zisabl_xnor2_1             ss      53.80     47.66          2.58          753
+zisabl_xnor2_1             ss      52.55     45.94          2.61          534
 sky130_fd_sc_hd__a21o_1    ss      7.51      8.05 (6.35)    124 (126)     279 (194)
-zisabl_ao21_1              ss      52.55     44.27          6.79          893
+zisabl_ao21_1              ss      52.55     44.74          6.54          893
 =========================  ======  ========  =============  ============  =========
 
 The kit delay is the worst input-to-output delay over every transition that
@@ -1372,9 +1402,9 @@ toggles the output, and the SABL delay is CLK to Y at the middle of its
 Liberty table. A kit cell's deviation passes 100% because a cycle in which
 its inputs rise and its output stays returns charge to VPWR through the
 gate capacitance (the least cycle is below zero). The SABL cells spend about
-five and a half times the energy and six to seven times the area of the
-single-rail kit cells, and their deviation is some fifty times smaller (about
-twenty times for ao21).
+five times the energy and six to seven times the area of the single-rail kit
+cells, and their deviation is some forty times smaller (about twenty times
+for ao21).
 
 9. Sign-off
 ===========

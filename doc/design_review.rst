@@ -565,8 +565,8 @@ from the sign-off run of this release.
        twist between the data and select pairs matches their wiring. The pair
        is then wiring alone and the same at both corners (-0.053 fF at x1,
        -0.062 fF at x2 and x4). The tails tried are listed in
-       ``doc/sticks.rst`` section 7. The drawing raises mux2_1's memory at ss
-       (row 53).
+       ``doc/sticks.rst`` section 7, and row 53 gives the memory of mux2_1
+       at ss.
      - The pairs benches of mux2 in ``signoff run``.
    * - 39
      - The clkdrv output stage has one 0.73 um pfet_01v8_hvt finger per
@@ -656,9 +656,9 @@ were redrawn.
      - The pending row is narrowed to the cells still on the hd set, and
        removed only when none is, after an abutment run that lays every
        junction.
-     - ``signoff/pending`` row zisabl-plan:plan:device_set, now naming
-       xnor2, mux2, ao21 and clkdrv, and an abutment run at release size
-       that lays every junction before the row is removed (issue 16).
+     - ``signoff/pending`` row zisabl-plan:plan:device_set, which now names
+       ao21 alone, and an abutment run at release size that lays every
+       junction before the row is removed (issue 16).
    * - 44
      - Plan 27. Targets of x2 at most 0.75 and x4 at most 0.6 of the x1
        delay at 10 fF reject the planned sizing once the extraction factor,
@@ -674,8 +674,8 @@ were redrawn.
        ao21 counts as depth two for clock width.
      - The drives benches at 10, 20 and 40 fF at tt and ss, judged by the
        drive_scaling rows of ``signoff run``. buf meets them (margin 14.7 ps
-       at tt and 21.5 ps at ss), and2 misses them (row 46), and the other
-       cells wait for issues 15 and 16.
+       at tt and 21.5 ps at ss), and2, xnor2 and mux2 miss them (rows 46
+       and 52), and ao21 waits for issue 16.
    * - 45
      - The two gate-contact rows of the specified set lie 0.355 um apart
        (y 1.065 for licon.14 from the n row, y 1.42 for licon.9 and psd.5a
@@ -785,14 +785,15 @@ unless the sign-off run of this release is named.
      - None without the double-height site (row 46).
      - The drives benches of ``signoff run``; pending rows.
    * - 53
-     - mux2_1's memory at ss is over 1.5% with every tail drawn: 1.611% with
-       the dummy and always-on device on one strip, 1.739% on two strips
-       with the second twist, 1.55% with a three-device strip that misses the
-       pair.
+     - With the 2 ns energy bench, mux2_1's memory at ss was over 1.5% with
+       every tail drawn: 1.611% with the dummy and always-on device on one
+       strip, 1.739% on two strips with the second twist, 1.55% with a
+       three-device strip that misses the pair.
      - medium
-     - None yet. The drawing that holds the pairs at both corners is kept
-       (row 38).
-     - The energy bench of mux2_1 at ss; pending row.
+     - The 3 ns bench of row 50 lets the precharge settle. The drawn tail
+       (row 38) reads 1.00% at tt and 1.19% at ss in the sign-off run of
+       this release.
+     - The energy bench of mux2_1 in ``signoff run``.
    * - 54
      - The redrawn cells cost more than the allowance of about 2 CPU minutes
        a cell (row 42): on the developers' runs xnor2 took 4.3 to 5.7 and

@@ -427,8 +427,11 @@ both corners: ``dy`` less ``dy_n`` is -0.053 fF at x1 and -0.062 fF at x2 and
 x4. The figures of every drive are given in the table below, the former tail
 first and the drawn tail second in each entry. The worst pair is that of the
 pairs bench, deviation and memory are those of the energy bench, and chain
-deviation and input charge are those of the chain bench. The energy bench
-gives no value for mux2_4 at ss with either tail.
+deviation and input charge are those of the chain bench. These runs used
+the energy bench's former 2 ns clock, which gave no value for mux2_4 at ss
+with either tail. On the 3 ns clock of this release the drawn tail reads
+1.00% memory at tt and 1.19% at ss at x1, and mux2_4 at ss reads 2.08%
+deviation (``signoff run``, datasheet section 2.3).
 
 .. list-table::
    :header-rows: 1
