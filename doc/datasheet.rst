@@ -47,12 +47,12 @@ Y_N is always the complement of Y during evaluation. An or2 is an and2 with
 both input pairs and the output pair swapped, and an xor2 is an xnor2 with
 one input pair swapped. buf, and2, xnor2 and mux2 are drawn on a frame that
 grows with the drive, with nfet_01v8_lvt and pfet_01v8 devices (section 3),
-and clkdrv uses the same devices. ao21 keeps the first frame, in which only
-the output inverters grow, and the PDK's hd device set. zisabl_ao21_4 is drawn but not
-in this release, because its characterisation does not finish at ss (design
-review row 36). clkdrv is a single-rail static buffer for the logic clock
-(section 3.1), and the rest of this section and sections 2.3 and 4 concern
-the SABL cells.
+and clkdrv uses the same devices. ao21 keeps the first frame, in which
+only the output inverters grow, and the PDK's hd device set. zisabl_ao21_4
+is drawn but not in this release, because its characterisation does not
+finish at ss (design review row 36). clkdrv is a single-rail static buffer
+for the logic clock (section 3.1), and the rest of this section and sections
+2.3 and 4 concern the SABL cells.
 
 The pins are listed below in netlist order.
 
@@ -98,7 +98,7 @@ from 20% to 80% of VDD.
 
 The delays below are the middle grid point of the Liberty tables (input slew
 0.1 ns, 5 fF times the drive on each output rail) as written by
-``make liberty`` for this release, on the views of commit VIEWS. The clock
+``make liberty`` for this release, on the views of commit e471a2e. The clock
 arcs take the slowest legal code. A data arc (A to Y and so on) is the
 domino case, in which the input rises after CLK, and is given for the
 slowest of the cell's data pins.
@@ -159,7 +159,7 @@ input moves that toggle Y. The drive step is the lesser of x1 less x2 and x2
 less x4 at 10 fF, and the scaling margin is x1 at 10 fF less the slower of
 x2 at 20 fF and x4 at 40 fF. The drive and scaling rows require each to be
 at least 0 ps. The figures of the sign-off run of this release, on the views
-of commit VIEWS, are listed below.
+of commit e471a2e, are listed below.
 
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 Function  Corner  x1      x2      x4      Drive   x2      x4      Scaling  Kit      x1
@@ -391,10 +391,11 @@ energy benches of ``signoff run signoff/zisabl.toml`` on the x1 cells.
    :alt: energy of each transition of zisabl_buf_1 and zisabl_and2_1 at tt and ss
 
 The chart was drawn from the sign-off run of this release, on the views of
-commit c0f4bad. The transitions of buf_1 span 0.24% at tt and 0.25% at ss,
-and its code 0 costs 0.12 fJ more than code 1 at tt (0.10 fJ at ss). In
-and2_1 the transition from 10 to 01 costs the most at both corners (1.73%
-above the mean at tt and 1.80% at ss), and code 01 has the highest mean.
+commit e471a2e, whose energy bench clocks at 3 ns. The transitions of buf_1
+span 0.23% at tt and 0.25% at ss, and its code 0 costs 0.12 fJ more than
+code 1 at tt (0.10 fJ at ss). In and2_1 the transition from 10 to 01 costs
+the most at both corners (1.54% above the mean at tt and 1.70% at ss), and
+code 01 has the highest mean.
 
 3. SABL gate
 ============
@@ -1132,7 +1133,7 @@ the worst-code clock-to-output delay at 10 fF on each rail from the drives
 benches (section 2.2), and the energy is the windowed energy per cycle of
 the energy benches at 5 fF and tt (section 2.3). "Before" is taken from the
 datasheet of that release, and "after" from the sign-off run of this release
-on the views of commit VIEWS, whose energy bench clocks at 3 ns instead of
+on the views of commit e471a2e, whose energy bench clocks at 3 ns instead of
 2 ns (the windowed energy of buf_1 moved by 0.4%).
 
 =============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
@@ -1210,7 +1211,7 @@ wider than their x1. buf_4 (28.98 um), and2_4 (27.14 um), xnor2_4
 diffusion within 15 um of a tap at each side (LU.2 and LU.3). clkdrv folds
 both of its stages with three p copies per n copy (section 3.1).
 
-The build of the seventeen cells from sticks to GDS and LEF took 14.65 CPU
+The build of the seventeen cells from sticks to GDS and LEF took 16.69 CPU
 seconds in the ``make all`` of this release (``python -m zisabl.build``,
 printed by every build and in CI's cells step).
 
@@ -1256,10 +1257,14 @@ low (``legal`` and ``precharge`` in ``signoff/zisabl.toml``). It re-simulates
 the clock arcs, the pin capacitance, the leakage and the energy, and notes
 that it does not simulate the data arcs, which the project's data-arc benches
 re-simulate instead (section 8.2). The characterisation of the seventeen
-cells at both corners took 17.79 CPU minutes in the ``make all`` of this
-release, from 0.08 minutes for clkdrv to 1.50 minutes for mux2_4 at ss
-(printed by ``make liberty`` for each cell and corner). buf took 0.15 to
-0.48 minutes a cell and corner, and and2 0.37 to 0.73 minutes.
+cells at both corners took 22.49 CPU minutes in the ``make all`` of this
+release on the views of commit e471a2e, from 0.09 minutes for clkdrv to
+1.54 minutes for mux2_4 at tt (printed by ``make liberty`` for each cell and
+corner). A cell took 0.70 minutes for both corners on average for buf, 1.45
+for and2, 1.25 for xnor2 and 2.52 for mux2, whose eight codes each have
+their clock runs. In the last release it took 17.79 minutes, before the
+5 ns clock runs, the data arcs of every waited rail and the redrawn xnor2,
+mux2 and clkdrv.
 
 An output rail waits for an input rail when that rail, rising last in some
 legal code, joins the output's top node to the footer node. The rails are
@@ -1411,9 +1416,9 @@ for ao21).
 
 ``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
 results below for the seventeen cells of this release, on the views of
-commit c0f4bad. Every item that fails is listed, with its measured value, in
-``signoff/pending``. The run ends SIGNOFF OPEN and took 43.2 CPU minutes
-(2430.6 s user and 163.2 s system).
+commit e471a2e. Every item that fails is listed, with its measured value, in
+``signoff/pending``. The run ends SIGNOFF OPEN and took 53.6 CPU minutes
+(3000.6 s user and 218.3 s system).
 
 ==========  ================================================================
 Check       Result
@@ -1427,38 +1432,42 @@ lef         pass
 original    pass
 logic       pass (125 items)
 liberty     pass (195 items)
-arcs        open (706 of 708): the precharge arc CLK to Y fall of mux2_2
-            and mux2_4 at ss and the largest loads
+arcs        pass (708 items)
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
-faults      open (5 of 6): the stub on Y_N of xnor2_1 gives no value at ss
-spec        open (124 of 164): ao21's energy, memory, input charge and
-            chain rows; energy, memory and node level of and2_4, xnor2_4,
-            mux2_4 and ao21_2 at ss; the mux2_2 and mux2_4 top-node pairs
-            at ss; the drive and drive-scaling rows of and2, xnor2, mux2
-            and ao21; twelve rows whose benches are not built yet (saff,
-            capture, hold, clock width and tile)
+faults      pass (6 of 6, both xnor2_1 stubs at tt and ss)
+spec        open (138 of 164): ao21's energy, input charge and chain rows;
+            the drive and drive-scaling rows of and2, xnor2, mux2 and ao21;
+            twelve rows whose benches are not built yet (saff, capture,
+            hold, clock width and tile)
 routed      open (no routed block yet)
 ==========  ================================================================
 
-The CPU cost of buf and and2, each function's three drives taken together
-and divided by three, is listed below against the allowance of about
-2 CPU minutes a cell of the CI budget. It was measured on clones of the last
-release (0a906be) and of this one (c0f4bad), with extraction by ``signoff
-extract``, characterisation by ``zisabl.characterise`` at both corners, and
-the checks and benches of ``signoff run --only
-drc,abutment,lvs,pex,logic,liberty,arcs,spec`` on a configuration that holds
-only that function's cells and benches. The energy bench of and2_4 stops at
-ss in both, so its figure is a lower bound.
+The CPU cost of each redrawn function, its three drives taken together and
+divided by three, is listed below against the allowance of about 2 CPU
+minutes a cell of the CI budget. The buf and and2 rows were measured on
+clones of the release before the last (0a906be) and of the last one
+(c0f4bad), with extraction by ``signoff extract``, characterisation by
+``zisabl.characterise`` at both corners, and the checks and benches of
+``signoff run --only drc,abutment,lvs,pex,logic,liberty,arcs,spec`` on a
+configuration that holds only that function's cells and benches. The xnor2
+and mux2 rows of this release add the characterisation of the ``make all``
+of this release to the bench runs (``signoff sim`` of every bench of the
+cell at both corners, the drives bench shared by three) on the developers'
+branches, which were not repeated on a clone.
 
-========  =======  ==========  ================  ===========  ========  =========
-Function  Release  Extraction  Characterisation  Checks and   Per cell  Allowance
-                   s           s                 benches s    s         120 s
-========  =======  ==========  ================  ===========  ========  =========
-buf       last     5.5         93.6              141.3        80        met
-buf       this     5.4         133.8             179.2        106       met
-and2      last     5.5         210.0             444.7        220       missed
-and2      this     5.3         241.8             514.5        254       missed
-========  =======  ==========  ================  ===========  ========  =========
+========  =======  ================  ===========  =========  =========
+Function  Release  Characterisation  Checks and   Per cell   Allowance
+                   s                 benches s    s          120 s
+========  =======  ================  ===========  =========  =========
+buf       before   93.6              141.3        80         met
+buf       last     133.8             179.2        106        met
+and2      before   210.0             444.7        220        missed
+and2      last     241.8             514.5        254        missed
+xnor2     this     224.4             about 680    about 300  missed
+mux2      this     453.6             about 840    about 430  missed
+========  =======  ================  ===========  =========  =========
 
-and2 was over the allowance before the redraw and is listed in
-``signoff/pending``.
+Every tail cell is over the allowance, mostly in its chain bench and its
+characterisation, and the excess is listed in ``signoff/pending``. clkdrv
+took 15 CPU s a cell to characterise. The whole CI run stays within its
+budget of 100 CPU minutes (the CPU print of each CI step).
