@@ -45,7 +45,7 @@ If Hdl21 ever fails to install, the netlists are written as plain Python that em
 | Liberty, one file a corner | build/lib/zisabl_tt_025C_1v80.lib, build/lib/zisabl_ss_100C_1v60.lib |
 | Verilog model | build/verilog/CELL.v |
 
-The abstracts in lef/, the Liberty files in lib/ and the Verilog models in verilog/ are committed, and `make views` copies fresh ones over them. `make figures` redraws the datasheet's energy chart from the last sign-off run. `make trials` runs the schematic trials of every DPDN, and `make sizing` the sizing study of the frame (datasheet section 5.6); neither is part of CI.
+The abstracts in lef/, the Liberty files in lib/ and the Verilog models in verilog/ are committed, and `make views` copies fresh ones over them. `make figures` redraws the datasheet's energy chart from the last sign-off run. `make trials` runs the schematic trials of every DPDN on its cell's own frame, each judged by the energy bench's deck and integrator, and `make sizing` the sizing study of the frame for buf and and2 (datasheet section 5.6); neither is part of CI.
 
 Every build prints the CPU time of the cell build from sticks to GDS and LEF and of the characterisation of each cell and corner, and `make test` prints the CPU time of the unit tests and of sign-off. The stick format is described in doc/sticks.rst, the cells in doc/datasheet.rst and the design review in doc/design_review.rst.
 
