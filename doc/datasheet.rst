@@ -232,7 +232,8 @@ one rising clock edge to the next. The deviation is (max - min) / max over
 every cycle, and the specification bounds the larger of the windowed and
 whole-period figures at 3%. The memory figure is the largest spread of one
 code's energy over its previous codes, in percent of the cycle energy. The
-results of the sign-off run of this release are listed below.
+results of the sign-off run of this release, on the views of commit e471a2e,
+are listed below.
 
 ============== ======  ========  ========  =========  =========  ======
 Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
@@ -293,7 +294,7 @@ rises, over every legal code, less that of the complement pin, divided by
 VDD. Both are bounded (3% and 0.1 fF). The chain bench clocks at 4 ns with a
 2 ns evaluation phase, because at ss a buf_1 and an and2 of the first frame
 behind it did not finish within 1 ns (design review row 34). The results of
-the sign-off run of this release are listed below.
+the sign-off run of this release (views of commit e471a2e) are listed below.
 
 ============== ======  ========  ========  =========  ========
 Cell           Corner  Cell      Total     Chain      Input
@@ -339,8 +340,9 @@ The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
 capacitors, and the device terminals (junctions from AD and PD, gate channel
 and overlap from W and L) with the PDK's unit values at the corner. Table
-values are true minus complement in fF at tt. The bound is 0.1 fF for each
-pair and for the signed sum of sy and Y, the nets that charge when Y rises.
+values are true minus complement in fF at tt, from the sign-off run of this
+release (views of commit e471a2e). The bound is 0.1 fF for each pair and
+for the signed sum of sy and Y, the nets that charge when Y rises.
 
 ============== ========  ========  ========  ========  ========  ========
 Cell           A         B         Y         sy        dy        sy + Y
@@ -956,7 +958,7 @@ frame.
 
 Each drawn cell's extracted energy deviation, the larger of its windowed and
 whole-period figures from the energy benches of the sign-off run of this
-release (section 2.3), less the trial figure of its own sizing at the same
+release on the views of commit e471a2e (section 2.3), less the trial figure of its own sizing at the same
 drive and corner (the larger of the two figures in the energy table above),
 is listed below against the 0.8-point layout share of section 5.3. The
 trial figures of xnor2 and mux2 come from the energy bench's deck on their
@@ -1384,7 +1386,8 @@ The kit benches (``zisabl.benches.kit``) drive sky130_fd_sc_hd__xnor2_1 and
 sky130_fd_sc_hd__a21o_1 through the same input drivers, with the same 5 fF
 load and 2 ns grid, over every ordered pair of input codes. Each cycle runs
 from one grid rise to the next, because a static cell has no precharge. The
-figures of the sign-off run of this release are listed below beside the
+figures of the sign-off run of this release (views of commit e471a2e) are
+listed below beside the
 SABL cells of the same function at x1 (energy bench and Liberty, sections
 2.2 and 2.3). The kit figures are from the kit's extracted layout, with the
 CDL netlist's in parentheses.
