@@ -414,12 +414,17 @@ def test_deck_refuses_a_netlist_with_other_ports(tmp_path):
         ch.deck("zisabl_buf_1", netlist, TT, logic, plan, states)
 
 
-def test_deck_holds_the_low_sense_node_only_with_the_clock_high(tmp_path):
+def buf_deck_lines(folder):
+    """Lines of the buf_1 deck with one data run, on an empty netlist of the right ports."""
     logic = ch.cell_logic(buf.INPUTS, buf.function)
     plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
-    netlist = tmp_path / "zisabl_buf_1.spice"
+    netlist = folder / "zisabl_buf_1.spice"
     netlist.write_text(".subckt zisabl_buf_1 A A_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
-    lines = ch.deck("zisabl_buf_1", netlist, TT, logic, plan, ch.leakage_states(logic)).splitlines()
+    return ch.deck("zisabl_buf_1", netlist, TT, logic, plan, ch.leakage_states(logic)).splitlines()
+
+
+def test_deck_holds_the_low_sense_node_only_with_the_clock_high(tmp_path):
+    lines = buf_deck_lines(tmp_path)
     holds = [line for line in lines if line.startswith("alter vhold_")]
     # states: clock low with A, clock low with A_N, clock high with A, clock high with A_N
     assert holds == ["alter vhold_sy dc = 0", "alter vhold_sy_n dc = 0",
@@ -438,11 +443,7 @@ def solver_order(lines):
 
 
 def test_operating_points_use_the_default_solver_and_transients_klu(tmp_path):
-    logic = ch.cell_logic(buf.INPUTS, buf.function)
-    plan = ch.Plan(logic, 1, VDD, slews=[0.1], loads=[0.005], kinds=("data",))
-    netlist = tmp_path / "zisabl_buf_1.spice"
-    netlist.write_text(".subckt zisabl_buf_1 A A_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
-    lines = ch.deck("zisabl_buf_1", netlist, TT, logic, plan, ch.leakage_states(logic)).splitlines()
+    lines = buf_deck_lines(tmp_path)
     option = next(line for line in lines if line.startswith(".option"))
     assert "klu" not in option.split()
     last_op, switch, first_tran = solver_order(lines)
@@ -563,7 +564,7 @@ def test_side_states_fail_where_the_dpdn_never_waits_for_the_pin():
     with pytest.raises(ch.CharacteriseError, match="A=0: both dy and dy_n reach f"):
         ch.cell_logic(buf.INPUTS, buf.function, [("VPWR", "dy", "f"), ("A_N", "dy_n", "f")])
 
-    # a Logic built by hand still refuses an arc that its network never waits for
+    # a Logic given its products directly still refuses an arc that its network never waits for
     shorted = ch.Logic(tuple(buf.INPUTS.items()), {"Y": (frozenset({"A"}),), "Y_N": (frozenset({"A_N"}),)},
                        (("VPWR", "dy", "f"), ("A_N", "dy_n", "f")))
     with pytest.raises(ch.CharacteriseError, match="without waiting for A"):

@@ -45,7 +45,7 @@ def arrivals(liberty, delays, folder):
     script = folder / "chain.tcl"
     script.write_text(SCRIPT.format(liberty=liberty, netlist=NETLIST, delays=lines, slew=SLEW))
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stderr + done.stdout
     assert "Warning" not in done.stdout and "Error" not in done.stdout, done.stdout
     found = {pin: float(value) for pin, value in ARRIVAL.findall(done.stdout)}

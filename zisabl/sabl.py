@@ -151,7 +151,7 @@ FLAVOUR = FLAVOURS["hd"]
 BODY = {"n": "VNB", "p": "VPB"}
 
 
-def _mos(device):
+def mos_of(device):
     kind, vth, family = FLAVOURS[device.devices][device.kind]
     mos = h.Mos(tp=kind, vth=vth, family=family, w=device.width, l=LENGTH)
     return mos, BODY[device.kind]
@@ -182,7 +182,7 @@ def Sabl(params: SablParams) -> h.Module:
                 nets[name] = module.add(h.Signal(name=name))
 
     for device in cell_devices:
-        mos, body = _mos(device)
+        mos, body = mos_of(device)
         module.add(mos(d=nets[device.drain], g=nets[device.gate],
                        s=nets[device.source], b=nets[body]), name=device.name)
     return module

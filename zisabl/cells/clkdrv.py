@@ -4,7 +4,7 @@
 import hdl21 as h
 import sky130_hdl21
 
-from zisabl.sabl import BODY, DRIVES, FLAVOURS, LENGTH, Device
+from zisabl.sabl import DRIVES, Device, mos_of
 
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 NETS = ("mid",)
@@ -102,10 +102,9 @@ def Clkdrv(params: ClkdrvParams) -> h.Module:
     nets.update({name: module.add(h.Signal(name=name)) for name in NETS})
 
     for device in devices(params.drive):
-        kind, vth, family = FLAVOURS[device.devices][device.kind]
-        mos = h.Mos(tp=kind, vth=vth, family=family, w=device.width, l=LENGTH)
+        mos, body = mos_of(device)
         module.add(mos(d=nets[device.drain], g=nets[device.gate], s=nets[device.source],
-                       b=nets[BODY[device.kind]]), name=device.name)
+                       b=nets[body]), name=device.name)
     return module
 
 
