@@ -6,7 +6,7 @@ MACRO zisabl_and2_1
   CLASS CORE ;
   FOREIGN zisabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 22.080 BY 2.720 ;
+  SIZE 23.460 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.545 0.900 18.715 1.230 ;
+        RECT 19.005 0.900 19.175 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.305 0.900 21.475 1.230 ;
+        RECT 21.765 0.900 21.935 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.900 12.275 1.615 ;
-        RECT 13.485 0.900 13.655 1.615 ;
+        RECT 12.565 0.900 12.735 1.615 ;
+        RECT 13.945 0.900 14.115 1.615 ;
       LAYER met1 ;
-        RECT 12.045 1.415 12.335 1.645 ;
-        RECT 13.425 1.415 13.715 1.645 ;
-        RECT 12.190 1.460 13.570 1.600 ;
+        RECT 12.505 1.415 12.795 1.645 ;
+        RECT 13.885 1.415 14.175 1.645 ;
+        RECT 12.650 1.460 14.030 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.900 14.575 1.615 ;
-        RECT 15.785 0.900 15.955 1.615 ;
+        RECT 14.865 0.900 15.035 1.615 ;
+        RECT 16.245 0.900 16.415 1.615 ;
       LAYER met1 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 15.725 1.415 16.015 1.645 ;
-        RECT 14.490 1.460 15.870 1.600 ;
+        RECT 14.805 1.415 15.095 1.645 ;
+        RECT 16.185 1.415 16.475 1.645 ;
+        RECT 14.950 1.460 16.330 1.600 ;
     END
   END B_N
   PIN CLK
@@ -58,14 +58,18 @@ MACRO zisabl_and2_1
       LAYER li1 ;
         RECT 1.985 1.255 2.155 1.955 ;
         RECT 7.505 1.255 7.675 1.955 ;
-        RECT 19.465 0.900 19.635 1.955 ;
-        RECT 20.385 0.900 20.555 1.955 ;
+        RECT 11.645 1.255 11.815 1.955 ;
+        RECT 19.925 0.900 20.095 1.955 ;
+        RECT 20.845 0.900 21.015 1.955 ;
+        RECT 22.685 1.255 22.855 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 19.405 1.755 19.695 1.985 ;
-        RECT 20.325 1.755 20.615 1.985 ;
-        RECT 0.070 1.800 20.470 1.940 ;
+        RECT 11.585 1.755 11.875 1.985 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 0.070 1.800 22.770 1.940 ;
     END
   END CLK
   PIN VGND
@@ -74,7 +78,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 22.080 0.240 ;
+        RECT 0.000 -0.240 23.460 0.240 ;
     END
   END VGND
   PIN VNB
@@ -82,7 +86,7 @@ MACRO zisabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 22.080 1.305 ;
+        RECT 0.000 0.000 23.460 1.305 ;
     END
   END VNB
   PIN VPB
@@ -90,7 +94,7 @@ MACRO zisabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 22.270 2.910 ;
+        RECT -0.190 1.305 23.650 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -99,7 +103,7 @@ MACRO zisabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 22.080 2.960 ;
+        RECT 0.000 2.480 23.460 2.960 ;
     END
   END VPWR
   PIN Y
@@ -146,23 +150,25 @@ MACRO zisabl_and2_1
       RECT 10.450 0.415 10.620 0.745 ;
       RECT 10.790 0.000 10.960 1.230 ;
       RECT 11.130 0.000 11.300 0.745 ;
-      RECT 11.725 0.415 11.895 1.275 ;
-      RECT 12.345 0.415 12.515 0.745 ;
-      RECT 13.145 0.415 13.315 0.935 ;
-      RECT 13.825 0.415 13.995 2.295 ;
-      RECT 14.745 0.415 14.915 0.935 ;
-      RECT 15.405 0.415 15.575 1.275 ;
-      RECT 16.125 0.415 16.295 0.935 ;
-      RECT 16.685 0.000 16.855 0.745 ;
-      RECT 17.025 0.000 17.195 1.230 ;
-      RECT 17.365 0.415 17.535 0.745 ;
-      RECT 18.205 0.415 18.375 1.275 ;
-      RECT 18.885 0.415 19.055 1.275 ;
-      RECT 19.705 0.000 19.875 0.745 ;
-      RECT 20.725 0.415 20.895 1.275 ;
-      RECT 21.645 0.415 21.815 2.295 ;
-      RECT 0.000 -0.085 22.080 0.085 ;
-      RECT 0.000 2.635 22.080 2.805 ;
+      RECT 11.130 1.785 11.300 2.720 ;
+      RECT 11.985 0.415 12.155 2.115 ;
+      RECT 12.805 0.415 12.975 0.745 ;
+      RECT 13.605 0.415 13.775 0.935 ;
+      RECT 14.285 0.415 14.455 2.295 ;
+      RECT 15.205 0.415 15.375 0.935 ;
+      RECT 15.865 0.415 16.035 1.275 ;
+      RECT 16.585 0.415 16.755 0.935 ;
+      RECT 17.145 0.000 17.315 0.745 ;
+      RECT 17.485 0.000 17.655 1.230 ;
+      RECT 17.825 0.415 17.995 0.745 ;
+      RECT 18.665 0.415 18.835 1.275 ;
+      RECT 19.345 0.415 19.515 1.275 ;
+      RECT 20.165 0.000 20.335 0.745 ;
+      RECT 21.185 0.415 21.355 1.275 ;
+      RECT 22.105 0.415 22.275 2.295 ;
+      RECT 23.025 1.785 23.195 2.720 ;
+      RECT 0.000 -0.085 23.460 0.085 ;
+      RECT 0.000 2.635 23.460 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -183,29 +189,29 @@ MACRO zisabl_and2_1
       RECT 9.400 0.735 9.690 0.965 ;
       RECT 9.830 0.395 10.120 0.625 ;
       RECT 10.390 0.395 10.680 0.625 ;
-      RECT 11.665 1.075 11.955 1.305 ;
-      RECT 12.285 0.395 12.575 0.625 ;
-      RECT 13.085 0.735 13.375 0.965 ;
-      RECT 13.765 2.095 14.055 2.325 ;
-      RECT 14.685 0.735 14.975 0.965 ;
-      RECT 15.345 1.075 15.635 1.305 ;
-      RECT 16.065 0.735 16.355 0.965 ;
-      RECT 17.305 0.395 17.595 0.625 ;
-      RECT 18.145 1.075 18.435 1.305 ;
-      RECT 18.825 1.075 19.115 1.305 ;
-      RECT 20.665 1.075 20.955 1.305 ;
-      RECT 21.585 2.095 21.875 2.325 ;
+      RECT 11.925 1.075 12.215 1.305 ;
+      RECT 12.745 0.395 13.035 0.625 ;
+      RECT 13.545 0.735 13.835 0.965 ;
+      RECT 14.225 2.095 14.515 2.325 ;
+      RECT 15.145 0.735 15.435 0.965 ;
+      RECT 15.805 1.075 16.095 1.305 ;
+      RECT 16.525 0.735 16.815 0.965 ;
+      RECT 17.765 0.395 18.055 0.625 ;
+      RECT 18.605 1.075 18.895 1.305 ;
+      RECT 19.285 1.075 19.575 1.305 ;
+      RECT 21.125 1.075 21.415 1.305 ;
+      RECT 22.045 2.095 22.335 2.325 ;
       RECT 0.495 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.165 1.260 ;
-      RECT 5.225 0.440 17.450 0.580 ;
+      RECT 5.225 0.440 17.910 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 16.210 0.920 ;
-      RECT 11.810 1.120 18.290 1.260 ;
-      RECT 13.910 2.140 21.730 2.280 ;
-      RECT 18.970 1.120 20.810 1.260 ;
+      RECT 5.595 0.780 16.670 0.920 ;
+      RECT 12.070 1.120 18.750 1.260 ;
+      RECT 14.370 2.140 22.190 2.280 ;
+      RECT 19.430 1.120 21.270 1.260 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;

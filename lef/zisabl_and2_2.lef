@@ -6,7 +6,7 @@ MACRO zisabl_and2_2
   CLASS CORE ;
   FOREIGN zisabl_and2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 24.380 BY 2.720 ;
+  SIZE 25.760 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.845 0.900 21.015 1.230 ;
+        RECT 21.305 0.900 21.475 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 23.605 0.900 23.775 1.230 ;
+        RECT 24.065 0.900 24.235 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.900 14.575 1.615 ;
-        RECT 15.785 0.900 15.955 1.615 ;
+        RECT 14.865 0.900 15.035 1.615 ;
+        RECT 16.245 0.900 16.415 1.615 ;
       LAYER met1 ;
-        RECT 14.345 1.415 14.635 1.645 ;
-        RECT 15.725 1.415 16.015 1.645 ;
-        RECT 14.490 1.460 15.870 1.600 ;
+        RECT 14.805 1.415 15.095 1.645 ;
+        RECT 16.185 1.415 16.475 1.645 ;
+        RECT 14.950 1.460 16.330 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.900 16.875 1.615 ;
-        RECT 18.085 0.900 18.255 1.615 ;
+        RECT 17.165 0.900 17.335 1.615 ;
+        RECT 18.545 0.900 18.715 1.615 ;
       LAYER met1 ;
-        RECT 16.645 1.415 16.935 1.645 ;
-        RECT 18.025 1.415 18.315 1.645 ;
-        RECT 16.790 1.460 18.170 1.600 ;
+        RECT 17.105 1.415 17.395 1.645 ;
+        RECT 18.485 1.415 18.775 1.645 ;
+        RECT 17.250 1.460 18.630 1.600 ;
     END
   END B_N
   PIN CLK
@@ -60,16 +60,20 @@ MACRO zisabl_and2_2
         RECT 5.025 1.255 5.195 1.955 ;
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
-        RECT 21.765 0.900 21.935 1.955 ;
-        RECT 22.685 0.900 22.855 1.955 ;
+        RECT 13.945 1.255 14.115 1.955 ;
+        RECT 22.225 0.900 22.395 1.955 ;
+        RECT 23.145 0.900 23.315 1.955 ;
+        RECT 24.985 1.255 25.155 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
-        RECT 21.705 1.755 21.995 1.985 ;
-        RECT 22.625 1.755 22.915 1.985 ;
-        RECT 0.070 1.800 22.770 1.940 ;
+        RECT 13.885 1.755 14.175 1.985 ;
+        RECT 22.165 1.755 22.455 1.985 ;
+        RECT 23.085 1.755 23.375 1.985 ;
+        RECT 24.925 1.755 25.215 1.985 ;
+        RECT 0.070 1.800 25.070 1.940 ;
     END
   END CLK
   PIN VGND
@@ -78,7 +82,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 24.380 0.240 ;
+        RECT 0.000 -0.240 25.760 0.240 ;
     END
   END VGND
   PIN VNB
@@ -86,7 +90,7 @@ MACRO zisabl_and2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 24.380 1.305 ;
+        RECT 0.000 0.000 25.760 1.305 ;
     END
   END VNB
   PIN VPB
@@ -94,7 +98,7 @@ MACRO zisabl_and2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 24.570 2.910 ;
+        RECT -0.190 1.305 25.950 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -103,7 +107,7 @@ MACRO zisabl_and2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 24.380 2.960 ;
+        RECT 0.000 2.480 25.760 2.960 ;
     END
   END VPWR
   PIN Y
@@ -174,23 +178,25 @@ MACRO zisabl_and2_2
       RECT 12.750 0.415 12.920 0.745 ;
       RECT 13.090 0.000 13.260 1.230 ;
       RECT 13.430 0.000 13.600 0.745 ;
-      RECT 14.025 0.415 14.195 1.275 ;
-      RECT 14.645 0.415 14.815 0.745 ;
-      RECT 15.445 0.415 15.615 0.935 ;
-      RECT 16.125 0.415 16.295 2.295 ;
-      RECT 17.045 0.415 17.215 0.935 ;
-      RECT 17.705 0.415 17.875 1.275 ;
-      RECT 18.425 0.415 18.595 0.935 ;
-      RECT 18.985 0.000 19.155 0.745 ;
-      RECT 19.325 0.000 19.495 1.230 ;
-      RECT 19.665 0.415 19.835 0.745 ;
-      RECT 20.505 0.415 20.675 1.275 ;
-      RECT 21.185 0.415 21.355 1.275 ;
-      RECT 22.005 0.000 22.175 0.745 ;
-      RECT 23.025 0.415 23.195 1.275 ;
-      RECT 23.945 0.415 24.115 2.295 ;
-      RECT 0.000 -0.085 24.380 0.085 ;
-      RECT 0.000 2.635 24.380 2.805 ;
+      RECT 13.430 1.785 13.600 2.720 ;
+      RECT 14.285 0.415 14.455 2.115 ;
+      RECT 15.105 0.415 15.275 0.745 ;
+      RECT 15.905 0.415 16.075 0.935 ;
+      RECT 16.585 0.415 16.755 2.295 ;
+      RECT 17.505 0.415 17.675 0.935 ;
+      RECT 18.165 0.415 18.335 1.275 ;
+      RECT 18.885 0.415 19.055 0.935 ;
+      RECT 19.445 0.000 19.615 0.745 ;
+      RECT 19.785 0.000 19.955 1.230 ;
+      RECT 20.125 0.415 20.295 0.745 ;
+      RECT 20.965 0.415 21.135 1.275 ;
+      RECT 21.645 0.415 21.815 1.275 ;
+      RECT 22.465 0.000 22.635 0.745 ;
+      RECT 23.485 0.415 23.655 1.275 ;
+      RECT 24.405 0.415 24.575 2.295 ;
+      RECT 25.325 1.785 25.495 2.720 ;
+      RECT 0.000 -0.085 25.760 0.085 ;
+      RECT 0.000 2.635 25.760 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -219,29 +225,29 @@ MACRO zisabl_and2_2
       RECT 11.700 0.735 11.990 0.965 ;
       RECT 12.130 0.395 12.420 0.625 ;
       RECT 12.690 0.395 12.980 0.625 ;
-      RECT 13.965 1.075 14.255 1.305 ;
-      RECT 14.585 0.395 14.875 0.625 ;
-      RECT 15.385 0.735 15.675 0.965 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.985 0.735 17.275 0.965 ;
-      RECT 17.645 1.075 17.935 1.305 ;
-      RECT 18.365 0.735 18.655 0.965 ;
-      RECT 19.605 0.395 19.895 0.625 ;
-      RECT 20.445 1.075 20.735 1.305 ;
-      RECT 21.125 1.075 21.415 1.305 ;
-      RECT 22.965 1.075 23.255 1.305 ;
-      RECT 23.885 2.095 24.175 2.325 ;
+      RECT 14.225 1.075 14.515 1.305 ;
+      RECT 15.045 0.395 15.335 0.625 ;
+      RECT 15.845 0.735 16.135 0.965 ;
+      RECT 16.525 2.095 16.815 2.325 ;
+      RECT 17.445 0.735 17.735 0.965 ;
+      RECT 18.105 1.075 18.395 1.305 ;
+      RECT 18.825 0.735 19.115 0.965 ;
+      RECT 20.065 0.395 20.355 0.625 ;
+      RECT 20.905 1.075 21.195 1.305 ;
+      RECT 21.585 1.075 21.875 1.305 ;
+      RECT 23.425 1.075 23.715 1.305 ;
+      RECT 24.345 2.095 24.635 2.325 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 19.750 0.580 ;
+      RECT 6.375 0.440 20.210 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
-      RECT 6.745 0.780 18.510 0.920 ;
-      RECT 14.110 1.120 20.590 1.260 ;
-      RECT 16.210 2.140 24.030 2.280 ;
-      RECT 21.270 1.120 23.110 1.260 ;
+      RECT 6.745 0.780 18.970 0.920 ;
+      RECT 14.370 1.120 21.050 1.260 ;
+      RECT 16.670 2.140 24.490 2.280 ;
+      RECT 21.730 1.120 23.570 1.260 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_and2_4
   CLASS CORE ;
   FOREIGN zisabl_and2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 27.140 BY 2.720 ;
+  SIZE 28.520 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 23.605 0.900 23.775 1.230 ;
+        RECT 24.065 0.900 24.235 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 26.365 0.900 26.535 1.230 ;
+        RECT 26.825 0.900 26.995 1.230 ;
     END
   END A_N
   PIN B
@@ -30,12 +30,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.900 17.335 1.615 ;
-        RECT 18.545 0.900 18.715 1.615 ;
+        RECT 17.625 0.900 17.795 1.615 ;
+        RECT 19.005 0.900 19.175 1.615 ;
       LAYER met1 ;
-        RECT 17.105 1.415 17.395 1.645 ;
-        RECT 18.485 1.415 18.775 1.645 ;
-        RECT 17.250 1.460 18.630 1.600 ;
+        RECT 17.565 1.415 17.855 1.645 ;
+        RECT 18.945 1.415 19.235 1.645 ;
+        RECT 17.710 1.460 19.090 1.600 ;
     END
   END B
   PIN B_N
@@ -43,12 +43,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.465 0.900 19.635 1.615 ;
-        RECT 20.845 0.900 21.015 1.615 ;
+        RECT 19.925 0.900 20.095 1.615 ;
+        RECT 21.305 0.900 21.475 1.615 ;
       LAYER met1 ;
-        RECT 19.405 1.415 19.695 1.645 ;
-        RECT 20.785 1.415 21.075 1.645 ;
-        RECT 19.550 1.460 20.930 1.600 ;
+        RECT 19.865 1.415 20.155 1.645 ;
+        RECT 21.245 1.415 21.535 1.645 ;
+        RECT 20.010 1.460 21.390 1.600 ;
     END
   END B_N
   PIN CLK
@@ -60,16 +60,20 @@ MACRO zisabl_and2_4
         RECT 6.405 1.255 6.575 1.955 ;
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
-        RECT 24.525 0.900 24.695 1.955 ;
-        RECT 25.445 0.900 25.615 1.955 ;
+        RECT 16.705 1.255 16.875 1.955 ;
+        RECT 24.985 0.900 25.155 1.955 ;
+        RECT 25.905 0.900 26.075 1.955 ;
+        RECT 27.745 1.255 27.915 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
-        RECT 24.465 1.755 24.755 1.985 ;
-        RECT 25.385 1.755 25.675 1.985 ;
-        RECT 0.070 1.800 25.530 1.940 ;
+        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 24.925 1.755 25.215 1.985 ;
+        RECT 25.845 1.755 26.135 1.985 ;
+        RECT 27.685 1.755 27.975 1.985 ;
+        RECT 0.070 1.800 27.830 1.940 ;
     END
   END CLK
   PIN VGND
@@ -78,7 +82,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 27.140 0.240 ;
+        RECT 0.000 -0.240 28.520 0.240 ;
     END
   END VGND
   PIN VNB
@@ -86,7 +90,7 @@ MACRO zisabl_and2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 27.140 1.305 ;
+        RECT 0.000 0.000 28.520 1.305 ;
     END
   END VNB
   PIN VPB
@@ -94,7 +98,7 @@ MACRO zisabl_and2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 27.330 2.910 ;
+        RECT -0.190 1.305 28.710 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -103,7 +107,7 @@ MACRO zisabl_and2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 27.140 2.960 ;
+        RECT 0.000 2.480 28.520 2.960 ;
     END
   END VPWR
   PIN Y
@@ -186,23 +190,25 @@ MACRO zisabl_and2_4
       RECT 15.510 0.415 15.680 0.745 ;
       RECT 15.850 0.000 16.020 1.230 ;
       RECT 16.190 0.000 16.360 0.745 ;
-      RECT 16.785 0.415 16.955 1.275 ;
-      RECT 17.405 0.415 17.575 0.745 ;
-      RECT 18.205 0.415 18.375 0.935 ;
-      RECT 18.885 0.415 19.055 2.295 ;
-      RECT 19.805 0.415 19.975 0.935 ;
-      RECT 20.465 0.415 20.635 1.275 ;
-      RECT 21.185 0.415 21.355 0.935 ;
-      RECT 21.745 0.000 21.915 0.745 ;
-      RECT 22.085 0.000 22.255 1.230 ;
-      RECT 22.425 0.415 22.595 0.745 ;
-      RECT 23.265 0.415 23.435 1.275 ;
-      RECT 23.945 0.415 24.115 1.275 ;
-      RECT 24.765 0.000 24.935 0.745 ;
-      RECT 25.785 0.415 25.955 1.275 ;
-      RECT 26.705 0.415 26.875 2.295 ;
-      RECT 0.000 -0.085 27.140 0.085 ;
-      RECT 0.000 2.635 27.140 2.805 ;
+      RECT 16.190 1.785 16.360 2.720 ;
+      RECT 17.045 0.415 17.215 2.115 ;
+      RECT 17.865 0.415 18.035 0.745 ;
+      RECT 18.665 0.415 18.835 0.935 ;
+      RECT 19.345 0.415 19.515 2.295 ;
+      RECT 20.265 0.415 20.435 0.935 ;
+      RECT 20.925 0.415 21.095 1.275 ;
+      RECT 21.645 0.415 21.815 0.935 ;
+      RECT 22.205 0.000 22.375 0.745 ;
+      RECT 22.545 0.000 22.715 1.230 ;
+      RECT 22.885 0.415 23.055 0.745 ;
+      RECT 23.725 0.415 23.895 1.275 ;
+      RECT 24.405 0.415 24.575 1.275 ;
+      RECT 25.225 0.000 25.395 0.745 ;
+      RECT 26.245 0.415 26.415 1.275 ;
+      RECT 27.165 0.415 27.335 2.295 ;
+      RECT 28.085 1.785 28.255 2.720 ;
+      RECT 0.000 -0.085 28.520 0.085 ;
+      RECT 0.000 2.635 28.520 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -235,29 +241,29 @@ MACRO zisabl_and2_4
       RECT 14.460 0.735 14.750 0.965 ;
       RECT 14.890 0.395 15.180 0.625 ;
       RECT 15.450 0.395 15.740 0.625 ;
-      RECT 16.725 1.075 17.015 1.305 ;
-      RECT 17.345 0.395 17.635 0.625 ;
-      RECT 18.145 0.735 18.435 0.965 ;
-      RECT 18.825 2.095 19.115 2.325 ;
-      RECT 19.745 0.735 20.035 0.965 ;
-      RECT 20.405 1.075 20.695 1.305 ;
-      RECT 21.125 0.735 21.415 0.965 ;
-      RECT 22.365 0.395 22.655 0.625 ;
-      RECT 23.205 1.075 23.495 1.305 ;
-      RECT 23.885 1.075 24.175 1.305 ;
-      RECT 25.725 1.075 26.015 1.305 ;
-      RECT 26.645 2.095 26.935 2.325 ;
+      RECT 16.985 1.075 17.275 1.305 ;
+      RECT 17.805 0.395 18.095 0.625 ;
+      RECT 18.605 0.735 18.895 0.965 ;
+      RECT 19.285 2.095 19.575 2.325 ;
+      RECT 20.205 0.735 20.495 0.965 ;
+      RECT 20.865 1.075 21.155 1.305 ;
+      RECT 21.585 0.735 21.875 0.965 ;
+      RECT 22.825 0.395 23.115 0.625 ;
+      RECT 23.665 1.075 23.955 1.305 ;
+      RECT 24.345 1.075 24.635 1.305 ;
+      RECT 26.185 1.075 26.475 1.305 ;
+      RECT 27.105 2.095 27.395 2.325 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 22.510 0.580 ;
+      RECT 7.755 0.440 22.970 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 8.125 0.780 21.270 0.920 ;
-      RECT 16.870 1.120 23.350 1.260 ;
-      RECT 18.970 2.140 26.790 2.280 ;
-      RECT 24.030 1.120 25.870 1.260 ;
+      RECT 8.125 0.780 21.730 0.920 ;
+      RECT 17.130 1.120 23.810 1.260 ;
+      RECT 19.430 2.140 27.250 2.280 ;
+      RECT 24.490 1.120 26.330 1.260 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_ao21_1
   CLASS CORE ;
   FOREIGN zisabl_ao21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 19.320 BY 2.720 ;
+  SIZE 21.160 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_ao21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.765 15.955 1.095 ;
+        RECT 16.705 0.765 16.875 1.095 ;
     END
   END A2
   PIN A2_N
@@ -38,7 +38,7 @@ MACRO zisabl_ao21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.545 0.765 18.715 1.095 ;
+        RECT 19.465 0.765 19.635 1.095 ;
     END
   END A2_N
   PIN B1
@@ -64,14 +64,18 @@ MACRO zisabl_ao21_1
       LAYER li1 ;
         RECT 1.525 1.265 1.695 1.955 ;
         RECT 7.045 1.265 7.215 1.955 ;
-        RECT 16.705 0.765 16.875 1.955 ;
+        RECT 15.785 1.265 15.955 1.955 ;
         RECT 17.625 0.765 17.795 1.955 ;
+        RECT 18.545 0.765 18.715 1.955 ;
+        RECT 20.385 1.265 20.555 1.955 ;
       LAYER met1 ;
         RECT 1.465 1.755 1.755 1.985 ;
         RECT 6.985 1.755 7.275 1.985 ;
-        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 15.725 1.755 16.015 1.985 ;
         RECT 17.565 1.755 17.855 1.985 ;
-        RECT 0.070 1.800 17.710 1.940 ;
+        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 0.070 1.800 20.470 1.940 ;
     END
   END CLK
   PIN VGND
@@ -80,7 +84,7 @@ MACRO zisabl_ao21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 19.320 0.240 ;
+        RECT 0.000 -0.240 21.160 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +92,7 @@ MACRO zisabl_ao21_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 19.320 1.305 ;
+        RECT 0.000 0.000 21.160 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +100,7 @@ MACRO zisabl_ao21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 19.510 2.910 ;
+        RECT -0.190 1.305 21.350 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +109,7 @@ MACRO zisabl_ao21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 19.320 2.960 ;
+        RECT 0.000 2.480 21.160 2.960 ;
     END
   END VPWR
   PIN Y
@@ -154,13 +158,15 @@ MACRO zisabl_ao21_1
       RECT 13.245 0.280 13.415 0.610 ;
       RECT 13.825 0.280 13.995 1.275 ;
       RECT 14.745 0.280 14.915 2.295 ;
-      RECT 15.445 0.280 15.615 1.275 ;
-      RECT 16.125 0.280 16.295 1.275 ;
-      RECT 16.945 0.000 17.115 0.610 ;
-      RECT 17.965 0.280 18.135 1.275 ;
-      RECT 18.885 0.280 19.055 2.295 ;
-      RECT 0.000 -0.085 19.320 0.085 ;
-      RECT 0.000 2.635 19.320 2.805 ;
+      RECT 15.445 1.925 15.615 2.720 ;
+      RECT 16.125 0.280 16.295 2.255 ;
+      RECT 17.045 0.280 17.215 1.275 ;
+      RECT 17.865 0.000 18.035 0.610 ;
+      RECT 18.885 0.280 19.055 1.275 ;
+      RECT 19.805 0.280 19.975 2.295 ;
+      RECT 20.725 1.925 20.895 2.720 ;
+      RECT 0.000 -0.085 21.160 0.085 ;
+      RECT 0.000 2.635 21.160 2.805 ;
     LAYER met1 ;
       RECT 0.885 1.075 1.175 1.305 ;
       RECT 1.805 1.075 2.095 1.305 ;
@@ -185,10 +191,10 @@ MACRO zisabl_ao21_1
       RECT 13.185 0.395 13.475 0.625 ;
       RECT 13.765 1.075 14.055 1.305 ;
       RECT 14.685 2.095 14.975 2.325 ;
-      RECT 15.385 1.075 15.675 1.305 ;
       RECT 16.065 1.075 16.355 1.305 ;
-      RECT 17.905 1.075 18.195 1.305 ;
-      RECT 18.825 2.095 19.115 2.325 ;
+      RECT 16.985 1.075 17.275 1.305 ;
+      RECT 18.825 1.075 19.115 1.305 ;
+      RECT 19.745 2.095 20.035 2.325 ;
       RECT 1.030 1.120 4.370 1.260 ;
       RECT 2.330 1.460 4.015 1.600 ;
       RECT 0.070 0.780 4.765 0.920 ;
@@ -197,9 +203,9 @@ MACRO zisabl_ao21_1
       RECT 4.765 0.440 13.330 0.580 ;
       RECT 0.070 0.440 4.395 0.580 ;
       RECT 5.135 0.780 12.530 0.920 ;
-      RECT 11.610 2.140 18.970 2.280 ;
-      RECT 13.910 1.120 15.530 1.260 ;
-      RECT 16.210 1.120 18.050 1.260 ;
+      RECT 11.610 2.140 19.890 2.280 ;
+      RECT 13.910 1.120 16.210 1.260 ;
+      RECT 17.130 1.120 18.970 1.260 ;
     LAYER met2 ;
       RECT 4.235 0.380 4.555 0.640 ;
       RECT 4.975 0.720 5.295 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_ao21_2
   CLASS CORE ;
   FOREIGN zisabl_ao21_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.700 BY 2.720 ;
+  SIZE 22.540 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.765 17.335 1.095 ;
+        RECT 18.085 0.765 18.255 1.095 ;
     END
   END A2
   PIN A2_N
@@ -38,7 +38,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.925 0.765 20.095 1.095 ;
+        RECT 20.845 0.765 21.015 1.095 ;
     END
   END A2_N
   PIN B1
@@ -64,14 +64,18 @@ MACRO zisabl_ao21_2
       LAYER li1 ;
         RECT 1.985 1.265 2.155 1.955 ;
         RECT 7.505 1.265 7.675 1.955 ;
-        RECT 18.085 0.765 18.255 1.955 ;
+        RECT 17.165 1.265 17.335 1.955 ;
         RECT 19.005 0.765 19.175 1.955 ;
+        RECT 19.925 0.765 20.095 1.955 ;
+        RECT 21.765 1.265 21.935 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 18.025 1.755 18.315 1.985 ;
+        RECT 17.105 1.755 17.395 1.985 ;
         RECT 18.945 1.755 19.235 1.985 ;
-        RECT 0.070 1.800 19.090 1.940 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 0.070 1.800 21.850 1.940 ;
     END
   END CLK
   PIN VGND
@@ -80,7 +84,7 @@ MACRO zisabl_ao21_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 20.700 0.240 ;
+        RECT 0.000 -0.240 22.540 0.240 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +92,7 @@ MACRO zisabl_ao21_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 20.700 1.305 ;
+        RECT 0.000 0.000 22.540 1.305 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +100,7 @@ MACRO zisabl_ao21_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 20.890 2.910 ;
+        RECT -0.190 1.305 22.730 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -105,7 +109,7 @@ MACRO zisabl_ao21_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 20.700 2.960 ;
+        RECT 0.000 2.480 22.540 2.960 ;
     END
   END VPWR
   PIN Y
@@ -160,13 +164,15 @@ MACRO zisabl_ao21_2
       RECT 14.625 0.280 14.795 0.610 ;
       RECT 15.205 0.280 15.375 1.275 ;
       RECT 16.125 0.280 16.295 2.295 ;
-      RECT 16.825 0.280 16.995 1.275 ;
-      RECT 17.505 0.280 17.675 1.275 ;
-      RECT 18.325 0.000 18.495 0.610 ;
-      RECT 19.345 0.280 19.515 1.275 ;
-      RECT 20.265 0.280 20.435 2.295 ;
-      RECT 0.000 -0.085 20.700 0.085 ;
-      RECT 0.000 2.635 20.700 2.805 ;
+      RECT 16.825 1.925 16.995 2.720 ;
+      RECT 17.505 0.280 17.675 2.255 ;
+      RECT 18.425 0.280 18.595 1.275 ;
+      RECT 19.245 0.000 19.415 0.610 ;
+      RECT 20.265 0.280 20.435 1.275 ;
+      RECT 21.185 0.280 21.355 2.295 ;
+      RECT 22.105 1.925 22.275 2.720 ;
+      RECT 0.000 -0.085 22.540 0.085 ;
+      RECT 0.000 2.635 22.540 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -193,10 +199,10 @@ MACRO zisabl_ao21_2
       RECT 14.565 0.395 14.855 0.625 ;
       RECT 15.145 1.075 15.435 1.305 ;
       RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.765 1.075 17.055 1.305 ;
       RECT 17.445 1.075 17.735 1.305 ;
-      RECT 19.285 1.075 19.575 1.305 ;
-      RECT 20.205 2.095 20.495 2.325 ;
+      RECT 18.365 1.075 18.655 1.305 ;
+      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 21.125 2.095 21.415 2.325 ;
       RECT 0.520 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
@@ -205,9 +211,9 @@ MACRO zisabl_ao21_2
       RECT 5.225 0.440 14.710 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
       RECT 5.595 0.780 13.910 0.920 ;
-      RECT 12.990 2.140 20.350 2.280 ;
-      RECT 15.290 1.120 16.910 1.260 ;
-      RECT 17.590 1.120 19.430 1.260 ;
+      RECT 12.990 2.140 21.270 2.280 ;
+      RECT 15.290 1.120 17.590 1.260 ;
+      RECT 18.510 1.120 20.350 1.260 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_mux2_4
   CLASS CORE ;
   FOREIGN zisabl_mux2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 26.680 BY 2.720 ;
+  SIZE 27.600 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.900 17.335 1.230 ;
+        RECT 17.625 0.900 17.795 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.085 0.900 18.255 1.230 ;
+        RECT 18.545 0.900 18.715 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.245 0.900 16.415 1.230 ;
+        RECT 16.705 0.900 16.875 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.005 0.900 19.175 1.230 ;
+        RECT 19.465 0.900 19.635 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -50,16 +50,20 @@ MACRO zisabl_mux2_4
         RECT 6.405 1.255 6.575 1.955 ;
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
-        RECT 24.985 0.900 25.155 1.955 ;
+        RECT 15.785 1.255 15.955 1.955 ;
+        RECT 22.685 1.255 22.855 1.955 ;
         RECT 25.905 0.900 26.075 1.955 ;
+        RECT 26.825 0.900 26.995 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
-        RECT 24.925 1.755 25.215 1.985 ;
+        RECT 15.725 1.755 16.015 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
         RECT 25.845 1.755 26.135 1.985 ;
-        RECT 0.070 1.800 25.990 1.940 ;
+        RECT 26.765 1.755 27.055 1.985 ;
+        RECT 0.070 1.800 26.910 1.940 ;
     END
   END CLK
   PIN S
@@ -67,7 +71,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.385 0.900 20.555 1.230 ;
+        RECT 20.845 0.900 21.015 1.230 ;
     END
   END S
   PIN S_N
@@ -75,7 +79,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.305 0.900 21.475 1.230 ;
+        RECT 21.765 0.900 21.935 1.230 ;
     END
   END S_N
   PIN VGND
@@ -84,7 +88,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 26.680 0.240 ;
+        RECT 0.000 -0.240 27.600 0.240 ;
     END
   END VGND
   PIN VNB
@@ -92,7 +96,7 @@ MACRO zisabl_mux2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 26.680 1.305 ;
+        RECT 0.000 0.000 27.600 1.305 ;
     END
   END VNB
   PIN VPB
@@ -100,7 +104,7 @@ MACRO zisabl_mux2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 26.870 2.910 ;
+        RECT -0.190 1.305 27.790 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -109,7 +113,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 26.680 2.960 ;
+        RECT 0.000 2.480 27.600 2.960 ;
     END
   END VPWR
   PIN Y
@@ -189,25 +193,27 @@ MACRO zisabl_mux2_4
       RECT 14.355 0.415 14.525 0.745 ;
       RECT 14.695 0.000 14.865 1.275 ;
       RECT 15.075 0.415 15.245 0.935 ;
-      RECT 15.905 0.415 16.075 2.295 ;
-      RECT 16.485 0.415 16.655 0.745 ;
-      RECT 17.505 0.415 17.675 1.615 ;
-      RECT 18.425 0.415 18.595 0.935 ;
-      RECT 19.345 0.415 19.515 2.295 ;
-      RECT 20.045 0.415 20.215 2.295 ;
-      RECT 20.725 0.415 20.895 2.295 ;
-      RECT 21.645 0.415 21.815 1.615 ;
-      RECT 22.205 0.415 22.375 0.935 ;
-      RECT 22.585 0.000 22.755 1.275 ;
-      RECT 22.925 0.415 23.095 0.745 ;
-      RECT 23.485 0.415 23.655 0.745 ;
-      RECT 23.700 1.255 23.870 2.720 ;
-      RECT 23.915 0.415 24.085 0.935 ;
-      RECT 24.605 0.415 24.775 2.295 ;
-      RECT 25.325 0.000 25.495 1.275 ;
-      RECT 26.285 0.415 26.455 2.295 ;
-      RECT 0.000 -0.085 26.680 0.085 ;
-      RECT 0.000 2.635 26.680 2.805 ;
+      RECT 15.075 1.785 15.245 2.720 ;
+      RECT 16.165 0.415 16.335 2.295 ;
+      RECT 16.945 0.415 17.115 0.745 ;
+      RECT 17.965 0.415 18.135 1.615 ;
+      RECT 18.885 0.415 19.055 0.935 ;
+      RECT 19.805 0.415 19.975 2.295 ;
+      RECT 20.505 0.415 20.675 2.295 ;
+      RECT 21.185 0.415 21.355 2.295 ;
+      RECT 22.105 0.415 22.275 2.115 ;
+      RECT 23.025 0.415 23.195 0.935 ;
+      RECT 23.025 1.785 23.195 2.720 ;
+      RECT 23.405 0.000 23.575 1.275 ;
+      RECT 23.745 0.415 23.915 0.745 ;
+      RECT 24.305 0.415 24.475 0.745 ;
+      RECT 24.520 1.255 24.690 2.720 ;
+      RECT 24.735 0.415 24.905 0.935 ;
+      RECT 25.525 0.415 25.695 2.295 ;
+      RECT 26.245 0.000 26.415 1.275 ;
+      RECT 27.205 0.415 27.375 2.295 ;
+      RECT 0.000 -0.085 27.600 0.085 ;
+      RECT 0.000 2.635 27.600 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -240,50 +246,50 @@ MACRO zisabl_mux2_4
       RECT 14.295 0.395 14.585 0.625 ;
       RECT 14.635 1.075 14.925 1.305 ;
       RECT 15.015 0.735 15.305 0.965 ;
-      RECT 15.845 2.095 16.135 2.325 ;
-      RECT 16.425 0.395 16.715 0.625 ;
-      RECT 17.445 1.415 17.735 1.645 ;
-      RECT 18.365 0.735 18.655 0.965 ;
-      RECT 19.285 2.095 19.575 2.325 ;
-      RECT 19.360 0.440 19.500 0.920 ;
-      RECT 18.900 0.720 19.220 0.980 ;
-      RECT 19.640 0.380 19.960 0.640 ;
-      RECT 19.985 2.095 20.275 2.325 ;
-      RECT 20.665 2.095 20.955 2.325 ;
-      RECT 21.585 1.415 21.875 1.645 ;
-      RECT 22.145 0.735 22.435 0.965 ;
-      RECT 22.525 1.075 22.815 1.305 ;
-      RECT 22.865 0.395 23.155 0.625 ;
-      RECT 23.425 0.395 23.715 0.625 ;
-      RECT 23.855 0.735 24.145 0.965 ;
-      RECT 24.545 2.095 24.835 2.325 ;
-      RECT 25.265 1.075 25.555 1.305 ;
-      RECT 26.225 2.095 26.515 2.325 ;
+      RECT 16.105 2.095 16.395 2.325 ;
+      RECT 16.885 0.395 17.175 0.625 ;
+      RECT 17.905 1.415 18.195 1.645 ;
+      RECT 18.825 0.735 19.115 0.965 ;
+      RECT 19.745 2.095 20.035 2.325 ;
+      RECT 19.820 0.440 19.960 0.920 ;
+      RECT 19.360 0.720 19.680 0.980 ;
+      RECT 20.100 0.380 20.420 0.640 ;
+      RECT 20.445 2.095 20.735 2.325 ;
+      RECT 21.125 2.095 21.415 2.325 ;
+      RECT 22.045 1.415 22.335 1.645 ;
+      RECT 22.965 0.735 23.255 0.965 ;
+      RECT 23.345 1.075 23.635 1.305 ;
+      RECT 23.685 0.395 23.975 0.625 ;
+      RECT 24.245 0.395 24.535 0.625 ;
+      RECT 24.675 0.735 24.965 0.965 ;
+      RECT 25.465 2.095 25.755 2.325 ;
+      RECT 26.185 1.075 26.475 1.305 ;
+      RECT 27.145 2.095 27.435 2.325 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
-      RECT 19.430 0.780 24.000 0.920 ;
+      RECT 19.890 0.780 24.820 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 19.430 0.580 ;
+      RECT 7.755 0.440 19.890 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 19.800 0.440 23.570 0.580 ;
-      RECT 8.125 0.780 19.060 0.920 ;
-      RECT 14.780 1.120 25.410 1.260 ;
-      RECT 15.990 2.140 20.130 2.280 ;
-      RECT 17.590 1.460 21.730 1.600 ;
-      RECT 20.810 2.140 26.370 2.280 ;
+      RECT 20.260 0.440 24.390 0.580 ;
+      RECT 8.125 0.780 19.520 0.920 ;
+      RECT 14.780 1.120 26.330 1.260 ;
+      RECT 16.250 2.140 20.590 2.280 ;
+      RECT 18.050 1.460 22.190 1.600 ;
+      RECT 21.270 2.140 27.290 2.280 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;
       RECT 7.385 0.440 7.825 0.580 ;
       RECT 7.685 0.440 7.825 0.920 ;
       RECT 7.685 0.780 8.125 0.920 ;
-      RECT 18.900 0.720 19.220 0.980 ;
-      RECT 19.640 0.380 19.960 0.640 ;
-      RECT 19.060 0.780 19.500 0.920 ;
-      RECT 19.360 0.440 19.500 0.920 ;
-      RECT 19.360 0.440 19.800 0.580 ;
+      RECT 19.360 0.720 19.680 0.980 ;
+      RECT 20.100 0.380 20.420 0.640 ;
+      RECT 19.520 0.780 19.960 0.920 ;
+      RECT 19.820 0.440 19.960 0.920 ;
+      RECT 19.820 0.440 20.260 0.580 ;
   END
 END zisabl_mux2_4
 

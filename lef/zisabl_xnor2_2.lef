@@ -6,7 +6,7 @@ MACRO zisabl_xnor2_2
   CLASS CORE ;
   FOREIGN zisabl_xnor2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 21.620 BY 2.720 ;
+  SIZE 23.000 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.085 0.900 18.255 1.230 ;
+        RECT 18.545 0.900 18.715 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.845 0.900 21.015 1.230 ;
+        RECT 21.305 0.900 21.475 1.230 ;
     END
   END A_N
   PIN B
@@ -60,16 +60,20 @@ MACRO zisabl_xnor2_2
         RECT 5.025 1.255 5.195 1.955 ;
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
-        RECT 19.005 0.900 19.175 1.955 ;
-        RECT 19.925 0.900 20.095 1.955 ;
+        RECT 17.625 1.255 17.795 1.955 ;
+        RECT 19.465 0.900 19.635 1.955 ;
+        RECT 20.385 0.900 20.555 1.955 ;
+        RECT 22.225 1.255 22.395 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
-        RECT 18.945 1.755 19.235 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
-        RECT 0.070 1.800 20.010 1.940 ;
+        RECT 17.565 1.755 17.855 1.985 ;
+        RECT 19.405 1.755 19.695 1.985 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 22.165 1.755 22.455 1.985 ;
+        RECT 0.070 1.800 22.310 1.940 ;
     END
   END CLK
   PIN VGND
@@ -78,7 +82,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 21.620 0.240 ;
+        RECT 0.000 -0.240 23.000 0.240 ;
     END
   END VGND
   PIN VNB
@@ -86,7 +90,7 @@ MACRO zisabl_xnor2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 21.620 1.305 ;
+        RECT 0.000 0.000 23.000 1.305 ;
     END
   END VNB
   PIN VPB
@@ -94,7 +98,7 @@ MACRO zisabl_xnor2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 21.810 2.910 ;
+        RECT -0.190 1.305 23.190 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -103,7 +107,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 21.620 2.960 ;
+        RECT 0.000 2.480 23.000 2.960 ;
     END
   END VPWR
   PIN Y
@@ -177,14 +181,16 @@ MACRO zisabl_xnor2_2
       RECT 16.025 0.415 16.195 0.745 ;
       RECT 16.585 0.415 16.755 0.935 ;
       RECT 16.800 1.255 16.970 2.720 ;
-      RECT 17.015 0.415 17.185 0.745 ;
-      RECT 17.745 0.415 17.915 1.615 ;
-      RECT 18.425 0.415 18.595 1.275 ;
-      RECT 19.245 0.000 19.415 0.745 ;
-      RECT 20.265 0.415 20.435 1.275 ;
-      RECT 21.185 0.415 21.355 2.295 ;
-      RECT 0.000 -0.085 21.620 0.085 ;
-      RECT 0.000 2.635 21.620 2.805 ;
+      RECT 17.140 0.415 17.310 0.745 ;
+      RECT 17.140 1.785 17.310 2.720 ;
+      RECT 18.005 0.415 18.175 2.115 ;
+      RECT 18.885 0.415 19.055 1.275 ;
+      RECT 19.705 0.000 19.875 0.745 ;
+      RECT 20.725 0.415 20.895 1.275 ;
+      RECT 21.645 0.415 21.815 2.295 ;
+      RECT 22.565 1.785 22.735 2.720 ;
+      RECT 0.000 -0.085 23.000 0.085 ;
+      RECT 0.000 2.635 23.000 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -218,22 +224,22 @@ MACRO zisabl_xnor2_2
       RECT 15.385 2.095 15.675 2.325 ;
       RECT 15.965 0.395 16.255 0.625 ;
       RECT 16.525 0.735 16.815 0.965 ;
-      RECT 16.955 0.395 17.245 0.625 ;
-      RECT 17.685 1.415 17.975 1.645 ;
-      RECT 18.365 1.075 18.655 1.305 ;
-      RECT 20.205 1.075 20.495 1.305 ;
-      RECT 21.125 2.095 21.415 2.325 ;
+      RECT 17.080 0.395 17.370 0.625 ;
+      RECT 17.945 1.415 18.235 1.645 ;
+      RECT 18.825 1.075 19.115 1.305 ;
+      RECT 20.665 1.075 20.955 1.305 ;
+      RECT 21.585 2.095 21.875 2.325 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 17.100 0.580 ;
+      RECT 6.375 0.440 17.225 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
       RECT 6.745 0.780 16.670 0.920 ;
-      RECT 12.570 1.460 17.830 1.600 ;
-      RECT 13.230 2.140 21.270 2.280 ;
-      RECT 18.510 1.120 20.350 1.260 ;
+      RECT 12.570 1.460 18.090 1.600 ;
+      RECT 13.230 2.140 21.730 2.280 ;
+      RECT 18.970 1.120 20.810 1.260 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;

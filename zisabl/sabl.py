@@ -25,6 +25,7 @@ FINGER = FINGERS["hd"]
 CONTROL = ("CLK", "VGND", "VNB", "VPB", "VPWR")
 OUTPUTS = ("Y", "Y_N")
 FRAME_NETS = ("sy", "sy_n", "dy", "dy_n", "f")
+RAILS = ("VPWR", "VGND")
 
 
 @dataclass(frozen=True)
@@ -115,8 +116,27 @@ def dpdn_devices(dpdn, drive=1, sizing="hd", devices="hd"):
             for index, (gate, upper, lower) in enumerate(dpdn, start=1)]
 
 
+def internal_nodes(dpdn):
+    """DPDN nodes other than the top nodes, the footer node and the rails, in order of use."""
+    found = []
+    for _, upper, lower in dpdn:
+        for node in (upper, lower):
+            if node not in FRAME_NETS + RAILS and node not in found:
+                found.append(node)
+    return found
+
+
+def precharge_devices(dpdn, devices="hd"):
+    # An internal node left floating while CLK is low meets a top node below
+    # its level when an early rail joins them, and the sense node that dips
+    # can then win against a late deciding rail. One finger resets it to VPWR.
+    return [Device(f"mp_pre_{node}", "p", node, "CLK", "VPWR", 1, devices)
+            for node in internal_nodes(dpdn)]
+
+
 def devices(dpdn, drive, sizing="hd", device_set="hd"):
-    return frame_devices(drive, sizing, device_set) + dpdn_devices(dpdn, drive, sizing, device_set)
+    return (frame_devices(drive, sizing, device_set) + dpdn_devices(dpdn, drive, sizing, device_set)
+            + precharge_devices(dpdn, device_set))
 
 
 # ----------------------------------------------------------------------------
