@@ -56,17 +56,45 @@ def test_device_on_vpwr_inside_dpdn_is_kept():
 def test_buf_and_and2_figures(tmp_path, capsys):
     status, found, _ = run(tmp_path, capsys, BUF, "zisabl_buf_1")
     assert status == 0
-    assert found == {"floating_eval": "0", "floating_precharge": "0", "function_errors": "0"}
+    assert found == {"floating_eval": "0", "floating_precharge": "0", "unreset_precharge": "0",
+                     "function_errors": "0"}
     status, found, _ = run(tmp_path, capsys, AND2, "zisabl_and2_1")
     assert status == 0
-    assert found == {"floating_eval": "0", "floating_precharge": "2", "function_errors": "0"}
+    assert found == {"floating_eval": "0", "floating_precharge": "2", "unreset_precharge": "2",
+                     "function_errors": "0"}
     assert "precharge 00: floating n1 n2" in (tmp_path / dpdn.LISTING).read_text()
+
+
+# precharge devices of n1 and n2, as the frame draws them
+RESET_N1 = "X30 n1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+RESET_N2 = "X31 VPWR CLK n2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+
+
+def test_reset_nodes_leave_none_unreset(tmp_path, capsys):
+    path = tmp_path / "zisabl_and2_1.spice"
+    path.write_text(AND2.read_text().replace(".ends", RESET_N1 + RESET_N2 + ".ends"))
+    status, found, _ = run(tmp_path, capsys, path, "zisabl_and2_1")
+    assert (status, found["floating_precharge"], found["unreset_precharge"]) == (0, "2", "0")
+    assert "reset to VPWR by CLK n1 n2" in (tmp_path / dpdn.LISTING).read_text()
+
+
+@pytest.mark.parametrize("device", [
+    RESET_N2,                                                    # n1 alone unreset, just past 0
+    RESET_N2 + RESET_N1.replace("CLK", "A"),                     # gated by an input
+    RESET_N2 + RESET_N1.replace("VPWR", "VGND"),                 # tied to ground
+    RESET_N2 + RESET_N1.replace("pfet_01v8", "nfet_01v8_lvt"),   # an nfet
+])
+def test_one_unreset_node_just_past_limit(device):
+    netlist = parse(AND2.read_text().replace(".ends", device + ".ends"), AND2)
+    _, report = dpdn.check(netlist)
+    assert dpdn.unreset(report, dpdn.reset_nodes(netlist)) == ["n1"]
 
 
 def test_one_floating_node_just_past_limit():
     # without the B device on n2, n2 and f lose dy_n at A=0 B=1
     _, report = dpdn.check(edited(AND2, ("X17 dy_n B n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15", "")))
-    assert dpdn.figures(report) == {"floating_eval": 1, "floating_precharge": 2, "function_errors": 1}
+    assert dpdn.figures(report) == {"floating_eval": 1, "floating_precharge": 2, "unreset_precharge": 2,
+                                    "function_errors": 1}
 
 
 def test_node_floating_in_two_codes_counts_once():
@@ -80,7 +108,8 @@ def test_node_floating_in_two_codes_counts_once():
 def test_one_function_error_just_past_limit():
     # at A=0 B=1 the B device from n2 pulls dy down in place of dy_n
     _, report = dpdn.check(edited(AND2, ("X17 dy_n B n2", "X17 dy B n2")))
-    assert dpdn.figures(report) == {"floating_eval": 0, "floating_precharge": 2, "function_errors": 1}
+    assert dpdn.figures(report) == {"floating_eval": 0, "floating_precharge": 2, "unreset_precharge": 2,
+                                    "function_errors": 1}
 
 
 def test_swapped_inputs_give_errors():

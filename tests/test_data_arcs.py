@@ -344,6 +344,101 @@ def test_delay_line_with_planted_error_fails(no_models, capsys, tmp_path):
     assert figures["worst_ratio"] > 1
 
 
+def test_delay_line_late_cycle_matches_hand_values(no_models, capsys):
+    # the late point is the largest slew, 180 ps, where the table holds the line's own figures
+    assert no_models() == 0
+    figures = printed(capsys.readouterr().out)
+    for arc in ("A_Y", "A_N_Y_N"):
+        assert figures[f"{arc}_late_delay_ps"] == pytest.approx(100, abs=0.5)
+        assert figures[f"{arc}_late_slew_ps"] == pytest.approx(180, abs=0.5)
+        assert figures[f"{arc}_late_delay_table_ps"] == pytest.approx(100)
+    assert figures["late_wrong"] == 0
+
+
+def late_netlist(tmp_path, old, new):
+    # the second cycle starts after 5 ns, past the first cycle and its precharge
+    path = tmp_path / "late.spice"
+    text = DELAY_LINE.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_wrong_rail_in_the_late_cycle_is_counted(no_models, tmp_path, capsys):
+    netlist = late_netlist(tmp_path, "e_y_n Y_N 0 a_n_late 0 1",
+                           "b_y_n Y_N 0 v = time > 5n ? v(a_late) + v(a_n_late) : v(a_n_late)")
+    assert no_models(netlist=netlist) == 0
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert figures["late_wrong"] == 1
+    assert "worst_ratio" not in figures
+    assert "A_Y_late_delay_ps" not in figures and "A_N_Y_N_late_delay_ps" in figures
+    assert "A -> Y late, A1: Y_N rose to 1.800 V" in out
+
+
+def test_output_before_the_late_pin_is_counted(no_models, tmp_path, capsys):
+    netlist = late_netlist(tmp_path, "e_y Y 0 a_late 0 1",
+                           "b_y Y 0 v = time > 5n ? v(CLK) : v(a_late)")
+    assert no_models(netlist=netlist) == 0
+    out = capsys.readouterr().out
+    # the A_N -> Y_N case sees the same Y as its wrong rail
+    assert printed(out)["late_wrong"] == 2
+    assert "A -> Y late, A1: Y at 1.800 V before the pin rose" in out
+    assert "A_N -> Y_N late, A0: Y rose to 1.800 V" in out
+
+
+def test_late_output_that_never_rises_is_counted(no_models, tmp_path, capsys):
+    netlist = late_netlist(tmp_path, "e_y Y 0 a_late 0 1",
+                           "b_y Y 0 v = time > 5n ? 0 : v(a_late)")
+    assert no_models(netlist=netlist) == 0
+    out = capsys.readouterr().out
+    assert printed(out)["late_wrong"] == 1
+    assert "did not reach 80%" in out
+
+
+def late_result(arc, delay, slew, code=None):
+    case = Case(arc, code or {"A": 1}, data_arcs.grid_point(arc), data_arcs.grid_point(arc, late=True))
+    return Result(case, delay, slew)
+
+
+def test_late_point_is_the_largest_slew():
+    arc = arcs_of(LIBRARY, "zisabl_buf_1")[0]
+    point = data_arcs.grid_point(arc, late=True)
+    assert (point.slew, point.load) == pytest.approx((180e-12, 5e-15))
+    assert (point.delay, point.transition) == pytest.approx((100e-12, 180e-12))
+
+
+def test_late_ratio_joins_the_worst_in_both_orders():
+    arc = unit_arc()
+    settled = [result(arc, 100e-12, 60e-12)]
+    fast, slow = late_result(arc, 100e-12, 60e-12), late_result(arc, 111e-12, 60e-12)
+    for late in ([fast, slow], [slow, fast]):
+        figures = dict(compare([arc], settled, late, []))
+        assert figures["A_Y_late_delay_ps"] == pytest.approx(111)
+        assert figures["worst_ratio"] == pytest.approx(2.2)
+        assert figures["late_wrong"] == 0
+
+
+def test_late_wrong_leaves_the_worst_ratio_out():
+    arc = unit_arc()
+    wrong = [data_arcs.Wrong(late_result(arc, 0, 0).case, "Y_N rose to 1.8 V")]
+    figures = dict(compare([arc], [result(arc, 100e-12, 60e-12)], [], wrong))
+    assert figures["late_wrong"] == 1
+    assert "worst_ratio" not in figures and "A_Y_late_delay_ps" not in figures
+
+
+def test_late_waves_missing_a_column_or_cut_short_fail():
+    arc = unit_arc()
+    case = late_result(arc, 0, 0).case
+    times = data_arcs.Timing(fall=4e-9, rise=6e-9, stop=10e-9)
+    units = data_arcs.Units(time=1e-9, load=1e-12, lower=0.2, upper=0.8, input=0.5, output=0.5)
+    with pytest.raises(BenchError, match="no column"):
+        data_arcs.late_results({"time": [0.0, 10e-9]}, [case], 1.8, units, times)
+    short = {"time": [0.0, 5e-9], "v(c1_a)": [0, 0], "v(c1_y)": [0, 0], "v(c1_y_n)": [0, 0]}
+    with pytest.raises(BenchError, match="ends before"):
+        data_arcs.late_results(short, [case], 1.8, units, times)
+
+
 def test_output_high_before_the_pin_fails(no_models, tmp_path, capsys):
     netlist = tmp_path / "early.spice"
     netlist.write_text(DELAY_LINE.read_text().replace(

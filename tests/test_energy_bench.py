@@ -266,6 +266,23 @@ def test_transitions_follow_the_code():
         ("v(y_n)", False), ("sy_n", True), ("dy", True), ("dy_n", True)]
 
 
+def test_reset_nets_are_pfets_from_vpwr_gated_by_the_clock():
+    # n3 goes to VGND, n4 is gated by A, n5 is an nfet and n6 a pfet of no kit name
+    subckt = bench.read_subckt(NETLIST, "cell_reset")
+    assert subckt.reset == {"n1", "n2"}
+    assert subckt.reset_internal == ["n1", "n2"]
+    assert bench.read_subckt(NETLIST, "cell_two").reset == set()
+
+
+def test_transitions_wait_for_reset_nodes():
+    subckt = bench.read_subckt(NETLIST, "cell_reset")
+    names = ["v(y)", "v(y_n)"] + [bench.probe(net) for net in bench.SENSE + tuple(subckt.internal)]
+    waves = {"time": [0.0, rise_time(2)]} | {name: [1.0, 1.0] for name in names}
+    _, precharge = bench.transitions(waves, subckt, True, 1.8, 0)
+    assert [(item.name, item.start, item.end) for item in precharge[4:]] == [
+        ("n1", 0.0, 1.8), ("n2", 0.0, 1.8)]
+
+
 def test_tables_by_transition_and_code(tmp_path):
     order = [1, 0, 0, 1, 1, 0]
     cycles = [Cycle(value * 1e-15, 1e-15, (value + 2) * 1e-15, 0.0, 0.0) for value in (10, 11, 12, 13)]

@@ -32,6 +32,9 @@ START = 0.1e-9             # first edge of every run
 EDGE = 50e-12              # whole ramp of the clock in data runs and of settled inputs
 DATA_LAG = 300e-12         # measured pin starts this long after CLK reaches VDD
 SETTLE = 2e-9              # time left after the last edge
+# ao21_1 at ss raises Y 2.1 ns after A2 through three precharged DPDN nodes
+# at 40 fF, so a data run is given longer than a clock run.
+DATA_SETTLE = 3e-9
 DWELL = 0.5e-9             # pin runs: time between the rise and the fall
 
 # An output must settle before the clock falls, because a fall from part of
@@ -327,7 +330,7 @@ class Plan:
                         continue
                     for slew_index, slew in enumerate(self.slews):
                         width = ramp(slew)
-                        stop = start + width + SETTLE
+                        stop = start + width + DATA_SETTLE
                         for load_index, load in enumerate(self.loads):
                             sources = {rail: level_source(0, self.vdd) for rail in self.logic.rails}
                             for rail in self.logic.rails:

@@ -1,4 +1,6 @@
 /* tests/cases/data_arcs.lib   hand-made Liberty for the data-arc bench tests */
+/* zisabl_buf_1 holds the delay line's own figures at the middle slew and at
+   the largest slew of the middle load: 100 ps, and the input's slew. */
 library ("zisabl_tt_025C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -57,14 +59,14 @@ library ("zisabl_tt_025C_1v80") {
           index_2 ("0.001, 0.005, 0.02");
           values ("0.080, 0.090, 0.120", \
                   "0.090, 0.100, 0.130", \
-                  "0.110, 0.120, 0.150");
+                  "0.110, 0.100, 0.150");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.06, 0.18");
           index_2 ("0.001, 0.005, 0.02");
           values ("0.030, 0.040, 0.090", \
                   "0.050, 0.060, 0.110", \
-                  "0.140, 0.150, 0.200");
+                  "0.140, 0.180, 0.200");
         }
       }
     }
@@ -76,12 +78,12 @@ library ("zisabl_tt_025C_1v80") {
         timing_sense : "positive_unate";
         cell_rise ("delay_load_first") {
           values ("0.080, 0.090, 0.110", \
-                  "0.090, 0.100, 0.120", \
+                  "0.090, 0.100, 0.100", \
                   "0.120, 0.130, 0.150");
         }
         rise_transition ("delay_load_first") {
           values ("0.030, 0.050, 0.140", \
-                  "0.040, 0.060, 0.150", \
+                  "0.040, 0.060, 0.180", \
                   "0.090, 0.110, 0.200");
         }
       }

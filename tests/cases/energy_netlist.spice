@@ -15,6 +15,17 @@ Cw0 A B 1.3e-17
 Cw1 B n2 8.2e-17
 .ends
 
+.subckt cell_reset A A_N CLK VGND VNB VPB VPWR Y Y_N
+X0 n1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X1 VPWR CLK n2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X2 n3 CLK VGND VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X3 n4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X4 n5 CLK VPWR VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+M5 n6 CLK VPWR VPB pmos_model w=0.42u l=0.15u
+X6 dy A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+X7 dy_n A_N n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends
+
 .subckt cell_garbled A A_N CLK VGND VNB VPB VPWR Y Y_N
 X0 dy A f VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 L1 dy f 1n
@@ -22,3 +33,4 @@ L1 dy f 1n
 
 .subckt cell_open A A_N CLK VGND VNB VPB VPWR Y Y_N
 X0 dy A f VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+

@@ -35,6 +35,13 @@ MARGIN = 10e-12
 STEP = 1e-12
 SETTLED = 0.1
 
+# The second cycle repeats each code after a precharge, with the pin rising
+# LATE after the clock at the table's largest slew. A DPDN node left below a
+# top node's level then has a whole nanosecond to pull its sense node down.
+PRECHARGE = 2e-9
+LATE = 1e-9
+WAVES = "late.dat"
+
 SLEW_AXIS = "input_net_transition"
 LOAD_AXIS = "total_output_net_capacitance"
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
@@ -223,11 +230,11 @@ def read_arcs(library, cell_name, units):
     return arcs
 
 
-def grid_point(arc):
-    # the middle index of each axis, the lower one of an even count
+def grid_point(arc, late=False):
+    """The middle point of each axis (the lower one of an even count), or the largest slew if late."""
     if arc.delay.slews != arc.slew.slews or arc.delay.loads != arc.slew.loads:
         raise BenchError(f"{arc.pin} -> {arc.output}: delay and slew tables have different indices")
-    row = (len(arc.delay.slews) - 1) // 2
+    row = len(arc.delay.slews) - 1 if late else (len(arc.delay.slews) - 1) // 2
     column = (len(arc.delay.loads) - 1) // 2
     return Point(slew=arc.delay.slews[row], load=arc.delay.loads[column],
                  delay=arc.delay.values[row][column], transition=arc.slew.values[row][column])
@@ -338,6 +345,7 @@ class Case:
     arc: Arc
     code: dict
     point: Point
+    late: Point | None = None
 
 
 @dataclass(frozen=True)
@@ -345,6 +353,28 @@ class Result:
     case: Case
     delay: float
     slew: float
+
+
+@dataclass(frozen=True)
+class Wrong:
+    case: Case
+    reason: str
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Times of the two cycles of every case, in seconds."""
+    fall: float             # the clock falls, the first cycle ends
+    rise: float             # the clock rises again
+    stop: float
+
+    @property
+    def rails(self):
+        return self.rise + CLOCK_EDGE
+
+    @property
+    def pin(self):
+        return self.rise + LATE
 
 
 def subckt_ports(netlist, cell_name):
@@ -362,16 +392,59 @@ def full_ramp(slew, units):
     return slew / (units.upper - units.lower)
 
 
-def pwl(start, duration, vdd):
-    return f"pwl(0 0 {start * 1e12:.4f}p 0 {(start + duration) * 1e12:.4f}p {vdd:g})"
-
 
 def stop_time(cases, units):
     return PIN_START + max(full_ramp(case.point.slew, units) for case in cases) + SETTLE
 
 
+def timing(cases, units):
+    fall = stop_time(cases, units)
+    rise = fall + PRECHARGE
+    late = [full_ramp(case.late.slew, units) for case in cases if case.late is not None]
+    stop = rise + LATE + max(late) + SETTLE if late else fall
+    return Timing(fall, rise, stop)
+
+
+def points(edges, vdd):
+    """A piecewise-linear source through (start, ramp, rises) edges in time order."""
+    found = [(0.0, 0.0)]
+    for start, ramp, rises in edges:
+        low, high = (0.0, vdd) if rises else (vdd, 0.0)
+        found += [(start, low), (start + ramp, high)]
+    return "pwl(" + " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in found) + ")"
+
+
+def rail_wave(rail, case, high, times, units, vdd):
+    """The first cycle as settled, a precharge, and the same code with the pin late."""
+    edges = []
+    if rail == case.arc.pin:
+        edges.append((PIN_START, full_ramp(case.point.slew, units), True))
+    elif rail in high:
+        edges.append((RAILS_START, CLOCK_EDGE, True))
+    if edges and case.late is not None:
+        edges.append((times.fall + CLOCK_EDGE, CLOCK_EDGE, False))
+        if rail == case.arc.pin:
+            edges.append((times.pin, full_ramp(case.late.slew, units), True))
+        else:
+            edges.append((times.rails, CLOCK_EDGE, True))
+    return points(edges, vdd) if edges else "0"
+
+
+def clock_wave(times, late, vdd):
+    edges = [(CLOCK_START, CLOCK_EDGE, True)]
+    if late:
+        edges += [(times.fall, CLOCK_EDGE, False), (times.rise, CLOCK_EDGE, True)]
+    return points(edges, vdd)
+
+
+def node_of(prefix, net):
+    return f"{prefix}_{net.lower()}"
+
+
 def deck(cell_name, ports, inputs, cases, vdd, units, header_text, netlist):
     stop = stop_time(cases, units)
+    times = timing(cases, units)
+    late = any(case.late is not None for case in cases)
     rails = [rail for pair in inputs.items() for rail in pair]
     lines = [
         f"* zisabl data-arc bench, {cell_name}",
@@ -379,21 +452,19 @@ def deck(cell_name, ports, inputs, cases, vdd, units, header_text, netlist):
         f".include \"{Path(netlist).resolve()}\"",
         "",
         f"vvpwr vpwr 0 {vdd:g}",
-        f"vclk clk 0 {pwl(CLOCK_START, CLOCK_EDGE, vdd)}",
+        f"vclk clk 0 {clock_wave(times, late, vdd)}",
     ]
+    saved = []
     for number, case in enumerate(cases, start=1):
         prefix = f"c{number}"
         high = high_rails(inputs, case.code)
         lines += ["", f"* case {number}: {case.arc.pin} -> {case.arc.output}, {code_label(case.code)}"]
         for rail in rails:
-            node = f"{prefix}_{rail.lower()}"
-            if rail == case.arc.pin:
-                wave = pwl(PIN_START, full_ramp(case.point.slew, units), vdd)
-            elif rail in high:
-                wave = pwl(RAILS_START, CLOCK_EDGE, vdd)
-            else:
-                wave = "0"
-            lines.append(f"v{node} {node} 0 {wave}")
+            lines.append(f"v{node_of(prefix, rail)} {node_of(prefix, rail)} 0 "
+                         f"{rail_wave(rail, case, high, times, units, vdd)}")
+        if case.late is not None:
+            other = next(name for name in TOP if name != case.arc.output)
+            saved += [f"v({node_of(prefix, net)})" for net in (case.arc.pin, case.arc.output, other)]
         nodes = []
         for port in ports:
             if port in rails or port in TOP:
@@ -426,7 +497,16 @@ def deck(cell_name, ports, inputs, cases, vdd, units, header_text, netlist):
             f"to={stop * 1e12:.4f}p",
         ]
     # The run goes on past the last measure, which ngspice refuses at the very end.
-    lines += ["", f".tran {STEP * 1e12:g}p {(stop + MARGIN) * 1e12:.4f}p 0 {STEP * 1e12:g}p", ".end"]
+    end = (max(stop, times.stop) + MARGIN) * 1e12
+    if not saved:
+        lines += ["", f".tran {STEP * 1e12:g}p {end:.4f}p 0 {STEP * 1e12:g}p", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # The late cycle is read from the waves, because a measure that finds no
+    # crossing voids the run, and a wrong rail must be counted, not lost.
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP * 1e12:g}p {end:.4f}p 0 {STEP * 1e12:g}p",
+              f"wrdata {WAVES} {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -451,11 +531,70 @@ def results(text, cases, vdd):
     return measured
 
 
+def rising_through(times, values, level, after):
+    """First rising crossing of level after a time, or None."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        if before < level <= now:
+            return times[index - 1] + (level - before) / (now - before) * (times[index] - times[index - 1])
+    return None
+
+
+def late_results(waves, cases, vdd, units, times):
+    """Delay and slew of every late case that evaluates as its code says, and the others."""
+    measured, wrong = [], []
+    for number, case in enumerate(cases, start=1):
+        if case.late is None:
+            continue
+        prefix = f"c{number}"
+        other = next(name for name in TOP if name != case.arc.output)
+        try:
+            pin, out, rival = (waves[f"v({node_of(prefix, net)})"]
+                               for net in (case.arc.pin, case.arc.output, other))
+        except KeyError as missing:
+            raise BenchError(f"{WAVES}: no column {missing}") from None
+        clock = waves["time"]
+        before = spice_level(clock, out, times.pin)
+        rival_peak = max(value for time, value in zip(clock, rival) if time >= times.rise)
+        if before > SETTLED * vdd:
+            wrong.append(Wrong(case, f"{case.arc.output} at {before:.3f} V before the pin rose"))
+            continue
+        if rival_peak > SETTLED * vdd:
+            wrong.append(Wrong(case, f"{other} rose to {rival_peak:.3f} V"))
+            continue
+        marks = [rising_through(clock, values, level * vdd, times.pin)
+                 for values, level in ((pin, units.input), (out, units.output),
+                                       (out, units.lower), (out, units.upper))]
+        if None in marks:
+            wrong.append(Wrong(case, f"{case.arc.output} did not reach {units.upper:.0%} of VDD"))
+            continue
+        pin_mid, out_mid, low, high = marks
+        measured.append(Result(case, out_mid - pin_mid, high - low))
+    return measured, wrong
+
+
+def spice_level(times, values, at):
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            share = (at - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BenchError(f"{WAVES}: ends before {at * 1e9:.3f} ns")
+
+
 def simulate(cell_name, inputs, cases, corner, units, netlist, folder, header_text):
+    """Results of the settled cycle, and of the late cycle with its wrong cases."""
     ports = subckt_ports(netlist, cell_name)
+    folder = Path(folder)
+    (folder / WAVES).unlink(missing_ok=True)
     text = spice.run(deck(cell_name, ports, inputs, cases, corner.vdd, units, header_text, netlist),
                      folder, "data_arcs")
-    return results(text, cases, corner.vdd)
+    settled = results(text, cases, corner.vdd)
+    if not any(case.late is not None for case in cases):
+        return settled, [], []
+    waves = spice.read_waves(folder / WAVES)
+    return (settled, *late_results(waves, cases, corner.vdd, units, timing(cases, units)))
 
 
 # ============================================================================
@@ -483,8 +622,13 @@ def worst(ratios):
     return max(ratios, key=lambda entry: entry[1])
 
 
-def compare(arcs, measured):
-    """Printed figures of each arc and the worst ratio over all of them."""
+def compare(arcs, measured, late=None, wrong=()):
+    """Printed figures of each arc and the worst ratio over all of them.
+
+    With late results, each arc is also judged at the table's largest slew
+    in the late cycle. A late case that evaluated wrong has no delay, so the
+    worst ratio is then left out and the count of such cases stands alone.
+    """
     lines, ratios = [], []
     for arc in arcs:
         chosen = slowest([result for result in measured if result.case.arc is arc])
@@ -494,6 +638,21 @@ def compare(arcs, measured):
             lines.append((f"{arc.name}_{kind}_ps", simulated * 1e12))
             lines.append((f"{arc.name}_{kind}_table_ps", table * 1e12))
             ratios.append((f"{arc.name}_{kind}", ratio(simulated, table)))
+    if late is not None:
+        failed = {id(entry.case.arc) for entry in wrong}
+        for arc in arcs:
+            if id(arc) in failed:
+                continue
+            chosen = slowest([result for result in late if result.case.arc is arc])
+            point = chosen.case.late
+            for kind, simulated, table in (("delay", chosen.delay, point.delay),
+                                           ("slew", chosen.slew, point.transition)):
+                lines.append((f"{arc.name}_late_{kind}_ps", simulated * 1e12))
+                lines.append((f"{arc.name}_late_{kind}_table_ps", table * 1e12))
+                ratios.append((f"{arc.name}_late_{kind}", ratio(simulated, table)))
+        lines.append(("late_wrong", float(len(wrong))))
+        if wrong:
+            return lines
     lines.append(("worst_ratio", worst(ratios)[1]))
     return lines
 
@@ -511,10 +670,11 @@ def bench(cell_name, corner, netlist, folder, library_path, header_text):
     arcs = read_arcs(library, cell_name, units)
     check_arcs(arcs, module, cell_name)
 
-    cases = [Case(arc, code, grid_point(arc))
+    cases = [Case(arc, code, grid_point(arc), grid_point(arc, late=True))
              for arc in arcs
              for code in rising_codes(module.INPUTS, module.DPDN, arc.pin, arc.output)]
-    measured = simulate(cell_name, module.INPUTS, cases, corner, units, netlist, folder, header_text)
+    measured, late, wrong = simulate(cell_name, module.INPUTS, cases, corner, units, netlist, folder,
+                                     header_text)
 
     notes = []
     for arc in arcs:
@@ -523,10 +683,13 @@ def bench(cell_name, corner, netlist, folder, library_path, header_text):
         notes.append(f"{arc.pin} -> {arc.output}: slowest of {len(codes)} codes is "
                      f"{code_label(chosen.case.code)}, at {chosen.case.point.slew * 1e12:g} ps "
                      f"and {chosen.case.point.load * 1e15:g} fF")
+    for entry in wrong:
+        notes.append(f"{entry.case.arc.pin} -> {entry.case.arc.output} late, "
+                     f"{code_label(entry.case.code)}: {entry.reason}")
     for rail, output, codes in unlisted_arcs(arcs, module):
         notes.append(f"{rail} -> {output}: not in Liberty, yet {rail} rising last raises {output} in "
                      f"{', '.join(code_label(code) for code in codes)}")
-    return notes, compare(arcs, measured)
+    return notes, compare(arcs, measured, late, wrong)
 
 
 def settings(args):

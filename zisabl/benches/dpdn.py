@@ -10,6 +10,8 @@ from zisabl.dpdn import ALWAYS_ON, DpdnError, analyse
 TOP = ("dy", "dy_n")
 BOTTOM = "f"
 SENSE = ("sy", "sy_n")
+CLOCK = "CLK"
+SUPPLY = "VPWR"
 LISTING = "dpdn.txt"
 
 
@@ -36,6 +38,18 @@ def dpdn_devices(netlist):
     return found
 
 
+def reset_nodes(netlist):
+    """Nets that a pfet gated by CLK ties to VPWR."""
+    found = set()
+    for device in netlist.devices:
+        if "pfet" not in device.model.lower() or device.gate != CLOCK:
+            continue
+        channel = {device.drain, device.source}
+        if SUPPLY in channel and len(channel) == 2:
+            found |= channel - {SUPPLY}
+    return found
+
+
 def check(netlist):
     source = cell_source(netlist.cell)
     missing = [pin for pair in source.INPUTS.items() for pin in pair if pin not in netlist.ports]
@@ -48,16 +62,22 @@ def check(netlist):
         raise BenchError(f"{netlist.path}: {error}") from None
 
 
-def figures(report):
+def unreset(report, reset):
+    """Nodes that float with every pin low and that no precharge device resets."""
+    return [node for node in report.precharge if node not in reset]
+
+
+def figures(report, reset=frozenset()):
     floating = {node for result in report.codes for node in result.floating}
     return {
         "floating_eval":      len(floating),
         "floating_precharge": report.floating_precharge,
+        "unreset_precharge":  len(unreset(report, reset)),
         "function_errors":    report.function_errors,
     }
 
 
-def listing(cell, devices, report):
+def listing(cell, devices, report, reset=frozenset()):
     lines = [f"{cell}: DPDN devices as gate, node, node"]
     lines += [f"  {gate:<8}{first:<10}{second}" for gate, first, second in devices]
     lines.append("")
@@ -66,6 +86,9 @@ def listing(cell, devices, report):
         reached = " ".join(node for node, reaches in result.reaches.items() if reaches)
         lines.append(f"  {result.label}: {reached or 'none'} reaches {report.bottom}")
     findings = report.listing()
+    if report.precharge:
+        reset_here = [node for node in report.precharge if node in reset]
+        findings.append(f"precharge 00: reset to {SUPPLY} by {CLOCK} {' '.join(reset_here) or 'none'}")
     lines += ["", *findings] if findings else ["", "no floating node in evaluation, no error"]
     return "\n".join(lines) + "\n"
 
@@ -76,12 +99,13 @@ def main(argv=None):
     try:
         netlist = read(netlist_path(args), args.cell)
         devices, report = check(netlist)
+        reset = reset_nodes(netlist)
         folder = output_folder(args, "dpdn")
-        (folder / LISTING).write_text(listing(args.cell, devices, report))
+        (folder / LISTING).write_text(listing(args.cell, devices, report, reset))
     except BenchError as error:
         print(f"dpdn: error: {error}", file=sys.stderr)
         return 2
-    for name, number in figures(report).items():
+    for name, number in figures(report, reset).items():
         print(f"{name} = {number}")
     return 0
 

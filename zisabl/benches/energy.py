@@ -23,6 +23,8 @@ BENCH_PERIOD = 3e-9
 SLACK = PERIOD / 8
 SENSE = ("sy", "sy_n")
 TOP = ("dy", "dy_n")
+CLOCK = "CLK"
+SUPPLY = "VPWR"
 DRIVER = "driver_inverter"
 WAVES = "energy.dat"
 
@@ -46,11 +48,17 @@ class Subckt:
     name: str
     ports: list
     nets: set
+    reset: set              # nets that a pfet gated by CLK ties to VPWR
 
     @property
     def internal(self):
         """Nets that are neither ports nor sense nodes, in a fixed order."""
         return sorted(self.nets - set(self.ports) - set(SENSE) - {"0"})
+
+    @property
+    def reset_internal(self):
+        """Internal nets that precharge to VPWR, in a fixed order."""
+        return [net for net in self.internal if net in self.reset]
 
 
 # ----------------------------------------------------------------------------
@@ -81,6 +89,24 @@ def element_nets(words):
     return None
 
 
+def reset_net(words):
+    """The net that a pfet gated by CLK joins to VPWR, or None."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        position = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        model, nets = words[position - 1], words[1:position - 1]
+    elif kind == "m":
+        model, nets = words[5] if len(words) > 5 else "", words[1:5]
+    else:
+        return None
+    if "pfet" not in model.lower() or len(nets) != 4 or nets[1] != CLOCK:
+        return None
+    drain, _, source, _ = nets
+    if SUPPLY not in (drain, source) or drain == source:
+        return None
+    return source if drain == SUPPLY else drain
+
+
 def read_subckt(path, name):
     """Ports and nets of one subcircuit of a netlist file."""
     path = Path(path)
@@ -95,7 +121,7 @@ def read_subckt(path, name):
         keyword = words[0].lower()
         if found is None:
             if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                found = Subckt(words[1], words[2:], set())
+                found = Subckt(words[1], words[2:], set(), set())
             continue
         if keyword == ".ends":
             if not found.ports:
@@ -105,6 +131,9 @@ def read_subckt(path, name):
         if not nets:
             raise BenchError(f"{path}:{number}: line not read in {name}: {line.strip()[:60]}")
         found.nets.update(nets)
+        reset = reset_net(words)
+        if reset is not None:
+            found.reset.add(reset)
     if found is None:
         raise BenchError(f"{path}: no subcircuit {name}")
     raise BenchError(f"{path}: subcircuit {name} has no .ends")
@@ -235,6 +264,8 @@ def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)
         precharge.append(energy.Transition(net, values, 0.0,
                                            sample(waves["time"], values,
                                                   end_of_precharge(cycle, period))))
+    precharge += [energy.Transition(net, waves[probe(net, instance)], 0.0, vdd)
+                  for net in subckt.reset_internal]
     return evaluation, precharge
 
 
