@@ -126,12 +126,21 @@ def internal_nodes(dpdn):
     return found
 
 
+def precharged_nodes(dpdn):
+    """DPDN nodes that a CLK pfet resets to VPWR: none, or the top and internal nodes."""
+    internal = internal_nodes(dpdn)
+    return ["dy", "dy_n"] + internal if internal else []
+
+
 def precharge_devices(dpdn, devices="hd"):
     # An internal node left floating while CLK is low meets a top node below
     # its level when an early rail joins them, and the sense node that dips
-    # can then win against a late deciding rail. One finger resets it to VPWR.
+    # can then win against a late deciding rail. Top nodes that charge only
+    # through the cross-coupled pair keep drifting after the clock rises, so
+    # a late rail's delay would hang on the precharge time and the previous
+    # code. One finger resets each of them to VPWR.
     return [Device(f"mp_pre_{node}", "p", node, "CLK", "VPWR", 1, devices)
-            for node in internal_nodes(dpdn)]
+            for node in precharged_nodes(dpdn)]
 
 
 def devices(dpdn, drive, sizing="hd", device_set="hd"):

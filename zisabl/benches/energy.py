@@ -265,7 +265,7 @@ def transitions(waves, subckt, high, vdd, cycle, instance="xdut", outputs=("v(y)
                                            sample(waves["time"], values,
                                                   end_of_precharge(cycle, period))))
     precharge += [energy.Transition(net, waves[probe(net, instance)], 0.0, vdd)
-                  for net in subckt.reset_internal]
+                  for net in subckt.reset_internal if net not in TOP]
     return evaluation, precharge
 
 
