@@ -108,6 +108,63 @@ def test_deck_without_a_cell_fails(tmp_path):
 
 
 # ============================================================================
+# Late rails
+# ============================================================================
+LATE = ("and2", "xnor2", "mux2")
+DRIVES = ("x1", "x2", "x4", "x2_20f", "x4_40f")
+CLOCK = "pulse(0 {vdd} 1.5n 50p 50p 1.45n 3n)"
+DELAY = re.compile(r"^\.meas tran t_(x\w+) trig v\(clk\) val=\{vdd/2\} rise=(\d) targ (v\(\w+\)) .* td=([\d.]+)n$",
+                   re.MULTILINE)
+RAIL = re.compile(r"^\.meas tran rail_(x\w+) find (v\(\w+\)) +at=(\d+)n$", re.MULTILINE)
+COUNT = re.compile(r"^\.meas tran (late_\w+) +param='(.*)'$", re.MULTILINE)
+
+
+@pytest.mark.parametrize("function", LATE)
+def test_deck_reads_every_delay_rail_as_its_clock_falls(function):
+    text = (DECKS / f"drives_{function}.sp").read_text()
+    assert CLOCK in text
+    delays = DELAY.findall(text)
+    rails = {name: (rail, int(at)) for name, rail, at in RAIL.findall(text)}
+    assert len(delays) == len(DRIVES) * len(CODES[function])
+    for name, rise, rail, td in delays:
+        # rise k of CLK starts at 3k - 1.5 ns, and its fall at 3k ns
+        assert float(td) == 3 * int(rise) - 1.5
+        assert rails.pop(name) == (rail, 3 * int(rise))
+    assert not rails
+
+    counts = dict(COUNT.findall(text))
+    assert counts.pop("late_rails") == " + ".join(f"late_{drive}" for drive in DRIVES)
+    assert counts == {f"late_{drive}": " + ".join(f"late(rail_{drive}_{code})" for code in CODES[function])
+                      for drive in DRIVES}
+
+
+def cut_high_phase(deck, high_ps):
+    """The deck with CLK high for high_ps and every rail read at the earlier fall."""
+    assert CLOCK in deck
+    deck = deck.replace(CLOCK, f"pulse(0 {{vdd}} 1.5n 50p 50p {high_ps - 50}p 3n)")
+    deck, reads = re.subn(r"\bat=(\d+)n", lambda match: f"at={int(match.group(1)) * 1000 - 1500 + high_ps}p",
+                          deck)
+    assert reads > 0
+    return deck
+
+
+@pytest.mark.parametrize("function", LATE)
+def test_late_rails_counts_a_high_phase_cut_short(runs, function, tmp_path):
+    figures = runs[function]
+    assert figures["late_rails"] == 0
+
+    # CLK reaches 50% 25 ps into its rise, so it starts to fall 20 ps after
+    # the slowest rail crosses 50% and every delay stays as it was
+    slowest = max(figures[f"delay_{drive}_ps"] for drive in DRIVES)
+    cells = [f"zisabl_{function}_{drive}" for drive in (1, 2, 4)]
+    deck = cut_high_phase(schematic_deck(f"drives_{function}.sp", TT, cells, tmp_path), round(slowest) + 45)
+    cut = spice.figures(spice.run(deck, tmp_path, f"drives_{function}"))
+    assert cut["late_rails"] >= 1
+    for drive in DRIVES:
+        assert cut[f"delay_{drive}_ps"] == pytest.approx(figures[f"delay_{drive}_ps"], abs=1.0)
+
+
+# ============================================================================
 # Second simulation: one x1 cycle read from its waveforms
 # ============================================================================
 
