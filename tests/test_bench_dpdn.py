@@ -60,29 +60,32 @@ def test_buf_and_and2_figures(tmp_path, capsys):
                      "function_errors": "0"}
     status, found, _ = run(tmp_path, capsys, AND2, "zisabl_and2_1")
     assert status == 0
-    assert found == {"floating_eval": "0", "floating_precharge": "2", "unreset_precharge": "2",
+    # the netlist predates the precharge pfets, so the top nodes and both internal nodes lack one
+    assert found == {"floating_eval": "0", "floating_precharge": "2", "unreset_precharge": "4",
                      "function_errors": "0"}
     assert "precharge 00: floating n1 n2" in (tmp_path / dpdn.LISTING).read_text()
 
 
-# precharge devices of n1 and n2, as the frame draws them
+# precharge devices of the top and internal nodes, as the frame draws them
 RESET_N1 = "X30 n1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
-RESET_N2 = "X31 VPWR CLK n2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+RESET_OTHERS = ("X31 VPWR CLK n2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                "X32 dy CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                "X33 VPWR CLK dy_n VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n")
 
 
 def test_reset_nodes_leave_none_unreset(tmp_path, capsys):
     path = tmp_path / "zisabl_and2_1.spice"
-    path.write_text(AND2.read_text().replace(".ends", RESET_N1 + RESET_N2 + ".ends"))
+    path.write_text(AND2.read_text().replace(".ends", RESET_N1 + RESET_OTHERS + ".ends"))
     status, found, _ = run(tmp_path, capsys, path, "zisabl_and2_1")
     assert (status, found["floating_precharge"], found["unreset_precharge"]) == (0, "2", "0")
-    assert "reset to VPWR by CLK n1 n2" in (tmp_path / dpdn.LISTING).read_text()
+    assert "reset to VPWR by CLK dy dy_n n1 n2" in (tmp_path / dpdn.LISTING).read_text()
 
 
 @pytest.mark.parametrize("device", [
-    RESET_N2,                                                    # n1 alone unreset, just past 0
-    RESET_N2 + RESET_N1.replace("CLK", "A"),                     # gated by an input
-    RESET_N2 + RESET_N1.replace("VPWR", "VGND"),                 # tied to ground
-    RESET_N2 + RESET_N1.replace("pfet_01v8", "nfet_01v8_lvt"),   # an nfet
+    RESET_OTHERS,                                                    # n1 alone unreset, just past 0
+    RESET_OTHERS + RESET_N1.replace("CLK", "A"),                     # gated by an input
+    RESET_OTHERS + RESET_N1.replace("VPWR", "VGND"),                 # tied to ground
+    RESET_OTHERS + RESET_N1.replace("pfet_01v8", "nfet_01v8_lvt"),   # an nfet
 ])
 def test_one_unreset_node_just_past_limit(device):
     netlist = parse(AND2.read_text().replace(".ends", device + ".ends"), AND2)
@@ -90,10 +93,23 @@ def test_one_unreset_node_just_past_limit(device):
     assert dpdn.unreset(report, dpdn.reset_nodes(netlist)) == ["n1"]
 
 
+def test_unreset_top_node_counts_where_the_dpdn_has_internal_nodes():
+    others = RESET_OTHERS.replace("X32 dy CLK VPWR", "X32 dy A VPWR")
+    netlist = parse(AND2.read_text().replace(".ends", RESET_N1 + others + ".ends"), AND2)
+    _, report = dpdn.check(netlist)
+    assert dpdn.unreset(report, dpdn.reset_nodes(netlist)) == ["dy"]
+
+
+def test_buf_needs_no_reset():
+    netlist = read(BUF)
+    _, report = dpdn.check(netlist)
+    assert (report.internal, dpdn.unreset(report, dpdn.reset_nodes(netlist))) == ((), [])
+
+
 def test_one_floating_node_just_past_limit():
     # without the B device on n2, n2 and f lose dy_n at A=0 B=1
     _, report = dpdn.check(edited(AND2, ("X17 dy_n B n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15", "")))
-    assert dpdn.figures(report) == {"floating_eval": 1, "floating_precharge": 2, "unreset_precharge": 2,
+    assert dpdn.figures(report) == {"floating_eval": 1, "floating_precharge": 2, "unreset_precharge": 4,
                                     "function_errors": 1}
 
 
@@ -108,7 +124,7 @@ def test_node_floating_in_two_codes_counts_once():
 def test_one_function_error_just_past_limit():
     # at A=0 B=1 the B device from n2 pulls dy down in place of dy_n
     _, report = dpdn.check(edited(AND2, ("X17 dy_n B n2", "X17 dy B n2")))
-    assert dpdn.figures(report) == {"floating_eval": 0, "floating_precharge": 2, "unreset_precharge": 2,
+    assert dpdn.figures(report) == {"floating_eval": 0, "floating_precharge": 2, "unreset_precharge": 4,
                                     "function_errors": 1}
 
 

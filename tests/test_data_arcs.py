@@ -126,12 +126,17 @@ def test_slowest_in_both_orders():
     assert slowest([slow, fast]) is slow
 
 
-def test_slowest_code_sets_the_figures():
-    arc = unit_arc(delay=120e-12, slew=50e-12)
-    fast = result(arc, 100e-12, 70e-12)
-    slow = result(arc, 120e-12, 50e-12)
+def test_delay_of_the_slowest_code_and_slew_of_the_slowest_edge():
+    # Liberty's tables are each the worst over the side states
+    fast = (100e-12, 70e-12)
+    slow = (120e-12, 50e-12)
+    matching = unit_arc(delay=120e-12, slew=70e-12)
+    slowest_code_only = unit_arc(delay=120e-12, slew=50e-12)
     for order in ([fast, slow], [slow, fast]):
-        assert dict(compare([arc], order))["worst_ratio"] == pytest.approx(0)
+        assert dict(compare([matching], [result(matching, *pair) for pair in order]))[
+            "worst_ratio"] == pytest.approx(0)
+        assert dict(compare([slowest_code_only], [result(slowest_code_only, *pair) for pair in order]))[
+            "worst_ratio"] == pytest.approx(8)
 
 
 def test_slowest_of_nothing_fails():

@@ -112,6 +112,11 @@ def expected_dpdn(dpdn, fingers, devices):
     return {key: round(value, 4) for key, value in total.items()}
 
 
+def expected_precharge(nodes, devices):
+    pfet, p = devices["p"]
+    return {(pfet, "CLK", tuple(sorted(("VPWR", node)))): p for node in nodes}
+
+
 def merged(*tables):
     total = defaultdict(float)
     for table in tables:
@@ -147,8 +152,9 @@ def test_and2_devices(drive):
     _, _, devices = one_cell(f"zisabl_and2_{drive}")
     fingers = FINGERS["tail"][drive]
     assert widths(devices) == merged(expected_frame(fingers, SPECIFIED),
-                                     expected_dpdn(and2.DPDN, fingers, SPECIFIED))
-    assert len(devices) == 12 + len(and2.DPDN)
+                                     expected_dpdn(and2.DPDN, fingers, SPECIFIED),
+                                     expected_precharge(("dy", "dy_n", "n1", "n2"), SPECIFIED))
+    assert len(devices) == 12 + len(and2.DPDN) + 4
 
 
 @pytest.mark.parametrize("drive", [1, 2, 4])
@@ -156,8 +162,21 @@ def test_xnor2_devices(drive):
     _, _, devices = one_cell(f"zisabl_xnor2_{drive}")
     fingers = FINGERS["tail"][drive]
     assert widths(devices) == merged(expected_frame(fingers, SPECIFIED),
-                                     expected_dpdn(xnor2.DPDN, fingers, SPECIFIED))
-    assert len(devices) == 12 + len(xnor2.DPDN)
+                                     expected_dpdn(xnor2.DPDN, fingers, SPECIFIED),
+                                     expected_precharge(("dy", "dy_n", "n1", "n2"), SPECIFIED))
+    assert len(devices) == 12 + len(xnor2.DPDN) + 4
+
+
+@pytest.mark.parametrize("name, nodes", [
+    ("zisabl_buf_2", ()),
+    ("zisabl_mux2_1", ("dy", "dy_n", "n1", "n2")),
+    ("zisabl_ao21_1", ("dy", "dy_n", "n1", "m")),
+])
+def test_precharge_pfets_on_every_dpdn_node_but_the_footer(name, nodes):
+    _, _, devices = one_cell(name)
+    found = {device["drain"] if device["source"] == "VPWR" else device["source"]
+             for device in devices if device["gate"] == "CLK" and "pfet" in device["model"]}
+    assert found == {"sy", "sy_n", *nodes}
 
 
 @pytest.mark.parametrize("name, devices", [

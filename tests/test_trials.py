@@ -279,8 +279,9 @@ def test_a_sizing_name_is_not_registered_twice_with_other_fingers():
 def test_fingers_count_the_frame_and_the_dpdn():
     # buf scaled x1: cross 2, always-on 1, footer 2, output 2, DPDN 2; precharge 2, loads 2, output 4
     assert trials.fingers(buf.DPDN, 1, "scaled", "specified") == (9, 8)
-    # and2 third x4: cross 16, always-on 1, footer 16, output 8, DPDN 8 x 8; precharge 6, loads 2, output 24
-    assert trials.fingers(and2.DPDN, 4, "third", "specified") == (105, 32)
+    # and2 third x4: cross 16, always-on 1, footer 16, output 8, DPDN 8 x 8; precharge 6, loads 2,
+    # output 24, and one pfet on each of dy, dy_n, n1 and n2
+    assert trials.fingers(and2.DPDN, 4, "third", "specified") == (105, 36)
 
 
 def test_wiring_goes_on_the_sense_and_dpdn_nodes():

@@ -32,7 +32,9 @@ RAILS_START = CLOCK_START + CLOCK_EDGE
 PIN_START = RAILS_START + 300e-12
 SETTLE = 3e-9
 MARGIN = 10e-12
-STEP = 1e-12
+# A 5 ps step gave every figure of mux2_4 at ss within 0.05 ps of a 1 ps
+# step, at a fifth of the CPU time.
+STEP = 5e-12
 SETTLED = 0.1
 
 # The second cycle repeats each code after a precharge, with the pin rising
@@ -607,6 +609,13 @@ def slowest(measured):
     return max(measured, key=lambda result: result.delay)
 
 
+def slowest_edge(measured):
+    """The result with the largest output slew."""
+    if not measured:
+        raise BenchError("no simulated code to choose from")
+    return max(measured, key=lambda result: result.slew)
+
+
 def allowance(table):
     return max(TOLERANCE * abs(table), FLOOR)
 
@@ -630,26 +639,28 @@ def compare(arcs, measured, late=None, wrong=()):
     worst ratio is then left out and the count of such cases stands alone.
     """
     lines, ratios = [], []
+
+    # Liberty takes each table's worst over the side states, so the delay
+    # and the slew may come from two codes.
+    def judge(arc, results, point_of, label):
+        delay = slowest(results).delay
+        slew = slowest_edge(results).slew
+        point = point_of(results[0].case)
+        for kind, simulated, table in (("delay", delay, point.delay),
+                                       ("slew", slew, point.transition)):
+            lines.append((f"{arc.name}{label}_{kind}_ps", simulated * 1e12))
+            lines.append((f"{arc.name}{label}_{kind}_table_ps", table * 1e12))
+            ratios.append((f"{arc.name}{label}_{kind}", ratio(simulated, table)))
+
     for arc in arcs:
-        chosen = slowest([result for result in measured if result.case.arc is arc])
-        point = chosen.case.point
-        for kind, simulated, table in (("delay", chosen.delay, point.delay),
-                                       ("slew", chosen.slew, point.transition)):
-            lines.append((f"{arc.name}_{kind}_ps", simulated * 1e12))
-            lines.append((f"{arc.name}_{kind}_table_ps", table * 1e12))
-            ratios.append((f"{arc.name}_{kind}", ratio(simulated, table)))
+        judge(arc, [result for result in measured if result.case.arc is arc],
+              lambda case: case.point, "")
     if late is not None:
         failed = {id(entry.case.arc) for entry in wrong}
         for arc in arcs:
-            if id(arc) in failed:
-                continue
-            chosen = slowest([result for result in late if result.case.arc is arc])
-            point = chosen.case.late
-            for kind, simulated, table in (("delay", chosen.delay, point.delay),
-                                           ("slew", chosen.slew, point.transition)):
-                lines.append((f"{arc.name}_late_{kind}_ps", simulated * 1e12))
-                lines.append((f"{arc.name}_late_{kind}_table_ps", table * 1e12))
-                ratios.append((f"{arc.name}_late_{kind}", ratio(simulated, table)))
+            if id(arc) not in failed:
+                judge(arc, [result for result in late if result.case.arc is arc],
+                      lambda case: case.late, "_late")
         lines.append(("late_wrong", float(len(wrong))))
         if wrong:
             return lines

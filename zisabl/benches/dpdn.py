@@ -63,8 +63,13 @@ def check(netlist):
 
 
 def unreset(report, reset):
-    """Nodes that float with every pin low and that no precharge device resets."""
-    return [node for node in report.precharge if node not in reset]
+    """Nodes that must be reset to VPWR while CLK is low and are not.
+
+    Those are the internal nodes that float with every pin low, and the top
+    nodes too wherever the DPDN has an internal node.
+    """
+    nodes = list(report.top) + list(report.precharge) if report.internal else list(report.precharge)
+    return [node for node in nodes if node not in reset]
 
 
 def figures(report, reset=frozenset()):
@@ -86,8 +91,8 @@ def listing(cell, devices, report, reset=frozenset()):
         reached = " ".join(node for node, reaches in result.reaches.items() if reaches)
         lines.append(f"  {result.label}: {reached or 'none'} reaches {report.bottom}")
     findings = report.listing()
-    if report.precharge:
-        reset_here = [node for node in report.precharge if node in reset]
+    if report.internal:
+        reset_here = [node for node in (*report.top, *report.internal) if node in reset]
         findings.append(f"precharge 00: reset to {SUPPLY} by {CLOCK} {' '.join(reset_here) or 'none'}")
     lines += ["", *findings] if findings else ["", "no floating node in evaluation, no error"]
     return "\n".join(lines) + "\n"
