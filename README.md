@@ -59,8 +59,8 @@ The repository is laid out as follows.
 |---|---|
 | zisabl/ | the package: specification loader, stick parser, compactor, layout and LEF writers, characteriser, Liberty and Verilog writers, energy integrator, trials |
 | zisabl/cells/ | each cell's schematic (NAME.py) and stick diagram (NAME.stick) side by side |
-| zisabl/benches/ | the sign-off benches run by signoff on extracted cells: energy, chain, pairs, dpdn, data arcs and the kit-cell comparison |
-| benches/ | ngspice decks of the sign-off benches (drives) |
+| zisabl/benches/ | the sign-off benches run by signoff on extracted cells: energy, chain, pairs, dpdn, data arcs (settled and late) and the kit-cell comparison |
+| benches/ | ngspice decks of the sign-off benches: drives, and the domino chain of mux2 |
 | lef/, lib/, verilog/ | committed abstracts, Liberty files and Verilog models |
 | spec/zisabl.toml | the physical specification of the row |
 | rules/sky130.toml | the design-rule table used by the compactor |
