@@ -14,7 +14,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.005 0.900 19.175 1.230 ;
+        RECT 19.925 0.900 20.095 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.765 0.900 21.935 1.230 ;
+        RECT 22.685 0.900 22.855 1.230 ;
     END
   END A_N
   PIN B
@@ -43,12 +43,12 @@ MACRO zisabl_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.900 15.035 1.615 ;
-        RECT 16.245 0.900 16.415 1.615 ;
+        RECT 15.325 0.900 15.495 1.615 ;
+        RECT 16.705 0.900 16.875 1.615 ;
       LAYER met1 ;
-        RECT 14.805 1.415 15.095 1.645 ;
-        RECT 16.185 1.415 16.475 1.645 ;
-        RECT 14.950 1.460 16.330 1.600 ;
+        RECT 15.265 1.415 15.555 1.645 ;
+        RECT 16.645 1.415 16.935 1.645 ;
+        RECT 15.410 1.460 16.790 1.600 ;
     END
   END B_N
   PIN CLK
@@ -59,17 +59,19 @@ MACRO zisabl_and2_1
         RECT 1.985 1.255 2.155 1.955 ;
         RECT 7.505 1.255 7.675 1.955 ;
         RECT 11.645 1.255 11.815 1.955 ;
-        RECT 19.925 0.900 20.095 1.955 ;
+        RECT 17.625 1.255 17.795 1.955 ;
+        RECT 19.005 1.255 19.175 1.955 ;
         RECT 20.845 0.900 21.015 1.955 ;
-        RECT 22.685 1.255 22.855 1.955 ;
+        RECT 21.765 0.900 21.935 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
         RECT 11.585 1.755 11.875 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 17.565 1.755 17.855 1.985 ;
+        RECT 18.945 1.755 19.235 1.985 ;
         RECT 20.785 1.755 21.075 1.985 ;
-        RECT 22.625 1.755 22.915 1.985 ;
-        RECT 0.070 1.800 22.770 1.940 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 0.070 1.800 21.850 1.940 ;
     END
   END CLK
   PIN VGND
@@ -144,29 +146,33 @@ MACRO zisabl_and2_1
       RECT 8.085 0.900 8.255 1.275 ;
       RECT 9.080 1.105 9.250 1.585 ;
       RECT 9.295 1.785 9.465 2.720 ;
-      RECT 9.460 0.415 9.630 0.935 ;
-      RECT 9.675 1.255 9.845 2.720 ;
-      RECT 9.890 0.415 10.060 0.745 ;
-      RECT 10.450 0.415 10.620 0.745 ;
-      RECT 10.790 0.000 10.960 1.230 ;
-      RECT 11.130 0.000 11.300 0.745 ;
-      RECT 11.130 1.785 11.300 2.720 ;
-      RECT 11.985 0.415 12.155 2.115 ;
+      RECT 9.295 0.000 9.465 0.745 ;
+      RECT 9.635 0.000 9.805 1.230 ;
+      RECT 9.975 0.415 10.145 0.745 ;
+      RECT 10.535 0.415 10.705 0.745 ;
+      RECT 10.750 1.255 10.920 2.720 ;
+      RECT 11.090 0.415 11.260 2.115 ;
+      RECT 11.985 1.785 12.155 2.720 ;
+      RECT 12.185 0.415 12.355 1.275 ;
       RECT 12.805 0.415 12.975 0.745 ;
       RECT 13.605 0.415 13.775 0.935 ;
       RECT 14.285 0.415 14.455 2.295 ;
-      RECT 15.205 0.415 15.375 0.935 ;
-      RECT 15.865 0.415 16.035 1.275 ;
-      RECT 16.585 0.415 16.755 0.935 ;
-      RECT 17.145 0.000 17.315 0.745 ;
-      RECT 17.485 0.000 17.655 1.230 ;
-      RECT 17.825 0.415 17.995 0.745 ;
-      RECT 18.665 0.415 18.835 1.275 ;
-      RECT 19.345 0.415 19.515 1.275 ;
-      RECT 20.165 0.000 20.335 0.745 ;
-      RECT 21.185 0.415 21.355 1.275 ;
-      RECT 22.105 0.415 22.275 2.295 ;
-      RECT 23.025 1.785 23.195 2.720 ;
+      RECT 14.985 0.415 15.155 2.295 ;
+      RECT 15.665 0.415 15.835 0.935 ;
+      RECT 16.365 0.415 16.535 0.935 ;
+      RECT 17.085 0.415 17.255 1.275 ;
+      RECT 17.085 1.785 17.255 2.720 ;
+      RECT 17.965 0.415 18.135 2.115 ;
+      RECT 18.305 0.000 18.475 1.230 ;
+      RECT 18.645 0.000 18.815 0.745 ;
+      RECT 18.645 1.785 18.815 2.720 ;
+      RECT 19.345 0.415 19.515 2.115 ;
+      RECT 20.265 0.415 20.435 1.275 ;
+      RECT 21.185 0.000 21.355 0.745 ;
+      RECT 21.185 1.785 21.355 2.720 ;
+      RECT 22.145 0.415 22.315 1.275 ;
+      RECT 22.145 1.785 22.315 2.295 ;
+      RECT 23.025 0.415 23.195 2.295 ;
       RECT 0.000 -0.085 23.460 0.085 ;
       RECT 0.000 2.635 23.460 2.805 ;
     LAYER met1 ;
@@ -186,32 +192,34 @@ MACRO zisabl_and2_1
       RECT 7.105 1.075 7.395 1.305 ;
       RECT 8.025 1.075 8.315 1.305 ;
       RECT 9.020 1.075 9.310 1.305 ;
-      RECT 9.400 0.735 9.690 0.965 ;
-      RECT 9.830 0.395 10.120 0.625 ;
-      RECT 10.390 0.395 10.680 0.625 ;
-      RECT 11.925 1.075 12.215 1.305 ;
+      RECT 9.915 0.395 10.205 0.625 ;
+      RECT 10.475 0.395 10.765 0.625 ;
+      RECT 11.030 0.735 11.320 0.965 ;
+      RECT 12.125 1.075 12.415 1.305 ;
       RECT 12.745 0.395 13.035 0.625 ;
       RECT 13.545 0.735 13.835 0.965 ;
       RECT 14.225 2.095 14.515 2.325 ;
-      RECT 15.145 0.735 15.435 0.965 ;
-      RECT 15.805 1.075 16.095 1.305 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.765 0.395 18.055 0.625 ;
-      RECT 18.605 1.075 18.895 1.305 ;
+      RECT 14.925 2.095 15.215 2.325 ;
+      RECT 15.605 0.735 15.895 0.965 ;
+      RECT 16.305 0.735 16.595 0.965 ;
+      RECT 17.025 1.075 17.315 1.305 ;
+      RECT 17.905 0.395 18.195 0.625 ;
       RECT 19.285 1.075 19.575 1.305 ;
-      RECT 21.125 1.075 21.415 1.305 ;
-      RECT 22.045 2.095 22.335 2.325 ;
+      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 22.085 1.075 22.375 1.305 ;
+      RECT 22.085 2.095 22.375 2.325 ;
+      RECT 22.965 2.095 23.255 2.325 ;
       RECT 0.495 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.165 1.260 ;
-      RECT 5.225 0.440 17.910 0.580 ;
+      RECT 5.225 0.440 18.050 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 16.670 0.920 ;
-      RECT 12.070 1.120 18.750 1.260 ;
-      RECT 14.370 2.140 22.190 2.280 ;
-      RECT 19.430 1.120 21.270 1.260 ;
+      RECT 5.595 0.780 16.450 0.920 ;
+      RECT 12.270 1.120 19.430 1.260 ;
+      RECT 14.370 2.140 23.110 2.280 ;
+      RECT 20.350 1.120 22.230 1.260 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;

@@ -14,7 +14,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.305 0.900 21.475 1.230 ;
+        RECT 22.225 0.900 22.395 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 24.065 0.900 24.235 1.230 ;
+        RECT 24.985 0.900 25.155 1.230 ;
     END
   END A_N
   PIN B
@@ -43,12 +43,12 @@ MACRO zisabl_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.165 0.900 17.335 1.615 ;
-        RECT 18.545 0.900 18.715 1.615 ;
+        RECT 17.625 0.900 17.795 1.615 ;
+        RECT 19.005 0.900 19.175 1.615 ;
       LAYER met1 ;
-        RECT 17.105 1.415 17.395 1.645 ;
-        RECT 18.485 1.415 18.775 1.645 ;
-        RECT 17.250 1.460 18.630 1.600 ;
+        RECT 17.565 1.415 17.855 1.645 ;
+        RECT 18.945 1.415 19.235 1.645 ;
+        RECT 17.710 1.460 19.090 1.600 ;
     END
   END B_N
   PIN CLK
@@ -61,19 +61,21 @@ MACRO zisabl_and2_2
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
         RECT 13.945 1.255 14.115 1.955 ;
-        RECT 22.225 0.900 22.395 1.955 ;
+        RECT 19.925 1.255 20.095 1.955 ;
+        RECT 21.305 1.255 21.475 1.955 ;
         RECT 23.145 0.900 23.315 1.955 ;
-        RECT 24.985 1.255 25.155 1.955 ;
+        RECT 24.065 0.900 24.235 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
         RECT 13.885 1.755 14.175 1.985 ;
-        RECT 22.165 1.755 22.455 1.985 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 21.245 1.755 21.535 1.985 ;
         RECT 23.085 1.755 23.375 1.985 ;
-        RECT 24.925 1.755 25.215 1.985 ;
-        RECT 0.070 1.800 25.070 1.940 ;
+        RECT 24.005 1.755 24.295 1.985 ;
+        RECT 0.070 1.800 24.150 1.940 ;
     END
   END CLK
   PIN VGND
@@ -172,29 +174,33 @@ MACRO zisabl_and2_2
       RECT 10.840 1.105 11.010 1.585 ;
       RECT 11.380 1.105 11.550 1.585 ;
       RECT 11.595 1.785 11.765 2.720 ;
-      RECT 11.760 0.415 11.930 0.935 ;
-      RECT 11.975 1.255 12.145 2.720 ;
-      RECT 12.190 0.415 12.360 0.745 ;
-      RECT 12.750 0.415 12.920 0.745 ;
-      RECT 13.090 0.000 13.260 1.230 ;
-      RECT 13.430 0.000 13.600 0.745 ;
-      RECT 13.430 1.785 13.600 2.720 ;
-      RECT 14.285 0.415 14.455 2.115 ;
+      RECT 11.595 0.000 11.765 0.745 ;
+      RECT 11.935 0.000 12.105 1.230 ;
+      RECT 12.275 0.415 12.445 0.745 ;
+      RECT 12.835 0.415 13.005 0.745 ;
+      RECT 13.050 1.255 13.220 2.720 ;
+      RECT 13.390 0.415 13.560 2.115 ;
+      RECT 14.285 1.785 14.455 2.720 ;
+      RECT 14.485 0.415 14.655 1.275 ;
       RECT 15.105 0.415 15.275 0.745 ;
       RECT 15.905 0.415 16.075 0.935 ;
       RECT 16.585 0.415 16.755 2.295 ;
-      RECT 17.505 0.415 17.675 0.935 ;
-      RECT 18.165 0.415 18.335 1.275 ;
-      RECT 18.885 0.415 19.055 0.935 ;
-      RECT 19.445 0.000 19.615 0.745 ;
-      RECT 19.785 0.000 19.955 1.230 ;
-      RECT 20.125 0.415 20.295 0.745 ;
-      RECT 20.965 0.415 21.135 1.275 ;
-      RECT 21.645 0.415 21.815 1.275 ;
-      RECT 22.465 0.000 22.635 0.745 ;
-      RECT 23.485 0.415 23.655 1.275 ;
-      RECT 24.405 0.415 24.575 2.295 ;
-      RECT 25.325 1.785 25.495 2.720 ;
+      RECT 17.285 0.415 17.455 2.295 ;
+      RECT 17.965 0.415 18.135 0.935 ;
+      RECT 18.665 0.415 18.835 0.935 ;
+      RECT 19.385 0.415 19.555 1.275 ;
+      RECT 19.385 1.785 19.555 2.720 ;
+      RECT 20.265 0.415 20.435 2.115 ;
+      RECT 20.605 0.000 20.775 1.230 ;
+      RECT 20.945 0.000 21.115 0.745 ;
+      RECT 20.945 1.785 21.115 2.720 ;
+      RECT 21.645 0.415 21.815 2.115 ;
+      RECT 22.565 0.415 22.735 1.275 ;
+      RECT 23.485 0.000 23.655 0.745 ;
+      RECT 23.485 1.785 23.655 2.720 ;
+      RECT 24.445 0.415 24.615 1.275 ;
+      RECT 24.445 1.785 24.615 2.295 ;
+      RECT 25.325 0.415 25.495 2.295 ;
       RECT 0.000 -0.085 25.760 0.085 ;
       RECT 0.000 2.635 25.760 2.805 ;
     LAYER met1 ;
@@ -222,32 +228,34 @@ MACRO zisabl_and2_2
       RECT 10.255 1.075 10.545 1.305 ;
       RECT 10.780 1.075 11.070 1.305 ;
       RECT 11.320 1.075 11.610 1.305 ;
-      RECT 11.700 0.735 11.990 0.965 ;
-      RECT 12.130 0.395 12.420 0.625 ;
-      RECT 12.690 0.395 12.980 0.625 ;
-      RECT 14.225 1.075 14.515 1.305 ;
+      RECT 12.215 0.395 12.505 0.625 ;
+      RECT 12.775 0.395 13.065 0.625 ;
+      RECT 13.330 0.735 13.620 0.965 ;
+      RECT 14.425 1.075 14.715 1.305 ;
       RECT 15.045 0.395 15.335 0.625 ;
       RECT 15.845 0.735 16.135 0.965 ;
       RECT 16.525 2.095 16.815 2.325 ;
-      RECT 17.445 0.735 17.735 0.965 ;
-      RECT 18.105 1.075 18.395 1.305 ;
-      RECT 18.825 0.735 19.115 0.965 ;
-      RECT 20.065 0.395 20.355 0.625 ;
-      RECT 20.905 1.075 21.195 1.305 ;
+      RECT 17.225 2.095 17.515 2.325 ;
+      RECT 17.905 0.735 18.195 0.965 ;
+      RECT 18.605 0.735 18.895 0.965 ;
+      RECT 19.325 1.075 19.615 1.305 ;
+      RECT 20.205 0.395 20.495 0.625 ;
       RECT 21.585 1.075 21.875 1.305 ;
-      RECT 23.425 1.075 23.715 1.305 ;
-      RECT 24.345 2.095 24.635 2.325 ;
+      RECT 22.505 1.075 22.795 1.305 ;
+      RECT 24.385 1.075 24.675 1.305 ;
+      RECT 24.385 2.095 24.675 2.325 ;
+      RECT 25.265 2.095 25.555 2.325 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 20.210 0.580 ;
+      RECT 6.375 0.440 20.350 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
-      RECT 6.745 0.780 18.970 0.920 ;
-      RECT 14.370 1.120 21.050 1.260 ;
-      RECT 16.670 2.140 24.490 2.280 ;
-      RECT 21.730 1.120 23.570 1.260 ;
+      RECT 6.745 0.780 18.750 0.920 ;
+      RECT 14.570 1.120 21.730 1.260 ;
+      RECT 16.670 2.140 25.410 2.280 ;
+      RECT 22.650 1.120 24.530 1.260 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;

@@ -14,7 +14,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 24.065 0.900 24.235 1.230 ;
+        RECT 24.985 0.900 25.155 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 26.825 0.900 26.995 1.230 ;
+        RECT 27.745 0.900 27.915 1.230 ;
     END
   END A_N
   PIN B
@@ -43,12 +43,12 @@ MACRO zisabl_and2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.925 0.900 20.095 1.615 ;
-        RECT 21.305 0.900 21.475 1.615 ;
+        RECT 20.385 0.900 20.555 1.615 ;
+        RECT 21.765 0.900 21.935 1.615 ;
       LAYER met1 ;
-        RECT 19.865 1.415 20.155 1.645 ;
-        RECT 21.245 1.415 21.535 1.645 ;
-        RECT 20.010 1.460 21.390 1.600 ;
+        RECT 20.325 1.415 20.615 1.645 ;
+        RECT 21.705 1.415 21.995 1.645 ;
+        RECT 20.470 1.460 21.850 1.600 ;
     END
   END B_N
   PIN CLK
@@ -61,19 +61,21 @@ MACRO zisabl_and2_4
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
         RECT 16.705 1.255 16.875 1.955 ;
-        RECT 24.985 0.900 25.155 1.955 ;
+        RECT 22.685 1.255 22.855 1.955 ;
+        RECT 24.065 1.255 24.235 1.955 ;
         RECT 25.905 0.900 26.075 1.955 ;
-        RECT 27.745 1.255 27.915 1.955 ;
+        RECT 26.825 0.900 26.995 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
         RECT 16.645 1.755 16.935 1.985 ;
-        RECT 24.925 1.755 25.215 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 24.005 1.755 24.295 1.985 ;
         RECT 25.845 1.755 26.135 1.985 ;
-        RECT 27.685 1.755 27.975 1.985 ;
-        RECT 0.070 1.800 27.830 1.940 ;
+        RECT 26.765 1.755 27.055 1.985 ;
+        RECT 0.070 1.800 26.910 1.940 ;
     END
   END CLK
   PIN VGND
@@ -184,29 +186,33 @@ MACRO zisabl_and2_4
       RECT 13.600 1.105 13.770 1.585 ;
       RECT 14.140 1.105 14.310 1.585 ;
       RECT 14.355 1.785 14.525 2.720 ;
-      RECT 14.520 0.415 14.690 0.935 ;
-      RECT 14.735 1.255 14.905 2.720 ;
-      RECT 14.950 0.415 15.120 0.745 ;
-      RECT 15.510 0.415 15.680 0.745 ;
-      RECT 15.850 0.000 16.020 1.230 ;
-      RECT 16.190 0.000 16.360 0.745 ;
-      RECT 16.190 1.785 16.360 2.720 ;
-      RECT 17.045 0.415 17.215 2.115 ;
+      RECT 14.355 0.000 14.525 0.745 ;
+      RECT 14.695 0.000 14.865 1.230 ;
+      RECT 15.035 0.415 15.205 0.745 ;
+      RECT 15.595 0.415 15.765 0.745 ;
+      RECT 15.810 1.255 15.980 2.720 ;
+      RECT 16.150 0.415 16.320 2.115 ;
+      RECT 17.045 1.785 17.215 2.720 ;
+      RECT 17.245 0.415 17.415 1.275 ;
       RECT 17.865 0.415 18.035 0.745 ;
       RECT 18.665 0.415 18.835 0.935 ;
       RECT 19.345 0.415 19.515 2.295 ;
-      RECT 20.265 0.415 20.435 0.935 ;
-      RECT 20.925 0.415 21.095 1.275 ;
-      RECT 21.645 0.415 21.815 0.935 ;
-      RECT 22.205 0.000 22.375 0.745 ;
-      RECT 22.545 0.000 22.715 1.230 ;
-      RECT 22.885 0.415 23.055 0.745 ;
-      RECT 23.725 0.415 23.895 1.275 ;
-      RECT 24.405 0.415 24.575 1.275 ;
-      RECT 25.225 0.000 25.395 0.745 ;
-      RECT 26.245 0.415 26.415 1.275 ;
-      RECT 27.165 0.415 27.335 2.295 ;
-      RECT 28.085 1.785 28.255 2.720 ;
+      RECT 20.045 0.415 20.215 2.295 ;
+      RECT 20.725 0.415 20.895 0.935 ;
+      RECT 21.425 0.415 21.595 0.935 ;
+      RECT 22.145 0.415 22.315 1.275 ;
+      RECT 22.145 1.785 22.315 2.720 ;
+      RECT 23.025 0.415 23.195 2.115 ;
+      RECT 23.365 0.000 23.535 1.230 ;
+      RECT 23.705 0.000 23.875 0.745 ;
+      RECT 23.705 1.785 23.875 2.720 ;
+      RECT 24.405 0.415 24.575 2.115 ;
+      RECT 25.325 0.415 25.495 1.275 ;
+      RECT 26.245 0.000 26.415 0.745 ;
+      RECT 26.245 1.785 26.415 2.720 ;
+      RECT 27.205 0.415 27.375 1.275 ;
+      RECT 27.205 1.785 27.375 2.295 ;
+      RECT 28.085 0.415 28.255 2.295 ;
       RECT 0.000 -0.085 28.520 0.085 ;
       RECT 0.000 2.635 28.520 2.805 ;
     LAYER met1 ;
@@ -238,32 +244,34 @@ MACRO zisabl_and2_4
       RECT 13.015 1.075 13.305 1.305 ;
       RECT 13.540 1.075 13.830 1.305 ;
       RECT 14.080 1.075 14.370 1.305 ;
-      RECT 14.460 0.735 14.750 0.965 ;
-      RECT 14.890 0.395 15.180 0.625 ;
-      RECT 15.450 0.395 15.740 0.625 ;
-      RECT 16.985 1.075 17.275 1.305 ;
+      RECT 14.975 0.395 15.265 0.625 ;
+      RECT 15.535 0.395 15.825 0.625 ;
+      RECT 16.090 0.735 16.380 0.965 ;
+      RECT 17.185 1.075 17.475 1.305 ;
       RECT 17.805 0.395 18.095 0.625 ;
       RECT 18.605 0.735 18.895 0.965 ;
       RECT 19.285 2.095 19.575 2.325 ;
-      RECT 20.205 0.735 20.495 0.965 ;
-      RECT 20.865 1.075 21.155 1.305 ;
-      RECT 21.585 0.735 21.875 0.965 ;
-      RECT 22.825 0.395 23.115 0.625 ;
-      RECT 23.665 1.075 23.955 1.305 ;
+      RECT 19.985 2.095 20.275 2.325 ;
+      RECT 20.665 0.735 20.955 0.965 ;
+      RECT 21.365 0.735 21.655 0.965 ;
+      RECT 22.085 1.075 22.375 1.305 ;
+      RECT 22.965 0.395 23.255 0.625 ;
       RECT 24.345 1.075 24.635 1.305 ;
-      RECT 26.185 1.075 26.475 1.305 ;
-      RECT 27.105 2.095 27.395 2.325 ;
+      RECT 25.265 1.075 25.555 1.305 ;
+      RECT 27.145 1.075 27.435 1.305 ;
+      RECT 27.145 2.095 27.435 2.325 ;
+      RECT 28.025 2.095 28.315 2.325 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 22.970 0.580 ;
+      RECT 7.755 0.440 23.110 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 8.125 0.780 21.730 0.920 ;
-      RECT 17.130 1.120 23.810 1.260 ;
-      RECT 19.430 2.140 27.250 2.280 ;
-      RECT 24.490 1.120 26.330 1.260 ;
+      RECT 8.125 0.780 21.510 0.920 ;
+      RECT 17.330 1.120 24.490 1.260 ;
+      RECT 19.430 2.140 28.170 2.280 ;
+      RECT 25.410 1.120 27.290 1.260 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;

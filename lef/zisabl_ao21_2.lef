@@ -6,7 +6,7 @@ MACRO zisabl_ao21_2
   CLASS CORE ;
   FOREIGN zisabl_ao21_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 22.540 BY 2.720 ;
+  SIZE 23.460 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A1
@@ -14,7 +14,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.765 15.035 1.095 ;
+        RECT 15.785 0.765 15.955 1.095 ;
     END
   END A1
   PIN A1_N
@@ -22,7 +22,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.765 15.955 1.095 ;
+        RECT 16.705 0.765 16.875 1.095 ;
     END
   END A1_N
   PIN A2
@@ -30,7 +30,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.085 0.765 18.255 1.095 ;
+        RECT 19.005 0.765 19.175 1.095 ;
     END
   END A2
   PIN A2_N
@@ -38,7 +38,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.845 0.765 21.015 1.095 ;
+        RECT 21.765 0.765 21.935 1.095 ;
     END
   END A2_N
   PIN B1
@@ -46,7 +46,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.765 12.735 1.095 ;
+        RECT 13.485 0.765 13.655 1.095 ;
     END
   END B1
   PIN B1_N
@@ -54,7 +54,7 @@ MACRO zisabl_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.765 13.655 1.095 ;
+        RECT 14.405 0.765 14.575 1.095 ;
     END
   END B1_N
   PIN CLK
@@ -64,18 +64,22 @@ MACRO zisabl_ao21_2
       LAYER li1 ;
         RECT 1.985 1.265 2.155 1.955 ;
         RECT 7.505 1.265 7.675 1.955 ;
-        RECT 17.165 1.265 17.335 1.955 ;
-        RECT 19.005 0.765 19.175 1.955 ;
+        RECT 11.185 1.265 11.355 1.955 ;
+        RECT 12.565 1.265 12.735 1.955 ;
+        RECT 18.085 1.265 18.255 1.955 ;
         RECT 19.925 0.765 20.095 1.955 ;
-        RECT 21.765 1.265 21.935 1.955 ;
+        RECT 20.845 0.765 21.015 1.955 ;
+        RECT 22.685 1.265 22.855 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 17.105 1.755 17.395 1.985 ;
-        RECT 18.945 1.755 19.235 1.985 ;
+        RECT 11.125 1.755 11.415 1.985 ;
+        RECT 12.505 1.755 12.795 1.985 ;
+        RECT 18.025 1.755 18.315 1.985 ;
         RECT 19.865 1.755 20.155 1.985 ;
-        RECT 21.705 1.755 21.995 1.985 ;
-        RECT 0.070 1.800 21.850 1.940 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 0.070 1.800 22.770 1.940 ;
     END
   END CLK
   PIN VGND
@@ -84,7 +88,7 @@ MACRO zisabl_ao21_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 22.540 0.240 ;
+        RECT 0.000 -0.240 23.460 0.240 ;
     END
   END VGND
   PIN VNB
@@ -92,7 +96,7 @@ MACRO zisabl_ao21_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 22.540 1.305 ;
+        RECT 0.000 0.000 23.460 1.305 ;
     END
   END VNB
   PIN VPB
@@ -100,7 +104,7 @@ MACRO zisabl_ao21_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 22.730 2.910 ;
+        RECT -0.190 1.305 23.650 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -109,7 +113,7 @@ MACRO zisabl_ao21_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 22.540 2.960 ;
+        RECT 0.000 2.480 23.460 2.960 ;
     END
   END VPWR
   PIN Y
@@ -153,26 +157,28 @@ MACRO zisabl_ao21_2
       RECT 9.295 0.000 9.465 0.610 ;
       RECT 9.295 1.925 9.465 2.720 ;
       RECT 9.855 0.280 10.025 0.935 ;
-      RECT 10.070 1.265 10.240 2.720 ;
-      RECT 10.285 0.280 10.455 0.610 ;
-      RECT 10.845 0.280 11.015 0.935 ;
-      RECT 11.185 0.000 11.355 1.095 ;
-      RECT 11.525 0.000 11.695 0.610 ;
-      RECT 12.325 0.280 12.495 0.610 ;
-      RECT 12.905 0.280 13.075 2.295 ;
-      RECT 13.825 0.280 13.995 0.935 ;
-      RECT 14.625 0.280 14.795 0.610 ;
-      RECT 15.205 0.280 15.375 1.275 ;
-      RECT 16.125 0.280 16.295 2.295 ;
-      RECT 16.825 1.925 16.995 2.720 ;
-      RECT 17.505 0.280 17.675 2.255 ;
-      RECT 18.425 0.280 18.595 1.275 ;
-      RECT 19.245 0.000 19.415 0.610 ;
-      RECT 20.265 0.280 20.435 1.275 ;
-      RECT 21.185 0.280 21.355 2.295 ;
-      RECT 22.105 1.925 22.275 2.720 ;
-      RECT 0.000 -0.085 22.540 0.085 ;
-      RECT 0.000 2.635 22.540 2.805 ;
+      RECT 10.195 0.000 10.365 1.095 ;
+      RECT 10.535 0.000 10.705 0.610 ;
+      RECT 10.535 1.925 10.705 2.720 ;
+      RECT 11.525 0.280 11.695 2.255 ;
+      RECT 11.865 1.265 12.035 2.720 ;
+      RECT 12.205 0.280 12.375 2.255 ;
+      RECT 12.905 1.925 13.075 2.720 ;
+      RECT 13.245 0.280 13.415 0.610 ;
+      RECT 13.825 0.280 13.995 2.295 ;
+      RECT 14.745 0.280 14.915 0.935 ;
+      RECT 15.545 0.280 15.715 0.610 ;
+      RECT 16.125 0.280 16.295 1.275 ;
+      RECT 17.045 0.280 17.215 2.295 ;
+      RECT 17.745 1.925 17.915 2.720 ;
+      RECT 18.425 0.280 18.595 2.255 ;
+      RECT 19.345 0.280 19.515 1.275 ;
+      RECT 20.165 0.000 20.335 0.610 ;
+      RECT 21.185 0.280 21.355 1.275 ;
+      RECT 22.105 0.280 22.275 2.295 ;
+      RECT 23.025 1.925 23.195 2.720 ;
+      RECT 0.000 -0.085 23.460 0.085 ;
+      RECT 0.000 2.635 23.460 2.805 ;
     LAYER met1 ;
       RECT 0.375 1.075 0.665 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -191,29 +197,29 @@ MACRO zisabl_ao21_2
       RECT 8.025 1.075 8.315 1.305 ;
       RECT 8.995 1.075 9.285 1.305 ;
       RECT 9.795 0.735 10.085 0.965 ;
-      RECT 10.225 0.395 10.515 0.625 ;
-      RECT 10.785 0.735 11.075 0.965 ;
-      RECT 12.265 0.395 12.555 0.625 ;
-      RECT 12.845 2.095 13.135 2.325 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.565 0.395 14.855 0.625 ;
-      RECT 15.145 1.075 15.435 1.305 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 17.445 1.075 17.735 1.305 ;
+      RECT 11.465 0.735 11.755 0.965 ;
+      RECT 12.145 0.395 12.435 0.625 ;
+      RECT 13.185 0.395 13.475 0.625 ;
+      RECT 13.765 2.095 14.055 2.325 ;
+      RECT 14.685 0.735 14.975 0.965 ;
+      RECT 15.485 0.395 15.775 0.625 ;
+      RECT 16.065 1.075 16.355 1.305 ;
+      RECT 16.985 2.095 17.275 2.325 ;
       RECT 18.365 1.075 18.655 1.305 ;
-      RECT 20.205 1.075 20.495 1.305 ;
-      RECT 21.125 2.095 21.415 2.325 ;
+      RECT 19.285 1.075 19.575 1.305 ;
+      RECT 21.125 1.075 21.415 1.305 ;
+      RECT 22.045 2.095 22.335 2.325 ;
       RECT 0.520 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.140 1.260 ;
-      RECT 5.225 0.440 14.710 0.580 ;
+      RECT 5.225 0.440 15.630 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 13.910 0.920 ;
-      RECT 12.990 2.140 21.270 2.280 ;
-      RECT 15.290 1.120 17.590 1.260 ;
-      RECT 18.510 1.120 20.350 1.260 ;
+      RECT 5.595 0.780 14.830 0.920 ;
+      RECT 13.910 2.140 22.190 2.280 ;
+      RECT 16.210 1.120 18.510 1.260 ;
+      RECT 19.430 1.120 21.270 1.260 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;

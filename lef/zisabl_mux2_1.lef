@@ -6,7 +6,7 @@ MACRO zisabl_mux2_1
   CLASS CORE ;
   FOREIGN zisabl_mux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 22.540 BY 2.720 ;
+  SIZE 23.920 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 12.565 0.900 12.735 1.230 ;
+        RECT 12.105 0.900 12.275 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.485 0.900 13.655 1.230 ;
+        RECT 13.025 0.900 13.195 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.645 0.900 11.815 1.230 ;
+        RECT 11.185 0.900 11.355 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.405 0.900 14.575 1.230 ;
+        RECT 13.945 0.900 14.115 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -48,18 +48,22 @@ MACRO zisabl_mux2_1
       LAYER li1 ;
         RECT 1.985 1.255 2.155 1.955 ;
         RECT 7.505 1.255 7.675 1.955 ;
-        RECT 10.725 1.255 10.895 1.955 ;
-        RECT 17.625 1.255 17.795 1.955 ;
-        RECT 20.845 0.900 21.015 1.955 ;
-        RECT 21.765 0.900 21.935 1.955 ;
+        RECT 14.865 1.255 15.035 1.955 ;
+        RECT 16.705 1.255 16.875 1.955 ;
+        RECT 18.085 1.255 18.255 1.955 ;
+        RECT 20.385 0.900 20.555 1.955 ;
+        RECT 21.305 0.900 21.475 1.955 ;
+        RECT 23.145 1.255 23.315 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 10.665 1.755 10.955 1.985 ;
-        RECT 17.565 1.755 17.855 1.985 ;
-        RECT 20.785 1.755 21.075 1.985 ;
-        RECT 21.705 1.755 21.995 1.985 ;
-        RECT 0.070 1.800 21.850 1.940 ;
+        RECT 14.805 1.755 15.095 1.985 ;
+        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 18.025 1.755 18.315 1.985 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 21.245 1.755 21.535 1.985 ;
+        RECT 23.085 1.755 23.375 1.985 ;
+        RECT 0.070 1.800 23.230 1.940 ;
     END
   END CLK
   PIN S
@@ -67,7 +71,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.900 15.955 1.230 ;
+        RECT 19.465 0.900 19.635 1.230 ;
     END
   END S
   PIN S_N
@@ -75,7 +79,7 @@ MACRO zisabl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.900 16.875 1.230 ;
+        RECT 22.225 0.900 22.395 1.230 ;
     END
   END S_N
   PIN VGND
@@ -84,7 +88,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 22.540 0.240 ;
+        RECT 0.000 -0.240 23.920 0.240 ;
     END
   END VGND
   PIN VNB
@@ -92,7 +96,7 @@ MACRO zisabl_mux2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 22.540 1.305 ;
+        RECT 0.000 0.000 23.920 1.305 ;
     END
   END VNB
   PIN VPB
@@ -100,7 +104,7 @@ MACRO zisabl_mux2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 22.730 2.910 ;
+        RECT -0.190 1.305 24.110 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -109,7 +113,7 @@ MACRO zisabl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 22.540 2.960 ;
+        RECT 0.000 2.480 23.920 2.960 ;
     END
   END VPWR
   PIN Y
@@ -150,30 +154,31 @@ MACRO zisabl_mux2_1
       RECT 8.085 0.900 8.255 1.275 ;
       RECT 9.080 1.105 9.250 1.585 ;
       RECT 9.295 1.785 9.465 2.720 ;
-      RECT 9.295 0.415 9.465 0.745 ;
-      RECT 9.635 0.000 9.805 1.275 ;
-      RECT 10.015 0.415 10.185 0.935 ;
-      RECT 10.015 1.785 10.185 2.720 ;
-      RECT 11.105 0.415 11.275 2.295 ;
-      RECT 11.885 0.415 12.055 0.745 ;
-      RECT 12.905 0.415 13.075 1.615 ;
-      RECT 13.825 0.415 13.995 0.935 ;
-      RECT 14.745 0.415 14.915 2.295 ;
-      RECT 15.445 0.415 15.615 2.295 ;
-      RECT 16.125 0.415 16.295 2.295 ;
+      RECT 9.460 0.415 9.630 0.935 ;
+      RECT 9.840 0.000 10.010 1.275 ;
+      RECT 10.180 0.415 10.350 0.745 ;
+      RECT 10.845 0.415 11.015 2.295 ;
+      RECT 11.425 0.415 11.595 0.745 ;
+      RECT 12.445 0.415 12.615 1.615 ;
+      RECT 13.365 0.415 13.535 0.935 ;
+      RECT 14.285 0.415 14.455 2.295 ;
+      RECT 15.205 1.785 15.375 2.720 ;
+      RECT 15.560 0.415 15.730 0.745 ;
+      RECT 15.900 0.000 16.070 1.275 ;
+      RECT 16.280 0.415 16.450 0.935 ;
+      RECT 16.280 1.785 16.450 2.720 ;
       RECT 17.045 0.415 17.215 2.115 ;
-      RECT 17.965 0.415 18.135 0.935 ;
-      RECT 17.965 1.785 18.135 2.720 ;
-      RECT 18.345 0.000 18.515 1.275 ;
-      RECT 18.685 0.415 18.855 0.745 ;
-      RECT 19.245 0.415 19.415 0.745 ;
-      RECT 19.460 1.255 19.630 2.720 ;
-      RECT 19.675 0.415 19.845 0.935 ;
-      RECT 20.465 0.415 20.635 2.295 ;
-      RECT 21.185 0.000 21.355 1.275 ;
-      RECT 22.145 0.415 22.315 2.295 ;
-      RECT 0.000 -0.085 22.540 0.085 ;
-      RECT 0.000 2.635 22.540 2.805 ;
+      RECT 17.385 1.255 17.555 2.720 ;
+      RECT 17.725 0.415 17.895 2.115 ;
+      RECT 18.425 1.785 18.595 2.720 ;
+      RECT 19.125 0.415 19.295 2.295 ;
+      RECT 19.705 0.415 19.875 0.745 ;
+      RECT 20.725 0.000 20.895 1.275 ;
+      RECT 21.545 0.415 21.715 0.745 ;
+      RECT 22.565 0.415 22.735 2.115 ;
+      RECT 23.485 1.785 23.655 2.720 ;
+      RECT 0.000 -0.085 23.920 0.085 ;
+      RECT 0.000 2.635 23.920 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -191,53 +196,52 @@ MACRO zisabl_mux2_1
       RECT 7.105 1.075 7.395 1.305 ;
       RECT 8.025 1.075 8.315 1.305 ;
       RECT 9.020 1.075 9.310 1.305 ;
-      RECT 9.235 0.395 9.525 0.625 ;
-      RECT 9.575 1.075 9.865 1.305 ;
-      RECT 9.955 0.735 10.245 0.965 ;
-      RECT 11.045 2.095 11.335 2.325 ;
-      RECT 11.825 0.395 12.115 0.625 ;
-      RECT 12.845 1.415 13.135 1.645 ;
-      RECT 13.765 0.735 14.055 0.965 ;
-      RECT 14.685 2.095 14.975 2.325 ;
-      RECT 14.760 0.440 14.900 0.920 ;
-      RECT 14.300 0.720 14.620 0.980 ;
-      RECT 15.040 0.380 15.360 0.640 ;
-      RECT 15.385 2.095 15.675 2.325 ;
-      RECT 16.065 2.095 16.355 2.325 ;
-      RECT 16.985 1.415 17.275 1.645 ;
-      RECT 17.905 0.735 18.195 0.965 ;
-      RECT 18.285 1.075 18.575 1.305 ;
-      RECT 18.625 0.395 18.915 0.625 ;
-      RECT 19.185 0.395 19.475 0.625 ;
-      RECT 19.615 0.735 19.905 0.965 ;
-      RECT 20.405 2.095 20.695 2.325 ;
-      RECT 21.125 1.075 21.415 1.305 ;
-      RECT 22.085 2.095 22.375 2.325 ;
+      RECT 9.400 0.735 9.690 0.965 ;
+      RECT 9.780 1.075 10.070 1.305 ;
+      RECT 10.120 0.395 10.410 0.625 ;
+      RECT 10.785 2.095 11.075 2.325 ;
+      RECT 11.365 0.395 11.655 0.625 ;
+      RECT 12.385 1.415 12.675 1.645 ;
+      RECT 13.305 0.735 13.595 0.965 ;
+      RECT 14.225 2.095 14.515 2.325 ;
+      RECT 15.220 0.440 15.360 0.920 ;
+      RECT 14.760 0.720 15.080 0.980 ;
+      RECT 15.500 0.380 15.820 0.640 ;
+      RECT 15.500 0.395 15.790 0.625 ;
+      RECT 15.840 1.075 16.130 1.305 ;
+      RECT 16.220 0.735 16.510 0.965 ;
+      RECT 16.985 0.395 17.275 0.625 ;
+      RECT 17.665 0.735 17.955 0.965 ;
+      RECT 19.065 2.095 19.355 2.325 ;
+      RECT 19.645 0.395 19.935 0.625 ;
+      RECT 20.665 1.075 20.955 1.305 ;
+      RECT 21.485 0.395 21.775 0.625 ;
+      RECT 22.505 1.415 22.795 1.645 ;
       RECT 0.495 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
-      RECT 14.830 0.780 19.760 0.920 ;
+      RECT 15.290 0.780 17.810 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.165 1.260 ;
-      RECT 5.225 0.440 14.830 0.580 ;
+      RECT 5.225 0.440 15.290 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 15.200 0.440 19.330 0.580 ;
-      RECT 5.595 0.780 14.460 0.920 ;
-      RECT 9.720 1.120 21.270 1.260 ;
-      RECT 11.190 2.140 15.530 2.280 ;
-      RECT 12.990 1.460 17.130 1.600 ;
-      RECT 16.210 2.140 22.230 2.280 ;
+      RECT 15.645 0.440 17.130 0.580 ;
+      RECT 5.595 0.780 14.920 0.920 ;
+      RECT 9.925 1.120 20.810 1.260 ;
+      RECT 10.930 2.140 19.210 2.280 ;
+      RECT 12.530 1.460 22.650 1.600 ;
+      RECT 19.790 0.440 21.630 0.580 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;
       RECT 4.855 0.440 5.295 0.580 ;
       RECT 5.155 0.440 5.295 0.920 ;
       RECT 5.155 0.780 5.595 0.920 ;
-      RECT 14.300 0.720 14.620 0.980 ;
-      RECT 15.040 0.380 15.360 0.640 ;
-      RECT 14.460 0.780 14.900 0.920 ;
-      RECT 14.760 0.440 14.900 0.920 ;
-      RECT 14.760 0.440 15.200 0.580 ;
+      RECT 14.760 0.720 15.080 0.980 ;
+      RECT 15.500 0.380 15.820 0.640 ;
+      RECT 14.920 0.780 15.360 0.920 ;
+      RECT 15.220 0.440 15.360 0.920 ;
+      RECT 15.220 0.440 15.660 0.580 ;
   END
 END zisabl_mux2_1
 

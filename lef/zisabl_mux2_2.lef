@@ -6,7 +6,7 @@ MACRO zisabl_mux2_2
   CLASS CORE ;
   FOREIGN zisabl_mux2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 24.840 BY 2.720 ;
+  SIZE 26.220 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.865 0.900 15.035 1.230 ;
+        RECT 14.405 0.900 14.575 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 15.785 0.900 15.955 1.230 ;
+        RECT 15.325 0.900 15.495 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.945 0.900 14.115 1.230 ;
+        RECT 13.485 0.900 13.655 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.900 16.875 1.230 ;
+        RECT 16.245 0.900 16.415 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -50,20 +50,24 @@ MACRO zisabl_mux2_2
         RECT 5.025 1.255 5.195 1.955 ;
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
-        RECT 13.025 1.255 13.195 1.955 ;
-        RECT 19.925 1.255 20.095 1.955 ;
-        RECT 23.145 0.900 23.315 1.955 ;
-        RECT 24.065 0.900 24.235 1.955 ;
+        RECT 17.165 1.255 17.335 1.955 ;
+        RECT 19.005 1.255 19.175 1.955 ;
+        RECT 20.385 1.255 20.555 1.955 ;
+        RECT 22.685 0.900 22.855 1.955 ;
+        RECT 23.605 0.900 23.775 1.955 ;
+        RECT 25.445 1.255 25.615 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
-        RECT 12.965 1.755 13.255 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
-        RECT 23.085 1.755 23.375 1.985 ;
-        RECT 24.005 1.755 24.295 1.985 ;
-        RECT 0.070 1.800 24.150 1.940 ;
+        RECT 17.105 1.755 17.395 1.985 ;
+        RECT 18.945 1.755 19.235 1.985 ;
+        RECT 20.325 1.755 20.615 1.985 ;
+        RECT 22.625 1.755 22.915 1.985 ;
+        RECT 23.545 1.755 23.835 1.985 ;
+        RECT 25.385 1.755 25.675 1.985 ;
+        RECT 0.070 1.800 25.530 1.940 ;
     END
   END CLK
   PIN S
@@ -71,7 +75,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.085 0.900 18.255 1.230 ;
+        RECT 21.765 0.900 21.935 1.230 ;
     END
   END S
   PIN S_N
@@ -79,7 +83,7 @@ MACRO zisabl_mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.005 0.900 19.175 1.230 ;
+        RECT 24.525 0.900 24.695 1.230 ;
     END
   END S_N
   PIN VGND
@@ -88,7 +92,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 24.840 0.240 ;
+        RECT 0.000 -0.240 26.220 0.240 ;
     END
   END VGND
   PIN VNB
@@ -96,7 +100,7 @@ MACRO zisabl_mux2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 24.840 1.305 ;
+        RECT 0.000 0.000 26.220 1.305 ;
     END
   END VNB
   PIN VPB
@@ -104,7 +108,7 @@ MACRO zisabl_mux2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 25.030 2.910 ;
+        RECT -0.190 1.305 26.410 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -113,7 +117,7 @@ MACRO zisabl_mux2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 24.840 2.960 ;
+        RECT 0.000 2.480 26.220 2.960 ;
     END
   END VPWR
   PIN Y
@@ -178,30 +182,31 @@ MACRO zisabl_mux2_2
       RECT 10.840 1.105 11.010 1.585 ;
       RECT 11.380 1.105 11.550 1.585 ;
       RECT 11.595 1.785 11.765 2.720 ;
-      RECT 11.595 0.415 11.765 0.745 ;
-      RECT 11.935 0.000 12.105 1.275 ;
-      RECT 12.315 0.415 12.485 0.935 ;
-      RECT 12.315 1.785 12.485 2.720 ;
-      RECT 13.405 0.415 13.575 2.295 ;
-      RECT 14.185 0.415 14.355 0.745 ;
-      RECT 15.205 0.415 15.375 1.615 ;
-      RECT 16.125 0.415 16.295 0.935 ;
-      RECT 17.045 0.415 17.215 2.295 ;
-      RECT 17.745 0.415 17.915 2.295 ;
-      RECT 18.425 0.415 18.595 2.295 ;
+      RECT 11.760 0.415 11.930 0.935 ;
+      RECT 12.140 0.000 12.310 1.275 ;
+      RECT 12.480 0.415 12.650 0.745 ;
+      RECT 13.145 0.415 13.315 2.295 ;
+      RECT 13.725 0.415 13.895 0.745 ;
+      RECT 14.745 0.415 14.915 1.615 ;
+      RECT 15.665 0.415 15.835 0.935 ;
+      RECT 16.585 0.415 16.755 2.295 ;
+      RECT 17.505 1.785 17.675 2.720 ;
+      RECT 17.860 0.415 18.030 0.745 ;
+      RECT 18.200 0.000 18.370 1.275 ;
+      RECT 18.580 0.415 18.750 0.935 ;
+      RECT 18.580 1.785 18.750 2.720 ;
       RECT 19.345 0.415 19.515 2.115 ;
-      RECT 20.265 0.415 20.435 0.935 ;
-      RECT 20.265 1.785 20.435 2.720 ;
-      RECT 20.645 0.000 20.815 1.275 ;
-      RECT 20.985 0.415 21.155 0.745 ;
-      RECT 21.545 0.415 21.715 0.745 ;
-      RECT 21.760 1.255 21.930 2.720 ;
-      RECT 21.975 0.415 22.145 0.935 ;
-      RECT 22.765 0.415 22.935 2.295 ;
-      RECT 23.485 0.000 23.655 1.275 ;
-      RECT 24.445 0.415 24.615 2.295 ;
-      RECT 0.000 -0.085 24.840 0.085 ;
-      RECT 0.000 2.635 24.840 2.805 ;
+      RECT 19.685 1.255 19.855 2.720 ;
+      RECT 20.025 0.415 20.195 2.115 ;
+      RECT 20.725 1.785 20.895 2.720 ;
+      RECT 21.425 0.415 21.595 2.295 ;
+      RECT 22.005 0.415 22.175 0.745 ;
+      RECT 23.025 0.000 23.195 1.275 ;
+      RECT 23.845 0.415 24.015 0.745 ;
+      RECT 24.865 0.415 25.035 2.115 ;
+      RECT 25.785 1.785 25.955 2.720 ;
+      RECT 0.000 -0.085 26.220 0.085 ;
+      RECT 0.000 2.635 26.220 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -227,53 +232,51 @@ MACRO zisabl_mux2_2
       RECT 10.255 1.075 10.545 1.305 ;
       RECT 10.780 1.075 11.070 1.305 ;
       RECT 11.320 1.075 11.610 1.305 ;
-      RECT 11.535 0.395 11.825 0.625 ;
-      RECT 11.875 1.075 12.165 1.305 ;
-      RECT 12.255 0.735 12.545 0.965 ;
-      RECT 13.345 2.095 13.635 2.325 ;
-      RECT 14.125 0.395 14.415 0.625 ;
-      RECT 15.145 1.415 15.435 1.645 ;
-      RECT 16.065 0.735 16.355 0.965 ;
-      RECT 16.985 2.095 17.275 2.325 ;
-      RECT 17.060 0.440 17.200 0.920 ;
-      RECT 16.600 0.720 16.920 0.980 ;
-      RECT 17.340 0.380 17.660 0.640 ;
-      RECT 17.685 2.095 17.975 2.325 ;
-      RECT 18.365 2.095 18.655 2.325 ;
-      RECT 19.285 1.415 19.575 1.645 ;
-      RECT 20.205 0.735 20.495 0.965 ;
-      RECT 20.585 1.075 20.875 1.305 ;
-      RECT 20.925 0.395 21.215 0.625 ;
-      RECT 21.485 0.395 21.775 0.625 ;
-      RECT 21.915 0.735 22.205 0.965 ;
-      RECT 22.705 2.095 22.995 2.325 ;
-      RECT 23.425 1.075 23.715 1.305 ;
-      RECT 24.385 2.095 24.675 2.325 ;
+      RECT 11.700 0.735 11.990 0.965 ;
+      RECT 12.080 1.075 12.370 1.305 ;
+      RECT 12.420 0.395 12.710 0.625 ;
+      RECT 13.085 2.095 13.375 2.325 ;
+      RECT 13.665 0.395 13.955 0.625 ;
+      RECT 14.685 1.415 14.975 1.645 ;
+      RECT 15.605 0.735 15.895 0.965 ;
+      RECT 16.525 2.095 16.815 2.325 ;
+      RECT 17.520 0.440 17.660 0.920 ;
+      RECT 17.060 0.720 17.380 0.980 ;
+      RECT 17.800 0.380 18.120 0.640 ;
+      RECT 18.140 1.075 18.430 1.305 ;
+      RECT 18.520 0.735 18.810 0.965 ;
+      RECT 19.285 0.395 19.575 0.625 ;
+      RECT 19.965 0.735 20.255 0.965 ;
+      RECT 21.365 2.095 21.655 2.325 ;
+      RECT 21.945 0.395 22.235 0.625 ;
+      RECT 22.965 1.075 23.255 1.305 ;
+      RECT 23.785 0.395 24.075 0.625 ;
+      RECT 24.805 1.415 25.095 1.645 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
-      RECT 17.130 0.780 22.060 0.920 ;
+      RECT 17.590 0.780 20.110 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 17.130 0.580 ;
+      RECT 6.375 0.440 17.590 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
-      RECT 17.500 0.440 21.630 0.580 ;
-      RECT 6.745 0.780 16.760 0.920 ;
-      RECT 12.020 1.120 23.570 1.260 ;
-      RECT 13.490 2.140 17.830 2.280 ;
-      RECT 15.290 1.460 19.430 1.600 ;
-      RECT 18.510 2.140 24.530 2.280 ;
+      RECT 17.945 0.440 19.430 0.580 ;
+      RECT 6.745 0.780 17.220 0.920 ;
+      RECT 12.225 1.120 23.110 1.260 ;
+      RECT 13.230 2.140 21.510 2.280 ;
+      RECT 14.830 1.460 24.950 1.600 ;
+      RECT 22.090 0.440 23.930 0.580 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;
       RECT 6.005 0.440 6.445 0.580 ;
       RECT 6.305 0.440 6.445 0.920 ;
       RECT 6.305 0.780 6.745 0.920 ;
-      RECT 16.600 0.720 16.920 0.980 ;
-      RECT 17.340 0.380 17.660 0.640 ;
-      RECT 16.760 0.780 17.200 0.920 ;
-      RECT 17.060 0.440 17.200 0.920 ;
-      RECT 17.060 0.440 17.500 0.580 ;
+      RECT 17.060 0.720 17.380 0.980 ;
+      RECT 17.800 0.380 18.120 0.640 ;
+      RECT 17.220 0.780 17.660 0.920 ;
+      RECT 17.520 0.440 17.660 0.920 ;
+      RECT 17.520 0.440 17.960 0.580 ;
   END
 END zisabl_mux2_2
 

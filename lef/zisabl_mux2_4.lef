@@ -6,7 +6,7 @@ MACRO zisabl_mux2_4
   CLASS CORE ;
   FOREIGN zisabl_mux2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 27.600 BY 2.720 ;
+  SIZE 28.980 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A0
@@ -14,7 +14,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 17.625 0.900 17.795 1.230 ;
+        RECT 17.165 0.900 17.335 1.230 ;
     END
   END A0
   PIN A0_N
@@ -22,7 +22,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.545 0.900 18.715 1.230 ;
+        RECT 18.085 0.900 18.255 1.230 ;
     END
   END A0_N
   PIN A1
@@ -30,7 +30,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.705 0.900 16.875 1.230 ;
+        RECT 16.245 0.900 16.415 1.230 ;
     END
   END A1
   PIN A1_N
@@ -38,7 +38,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.465 0.900 19.635 1.230 ;
+        RECT 19.005 0.900 19.175 1.230 ;
     END
   END A1_N
   PIN CLK
@@ -50,20 +50,24 @@ MACRO zisabl_mux2_4
         RECT 6.405 1.255 6.575 1.955 ;
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
-        RECT 15.785 1.255 15.955 1.955 ;
-        RECT 22.685 1.255 22.855 1.955 ;
-        RECT 25.905 0.900 26.075 1.955 ;
-        RECT 26.825 0.900 26.995 1.955 ;
+        RECT 19.925 1.255 20.095 1.955 ;
+        RECT 21.765 1.255 21.935 1.955 ;
+        RECT 23.145 1.255 23.315 1.955 ;
+        RECT 25.445 0.900 25.615 1.955 ;
+        RECT 26.365 0.900 26.535 1.955 ;
+        RECT 28.205 1.255 28.375 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
-        RECT 15.725 1.755 16.015 1.985 ;
-        RECT 22.625 1.755 22.915 1.985 ;
-        RECT 25.845 1.755 26.135 1.985 ;
-        RECT 26.765 1.755 27.055 1.985 ;
-        RECT 0.070 1.800 26.910 1.940 ;
+        RECT 19.865 1.755 20.155 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 23.085 1.755 23.375 1.985 ;
+        RECT 25.385 1.755 25.675 1.985 ;
+        RECT 26.305 1.755 26.595 1.985 ;
+        RECT 28.145 1.755 28.435 1.985 ;
+        RECT 0.070 1.800 28.290 1.940 ;
     END
   END CLK
   PIN S
@@ -71,7 +75,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.845 0.900 21.015 1.230 ;
+        RECT 24.525 0.900 24.695 1.230 ;
     END
   END S
   PIN S_N
@@ -79,7 +83,7 @@ MACRO zisabl_mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.765 0.900 21.935 1.230 ;
+        RECT 27.285 0.900 27.455 1.230 ;
     END
   END S_N
   PIN VGND
@@ -88,7 +92,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 27.600 0.240 ;
+        RECT 0.000 -0.240 28.980 0.240 ;
     END
   END VGND
   PIN VNB
@@ -96,7 +100,7 @@ MACRO zisabl_mux2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 27.600 1.305 ;
+        RECT 0.000 0.000 28.980 1.305 ;
     END
   END VNB
   PIN VPB
@@ -104,7 +108,7 @@ MACRO zisabl_mux2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 27.790 2.910 ;
+        RECT -0.190 1.305 29.170 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -113,7 +117,7 @@ MACRO zisabl_mux2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 27.600 2.960 ;
+        RECT 0.000 2.480 28.980 2.960 ;
     END
   END VPWR
   PIN Y
@@ -190,30 +194,31 @@ MACRO zisabl_mux2_4
       RECT 13.600 1.105 13.770 1.585 ;
       RECT 14.140 1.105 14.310 1.585 ;
       RECT 14.355 1.785 14.525 2.720 ;
-      RECT 14.355 0.415 14.525 0.745 ;
-      RECT 14.695 0.000 14.865 1.275 ;
-      RECT 15.075 0.415 15.245 0.935 ;
-      RECT 15.075 1.785 15.245 2.720 ;
-      RECT 16.165 0.415 16.335 2.295 ;
-      RECT 16.945 0.415 17.115 0.745 ;
-      RECT 17.965 0.415 18.135 1.615 ;
-      RECT 18.885 0.415 19.055 0.935 ;
-      RECT 19.805 0.415 19.975 2.295 ;
-      RECT 20.505 0.415 20.675 2.295 ;
-      RECT 21.185 0.415 21.355 2.295 ;
+      RECT 14.520 0.415 14.690 0.935 ;
+      RECT 14.900 0.000 15.070 1.275 ;
+      RECT 15.240 0.415 15.410 0.745 ;
+      RECT 15.905 0.415 16.075 2.295 ;
+      RECT 16.485 0.415 16.655 0.745 ;
+      RECT 17.505 0.415 17.675 1.615 ;
+      RECT 18.425 0.415 18.595 0.935 ;
+      RECT 19.345 0.415 19.515 2.295 ;
+      RECT 20.265 1.785 20.435 2.720 ;
+      RECT 20.620 0.415 20.790 0.745 ;
+      RECT 20.960 0.000 21.130 1.275 ;
+      RECT 21.340 0.415 21.510 0.935 ;
+      RECT 21.340 1.785 21.510 2.720 ;
       RECT 22.105 0.415 22.275 2.115 ;
-      RECT 23.025 0.415 23.195 0.935 ;
-      RECT 23.025 1.785 23.195 2.720 ;
-      RECT 23.405 0.000 23.575 1.275 ;
-      RECT 23.745 0.415 23.915 0.745 ;
-      RECT 24.305 0.415 24.475 0.745 ;
-      RECT 24.520 1.255 24.690 2.720 ;
-      RECT 24.735 0.415 24.905 0.935 ;
-      RECT 25.525 0.415 25.695 2.295 ;
-      RECT 26.245 0.000 26.415 1.275 ;
-      RECT 27.205 0.415 27.375 2.295 ;
-      RECT 0.000 -0.085 27.600 0.085 ;
-      RECT 0.000 2.635 27.600 2.805 ;
+      RECT 22.445 1.255 22.615 2.720 ;
+      RECT 22.785 0.415 22.955 2.115 ;
+      RECT 23.485 1.785 23.655 2.720 ;
+      RECT 24.185 0.415 24.355 2.295 ;
+      RECT 24.765 0.415 24.935 0.745 ;
+      RECT 25.785 0.000 25.955 1.275 ;
+      RECT 26.605 0.415 26.775 0.745 ;
+      RECT 27.625 0.415 27.795 2.115 ;
+      RECT 28.545 1.785 28.715 2.720 ;
+      RECT 0.000 -0.085 28.980 0.085 ;
+      RECT 0.000 2.635 28.980 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -243,53 +248,51 @@ MACRO zisabl_mux2_4
       RECT 13.015 1.075 13.305 1.305 ;
       RECT 13.540 1.075 13.830 1.305 ;
       RECT 14.080 1.075 14.370 1.305 ;
-      RECT 14.295 0.395 14.585 0.625 ;
-      RECT 14.635 1.075 14.925 1.305 ;
-      RECT 15.015 0.735 15.305 0.965 ;
-      RECT 16.105 2.095 16.395 2.325 ;
-      RECT 16.885 0.395 17.175 0.625 ;
-      RECT 17.905 1.415 18.195 1.645 ;
-      RECT 18.825 0.735 19.115 0.965 ;
-      RECT 19.745 2.095 20.035 2.325 ;
-      RECT 19.820 0.440 19.960 0.920 ;
-      RECT 19.360 0.720 19.680 0.980 ;
-      RECT 20.100 0.380 20.420 0.640 ;
-      RECT 20.445 2.095 20.735 2.325 ;
-      RECT 21.125 2.095 21.415 2.325 ;
-      RECT 22.045 1.415 22.335 1.645 ;
-      RECT 22.965 0.735 23.255 0.965 ;
-      RECT 23.345 1.075 23.635 1.305 ;
-      RECT 23.685 0.395 23.975 0.625 ;
-      RECT 24.245 0.395 24.535 0.625 ;
-      RECT 24.675 0.735 24.965 0.965 ;
-      RECT 25.465 2.095 25.755 2.325 ;
-      RECT 26.185 1.075 26.475 1.305 ;
-      RECT 27.145 2.095 27.435 2.325 ;
+      RECT 14.460 0.735 14.750 0.965 ;
+      RECT 14.840 1.075 15.130 1.305 ;
+      RECT 15.180 0.395 15.470 0.625 ;
+      RECT 15.845 2.095 16.135 2.325 ;
+      RECT 16.425 0.395 16.715 0.625 ;
+      RECT 17.445 1.415 17.735 1.645 ;
+      RECT 18.365 0.735 18.655 0.965 ;
+      RECT 19.285 2.095 19.575 2.325 ;
+      RECT 20.280 0.440 20.420 0.920 ;
+      RECT 19.820 0.720 20.140 0.980 ;
+      RECT 20.560 0.380 20.880 0.640 ;
+      RECT 20.900 1.075 21.190 1.305 ;
+      RECT 21.280 0.735 21.570 0.965 ;
+      RECT 22.045 0.395 22.335 0.625 ;
+      RECT 22.725 0.735 23.015 0.965 ;
+      RECT 24.125 2.095 24.415 2.325 ;
+      RECT 24.705 0.395 24.995 0.625 ;
+      RECT 25.725 1.075 26.015 1.305 ;
+      RECT 26.545 0.395 26.835 0.625 ;
+      RECT 27.565 1.415 27.855 1.645 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
-      RECT 19.890 0.780 24.820 0.920 ;
+      RECT 20.350 0.780 22.870 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 19.890 0.580 ;
+      RECT 7.755 0.440 20.350 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 20.260 0.440 24.390 0.580 ;
-      RECT 8.125 0.780 19.520 0.920 ;
-      RECT 14.780 1.120 26.330 1.260 ;
-      RECT 16.250 2.140 20.590 2.280 ;
-      RECT 18.050 1.460 22.190 1.600 ;
-      RECT 21.270 2.140 27.290 2.280 ;
+      RECT 20.705 0.440 22.190 0.580 ;
+      RECT 8.125 0.780 19.980 0.920 ;
+      RECT 14.985 1.120 25.870 1.260 ;
+      RECT 15.990 2.140 24.270 2.280 ;
+      RECT 17.590 1.460 27.710 1.600 ;
+      RECT 24.850 0.440 26.690 0.580 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;
       RECT 7.385 0.440 7.825 0.580 ;
       RECT 7.685 0.440 7.825 0.920 ;
       RECT 7.685 0.780 8.125 0.920 ;
-      RECT 19.360 0.720 19.680 0.980 ;
-      RECT 20.100 0.380 20.420 0.640 ;
-      RECT 19.520 0.780 19.960 0.920 ;
-      RECT 19.820 0.440 19.960 0.920 ;
-      RECT 19.820 0.440 20.260 0.580 ;
+      RECT 19.820 0.720 20.140 0.980 ;
+      RECT 20.560 0.380 20.880 0.640 ;
+      RECT 19.980 0.780 20.420 0.920 ;
+      RECT 20.280 0.440 20.420 0.920 ;
+      RECT 20.280 0.440 20.720 0.580 ;
   END
 END zisabl_mux2_4
 

@@ -6,7 +6,7 @@ MACRO zisabl_xnor2_1
   CLASS CORE ;
   FOREIGN zisabl_xnor2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.700 BY 2.720 ;
+  SIZE 22.080 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 16.245 0.900 16.415 1.230 ;
+        RECT 17.625 0.900 17.795 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.005 0.900 19.175 1.230 ;
+        RECT 20.385 0.900 20.555 1.230 ;
     END
   END A_N
   PIN B
@@ -58,18 +58,22 @@ MACRO zisabl_xnor2_1
       LAYER li1 ;
         RECT 1.985 1.255 2.155 1.955 ;
         RECT 7.505 1.255 7.675 1.955 ;
-        RECT 15.325 1.255 15.495 1.955 ;
-        RECT 17.165 0.900 17.335 1.955 ;
-        RECT 18.085 0.900 18.255 1.955 ;
-        RECT 19.925 1.255 20.095 1.955 ;
+        RECT 14.405 1.255 14.575 1.955 ;
+        RECT 15.785 1.255 15.955 1.955 ;
+        RECT 16.705 1.255 16.875 1.955 ;
+        RECT 18.545 0.900 18.715 1.955 ;
+        RECT 19.465 0.900 19.635 1.955 ;
+        RECT 21.305 1.255 21.475 1.955 ;
       LAYER met1 ;
         RECT 1.925 1.755 2.215 1.985 ;
         RECT 7.445 1.755 7.735 1.985 ;
-        RECT 15.265 1.755 15.555 1.985 ;
-        RECT 17.105 1.755 17.395 1.985 ;
-        RECT 18.025 1.755 18.315 1.985 ;
-        RECT 19.865 1.755 20.155 1.985 ;
-        RECT 0.070 1.800 20.010 1.940 ;
+        RECT 14.345 1.755 14.635 1.985 ;
+        RECT 15.725 1.755 16.015 1.985 ;
+        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 18.485 1.755 18.775 1.985 ;
+        RECT 19.405 1.755 19.695 1.985 ;
+        RECT 21.245 1.755 21.535 1.985 ;
+        RECT 0.070 1.800 21.390 1.940 ;
     END
   END CLK
   PIN VGND
@@ -78,7 +82,7 @@ MACRO zisabl_xnor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 20.700 0.240 ;
+        RECT 0.000 -0.240 22.080 0.240 ;
     END
   END VGND
   PIN VNB
@@ -86,7 +90,7 @@ MACRO zisabl_xnor2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 20.700 1.305 ;
+        RECT 0.000 0.000 22.080 1.305 ;
     END
   END VNB
   PIN VPB
@@ -94,7 +98,7 @@ MACRO zisabl_xnor2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 20.890 2.910 ;
+        RECT -0.190 1.305 22.270 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -103,7 +107,7 @@ MACRO zisabl_xnor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 20.700 2.960 ;
+        RECT 0.000 2.480 22.080 2.960 ;
     END
   END VPWR
   PIN Y
@@ -151,18 +155,19 @@ MACRO zisabl_xnor2_1
       RECT 12.485 0.415 12.655 1.615 ;
       RECT 13.145 0.415 13.315 2.295 ;
       RECT 13.725 0.415 13.895 0.745 ;
-      RECT 14.285 0.415 14.455 0.935 ;
-      RECT 14.500 1.255 14.670 2.720 ;
-      RECT 14.840 0.415 15.010 0.745 ;
-      RECT 14.840 1.785 15.010 2.720 ;
-      RECT 15.705 0.415 15.875 2.115 ;
-      RECT 16.585 0.415 16.755 1.275 ;
-      RECT 17.405 0.000 17.575 0.745 ;
-      RECT 18.425 0.415 18.595 1.275 ;
-      RECT 19.345 0.415 19.515 2.295 ;
-      RECT 20.265 1.785 20.435 2.720 ;
-      RECT 0.000 -0.085 20.700 0.085 ;
-      RECT 0.000 2.635 20.700 2.805 ;
+      RECT 13.725 1.785 13.895 2.720 ;
+      RECT 14.745 0.415 14.915 2.115 ;
+      RECT 15.085 1.255 15.255 2.720 ;
+      RECT 15.425 0.415 15.595 2.115 ;
+      RECT 16.125 1.785 16.295 2.720 ;
+      RECT 17.085 0.415 17.255 2.115 ;
+      RECT 17.965 0.415 18.135 1.275 ;
+      RECT 18.785 0.000 18.955 0.745 ;
+      RECT 19.805 0.415 19.975 1.275 ;
+      RECT 20.725 0.415 20.895 2.295 ;
+      RECT 21.645 1.785 21.815 2.720 ;
+      RECT 0.000 -0.085 22.080 0.085 ;
+      RECT 0.000 2.635 22.080 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 1.345 1.075 1.635 1.305 ;
@@ -187,23 +192,23 @@ MACRO zisabl_xnor2_1
       RECT 12.425 1.415 12.715 1.645 ;
       RECT 13.085 2.095 13.375 2.325 ;
       RECT 13.665 0.395 13.955 0.625 ;
-      RECT 14.225 0.735 14.515 0.965 ;
-      RECT 14.780 0.395 15.070 0.625 ;
-      RECT 15.645 1.415 15.935 1.645 ;
-      RECT 16.525 1.075 16.815 1.305 ;
-      RECT 18.365 1.075 18.655 1.305 ;
-      RECT 19.285 2.095 19.575 2.325 ;
+      RECT 14.685 0.735 14.975 0.965 ;
+      RECT 15.365 0.395 15.655 0.625 ;
+      RECT 17.025 1.415 17.315 1.645 ;
+      RECT 17.905 1.075 18.195 1.305 ;
+      RECT 19.745 1.075 20.035 1.305 ;
+      RECT 20.665 2.095 20.955 2.325 ;
       RECT 0.495 1.120 4.830 1.260 ;
       RECT 2.790 1.460 4.475 1.600 ;
       RECT 0.070 0.780 5.225 0.920 ;
       RECT 4.830 1.460 6.870 1.600 ;
       RECT 5.185 1.120 9.165 1.260 ;
-      RECT 5.225 0.440 14.925 0.580 ;
+      RECT 5.225 0.440 15.510 0.580 ;
       RECT 0.070 0.440 4.855 0.580 ;
-      RECT 5.595 0.780 14.370 0.920 ;
-      RECT 10.270 1.460 15.790 1.600 ;
-      RECT 10.930 2.140 19.430 2.280 ;
-      RECT 16.670 1.120 18.510 1.260 ;
+      RECT 5.595 0.780 14.830 0.920 ;
+      RECT 10.270 1.460 17.170 1.600 ;
+      RECT 10.930 2.140 20.810 2.280 ;
+      RECT 18.050 1.120 19.890 1.260 ;
     LAYER met2 ;
       RECT 4.695 0.380 5.015 0.640 ;
       RECT 5.435 0.720 5.755 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_xnor2_2
   CLASS CORE ;
   FOREIGN zisabl_xnor2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 23.000 BY 2.720 ;
+  SIZE 24.380 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.545 0.900 18.715 1.230 ;
+        RECT 19.925 0.900 20.095 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_xnor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.305 0.900 21.475 1.230 ;
+        RECT 22.685 0.900 22.855 1.230 ;
     END
   END A_N
   PIN B
@@ -60,20 +60,24 @@ MACRO zisabl_xnor2_2
         RECT 5.025 1.255 5.195 1.955 ;
         RECT 6.765 1.255 6.935 1.955 ;
         RECT 8.885 1.255 9.055 1.955 ;
-        RECT 17.625 1.255 17.795 1.955 ;
-        RECT 19.465 0.900 19.635 1.955 ;
-        RECT 20.385 0.900 20.555 1.955 ;
-        RECT 22.225 1.255 22.395 1.955 ;
+        RECT 16.705 1.255 16.875 1.955 ;
+        RECT 18.085 1.255 18.255 1.955 ;
+        RECT 19.005 1.255 19.175 1.955 ;
+        RECT 20.845 0.900 21.015 1.955 ;
+        RECT 21.765 0.900 21.935 1.955 ;
+        RECT 23.605 1.255 23.775 1.955 ;
       LAYER met1 ;
         RECT 2.845 1.755 3.135 1.985 ;
         RECT 4.965 1.755 5.255 1.985 ;
         RECT 6.705 1.755 6.995 1.985 ;
         RECT 8.825 1.755 9.115 1.985 ;
-        RECT 17.565 1.755 17.855 1.985 ;
-        RECT 19.405 1.755 19.695 1.985 ;
-        RECT 20.325 1.755 20.615 1.985 ;
-        RECT 22.165 1.755 22.455 1.985 ;
-        RECT 0.070 1.800 22.310 1.940 ;
+        RECT 16.645 1.755 16.935 1.985 ;
+        RECT 18.025 1.755 18.315 1.985 ;
+        RECT 18.945 1.755 19.235 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 23.545 1.755 23.835 1.985 ;
+        RECT 0.070 1.800 23.690 1.940 ;
     END
   END CLK
   PIN VGND
@@ -82,7 +86,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 23.000 0.240 ;
+        RECT 0.000 -0.240 24.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -90,7 +94,7 @@ MACRO zisabl_xnor2_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 23.000 1.305 ;
+        RECT 0.000 0.000 24.380 1.305 ;
     END
   END VNB
   PIN VPB
@@ -98,7 +102,7 @@ MACRO zisabl_xnor2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 23.190 2.910 ;
+        RECT -0.190 1.305 24.570 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -107,7 +111,7 @@ MACRO zisabl_xnor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 23.000 2.960 ;
+        RECT 0.000 2.480 24.380 2.960 ;
     END
   END VPWR
   PIN Y
@@ -179,18 +183,19 @@ MACRO zisabl_xnor2_2
       RECT 14.785 0.415 14.955 1.615 ;
       RECT 15.445 0.415 15.615 2.295 ;
       RECT 16.025 0.415 16.195 0.745 ;
-      RECT 16.585 0.415 16.755 0.935 ;
-      RECT 16.800 1.255 16.970 2.720 ;
-      RECT 17.140 0.415 17.310 0.745 ;
-      RECT 17.140 1.785 17.310 2.720 ;
-      RECT 18.005 0.415 18.175 2.115 ;
-      RECT 18.885 0.415 19.055 1.275 ;
-      RECT 19.705 0.000 19.875 0.745 ;
-      RECT 20.725 0.415 20.895 1.275 ;
-      RECT 21.645 0.415 21.815 2.295 ;
-      RECT 22.565 1.785 22.735 2.720 ;
-      RECT 0.000 -0.085 23.000 0.085 ;
-      RECT 0.000 2.635 23.000 2.805 ;
+      RECT 16.025 1.785 16.195 2.720 ;
+      RECT 17.045 0.415 17.215 2.115 ;
+      RECT 17.385 1.255 17.555 2.720 ;
+      RECT 17.725 0.415 17.895 2.115 ;
+      RECT 18.425 1.785 18.595 2.720 ;
+      RECT 19.385 0.415 19.555 2.115 ;
+      RECT 20.265 0.415 20.435 1.275 ;
+      RECT 21.085 0.000 21.255 0.745 ;
+      RECT 22.105 0.415 22.275 1.275 ;
+      RECT 23.025 0.415 23.195 2.295 ;
+      RECT 23.945 1.785 24.115 2.720 ;
+      RECT 0.000 -0.085 24.380 0.085 ;
+      RECT 0.000 2.635 24.380 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -223,23 +228,23 @@ MACRO zisabl_xnor2_2
       RECT 14.725 1.415 15.015 1.645 ;
       RECT 15.385 2.095 15.675 2.325 ;
       RECT 15.965 0.395 16.255 0.625 ;
-      RECT 16.525 0.735 16.815 0.965 ;
-      RECT 17.080 0.395 17.370 0.625 ;
-      RECT 17.945 1.415 18.235 1.645 ;
-      RECT 18.825 1.075 19.115 1.305 ;
-      RECT 20.665 1.075 20.955 1.305 ;
-      RECT 21.585 2.095 21.875 2.325 ;
+      RECT 16.985 0.735 17.275 0.965 ;
+      RECT 17.665 0.395 17.955 0.625 ;
+      RECT 19.325 1.415 19.615 1.645 ;
+      RECT 20.205 1.075 20.495 1.305 ;
+      RECT 22.045 1.075 22.335 1.305 ;
+      RECT 22.965 2.095 23.255 2.325 ;
       RECT 0.495 1.120 5.980 1.260 ;
       RECT 3.710 1.460 5.625 1.600 ;
       RECT 0.070 0.780 6.375 0.920 ;
       RECT 5.980 1.460 8.250 1.600 ;
       RECT 6.335 1.120 11.465 1.260 ;
-      RECT 6.375 0.440 17.225 0.580 ;
+      RECT 6.375 0.440 17.810 0.580 ;
       RECT 0.070 0.440 6.005 0.580 ;
-      RECT 6.745 0.780 16.670 0.920 ;
-      RECT 12.570 1.460 18.090 1.600 ;
-      RECT 13.230 2.140 21.730 2.280 ;
-      RECT 18.970 1.120 20.810 1.260 ;
+      RECT 6.745 0.780 17.130 0.920 ;
+      RECT 12.570 1.460 19.470 1.600 ;
+      RECT 13.230 2.140 23.110 2.280 ;
+      RECT 20.350 1.120 22.190 1.260 ;
     LAYER met2 ;
       RECT 5.845 0.380 6.165 0.640 ;
       RECT 6.585 0.720 6.905 0.980 ;

@@ -6,7 +6,7 @@ MACRO zisabl_xnor2_4
   CLASS CORE ;
   FOREIGN zisabl_xnor2_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 25.760 BY 2.720 ;
+  SIZE 27.140 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,7 +14,7 @@ MACRO zisabl_xnor2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 21.305 0.900 21.475 1.230 ;
+        RECT 22.685 0.900 22.855 1.230 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO zisabl_xnor2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 24.065 0.900 24.235 1.230 ;
+        RECT 25.445 0.900 25.615 1.230 ;
     END
   END A_N
   PIN B
@@ -60,20 +60,24 @@ MACRO zisabl_xnor2_4
         RECT 6.405 1.255 6.575 1.955 ;
         RECT 8.145 1.255 8.315 1.955 ;
         RECT 10.265 1.255 10.435 1.955 ;
-        RECT 20.385 1.255 20.555 1.955 ;
-        RECT 22.225 0.900 22.395 1.955 ;
-        RECT 23.145 0.900 23.315 1.955 ;
-        RECT 24.985 1.255 25.155 1.955 ;
+        RECT 19.465 1.255 19.635 1.955 ;
+        RECT 20.845 1.255 21.015 1.955 ;
+        RECT 21.765 1.255 21.935 1.955 ;
+        RECT 23.605 0.900 23.775 1.955 ;
+        RECT 24.525 0.900 24.695 1.955 ;
+        RECT 26.365 1.255 26.535 1.955 ;
       LAYER met1 ;
         RECT 4.225 1.755 4.515 1.985 ;
         RECT 6.345 1.755 6.635 1.985 ;
         RECT 8.085 1.755 8.375 1.985 ;
         RECT 10.205 1.755 10.495 1.985 ;
-        RECT 20.325 1.755 20.615 1.985 ;
-        RECT 22.165 1.755 22.455 1.985 ;
-        RECT 23.085 1.755 23.375 1.985 ;
-        RECT 24.925 1.755 25.215 1.985 ;
-        RECT 0.070 1.800 25.070 1.940 ;
+        RECT 19.405 1.755 19.695 1.985 ;
+        RECT 20.785 1.755 21.075 1.985 ;
+        RECT 21.705 1.755 21.995 1.985 ;
+        RECT 23.545 1.755 23.835 1.985 ;
+        RECT 24.465 1.755 24.755 1.985 ;
+        RECT 26.305 1.755 26.595 1.985 ;
+        RECT 0.070 1.800 26.450 1.940 ;
     END
   END CLK
   PIN VGND
@@ -82,7 +86,7 @@ MACRO zisabl_xnor2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 25.760 0.240 ;
+        RECT 0.000 -0.240 27.140 0.240 ;
     END
   END VGND
   PIN VNB
@@ -90,7 +94,7 @@ MACRO zisabl_xnor2_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 25.760 1.305 ;
+        RECT 0.000 0.000 27.140 1.305 ;
     END
   END VNB
   PIN VPB
@@ -98,7 +102,7 @@ MACRO zisabl_xnor2_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 25.950 2.910 ;
+        RECT -0.190 1.305 27.330 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -107,7 +111,7 @@ MACRO zisabl_xnor2_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 25.760 2.960 ;
+        RECT 0.000 2.480 27.140 2.960 ;
     END
   END VPWR
   PIN Y
@@ -191,18 +195,19 @@ MACRO zisabl_xnor2_4
       RECT 17.545 0.415 17.715 1.615 ;
       RECT 18.205 0.415 18.375 2.295 ;
       RECT 18.785 0.415 18.955 0.745 ;
-      RECT 19.345 0.415 19.515 0.935 ;
-      RECT 19.560 1.255 19.730 2.720 ;
-      RECT 19.900 0.415 20.070 0.745 ;
-      RECT 19.900 1.785 20.070 2.720 ;
-      RECT 20.765 0.415 20.935 2.115 ;
-      RECT 21.645 0.415 21.815 1.275 ;
-      RECT 22.465 0.000 22.635 0.745 ;
-      RECT 23.485 0.415 23.655 1.275 ;
-      RECT 24.405 0.415 24.575 2.295 ;
-      RECT 25.325 1.785 25.495 2.720 ;
-      RECT 0.000 -0.085 25.760 0.085 ;
-      RECT 0.000 2.635 25.760 2.805 ;
+      RECT 18.785 1.785 18.955 2.720 ;
+      RECT 19.805 0.415 19.975 2.115 ;
+      RECT 20.145 1.255 20.315 2.720 ;
+      RECT 20.485 0.415 20.655 2.115 ;
+      RECT 21.185 1.785 21.355 2.720 ;
+      RECT 22.145 0.415 22.315 2.115 ;
+      RECT 23.025 0.415 23.195 1.275 ;
+      RECT 23.845 0.000 24.015 0.745 ;
+      RECT 24.865 0.415 25.035 1.275 ;
+      RECT 25.785 0.415 25.955 2.295 ;
+      RECT 26.705 1.785 26.875 2.720 ;
+      RECT 0.000 -0.085 27.140 0.085 ;
+      RECT 0.000 2.635 27.140 2.805 ;
     LAYER met1 ;
       RECT 0.350 1.075 0.640 1.305 ;
       RECT 0.890 1.075 1.180 1.305 ;
@@ -239,23 +244,23 @@ MACRO zisabl_xnor2_4
       RECT 17.485 1.415 17.775 1.645 ;
       RECT 18.145 2.095 18.435 2.325 ;
       RECT 18.725 0.395 19.015 0.625 ;
-      RECT 19.285 0.735 19.575 0.965 ;
-      RECT 19.840 0.395 20.130 0.625 ;
-      RECT 20.705 1.415 20.995 1.645 ;
-      RECT 21.585 1.075 21.875 1.305 ;
-      RECT 23.425 1.075 23.715 1.305 ;
-      RECT 24.345 2.095 24.635 2.325 ;
+      RECT 19.745 0.735 20.035 0.965 ;
+      RECT 20.425 0.395 20.715 0.625 ;
+      RECT 22.085 1.415 22.375 1.645 ;
+      RECT 22.965 1.075 23.255 1.305 ;
+      RECT 24.805 1.075 25.095 1.305 ;
+      RECT 25.725 2.095 26.015 2.325 ;
       RECT 0.495 1.120 7.360 1.260 ;
       RECT 5.090 1.460 7.005 1.600 ;
       RECT 0.070 0.780 7.755 0.920 ;
       RECT 7.360 1.460 9.630 1.600 ;
       RECT 7.715 1.120 14.225 1.260 ;
-      RECT 7.755 0.440 19.985 0.580 ;
+      RECT 7.755 0.440 20.570 0.580 ;
       RECT 0.070 0.440 7.385 0.580 ;
-      RECT 8.125 0.780 19.430 0.920 ;
-      RECT 15.330 1.460 20.850 1.600 ;
-      RECT 15.990 2.140 24.490 2.280 ;
-      RECT 21.730 1.120 23.570 1.260 ;
+      RECT 8.125 0.780 19.890 0.920 ;
+      RECT 15.330 1.460 22.230 1.600 ;
+      RECT 15.990 2.140 25.870 2.280 ;
+      RECT 23.110 1.120 24.950 1.260 ;
     LAYER met2 ;
       RECT 7.225 0.380 7.545 0.640 ;
       RECT 7.965 0.720 8.285 0.980 ;

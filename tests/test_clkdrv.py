@@ -167,18 +167,18 @@ def clk_pins(path):
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="the x4 slice leaf is 100.4 fF against the 80 fF of clkdrv_4 since the "
+                   reason="the x4 slice leaf is 101.9 fF against the 80 fF of clkdrv_4 since the "
                           "DPDN precharge pfets load CLK (signoff/pending zisabl-plan:clock:x4_slice_leaf)")
 def test_slice_leaf_of_x4_gates_fits_clkdrv_4():
     # The CKL leaf of one slice: mux2 twice, xnor2, and cswap and dr2sr,
     # which are not drawn yet and stand at the largest x4 pin of the others.
-    # Hand check: 2 * 15.299 + 15.233 + 2 * 15.299 + 24 = 100.4 fF.
+    # Hand check: 2 * 15.671 + 15.233 + 2 * 15.671 + 24 = 101.9 fF.
     pins = clk_pins(TT_LIBERTY)
     largest = max(pins[f"zisabl_{function}_4"] for function in ("and2", "xnor2", "mux2"))
     leaf = [pins["zisabl_mux2_4"], pins["zisabl_mux2_4"], pins["zisabl_xnor2_4"], largest, largest]
     assert len(leaf) == clkdrv.LEAF_PINS
     load = clkdrv.leaf_load(leaf, clkdrv.LEAF_WIRE)
-    assert load == pytest.approx(100.4, abs=0.1)
+    assert load == pytest.approx(101.9, abs=0.1)
     assert clkdrv.least_drive(load) == 4
 
 
