@@ -27,17 +27,17 @@ Cell              Function            Width um  Height    Area um2
 zisabl_buf_1      Y = A               10.58     2.72      28.78
 zisabl_buf_2      Y = A               16.10     2.72      43.79
 zisabl_buf_4      Y = A               28.98     2.72      78.83
-zisabl_and2_1     Y = A & B           22.08     2.72      60.06
-zisabl_and2_2     Y = A & B           24.38     2.72      66.31
-zisabl_and2_4     Y = A & B           27.14     2.72      73.82
-zisabl_xnor2_1    Y = !(A ^ B)        19.32     2.72      52.55
-zisabl_xnor2_2    Y = !(A ^ B)        21.62     2.72      58.81
-zisabl_xnor2_4    Y = !(A ^ B)        24.38     2.72      66.31
-zisabl_ao21_1     Y = (A1 & A2) | B1  19.32     2.72      52.55
-zisabl_ao21_2     Y = (A1 & A2) | B1  20.70     2.72      56.30
-zisabl_mux2_1     Y = S ? A1 : A0     21.62     2.72      58.81
-zisabl_mux2_2     Y = S ? A1 : A0     23.92     2.72      65.06
-zisabl_mux2_4     Y = S ? A1 : A0     26.68     2.72      72.57
+zisabl_and2_1     Y = A & B           23.46     2.72      63.81
+zisabl_and2_2     Y = A & B           25.76     2.72      70.07
+zisabl_and2_4     Y = A & B           28.52     2.72      77.57
+zisabl_xnor2_1    Y = !(A ^ B)        22.08     2.72      60.06
+zisabl_xnor2_2    Y = !(A ^ B)        24.38     2.72      66.31
+zisabl_xnor2_4    Y = !(A ^ B)        27.14     2.72      73.82
+zisabl_ao21_1     Y = (A1 & A2) | B1  22.08     2.72      60.06
+zisabl_ao21_2     Y = (A1 & A2) | B1  23.46     2.72      63.81
+zisabl_mux2_1     Y = S ? A1 : A0     23.92     2.72      65.06
+zisabl_mux2_2     Y = S ? A1 : A0     26.22     2.72      71.32
+zisabl_mux2_4     Y = S ? A1 : A0     28.98     2.72      78.83
 zisabl_clkdrv_1   Y = A (static)      4.60      2.72      12.51
 zisabl_clkdrv_2   Y = A (static)      5.98      2.72      16.27
 zisabl_clkdrv_4   Y = A (static)      11.96     2.72      32.53
@@ -48,9 +48,11 @@ both input pairs and the output pair swapped, and an xor2 is an xnor2 with
 one input pair swapped. buf, and2, xnor2 and mux2 are drawn on a frame that
 grows with the drive, with nfet_01v8_lvt and pfet_01v8 devices (section 3),
 and clkdrv uses the same devices. ao21 keeps the first frame, in which
-only the output inverters grow, and the PDK's hd device set. zisabl_ao21_4
-is drawn but not in this release, because its characterisation does not
-finish at ss (design review row 36). clkdrv is a single-rail static buffer
+only the output inverters grow, and the PDK's hd device set. In and2, xnor2,
+mux2 and ao21 a pfet gated by CLK precharges every DPDN node but the footer
+node, so each evaluation starts from the same state whatever came before
+and whenever an input rail arrives. zisabl_ao21_4 is drawn but not in this
+release (design review row 36), and ao21 is redrawn in issue 16. clkdrv is a single-rail static buffer
 for the logic clock (section 3.1), and the rest of this section and sections
 2.3 and 4 concern the SABL cells.
 
@@ -98,10 +100,12 @@ from 20% to 80% of VDD.
 
 The delays below are the middle grid point of the Liberty tables (input slew
 0.1 ns, 5 fF times the drive on each output rail) as written by
-``make liberty`` for this release, on the views of commit e471a2e. The clock
+``make liberty`` for this release, on the views of commit 15f15c8. The clock
 arcs take the slowest legal code. A data arc (A to Y and so on) is the
 domino case, in which the input rises after CLK, and is given for the
-slowest of the cell's data pins.
+slowest of the cell's data pins. The data arcs hold alike for an input that
+rises 1 ns after CLK in an evaluation that follows another, which the late
+cycle of the data-arc benches checks (section 8.2).
 
 ============== ======  ==========  ==========  ==========  ==========  ======
 Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
@@ -111,55 +115,59 @@ Cell           Corner  CLK to Y    CLK to Y    CLK to      Data to     Load
 zisabl_buf_1   tt      191 (75)    277 (67)    191         193         5
 zisabl_buf_2   tt      175 (73)    255 (63)    175         180         10
 zisabl_buf_4   tt      172 (73)    248 (62)    172         176         20
-zisabl_and2_1  tt      301 (105)   381 (83)    313         283         5
-zisabl_and2_2  tt      347 (119)   281 (67)    362         321         10
-zisabl_and2_4  tt      413 (144)   305 (74)    425         382         20
-zisabl_xnor2_1 tt      301 (104)   379 (82)    301         278         5
-zisabl_xnor2_2 tt      348 (118)   280 (67)    350         316         10
-zisabl_xnor2_4 tt      413 (143)   304 (73)    414         377         20
-zisabl_ao21_1  tt      483 (143)   325 (71)    484         408         5
-zisabl_ao21_2  tt      528 (145)   353 (76)    528         453         10
-zisabl_mux2_1  tt      333 (106)   417 (88)    333         282         5
-zisabl_mux2_2  tt      381 (119)   300 (70)    382         328         10
-zisabl_mux2_4  tt      444 (145)   324 (76)    445         392         20
+zisabl_and2_1  tt      353 (119)   181 (54)    381         397         5
+zisabl_and2_2  tt      397 (132)   177 (52)    429         448         10
+zisabl_and2_4  tt      468 (160)   190 (56)    495         515         20
+zisabl_xnor2_1 tt      361 (120)   182 (54)    360         373         5
+zisabl_xnor2_2 tt      406 (132)   178 (52)    407         421         10
+zisabl_xnor2_4 tt      475 (161)   192 (56)    477         493         20
+zisabl_ao21_1  tt      639 (171)   180 (55)    639         654         5
+zisabl_ao21_2  tt      686 (172)   196 (59)    686         703         10
+zisabl_mux2_1  tt      416 (126)   190 (54)    416         431         5
+zisabl_mux2_2  tt      463 (137)   185 (52)    464         480         10
+zisabl_mux2_4  tt      529 (167)   198 (57)    531         549         20
 zisabl_buf_1   ss      322 (113)   402 (99)    322         315         5
 zisabl_buf_2   ss      298 (109)   367 (94)    298         291         10
 zisabl_buf_4   ss      293 (110)   358 (93)    293         283         20
-zisabl_and2_1  ss      530 (170)   541 (116)   563         470         5
-zisabl_and2_2  ss      612 (192)   397 (98)    654         554         10
-zisabl_and2_4  ss      727 (236)   433 (105)   763         661         20
-zisabl_xnor2_1 ss      534 (168)   540 (115)   533         458         5
-zisabl_xnor2_2 ss      618 (190)   396 (97)    621         543         10
-zisabl_xnor2_4 ss      730 (234)   433 (105)   733         650         20
-zisabl_ao21_1  ss      893 (231)   461 (111)   895         740         5
-zisabl_ao21_2  ss      979 (235)   503 (116)   978         826         10
-zisabl_mux2_1  ss      596 (171)   592 (122)   596         484         5
-zisabl_mux2_2  ss      683 (193)   424 (101)   686         575         10
-zisabl_mux2_4  ss      792 (237)   461 (108)   795         685         20
+zisabl_and2_1  ss      626 (188)   263 (84)    698         703         5
+zisabl_and2_2  ss      702 (206)   254 (81)    783         789         10
+zisabl_and2_4  ss      824 (257)   277 (87)    898         909         20
+zisabl_xnor2_1 ss      642 (188)   265 (84)    640         640         5
+zisabl_xnor2_2 ss      719 (205)   256 (81)    721         724         10
+zisabl_xnor2_4 ss      840 (257)   278 (87)    842         847         20
+zisabl_ao21_1  ss      1221 (272)  264 (89)    1222        1229        5
+zisabl_ao21_2  ss      1313 (279)  291 (95)    1312        1324        10
+zisabl_mux2_1  ss      764 (194)   275 (84)    762         764         5
+zisabl_mux2_2  ss      842 (211)   264 (81)    845         845         10
+zisabl_mux2_4  ss      960 (265)   286 (88)    962         968         20
 ============== ======  ==========  ==========  ==========  ==========  ======
 
 At tt the input pins of buf carry 0.63 fF at x1, 1.83 fF at x2 and 4.06 fF
 at x4, because its DPDN devices grow with the drive. The and2 pins carry
-0.48 fF on A, 0.46 fF on A_N and 1.41 fF on B and on B_N at every drive,
-because its DPDN stays one finger a device. xnor2 has 0.48 fF on A and
-1.37 fF on B, mux2 0.48 to 0.50 fF on every pin and ao21 0.52 to 0.55 fF,
-with each complement within 0.03 fF of its true pin. CLK carries 5.1, 9.1
-and 17.4 fF on buf_1, buf_2 and buf_4, whose footer and precharge devices
-grow with the drive. On the tail sizing it carries 8.0, 10.1 and 10.5 fF on
-and2 and xnor2 at x1, x2 and x4, and 8.7, 10.8 and 11.3 fF on mux2, whose
-CLK wire runs over both halves to the footer. ao21 carries 8.0 and 8.2 fF.
+0.47 fF on A and A_N and 1.40 fF on B and B_N at every drive, because its
+DPDN stays one finger a device. xnor2 has 0.47 fF on A and 1.35 fF on B,
+mux2 0.46 to 0.49 fF on every pin and ao21 0.53 to 0.55 fF, with each
+complement within 0.01 fF of its true pin. CLK carries 5.1, 9.1 and 17.4 fF
+on buf_1, buf_2 and buf_4, whose footer and precharge devices grow with the
+drive. On the tail sizing it carries 11.7, 13.8 and 14.3 fF on and2,
+12.7, 14.8 and 15.2 fF on xnor2 and 13.1, 15.2 and 15.7 fF on mux2 at x1, x2
+and x4, of which 3.7 to 4.7 fF is the four DPDN precharge pfets and their
+wiring. ao21 carries 13.7 and 14.0 fF.
 
 The drives benches (``benches/drives_*.sp``) load each rail of the x1, x2
 and x4 cells of a function with 10 fF, and a second x2 and x4 with 20 fF and
 40 fF. Each code is set during precharge by ideal sources with 50 ps ramps,
 and the delay runs from CLK at 50% to the rising rail at 50%, worst code.
+The decks of and2, xnor2 and mux2 clock at 3 ns (1.5 ns high) and count
+every rail that is below 90% of VDD when CLK falls (rows drive_settled,
+none at either corner), and buf's clocks at 2 ns.
 The same deck runs sky130_fd_sc_hd__xnor2_1, extracted from the PDK's
 layout, with 10 fF and the same ramps, and takes its worst delay over eight
 input moves that toggle Y. The drive step is the lesser of x1 less x2 and x2
 less x4 at 10 fF, and the scaling margin is x1 at 10 fF less the slower of
 x2 at 20 fF and x4 at 40 fF. The drive and scaling rows require each to be
 at least 0 ps. The figures of the sign-off run of this release, on the views
-of commit e471a2e, are listed below.
+of commit 15f15c8, are listed below.
 
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 Function  Corner  x1      x2      x4      Drive   x2      x4      Scaling  Kit      x1
@@ -168,12 +176,12 @@ Function  Corner  x1      x2      x4      Drive   x2      x4      Scaling  Kit  
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 buf       tt      209.3   157.7   134.4   23.3    194.7   192.6   14.7     246.8    0.85
 buf       ss      339.1   263.1   227.2   35.8    317.6   314.3   21.5     349.0    0.97
-and2      tt      307.3   309.1   328.4   -19.3   361.5   435.1   -127.8   246.8    1.25
-and2      ss      506.9   527.0   566.7   -39.7   609.2   735.3   -228.4   349.0    1.45
-xnor2     tt      303.3   303.3   323.4   -20.2   355.4   429.8   -126.5   246.8    1.23
-xnor2     ss      503.0   516.1   553.2   -37.1   597.8   722.0   -219.0   349.0    1.44
-mux2      tt      320.8   319.5   339.5   -19.9   373.0   448.4   -127.6   246.8    1.30
-mux2      ss      529.0   544.0   583.2   -39.1   630.4   758.2   -229.1   349.0    1.52
+and2      tt      419.9   420.5   445.3   -24.9   475.7   556.0   -136.1   246.8    1.70
+and2      ss      751.1   757.6   806.8   -49.2   848.5   986.9   -235.8   349.0    2.15
+xnor2     tt      404.1   395.6   419.4   -23.8   457.5   540.7   -136.6   246.8    1.64
+xnor2     ss      705.0   695.5   741.3   -45.8   796.2   941.8   -236.8   349.0    2.02
+mux2      tt      458.0   455.8   480.6   -24.8   512.8   594.1   -136.1   246.8    1.86
+mux2      ss      821.5   819.5   868.5   -49.0   914.8   1055.5  -234.0   349.0    2.35
 ========  ======  ======  ======  ======  ======  ======  ======  =======  =======  =====
 
 buf meets the drive and scaling rows at both corners, and and2, xnor2 and
@@ -182,8 +190,9 @@ x1 at 10 fF, because the DPDN in the tail stays one finger a device with a
 two-finger footer at every drive (sizing tail, section 5.6), while the
 output gate and the precharge and load devices on each sense node grow
 (design review rows 46 and 52). The rows that are missed are listed in
-``signoff/pending``. On the resized frame xnor2 and mux2 at x1 are 126 and
-121 ps faster at tt than on the first frame.
+``signoff/pending``. With their DPDN nodes precharged, and2, xnor2 and mux2
+at x1 are 113, 101 and 137 ps slower at tt than in the last release (design
+review row 62).
 
 The ao21 drives bench needs ao21_4 and gives no value in this release. On the
 developer's branch it measured 480, 453 and 494 ps at tt and 827, 797 and
@@ -192,10 +201,11 @@ developer's branch it measured 480, 453 and 494 ps at tt and 827, 797 and
 The clock driver clkdrv is rated at 20 fF per unit of drive (20, 40 and
 80 fF). One slice's logic-clock leaf drives the CLK pins of two mux2, an
 xnor2, a cswap and a dr2sr. At x4, with cswap and dr2sr taken at the largest
-x4 pin drawn (mux2_4, 11.3 fF) until they exist, and 24 fF for 200 um of
-leaf wire, that is 79.6 fF at tt (``clkdrv.leaf_load``), within the 80 fF of
-clkdrv_4. Its delays and 20% to 80% output slews at the rated load, from the
-same drives run, are listed below. The delay of clkdrv_1 is the lag of the
+x4 pin drawn (mux2_4, 15.7 fF) until they exist, and 24 fF for 200 um of
+leaf wire, that is 101.9 fF at tt (``clkdrv.leaf_load``), past the 80 fF of
+clkdrv_4 since the DPDN precharge pfets load CLK (design review row 65).
+Its delays and 20% to 80% output slews at the rated load, from the same
+drives run, are listed below. The delay of clkdrv_1 is the lag of the
 logic clock CKL behind the register clock CKR.
 
 ========  ======  ======  ======  ========  ========
@@ -232,7 +242,7 @@ one rising clock edge to the next. The deviation is (max - min) / max over
 every cycle, and the specification bounds the larger of the windowed and
 whole-period figures at 3%. The memory figure is the largest spread of one
 code's energy over its previous codes, in percent of the cycle energy. The
-results of the sign-off run of this release, on the views of commit e471a2e,
+results of the sign-off run of this release, on the views of commit 15f15c8,
 are listed below.
 
 ============== ======  ========  ========  =========  =========  ======
@@ -243,47 +253,52 @@ Cell           Corner  Energy    Energy    Deviation  Deviation  Memory
 zisabl_buf_1   tt      51.30     52.61     0.19       0.23       0.01
 zisabl_buf_2   tt      80.11     81.84     0.17       0.18       0.00
 zisabl_buf_4   tt      141.57    144.61    0.10       0.10       0.01
-zisabl_and2_1  tt      61.07     63.51     1.90       2.13       0.84
-zisabl_and2_2  tt      82.50     86.47     2.04       1.59       0.72
-zisabl_and2_4  tt      100.69    105.42    1.82       1.47       0.70
-zisabl_xnor2_1 tt      59.47     61.71     2.48       2.77       0.71
-zisabl_xnor2_2 tt      81.00     84.64     2.34       2.46       0.77
-zisabl_xnor2_4 tt      99.17     103.62    2.33       2.25       0.72
-zisabl_ao21_1  tt      57.71     59.86     6.17       5.44       1.49
-zisabl_ao21_2  tt      66.33     69.41     5.42       5.00       1.19
-zisabl_mux2_1  tt      63.77     66.54     2.00       2.00       1.00
-zisabl_mux2_2  tt      85.43     89.58     2.46       1.91       0.99
-zisabl_mux2_4  tt      103.70    108.64    2.21       1.75       0.98
+zisabl_and2_1  tt      97.55     100.53    0.53       0.38       0.00
+zisabl_and2_2  tt      118.36    123.52    0.44       0.73       0.00
+zisabl_and2_4  tt      138.08    143.37    0.47       0.73       0.00
+zisabl_xnor2_1 tt      98.58     101.72    0.36       0.44       0.00
+zisabl_xnor2_2 tt      119.90    124.50    0.92       0.45       0.00
+zisabl_xnor2_4 tt      139.46    144.37    0.29       0.41       0.00
+zisabl_ao21_1  tt      102.83    104.95    0.83       0.56       0.00
+zisabl_ao21_2  tt      111.97    115.03    0.57       0.40       0.00
+zisabl_mux2_1  tt      106.73    110.60    0.53       0.39       0.00
+zisabl_mux2_2  tt      128.21    133.68    0.61       0.83       0.00
+zisabl_mux2_4  tt      147.99    153.75    0.57       0.85       0.00
 zisabl_buf_1   ss      40.48     41.87     0.23       0.24       0.01
 zisabl_buf_2   ss      63.40     65.23     0.17       0.17       0.01
 zisabl_buf_4   ss      111.85    115.25    0.10       0.10       0.01
-zisabl_and2_1  ss      47.16     49.69     2.19       2.21       0.96
-zisabl_and2_2  ss      64.66     67.65     2.03       1.87       0.87
-zisabl_and2_4  ss      78.19     81.49     1.82       1.66       0.67
-zisabl_xnor2_1 ss      45.94     48.33     2.32       2.61       0.87
-zisabl_xnor2_2 ss      63.57     66.29     2.37       2.23       0.69
-zisabl_xnor2_4 ss      77.18     80.23     2.12       1.96       0.72
-zisabl_ao21_1  ss      44.74     46.94     6.54       6.08       1.38
-zisabl_ao21_2  ss      51.74     54.28     5.19       5.66       1.26
-zisabl_mux2_1  ss      49.16     51.99     2.34       2.09       1.19
-zisabl_mux2_2  ss      66.89     69.96     2.35       1.90       1.13
-zisabl_mux2_4  ss      80.36     83.75     2.08       1.68       1.01
+zisabl_and2_1  ss      79.16     81.57     0.51       0.53       0.00
+zisabl_and2_2  ss      94.74     98.27     0.45       1.10       0.00
+zisabl_and2_4  ss      109.07    111.77    1.03       1.38       0.00
+zisabl_xnor2_1 ss      80.23     82.30     0.35       0.33       0.00
+zisabl_xnor2_2 ss      95.62     98.76     0.36       0.59       0.00
+zisabl_xnor2_4 ss      109.93    112.06    0.58       0.68       0.00
+zisabl_ao21_1  ss      no value  .         .          .          .
+zisabl_ao21_2  ss      no value  .         .          .          .
+zisabl_mux2_1  ss      86.41     89.06     0.24       0.91       0.00
+zisabl_mux2_2  ss      101.64    104.91    0.75       1.48       0.00
+zisabl_mux2_4  ss      115.20    117.80    1.09       1.79       0.00
 ============== ======  ========  ========  =========  =========  ======
 
-Every cell but ao21 meets the 3% deviation and the 1.5% memory bound at
-both corners. No fully connected ao21 network that evaluates every code came
-under the trial bound (section 5.2, design review row 35), so ao21 misses the
-deviation row, and its rows stand in ``signoff/pending``. Every cell meets
-the node-level row, the highest DPDN node at the end of evaluation being
-that of mux2_4 at ss (2.05% of VDD).
+Every cell meets the 3% deviation and the 1.5% memory bound at both
+corners but ao21 at ss. There one evaluation of ao21_1 ends with Y_N at
+1.435 V against the 1.44 V that the bench asks, and ``sy_n`` of ao21_2 at
+0.234 V, so the bench gives no value, and those rows stand in
+``signoff/pending`` until the redraw of issue 16 (design review row 64).
+Every cell meets the node-level row. The precharged nodes now start each
+evaluation at VPWR, so the highest DPDN node at the end of evaluation is
+higher than before, most of all on the losing side of the x4 cells at ss,
+whose one-finger always-on device discharges larger top nodes (mux2_4 at
+9.53% of VDD against the 10% bound, xnor2_4 7.03%, and2_4 6.77%).
 
 buf reads at most 0.25% (buf_1, ss), because its two codes are mirror
-images. xnor2 reads 2.12% to 2.77%, and2 1.82% to 2.21% and mux2 2.00% to
-2.46% over both corners, and xnor2_1 at tt, at 2.77% whole-period, has the
-least margin of any cell. The deviation of each drawn cell less its trial
-figure is given in section 5.6. The x4 tail cells, which gave no ss value
-on the 2 ns clock of the last release, now complete (and2_4 1.82%, xnor2_4
-2.12%, mux2_4 2.08%).
+images. With every DPDN node reset in each precharge, and2 reads 0.38% to
+1.38%, xnor2 0.29% to 0.92% and mux2 0.24% to 1.79% over both corners, and
+ao21 0.40% to 0.83% at tt, against 1.82% to 2.77% for and2, xnor2 and mux2
+in the last release. Every memory figure is 0.01% or less, where it was
+0.67% to 1.19%. mux2_4 at ss, at 1.79% whole-period, has the least margin
+of any cell. The deviation of each drawn cell less its trial figure is given
+in section 5.6.
 
 The chain benches (``zisabl.benches.chain``) drive each input pair of the
 extracted cell from a schematic zisabl_buf_1, on the sizing and devices of
@@ -294,7 +309,7 @@ rises, over every legal code, less that of the complement pin, divided by
 VDD. Both are bounded (3% and 0.1 fF). The chain bench clocks at 4 ns with a
 2 ns evaluation phase, because at ss a buf_1 and an and2 of the first frame
 behind it did not finish within 1 ns (design review row 34). The results of
-the sign-off run of this release (views of commit e471a2e) are listed below.
+the sign-off run of this release (views of commit 15f15c8) are listed below.
 
 ============== ======  ========  ========  =========  ========
 Cell           Corner  Cell      Total     Chain      Input
@@ -304,58 +319,61 @@ Cell           Corner  Cell      Total     Chain      Input
 zisabl_buf_1   tt      53.12     76.31     0.20       0.0000
 zisabl_buf_2   tt      83.52     112.21    0.16       0.0005
 zisabl_buf_4   tt      147.98    186.55    0.09       0.0008
-zisabl_and2_1  tt      64.86     114.51    0.83       0.0174
-zisabl_and2_2  tt      87.87     137.97    0.92       0.0122
-zisabl_and2_4  tt      105.65    155.82    0.73       0.0114
-zisabl_xnor2_1 tt      63.30     112.66    0.91       0.0307
-zisabl_xnor2_2 tt      86.65     136.47    0.71       0.0276
-zisabl_xnor2_4 tt      104.33    154.22    0.78       0.0295
-zisabl_ao21_1  tt      62.38     130.31    5.62       0.1188
-zisabl_ao21_2  tt      70.65     139.28    4.14       0.1197
-zisabl_mux2_1  tt      67.66     135.51    1.20       0.0391
-zisabl_mux2_2  tt      91.06     159.65    1.41       0.0466
-zisabl_mux2_4  tt      109.07    177.75    1.26       0.0392
+zisabl_and2_1  tt      99.22     149.78    0.62       0.0315
+zisabl_and2_2  tt      120.81    172.28    0.75       0.0317
+zisabl_and2_4  tt      140.13    191.32    0.75       0.0324
+zisabl_xnor2_1 tt      100.75    151.25    0.43       0.0762
+zisabl_xnor2_2 tt      122.35    173.31    0.51       0.0688
+zisabl_xnor2_4 tt      141.71    192.38    0.51       0.0703
+zisabl_ao21_1  tt      105.31    172.54    1.37       0.2202
+zisabl_ao21_2  tt      114.42    182.69    0.49       0.2268
+zisabl_mux2_1  tt      108.80    177.88    0.97       0.0596
+zisabl_mux2_2  tt      130.18    200.36    0.72       0.0586
+zisabl_mux2_4  tt      149.59    219.44    0.76       0.0584
 zisabl_buf_1   ss      41.98     60.44     0.21       0.0000
 zisabl_buf_2   ss      66.16     88.66     0.15       0.0005
 zisabl_buf_4   ss      117.19    147.28    0.09       0.0008
-zisabl_and2_1  ss      50.40     90.09     1.18       0.0076
-zisabl_and2_2  ss      69.22     109.11    1.06       0.0085
-zisabl_and2_4  ss      82.59     122.55    0.88       0.0055
-zisabl_xnor2_1 ss      49.26     88.76     1.47       0.0337
-zisabl_xnor2_2 ss      68.29     107.95    0.79       0.0313
-zisabl_xnor2_4 ss      81.61     121.33    0.80       0.0325
-zisabl_ao21_1  ss      48.55     103.08    5.41       0.0894
-zisabl_ao21_2  ss      55.38     110.55    4.32       0.0905
-zisabl_mux2_1  ss      52.57     107.46    2.02       0.0406
-zisabl_mux2_2  ss      71.82     126.56    1.25       0.0513
-zisabl_mux2_4  ss      85.19     140.01    1.28       0.0507
+zisabl_and2_1  ss      81.13     121.70    0.62       0.0410
+zisabl_and2_2  ss      96.93     139.06    0.75       0.0420
+zisabl_and2_4  ss      112.09    153.51    1.03       0.0430
+zisabl_xnor2_1 ss      82.24     122.61    0.40       0.0723
+zisabl_xnor2_2 ss      98.32     139.72    0.41       0.0647
+zisabl_xnor2_4 ss      112.91    154.07    0.44       0.0655
+zisabl_ao21_1  ss      85.17     139.46    2.08       0.2329
+zisabl_ao21_2  ss      92.25     147.50    2.87       0.2360
+zisabl_mux2_1  ss      88.63     144.40    0.69       0.0601
+zisabl_mux2_2  ss      104.59    161.41    0.85       0.0590
+zisabl_mux2_4  ss      118.92    175.74    1.16       0.0587
 ============== ======  ========  ========  =========  ========
 
-Every chain but ao21's meets both bounds at both corners. The largest input
-charge outside ao21 is 0.0513 fF (mux2_2 at ss). The ao21 pin A1 draws more
-than A1_N because A1 touches ``dy`` and A1_N an internal node in its
-network.
+Every chain meets the 3% deviation at both corners (ao21_2 at ss at
+2.87%), and every chain but ao21's meets the input-charge bound. The largest
+input charge outside ao21 is 0.0762 fF (xnor2_1 at tt). The precharged
+nodes swing the full supply, so the wiring that couples a pin to them draws
+on its driver. The tails of and2 and mux2 are drawn so that each pin and its
+complement couple alike to those nodes (design review row 63), and ao21
+reads 0.22 to 0.24 fF until its redraw.
 
 The capacitance of each true net against its complement is read by the pairs
 benches (``zisabl.benches.pairs``) from the extracted netlist: the wiring
 capacitors, and the device terminals (junctions from AD and PD, gate channel
 and overlap from W and L) with the PDK's unit values at the corner. Table
 values are true minus complement in fF at tt, from the sign-off run of this
-release (views of commit e471a2e). The bound is 0.1 fF for each pair and
+release (views of commit 15f15c8). The bound is 0.1 fF for each pair and
 for the signed sum of sy and Y, the nets that charge when Y rises.
 
 ============== ========  ========  ========  ========  ========  ========
 Cell           A         B         Y         sy        dy        sy + Y
 ============== ========  ========  ========  ========  ========  ========
-zisabl_buf_1   0.000     .         0.001     -0.070    0.000     -0.069
+zisabl_buf_1   0.000     .         0.001     -0.070    -0.000    -0.069
 zisabl_buf_2   0.000     .         0.001     -0.069    -0.002    -0.068
-zisabl_buf_4   0.000     .         0.000     -0.066    -0.002    -0.066
-zisabl_and2_1  0.019     0.001     -0.001    -0.054    0.080     -0.055
-zisabl_and2_2  0.019     0.001     0.000     -0.076    0.074     -0.076
-zisabl_and2_4  0.019     0.001     -0.001    -0.076    0.074     -0.077
-zisabl_xnor2_1 0.015     -0.007    0.000     -0.052    -0.027    -0.053
-zisabl_xnor2_2 0.015     -0.007    0.000     -0.074    -0.034    -0.075
-zisabl_xnor2_4 0.015     -0.007    0.000     -0.075    -0.034    -0.075
+zisabl_buf_4   0.000     .         -0.000    -0.066    -0.002    -0.066
+zisabl_and2_1  0.004     -0.002    -0.001    -0.043    0.066     -0.044
+zisabl_and2_2  0.004     -0.002    0.000     -0.065    0.058     -0.064
+zisabl_and2_4  0.004     -0.002    0.000     -0.065    0.059     -0.065
+zisabl_xnor2_1 0.002     -0.007    -0.000    -0.052    0.048     -0.053
+zisabl_xnor2_2 0.002     -0.007    -0.000    -0.074    0.041     -0.075
+zisabl_xnor2_4 0.002     -0.007    -0.001    -0.075    0.041     -0.075
 ============== ========  ========  ========  ========  ========  ========
 
 The three-input cells are listed below in the same way, with their input
@@ -365,21 +383,21 @@ pairs in the order of their pins.
 Cell           First     Second    Third     Y         sy        dy        sy + Y
                pair      pair      pair
 =============  ========  ========  ========  ========  ========  ========  ========
-zisabl_ao21_1  -0.009    0.015     0.003     -0.020    -0.042    -0.013    -0.062
-zisabl_ao21_2  -0.009    0.015     0.003     0.000     -0.047    0.015     -0.046
-zisabl_mux2_1  0.005     -0.005    0.011     -0.002    -0.056    -0.053    -0.058
-zisabl_mux2_2  0.005     -0.005    0.011     -0.001    -0.078    -0.062    -0.078
-zisabl_mux2_4  0.005     -0.005    0.011     -0.001    -0.078    -0.061    -0.079
+zisabl_ao21_1  -0.009    0.000     0.004     -0.012    -0.041    0.036     -0.052
+zisabl_ao21_2  -0.009    0.000     0.004     0.001     -0.043    0.065     -0.043
+zisabl_mux2_1  0.005     -0.003    0.010     -0.001    -0.048    -0.061    -0.049
+zisabl_mux2_2  0.005     -0.003    0.010     -0.000    -0.070    -0.067    -0.070
+zisabl_mux2_4  0.005     -0.003    0.010     -0.000    -0.070    -0.067    -0.070
 =============  ========  ========  ========  ========  ========  ========  ========
 
 At ss only ``dy`` changes, because junctions and wiring scale differently,
-to 0.068 fF for and2_1, 0.062 fF for and2_2 and and2_4, -0.040 fF for
-xnor2_1 and -0.048 fF for xnor2_2 and xnor2_4. The ``dy`` pair of mux2 is
-matched wiring against wiring and junction against junction, so it reads the
-same at both corners (design review row 38). Every cell meets both rows at
-both corners. The largest pair is ``dy`` of and2_1 at tt (0.080 fF), and the
-largest sum is -0.079 fF (mux2_4). The floorplan rules that balance the
-tails are given in ``doc/sticks.rst`` section 7.
+to 0.024 fF for and2_1, 0.017 fF for and2_2 and and2_4, 0.036 fF for
+xnor2_1, 0.029 fF for xnor2_2 and xnor2_4, 0.012 and 0.040 fF for ao21_1
+and ao21_2, and -0.059 and -0.066 fF for mux2_1 and for mux2_2 and mux2_4.
+Every cell meets both rows at both corners. The largest pair is ``sy`` of
+xnor2_4 at tt (-0.075 fF), and the largest sum is -0.075 fF (xnor2_2 and
+xnor2_4). The floorplan rules that balance the tails are given in
+``doc/sticks.rst`` section 7.
 
 2.4 Energy per transition
 -------------------------
@@ -393,11 +411,13 @@ energy benches of ``signoff run signoff/zisabl.toml`` on the x1 cells.
    :alt: energy of each transition of zisabl_buf_1 and zisabl_and2_1 at tt and ss
 
 The chart was drawn from the sign-off run of this release, on the views of
-commit e471a2e, whose energy bench clocks at 3 ns. The transitions of buf_1
+commit 15f15c8, whose energy bench clocks at 3 ns. The transitions of buf_1
 span 0.23% at tt and 0.25% at ss, and its code 0 costs 0.12 fJ more than
-code 1 at tt (0.10 fJ at ss). In and2_1 the transition from 10 to 01 costs
-the most at both corners (1.54% above the mean at tt and 1.70% at ss), and
-code 01 has the highest mean.
+code 1 at tt (0.10 fJ at ss). The transitions of and2_1 span 0.38% at tt and
+0.53% at ss, against 2.13% and 2.21% in the last release, and every
+transition into one code costs the same whatever the code before it, because
+each precharge resets every DPDN node. Code 10 has the highest mean at both
+corners, 0.39 fJ above the lowest at tt (01) and 0.43 fJ at ss (11).
 
 3. SABL gate
 ============
@@ -411,6 +431,15 @@ the DPDN top nodes ``dy`` and ``dy_n``, so both are discharged in every
 evaluation. Static inverters buffer ``sy`` to Y and ``sy_n`` to Y_N. Both
 outputs are low during precharge and exactly one of them rises in each
 evaluation.
+
+Where the DPDN has internal nodes (and2, xnor2, mux2 and ao21), a pfet gated
+by CLK precharges each of them and both top nodes to VPWR. Every node that
+an early input rail can join to a top node then starts the evaluation at
+the top node's level, so no sense node dips before the deciding rail
+arrives, and the state at the clock's rise no longer depends on the
+previous code or on how long the precharge lasted (design review rows 56
+and 57). buf's DPDN has no internal node, and its top nodes still precharge
+through the cross-coupled nfets.
 
 The frame is common to every cell and comes from one Hdl21 generator
 (``zisabl/sabl.py``). Only the DPDN differs between functions. Each cell
@@ -456,6 +485,8 @@ output inverter Y    pfet   Y, VPWR             sy        1/2/4   2/4/8   2/4/6
 output inverter Y    nfet   Y, VGND             sy        1/2/4   1/2/4   1/2/4
 output inverter Y_N  pfet   Y_N, VPWR           sy_n      1/2/4   2/4/8   2/4/6
 output inverter Y_N  nfet   Y_N, VGND           sy_n      1/2/4   1/2/4   1/2/4
+DPDN precharge       pfet   each DPDN node      CLK       1/1/1   .       1/1/1
+                            but f, VPWR
 ===================  =====  ==================  ========  ======  ======  ======
 
 In the scaled sizing the sense stack (cross-coupled nfets, DPDN and footer),
@@ -466,7 +497,9 @@ cross-coupled, precharge and load devices at two fingers and the output pfet
 at six, so that the x4 cells stay within the 29.4 um that a tap at each
 side allows (LU.2 and LU.3). Their DPDN stays one finger a device with a
 two-finger footer at every drive, because the DPDN of and2, xnor2 and mux2
-lies in the tail, which cannot be folded (section 6.2).
+lies in the tail, which cannot be folded (section 6.2). The DPDN precharge
+pfets are one finger at every drive in the cells whose DPDN has an internal
+node, and buf, the one cell of the scaled sizing, has none.
 
 3.1 Clock driver
 ----------------
@@ -518,8 +551,9 @@ mux2    S: f to n1, S_N: f to n2, A1: n1 to dy, A1_N: n1 to    8
         from dy to dy_n
 ======  =====================================================  =======
 
-The and2, xnor2 and mux2 networks have a series depth of two for every code,
-and their internal nodes float during precharge. ao21 uses the network with
+The and2, xnor2 and mux2 networks have a series depth of two for every code.
+Every one of their nodes but ``f`` is precharged to VPWR while CLK is low
+(section 3), and so are those of ao21. ao21 uses the network with
 one series branch, because every equal-depth ao21 network tried evaluated a
 code wrongly (section 5.5). The reason for each choice is given in sections
 5.3 and 5.5.
@@ -573,11 +607,11 @@ Energy deviation is (max - min) / max over the counted cycles, and NSD is the
 standard deviation over the mean. Every cycle was checked to evaluate to its
 code (the high rail above 90% of VDD at the end of evaluation) and to return
 to 00 (both rails below 10% of VDD at the end of precharge). The figures of
-sections 5.2 to 5.5 are from ``make trials TRIAL_CELLS="buf and2 xnor2
-mux2"`` on commit 9ceed45, where buf uses the scaled sizing and the others
-the tail sizing, all on the specified device set. The ao21 figures of
-section 5.5 are from the last release, on the first frame that ao21 still
-uses.
+sections 5.2 to 5.5 are from ``make trials`` on commit 15f15c8, where every
+DPDN node but ``f`` of a network with internal nodes is precharged (section
+3), buf uses the scaled sizing, and2, xnor2 and mux2 the tail sizing on the
+specified device set, and ao21 the first frame on the hd set. The trials of
+the last release, before the precharge, are in its datasheet.
 
 5.2 Results
 -----------
@@ -614,13 +648,13 @@ Cell  Candidate  Dev.  tt fJ   tt %   tt %   ss fJ   ss %   ss %
                                deck   bench          deck   bench
 ====  =========  ====  ======  =====  =====  ======  =====  =====
 buf              2     37.19   0.00   0.00   29.67   0.00   0.00
-and2  T          4     38.44   3.90   4.33   30.61   3.77   4.25
-and2  E          6     40.00   2.19   2.46   31.71   2.20   2.33
-and2  TD         5     39.52   3.23   3.52   31.49   3.14   3.65
-and2  ED         7     41.11   1.70   1.68   32.60   1.63   1.68
-and2  ED2        8     42.25   1.71   1.74   33.51   1.63   1.65
-and2  V          5     40.26   3.82   3.95   31.98   3.82   4.27
-and2  VD         6     41.36   3.12   3.01   32.86   3.08   3.13
+and2  T          4     48.36   0.16   0.40   39.59   0.18   0.27
+and2  E          6     54.66   0.04   0.06   44.88   0.08   0.33
+and2  TD         5     50.13   0.14   0.48   41.14   0.17   0.54
+and2  ED         7     56.44   0.00   0.31   46.42   0.09   0.29
+and2  ED2        8     58.21   0.05   0.38   47.94   0.16   0.39
+and2  V          5     52.26   0.12   0.12   42.85   0.12   0.12
+and2  VD         6     54.04   0.16   0.17   44.41   0.19   0.33
 ====  =========  ====  ======  =====  =====  ======  =====  =====
 
 The buf deviation is below 0.01% at both corners because its two codes are
@@ -630,13 +664,13 @@ listed below (same run).
 =========  ======  ======  ======  ======
 Candidate  00 fJ   01 fJ   10 fJ   11 fJ
 =========  ======  ======  ======  ======
-T          38.70   37.90   39.29   37.88
-E          39.70   40.41   39.70   40.19
-TD         39.78   39.04   40.23   39.04
-ED         40.84   41.36   40.84   41.39
-ED2        42.00   42.40   42.00   42.58
-V          40.36   41.15   39.76   39.77
-VD         41.50   42.09   40.92   40.93
+T          48.41   48.33   48.38   48.34
+E          54.65   54.65   54.65   54.67
+TD         50.16   50.10   50.15   50.10
+ED         56.44   56.44   56.44   56.44
+ED2        58.22   58.22   58.22   58.19
+V          52.29   52.29   52.24   52.23
+VD         54.08   54.08   54.02   54.00
 =========  ======  ======  ======  ======
 
 5.3 Choice of the and2 DPDN
@@ -644,19 +678,19 @@ VD         41.50   42.09   40.92   40.93
 
 A DPDN is drawn only when its trial deviation is at most 2.2% at both
 corners, which leaves 0.8 points of the 3% energy bound for layout, the cost
-of the 0.1 fF pair tolerance. ED is used for and2 because it is the candidate
-with the fewest devices that meets this at both corners (1.68% at tt and ss
-on the bench). The drawn and2 gives its dummy on ``dy`` as two devices from
-``dy`` to VGND, the same two gate edges on ``dy`` (section 4).
+of the 0.1 fF pair tolerance. ED was chosen on the frame of the last release,
+as the candidate with the fewest devices that met this at both corners
+(1.68% at tt and ss on the bench). The drawn and2 gives its dummy on ``dy``
+as two devices from ``dy`` to VGND, the same two gate edges on ``dy``
+(section 4).
 
-T fails. Its codes 01 and 10 both raise Y_N, through branches of depth two
-and one, and differ by 1.4 fJ at tt. A dummy on ``dy`` still leaves 1.2 fJ
-between them (TD, 3.52%). E removes the depth difference, but its codes with
-B = 1 draw 0.5 to 0.7 fJ more than those with B = 0, and E reads 2.46% at tt
-on the bench. With the dummy on ``dy`` (ED) that step is about 0.5 fJ and
-the network is under 2.2% with 0.5 points to spare. A second dummy (ED2)
-gains nothing, and tying ``n2`` to ``dy_n`` (V, VD) makes code 01 the most
-expensive and fails.
+With every DPDN node reset in each precharge, the codes of every candidate
+cost within 0.1 fJ of each other, and every candidate reads 0.54% or less.
+The floating nodes of the last frame gave T's codes 01 and 10, which raise
+Y_N through branches of depth two and one, 1.4 fJ apart, and E's codes with
+B = 1 0.5 to 0.7 fJ more than those with B = 0. The trials now choose T, the
+fewest devices, and and2 stays drawn from ED (0.31% at tt, 0.29% at ss)
+until it is redrawn, which ``signoff/pending`` lists.
 
 5.4 Input pin charge
 --------------------
@@ -676,20 +710,22 @@ Cell   Pin   Per rise  All codes  Pin minus       Pin minus
                                   per rise fF     all codes fF
 =====  ====  ========  =========  ==============  ================
 buf    A     0.535     0.591      0.0000          0.0000
-and2   A     0.449     0.837      0.0000          0.0000
-and2   B     1.042     2.253      0.0000          0.0001
-xnor2  A     0.449     0.839      0.0000          0.0000
-xnor2  B     1.042     2.255      0.0000          0.0000
-mux2   A0    0.517     2.222      0.0000          0.0000
-mux2   A1    0.517     2.222      0.0000          0.0000
-mux2   S     0.443     1.633      0.0000          0.0000
+and2   A     0.589     1.401      0.0000          0.0000
+and2   B     1.327     3.392      0.0000          0.0000
+xnor2  A     0.590     1.404      0.0000          0.0000
+xnor2  B     1.327     3.393      0.0000          0.0000
+mux2   A0    0.663     3.392      0.0000          0.0000
+mux2   A1    0.663     3.392      0.0000          0.0000
+mux2   S     0.588     2.787      0.0000          0.0000
 =====  ====  ========  =========  ==============  ================
 
 Every pair of the drawn networks is balanced to within 0.001 fF at schematic
 level, because each true pin and its complement gate the same number of
-devices at the same series depth. The same run shows the imbalance that T
-would have had. Its B_N, whose device joins ``dy_n`` to ``f``, draws 0.078 fF
-more per rise than B, which lies below A in the series branch.
+devices at the same series depth. With its nodes precharged even T balances
+(0.590 fF per rise on B and on B_N), where the last frame gave its B_N,
+whose device joins ``dy_n`` to ``f``, 0.078 fF more per rise than B. The
+drawn cells read more, because their wiring couples each pin to nodes that
+now swing the full supply (section 2.3).
 
 5.5 xnor2, ao21 and mux2
 ------------------------
@@ -697,47 +733,47 @@ more per rise than B, which lies below A in the series branch.
 The three later cells are tried on the same testbench. The cells with eight
 codes run every ordered pair of codes in the same 64 cycles. The deck's
 whole-period deviation and the bench figure that decides are listed below.
-ao21 has no bench figure, because its candidates ran in the last release,
-before the bench judged the trials.
+A dash marks a run in which some cycle did not finish its evaluation.
 
 =====  =========  =====  =====  =====  =====  =====  ====================================
 Cell   Candidate  Dev.   tt %   tt %   ss %   ss %   Network
                          deck   bench  deck   bench
 =====  =========  =====  =====  =====  =====  =====  ====================================
-xnor2  X          6      0.55   0.52   0.66   0.76   A at the footer, B at the top nodes
+xnor2  X          6      0.00   0.00   0.00   0.00   A at the footer, B at the top nodes
                                                      (drawn)
-xnor2  XL         9      0.56   0.56   0.61   0.71   X with the dummies of the first frame
-ao21   T          6      6.71   -      7.40   -      one series branch (A2, A1) and B1 on m
-ao21   TD         7      5.63   -      6.27   -      T, dummy with both ends on dy_n
-ao21   TG         7      6.09   -      6.73   -      T, dummy from dy_n to VGND (drawn)
-ao21   TC         8      6.60   -      8.01   -      T with a second A1_N from m to f
-ao21   E, ED, EB  10-12  -      -      -      -      equal depth, A1 at the foot: code
-                                                     110 wrong
-ao21   F          12     -      -      -      -      equal depth, B1 at the foot: code
-                                                     010 wrong
-ao21   S          14     5.93   -      -      -      equal depth, no shared node: 110
-                                                     fails at ss
-mux2   L          6      2.07   1.98   2.05   2.26   select below data
-mux2   LB         7      1.80   2.12   1.76   1.71   L, a dummy from dy to dy_n (chosen)
-mux2   LB2        8      1.55   1.52   1.51   1.59   L, two such dummies (drawn)
-mux2   LD         8      1.55   1.52   1.51   1.59   L, a dummy on each top node
-mux2   LW         8      3.46   3.30   3.80   3.58   L, select devices of two fingers
+xnor2  XL         9      0.02   0.04   0.01   0.26   X with the dummies of the first frame
+ao21   T          6      0.22   0.47   -      -      one series branch (A2, A1) and B1 on m
+ao21   TD         7      0.24   0.58   -      -      T, dummy with both ends on dy_n
+ao21   TG         7      0.23   0.51   -      -      T, dummy from dy_n to VGND (drawn)
+ao21   TC         8      2.41   2.74   3.73   2.91   T with a second A1_N from m to f
+ao21   E          10     0.65   0.60   -      -      equal depth, A1 at the foot
+ao21   ED         11     0.82   0.80   -      -      E, dummy on dy_n
+ao21   EB         12     0.99   0.44   -      -      E, two off devices from dy_n to n1
+ao21   F          12     0.76   0.34   -      -      equal depth, B1 at the foot
+ao21   S          14     1.10   0.32   -      -      equal depth, no shared node
+mux2   L          6      0.00   0.00   0.07   0.30   select below data
+mux2   LB         7      0.00   0.31   0.09   0.30   L, a dummy from dy to dy_n (chosen
+                                                     in the last release)
+mux2   LB2        8      0.00   0.01   0.11   0.29   L, two such dummies (drawn)
+mux2   LD         8      0.00   0.01   0.11   0.29   L, a dummy on each top node
+mux2   LW         8      0.03   0.33   0.06   0.05   L, select devices of two fingers
 =====  =========  =====  =====  =====  =====  =====  ====================================
 
 xnor2 maps onto itself when A, ``dy`` and ``n1`` are swapped with their
-partners and B is not, so its codes cost alike, and X is drawn as it is, with
-1.4 points to spare. The candidate with A and B exchanged read the same to
-0.01 points and is no longer listed. mux2 L is out at ss on the bench
-(2.26%) although its deck reads 2.05%, so LB is the fewest devices under
-2.2% at both corners, and the layout draws its dummy as two (LB2), which
-lowers the trial deviation to 1.59%. No ao21 network that evaluates every
-code comes under 2.2%. In the equal-depth networks the falling inputs leave
-the floating internal nodes 0.2 to 0.4 V below ground, the top node of the
-losing side dips first when evaluation starts, and the sense amplifier
-latches the wrong way (design review row 35). ao21 is drawn from TG so that
-its layout, pairs and views exist, and ``make trials`` exits with an error
-for it. TD reads lower only through the extra junction of a dummy with both
-ends on one node, which the drawn cells do not use.
+partners and B is not, so its codes cost alike, and X reads 0.00% at both
+corners. Every mux2 candidate reads 0.33% or less. The trials now choose L,
+the fewest devices, and mux2 stays drawn from LB with its dummy as two (LB2)
+until it is redrawn, as ``signoff/pending`` lists.
+
+With the nodes precharged, every ao21 network evaluates every code at tt,
+the equal-depth trees included, which on the last frame let the falling
+inputs leave their floating nodes 0.2 to 0.4 V below ground so that the
+losing side dipped first and the sense amplifier latched the wrong way
+(design review row 35). They read 0.32% to 0.80% at tt, and TC 2.74%. At ss
+no ao21 network but TC finishes within the trial's 1 ns evaluation on the
+first frame (the rising rail of T at 1.38 V at its end, that of S at
+0.05 V in the first cycle), so ``make trials`` exits with an error for ao21.
+The redraw of issue 16 takes these figures up.
 
 5.6 Sizing of the frame
 -----------------------
@@ -805,7 +841,9 @@ The study was first run on commit af3dedf with the first five sizings. It
 was run again on commit ce26dc3 with the tail sizing added, and that run
 gave the same delays, energies, deviations and sense node levels for the
 other five, to the last digit of the tables. The tail rows below come from
-the run on ce26dc3 and the others from the run on af3dedf.
+the run on ce26dc3 and the others from the run on af3dedf. Both runs predate
+the DPDN precharge pfets (section 3), which the and2 rows therefore lack,
+and the study has not been run again since.
 
 The clock-to-output delays in ps are listed below. The drive row holds when
 the delay at 10 fF falls from x1 to x2 to x4, and the scaling row when x2 at
@@ -958,11 +996,13 @@ frame.
 
 Each drawn cell's extracted energy deviation, the larger of its windowed and
 whole-period figures from the energy benches of the sign-off run of this
-release on the views of commit e471a2e (section 2.3), less the trial figure of its own sizing at the same
-drive and corner (the larger of the two figures in the energy table above),
-is listed below against the 0.8-point layout share of section 5.3. The
-trial figures of xnor2 and mux2 come from the energy bench's deck on their
-schematics at the tail sizing, run on the developers' branches.
+release on the views of commit 15f15c8 (section 2.3), less the trial figure
+of its own sizing at the same drive and corner, is listed below against the
+0.8-point layout share of section 5.3. The trial figures of buf are those
+of the energy table above, whose frame did not change. Those of and2, xnor2
+and mux2 come from the energy bench's deck and integrator on their
+schematics at the tail sizing with the DPDN precharge pfets, run by hand on
+commit 15f15c8 through ``zisabl.trials.energy_job``.
 
 =============== ======== ======= ========== ======= =========== ======
 Cell            Sizing   Corner  Extracted  Trial   Extracted   Within
@@ -975,33 +1015,37 @@ zisabl_buf_2    scaled   tt      0.177      0.006   0.171       yes
 zisabl_buf_2    scaled   ss      0.172      0.012   0.160       yes
 zisabl_buf_4    scaled   tt      0.099      0.011   0.088       yes
 zisabl_buf_4    scaled   ss      0.099      0.023   0.076       yes
-zisabl_and2_1   tail     tt      2.129      1.700   0.429       yes
-zisabl_and2_1   tail     ss      2.209      1.730   0.479       yes
-zisabl_and2_2   tail     tt      2.041      0.963   1.078       no
-zisabl_and2_2   tail     ss      2.031      1.103   0.928       no
-zisabl_and2_4   tail     tt      1.821      1.130   0.691       yes
-zisabl_and2_4   tail     ss      1.823      1.068   0.755       yes
-zisabl_xnor2_1  tail     tt      2.773      0.561   2.212       no
-zisabl_xnor2_1  tail     ss      2.614      0.697   1.917       no
-zisabl_xnor2_2  tail     tt      2.464      0.375   2.089       no
-zisabl_xnor2_2  tail     ss      2.371      0.385   1.986       no
-zisabl_xnor2_4  tail     tt      2.333      0.363   1.970       no
-zisabl_xnor2_4  tail     ss      2.121      0.385   1.736       no
-zisabl_mux2_1   tail     tt      2.003      1.576   0.427       yes
-zisabl_mux2_1   tail     ss      2.338      1.599   0.739       yes
-zisabl_mux2_2   tail     tt      2.456      1.132   1.324       no
-zisabl_mux2_2   tail     ss      2.351      1.162   1.189       no
-zisabl_mux2_4   tail     tt      2.205      1.199   1.006       no
-zisabl_mux2_4   tail     ss      2.081      1.102   0.979       no
+zisabl_and2_1   tail     tt      0.532      0.305   0.227       yes
+zisabl_and2_1   tail     ss      0.525      0.293   0.232       yes
+zisabl_and2_2   tail     tt      0.732      0.149   0.583       yes
+zisabl_and2_2   tail     ss      1.100      0.146   0.954       no
+zisabl_and2_4   tail     tt      0.733      0.938   -0.205      yes
+zisabl_and2_4   tail     ss      1.384      0.359   1.025       no
+zisabl_xnor2_1  tail     tt      0.442      0.000   0.442       yes
+zisabl_xnor2_1  tail     ss      0.351      0.000   0.351       yes
+zisabl_xnor2_2  tail     tt      0.920      0.000   0.920       no
+zisabl_xnor2_2  tail     ss      0.587      0.000   0.587       yes
+zisabl_xnor2_4  tail     tt      0.409      0.000   0.409       yes
+zisabl_xnor2_4  tail     ss      0.676      0.000   0.676       yes
+zisabl_mux2_1   tail     tt      0.531      0.008   0.523       yes
+zisabl_mux2_1   tail     ss      0.911      0.294   0.617       yes
+zisabl_mux2_2   tail     tt      0.826      0.366   0.460       yes
+zisabl_mux2_2   tail     ss      1.479      0.186   1.293       no
+zisabl_mux2_4   tail     tt      0.846      0.890   -0.044      yes
+zisabl_mux2_4   tail     ss      1.789      0.270   1.519       no
 =============== ======== ======= ========== ======= =========== ======
 
 Every buf is within the layout share at both corners, and so are and2_1,
-and2_4 and mux2_1. and2_2, xnor2 at every drive and mux2_2 and mux2_4 are
-over it, and the excess is listed in ``signoff/pending``. In xnor2 B and B_N
-on track 3 couple about 0.19 fF each to ``dy_n`` and 0.01 fF to ``dy``
-(design review row 51), which the pairs bench does not see because both
-rails of B carry the same coupling. Every extracted deviation still meets
-the 3% bound, the highest being xnor2_1 at tt (2.773%).
+xnor2_1, xnor2_4 and mux2_1, and every cell at tt but xnor2_2. and2_2,
+and2_4, mux2_2 and mux2_4 at ss and xnor2_2 at tt are over it, and the excess
+is listed in ``signoff/pending``. It has not been traced. The x2 and x4 tail
+cells at ss also leave the highest DPDN nodes at the end of evaluation (up to
+9.53% of VDD, section 2.3), where the one-finger always-on device discharges
+the losing side's larger top node. Every extracted deviation still meets the
+3% bound, the highest being mux2_4 at ss (1.789%). xnor2_1 and xnor2_4 are
+no longer over the share that the coupling of B and B_N to ``dy_n`` took in
+the last release (design review row 51), and xnor2_2 is over it only in its
+windowed figure at tt (0.920% against 0.454% whole period).
 
 The study did not run the following:
 
@@ -1084,7 +1128,9 @@ zisabl_and2_*     mirrored halves, each with its output inverter and a sense
                   sense nodes and of the top nodes (met2 hop) at the centre
                   line; DPDN, two-finger footer, always-on device and two
                   dummies on dy in the tail, which is not folded, and whose
-                  wires run on over the true half
+                  wires run on over the true half; the tail's p row holds a
+                  CLK pfet for each DPDN node but f, no drain beside a pin
+                  gate
 zisabl_xnor2_*    as and2; the ``dy_n`` contact of the DPDN between two pin
                   gates and ``dy`` at both strip ends, the always-on device
                   after the DPDN, n1 on track 4 away from ``dy_n``
@@ -1093,9 +1139,10 @@ zisabl_ao21_*     as and2; B1 and B1_N either side of m, A1 and A1_N either
                   input on a track
 zisabl_mux2_*     as and2; each top-node contact between two pin gates, a
                   VGND wire on track 3 above dy_n as the rail is below dy,
-                  the dummy and the always-on device on strips of their
-                  own, a second top-node twist between the data and select
-                  pairs, the footer after the top-node wires end
+                  the dummies and the always-on device on strips of their
+                  own, a second top-node twist between the data pairs and
+                  the second dummy, the select pair on one strip with the
+                  footer after the top-node wires end
 zisabl_clkdrv_*   single-rail, in the tail alone: the folded first inverter,
                   the shared supply contact and the folded output inverter,
                   each with three p fingers per n finger
@@ -1125,18 +1172,17 @@ within 0.045 fF at tt, but its input charge in the chain bench was about
 twenty times that of the tail drawn, so the wider tail was kept for the
 margin.
 
-6.3 Area, speed and energy of the redrawn cells
------------------------------------------------
+6.3 Area, speed and energy against the last release
+---------------------------------------------------
 
-The redrawn cells are compared below with the release in which they last
-had the first frame on the hd set (buf and and2 two releases back, xnor2 and
-mux2 the last release). Width and area are those of the LEF, the delay is
-the worst-code clock-to-output delay at 10 fF on each rail from the drives
+The cells whose DPDN nodes are now precharged are compared below with the
+last release. Width and area are those of the LEF, the delay is the
+worst-code clock-to-output delay at 10 fF on each rail from the drives
 benches (section 2.2), and the energy is the windowed energy per cycle of
 the energy benches at 5 fF and tt (section 2.3). "Before" is taken from the
-datasheet of that release, and "after" from the sign-off run of this release
-on the views of commit e471a2e, whose energy bench clocks at 3 ns instead of
-2 ns (the windowed energy of buf_1 moved by 0.4%).
+datasheet of the last release (views of commit e471a2e), and "after" from
+the sign-off run of this release on the views of commit 15f15c8. ao21 has no
+drives figure, because ao21_4 is not built.
 
 =============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 Cell            Width   Width   Area    Area    Delay   Delay   Delay   Delay   Energy  Energy
@@ -1144,18 +1190,17 @@ Cell            Width   Width   Area    Area    Delay   Delay   Delay   Delay   
                 um      um      um2     um2     before  after   before  after   fJ      fJ
                                                 ps      ps      ps      ps
 =============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
-zisabl_buf_1    9.66    10.58   26.28   28.78   297     209     494     339     53.36   51.30
-zisabl_buf_2    10.58   16.10   28.78   43.79   272     158     464     263     62.57   80.11
-zisabl_buf_4    13.34   28.98   36.28   78.83   299     134     522     227     81.49   141.57
-zisabl_and2_1   21.16   22.08   57.56   60.06   430     307     733     507     62.41   61.07
-zisabl_and2_2   22.54   24.38   61.31   66.31   397     309     693     527     70.79   82.50
-zisabl_and2_4   25.30   27.14   68.82   73.82   426     328     756     567     91.42   100.69
-zisabl_xnor2_1  19.78   19.32   53.80   52.55   429     303     724     503     62.77   59.47
-zisabl_xnor2_2  20.70   21.62   56.30   58.81   396     303     684     516     71.27   81.00
-zisabl_xnor2_4  23.46   24.38   63.81   66.31   424     323     750     553     92.02   99.17
-zisabl_mux2_1   20.24   21.62   55.05   58.81   442     321     752     529     63.84   63.77
-zisabl_mux2_2   21.62   23.92   58.81   65.06   407     320     711     544     72.35   85.43
-zisabl_mux2_4   24.38   26.68   66.31   72.57   436     340     773     583     93.04   103.70
+zisabl_and2_1   22.08   23.46   60.06   63.81   307     420     507     751     61.07   97.55
+zisabl_and2_2   24.38   25.76   66.31   70.07   309     420     527     758     82.50   118.36
+zisabl_and2_4   27.14   28.52   73.82   77.57   328     445     567     807     100.69  138.08
+zisabl_xnor2_1  19.32   22.08   52.55   60.06   303     404     503     705     59.47   98.58
+zisabl_xnor2_2  21.62   24.38   58.81   66.31   303     396     516     695     81.00   119.90
+zisabl_xnor2_4  24.38   27.14   66.31   73.82   323     419     553     741     99.17   139.46
+zisabl_ao21_1   19.32   22.08   52.55   60.06   .       .       .       .       57.71   102.83
+zisabl_ao21_2   20.70   23.46   56.30   63.81   .       .       .       .       66.33   111.97
+zisabl_mux2_1   21.62   23.92   58.81   65.06   321     458     529     821     63.77   106.73
+zisabl_mux2_2   23.92   26.22   65.06   71.32   320     456     544     819     85.43   128.21
+zisabl_mux2_4   26.68   28.98   72.57   78.83   340     481     583     868     103.70  147.99
 =============== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The PDK's single-rail cells beside them are listed below. Their areas are
@@ -1171,25 +1216,21 @@ sky130_fd_sc_hd__and2_1   2.30    6.26    .       .
 sky130_fd_sc_hd__xnor2_1  3.22    8.76    246.8   349.0
 ========================  ======  ======  ======  ======
 
-The resized xnor2 and mux2 are 27% to 29% faster at x1 at tt, and 21% to 31%
-at every drive and both corners. They are 0.46 um narrower (xnor2_1) to
-2.30 um wider (mux2_2), and their energy per cycle is 0% to 5% lower at x1
-and 8% to 18% higher at x2 and x4. The resized buf is faster at every
-drive, by 30% at x1 and 55% at x4 at tt,
-and its delay now falls from x1 to x4. Its sense fold grows with the drive,
-so buf_4 is 15.64 um wider than before, and its energy per cycle is 4% lower
-at x1 and 28% and 74% higher at x2 and x4. The resized and2 is 22% to 29%
-faster at tt and 24% to 31% at ss, 0.92 to 1.84 um wider, and its energy per
-cycle is 2% lower at x1 and 16% and 10% higher at x2 and x4. Its delay does
-not fall from x1 to x4, because its DPDN stays one finger a device (section
-2.2).
+With every DPDN node precharged, the worst-code delay of the drives decks,
+whose code is held through precharge, is 30% to 43% longer at tt and 34% to
+55% longer at ss, mux2 most and xnor2 least. The energy per cycle is 37% to
+67% higher (ao21 69% to 78%), most at x1, where the precharge pfets weigh
+most against the rest of the cell. and2 is 1.38 um wider, mux2 2.30 um and
+xnor2 and ao21 2.76 um. These are the costs of design review row 62, against
+a deviation that fell below 1.8% in every cell but ao21 at ss and a memory
+figure of 0.01% or less.
 
-buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and2_1 9.6 times
-that of sky130_fd_sc_hd__and2_1 and xnor2_1 6.0 times that of
+buf_1 has 7.7 times the area of sky130_fd_sc_hd__buf_1, and2_1 10.2 times
+that of sky130_fd_sc_hd__and2_1 and xnor2_1 6.9 times that of
 sky130_fd_sc_hd__xnor2_1. A dual-rail cell gives both rails, which takes two
-single-rail PDK cells, so per rail the ratios are 3.8, 4.8 and 3.0. buf_1
+single-rail PDK cells, so per rail the ratios are 3.8, 5.1 and 3.4. buf_1
 takes 0.85 of the delay of sky130_fd_sc_hd__xnor2_1 at tt and 0.97 at ss,
-and2_1 1.25 and 1.45, xnor2_1 1.23 and 1.44, and mux2_1 1.30 and 1.52.
+and2_1 1.70 and 2.15, xnor2_1 1.64 and 2.02, and mux2_1 1.86 and 2.35.
 
 6.4 Drives
 ----------
@@ -1208,12 +1249,12 @@ and DPDN device, as a fold of scale ``sense``. The sizing gives each scale its c
 in each row, and only the first copy of a fold goes onto the met2 column
 grid (design review row 47). buf_2 and buf_4 are 5.52 and 18.40 um wider
 than buf_1, and the x2 and x4 cells of and2, xnor2 and mux2 2.30 and 5.06 um
-wider than their x1. buf_4 (28.98 um), and2_4 (27.14 um), xnor2_4
-(24.38 um) and mux2_4 (26.68 um) stay within the 29.4 um that keeps every
+wider than their x1. buf_4 (28.98 um), and2_4 (28.52 um), xnor2_4
+(27.14 um) and mux2_4 (28.98 um) stay within the 29.4 um that keeps every
 diffusion within 15 um of a tap at each side (LU.2 and LU.3). clkdrv folds
 both of its stages with three p copies per n copy (section 3.1).
 
-The build of the seventeen cells from sticks to GDS and LEF took 16.69 CPU
+The build of the seventeen cells from sticks to GDS and LEF took 21.88 CPU
 seconds in the ``make all`` of this release (``python -m zisabl.build``,
 printed by every build and in CI's cells step).
 
@@ -1249,7 +1290,7 @@ Clock arcs              CLK to Y and Y_N, rise from the rising clock
 Data arcs               each input rail to every output that waits for it,
                         rise only, the input rising 300 ps after CLK with the
                         other rails of the code already high, slowest legal
-                        code
+                        code, 3 ns allowed after the input's ramp
 Also carried            input pin capacitance, leakage of every legal code with
                         CLK low and high, internal power of Y and Y_N from CLK
 ======================  ==========================================================
@@ -1259,14 +1300,15 @@ low (``legal`` and ``precharge`` in ``signoff/zisabl.toml``). It re-simulates
 the clock arcs, the pin capacitance, the leakage and the energy, and notes
 that it does not simulate the data arcs, which the project's data-arc benches
 re-simulate instead (section 8.2). The characterisation of the seventeen
-cells at both corners took 22.49 CPU minutes in the ``make all`` of this
-release on the views of commit e471a2e, from 0.09 minutes for clkdrv to
-1.54 minutes for mux2_4 at tt (printed by ``make liberty`` for each cell and
-corner). A cell took 0.70 minutes for both corners on average for buf, 1.45
-for and2, 1.25 for xnor2 and 2.52 for mux2, whose eight codes each have
-their clock runs. In the last release it took 17.79 minutes, before the
-5 ns clock runs, the data arcs of every waited rail and the redrawn xnor2,
-mux2 and clkdrv.
+cells at both corners took 27.36 CPU minutes in the ``make all`` of this
+release on the views of commit 15f15c8, from 0.12 minutes for clkdrv_1 to
+2.13 minutes for mux2_4 at tt (printed by ``make liberty`` for each cell and
+corner). A cell took 0.74 minutes for both corners on average for buf, 1.76
+for and2, 1.49 for xnor2, 2.40 for ao21 and 3.25 for mux2, whose eight codes
+each have their clock runs. The same build on the cells of commit c02007d
+took 21.85 minutes, and buf and clkdrv, which did not change, took 1.3 to
+1.7 times as long in the later build, so the machine's own spread is about
+as large as the change.
 
 An output rail waits for an input rail when that rail, rising last in some
 legal code, joins the output's top node to the footer node. The rails are
@@ -1343,41 +1385,56 @@ pairs       pair differences by neighbour net,   a 50 mV step of each net in ngs
             signed sum of each output code       within 3% and each difference within
                                                  0.01 fF (``tests/test_bench_pairs.py``)
 dpdn        floating nodes in evaluation and     the networks of section 4, in which
-            precharge, function errors           ``n1`` and ``n2`` of and2 float at 00
+            precharge, nodes that no CLK pfet    ``n1`` and ``n2`` of and2 float at 00;
+            resets, function errors              pfets gated by an input, tied to VGND
+                                                 or of the wrong type are not counted
+                                                 as resets
 data arcs   each data arc's delay and slew       a delay line of exactly 100 ps; a 10%
-            against Liberty                      error planted in a table must fail
+            against Liberty, settled and in a    error planted in a table must fail;
+            second cycle with the pin 1 ns       stand-ins that raise the wrong rail,
+            after CLK at the largest slew; the   rise early or stall in the second
+            count of second cycles that raise    cycle are counted; a 1 ps step gives
+            the wrong rail, rise early or stall  the figures of a 5 ps step within
+                                                 0.05 ps (mux2_4, ss)
 drives      clock-to-output delay at 10 fF of    a waveform read of one buf evaluation,
             x1, x2 and x4, of x2 at 20 fF and    within 1 ps; clkdrv against its Liberty
-            x4 at 40 fF, and of the kit's        at the same point, within 0.6 ps
-            xnor2_1 at 10 fF; clkdrv delay and
-            slew at its rated load
+            x4 at 40 fF, and of the kit's        at the same point, within 0.6 ps; a
+            xnor2_1 at 10 fF; clkdrv delay and   clock phase cut short makes the count
+            slew at its rated load; rails not    of unsettled rails 8 for and2 and 16
+            settled when CLK falls               for mux2 at tt
+domino      cycles of mux2_1 whose Y pair or     the cells of the last release give 2
+            A0 pair is not the code, with A0     mismatches at tt and 3 at ss; an
+            four gates deep on one clkdrv_4,     inverted expected code counts 1, and a
+            and A0's latest arrival              rail missing from its cycle voids the
+                                                 run (``tests/test_bench_domino.py``)
 kit         energy, deviation, delay and slew    a 5 fF step of the load adds C VDD
             of a kit cell from the kit's CDL     squared to the output-rising cycles
             and from the extracted kit layout    (16.27 against 16.20 fJ); delays within
                                                  0.5 ps of ngspice's own measure
 ==========  ===================================  =========================================
 
-Six faults are planted in copies of the project by sign-off
-(``tests/faults/``). Cutting the B device from ``n1`` to ``dy`` of and2,
+Eight faults are planted in copies of the project by sign-off
+(``tests/faults/``). Leaving out every DPDN precharge pfet of mux2_1 brings
+back the floating nodes of the last release, and the late cycle of its
+data-arc bench then sees the wrong rail rise. Leaving out the pfet of
+``n1`` alone does not change any evaluation, because the top nodes start
+at VPWR, and the DPDN bench counts ``n1`` as unreset. Cutting the B device from ``n1`` to ``dy`` of and2,
 leaving out the precharge pfet of ``sy`` of and2, and swapping the select and
 A1 pairs of mux2_1, each in the schematic and the sticks together so that LVS
 still matches, fail the logic check. A lone diffusion contact of B on B's
 wire in the tail of and2_1 is no device, so LVS matches without a schematic
-change. It adds about 0.40 fF to B alone on the redrawn and2_1 (pairs
-bench, tt). Its position was chosen on the and2_1 of the last release as the
-nearest drawable size under the plan's 0.5 fF (the next position up gave
-0.59 fF there). Under it the fault run of the sign-off run
-of this release read an input charge of 1.233 fF at tt and 1.217 fF at ss,
-against 0.0174 and 0.0076 fF for the clean cell and the 0.1 fF bound.
+change, and the input-charge row of the fault run fails.
 
-A met1 stub is drawn on Y of xnor2_1 and, in a second fault, on Y_N. The
-pairs bench reads 1.187 fF on Y and 1.191 fF on Y_N at tt. The energy bound
-asks for at least 2 x 0.03 x E / VDD squared on one rail, 1.14 fF at tt
-(E = 61.71 fJ over the whole period) and 1.13 fF at ss for the redrawn
-xnor2_1. Both stubs are caught at tt and ss by the energy row. In the fault
-runs of the sign-off run of this release the stub on Y read 7.66% at tt and
-7.72% at ss, and the stub on Y_N 10.22% and 10.17%, against 2.77% and 2.61%
-for the clean cell (design review row 37).
+A met1 stub is drawn on Y of xnor2_1 and, in a second fault, on Y_N. It
+runs on track 6 from the output inverter across the centre line to a lone
+contact pair in the other half. The pairs bench reads 2.008 fF on Y and
+2.011 fF on Y_N at tt and ss. The energy bound asks for at least
+2 x 0.03 x E / VDD squared on one rail, 1.88 fF at tt (E = 101.72 fJ over the
+whole period) and 1.93 fF at ss (82.30 fJ). Run by hand on the patched cell,
+the energy bench read 8.13% at tt and 7.72% at ss with the stub on Y, and
+8.83% and 8.46% with the stub on Y_N, against 0.44% and 0.35% for the clean
+cell, and the fault runs of ``signoff run`` fail the energy row of
+xnor2_1.
 
 8.3 Kit cells
 -------------
@@ -1386,7 +1443,7 @@ The kit benches (``zisabl.benches.kit``) drive sky130_fd_sc_hd__xnor2_1 and
 sky130_fd_sc_hd__a21o_1 through the same input drivers, with the same 5 fF
 load and 2 ns grid, over every ordered pair of input codes. Each cycle runs
 from one grid rise to the next, because a static cell has no precharge. The
-figures of the sign-off run of this release (views of commit e471a2e) are
+figures of the sign-off run of this release (views of commit 15f15c8) are
 listed below beside the
 SABL cells of the same function at x1 (energy bench and Liberty, sections
 2.2 and 2.3). The kit figures are from the kit's extracted layout, with the
@@ -1396,32 +1453,34 @@ CDL netlist's in parentheses.
 Cell                       Corner  Area um2  Energy fJ      Deviation %   Delay ps
 =========================  ======  ========  =============  ============  =========
 sky130_fd_sc_hd__xnor2_1   tt      8.76      11.32 (8.77)   102 (107)     169 (124)
-zisabl_xnor2_1             tt      52.55     59.47          2.77          301
+zisabl_xnor2_1             tt      60.06     98.58          0.44          361
 sky130_fd_sc_hd__a21o_1    tt      7.51      10.05 (8.02)   125 (126)     182 (129)
-zisabl_ao21_1              tt      52.55     57.71          6.17          483
+zisabl_ao21_1              tt      60.06     102.83         0.83          639
 sky130_fd_sc_hd__xnor2_1   ss      8.76      9.08 (6.95)    101 (108)     251 (178)
-zisabl_xnor2_1             ss      52.55     45.94          2.61          534
+zisabl_xnor2_1             ss      60.06     80.23          0.35          642
 sky130_fd_sc_hd__a21o_1    ss      7.51      8.05 (6.35)    124 (126)     279 (194)
-zisabl_ao21_1              ss      52.55     44.74          6.54          893
+zisabl_ao21_1              ss      60.06     no value       no value      1221
 =========================  ======  ========  =============  ============  =========
 
 The kit delay is the worst input-to-output delay over every transition that
 toggles the output, and the SABL delay is CLK to Y at the middle of its
 Liberty table. A kit cell's deviation passes 100% because a cycle in which
 its inputs rise and its output stays returns charge to VPWR through the
-gate capacitance (the least cycle is below zero). The SABL cells spend about
-five times the energy and six to seven times the area of the single-rail kit
-cells, and their deviation is some forty times smaller (about twenty times
-for ao21).
+gate capacitance (the least cycle is below zero). The SABL cells spend nine
+to ten times the energy and seven to eight times the area of the single-rail
+kit cells, and their deviation is 150 to 290 times smaller. ao21 has no
+energy figure at ss, because it does not finish within the bench's 1.5 ns
+evaluation there (section 2.3).
 
 9. Sign-off
 ===========
 
 ``signoff run signoff/zisabl.toml``, run by ``make test`` and CI, gives the
 results below for the seventeen cells of this release, on the views of
-commit e471a2e. Every item that fails is listed, with its measured value, in
-``signoff/pending``. The run ends SIGNOFF OPEN and took 53.6 CPU minutes
-(3000.6 s user and 218.3 s system).
+commit 15f15c8. Every item that fails is listed, with its measured value, in
+``signoff/pending``. The run ends SIGNOFF OPEN and took 62.5 CPU minutes
+(3528.6 s user and 223.9 s system) on a machine whose speed varied by up to
+1.7 times between builds (section 7.1).
 
 ==========  ================================================================
 Check       Result
@@ -1435,19 +1494,27 @@ lef         pass
 original    pass
 logic       pass (125 items)
 liberty     pass (195 items)
-arcs        pass (708 items)
+arcs        pass (744 items)
 rebuilt     pass (LEF, Liberty and Verilog equal to the rebuilt views)
-faults      pass (6 of 6, both xnor2_1 stubs at tt and ss)
-spec        open (138 of 164): ao21's energy, input charge and chain rows;
-            the drive and drive-scaling rows of and2, xnor2, mux2 and ao21;
-            twelve rows whose benches are not built yet (saff, capture,
-            hold, clock width and tile)
+faults      pass (8 of 8, both xnor2_1 stubs at tt and ss, both precharge
+            faults of mux2_1)
+spec        open (168 of 196): ao21's energy, memory and node rows at ss and
+            its input charge; the drive and drive-scaling rows of and2,
+            xnor2, mux2 and ao21; twelve rows whose benches are not built
+            yet (saff, capture, hold, clock width and tile)
 routed      open (no routed block yet)
 ==========  ================================================================
 
-The CPU cost of each redrawn function, its three drives taken together and
-divided by three, is listed below against the allowance of about 2 CPU
-minutes a cell of the CI budget. The buf and and2 rows were measured on
+Every late-cycle, DPDN-reset, domino and drive-settled row passes at both
+corners. The data-arc benches of every cell read within 0.73 allowances of
+the tables in both cycles, the worst being buf_1 at tt, and the late cycle of
+the precharged cells agrees with the table's largest-slew point within
+0.21 allowances.
+
+The CPU cost of each redrawn function of the last release, its three drives
+taken together and divided by three, is listed below against the allowance
+of about 2 CPU minutes a cell of the CI budget. It was not measured again
+for this release, whose CI steps print their CPU time. The buf and and2 rows were measured on
 clones of the release before the last (0a906be) and of the last one
 (c0f4bad), with extraction by ``signoff extract``, characterisation by
 ``zisabl.characterise`` at both corners, and the checks and benches of

@@ -553,7 +553,9 @@ from the sign-off run of this release.
        resized frame. The stubs are sized from the bound at the new cycle
        energy (1.19 fF planted against 1.14 fF) and both are caught at tt
        and ss (Y 7.66% and 7.72%, Y_N 10.22% and 10.17% on the developer's
-       run).
+       run). With the DPDN nodes precharged (row 62) the energy rose to
+       101.7 fJ, and the stubs run on across the centre line to 2.0 fF,
+       against 1.88 fF at tt and 1.93 fF at ss.
      - The two xnor2_1 stub faults of ``signoff run``.
    * - 38
      - The mux2 top nodes are matched by junction against wiring, and the
@@ -812,7 +814,160 @@ unless the sign-off run of this release is named.
      - The rating test of the x4 slice leaf; the tile clock row.
 
 
-10. Outside the review
+10. Late rails
+--------------
+
+Issue 22 reported cells that raised the wrong output rail when the deciding
+input rail rose late in the evaluation, as it does deep in a domino chain.
+The cases in Table 10 were found while fixing it. The probe figures are from
+runs on the extracted cells of the last release and of the steps of this one
+(5 fF on each rail, a 6 ns clock with 3 ns high, the early rails 150 ps after
+CLK with a 30 ps slew, every previous code, every rail of each code as the
+last one), from the data-arc, energy and chain benches run by hand, and from
+the sign-off run of this release. The probe script is not part of the
+repository.
+
+.. list-table:: Table 10. Late rails
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The internal DPDN nodes float through precharge and end 0.2 to 0.4 V
+       below ground. An early rail joins one to a top node, the sense node on
+       that side dips through its cross-coupled nfet, and the latch keeps the
+       lead against the late deciding rail. With the last rail 1 ns after CLK
+       (0.1 and 0.6 ns slews) or 0.3 ns after it (0.6 ns), mux2_1 evaluated
+       74 of 576 cycles wrongly at tt and 63 at ss, ao21_1 35 and 40,
+       xnor2_1 12 and 12 of 96 and and2_1 5 and 4 of 96. buf_1 evaluated all
+       12 correctly. The characteriser and the data-arc bench ran one cycle
+       from an operating point, in which the floating nodes sit near the top
+       nodes, so neither saw it.
+     - high
+     - A pfet gated by CLK precharges every internal DPDN node to VPWR, and
+       the generator adds one for each node that a DPDN names besides the top
+       nodes and ``f``. With it the probe found no wrong cycle in any cell at
+       x1 or in ao21_2, nor at x2 and x4 with the 1 ns, 0.6 ns case. On the
+       cells of this release (row 57 adds the top nodes) no cycle at x1 or of
+       ao21_2 raised the wrong rail. In 48 of the 1,152 ss cycles of ao21_1
+       and ao21_2 the right rail had not reached 90% of VDD when the 3 ns
+       phase ended, with A2 or A1_N rising 1 ns after CLK at a 0.6 ns slew.
+     - The late cycle of the data-arc benches (rows late_wrong), the unreset
+       count of the DPDN benches (rows dpdn_reset), the domino deck of mux2
+       (row domino_mux2), and the faults mux2_1_unprecharged (late_wrong) and
+       mux2_1_precharge_n1 (dpdn_reset).
+   * - 57
+     - With only the internal nodes precharged, the top nodes still charge
+       through the cross-coupled pair alone and are rising when CLK rises.
+       A late rail's delay then depends on the precharge time. and2_1 B to Y
+       at ss, 0.6 ns slew, pin 1 ns after CLK, took 706 ps after a 2 ns
+       precharge and 760 ps after 1 ns, against 637 ps in the table.
+     - high
+     - In every cell whose DPDN has an internal node the top nodes are
+       precharged to VPWR as well. At the same slew the late delay of
+       and2_1 is then within 2 ps of the first cycle's for lags of 0.3 to
+       2 ns and precharges of 0.6 to 2 ns, that of xnor2_1 within 2 ps and
+       that of ao21_1 within 5 ps for lags of 0.3 to 2 ns and precharges of
+       1 and 2 ns. buf keeps its frame, because its late delays are 3% to 5%
+       below its table at lags of 1 and 2 ns and precharges of 0.6 to 2 ns.
+     - The late cycle of the data-arc benches, judged against the table's
+       largest-slew point (rows data_arcs).
+   * - 58
+     - The data-arc bench judged the slew of the code with the slowest delay,
+       while the characteriser takes the worst of each table over the side
+       states. Once the internal nodes were precharged the two codes of
+       mux2_1 A0 to Y gave 165 and 185 ps at ss, and the bench read the
+       correct 185 ps table as 2.2 allowances off.
+     - medium
+     - The bench compares the delay table with the slowest delay and the slew
+       table with the slowest edge over the codes.
+     - Unit tests of both orders in ``tests/test_data_arcs.py``.
+   * - 59
+     - With its internal nodes precharged, ao21_1 at ss raised Y to 80% of
+       VDD 2.1 ns after A2 at 40 fF, past the 2 ns that the characteriser
+       gave a data run.
+     - medium
+     - Data runs settle for 3 ns.
+     - ``make liberty`` at ss.
+   * - 60
+     - Internal nodes precharged from the top nodes by pfets, in place of
+       VPWR, drew 66.6 fJ against 86.4 fJ on mux2_1 at tt, but read 1.51%
+       deviation and 0.86% memory against 0.76% and 0.32%, because each
+       internal node then hangs on one top node through every precharge.
+     - low
+     - Not taken.
+     - The energy bench of mux2_1, run by hand on the patched netlist.
+   * - 61
+     - Precharging the top nodes alone, with the internal nodes floating,
+       drew 80.8 fJ against 101.1 fJ on mux2_1 at tt, was 11% faster, and no
+       probe cycle of mux2_1 evaluated wrongly. But a floating node still
+       shares charge with a top node when an early rail joins them, so the
+       margin depends on the ratio of their capacitances, the memory read
+       0.31% and 0.39% against 0.03% and 0.14%, and the input charge of
+       and2_1 0.20 fF.
+     - low
+     - Not taken.
+     - The energy, chain and data-arc benches, run by hand on the patched
+       netlists.
+   * - 62
+     - The precharged nodes swing the full supply in every cycle. At x1 and
+       tt the energy per cycle rose from 61.1 to 97.6 fJ for and2, 59.5 to
+       98.6 fJ for xnor2, 63.8 to 106.7 fJ for mux2 and 57.7 to 102.8 fJ for
+       ao21, and the clock-to-Y delay at the middle of the tables from 301
+       to 353 ps, 301 to 361 ps, 333 to 416 ps and 483 to 639 ps. The data
+       arcs grew more (mux2_1 at ss from 484 to 764 ps), partly because the
+       former tables were too fast in cycled use. The cells are 1.38 to
+       2.76 um wider.
+     - medium
+     - Accepted, because the cells then evaluate correctly and their delay
+       and energy no longer depend on the previous code. The deviation fell
+       (xnor2_1 at tt from 2.77% to 0.44% over the whole period) and every
+       memory figure is 0.01% or less.
+     - The energy, drives and data-arc benches of ``signoff run``
+       (datasheet sections 2.2 and 2.3).
+   * - 63
+     - The first drawing of the top-node pfets read an input charge of
+       0.17 fF on and2 and 0.146 fF on mux2 against 0.1 fF, while the
+       schematic reads 0.0002 fF. The nodes beside the pin gates now swing
+       fully, and a drain 0.34 um from one pin gate and 0.58 um from its
+       complement (the column grid fixes both) carried the difference.
+     - high
+     - The and2 and mux2 tails are redrawn with no precharged drain beside a
+       pin gate (``doc/sticks.rst`` section 7). They read 0.032 to 0.043 fF
+       and 0.058 to 0.060 fF. ao21 reads 0.22 to 0.24 fF (0.12 fF before)
+       and waits for its redraw in issue 16.
+     - The chain benches of ``signoff run``; pending rows of ao21.
+   * - 64
+     - The slower cells broke three time windows. mux2_4 at 40 fF at ss took
+       1.02 ns against the 1 ns high phase of the drives decks. At ss the
+       domino deck's A0 reached mux2 2.44 ns after CLK, too late to finish
+       in a 3 ns high phase. ao21 at ss did not finish within the energy
+       bench's 1.5 ns evaluation (Y_N of ao21_1 at 1.435 V against 1.44 V in
+       one cycle, ``sy_n`` of ao21_2 at 0.234 V).
+     - medium
+     - The drives decks of and2, xnor2 and mux2 clock at 3 ns and count the
+       rails not settled when CLK falls (rows drive_settled). The domino
+       deck holds CLK high for 4 ns, and the cells of the last release still
+       give 2 mismatches at tt and 3 at ss in it. ao21's energy rows at ss
+       stay listed for issue 16.
+     - The drives and domino benches of ``signoff run``; pending rows of
+       ao21.
+   * - 65
+     - Four CLK pfets more raise the CLK pin of every x4 tail cell by about
+       4 fF, so the clock leaf of one slice of x4 gates comes to 101.9 fF
+       against the 80 fF rating of clkdrv_4 (row 55).
+     - medium
+     - None yet. The slice's leaf is sized with the tile, which may take two
+       leaves or a larger clkdrv.
+     - The rating test of the x4 slice leaf, an expected failure;
+       pending row zisabl-plan:clock:x4_slice_leaf.
+
+
+11. Outside the review
 ----------------------
 
 The review did not examine the routed block's clock tree, rows turned 180

@@ -385,9 +385,11 @@ sense nodes, ``dy_n`` and both internal nodes (or both B rails) across the
 centre line, seven nets for six met1 tracks, because AND is not its own mirror
 image and one contact of the complement subtree moves from ``dy`` to ``dy_n``.
 
-The mux2 tail adds the three rules below to those of and2. Each was found on
-the extracted mux2_1 at tt, and the figure beside it is the imbalance that it
-removed.
+The mux2 tail of the last release added the three rules below to those of
+and2. Each was found on the extracted mux2_1 at tt, and the figure beside it
+is the imbalance that it removed. This paragraph, the two tables after it and
+their figures are from that release, whose DPDN nodes were not precharged.
+The tail drawn now is given at the end of this section.
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +421,8 @@ junctions of ``dy`` and ``dy_n`` are equal. The top nodes twist a second time
 between the data pairs and the select pair (``met2`` hop, section 4), so
 ``dy`` reaches track 2 from the two strips at the end of the tail as ``dy_n``
 does from the first dummy and the data pairs. The always-on device starts at
-``dy_n``. On the specified set mux2 has the half of and2 and keeps this tail,
-and mux2_4 is 26.68 um wide.
+``dy_n``. On the specified set mux2 had the half of and2 and this tail,
+and mux2_4 was 26.68 um wide.
 
 With equal junctions the top-node pair is wiring alone, so it is the same at
 both corners: ``dy`` less ``dy_n`` is -0.053 fF at x1 and -0.062 fF at x2 and
@@ -628,6 +630,87 @@ part of the energy deviation that the layout adds. A VGND wire on track 3
 over the DPDN, with the footer first and B and B_N on track 5, balanced it,
 but it raised the memory figure of xnor2_1 at ss to 1.84%, over its 1.5%
 bound, and was not taken.
+
+In every cell whose DPDN has an internal node (and2, xnor2, mux2 and ao21)
+a pfet gated by CLK precharges each top node and each internal node to VPWR.
+The generator adds these pfets to the schematic (design review rows 56 and
+57), and the tail's p row, which is otherwise empty, holds them by the rules
+below.
+
+* A pfet's drain contact stands in the p row of a column whose n contact is
+  the same node, and li1 joins the two without a track. The one exception is
+  the ``n2`` pfet of and2, whose drain stands above ``f`` and joins track 6
+  from the p row, because it shares the second footer gate and saves the
+  width that the split ``n2`` contact takes.
+* Its CLK gate takes a column whose n row holds a contact or nothing,
+  because a column holds one gate net, and joins the CLK wire on track 5.
+  That column is on the met2 column grid, as every pin column is.
+* Its VPWR contact stands above a contact of a net on tracks 1 to 4, or
+  above an empty column, because the li1 of a contact on track 6 would
+  cross it.
+* No precharged drain stands beside a pin gate. The precharged nodes swing
+  the full supply in every cycle, and the grid puts a drain 0.34 um from one
+  pin gate and 0.58 um from its complement, so the first drawing of and2
+  and mux2 read 0.17 and 0.146 fF of input charge (design review row 63).
+  A node's pfet stands over the last contact of its strip, so the first
+  contact, with nothing above it, keeps the same spacing from its pin gate
+  as the last.
+* The pfets of ``dy`` and ``dy_n`` stand over the two ends of the always-on
+  device, so each drain meets its own node where the two nodes already have
+  the same neighbours.
+
+The tails of and2 and mux2 were redrawn around these rules. and2 now leads
+with its dummy, then the always-on device, and splits the strip of B and B_N
+at ``n2``, so that each of those gates has ``n2`` 0.34 um away. mux2 twists
+its top nodes a second time between the data pairs and the second dummy,
+starts both dummies at ``dy_n``, and draws the select pair on one strip with
+the footer after the always-on device, where ``f`` runs on track 1 and no
+top-node wire passes over S or S_N. The placements are given in the table
+below, with the widths of the LEF and the worst pair and input charge of the
+sign-off run of this release (commit 15f15c8), over both corners and every
+drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 48 18 12 12
+
+   * - Cell
+     - Placement
+     - Width x1/x2/x4 (um)
+     - Worst pair (fF)
+     - Input charge (fF)
+   * - and2
+     - ``dy_n`` on the always-on device, ``dy`` over the first end of the
+       last dummy, ``n1`` over the first footer contact, ``n2`` on the
+       second footer gate
+     - 23.46 / 25.76 / 28.52
+     - 0.066
+     - 0.043
+   * - xnor2
+     - ``n2`` after the footer strip, ``dy_n`` and ``dy`` over the
+       always-on device, ``dy`` sharing its VPWR contact with ``n1``
+     - 22.08 / 24.38 / 27.14
+     - 0.075
+     - 0.076
+   * - mux2
+     - ``n1`` over the last contact of the data strip, ``n2`` after the
+       select strip, ``dy_n`` and ``dy`` over the always-on device
+     - 23.92 / 26.22 / 28.98
+     - 0.070
+     - 0.060
+   * - ao21
+     - ``n1`` before the A2 strip, ``m`` after it, ``dy_n`` and ``dy`` over
+       the always-on device, which now follows the dummy
+     - 22.08 / 23.46
+     - 0.065
+     - 0.236
+
+mux2_4 reaches 28.98 um, the last whole number of sites under the 29.4 um
+that a tap at each side allows. ao21_4 is drawn (26.22 um) but not built,
+and ao21's input charge waits for its redraw in issue 16. Pfets of ``dy``
+and ``dy_n`` in the half were tried on ao21 and mux2: their drains on
+track 2 must keep clear of the centre twist, which costs 0.92 um at every
+drive, and they load the sense nodes by about 0.43 fF each.
 
 A single-rail cell has no pairs to balance, so the rules above do not apply
 to it. The clock driver is written in the tail alone, as one diffusion strip
