@@ -82,7 +82,9 @@ Y, Y_N     output     result pair, 00 during precharge; Y alone in clkdrv
 2.1 Conditions
 --------------
 
-Figures are given at the two sign-off corners below.
+Figures are given at the two sign-off corners below. The cells are specified
+at these two corners only, and no other supply or temperature has been
+simulated.
 
 ============  =======  ======  ===========  ============================
 Corner        Process  VDD     Temperature  Liberty file
@@ -1286,7 +1288,13 @@ Functions               the rails that each output waits for in the drawn DPDN,
                         A_N & B_N)
 Clock arcs              CLK to Y and Y_N, rise from the rising clock
                         (evaluation), fall from the falling clock (precharge)
-                        once the output has settled, slowest legal code
+                        once the output has settled, slowest legal code, with
+                        the code held from a settled operating point, which
+                        is the slowest state; after an earlier evaluation,
+                        with the code set during a precharge, the delay is
+                        shorter than the table (at 0.1 ns and 5 fF, 0.4% to
+                        0.6% for and2_1 and mux2_1, 2.5% at tt and 3.7% at
+                        ss for buf_1)
 Data arcs               each input rail to every output that waits for it,
                         rise only, the input rising 300 ps after CLK with the
                         other rails of the code already high, slowest legal
