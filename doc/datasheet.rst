@@ -1003,8 +1003,8 @@ of its own sizing at the same drive and corner, is listed below against the
 0.8-point layout share of section 5.3. The trial figures of buf are those
 of the energy table above, whose frame did not change. Those of and2, xnor2
 and mux2 come from the energy bench's deck and integrator on their
-schematics at the tail sizing with the DPDN precharge pfets, run by hand on
-commit 15f15c8 through ``zisabl.trials.energy_job``.
+schematics at the tail sizing with the DPDN precharge pfets, run outside
+sign-off on commit 15f15c8 through ``zisabl.trials.energy_job``.
 
 =============== ======== ======= ========== ======= =========== ======
 Cell            Sizing   Corner  Extracted  Trial   Extracted   Within
@@ -1438,8 +1438,8 @@ runs on track 6 from the output inverter across the centre line to a lone
 contact pair in the other half. The pairs bench reads 2.008 fF on Y and
 2.011 fF on Y_N at tt and ss. The energy bound asks for at least
 2 x 0.03 x E / VDD squared on one rail, 1.88 fF at tt (E = 101.72 fJ over the
-whole period) and 1.93 fF at ss (82.30 fJ). Run by hand on the patched cell,
-the energy bench read 8.13% at tt and 7.72% at ss with the stub on Y, and
+whole period) and 1.93 fF at ss (82.30 fJ). Run outside sign-off on the
+patched cell, the energy bench read 8.13% at tt and 7.72% at ss with the stub on Y, and
 8.83% and 8.46% with the stub on Y_N, against 0.44% and 0.35% for the clean
 cell, and the fault runs of ``signoff run`` fail the energy row of
 xnor2_1.

@@ -823,9 +823,9 @@ The cases in Table 10 were found while fixing it. The probe figures are from
 runs on the extracted cells of the last release and of the steps of this one
 (5 fF on each rail, a 6 ns clock with 3 ns high, the early rails 150 ps after
 CLK with a 30 ps slew, every previous code, every rail of each code as the
-last one), from the data-arc, energy and chain benches run by hand, and from
-the sign-off run of this release. The probe script is not part of the
-repository.
+last one), from the data-arc, energy and chain benches run outside sign-off,
+and from the sign-off run of this release. The probe script is not part of
+the repository.
 
 .. list-table:: Table 10. Late rails
    :header-rows: 1
@@ -900,7 +900,8 @@ repository.
        internal node then hangs on one top node through every precharge.
      - low
      - Not taken.
-     - The energy bench of mux2_1, run by hand on the patched netlist.
+     - The energy bench of mux2_1, run outside sign-off on the patched
+       netlist.
    * - 61
      - Precharging the top nodes alone, with the internal nodes floating,
        drew 80.8 fJ against 101.1 fJ on mux2_1 at tt, was 11% faster, and no
@@ -911,8 +912,8 @@ repository.
        and2_1 0.20 fF.
      - low
      - Not taken.
-     - The energy, chain and data-arc benches, run by hand on the patched
-       netlists.
+     - The energy, chain and data-arc benches, run outside sign-off on the
+       patched netlists.
    * - 62
      - The precharged nodes swing the full supply in every cycle. At x1 and
        tt the energy per cycle rose from 61.1 to 97.6 fJ for and2, 59.5 to
