@@ -12,7 +12,7 @@ from zisabl.benches.data_arcs import (Arc, BenchError, Case, Result, Table, allo
                                       library_units, main, ratio, read_arcs, read_library,
                                       rising_codes, slowest, worst)
 from zisabl.cells import and2, buf
-from zisabl.spice import Corner
+from zisabl.spice import Corner, SpiceError
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "data_arcs.lib"
@@ -440,7 +440,7 @@ def test_late_waves_missing_a_column_or_cut_short_fail():
     with pytest.raises(BenchError, match="no column"):
         data_arcs.late_results({"time": [0.0, 10e-9]}, [case], 1.8, units, times)
     short = {"time": [0.0, 5e-9], "v(c1_a)": [0, 0], "v(c1_y)": [0, 0], "v(c1_y_n)": [0, 0]}
-    with pytest.raises(BenchError, match="ends before"):
+    with pytest.raises(SpiceError, match="outside the simulation"):
         data_arcs.late_results(short, [case], 1.8, units, times)
 
 

@@ -14,7 +14,7 @@ from liberty.types import EscapedString
 from zisabl import ROOT, spice
 from zisabl.benches.extracted import BenchError, cell_source
 from zisabl.dpdn import ALWAYS_ON
-from zisabl.stimulus import legal_codes
+from zisabl.stimulus import legal_codes, sample
 
 CLOCK = "CLK"
 BOTTOM = "f"
@@ -394,7 +394,6 @@ def full_ramp(slew, units):
     return slew / (units.upper - units.lower)
 
 
-
 def stop_time(cases, units):
     return PIN_START + max(full_ramp(case.point.slew, units) for case in cases) + SETTLE
 
@@ -558,7 +557,7 @@ def late_results(waves, cases, vdd, units, times):
         except KeyError as missing:
             raise BenchError(f"{WAVES}: no column {missing}") from None
         clock = waves["time"]
-        before = spice_level(clock, out, times.pin)
+        before = sample(clock, out, times.pin)
         rival_peak = max(value for time, value in zip(clock, rival) if time >= times.rise)
         if before > SETTLED * vdd:
             wrong.append(Wrong(case, f"{case.arc.output} at {before:.3f} V before the pin rose"))
@@ -575,14 +574,6 @@ def late_results(waves, cases, vdd, units, times):
         pin_mid, out_mid, low, high = marks
         measured.append(Result(case, out_mid - pin_mid, high - low))
     return measured, wrong
-
-
-def spice_level(times, values, at):
-    for index in range(1, len(times)):
-        if times[index] >= at:
-            share = (at - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise BenchError(f"{WAVES}: ends before {at * 1e9:.3f} ns")
 
 
 def simulate(cell_name, inputs, cases, corner, units, netlist, folder, header_text):
