@@ -966,6 +966,13 @@ the repository.
        leaves or a larger clkdrv.
      - The rating test of the x4 slice leaf, an expected failure;
        pending row zisabl-plan:clock:x4_slice_leaf.
+   * - 66
+     - At ss, inputs from extracted buf_1 in the same 3 ns clock: and2_4,
+       xnor2_4, mux2_2, mux2_4 fail the node row; mux2_2, mux2_4 the
+       deviation.
+     - medium
+     - None; the clock is the user's (datasheet section 2.3).
+     - Run of issue 26 only.
 
 
 11. Outside the review
