@@ -236,9 +236,10 @@ The energy benches (``zisabl.benches.energy``, run by ``signoff run
 signoff/zisabl.toml``) drive each input pair from ideal sources through two
 inverters on their own supply, and each input rail rises 50 ps after CLK
 through the two inverters. They load each output rail with 5 fF and clock
-the cell at 3 ns with a 1.5 ns evaluation phase, which the x4 tail cells
-need at ss (design review row 50). The codes follow a de Bruijn order that
-holds every ordered pair of legal codes (every ordered triple for and2).
+the cell from an ideal source with 50 ps edges at 3 ns with a 1.5 ns
+evaluation phase, which the x4 tail cells need at ss (design review row 50).
+The codes follow a de Bruijn order that holds every ordered pair of legal
+codes (every ordered triple for and2).
 The energy of a cycle is the VPWR and VPB supply energy in the evaluation and
 precharge windows of section 8.1, and the whole-period figure integrates from
 one rising clock edge to the next. The deviation is (max - min) / max over
@@ -288,17 +289,22 @@ corners but ao21 at ss. There one evaluation of ao21_1 ends with Y_N at
 1.435 V against the 1.44 V that the bench asks, and ``sy_n`` of ao21_2 at
 0.234 V, so the bench gives no value, and those rows stand in
 ``signoff/pending`` until the redraw of issue 16 (design review row 64).
-Every cell meets the node-level row. With inputs from SABL gates in the
-same evaluation phase (a domino chain), and2_4, xnor2_4, mux2_2 and mux2_4
-at ss fail the node row at this clock, and mux2_2 and mux2_4 the 3%
-deviation, so such a chain needs a longer high phase. The node row at a
-longer high phase has not been measured, and the chain benches below give
-the deviation at a 2 ns high phase from schematic drivers only (design
-review row 66). The precharged nodes now start each evaluation at VPWR, so
-the highest DPDN node at the end of evaluation is higher than before, most
-of all on the losing side of the x4 cells at ss, whose one-finger always-on
-device discharges larger top nodes (mux2_4 at 9.53% of VDD against the 10%
-bound, xnor2_4 7.03%, and2_4 6.77%).
+Every cell meets the node-level row. mux2_4 at ss meets the node, deviation
+and memory rows at this clock only with that ideal clock and the benches' own
+inverters. With CLK from clkdrv_4 its highest DPDN node is still above 10% of
+VDD when CLK falls, and with clkdrv_4 or with the kit's inv_1 as input
+drivers the stop rule of section 8.1 finds no stop in half of its evaluation
+windows, so at ss mux2_4 needs a longer high phase (design review row 67).
+With inputs from SABL gates in the same evaluation phase (a domino chain),
+and2_4, xnor2_4, mux2_2 and mux2_4 at ss fail the node row at this clock,
+and mux2_2 and mux2_4 the 3% deviation, so such a chain needs a longer high
+phase. The node row at a longer high phase has not been measured, and the
+chain benches below give the deviation at a 2 ns high phase from schematic
+drivers only (design review row 66). The precharged nodes now start each
+evaluation at VPWR, so the highest DPDN node at the end of evaluation is
+higher than before, most of all on the losing side of the x4 cells at ss,
+whose one-finger always-on device discharges larger top nodes (mux2_4 at
+9.53% of VDD against the 10% bound, xnor2_4 7.03%, and2_4 6.77%).
 
 buf reads at most 0.25% (buf_1, ss), because its two codes are mirror
 images. With every DPDN node reset in each precharge, and2 reads 0.38% to

@@ -973,6 +973,12 @@ the repository.
      - medium
      - None; the clock is the user's (datasheet section 2.3).
      - Run of issue 26 only.
+   * - 67
+     - At ss, extracted mux2_4 at 3 ns: clkdrv_4 on CLK leaves a DPDN node
+       above 10%; inputs via clkdrv_4 or inv_1 leave unstopped windows.
+     - medium
+     - None; the clock is the user's (datasheet section 2.3).
+     - Run of issue 29 only.
 
 
 11. Outside the review
